@@ -1,0 +1,202 @@
+* flop timing, {cell} at {corner}
+* ==========================================================================
+* One transient per slew and load. Every event starts a period of length
+* per: RESET_B rises, D rises, CLK rises (Q rises), CLK falls, D falls,
+* CLK rises (Q falls), CLK falls, CLK rises with Q steady, CLK falls,
+* D rises, CLK rises (Q rises), CLK falls, RESET_B falls (Q clears).
+* ==========================================================================
+
+.lib {model_library} {section}
+.include {netlist}
+.temp {temp}
+.option reltol=1e-4 abstol=1e-14 chgtol=1e-17
+
+* supplies
+{supply_sources}
+
+* stimulus, rewritten by alter for every point
+vclk {clock} 0 pwl(0 0 1 0)
+vd   {data}  0 pwl(0 0 1 0)
+vrst {clear} 0 pwl(0 0 1 0)
+
+xdut {ports} {cell}
+cload {output} 0 1f
+
+.control
+let vdd    = {vdd}
+let vin    = vdd * {input_threshold}
+let vout_r = vdd * {output_threshold_rise}
+let vout_f = vdd * {output_threshold_fall}
+let vlo_r  = vdd * {slew_lower_rise}
+let vhi_r  = vdd * {slew_upper_rise}
+let vlo_f  = vdd * {slew_lower_fall}
+let vhi_f  = vdd * {slew_upper_fall}
+let settle = {settle}
+
+foreach slew {slews}
+  foreach load {loads}
+    let ramp = $slew * {ramp_per_slew}
+    let per  = 2 * ramp + settle
+    let t1  = 1 * per
+    let t1e = t1 + ramp
+    let t2  = 2 * per
+    let t2e = t2 + ramp
+    let t3  = 3 * per
+    let t3e = t3 + ramp
+    let t4  = 4 * per
+    let t4e = t4 + ramp
+    let t5  = 5 * per
+    let t5e = t5 + ramp
+    let t6  = 6 * per
+    let t6e = t6 + ramp
+    let t7  = 7 * per
+    let t7e = t7 + ramp
+    let t8  = 8 * per
+    let t8e = t8 + ramp
+    let t9  = 9 * per
+    let t9e = t9 + ramp
+    let t10  = 10 * per
+    let t10e = t10 + ramp
+    let t11  = 11 * per
+    let t11e = t11 + ramp
+    let t12  = 12 * per
+    let t12e = t12 + ramp
+    let t13  = 13 * per
+    let t13e = t13 + ramp
+    let t14  = 14 * per
+    let tmax = {max_step}
+
+    alter @vrst[pwl] = [ 0 0 $&t1 0 $&t1e $&vdd $&t13 $&vdd $&t13e 0 ]
+    alter @vd[pwl]   = [ 0 0 $&t2 0 $&t2e $&vdd $&t5 $&vdd $&t5e 0 $&t10 0 $&t10e $&vdd ]
+    alter @vclk[pwl] = [ 0 0 $&t3 0 $&t3e $&vdd $&t4 $&vdd $&t4e 0 $&t6 0 $&t6e $&vdd $&t7 $&vdd $&t7e 0 $&t8 0 $&t8e $&vdd $&t9 $&vdd $&t9e 0 $&t11 0 $&t11e $&vdd $&t12 $&vdd $&t12e 0 ]
+    alter cload = $load
+    tran {print_step} $&t14 0 $&tmax
+
+    * states before the events under test
+    meas tran q_t1  find v({output}) at=$&t1
+    meas tran q_t3  find v({output}) at=$&t3
+    meas tran q_t4  find v({output}) at=$&t4
+    meas tran q_t6  find v({output}) at=$&t6
+    meas tran q_t7  find v({output}) at=$&t7
+    meas tran q_t8  find v({output}) at=$&t8
+    meas tran q_t9  find v({output}) at=$&t9
+    meas tran q_t13 find v({output}) at=$&t13
+    let tend = t14 - settle / 4
+    meas tran q_t14 find v({output}) at=$&tend
+
+    * clock to output and clear to output
+    meas tran cell_rise  trig v({clock}) val=$&vin td=$&t3 rise=1 targ v({output}) val=$&vout_r td=$&t3 rise=1
+    meas tran rise_tran  trig v({output}) val=$&vlo_r td=$&t3 rise=1 targ v({output}) val=$&vhi_r td=$&t3 rise=1
+    meas tran cell_fall  trig v({clock}) val=$&vin td=$&t6 rise=1 targ v({output}) val=$&vout_f td=$&t6 fall=1
+    meas tran fall_tran  trig v({output}) val=$&vhi_f td=$&t6 fall=1 targ v({output}) val=$&vlo_f td=$&t6 fall=1
+    meas tran clear_fall trig v({clear}) val=$&vin td=$&t13 fall=1 targ v({output}) val=$&vout_f td=$&t13 fall=1
+    meas tran clear_tran trig v({output}) val=$&vhi_f td=$&t13 fall=1 targ v({output}) val=$&vlo_f td=$&t13 fall=1
+
+    * supply charge per period, and the quiet current before each event
+    meas tran qs_t1  integ i(vsupply) from=$&t1 to=$&t2
+    meas tran qs_t2  integ i(vsupply) from=$&t2 to=$&t3
+    meas tran qs_t3  integ i(vsupply) from=$&t3 to=$&t4
+    meas tran qs_t4  integ i(vsupply) from=$&t4 to=$&t5
+    meas tran qs_t5  integ i(vsupply) from=$&t5 to=$&t6
+    meas tran qs_t6  integ i(vsupply) from=$&t6 to=$&t7
+    meas tran qs_t7  integ i(vsupply) from=$&t7 to=$&t8
+    meas tran qs_t8  integ i(vsupply) from=$&t8 to=$&t9
+    meas tran qs_t9  integ i(vsupply) from=$&t9 to=$&t10
+    meas tran qs_t10 integ i(vsupply) from=$&t10 to=$&t11
+    meas tran qs_t11 integ i(vsupply) from=$&t11 to=$&t12
+    meas tran qs_t12 integ i(vsupply) from=$&t12 to=$&t13
+    meas tran qs_t13 integ i(vsupply) from=$&t13 to=$&t14
+    let quiet = settle / 2
+    let w1 = t1 - quiet
+    let w2 = t2 - quiet
+    let w3 = t3 - quiet
+    let w4 = t4 - quiet
+    let w5 = t5 - quiet
+    let w6 = t6 - quiet
+    let w7 = t7 - quiet
+    let w8 = t8 - quiet
+    let w9 = t9 - quiet
+    let w10 = t10 - quiet
+    let w11 = t11 - quiet
+    let w12 = t12 - quiet
+    let w13 = t13 - quiet
+    let w14 = t14 - quiet
+    meas tran il_t1 avg i(vsupply) from=$&w1 to=$&t1
+    meas tran il_t2 avg i(vsupply) from=$&w2 to=$&t2
+    meas tran il_t3 avg i(vsupply) from=$&w3 to=$&t3
+    meas tran il_t4 avg i(vsupply) from=$&w4 to=$&t4
+    meas tran il_t5 avg i(vsupply) from=$&w5 to=$&t5
+    meas tran il_t6 avg i(vsupply) from=$&w6 to=$&t6
+    meas tran il_t7 avg i(vsupply) from=$&w7 to=$&t7
+    meas tran il_t8 avg i(vsupply) from=$&w8 to=$&t8
+    meas tran il_t9 avg i(vsupply) from=$&w9 to=$&t9
+    meas tran il_t10 avg i(vsupply) from=$&w10 to=$&t10
+    meas tran il_t11 avg i(vsupply) from=$&w11 to=$&t11
+    meas tran il_t12 avg i(vsupply) from=$&w12 to=$&t12
+    meas tran il_t13 avg i(vsupply) from=$&w13 to=$&t13
+    meas tran il_t14 avg i(vsupply) from=$&w14 to=$&t14
+
+    * input charge over each quiet edge
+    meas tran qi_clear_rise integ i(vrst) from=$&t1 to=$&t2
+    meas tran qi_data_rise  integ i(vd)   from=$&t2 to=$&t3
+    meas tran qi_data_fall  integ i(vd)   from=$&t5 to=$&t6
+    meas tran qi_clock_rise integ i(vclk) from=$&t8 to=$&t9
+    meas tran qi_clock_fall integ i(vclk) from=$&t9 to=$&t10
+    meas tran qi_clear_fall integ i(vrst) from=$&t13 to=$&t14
+
+    echo "point $slew $load"
+    echo "per = $&per"
+    echo "q_t1 = $&q_t1"
+    echo "q_t3 = $&q_t3"
+    echo "q_t4 = $&q_t4"
+    echo "q_t6 = $&q_t6"
+    echo "q_t7 = $&q_t7"
+    echo "q_t8 = $&q_t8"
+    echo "q_t9 = $&q_t9"
+    echo "q_t13 = $&q_t13"
+    echo "q_t14 = $&q_t14"
+    echo "cell_rise = $&cell_rise"
+    echo "rise_tran = $&rise_tran"
+    echo "cell_fall = $&cell_fall"
+    echo "fall_tran = $&fall_tran"
+    echo "clear_fall = $&clear_fall"
+    echo "clear_tran = $&clear_tran"
+    echo "qs_t1 = $&qs_t1"
+    echo "qs_t2 = $&qs_t2"
+    echo "qs_t3 = $&qs_t3"
+    echo "qs_t4 = $&qs_t4"
+    echo "qs_t5 = $&qs_t5"
+    echo "qs_t6 = $&qs_t6"
+    echo "qs_t7 = $&qs_t7"
+    echo "qs_t8 = $&qs_t8"
+    echo "qs_t9 = $&qs_t9"
+    echo "qs_t10 = $&qs_t10"
+    echo "qs_t11 = $&qs_t11"
+    echo "qs_t12 = $&qs_t12"
+    echo "qs_t13 = $&qs_t13"
+    echo "il_t1 = $&il_t1"
+    echo "il_t2 = $&il_t2"
+    echo "il_t3 = $&il_t3"
+    echo "il_t4 = $&il_t4"
+    echo "il_t5 = $&il_t5"
+    echo "il_t6 = $&il_t6"
+    echo "il_t7 = $&il_t7"
+    echo "il_t8 = $&il_t8"
+    echo "il_t9 = $&il_t9"
+    echo "il_t10 = $&il_t10"
+    echo "il_t11 = $&il_t11"
+    echo "il_t12 = $&il_t12"
+    echo "il_t13 = $&il_t13"
+    echo "il_t14 = $&il_t14"
+    echo "qi_clear_rise = $&qi_clear_rise"
+    echo "qi_data_rise = $&qi_data_rise"
+    echo "qi_data_fall = $&qi_data_fall"
+    echo "qi_clock_rise = $&qi_clock_rise"
+    echo "qi_clock_fall = $&qi_clock_fall"
+    echo "qi_clear_fall = $&qi_clear_fall"
+    destroy all
+  end
+end
+echo "done = 1"
+.endc
+.end

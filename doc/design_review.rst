@@ -1,0 +1,231 @@
+=====================
+imarga design review
+=====================
+
+1. Design
+=========
+
+This table lists each finding of the design review of the architecture,
+with its failing case, its severity, the fix adopted and the test or run
+that covers it. A row whose part is not built yet names the step of the
+order of work (the architecture, section 12) that will cover it. Step 1a
+builds the skeleton and the nominal tables of sky130_fd_sc_hd__dfrtp_4 at
+tt_025C_1v80 and ss_150C_1v40, with the unseen-point, flop-to-flop path and
+mapping checks, signoff/ci_sky130.toml, signoff/pending and CI.
+
+Section numbers in the tables below refer to the architecture.
+
+2. Findings of the design review
+================================
+
+The findings R1 to R7 are listed below with the step that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 27 27 21
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Calibration points made both fits singular
+     - High
+     - Calibration rows taken only at the smallest and the largest slew
+       pairs lie on one line, so data slew, clock slew and the constant
+       are dependent and the five-term fit loses rank. The least-squares
+       solve then returns huge slew factors without an error, and the
+       off-diagonal table points receive absurd margins.
+     - Calibration uses the four corners of the constraint grid on at
+       least two cells and two corners per kit (section 5.3). The fit
+       scales its columns and stops on a singular-value ratio below 1e-6,
+       on fewer than three points per term and on a negative or absurd
+       margin (section 5.4).
+     - Step 4, with a collinear set of rows that must stop the fit and a
+       margin check at an off-diagonal point.
+   * - R2
+     - Push-out had no output edge in several arcs
+     - High
+     - On a passing hold at a latch's closing edge Q does not switch, so
+       no GATE-to-Q push-out can be measured at either end of the bracket
+       and the job stops. Removal (Q stays in reset) and samples that
+       start in the captured state fail in the same way.
+     - Each arc names the delay its push-out is measured on, removal and
+       latch hold are judged by pass-fail only, and a known initial state
+       is checked before every event. A missing output edge after a
+       checked state counts as a failed criterion (section 4.3).
+     - Step 1b, with dfrtp_4 removal and a run started in the captured
+       state. The dlxtp_1 hold and setup arcs follow with the latch in
+       step 2.
+   * - R3
+     - The channel-connected trace gave an empty data path
+     - High
+     - In dfrtp_4 the output of the D inverter (a_448_47) is also the
+       source of the transmission gate X7/X9, so both fall into one
+       channel-connected component that already takes clock nets and the
+       data path comes out empty instead of D, a_448_47, a_543_47.
+       sdfxtp_1 and sg13g2_dfrbp_2 merge in the same way, and the path
+       decks left side gates floating and loaded only the last net.
+     - The trace follows devices and nets up to the clocked devices
+       (section 5.1). Path decks hold side gates with ideal sources and
+       load every path net with all the gates it drives (section 5.2).
+     - Step 3, with the expected traces of the five cells in tests/cases/.
+   * - R4
+     - Monte Carlo references were noisier than the gates that judge them
+     - High
+     - The true margin, mean plus 3σ of 50 samples, has a standard error
+       of 0.33σ, about 11 % of a 3σ margin, against a bound of 5 % or
+       2 ps. Raising the constant by the largest calibration shortfall
+       adds a bias of its own, and a closure band of a factor 1.55 cannot
+       see a half-missing clock path.
+     - The margin check judges the least-squares prediction, and the guard
+       band is reported on its own line (section 5.4). The standard error
+       of every Monte Carlo reference is computed, reported and held to a
+       third of its bound, which for the margin class means 550 samples
+       against a class bound of 10 % (section 8). A clock path with no
+       mismatch gives an unbounded closure ratio and is caught (section
+       6.3), and a partial loss is not claimed.
+     - Step 4 for the margin check and its sample count, step 5 for the
+       closure check and the deliberate fault.
+   * - R5
+     - A playback of 50 or 200 clean samples does not show 3σ
+     - Medium
+     - Zero failures in 200 samples bounds the failure rate at 1.5 %,
+       which is about 2.2σ and not 3σ. Per-point limits at a 0.27 % rate
+       with no correction for the 378 points of a full run give about a
+       64 % chance of at least one false miss.
+     - Every point is also played back at two thirds of its margin, where
+       a true 3σ margin fails 2.28 % of samples. Binomial limits are
+       computed in code for a 1 % false-miss rate over the run
+       (Bonferroni), and the σ that the playback demonstrates is reported
+       (section 6.1).
+     - Step 5, with a hand-computed limit case and a planted zero margin.
+   * - R6
+     - Left-out cells did not match the signoff configurations
+     - Medium
+     - signoff judges every listed cell at every corner, and a project key
+       such as imarga:cell:NAME excuses no signoff item, so a cell dropped
+       after a miss turned the verdict to FAIL. A CI configuration that
+       listed a latch at a corner CI never builds failed in the same way.
+     - Each configuration holds one set of cells that share corners, and a
+       miss is listed under signoff's own present key, generated from the
+       miss list of the run (section 9.1). CI fails only on a row that
+       waives an accuracy check (section 9.3).
+     - Step 1a in part. signoff/ci_sky130.toml holds only the cell and
+       corners CI builds, and generated present rows arrive with the first
+       miss.
+   * - R7
+     - The CI sample and the full run overran their budgets
+     - High
+     - Calibration by full-flop bisection in CI, with two criteria and a
+       4 ns bracket per sample, came to 45 to 94 minutes on two cores by
+       itself, and six cell-corners with playback of both formulas came to
+       about 114 minutes. The scan-flop chain of the full run was 2.4 hours
+       at any core count.
+     - Calibration runs in the full run only, by pass-fail on a bracket of
+       the nominal hold ±6σ (about eight steps), with the grid points
+       looped inside each sample (section 5.3). CI refits the committed
+       calibration table and plays back the path method only, jobs are
+       split per cell, corner and hold edge, and the CI sample, its counts
+       and both budgets are fixed (section 10.3).
+     - Step 1a in part, with a CI sample of one cell at two corners whose
+       wall time is measured in the closing note of step 1a. Step 6 in
+       full, with ``make bench``.
+
+3. Cases of the second review
+=============================
+
+A second review of the architecture raised four further cases from the text
+alone, and none of them has been simulated. Every case concerns a part that
+is not built in step 1a (constraints in step 1b, calibration in step 4,
+playback and closure in step 5, the full-run budget in step 6). Its rule is
+therefore stated here for the step that builds the part, and the case stands
+on signoff/pending until then. The figures of each case were recomputed, and
+a row says so where they differ.
+
+The four cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 13 30 26 14
+
+   * - No.
+     - Title
+     - Part
+     - Case
+     - Rule
+     - Status
+   * - 1
+     - Hold margin calibrated and proved on pass-fail while push-out sets
+       the table
+     - Constraints, calibration, outputs and playback (sections 4.3, 5.3,
+       5.5, 6.1), steps 1b, 4 and 5
+     - The dfrtp_4 hold at ss_150C_1v40 has a pass-fail mean of -148 ps and
+       σ 22.6 ps, and push-out is supposed to set the table at -128 ps. If
+       the nominal subtracted is the table value, the written hold is
+       -80 ps, only 48 ps or 2.1σ beyond the push-out centre, so about
+       1.7 % of samples push clock-to-Q past 110 % while a pass-fail
+       playback passes. If it is the pass-fail value, the written hold
+       lands 20 ps late and a margin one third short still passes at two
+       thirds. The figures agree with our count.
+     - One criterion is used throughout. Where push-out sets the table
+       value, calibration bisects each sample with push-out, playback
+       judges each sample with push-out, and the nominal hold subtracted
+       is found by that same criterion.
+     - Not built yet, listed on signoff/pending as imarga:review:1.
+   * - 2
+     - The closure check needs a data-path delay that does not exist when
+       hold passes
+     - Path closure with path tracing (sections 6.2, 5.1), step 5
+     - At the margined hold a correct flop keeps its old value, so the
+       clocked devices shut before the new value completes its transition
+       at a_543_47 and the delay from D cannot be measured in nearly every
+       sample. A failed measure stops the job (section 11). Ending the
+       measurement at a_448_47 instead would leave the clocked devices out
+       of the in-flop σ but not out of the path-deck σ, so missing
+       mismatch in them could go unseen. The node qint of sg13g2_dlhq_1
+       behaves the same.
+     - In each mismatch sample the data-path delay is measured on a
+       separate data edge, applied while the clock holds the clocked
+       devices open. The clock-path delay is still measured in the
+       playback.
+     - Not built yet, listed on signoff/pending as imarga:review:2.
+   * - 3
+     - Playback limits accept a 2.2σ margin as a 3σ margin
+     - Full-flop playback (section 6.1), step 5, with the full-run counts
+       of step 6
+     - The full run has 14 hold arcs (7 data pins, two edges) at 3 corners
+       and 9 points, 378 points played twice. A 1 % false-miss rate over
+       756 tests sets the miss limits at 5 failures in 200 at the margined
+       hold and 17 at two thirds. A margin of 2.2σ fails 1.4 % of samples
+       at the margined hold (about 3) and 7.1 % at two thirds (about 14),
+       so a point passes both with a probability of about 0.63. A margin
+       10 % short (2.7σ) is caught at one point with a probability of only
+       about 0.2 %. Every added cell loosens the limits, and CI, with 50
+       samples and no two-thirds run, is weaker. The figures agree with
+       our count.
+     - The false-miss limit is kept. Sample counts and playback fractions
+       are also chosen so that a margin more than 10 % short is caught
+       with a stated probability per arc, and the report gives that
+       probability.
+     - Not built yet, listed on signoff/pending as imarga:review:3.
+   * - 4
+     - The full run needs more simulation than its budget allows
+     - Budgets with calibration, playback and the margin check (sections
+       10.3, 5.3, 6.1, 8), steps 4 to 6
+     - Ninety minutes on eight cores give 43,200 core-seconds. Playback
+       takes 378 points × 200 samples × 3 (margined, two thirds, prior
+       art), or 226,800 transients. The smallest allowed margin-check set
+       (16 arc-corners, 2 points, 550 samples, 8 steps) takes 140,800, and
+       calibration at 200 samples on the four grid corners takes 102,400.
+       The 470,000 transients cost 47,000 to 94,000 core-seconds at 0.1 to
+       0.2 s each, before nominal tables, constraint searches, unseen
+       points and path Monte Carlo. The figures agree with our count, and
+       the 0.3 s of each mc_source call comes on top.
+     - The calibration sample count is stated. The earliest hold is played
+       first and only the failing samples are replayed at later ones. Each
+       sample's bisection starts from its neighbouring grid point, and the
+       budget is recomputed before step 4.
+     - Not built yet, listed on signoff/pending as imarga:review:4.

@@ -1,0 +1,134 @@
+# ==========================================================================
+# check.tcl  Unseen-point check of delay and slew tables
+# ==========================================================================
+
+namespace eval ::imarga::check {
+    # The specification's bound for delay and slew between grid points.
+    variable bound_pct 5.0
+    variable bound_ps  2.0
+
+    # Arcs of a flop with clear: Liberty table, timing deck table, related
+    # pin key and timing type.
+    variable flop_clear_arcs {
+        {cell_rise       cell_rise             clock rising_edge}
+        {cell_fall       cell_fall             clock rising_edge}
+        {rise_transition rise_transition       clock rising_edge}
+        {fall_transition fall_transition       clock rising_edge}
+        {cell_fall       clear_fall            clear clear}
+        {fall_transition clear_fall_transition clear clear}
+    }
+}
+
+# ==========================================================================
+# Measurement
+# ==========================================================================
+
+# Direct ngspice at the centre of every table cell. The centres of the
+# last row and column lie in the last interval of each axis.
+proc ::imarga::check::unseen_measure {context} {
+    set slews [::imarga::table::centres [::imarga::kit::slews $context]]
+    set loads [::imarga::table::centres [::imarga::kit::loads $context]]
+    return [::imarga::measure::timing $context $slews $loads]
+}
+
+# ==========================================================================
+# Comparison
+# ==========================================================================
+
+# An error passes when it is within the percentage or within the absolute
+# bound, whichever is larger. Times are in ns.
+proc ::imarga::check::within {table simulated} {
+    variable bound_pct
+    variable bound_ps
+    set error [expr {abs($table - $simulated)}]
+    set allowed [expr {max($bound_pct / 100.0 * abs($simulated), $bound_ps * 1e-3)}]
+    return [expr {$error <= $allowed}]
+}
+
+# Compares every point of every arc and returns rows of arc, slew, load,
+# table value, simulated value, error in percent and pass, and the worst
+# row by relative error among those that fail, or overall when none fails.
+proc ::imarga::check::compare {points} {
+    set worst {}
+    set worst_failed {}
+    set pass 1
+    set rows {}
+    foreach point $points {
+        lassign $point arc slew load table simulated
+        if {$simulated == 0} {
+            error "imarga: simulated value of $arc at ($slew, $load) is zero"
+        }
+        set percent [expr {100.0 * ($table - $simulated) / abs($simulated)}]
+        set ok [::imarga::check::within $table $simulated]
+        set row [list $arc $slew $load $table $simulated $percent $ok]
+        lappend rows $row
+        if {$worst eq "" || abs($percent) > abs([lindex $worst 5])} {
+            set worst $row
+        }
+        if {!$ok} {
+            set pass 0
+            if {$worst_failed eq "" || abs($percent) > abs([lindex $worst_failed 5])} {
+                set worst_failed $row
+            }
+        }
+    }
+    if {$rows eq ""} {
+        error "imarga: no unseen point to compare"
+    }
+    return [dict create rows $rows pass $pass worst $worst worst_failed $worst_failed]
+}
+
+proc ::imarga::check::unseen_points {context unseen library} {
+    variable flop_clear_arcs
+    set cell [dict get $context cell_data]
+    set name [dict get $context cell]
+    set slews [dict get $unseen slews]
+    set loads [dict get $unseen loads]
+    set points {}
+    foreach arc $flop_clear_arcs {
+        lassign $arc group key pin_key timing_type
+        set table [::imarga::libread::arc_table $library $name [dict get $cell output] \
+            [dict get $cell $pin_key] $timing_type $group]
+        set measured [dict get $unseen tables $key]
+        foreach slew $slews measured_row $measured {
+            foreach load $loads simulated $measured_row {
+                set value [::imarga::table::lookup2 [dict get $table index_1] \
+                    [dict get $table index_2] [dict get $table rows] $slew $load]
+                lappend points [list "[dict get $cell $pin_key]->[dict get $cell output] $group" \
+                    $slew $load $value $simulated]
+            }
+        }
+    }
+    return $points
+}
+
+proc ::imarga::check::unseen_report {context unseen liberty_path} {
+    variable bound_pct
+    variable bound_ps
+    if {![file exists $liberty_path]} {
+        ::imarga::fail $context "Liberty $liberty_path is missing"
+    }
+    set library [::imarga::libread::parse [::imarga::read_file $liberty_path] $liberty_path]
+    set result [::imarga::check::compare [::imarga::check::unseen_points $context $unseen $library]]
+    set lines [list "unseen points of [dict get $context cell] at [dict get $context corner]\
+        (bound ${bound_pct} % or ${bound_ps} ps, times in ns)"]
+    lappend lines [format "%-24s %8s %8s %10s %10s %8s %s" arc slew load table ngspice error result]
+    set last_slew [lindex [dict get $unseen slews] end]
+    set last_load [lindex [dict get $unseen loads] end]
+    set worst_last {}
+    foreach row [dict get $result rows] {
+        lassign $row arc slew load table simulated percent ok
+        lappend lines [format "%-24s %8s %8s %10.5f %10.5f %7.2f%% %s" $arc $slew $load \
+            $table $simulated $percent [expr {$ok ? "pass" : "MISS"}]]
+        if {($slew == $last_slew || $load == $last_load)
+            && ($worst_last eq "" || abs($percent) > abs([lindex $worst_last 5]))} {
+            set worst_last $row
+        }
+    }
+    set worst [dict get $result worst]
+    lappend lines [format "worst: %s at (%s, %s) %.2f %%" {*}[lrange $worst 0 2] [lindex $worst 5]]
+    lappend lines [format "worst in the last interval: %s at (%s, %s) %.2f %%" \
+        {*}[lrange $worst_last 0 2] [lindex $worst_last 5]]
+    lappend lines "points: [llength [dict get $result rows]], result: [expr {[dict get $result pass] ? "pass" : "MISS"}]"
+    return [dict create pass [dict get $result pass] text [join $lines \n] worst $worst]
+}

@@ -1,0 +1,242 @@
+# ==========================================================================
+# measure.tcl  Timing, power, capacitance and leakage stages
+# ==========================================================================
+
+namespace eval ::imarga::measure {
+    # Share of vdd that a checked state may stray from its rail.
+    variable state_tolerance 0.1
+}
+
+proc ::imarga::measure::run_folder {context} {
+    return [file join $::imarga::root build run [dict get $context kit] \
+        [dict get $context corner] [dict get $context cell] [dict get $context stage]]
+}
+
+proc ::imarga::measure::header {context} {
+    return [::imarga::header::read [::imarga::expand_path [dict get $context kit_data header]]]
+}
+
+# ==========================================================================
+# Timing deck
+# ==========================================================================
+
+# Values common to every deck of a cell at a corner.
+proc ::imarga::measure::deck_values {context header} {
+    set cell [dict get $context cell_data]
+    set netlist [::imarga::kit::netlist $context]
+    set ports [::imarga::netlist::ports $netlist [dict get $context cell]]
+    return [dict create \
+        cell           [dict get $context cell] \
+        corner         [dict get $context corner] \
+        model_library  [::imarga::kit::model_library $context] \
+        section        [dict get $context section] \
+        netlist        $netlist \
+        temp           [dict get $context temp] \
+        vdd            [dict get $context vdd] \
+        supply_sources [::imarga::deck::supply_sources $context] \
+        ports          $ports]
+}
+
+# The timing deck of a flop with a clear, at the given slews (time unit)
+# and loads (capacitance unit).
+proc ::imarga::measure::timing_deck {context header slews loads} {
+    set cell [dict get $context cell_data]
+    set units [::imarga::header::units $header]
+    set values [::imarga::measure::deck_values $context $header]
+    dict set values clock  [dict get $cell clock]
+    dict set values data   [dict get $cell data]
+    dict set values clear  [dict get $cell clear]
+    dict set values output [dict get $cell output]
+    dict set values input_threshold       [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
+    dict set values output_threshold_rise [expr {[dict get $header output_threshold_pct_rise] / 100.0}]
+    dict set values output_threshold_fall [expr {[dict get $header output_threshold_pct_fall] / 100.0}]
+    dict set values slew_lower_rise       [expr {[dict get $header slew_lower_threshold_pct_rise] / 100.0}]
+    dict set values slew_upper_rise       [expr {[dict get $header slew_upper_threshold_pct_rise] / 100.0}]
+    dict set values slew_lower_fall       [expr {[dict get $header slew_lower_threshold_pct_fall] / 100.0}]
+    dict set values slew_upper_fall       [expr {[dict get $header slew_upper_threshold_pct_fall] / 100.0}]
+    dict set values ramp_per_slew         [::imarga::header::ramp_per_slew $header]
+    dict set values settle                [dict get $context corner_data settle]
+    dict set values max_step              [dict get $context kit_data max_step]
+    dict set values print_step            [dict get $context kit_data print_step]
+    dict set values slews [join [lmap slew $slews {
+        ::imarga::format_number [expr {$slew * [dict get $units time]}]}]]
+    dict set values loads [join [lmap load $loads {
+        ::imarga::format_number [expr {$load * [dict get $units capacitance]}]}]]
+    return [::imarga::deck::expand [::imarga::deck::template [dict get $cell template]] $values]
+}
+
+# ==========================================================================
+# Timing stage
+# ==========================================================================
+
+# Runs the timing deck over a grid and returns tables in library units,
+# indexed [slew][load]. Every point's states are checked first.
+proc ::imarga::measure::timing {context slews loads} {
+    set header [::imarga::measure::header $context]
+    set units [::imarga::header::units $header]
+    set deck [::imarga::measure::timing_deck $context $header $slews $loads]
+    set results [::imarga::ngspice::run $context [::imarga::measure::run_folder $context] $deck]
+    set derate [dict get $header slew_derate_from_library]
+    set vdd [dict get $context vdd]
+    set time [dict get $units time]
+    set energy [dict get $units energy]
+    set capacitance [dict get $units capacitance]
+
+    set tables {}
+    set si_slews [lmap slew $slews {::imarga::format_number [expr {$slew * $time}]}]
+    set si_loads [lmap load $loads {::imarga::format_number [expr {$load * $capacitance}]}]
+    foreach slew $slews si_slew $si_slews {
+        set rows {}
+        foreach load $loads si_load $si_loads {
+            set point "$si_slew $si_load"
+            set get [list ::imarga::ngspice::value $context $results $point]
+            ::imarga::measure::check_states $context $point $vdd [dict get $results points $point]
+
+            # delays and slews
+            dict lappend rows cell_rise  [expr {[{*}$get cell_rise] / $time}]
+            dict lappend rows cell_fall  [expr {[{*}$get cell_fall] / $time}]
+            dict lappend rows rise_transition [expr {[{*}$get rise_tran] / $derate / $time}]
+            dict lappend rows fall_transition [expr {[{*}$get fall_tran] / $derate / $time}]
+            dict lappend rows clear_fall [expr {[{*}$get clear_fall] / $time}]
+            dict lappend rows clear_fall_transition [expr {[{*}$get clear_tran] / $derate / $time}]
+
+            # energies of the output events
+            set load_energy [expr {$si_load * $vdd * $vdd}]
+            dict lappend rows energy_clock_q_rise [expr {([::imarga::measure::event_energy $context $results $point 3 $vdd] - $load_energy) / $energy}]
+            dict lappend rows energy_clock_q_fall [expr {[::imarga::measure::event_energy $context $results $point 6 $vdd] / $energy}]
+            dict lappend rows energy_clear_q_fall [expr {[::imarga::measure::event_energy $context $results $point 13 $vdd] / $energy}]
+
+            # input pins, with the output steady
+            dict lappend rows energy_clock_rise [expr {[::imarga::measure::event_energy $context $results $point 8 $vdd] / $energy}]
+            dict lappend rows energy_clock_fall [expr {[::imarga::measure::event_energy $context $results $point 9 $vdd] / $energy}]
+            dict lappend rows energy_data_rise  [expr {[::imarga::measure::event_energy $context $results $point 2 $vdd] / $energy}]
+            dict lappend rows energy_data_fall  [expr {[::imarga::measure::event_energy $context $results $point 5 $vdd] / $energy}]
+            dict lappend rows energy_clear_rise [expr {[::imarga::measure::event_energy $context $results $point 1 $vdd] / $energy}]
+            foreach {name sign} {qi_clock_rise -1 qi_clock_fall 1 qi_data_rise -1 qi_data_fall 1
+                                 qi_clear_rise -1 qi_clear_fall 1} {
+                set charge [expr {$sign * [{*}$get $name]}]
+                if {$charge <= 0} {
+                    ::imarga::fail $context "$name at point $point has the wrong sign ($charge C)"
+                }
+                dict lappend rows capacitance_[string range $name 3 end] [expr {$charge / $vdd / $capacitance}]
+            }
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+    }
+    return [dict create slews $slews loads $loads tables $tables]
+}
+
+# Supply energy of the period that starts at event k, less the leakage over
+# the period. Leakage is the mean of the quiet currents before this event
+# and before the next.
+proc ::imarga::measure::event_energy {context results point k vdd} {
+    set get [list ::imarga::ngspice::value $context $results $point]
+    set next [expr {$k + 1}]
+    set per [{*}$get per]
+    set charge [expr {-[{*}$get qs_t$k]}]
+    set leakage [expr {-([{*}$get il_t$k] + [{*}$get il_t$next]) / 2.0}]
+    return [expr {$vdd * ($charge - $leakage * $per)}]
+}
+
+# Known states before and after the events: Q low after reset and before
+# each rising capture, high before each falling capture and before the
+# clear, low at the end. A state off its rail voids the point.
+proc ::imarga::measure::check_states {context point vdd values} {
+    variable state_tolerance
+    set expected {q_t1 0 q_t3 0 q_t4 1 q_t6 1 q_t7 0 q_t8 0 q_t9 0 q_t13 1 q_t14 0}
+    dict for {name level} $expected {
+        if {![dict exists $values $name]} {
+            ::imarga::fail $context "no state $name at point $point"
+        }
+        set value [dict get $values $name]
+        set target [expr {$level * $vdd}]
+        if {abs($value - $target) > $state_tolerance * $vdd} {
+            ::imarga::fail $context "state $name at point $point is $value V, expected $target V"
+        }
+    }
+}
+
+# ==========================================================================
+# Leakage stage
+# ==========================================================================
+
+# One operating point holds a copy of the cell per state, each with its own
+# supply, inputs and nodesets on the storage nodes.
+proc ::imarga::measure::leakage_deck {context header} {
+    set cell [dict get $context cell_data]
+    set vdd [dict get $context vdd]
+    set values [::imarga::measure::deck_values $context $header]
+    set ports [dict get $values ports]
+    set supplies [dict get $context kit_data supplies]
+    set lines {}
+    set echoes {}
+    set index 0
+    foreach state [dict get $cell leakage_states] {
+        incr index
+        set nets {}
+        foreach port $ports {
+            if {[dict exists $supplies $port]} {
+                if {[dict get $supplies $port] eq "vdd"} {
+                    lappend nets supply_$index
+                } else {
+                    lappend nets 0
+                }
+            } elseif {$port eq [dict get $cell output]} {
+                lappend nets s${index}_$port
+            } elseif {[dict exists $state $port]} {
+                lappend nets s${index}_$port
+                lappend lines "v${index}_$port s${index}_$port 0 [expr {[dict get $state $port] * $vdd}]"
+            } else {
+                ::imarga::fail $context "leakage state $index sets no level on $port"
+            }
+        }
+        lappend lines "vsupply_$index supply_$index 0 $vdd"
+        lappend lines "x$index $nets [dict get $context cell]"
+        set nodesets {}
+        dict for {node level} [dict get $cell storage] {
+            set q [dict get $state Q]
+            set bit [expr {[string index $level 0] eq "!" ? !$q : $q}]
+            lappend nodesets "v(x$index.$node)=[expr {$bit * $vdd}]"
+        }
+        lappend nodesets "v(s${index}_[dict get $cell output])=[expr {[dict get $state Q] * $vdd}]"
+        lappend lines ".nodeset [join $nodesets { }]"
+        lappend echoes "echo \"point $index\"" \
+            "let i_$index = -i(vsupply_$index)" \
+            "echo \"supply_current = \$&i_$index\"" \
+            "let q_$index = v(s${index}_[dict get $cell output])" \
+            "echo \"q = \$&q_$index\""
+    }
+    dict unset values ports
+    dict unset values supply_sources
+    dict set values states [join $lines \n]
+    dict set values report [join $echoes \n]
+    return [::imarga::deck::expand [::imarga::deck::template leakage] $values]
+}
+
+# Leakage power per state, in the library's unit, with each state's
+# output checked against its rail.
+proc ::imarga::measure::leakage {context} {
+    variable state_tolerance
+    set header [::imarga::measure::header $context]
+    set units [::imarga::header::units $header]
+    set vdd [dict get $context vdd]
+    set deck [::imarga::measure::leakage_deck $context $header]
+    set results [::imarga::ngspice::run $context [::imarga::measure::run_folder $context] $deck]
+    set powers {}
+    set index 0
+    foreach state [dict get $context cell_data leakage_states] {
+        incr index
+        set q [::imarga::ngspice::value $context $results $index q]
+        if {abs($q - [dict get $state Q] * $vdd) > $state_tolerance * $vdd} {
+            ::imarga::fail $context "leakage state $index ($state) settled with Q at $q V"
+        }
+        set current [::imarga::ngspice::value $context $results $index supply_current]
+        if {$current <= 0} {
+            ::imarga::fail $context "leakage state $index draws no supply current ($current A)"
+        }
+        lappend powers [list $state [expr {$current * $vdd / [dict get $units power]}]]
+    }
+    return [dict create states $powers]
+}

@@ -1,0 +1,10 @@
+# ==========================================================================
+# pkgIndex.tcl  Package index of imarga
+# ==========================================================================
+
+package ifneeded imarga 0.1 [list apply {{dir} {
+    foreach file {util kit header netlist deck ngspice table measure liberty libread check pending} {
+        source [file join $dir $file.tcl]
+    }
+    package provide imarga 0.1
+}} $dir]
