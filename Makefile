@@ -7,35 +7,44 @@ SHELL       := /bin/bash
 MAKEFLAGS   += -j$(shell nproc) --no-print-directory
 IMARGA      := bin/imarga
 
-# CI sample and full run
-KIT_sky130A      := sky130A
+# Cells and corners built so far
 CELLS_sky130A    := sky130_fd_sc_hd__dfrtp_4
 CORNERS_sky130A  := tt_025C_1v80 ss_150C_1v40
 CONFIG_sky130A   := signoff/ci_sky130.toml
+SECOND_sky130A   := tt_025C_1v80
 
-run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
-liberty  = build/liberty/$(1)/$(2)/imarga_$(1)_$(2).lib
-unseen   = build/reports/$(1)/$(2)/$(3)/unseen.txt
+run      = build/run/sky130A/$(1)/$(2)/$(3)/results.tcl
+liberty  = build/liberty/sky130A/$(1)/imarga_sky130A_$(1).lib
+reports  = build/reports/sky130A/$(1)
 
-LIBERTIES := $(foreach c,$(CORNERS_sky130A),$(call liberty,sky130A,$(c)))
-UNSEEN    := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call unseen,sky130A,$(c),$(x))))
+LIBERTIES := $(foreach c,$(CORNERS_sky130A),$(call liberty,$(c)))
+UNSEEN    := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen.pass))
+SECOND    := $(foreach c,$(SECOND_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/second.pass))
+PATHS     := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/path.pass)
+MAPPING   := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/mapping.pass)
 
-.PHONY: library test unit netlists check-unseen check-path check-mapping signoff pending bench clean
+.PHONY: library test tools unit netlists checks check-unseen check-second check-path check-mapping signoff pending report clean
 .DELETE_ON_ERROR:
 
-library: $(LIBERTIES) check-unseen check-path check-mapping
+# ==========================================================================
+# The two commands of the README
+# ==========================================================================
+
+library: tools $(LIBERTIES) checks
 
 test: tools
 	$(MAKE) unit
-	$(MAKE) library
-	$(MAKE) signoff
+	$(MAKE) checks signoff
+	$(MAKE) report
 	$(MAKE) pending
 
 tools:
-	@tests/tools.sh
+	@bash tests/tools.sh
 
 unit:
 	tclsh tests/all.tcl
+
+checks: check-unseen check-second check-path check-mapping
 
 # ==========================================================================
 # Netlists
@@ -52,31 +61,43 @@ netlists: $(foreach x,$(CELLS_sky130A),build/extracted/$(x).spice)
 # ==========================================================================
 
 define stage_rules
-$(call run,sky130A,$(1),$(2),timing): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp
+$(call run,$(1),$(2),timing): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp
 	$(IMARGA) stage timing sky130A $(1) $(2)
-$(call run,sky130A,$(1),$(2),leakage): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/leakage.sp
+$(call run,$(1),$(2),leakage): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/leakage.sp
 	$(IMARGA) stage leakage sky130A $(1) $(2)
-$(call run,sky130A,$(1),$(2),unseen): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp
+$(call run,$(1),$(2),unseen): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp
 	$(IMARGA) stage unseen sky130A $(1) $(2)
-$(call unseen,sky130A,$(1),$(2)): $(call run,sky130A,$(1),$(2),unseen) $(call liberty,sky130A,$(1))
+$(call reports,$(1))/$(2)/unseen.pass: $(call run,$(1),$(2),unseen) $(call liberty,$(1))
 	$(IMARGA) check unseen sky130A $(1) $(2)
+$(call reports,$(1))/$(2)/second.pass: $(call liberty,$(1)) decks/capacitance_ac.sp decks/leakage_transient.sp
+	$(IMARGA) check second sky130A $(1) $(2)
 endef
 $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(eval $(call stage_rules,$(c),$(x)))))
 
-define liberty_rule
-$(call liberty,sky130A,$(1)): $(foreach x,$(CELLS_sky130A),$(call run,sky130A,$(1),$(x),timing) $(call run,sky130A,$(1),$(x),leakage)) tcl/imarga/liberty.tcl
+define corner_rules
+$(call liberty,$(1)): $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage)) tcl/imarga/liberty.tcl
 	$(IMARGA) liberty sky130A $(1) $(CELLS_sky130A)
+$(call reports,$(1))/path.pass: $(call liberty,$(1)) decks/flop_path.sp tests/paths/flop_to_flop.v tests/paths/flop_to_flop.tcl
+	$(IMARGA) check path sky130A $(1)
+$(call reports,$(1))/mapping.pass: $(call liberty,$(1)) tests/cases/small_design.v
+	$(IMARGA) check mapping sky130A $(1)
 endef
-$(foreach c,$(CORNERS_sky130A),$(eval $(call liberty_rule,$(c))))
+$(foreach c,$(CORNERS_sky130A),$(eval $(call corner_rules,$(c))))
 
 # ==========================================================================
 # Checks
 # ==========================================================================
 
 check-unseen: $(UNSEEN)
+check-second: $(SECOND)
+check-path:   $(PATHS)
+check-mapping: $(MAPPING)
 
 signoff: $(LIBERTIES)
-	signoff run $(CONFIG_sky130A) -j $(shell nproc)
+	signoff run $(CONFIG_sky130A) -j 2
+
+report: checks signoff
+	$(IMARGA) report accuracy sky130A $(CORNERS_sky130A)
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending

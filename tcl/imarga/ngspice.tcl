@@ -29,6 +29,9 @@ proc ::imarga::ngspice::run {context folder deck {init {}}} {
     set deck_path [file join $folder deck.sp]
     set log_path [file join $folder ngspice.log]
     ::imarga::write_atomic $deck_path $deck
+    if {[dict exists $context kit_data spiceinit]} {
+        set init [concat [dict get $context kit_data spiceinit] $init]
+    }
     ::imarga::write_atomic [file join $folder .spiceinit] \
         [join [concat [list "set num_threads=1"] $init] \n]\n
     if {[auto_execok ngspice] eq ""} {

@@ -1,0 +1,34 @@
+* input capacitance by small signal, {cell} at {corner}
+* ==========================================================================
+* The data pin is biased at each level and driven by a 1 V AC source with
+* the clock low and the clear released. The charge over the swing is the
+* integral of these capacitances.
+* ==========================================================================
+
+.lib {model_library} {section}
+.include {netlist}
+.temp {temp}
+.option abstol=1e-15
+
+* supplies
+{supply_sources}
+
+vclk {clock} 0 0
+vrst {clear} 0 {vdd}
+vd   {data}  0 dc 0 ac 1
+
+xdut {ports} {cell}
+
+.control
+let frequency = {frequency}
+foreach bias {biases}
+  alter vd dc = $bias
+  ac lin 1 $&frequency $&frequency
+  let capacitance = -imag(i(vd)) / (2 * pi * frequency)
+  echo "point $bias"
+  echo "capacitance = $&capacitance"
+  destroy all
+end
+echo "done = 1"
+.endc
+.end

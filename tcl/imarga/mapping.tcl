@@ -1,0 +1,362 @@
+# ==========================================================================
+# mapping.tcl  Flop and latch mapping with Yosys
+# ==========================================================================
+
+namespace eval ::imarga::mapping {
+    variable design [file join $::imarga::root tests cases small_design.v]
+    variable top    small_design
+
+    # Yosys internal cells that hold state
+    variable sequential_types {
+        {$_DFF*} {$_SDFF*} {$_ALDFF*} {$_DLATCH*} {$_SR_*} {$_FF_}
+        {$dff} {$dffe} {$adff} {$adffe} {$aldff} {$aldffe} {$sdff} {$sdffe}
+        {$sdffce} {$dffsr} {$dffsre} {$dlatch} {$adlatch} {$dlatchsr} {$sr}
+        {$ff} {$mem*}
+    }
+
+    # Liberty groups of a sequential cell
+    variable state_groups {ff latch ff_bank latch_bank statetable}
+
+    variable legalize_error {ERROR: FF .* \(type (\$[^)\s]+)\) cannot be legalized: ([^\n]*)}
+}
+
+# ==========================================================================
+# Yosys sessions
+# ==========================================================================
+
+# One script and one log per session, both kept in the folder. The exit
+# status and the log are returned unjudged, since a refused legalisation
+# is an answer of the mapping session and not a fault.
+proc ::imarga::mapping::yosys {folder name script} {
+    if {[auto_execok yosys] eq ""} {
+        error "imarga: yosys is not on PATH"
+    }
+    set script_path [file join $folder $name.ys]
+    set log_path    [file join $folder $name.log]
+    file delete -force $log_path
+    ::imarga::write_atomic $script_path [join $script \n]\n
+
+    set here [pwd]
+    set start [clock milliseconds]
+    cd $folder
+    try {
+        set status [catch {exec yosys -q -l $name.log -s $name.ys >& $name.out}]
+    } finally {
+        cd $here
+    }
+    set milliseconds [expr {[clock milliseconds] - $start}]
+
+    if {![file exists $log_path]} {
+        error "imarga: yosys wrote no log for $script_path (exit status $status)"
+    }
+    set log [::imarga::read_file $log_path]
+    set first_error ""
+    regexp -line {^(?:\S+: )?ERROR:.*$} $log first_error
+    return [dict create status $status log $log error $first_error \
+        log_path $log_path milliseconds $milliseconds]
+}
+
+proc ::imarga::mapping::stopped {session what} {
+    set reason [dict get $session error]
+    if {$reason eq ""} {
+        set reason "exit status [dict get $session status] with no error line"
+    }
+    error "imarga: yosys $what failed: $reason (log [dict get $session log_path])"
+}
+
+# Yosys splits script lines at white space and has no quoting for paths.
+proc ::imarga::mapping::script_path {path} {
+    set path [file normalize $path]
+    if {[regexp {[\s"'\\;#]} $path]} {
+        error "imarga: path '$path' cannot be named in a yosys script"
+    }
+    return $path
+}
+
+# ==========================================================================
+# Parsers
+# ==========================================================================
+
+# The dfflegalize call that dfflibmap -info prints, as its options and
+# its selection.
+proc ::imarga::mapping::legalize_command {text} {
+    if {![regexp -line {^dfflegalize command line: dfflegalize(.*)$} $text -> arguments]} {
+        error "imarga: dfflibmap -info printed no dfflegalize command line"
+    }
+    set arguments [regexp -all -inline {\S+} $arguments]
+    set options {}
+    set selection {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set argument [lindex $arguments $index]
+        switch -glob -- $argument {
+            -cell {
+                lappend options {*}[lrange $arguments $index $index+2]
+                incr index 2
+            }
+            -mince - -minsrst {
+                lappend options {*}[lrange $arguments $index $index+1]
+                incr index
+            }
+            -* {
+                error "imarga: unknown dfflegalize option '$argument' from dfflibmap -info"
+            }
+            default {
+                lappend selection $argument
+            }
+        }
+    }
+    if {$selection eq ""} {
+        error "imarga: the dfflegalize command line from dfflibmap -info has no selection"
+    }
+    return [dict create options $options selection $selection]
+}
+
+# Cell counts of the design section of 'stat -json'. Every line of the
+# count list must read as a name and a whole number, and the counts must
+# add up to the section's cell total.
+proc ::imarga::mapping::statistics {text {source statistics}} {
+    set start [string first {"design":} $text]
+    if {$start < 0} {
+        error "imarga: $source has no design section"
+    }
+    set section [string range $text $start end]
+    if {![regexp {"num_cells":\s*(\d+)\s*,} $section -> total]} {
+        error "imarga: $source has no num_cells in its design section"
+    }
+    if {![regexp {"num_cells_by_type":\s*\{([^\}]*)\}} $section -> block]} {
+        error "imarga: $source has no num_cells_by_type in its design section"
+    }
+
+    set counts {}
+    set lines [lmap line [split $block \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set line
+    }]
+    foreach line $lines {
+        if {![regexp {^"((?:[^"\\]|\\.)+)":\s*(\d+),?$} $line -> name count]} {
+            error "imarga: $source: cannot read cell count line '$line'"
+        }
+        set name [string map {\\\\ \\ \\\" \"} $name]
+        if {[dict exists $counts $name]} {
+            error "imarga: $source counts cell type $name twice"
+        }
+        dict set counts $name [scan $count %d]
+    }
+
+    set sum [tcl::mathop::+ 0 {*}[dict values $counts]]
+    if {$sum != $total} {
+        error "imarga: $source: cell counts add up to $sum, not num_cells $total"
+    }
+    return $counts
+}
+
+# Name of the library and, for each cell, whether it holds state.
+proc ::imarga::mapping::library_cells {liberty_path} {
+    variable state_groups
+    if {![file exists $liberty_path]} {
+        error "imarga: Liberty $liberty_path is missing"
+    }
+    set library [::imarga::libread::parse [::imarga::read_file $liberty_path] $liberty_path]
+    if {[dict get $library type] ne "library"} {
+        error "imarga: $liberty_path does not hold a library group"
+    }
+    set cells {}
+    foreach cell [::imarga::libread::children $library cell] {
+        set sequential 0
+        foreach child [dict get $cell groups] {
+            if {[dict get $child type] in $state_groups} {
+                set sequential 1
+            }
+        }
+        dict set cells [dict get $cell name] $sequential
+    }
+    if {$cells eq ""} {
+        error "imarga: $liberty_path has no cell"
+    }
+    return [dict create name [dict get $library name] cells $cells]
+}
+
+proc ::imarga::mapping::is_sequential {type} {
+    variable sequential_types
+    foreach pattern $sequential_types {
+        if {[string match $pattern $type]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Library cells, state left in Yosys cells and Yosys gates. A cell of any
+# other kind, such as an unflattened $paramod module, stops the check.
+proc ::imarga::mapping::classify {counts cells} {
+    set mapped {}
+    set flops 0
+    set unmapped {}
+    set gates {}
+    dict for {type count} $counts {
+        if {[dict exists $cells $type]} {
+            dict set mapped $type $count
+            if {[dict get $cells $type]} {
+                incr flops $count
+            }
+        } elseif {[::imarga::mapping::is_sequential $type]} {
+            dict set unmapped $type $count
+        } elseif {[regexp {^\$(_[A-Z0-9_]+_|[a-z][a-z0-9_]*)$} $type]} {
+            dict set gates $type $count
+        } else {
+            error "imarga: cell type $type is neither a library cell nor a Yosys cell"
+        }
+    }
+    return [dict create mapped $mapped flops $flops unmapped $unmapped \
+        unmapped_count [tcl::mathop::+ 0 {*}[dict values $unmapped]] gates $gates]
+}
+
+# ==========================================================================
+# Mapping run
+# ==========================================================================
+
+# dfflibmap stops Yosys on the first flop it cannot legalise, so the
+# mapping runs as its two halves, dfflegalize and dfflibmap -map-only.
+# Each type that dfflegalize refuses is taken out of its selection and the
+# session repeated, and the cells of that type are left unmapped.
+proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
+    variable legalize_error
+    set library [::imarga::mapping::library_cells $liberty_path]
+    if {![file exists $verilog_path]} {
+        error "imarga: design $verilog_path is missing"
+    }
+    set liberty [::imarga::mapping::script_path $liberty_path]
+    set verilog [::imarga::mapping::script_path $verilog_path]
+    file mkdir $folder
+    file delete -force {*}[glob -nocomplain -directory $folder map*.ys map*.log map*.out]
+    set sessions {}
+
+    # Synthesis
+    file delete -force [file join $folder legalize.txt]
+    set session [::imarga::mapping::yosys $folder synth [list \
+        "read_liberty -lib $liberty" \
+        "read_verilog $verilog" \
+        "synth -top $top" \
+        "write_rtlil synth.il" \
+        "tee -q -o legalize.txt dfflibmap -info -liberty $liberty"]]
+    lappend sessions $session
+    if {[dict get $session status] || [dict get $session error] ne ""} {
+        ::imarga::mapping::stopped $session "synthesis of $verilog_path"
+    }
+    set legalize [::imarga::mapping::legalize_command \
+        [::imarga::read_file [file join $folder legalize.txt]]]
+
+    # Mapping
+    set refused {}
+    set statistics_path [file join $folder statistics.json]
+    for {set attempt 1} {1} {incr attempt} {
+        set script [list \
+            "read_liberty -lib $liberty" \
+            "read_rtlil synth.il" \
+            "select -set legal [join [dict get $legalize selection]]"]
+        foreach type [dict keys $refused] {
+            lappend script "select -set legal @legal t:$type %d"
+        }
+        lappend script \
+            "dfflegalize [join [dict get $legalize options]] @legal" \
+            "dfflibmap -map-only -liberty $liberty" \
+            "opt" \
+            "tee -q -o statistics.json stat -json -top $top"
+        file delete -force $statistics_path
+        set session [::imarga::mapping::yosys $folder map$attempt $script]
+        lappend sessions $session
+        if {![dict get $session status] && [dict get $session error] eq ""} {
+            break
+        }
+        if {![regexp $legalize_error [dict get $session error] -> type reason]
+            || [dict exists $refused $type]} {
+            ::imarga::mapping::stopped $session "mapping onto $liberty_path"
+        }
+        dict set refused $type $reason
+    }
+
+    # Counts
+    if {![file exists $statistics_path]} {
+        error "imarga: yosys wrote no statistics to $statistics_path"
+    }
+    set counts [::imarga::mapping::statistics [::imarga::read_file $statistics_path] $statistics_path]
+    set result [::imarga::mapping::classify $counts [dict get $library cells]]
+    set milliseconds [tcl::mathop::+ {*}[lmap session $sessions {dict get $session milliseconds}]]
+    return [dict merge $result [dict create \
+        library  [dict get $library name] \
+        liberty  $liberty_path \
+        design   $verilog_path \
+        top      $top \
+        refused  $refused \
+        sessions [llength $sessions] \
+        seconds  [expr {$milliseconds / 1000.0}]]]
+}
+
+# ==========================================================================
+# Decision and report
+# ==========================================================================
+
+proc ::imarga::mapping::shown {path} {
+    set root $::imarga::root/
+    set path [file normalize $path]
+    if {[string first $root $path] == 0} {
+        return [string range $path [string length $root] end]
+    }
+    return $path
+}
+
+proc ::imarga::mapping::count_lines {label counts {notes {}}} {
+    if {$counts eq ""} {
+        return [list [format "%-12s %s" $label none]]
+    }
+    set lines {}
+    dict for {type count} $counts {
+        set line [format "%-12s %-32s %6d" $label $type $count]
+        if {[dict exists $notes $type]} {
+            append line "  [dict get $notes $type]"
+        }
+        lappend lines $line
+        set label ""
+    }
+    return $lines
+}
+
+proc ::imarga::mapping::report {result} {
+    set flops    [dict get $result flops]
+    set unmapped [dict get $result unmapped_count]
+    set pass [expr {$flops > 0 && $unmapped == 0}]
+
+    set lines [list "mapping of [::imarga::mapping::shown [dict get $result design]]\
+        (top [dict get $result top]) onto [dict get $result library]"]
+    lappend lines [format "%-12s %s" liberty [::imarga::mapping::shown [dict get $result liberty]]]
+    lappend lines {*}[::imarga::mapping::count_lines mapped [dict get $result mapped]]
+    lappend lines {*}[::imarga::mapping::count_lines unmapped [dict get $result unmapped] \
+        [dict get $result refused]]
+    lappend lines {*}[::imarga::mapping::count_lines "gates left" [dict get $result gates]]
+    lappend lines [format "%-12s %d sessions, %.2f s" yosys \
+        [dict get $result sessions] [dict get $result seconds]]
+
+    if {$pass} {
+        lappend lines "result: pass"
+    } else {
+        set reasons {}
+        if {$flops == 0} {
+            lappend reasons "no library flop or latch mapped"
+        }
+        if {$unmapped > 0} {
+            lappend reasons "$unmapped sequential [expr {$unmapped == 1 ? "cell" : "cells"}] unmapped"
+        }
+        lappend lines "result: FAIL ([join $reasons " and "])"
+    }
+    return [dict create pass $pass text [join $lines \n]]
+}
+
+proc ::imarga::mapping::check {liberty_path} {
+    variable design
+    variable top
+    set library [file rootname [file tail $liberty_path]]
+    set folder [file join $::imarga::root build mapping $library]
+    return [::imarga::mapping::report \
+        [::imarga::mapping::run $liberty_path $design $top $folder]]
+}

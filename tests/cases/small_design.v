@@ -1,0 +1,44 @@
+// ==========================================================================
+// small_design.v  Shift register, counter and output stage
+// ==========================================================================
+
+module small_design (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       serial_in,
+    output wire [3:0] shift,
+    output wire [3:0] count,
+    output reg        flag
+);
+
+    reg [3:0] shift_q;
+    reg [3:0] count_q;
+
+    // Shift register
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            shift_q <= 4'b0000;
+        else
+            shift_q <= {shift_q[2:0], serial_in};
+    end
+
+    // Counter
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count_q <= 4'd0;
+        else
+            count_q <= count_q + 4'd1;
+    end
+
+    // Output stage
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            flag <= 1'b0;
+        else
+            flag <= shift_q[3] ^ count_q[3];
+    end
+
+    assign shift = shift_q;
+    assign count = count_q;
+
+endmodule
