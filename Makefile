@@ -97,7 +97,7 @@ signoff: $(LIBERTIES)
 	signoff run $(CONFIG_sky130A) -j 2
 
 report: checks signoff
-	$(IMARGA) report accuracy sky130A $(CORNERS_sky130A)
+	$(IMARGA) report accuracy sky130A $(CONFIG_sky130A) $(CORNERS_sky130A)
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending
