@@ -46,8 +46,8 @@ proc ::imarga::kit::source_variable {path variable} {
 # A context is the dictionary that every stage receives: the kit, the
 # corner's values and the cell, checked once here.
 proc ::imarga::kit::context {kit_name corner_name cell_name stage} {
-    set kit [::imarga::kit::load $kit_name]
     set context [dict create kit $kit_name corner $corner_name cell $cell_name stage $stage]
+    set kit [::imarga::within_job $context {::imarga::kit::load $kit_name}]
     if {![dict exists $kit corners $corner_name]} {
         ::imarga::fail $context "unknown corner '$corner_name' of kit $kit_name\
             (known: [dict keys [dict get $kit corners]])"
@@ -55,7 +55,7 @@ proc ::imarga::kit::context {kit_name corner_name cell_name stage} {
     if {$cell_name ni [dict get $kit cells]} {
         ::imarga::fail $context "cell '$cell_name' is not a cell of kit $kit_name"
     }
-    set cell [::imarga::kit::load_cell $cell_name]
+    set cell [::imarga::within_job $context {::imarga::kit::load_cell $cell_name}]
     if {[dict get $cell kit] ne $kit_name} {
         ::imarga::fail $context "cells/$cell_name.tcl names kit [dict get $cell kit]"
     }

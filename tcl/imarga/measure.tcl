@@ -13,7 +13,9 @@ proc ::imarga::measure::run_folder {context} {
 }
 
 proc ::imarga::measure::header {context} {
-    return [::imarga::header::read [::imarga::expand_path [dict get $context kit_data header]]]
+    return [::imarga::within_job $context {
+        ::imarga::header::read [::imarga::expand_path [dict get $context kit_data header]]
+    }]
 }
 
 # ==========================================================================
@@ -62,7 +64,9 @@ proc ::imarga::measure::timing_deck {context header slews loads} {
         ::imarga::format_number [expr {$slew * [dict get $units time]}]}]]
     dict set values loads [join [lmap load $loads {
         ::imarga::format_number [expr {$load * [dict get $units capacitance]}]}]]
-    return [::imarga::deck::expand [::imarga::deck::template [dict get $cell template]] $values]
+    return [::imarga::within_job $context {
+        ::imarga::deck::expand [::imarga::deck::template [dict get $cell template]] $values
+    }]
 }
 
 # ==========================================================================

@@ -19,6 +19,18 @@ proc ::imarga::fail {context message} {
     return -code error -errorcode {IMARGA} "imarga: $where: $message"
 }
 
+# Runs a script and names the job in any error it raises that does not
+# name it already.
+proc ::imarga::within_job {context script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        if {[dict get $options -errorcode] eq "IMARGA"} {
+            return -options $options $result
+        }
+        ::imarga::fail $context [regsub {^imarga: } $result ""]
+    }
+    return $result
+}
+
 # ==========================================================================
 # Files
 # ==========================================================================
@@ -34,11 +46,16 @@ proc ::imarga::read_file {path} {
 # half-written file or overwrites an earlier good one.
 proc ::imarga::write_atomic {path text} {
     file mkdir [file dirname $path]
-    set temporary $path.partial
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    set temporary $path.[pid].partial
+    try {
+        set channel [open $temporary w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $path
+    } on error {message options} {
+        file delete $temporary
+        return -options $options $message
+    }
 }
 
 proc ::imarga::expand_path {path {values {}}} {
