@@ -96,7 +96,8 @@ check-mapping: $(MAPPING)
 signoff: $(LIBERTIES)
 	signoff run $(CONFIG_sky130A) -j 2
 
-report: checks signoff
+# Run after checks and signoff, which make test orders.
+report:
 	$(IMARGA) report accuracy sky130A $(CONFIG_sky130A) $(CORNERS_sky130A)
 
 pending:

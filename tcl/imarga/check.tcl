@@ -129,6 +129,7 @@ proc ::imarga::check::unseen_report {context unseen liberty_path} {
     lappend lines [format "worst: %s at (%s, %s) %.2f %%" {*}[lrange $worst 0 2] [lindex $worst 5]]
     lappend lines [format "worst in the last interval: %s at (%s, %s) %.2f %%" \
         {*}[lrange $worst_last 0 2] [lindex $worst_last 5]]
-    lappend lines "points: [llength [dict get $result rows]], result: [expr {[dict get $result pass] ? "pass" : "MISS"}]"
+    lappend lines "points: [llength [dict get $result rows]]"
+    lappend lines "result: [expr {[dict get $result pass] ? "pass" : "MISS"}]"
     return [dict create pass [dict get $result pass] text [join $lines \n] worst $worst]
 }
