@@ -63,7 +63,7 @@ The findings R1 to R7 are listed below with the step that covers each.
      - The channel-connected trace gave an empty data path
      - High
      - In dfrtp_4 the output of the D inverter (a_448_47) is also the
-       source of the transmission gate X7/X9, so both fall into one
+       source of the clocked transmission gate into a_543_47, so both fall into one
        channel-connected component that already takes clock nets and the
        data path comes out empty instead of D, a_448_47, a_543_47.
        sdfxtp_1 and sg13g2_dfrbp_2 merge in the same way, and the path

@@ -57,6 +57,18 @@ proc ::imarga::report::accuracy {kit corners config} {
         error "imarga: signoff verdict of $signoff_name is [dict get $signoff verdict]"
     }
 
+    set labels {}
+    foreach corner $corners {
+        if {![dict exists $kit_data corners $corner]} {
+            error "imarga: kit $kit has no corner $corner"
+        }
+        set label $corner
+        if {[dict get $kit_data corners $corner temp] > [dict get $kit_data model_max_temp]} {
+            append label " (extrapolated)"
+        }
+        dict set labels $corner $label
+    }
+
     set text {}
     lappend text "# Accuracy of $kit"
     lappend text ""
@@ -74,7 +86,7 @@ proc ::imarga::report::accuracy {kit corners config} {
         }
     }
     lappend text ""
-    lappend text "Corners that the kit does not ship are not compared by that check."
+    lappend text "Corners that the kit does not ship are not compared by that check. A corner marked extrapolated lies above [dict get $kit_data model_max_temp] C, outside the range over which the device models were fitted."
 
     lappend text ""
     lappend text "## 2. Delay and slew at unseen points"
@@ -86,7 +98,7 @@ proc ::imarga::report::accuracy {kit corners config} {
     foreach corner $corners {
         foreach cell $cells {
             foreach line [::imarga::report::lines [file join $reports $corner $cell unseen.txt] {^worst ^points}] {
-                lappend text "| $corner | $cell | $line |"
+                lappend text "| [dict get $labels $corner] | $cell | $line |"
             }
         }
     }
@@ -97,7 +109,7 @@ proc ::imarga::report::accuracy {kit corners config} {
     lappend text "Arrival at the second flop's D pin in OpenSTA with the written Liberty, by hand from the same tables, and in ngspice (bound 10 %). Times are in ns."
     lappend text ""
     foreach corner $corners {
-        lappend text "At $corner:"
+        lappend text "At [dict get $labels $corner]:"
         lappend text ""
         lappend text "\`\`\`"
         foreach line [::imarga::report::lines [file join $reports $corner path.txt] {^clock ^edge ^rise ^fall ^worst}] {
@@ -115,7 +127,7 @@ proc ::imarga::report::accuracy {kit corners config} {
     lappend text "|---|---|"
     foreach corner $corners {
         set lines [::imarga::report::lines [file join $reports $corner mapping.txt] {^mapped ^unmapped}]
-        lappend text "| $corner | [join [lmap line $lines {regsub -all {\s+} $line " "}] {, }] |"
+        lappend text "| [dict get $labels $corner] | [join [lmap line $lines {regsub -all {\s+} $line " "}] {, }] |"
     }
 
     lappend text ""
@@ -129,7 +141,7 @@ proc ::imarga::report::accuracy {kit corners config} {
                 continue
             }
             lappend text ""
-            lappend text "At $corner, $cell:"
+            lappend text "At [dict get $labels $corner], $cell:"
             lappend text ""
             lappend text "\`\`\`"
             foreach line [::imarga::report::lines $path {^figure ^D ^leakage}] {
