@@ -7,20 +7,20 @@ source [file join [file dirname [info script]] common.tcl]
 set good_states {q_t1 0.01 q_t3 0.0 q_t4 1.79 q_t6 1.8 q_t7 0.0 q_t8 0.0 q_t9 0.02 q_t13 1.8 q_t14 0.0}
 
 test measure-1 {states on their rails pass} -body {
-    ::imarga::measure::check_states [test_context] p 1.8 $good_states
+    ::imarga::measure::check_states [test_context] "point p" 1.8 $good_states $::imarga::measure::flop_clear_states
 } -result {}
 
 test measure-2 {a low state just past 10 % of vdd fails} -body {
-    ::imarga::measure::check_states [test_context] p 1.8 [dict replace $good_states q_t3 0.181]
+    ::imarga::measure::check_states [test_context] "point p" 1.8 [dict replace $good_states q_t3 0.181] $::imarga::measure::flop_clear_states
 } -returnCodes error -match glob -result {*state q_t3 at point p is 0.181 V, expected 0.0 V*}
 
 test measure-3 {a high state just past 10 % of vdd fails, just inside passes} -body {
-    list [catch {::imarga::measure::check_states [test_context] p 1.8 [dict replace $good_states q_t13 1.619]}] \
-         [catch {::imarga::measure::check_states [test_context] p 1.8 [dict replace $good_states q_t13 1.621]}]
+    list [catch {::imarga::measure::check_states [test_context] "point p" 1.8 [dict replace $good_states q_t13 1.619] $::imarga::measure::flop_clear_states}] \
+         [catch {::imarga::measure::check_states [test_context] "point p" 1.8 [dict replace $good_states q_t13 1.621] $::imarga::measure::flop_clear_states}]
 } -result {1 0}
 
 test measure-4 {a missing state fails} -body {
-    ::imarga::measure::check_states [test_context] p 1.8 [dict remove $good_states q_t9]
+    ::imarga::measure::check_states [test_context] "point p" 1.8 [dict remove $good_states q_t9] $::imarga::measure::flop_clear_states
 } -returnCodes error -match glob -result {*no state q_t9*}
 
 test measure-5 {event energy against a hand calculation} -body {

@@ -94,7 +94,8 @@ proc ::imarga::measure::timing {context slews loads} {
         foreach load $loads si_load $si_loads {
             set point "$si_slew $si_load"
             set get [list ::imarga::ngspice::value $context $results $point]
-            ::imarga::measure::check_states $context $point $vdd [dict get $results points $point]
+            ::imarga::measure::check_states $context "point $point" $vdd \
+                [dict get $results points $point] $::imarga::measure::flop_clear_states
 
             # delays and slews
             dict lappend rows cell_rise  [expr {[{*}$get cell_rise] / $time}]
@@ -147,17 +148,20 @@ proc ::imarga::measure::event_energy {context results point k vdd} {
 # Known states before and after the events: Q low after reset and before
 # each rising capture, high before each falling capture and before the
 # clear, low at the end. A state off its rail voids the point.
-proc ::imarga::measure::check_states {context point vdd values} {
+variable ::imarga::measure::flop_clear_states {
+    q_t1 0 q_t3 0 q_t4 1 q_t6 1 q_t7 0 q_t8 0 q_t9 0 q_t13 1 q_t14 0
+}
+
+proc ::imarga::measure::check_states {context where vdd values expected} {
     variable state_tolerance
-    set expected {q_t1 0 q_t3 0 q_t4 1 q_t6 1 q_t7 0 q_t8 0 q_t9 0 q_t13 1 q_t14 0}
     dict for {name level} $expected {
         if {![dict exists $values $name]} {
-            ::imarga::fail $context "no state $name at point $point"
+            ::imarga::fail $context "no state $name at $where"
         }
         set value [dict get $values $name]
         set target [expr {$level * $vdd}]
         if {abs($value - $target) > $state_tolerance * $vdd} {
-            ::imarga::fail $context "state $name at point $point is $value V, expected $target V"
+            ::imarga::fail $context "state $name at $where is $value V, expected $target V"
         }
     }
 }

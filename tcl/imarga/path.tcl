@@ -85,22 +85,9 @@ proc ::imarga::path::deck {context header slew} {
 # Both flops cleared, then q1 low before its rising edge and high before
 # its falling edge. The second flop must take q1 one edge late, which
 # shows that the load is a working D pin.
-proc ::imarga::path::check_states {context vdd values} {
-    set tolerance $::imarga::measure::state_tolerance
-    set expected {
-        q1_t1 0  q1_t3 0  q1_t6 1  q1_t8 0
-        q_t1  0  q_t3  0  q_t6  0  q_t8  1
-    }
-    dict for {name level} $expected {
-        if {![dict exists $values $name]} {
-            ::imarga::fail $context "no state $name in the path run"
-        }
-        set value [dict get $values $name]
-        set target [expr {$level * $vdd}]
-        if {abs($value - $target) > $tolerance * $vdd} {
-            ::imarga::fail $context "state $name of the path run is $value V, expected $target V"
-        }
-    }
+variable ::imarga::path::states {
+    q1_t1 0  q1_t3 0  q1_t6 1  q1_t8 0
+    q_t1  0  q_t3  0  q_t6  0  q_t8  1
 }
 
 # One ngspice session. Returns the arrivals at ff2/D in the library's
@@ -114,7 +101,8 @@ proc ::imarga::path::simulate {context slew} {
     if {![dict exists $results points path]} {
         ::imarga::fail $context "the path run reported no point 'path'"
     }
-    ::imarga::path::check_states $context [dict get $context vdd] [dict get $results points path]
+    ::imarga::measure::check_states $context "the path run" [dict get $context vdd] \
+        [dict get $results points path] $::imarga::path::states
 
     set arrivals {}
     foreach edge $edges {
