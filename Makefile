@@ -13,6 +13,9 @@ CORNERS_sky130A  := tt_025C_1v80 ss_150C_1v40
 CONFIG_sky130A   := signoff/ci_sky130.toml
 SECOND_sky130A   := tt_025C_1v80
 
+# Results are stale whenever the code that made them changes.
+CODE     := bin/imarga $(wildcard tcl/imarga/*.tcl)
+
 run      = build/run/sky130A/$(1)/$(2)/$(3)/results.tcl
 liberty  = build/liberty/sky130A/$(1)/imarga_sky130A_$(1).lib
 reports  = build/reports/sky130A/$(1)
@@ -61,25 +64,25 @@ netlists: $(foreach x,$(CELLS_sky130A),build/extracted/$(x).spice)
 # ==========================================================================
 
 define stage_rules
-$(call run,$(1),$(2),timing): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp
+$(call run,$(1),$(2),timing): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp $(CODE)
 	$(IMARGA) stage timing sky130A $(1) $(2)
-$(call run,$(1),$(2),leakage): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/leakage.sp
+$(call run,$(1),$(2),leakage): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/leakage.sp $(CODE)
 	$(IMARGA) stage leakage sky130A $(1) $(2)
-$(call run,$(1),$(2),unseen): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp
+$(call run,$(1),$(2),unseen): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp $(CODE)
 	$(IMARGA) stage unseen sky130A $(1) $(2)
-$(call reports,$(1))/$(2)/unseen.pass: $(call run,$(1),$(2),unseen) $(call liberty,$(1))
+$(call reports,$(1))/$(2)/unseen.pass: $(call run,$(1),$(2),unseen) $(call liberty,$(1)) $(CODE)
 	$(IMARGA) check unseen sky130A $(1) $(2)
-$(call reports,$(1))/$(2)/second.pass: $(call liberty,$(1)) decks/capacitance_ac.sp decks/leakage_transient.sp
+$(call reports,$(1))/$(2)/second.pass: $(call liberty,$(1)) decks/capacitance_ac.sp decks/leakage_transient.sp $(CODE)
 	$(IMARGA) check second sky130A $(1) $(2)
 endef
 $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(eval $(call stage_rules,$(c),$(x)))))
 
 define corner_rules
-$(call liberty,$(1)): $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage)) tcl/imarga/liberty.tcl
+$(call liberty,$(1)): $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage)) $(CODE)
 	$(IMARGA) liberty sky130A $(1) $(CELLS_sky130A)
-$(call reports,$(1))/path.pass: $(call liberty,$(1)) decks/flop_path.sp tests/paths/flop_to_flop.v tests/paths/flop_to_flop.tcl
+$(call reports,$(1))/path.pass: $(call liberty,$(1)) decks/flop_path.sp tests/paths/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
 	$(IMARGA) check path sky130A $(1)
-$(call reports,$(1))/mapping.pass: $(call liberty,$(1)) tests/cases/small_design.v
+$(call reports,$(1))/mapping.pass: $(call liberty,$(1)) tests/cases/small_design.v $(CODE)
 	$(IMARGA) check mapping sky130A $(1)
 endef
 $(foreach c,$(CORNERS_sky130A),$(eval $(call corner_rules,$(c))))

@@ -3,7 +3,9 @@
 * One transient per slew and load. Every event starts a period of length
 * per: RESET_B rises, D rises, CLK rises (Q rises), CLK falls, D falls,
 * CLK rises (Q falls), CLK falls, CLK rises with Q steady, CLK falls,
-* D rises, CLK rises (Q rises), CLK falls, RESET_B falls (Q clears).
+* D rises, CLK rises (Q rises), CLK falls, RESET_B falls (Q clears),
+* RESET_B rises, RESET_B falls with Q steady. The last half of the settle
+* time before each event is the quiet window, where Q must have settled.
 * ==========================================================================
 
 .lib {model_library} {section}
@@ -32,57 +34,84 @@ let vhi_r  = vdd * {slew_upper_rise}
 let vlo_f  = vdd * {slew_lower_fall}
 let vhi_f  = vdd * {slew_upper_fall}
 let settle = {settle}
+let quiet  = settle / 2
 
 foreach slew {slews}
   foreach load {loads}
     let ramp = $slew * {ramp_per_slew}
     let per  = 2 * ramp + settle
-    let t1  = 1 * per
+    let t1 = 1 * per
     let t1e = t1 + ramp
-    let t2  = 2 * per
+    let w1 = t1 - quiet
+    let t2 = 2 * per
     let t2e = t2 + ramp
-    let t3  = 3 * per
+    let w2 = t2 - quiet
+    let t3 = 3 * per
     let t3e = t3 + ramp
-    let t4  = 4 * per
+    let w3 = t3 - quiet
+    let t4 = 4 * per
     let t4e = t4 + ramp
-    let t5  = 5 * per
+    let w4 = t4 - quiet
+    let t5 = 5 * per
     let t5e = t5 + ramp
-    let t6  = 6 * per
+    let w5 = t5 - quiet
+    let t6 = 6 * per
     let t6e = t6 + ramp
-    let t7  = 7 * per
+    let w6 = t6 - quiet
+    let t7 = 7 * per
     let t7e = t7 + ramp
-    let t8  = 8 * per
+    let w7 = t7 - quiet
+    let t8 = 8 * per
     let t8e = t8 + ramp
-    let t9  = 9 * per
+    let w8 = t8 - quiet
+    let t9 = 9 * per
     let t9e = t9 + ramp
-    let t10  = 10 * per
+    let w9 = t9 - quiet
+    let t10 = 10 * per
     let t10e = t10 + ramp
-    let t11  = 11 * per
+    let w10 = t10 - quiet
+    let t11 = 11 * per
     let t11e = t11 + ramp
-    let t12  = 12 * per
+    let w11 = t11 - quiet
+    let t12 = 12 * per
     let t12e = t12 + ramp
-    let t13  = 13 * per
+    let w12 = t12 - quiet
+    let t13 = 13 * per
     let t13e = t13 + ramp
-    let t14  = 14 * per
+    let w13 = t13 - quiet
+    let t14 = 14 * per
+    let t14e = t14 + ramp
+    let w14 = t14 - quiet
+    let t15 = 15 * per
+    let t15e = t15 + ramp
+    let w15 = t15 - quiet
+    let t16 = 16 * per
+    let w16 = t16 - quiet
     let tmax = {max_step}
 
-    alter @vrst[pwl] = [ 0 0 $&t1 0 $&t1e $&vdd $&t13 $&vdd $&t13e 0 ]
+    alter @vrst[pwl] = [ 0 0 $&t1 0 $&t1e $&vdd $&t13 $&vdd $&t13e 0 $&t14 0 $&t14e $&vdd $&t15 $&vdd $&t15e 0 ]
     alter @vd[pwl]   = [ 0 0 $&t2 0 $&t2e $&vdd $&t5 $&vdd $&t5e 0 $&t10 0 $&t10e $&vdd ]
     alter @vclk[pwl] = [ 0 0 $&t3 0 $&t3e $&vdd $&t4 $&vdd $&t4e 0 $&t6 0 $&t6e $&vdd $&t7 $&vdd $&t7e 0 $&t8 0 $&t8e $&vdd $&t9 $&vdd $&t9e 0 $&t11 0 $&t11e $&vdd $&t12 $&vdd $&t12e 0 ]
     alter cload = $load
-    tran {print_step} $&t14 0 $&tmax
+    tran {print_step} $&t16 0 $&tmax
 
-    * states before the events under test
-    meas tran q_t1  find v({output}) at=$&t1
-    meas tran q_t3  find v({output}) at=$&t3
-    meas tran q_t4  find v({output}) at=$&t4
-    meas tran q_t6  find v({output}) at=$&t6
-    meas tran q_t7  find v({output}) at=$&t7
-    meas tran q_t8  find v({output}) at=$&t8
-    meas tran q_t9  find v({output}) at=$&t9
-    meas tran q_t13 find v({output}) at=$&t13
-    let tend = t14 - settle / 4
-    meas tran q_t14 find v({output}) at=$&tend
+    * output at the start of every quiet window
+    meas tran q_w1 find v({output}) at=$&w1
+    meas tran q_w2 find v({output}) at=$&w2
+    meas tran q_w3 find v({output}) at=$&w3
+    meas tran q_w4 find v({output}) at=$&w4
+    meas tran q_w5 find v({output}) at=$&w5
+    meas tran q_w6 find v({output}) at=$&w6
+    meas tran q_w7 find v({output}) at=$&w7
+    meas tran q_w8 find v({output}) at=$&w8
+    meas tran q_w9 find v({output}) at=$&w9
+    meas tran q_w10 find v({output}) at=$&w10
+    meas tran q_w11 find v({output}) at=$&w11
+    meas tran q_w12 find v({output}) at=$&w12
+    meas tran q_w13 find v({output}) at=$&w13
+    meas tran q_w14 find v({output}) at=$&w14
+    meas tran q_w15 find v({output}) at=$&w15
+    meas tran q_w16 find v({output}) at=$&w16
 
     * clock to output and clear to output
     meas tran cell_rise  trig v({clock}) val=$&vin td=$&t3 rise=1 targ v({output}) val=$&vout_r td=$&t3 rise=1
@@ -93,34 +122,21 @@ foreach slew {slews}
     meas tran clear_tran trig v({output}) val=$&vhi_f td=$&t13 fall=1 targ v({output}) val=$&vlo_f td=$&t13 fall=1
 
     * supply charge per period, and the quiet current before each event
-    meas tran qs_t1  integ i(vsupply) from=$&t1 to=$&t2
-    meas tran qs_t2  integ i(vsupply) from=$&t2 to=$&t3
-    meas tran qs_t3  integ i(vsupply) from=$&t3 to=$&t4
-    meas tran qs_t4  integ i(vsupply) from=$&t4 to=$&t5
-    meas tran qs_t5  integ i(vsupply) from=$&t5 to=$&t6
-    meas tran qs_t6  integ i(vsupply) from=$&t6 to=$&t7
-    meas tran qs_t7  integ i(vsupply) from=$&t7 to=$&t8
-    meas tran qs_t8  integ i(vsupply) from=$&t8 to=$&t9
-    meas tran qs_t9  integ i(vsupply) from=$&t9 to=$&t10
+    meas tran qs_t1 integ i(vsupply) from=$&t1 to=$&t2
+    meas tran qs_t2 integ i(vsupply) from=$&t2 to=$&t3
+    meas tran qs_t3 integ i(vsupply) from=$&t3 to=$&t4
+    meas tran qs_t4 integ i(vsupply) from=$&t4 to=$&t5
+    meas tran qs_t5 integ i(vsupply) from=$&t5 to=$&t6
+    meas tran qs_t6 integ i(vsupply) from=$&t6 to=$&t7
+    meas tran qs_t7 integ i(vsupply) from=$&t7 to=$&t8
+    meas tran qs_t8 integ i(vsupply) from=$&t8 to=$&t9
+    meas tran qs_t9 integ i(vsupply) from=$&t9 to=$&t10
     meas tran qs_t10 integ i(vsupply) from=$&t10 to=$&t11
     meas tran qs_t11 integ i(vsupply) from=$&t11 to=$&t12
     meas tran qs_t12 integ i(vsupply) from=$&t12 to=$&t13
     meas tran qs_t13 integ i(vsupply) from=$&t13 to=$&t14
-    let quiet = settle / 2
-    let w1 = t1 - quiet
-    let w2 = t2 - quiet
-    let w3 = t3 - quiet
-    let w4 = t4 - quiet
-    let w5 = t5 - quiet
-    let w6 = t6 - quiet
-    let w7 = t7 - quiet
-    let w8 = t8 - quiet
-    let w9 = t9 - quiet
-    let w10 = t10 - quiet
-    let w11 = t11 - quiet
-    let w12 = t12 - quiet
-    let w13 = t13 - quiet
-    let w14 = t14 - quiet
+    meas tran qs_t14 integ i(vsupply) from=$&t14 to=$&t15
+    meas tran qs_t15 integ i(vsupply) from=$&t15 to=$&t16
     meas tran il_t1 avg i(vsupply) from=$&w1 to=$&t1
     meas tran il_t2 avg i(vsupply) from=$&w2 to=$&t2
     meas tran il_t3 avg i(vsupply) from=$&w3 to=$&t3
@@ -135,26 +151,35 @@ foreach slew {slews}
     meas tran il_t12 avg i(vsupply) from=$&w12 to=$&t12
     meas tran il_t13 avg i(vsupply) from=$&w13 to=$&t13
     meas tran il_t14 avg i(vsupply) from=$&w14 to=$&t14
+    meas tran il_t15 avg i(vsupply) from=$&w15 to=$&t15
+    meas tran il_t16 avg i(vsupply) from=$&w16 to=$&t16
 
-    * input charge over each quiet edge
-    meas tran qi_clear_rise integ i(vrst) from=$&t1 to=$&t2
-    meas tran qi_data_rise  integ i(vd)   from=$&t2 to=$&t3
-    meas tran qi_data_fall  integ i(vd)   from=$&t5 to=$&t6
-    meas tran qi_clock_rise integ i(vclk) from=$&t8 to=$&t9
-    meas tran qi_clock_fall integ i(vclk) from=$&t9 to=$&t10
-    meas tran qi_clear_fall integ i(vrst) from=$&t13 to=$&t14
+    * input charge over each edge with the output steady
+    meas tran qi_clear_rise integ i(vrst) from=$&t1  to=$&t2
+    meas tran qi_data_rise  integ i(vd)   from=$&t2  to=$&t3
+    meas tran qi_data_fall  integ i(vd)   from=$&t5  to=$&t6
+    meas tran qi_clock_rise integ i(vclk) from=$&t8  to=$&t9
+    meas tran qi_clock_fall integ i(vclk) from=$&t9  to=$&t10
+    meas tran qi_clear_fall integ i(vrst) from=$&t15 to=$&t16
 
     echo "point $slew $load"
     echo "per = $&per"
-    echo "q_t1 = $&q_t1"
-    echo "q_t3 = $&q_t3"
-    echo "q_t4 = $&q_t4"
-    echo "q_t6 = $&q_t6"
-    echo "q_t7 = $&q_t7"
-    echo "q_t8 = $&q_t8"
-    echo "q_t9 = $&q_t9"
-    echo "q_t13 = $&q_t13"
-    echo "q_t14 = $&q_t14"
+    echo "q_w1 = $&q_w1"
+    echo "q_w2 = $&q_w2"
+    echo "q_w3 = $&q_w3"
+    echo "q_w4 = $&q_w4"
+    echo "q_w5 = $&q_w5"
+    echo "q_w6 = $&q_w6"
+    echo "q_w7 = $&q_w7"
+    echo "q_w8 = $&q_w8"
+    echo "q_w9 = $&q_w9"
+    echo "q_w10 = $&q_w10"
+    echo "q_w11 = $&q_w11"
+    echo "q_w12 = $&q_w12"
+    echo "q_w13 = $&q_w13"
+    echo "q_w14 = $&q_w14"
+    echo "q_w15 = $&q_w15"
+    echo "q_w16 = $&q_w16"
     echo "cell_rise = $&cell_rise"
     echo "rise_tran = $&rise_tran"
     echo "cell_fall = $&cell_fall"
@@ -174,6 +199,8 @@ foreach slew {slews}
     echo "qs_t11 = $&qs_t11"
     echo "qs_t12 = $&qs_t12"
     echo "qs_t13 = $&qs_t13"
+    echo "qs_t14 = $&qs_t14"
+    echo "qs_t15 = $&qs_t15"
     echo "il_t1 = $&il_t1"
     echo "il_t2 = $&il_t2"
     echo "il_t3 = $&il_t3"
@@ -188,6 +215,8 @@ foreach slew {slews}
     echo "il_t12 = $&il_t12"
     echo "il_t13 = $&il_t13"
     echo "il_t14 = $&il_t14"
+    echo "il_t15 = $&il_t15"
+    echo "il_t16 = $&il_t16"
     echo "qi_clear_rise = $&qi_clear_rise"
     echo "qi_data_rise = $&qi_data_rise"
     echo "qi_data_fall = $&qi_data_fall"

@@ -22,9 +22,9 @@ variable kit {
     max_step         50e-12
     print_step       10e-12
     corners {
-        tt_025C_1v80 {process tt vdd 1.80 temp 25  role reference settle 3e-9}
-        ss_125C_1v60 {process ss vdd 1.60 temp 125 role missing   settle 5e-9}
-        ss_150C_1v40 {process ss vdd 1.40 temp 150 role missing   settle 6e-9}
+        tt_025C_1v80 {process tt vdd 1.80 temp 25  role reference settle 8e-9}
+        ss_125C_1v60 {process ss vdd 1.60 temp 125 role missing   settle 12e-9}
+        ss_150C_1v40 {process ss vdd 1.40 temp 150 role missing   settle 16e-9}
     }
     cells {
         sky130_fd_sc_hd__dfrtp_4

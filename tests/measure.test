@@ -4,24 +4,37 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set good_states {q_t1 0.01 q_t3 0.0 q_t4 1.79 q_t6 1.8 q_t7 0.0 q_t8 0.0 q_t9 0.02 q_t13 1.8 q_t14 0.0}
+set expected {q_a 0 q_b 1}
 
 test measure-1 {states on their rails pass} -body {
-    ::imarga::measure::check_states [test_context] "point p" 1.8 $good_states $::imarga::measure::flop_clear_states
+    ::imarga::measure::check_states [test_context] "point p" 1.8 {q_a 0.01 q_b 1.79} $expected
 } -result {}
 
 test measure-2 {a low state just past 10 % of vdd fails} -body {
-    ::imarga::measure::check_states [test_context] "point p" 1.8 [dict replace $good_states q_t3 0.181] $::imarga::measure::flop_clear_states
-} -returnCodes error -match glob -result {*state q_t3 at point p is 0.181 V, expected 0.0 V*}
+    ::imarga::measure::check_states [test_context] "point p" 1.8 {q_a 0.181 q_b 1.8} $expected
+} -returnCodes error -match glob -result {*state q_a at point p is 0.181 V, expected 0.0 V*}
 
 test measure-3 {a high state just past 10 % of vdd fails, just inside passes} -body {
-    list [catch {::imarga::measure::check_states [test_context] "point p" 1.8 [dict replace $good_states q_t13 1.619] $::imarga::measure::flop_clear_states}] \
-         [catch {::imarga::measure::check_states [test_context] "point p" 1.8 [dict replace $good_states q_t13 1.621] $::imarga::measure::flop_clear_states}]
+    list [catch {::imarga::measure::check_states [test_context] "point p" 1.8 {q_a 0 q_b 1.619} $expected}] \
+         [catch {::imarga::measure::check_states [test_context] "point p" 1.8 {q_a 0 q_b 1.621} $expected}]
 } -result {1 0}
 
 test measure-4 {a missing state fails} -body {
-    ::imarga::measure::check_states [test_context] "point p" 1.8 [dict remove $good_states q_t9] $::imarga::measure::flop_clear_states
-} -returnCodes error -match glob -result {*no state q_t9*}
+    ::imarga::measure::check_states [test_context] "point p" 1.8 {q_a 0} $expected
+} -returnCodes error -match glob -result {*no state q_b*}
+
+test measure-4b {an output not settled to 1 % of vdd fails, one within passes} -body {
+    set tolerance $::imarga::measure::settled_tolerance
+    list [catch {::imarga::measure::check_states [test_context] "point p" 1.8 {q_a 0 q_b 1.7819} $expected $tolerance}] \
+         [catch {::imarga::measure::check_states [test_context] "point p" 1.8 {q_a 0.0179 q_b 1.8} $expected $tolerance}]
+} -result {1 0}
+
+test measure-4c {the timing deck reports every quiet-window state that is checked} -body {
+    set template [::imarga::deck::template flop_clear]
+    lmap name [dict keys $::imarga::measure::flop_clear_states] {
+        expr {[string first "echo \"$name = \$&$name\"" $template] >= 0}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test measure-5 {event energy against a hand calculation} -body {
     # 1.8 V * (30 fC drawn - 2 uA mean quiet current * 5 ns) = 36 fJ

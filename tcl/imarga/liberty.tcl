@@ -216,9 +216,9 @@ proc ::imarga::liberty::flop_clear {context header} {
     lappend lines [::imarga::liberty::table 16 fall_transition delay_$name $slews $loads [dict get $tables clear_fall_transition]]
     lappend lines "            \}"
 
-    # Output energy excludes the clock pin's own energy at that slew,
-    # because static analysis adds the pin's internal power on every
-    # clock edge.
+    # Output energy excludes the input pin's own energy at that slew,
+    # because static analysis adds the pin's internal power on every edge
+    # of that pin, whether the output switches or not.
     set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
     foreach {group key} {rise_power energy_clock_q_rise fall_power energy_clock_q_fall} {
         set rows {}
@@ -232,9 +232,14 @@ proc ::imarga::liberty::flop_clear {context header} {
     lappend lines [::imarga::liberty::table 16 rise_power energy_$name $slews $loads [dict get $output_energy rise_power]]
     lappend lines [::imarga::liberty::table 16 fall_power energy_$name $slews $loads [dict get $output_energy fall_power]]
     lappend lines "            \}"
+    set clear_fall [{*}$column [dict get $tables energy_clear_fall]]
+    set rows {}
+    foreach row [dict get $tables energy_clear_q_fall] pin $clear_fall {
+        lappend rows [lmap value $row {expr {$value - $pin}}]
+    }
     lappend lines "            internal_power () \{"
     lappend lines "                related_pin : \"$clear\";"
-    lappend lines [::imarga::liberty::table 16 fall_power energy_$name $slews $loads [dict get $tables energy_clear_q_fall]]
+    lappend lines [::imarga::liberty::table 16 fall_power energy_$name $slews $loads $rows]
     lappend lines "            \}"
     lappend lines "        \}"
     lappend lines "    \}"

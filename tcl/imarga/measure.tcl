@@ -3,8 +3,10 @@
 # ==========================================================================
 
 namespace eval ::imarga::measure {
-    # Share of vdd that a checked state may stray from its rail.
-    variable state_tolerance 0.1
+    # Share of vdd that a checked state may stray from its rail, and that
+    # a settled output may stray before a quiet window.
+    variable state_tolerance   0.1
+    variable settled_tolerance 0.01
 }
 
 proc ::imarga::measure::run_folder {context} {
@@ -95,7 +97,8 @@ proc ::imarga::measure::timing {context slews loads} {
             set point "$si_slew $si_load"
             set get [list ::imarga::ngspice::value $context $results $point]
             ::imarga::measure::check_states $context "point $point" $vdd \
-                [dict get $results points $point] $::imarga::measure::flop_clear_states
+                [dict get $results points $point] $::imarga::measure::flop_clear_states \
+                $::imarga::measure::settled_tolerance
 
             # delays and slews
             dict lappend rows cell_rise  [expr {[{*}$get cell_rise] / $time}]
@@ -117,6 +120,7 @@ proc ::imarga::measure::timing {context slews loads} {
             dict lappend rows energy_data_rise  [expr {[::imarga::measure::event_energy $context $results $point 2 $vdd] / $energy}]
             dict lappend rows energy_data_fall  [expr {[::imarga::measure::event_energy $context $results $point 5 $vdd] / $energy}]
             dict lappend rows energy_clear_rise [expr {[::imarga::measure::event_energy $context $results $point 1 $vdd] / $energy}]
+            dict lappend rows energy_clear_fall [expr {[::imarga::measure::event_energy $context $results $point 15 $vdd] / $energy}]
             foreach {name sign} {qi_clock_rise -1 qi_clock_fall 1 qi_data_rise -1 qi_data_fall 1
                                  qi_clear_rise -1 qi_clear_fall 1} {
                 set charge [expr {$sign * [{*}$get $name]}]
@@ -145,22 +149,28 @@ proc ::imarga::measure::event_energy {context results point k vdd} {
     return [expr {$vdd * ($charge - $leakage * $per)}]
 }
 
-# Known states before and after the events: Q low after reset and before
-# each rising capture, high before each falling capture and before the
-# clear, low at the end. A state off its rail voids the point.
+# Q at the start of the quiet window before every event, which must be on
+# its rail within the settled tolerance: low after reset and before each
+# rising capture, high before each falling capture and before the clear.
+# A point whose output has not settled there would put the output's tail
+# into the next period's leakage and energy, so it is void.
 variable ::imarga::measure::flop_clear_states {
-    q_t1 0 q_t3 0 q_t4 1 q_t6 1 q_t7 0 q_t8 0 q_t9 0 q_t13 1 q_t14 0
+    q_w1 0  q_w2 0  q_w3 0  q_w4 1  q_w5 1  q_w6 1  q_w7 0  q_w8 0
+    q_w9 0  q_w10 0 q_w11 0 q_w12 1 q_w13 1 q_w14 0 q_w15 0 q_w16 0
 }
 
-proc ::imarga::measure::check_states {context where vdd values expected} {
+proc ::imarga::measure::check_states {context where vdd values expected {tolerance {}}} {
     variable state_tolerance
+    if {$tolerance eq ""} {
+        set tolerance $state_tolerance
+    }
     dict for {name level} $expected {
         if {![dict exists $values $name]} {
             ::imarga::fail $context "no state $name at $where"
         }
         set value [dict get $values $name]
         set target [expr {$level * $vdd}]
-        if {abs($value - $target) > $state_tolerance * $vdd} {
+        if {abs($value - $target) > $tolerance * $vdd} {
             ::imarga::fail $context "state $name at $where is $value V, expected $target V"
         }
     }
