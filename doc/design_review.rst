@@ -229,3 +229,61 @@ The four cases are listed below.
        sample's bisection starts from its neighbouring grid point, and the
        budget is recomputed before step 4.
      - Not built yet, listed on signoff/pending as imarga:review:4.
+
+4. Findings of step 1a
+======================
+
+The faults below were found while step 1a was built, by its tests and by a
+probe of the first libraries, and were fixed in the same step. Each row
+names the test or check that now guards the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Failing case
+     - Fix and guard
+   * - Output energy cut short at large loads
+     - At 0.33 pF the output was still moving when the quiet window
+       before the next event began, so its current was subtracted as
+       leakage. The Q rise_power related to CLK came out at -0.167 pJ at
+       tt_025C_1v80 and -0.081 pJ at ss_150C_1v40.
+     - The settle time per corner was raised to 8, 12 and 16 ns, and Q
+       must lie within 1 % of vdd of its rail at the start of every quiet
+       window, or the point is void. Guarded by measure.test (the settled
+       tolerance just past and just inside 1 %).
+   * - RESET_B energy split
+     - RESET_B had a rise_power only, and its fall energy sat inside the
+       clear arc, so static analysis booked a reset pulse that leaves Q
+       alone at about -6 fJ.
+     - A quiet RESET_B fall is simulated, written as the pin's
+       fall_power and taken out of the clear arc's energy, as the CLK
+       pin's energy is taken out of the clock-to-Q energy. Guarded by
+       liberty.test.
+   * - Leakage by transient average
+     - Stacked internal nodes settle through leakage alone. Averaged over
+       tens of nanoseconds, the supply current read about 100 times the
+       operating-point figure.
+     - The second method holds each state for 500 us and averages the
+       last fifth, where it agrees with the operating point within 1 %.
+   * - Operating point by pseudo-transient
+     - With reltol at 1e-6, the twelve-state leakage operating point
+       failed gmin and source stepping, and ngspice fell back to a
+       transient operating point with 0.5 mA in two states.
+     - The leakage deck keeps the default reltol, and a log that reports
+       failed source stepping voids the session. Guarded by ngspice.test.
+   * - Error lines unseen
+     - The pattern for ngspice's error lines used ``\b``, which is a
+       backspace in Tcl's regular expressions, so no error line matched.
+     - The pattern uses ``\y``. Guarded by ngspice.test.
+   * - Ideal clock slew in OpenSTA
+     - With an ideal clock, set_input_transition on the clock port does
+       not reach the register pins, so OpenSTA timed the path at zero
+       clock slew, 8.6 % early.
+     - The timed-path script also sets the clock transition, and the
+       check fails unless OpenSTA reports the intended slew at ff1/CLK.
+   * - Stale results
+     - The make rules did not depend on the package's code, so a fixed
+       measurement could leave old tables in place.
+     - Every stage and check depends on ``bin/imarga`` and ``tcl/imarga/*.tcl``.
