@@ -43,12 +43,8 @@ proc ::imarga::crosscheck::charge_over_swing {biases capacitances} {
 proc ::imarga::crosscheck::capacitance {context header} {
     variable bias_steps
     variable frequency
-    set cell [dict get $context cell_data]
     set vdd [dict get $context vdd]
-    set values [::imarga::measure::deck_values $context $header]
-    dict set values clock [dict get $cell clock]
-    dict set values clear [dict get $cell clear]
-    dict set values data [dict get $cell data]
+    set values [::imarga::measure::deck_values $context $header {clock clear data}]
     dict set values frequency $frequency
     set biases {}
     for {set step 0} {$step <= $bias_steps} {incr step} {
@@ -69,12 +65,8 @@ proc ::imarga::crosscheck::capacitance {context header} {
 proc ::imarga::crosscheck::leakage {context header} {
     variable hold
     variable transient_states
-    set cell [dict get $context cell_data]
     set vdd [dict get $context vdd]
-    set values [::imarga::measure::deck_values $context $header]
-    foreach key {clock clear data output} {
-        dict set values $key [dict get $cell $key]
-    }
+    set values [::imarga::measure::deck_values $context $header {clock clear data output}]
     dict set values hold $hold
     set deck [::imarga::deck::expand [::imarga::deck::template leakage_transient] $values]
     set folder [file join [::imarga::measure::run_folder $context] leakage]

@@ -31,6 +31,15 @@ proc ::imarga::liberty::table {indent group template axis1 axis2 rows} {
     return [join $lines \n]
 }
 
+# Rows of an output energy table, each less the input pin's energy at the
+# row's slew.
+proc ::imarga::liberty::less_pin {rows pin_energy} {
+    if {[llength $rows] != [llength $pin_energy]} {
+        error "imarga: [llength $rows] energy rows for [llength $pin_energy] pin energies"
+    }
+    return [lmap row $rows pin $pin_energy {lmap value $row {expr {$value - $pin}}}]
+}
+
 # ==========================================================================
 # Library
 # ==========================================================================
@@ -221,22 +230,15 @@ proc ::imarga::liberty::flop_clear {context header} {
     # of that pin, whether the output switches or not.
     set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
     foreach {group key} {rise_power energy_clock_q_rise fall_power energy_clock_q_fall} {
-        set rows {}
-        foreach row [dict get $tables $key] pin $clock_rise {
-            lappend rows [lmap value $row {expr {$value - $pin}}]
-        }
-        dict set output_energy $group $rows
+        dict set output_energy $group [::imarga::liberty::less_pin [dict get $tables $key] $clock_rise]
     }
     lappend lines "            internal_power () \{"
     lappend lines "                related_pin : \"$clock\";"
     lappend lines [::imarga::liberty::table 16 rise_power energy_$name $slews $loads [dict get $output_energy rise_power]]
     lappend lines [::imarga::liberty::table 16 fall_power energy_$name $slews $loads [dict get $output_energy fall_power]]
     lappend lines "            \}"
-    set clear_fall [{*}$column [dict get $tables energy_clear_fall]]
-    set rows {}
-    foreach row [dict get $tables energy_clear_q_fall] pin $clear_fall {
-        lappend rows [lmap value $row {expr {$value - $pin}}]
-    }
+    set rows [::imarga::liberty::less_pin [dict get $tables energy_clear_q_fall] \
+        [{*}$column [dict get $tables energy_clear_fall]]]
     lappend lines "            internal_power () \{"
     lappend lines "                related_pin : \"$clear\";"
     lappend lines [::imarga::liberty::table 16 fall_power energy_$name $slews $loads $rows]

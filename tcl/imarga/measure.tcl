@@ -24,12 +24,17 @@ proc ::imarga::measure::header {context} {
 # Timing deck
 # ==========================================================================
 
-# Values common to every deck of a cell at a corner.
-proc ::imarga::measure::deck_values {context header} {
+# Values common to every deck of a cell at a corner, with the pins of the
+# roles asked for (clock, data, clear, output).
+proc ::imarga::measure::deck_values {context header {roles {}}} {
     set cell [dict get $context cell_data]
     set netlist [::imarga::kit::netlist $context]
     set ports [::imarga::netlist::ports $netlist [dict get $context cell]]
-    return [dict create \
+    set values {}
+    foreach role $roles {
+        dict set values $role [dict get $cell $role]
+    }
+    return [dict merge $values [dict create \
         cell           [dict get $context cell] \
         corner         [dict get $context corner] \
         model_library  [::imarga::kit::model_library $context] \
@@ -38,7 +43,7 @@ proc ::imarga::measure::deck_values {context header} {
         temp           [dict get $context temp] \
         vdd            [dict get $context vdd] \
         supply_sources [::imarga::deck::supply_sources $context] \
-        ports          $ports]
+        ports          $ports]]
 }
 
 # The timing deck of a flop with a clear, at the given slews (time unit)
@@ -46,11 +51,7 @@ proc ::imarga::measure::deck_values {context header} {
 proc ::imarga::measure::timing_deck {context header slews loads} {
     set cell [dict get $context cell_data]
     set units [::imarga::header::units $header]
-    set values [::imarga::measure::deck_values $context $header]
-    dict set values clock  [dict get $cell clock]
-    dict set values data   [dict get $cell data]
-    dict set values clear  [dict get $cell clear]
-    dict set values output [dict get $cell output]
+    set values [::imarga::measure::deck_values $context $header {clock data clear output}]
     dict set values input_threshold       [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
     dict set values output_threshold_rise [expr {[dict get $header output_threshold_pct_rise] / 100.0}]
     dict set values output_threshold_fall [expr {[dict get $header output_threshold_pct_fall] / 100.0}]
@@ -96,6 +97,9 @@ proc ::imarga::measure::timing {context slews loads} {
         foreach load $loads si_load $si_loads {
             set point "$si_slew $si_load"
             set get [list ::imarga::ngspice::value $context $results $point]
+            if {![dict exists $results points $point]} {
+                ::imarga::fail $context "ngspice reported no point $point"
+            }
             ::imarga::measure::check_states $context "point $point" $vdd \
                 [dict get $results points $point] $::imarga::measure::flop_clear_states \
                 $::imarga::measure::settled_tolerance
@@ -115,12 +119,10 @@ proc ::imarga::measure::timing {context slews loads} {
             dict lappend rows energy_clear_q_fall [expr {[::imarga::measure::event_energy $context $results $point 13 $vdd] / $energy}]
 
             # input pins, with the output steady
-            dict lappend rows energy_clock_rise [expr {[::imarga::measure::event_energy $context $results $point 8 $vdd] / $energy}]
-            dict lappend rows energy_clock_fall [expr {[::imarga::measure::event_energy $context $results $point 9 $vdd] / $energy}]
-            dict lappend rows energy_data_rise  [expr {[::imarga::measure::event_energy $context $results $point 2 $vdd] / $energy}]
-            dict lappend rows energy_data_fall  [expr {[::imarga::measure::event_energy $context $results $point 5 $vdd] / $energy}]
-            dict lappend rows energy_clear_rise [expr {[::imarga::measure::event_energy $context $results $point 1 $vdd] / $energy}]
-            dict lappend rows energy_clear_fall [expr {[::imarga::measure::event_energy $context $results $point 15 $vdd] / $energy}]
+            foreach {name event} {energy_clock_rise 8 energy_clock_fall 9 energy_data_rise 2
+                                  energy_data_fall 5 energy_clear_rise 1 energy_clear_fall 15} {
+                dict lappend rows $name [expr {[::imarga::measure::event_energy $context $results $point $event $vdd] / $energy}]
+            }
             foreach {name sign} {qi_clock_rise -1 qi_clock_fall 1 qi_data_rise -1 qi_data_fall 1
                                  qi_clear_rise -1 qi_clear_fall 1} {
                 set charge [expr {$sign * [{*}$get $name]}]
