@@ -297,15 +297,6 @@ proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
 # Decision and report
 # ==========================================================================
 
-proc ::imarga::mapping::shown {path} {
-    set root $::imarga::root/
-    set path [file normalize $path]
-    if {[string first $root $path] == 0} {
-        return [string range $path [string length $root] end]
-    }
-    return $path
-}
-
 proc ::imarga::mapping::count_lines {label counts {notes {}}} {
     if {$counts eq ""} {
         return [list [format "%-12s %s" $label none]]
@@ -327,9 +318,9 @@ proc ::imarga::mapping::report {result} {
     set unmapped [dict get $result unmapped_count]
     set pass [expr {$flops > 0 && $unmapped == 0}]
 
-    set lines [list "mapping of [::imarga::mapping::shown [dict get $result design]]\
+    set lines [list "mapping of [::imarga::relative [dict get $result design]]\
         (top [dict get $result top]) onto [dict get $result library]"]
-    lappend lines [format "%-12s %s" liberty [::imarga::mapping::shown [dict get $result liberty]]]
+    lappend lines [format "%-12s %s" liberty [::imarga::relative [dict get $result liberty]]]
     lappend lines {*}[::imarga::mapping::count_lines mapped [dict get $result mapped]]
     lappend lines {*}[::imarga::mapping::count_lines unmapped [dict get $result unmapped] \
         [dict get $result refused]]

@@ -25,14 +25,6 @@ proc ::imarga::path::context {kit corner} {
     return [::imarga::kit::context $kit $corner $cell path]
 }
 
-proc ::imarga::path::relative {path} {
-    set prefix $::imarga::root/
-    if {[string first $prefix $path] == 0} {
-        return [string range $path [string length $prefix] end]
-    }
-    return $path
-}
-
 # ==========================================================================
 # ngspice
 # ==========================================================================
@@ -165,7 +157,7 @@ proc ::imarga::path::sta {kit corner slew} {
     set liberty [::imarga::liberty::path $kit $corner]
     foreach path [list $liberty [file join $::imarga::root $verilog] [file join $::imarga::root $script]] {
         if {![file exists $path]} {
-            ::imarga::fail $context "[::imarga::path::relative $path] is missing"
+            ::imarga::fail $context "[::imarga::relative $path] is missing"
         }
     }
     if {[auto_execok sta] eq ""} {
@@ -331,7 +323,7 @@ proc ::imarga::path::check {kit corner} {
     set pass [dict get $result pass]
 
     # report
-    set folder [::imarga::path::relative [::imarga::measure::run_folder $context]]
+    set folder [::imarga::relative [::imarga::measure::run_folder $context]]
     lassign [dict get $header capacitive_load_unit] scale unit
     set time_unit [dict get $header time_unit]
     regexp {^1([A-Za-z]+)$} $time_unit -> time_unit
@@ -340,7 +332,7 @@ proc ::imarga::path::check {kit corner} {
     lappend lines "clock slew $slew $time_unit from one port, ideal at both CLK pins, ff1/Q loaded by ff2/D only"
     lappend lines "ngspice  $folder/deck.sp (log $folder/ngspice.log)"
     lappend lines "sta      $folder/sta.tcl running $script on $verilog (log $folder/sta.log)"
-    lappend lines "liberty  [::imarga::path::relative $liberty_path]"
+    lappend lines "liberty  [::imarga::relative $liberty_path]"
     lappend lines [format "%-5s %14s %10s %10s %10s %8s %-6s %s" edge "D cap ([format %g $scale]$unit)" \
         sta hand ngspice error result "sta to hand"]
     foreach row [dict get $result rows] {

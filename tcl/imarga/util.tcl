@@ -58,6 +58,16 @@ proc ::imarga::write_atomic {path text} {
     }
 }
 
+# A path inside the project as reports show it, relative to its root.
+proc ::imarga::relative {path} {
+    set path [file normalize $path]
+    set prefix $::imarga::root/
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
+
 proc ::imarga::expand_path {path {values {}}} {
     global env
     if {[string first {$PDK_ROOT} $path] >= 0} {
