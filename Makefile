@@ -13,6 +13,9 @@ CORNERS_sky130A  := tt_025C_1v80 ss_150C_1v40
 CONFIG_sky130A   := signoff/ci_sky130.toml
 SECOND_sky130A   := tt_025C_1v80
 
+# Constraint arcs, one job each, and their unseen-point jobs
+ARCS     := setup hold recovery removal pulse_clock pulse_clear
+
 # Results are stale whenever the code that made them changes.
 CODE     := bin/imarga $(wildcard tcl/imarga/*.tcl)
 
@@ -25,8 +28,10 @@ UNSEEN    := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call 
 SECOND    := $(foreach c,$(SECOND_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/second.pass))
 PATHS     := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/path.pass)
 MAPPING   := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/mapping.pass)
+UNSEEN_CONSTRAINTS := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_constraints.pass))
+UNSEEN_LAST        := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_last_constraints.pass))
 
-.PHONY: library test tools unit netlists checks check-unseen check-second check-path check-mapping signoff pending report clean
+.PHONY: library test tools unit netlists checks checks-ci check-unseen check-unseen-constraints check-unseen-last check-second check-path check-mapping signoff pending report clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
@@ -37,7 +42,7 @@ library: tools $(LIBERTIES) checks
 
 test: tools
 	$(MAKE) unit
-	$(MAKE) checks signoff
+	$(MAKE) checks-ci signoff
 	$(MAKE) report
 	$(MAKE) pending
 
@@ -47,7 +52,13 @@ tools:
 unit:
 	tclsh tests/all.tcl
 
-checks: check-unseen check-second check-path check-mapping
+checks: check-unseen check-unseen-constraints check-second check-path check-mapping
+
+# CI checks constraints at the centre of the last cell of each table only,
+# which lies off the grid in both axes and in the last interval. A table
+# of 9 by 9 points has 64 cells, and bisecting all of them in CI as well
+# as the tables themselves would not fit its hour on two cores.
+checks-ci: check-unseen check-unseen-last check-second check-path check-mapping
 
 # ==========================================================================
 # Netlists
@@ -72,15 +83,30 @@ $(call run,$(1),$(2),unseen): build/extracted/$(2).spice kits/sky130A.tcl cells/
 	$(IMARGA) stage unseen sky130A $(1) $(2)
 $(call reports,$(1))/$(2)/unseen.pass: $(call run,$(1),$(2),unseen) $(call liberty,$(1)) $(CODE)
 	$(IMARGA) check unseen sky130A $(1) $(2)
-$(call reports,$(1))/$(2)/second.pass: $(call liberty,$(1)) decks/capacitance_ac.sp decks/leakage_transient.sp $(CODE)
+$(call reports,$(1))/$(2)/second.pass: $(call liberty,$(1)) $(foreach a,$(ARCS),$(call run,$(1),$(2),$(a))) decks/capacitance_ac.sp decks/leakage_transient.sp tests/cases/setup_hold_second.sp tests/cases/recovery_pulse_second.sp $(CODE)
 	$(IMARGA) check second sky130A $(1) $(2)
+$(call reports,$(1))/$(2)/unseen_constraints.pass: $(foreach a,$(ARCS),$(call run,$(1),$(2),unseen_$(a))) $(call liberty,$(1)) $(CODE)
+	$(IMARGA) check unseen_constraints sky130A $(1) $(2)
+$(call reports,$(1))/$(2)/unseen_last_constraints.pass: $(foreach a,$(ARCS),$(call run,$(1),$(2),unseen_last_$(a))) $(call liberty,$(1)) $(CODE)
+	$(IMARGA) check unseen_last_constraints sky130A $(1) $(2)
 endef
 $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(eval $(call stage_rules,$(c),$(x)))))
 
+# One job per constraint arc, and one per arc at the unseen points
+define arc_rules
+$(call run,$(1),$(2),$(3)): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_constraint.sp $(CODE)
+	$(IMARGA) stage $(3) sky130A $(1) $(2)
+$(call run,$(1),$(2),unseen_$(3)): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_constraint.sp $(CODE)
+	$(IMARGA) stage unseen_$(3) sky130A $(1) $(2)
+$(call run,$(1),$(2),unseen_last_$(3)): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_constraint.sp $(CODE)
+	$(IMARGA) stage unseen_last_$(3) sky130A $(1) $(2)
+endef
+$(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(foreach a,$(ARCS),$(eval $(call arc_rules,$(c),$(x),$(a))))))
+
 define corner_rules
-$(call liberty,$(1)): $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage)) $(CODE)
+$(call liberty,$(1)): $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage) $(foreach a,$(ARCS),$(call run,$(1),$(x),$(a)))) $(CODE)
 	$(IMARGA) liberty sky130A $(1) $(CELLS_sky130A)
-$(call reports,$(1))/path.pass: $(call liberty,$(1)) decks/flop_path.sp tests/paths/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
+$(call reports,$(1))/path.pass: $(call liberty,$(1)) decks/flop_path.sp decks/flop_path_setup.sp tests/paths/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
 	$(IMARGA) check path sky130A $(1)
 $(call reports,$(1))/mapping.pass: $(call liberty,$(1)) tests/cases/small_design.v $(CODE)
 	$(IMARGA) check mapping sky130A $(1)
@@ -92,6 +118,8 @@ $(foreach c,$(CORNERS_sky130A),$(eval $(call corner_rules,$(c))))
 # ==========================================================================
 
 check-unseen: $(UNSEEN)
+check-unseen-constraints: $(UNSEEN_CONSTRAINTS)
+check-unseen-last: $(UNSEEN_LAST)
 check-second: $(SECOND)
 check-path:   $(PATHS)
 check-mapping: $(MAPPING)
@@ -102,6 +130,7 @@ signoff: $(LIBERTIES)
 # Run after checks and signoff, which make test orders.
 report:
 	$(IMARGA) report accuracy sky130A $(CONFIG_sky130A) $(CORNERS_sky130A)
+	$(IMARGA) report constraints sky130A $(CORNERS_sky130A)
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending

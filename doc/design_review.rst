@@ -11,7 +11,9 @@ that covers it. A row whose part is not built yet names the step of the
 order of work (the architecture, section 12) that will cover it. Step 1a
 builds the skeleton and the nominal tables of sky130_fd_sc_hd__dfrtp_4 at
 tt_025C_1v80 and ss_150C_1v40, with the unseen-point, flop-to-flop path and
-mapping checks, signoff/ci_sky130.toml, signoff/pending and CI.
+mapping checks, signoff/ci_sky130.toml, signoff/pending and CI. Step 1b
+adds the constraint search with both criteria and the setup, hold,
+recovery, removal and pulse-width tables of the same cell and corners.
 
 Section numbers in the tables below refer to the architecture.
 
@@ -56,9 +58,12 @@ The findings R1 to R7 are listed below with the step that covers each.
        latch hold are judged by pass-fail only, and a known initial state
        is checked before every event. A missing output edge after a
        checked state counts as a failed criterion (section 4.3).
-     - Step 1b, with dfrtp_4 removal and a run started in the captured
-       state. The dlxtp_1 hold and setup arcs follow with the latch in
-       step 2.
+     - Step 1b for dfrtp_4. Removal and pulse width are searched by
+       pass-fail alone, every run checks the output before its event, and
+       constraint.test holds a run started in the captured state (which
+       stops the job) and a missing output edge (which fails both
+       criteria and is no error). The dlxtp_1 hold and setup arcs follow
+       with the latch in step 2.
    * - R3
      - The channel-connected trace gave an empty data path
      - High
@@ -174,7 +179,10 @@ The four cases are listed below.
        value, calibration bisects each sample with push-out, playback
        judges each sample with push-out, and the nominal hold subtracted
        is found by that same criterion.
-     - Not built yet, listed on signoff/pending as imarga:review:1.
+     - In part. From step 1b every constraint point records its governing
+       criterion (reports/sky130A/constraints.md). Calibration and playback
+       by that criterion are not built yet, so the case stays on
+       signoff/pending as imarga:review:1.
    * - 2
      - The closure check needs a data-path delay that does not exist when
        hold passes
@@ -287,3 +295,52 @@ names the test or check that now guards the fix.
      - The make rules did not depend on the package's code, so a fixed
        measurement could leave old tables in place.
      - Every stage and check depends on ``bin/imarga`` and ``tcl/imarga/*.tcl``.
+
+5. Findings of step 1b
+======================
+
+The faults below were found while the constraint search of step 1b was
+built, by its checks and by sweeps of every arc, and were fixed in the
+same step. Each row names the check or test that now guards the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Failing case
+     - Fix and guard
+   * - Constraint grids of 3 by 3 points
+     - With the planned 3 by 3 grid (0.01, 0.1225 and 1.5 ns on both
+       axes), bilinear lookup at the cell centres missed the bound of
+       5 % or 2 ps at 19 of 30 points at tt_025C_1v80, worst a setup
+       fall at 31 ps, 15.7 times its bound. Constraints cross zero where
+       the 2 ps bound governs and bend at large clock and data slews.
+     - The kit file gives each arc its own grid, 9 clock slews (11 for
+       recovery) by 10 slews of the constrained pin (D, RESET_B), placed
+       from 9-point sweeps of every arc at both corners, with points added
+       where an 8 by 6, a 9 by 9 and a shared 9 by 10 grid still missed.
+       Guarded by the unseen constraint check, which fails CI on a miss.
+   * - Constraint budget
+     - A grid point costs about 18 transients (one reference run, both
+       bracket ends, about 8 halvings per criterion, shared where the
+       criteria agree) and 22 for recovery, whose criteria lie up to 1 ns
+       apart. The denser grids make the tables of one cell at two corners
+       about 18,000 transients, several times the plan's estimate for
+       its 3 by 3 grids.
+     - CI bisects the centre of the last cell of each table only
+       (the third cut of the plan's CI budget), while ``make library``
+       bisects every centre. The budget of later steps has to be
+       recomputed with this cost.
+   * - Shared bracket of both criteria
+     - Joining the brackets of push-out and pass-fail always let their
+       ends be shared, but for recovery, whose two criteria lie up to
+       1 ns apart, it made every search about 1 ns wide.
+     - Brackets of the two criteria are joined only where they overlap.
+       Guarded by constraint.test.
+   * - Init edges
+     - Every edge of the initialising sequence costs about as much
+       simulation as the event under test.
+     - A run that needs the output low releases the reset once, and one
+       that needs it high takes one clock pulse with D high and no reset
+       edge. The state before the event is still checked in every run.

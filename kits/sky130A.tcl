@@ -22,9 +22,9 @@ variable kit {
     max_step         50e-12
     print_step       10e-12
     corners {
-        tt_025C_1v80 {process tt vdd 1.80 temp 25  role reference settle 8e-9}
-        ss_125C_1v60 {process ss vdd 1.60 temp 125 role missing   settle 12e-9}
-        ss_150C_1v40 {process ss vdd 1.40 temp 150 role missing   settle 16e-9}
+        tt_025C_1v80 {process tt vdd 1.80 temp 25  role reference settle 8e-9  constraint_settle 1e-9}
+        ss_125C_1v60 {process ss vdd 1.60 temp 125 role missing   settle 12e-9 constraint_settle 1.5e-9}
+        ss_150C_1v40 {process ss vdd 1.40 temp 150 role missing   settle 16e-9 constraint_settle 2e-9}
     }
     cells {
         sky130_fd_sc_hd__dfrtp_4
@@ -43,3 +43,26 @@ variable kit {
 dict set kit grid slews {0.01 0.02306 0.05318 0.1226 0.2828 0.6522 1.5}
 dict set kit grid loads sky130_fd_sc_hd__dfrtp_4 \
     {0.0005 0.001474 0.004346 0.01281 0.03777 0.1114 0.33}
+
+# Each constraint arc has its own grid of related-pin (clock) slews by
+# constrained-pin slews, and a pulse width its own slews. Bilinear lookup
+# between points must stay within 5 % or 2 ps at the centre of every
+# cell, and constraints cross zero and bend at large slews. The points
+# were placed from 9-point sweeps of every arc at tt_025C_1v80 and
+# ss_150C_1v40, then added where coarser grids missed at their centres.
+# A search without a neighbour starts from the constraint bracket, a
+# pulse-width search from the pulse bracket (s).
+
+set clock_slews {0.01 0.0953 0.2021 0.3336 0.5506 0.7074 0.9088 1.2 1.5}
+set data_slews  {0.01 0.05 0.1225 0.2291 0.3336 0.5 0.7074 0.95 1.1676 1.5}
+set clear_slews {0.01 0.05 0.1225 0.2291 0.3336 0.7074 0.95 1.06 1.1676 1.5}
+
+dict set kit grid constraint setup       [list related $clock_slews constrained $data_slews]
+dict set kit grid constraint hold        [list related $clock_slews constrained $data_slews]
+dict set kit grid constraint recovery    [list related {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5} \
+                                               constrained $clear_slews]
+dict set kit grid constraint removal     [list related $clock_slews constrained $clear_slews]
+dict set kit grid constraint pulse_clock [list related $clock_slews]
+dict set kit grid constraint pulse_clear [list related $clock_slews]
+dict set kit constraint_bracket {-0.5e-9 0.5e-9}
+dict set kit pulse_bracket      {1e-12 1e-9}

@@ -47,4 +47,90 @@ test check-8 {a garbled value fails} -body {
     ::imarga::check::compare {{arc-a 0.1 0.01 1.0 x}}
 } -returnCodes error -match glob -result {*}
 
+# ==========================================================================
+# Constraints at unseen points
+# ==========================================================================
+
+test check-9 {a constraint just past 2 ps misses, just inside passes, both signs} -body {
+    set result [::imarga::check::constraint_compare {
+        {a 0.1 0.1 0.0119 0.010 push_out}
+        {b 0.1 0.1 0.0121 0.010 push_out}
+        {c 0.1 0.1 -0.0121 -0.010 pass_fail}
+        {d 0.1 0.1 -0.0119 -0.010 pass_fail}
+    }]
+    list [lmap row [dict get $result rows] {lindex $row 8}] [dict get $result pass]
+} -result {{1 0 0 1} 0}
+
+test check-10 {a large constraint is judged on 5 %} -body {
+    set result [::imarga::check::constraint_compare {
+        {a 0.1 0.1 -0.5249 -0.5 push_out}
+        {b 0.1 0.1 -0.5251 -0.5 push_out}
+    }]
+    lmap row [dict get $result rows] {lindex $row 8}
+} -result {1 0}
+
+test check-11 {the worst row is the one nearest its bound, in either order} -body {
+    # 1.5 ps on a 2 ps bound is 0.75 of it, 20 ps on a 25 ps bound is 0.80
+    set a {a 0.1 0.1 0.0115 0.010 push_out}
+    set b {b 0.1 0.1 -0.520 -0.5 push_out}
+    list [lindex [dict get [::imarga::check::constraint_compare [list $a $b]] worst] 0] \
+         [lindex [dict get [::imarga::check::constraint_compare [list $b $a]] worst] 0]
+} -result {b b}
+
+test check-12 {a garbled constraint value, or none, stops the check} -body {
+    list [catch {::imarga::check::constraint_compare {{a 0.1 0.1 x 0.01 push_out}}}] \
+         [catch {::imarga::check::constraint_compare {}}]
+} -result {1 1}
+
+# A written setup table whose corners all differ, against unseen results
+# at the centres of both axes.
+set constraint_liberty {library (t) {
+    lu_table_template (c) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.01, 0.1, 1.0");
+        index_2 ("0.01, 0.1, 1.0");
+    }
+    cell (x) {
+        pin (D) {
+            direction : input;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (c) {
+                    values ("0.10, 0.13, 0.30", "0.12, 0.16, 0.35", "0.20, 0.25, 0.50");
+                }
+                fall_constraint (c) {
+                    values ("1.10, 1.13, 1.30", "1.12, 1.16, 1.35", "1.20, 1.25, 1.50");
+                }
+            }
+        }
+    }
+}}
+
+test check-13 {unseen constraints are looked up off the grid in both axes and in the last interval} -body {
+    set library [::imarga::libread::parse $constraint_liberty]
+    # by hand, each point half way along its intervals:
+    # (0.055, 0.055): rows 0.115 and 0.14, so 0.1275
+    # (0.055, 0.55), last constrained interval: rows 0.215 and 0.255, so 0.235
+    # (0.55, 0.055), last related interval: rows 0.14 and 0.225, so 0.1825
+    # (0.55, 0.55), last interval of both: rows 0.255 and 0.375, so 0.315
+    set unseen [dict create setup [dict create pin D related_pin CLK index_1 {0.055 0.55} index_2 {0.055 0.55} \
+        tables [dict create \
+            rise_constraint [dict create value {{0.1275 0.235} {0.1825 0.315}} \
+                governing {{push_out push_out} {pass_fail push_out}}] \
+            fall_constraint [dict create value {{1.1275 1.235} {1.1825 1.315}} \
+                governing {{push_out push_out} {push_out push_out}}]]]]
+    set context [dict create kit sky130A corner tt_025C_1v80 cell x stage test]
+    lmap point [lrange [::imarga::check::constraint_points $context $unseen $library] 0 3] {
+        list [lindex $point 1] [lindex $point 2] [format %.4f [lindex $point 3]] [lindex $point 5]
+    }
+} -result {{0.055 0.055 0.1275 push_out} {0.055 0.55 0.2350 push_out} {0.55 0.055 0.1825 pass_fail} {0.55 0.55 0.3150 push_out}}
+
+test check-14 {unseen results without a table of the arc stop the check} -body {
+    set library [::imarga::libread::parse $constraint_liberty]
+    set unseen [dict create setup [dict create pin D related_pin CLK index_1 {0.055} index_2 {0.055} tables {}]]
+    ::imarga::check::constraint_points [dict create kit sky130A corner tt cell x stage test] $unseen $library
+} -returnCodes error -match glob -result {*unseen results of setup have no rise_constraint*}
+
 cleanupTests

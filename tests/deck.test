@@ -17,10 +17,12 @@ test deck-3 {a value without a placeholder fails} -body {
 } -returnCodes error -match glob -result {*no placeholder {corner}*}
 
 test deck-4 {every template keeps its title line first} -body {
-    lmap name {flop_clear leakage} {
-        string match {\* * {cell} at {corner}} [lindex [split [::imarga::deck::template $name] \n] 0]
-    }
-} -result {1 1}
+    set files [concat [glob -directory [file join $::imarga::root decks] *.sp] \
+        [glob -directory [file join $::imarga::root tests cases] *.sp]]
+    lsort -unique [lmap path $files {
+        string match {\* * {cell} at {corner}} [lindex [split [::imarga::read_file $path] \n] 0]
+    }]
+} -result 1
 
 test deck-5 {supplies tie to one source} -body {
     set context [dict create kit sky130A corner tt cell x stage test vdd 1.8 \

@@ -83,4 +83,100 @@ test liberty-6 {an extrapolated corner says so in the library comment} -body {
     string match "*above 125 C*extrapolated*" [::imarga::libread::attribute $library comment]
 } -result 1
 
+# ==========================================================================
+# Constraints
+# ==========================================================================
+
+# Constraint results whose values encode arc, table, row and column: the
+# arc's number, then 0.1 for a fall table, 0.01 per related slew and
+# 0.001 per constrained slew.
+proc made_up_constraints {{slews {0.01 0.1 1.0}}} {
+    set constraints {}
+    set code 1
+    foreach arc [::imarga::constraint::arcs] {
+        set definition [::imarga::constraint::arc $arc]
+        set pulse [::imarga::constraint::is_pulse $arc]
+        set tables {}
+        foreach table [dict get $definition tables] {
+            set base [expr {$code + ($table eq "fall_constraint" ? 0.1 : 0)}]
+            if {$pulse} {
+                set values [lmap i {0 1 2} {expr {$base + 0.01 * $i}}]
+            } else {
+                set values [lmap i {0 1 2} {lmap j {0 1 2} {expr {$base + 0.01 * $i + 0.001 * $j}}}]
+            }
+            dict set tables $table [dict create value $values]
+        }
+        set results [dict create timing_type [dict get $definition timing_type] index_1 $slews tables $tables]
+        if {!$pulse} {
+            dict set results index_2 $slews
+        }
+        dict set constraints $arc $results
+        incr code
+    }
+    return $constraints
+}
+
+proc constrained_library {{slews {0.01 0.1 1.0}}} {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 liberty]
+    dict set context timing [made_up_timing]
+    dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+    dict set context constraints [made_up_constraints $slews]
+    return [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
+}
+
+test liberty-7 {each constraint table sits on its pin, related pin and timing type} -body {
+    set library [constrained_library]
+    set cell sky130_fd_sc_hd__dfrtp_4
+    set result {}
+    foreach {pin related type table i j} {
+        D       CLK     setup_rising    rise_constraint 2 1
+        D       CLK     hold_rising     fall_constraint 0 2
+        RESET_B CLK     recovery_rising rise_constraint 1 0
+        RESET_B CLK     removal_rising  rise_constraint 2 2
+    } {
+        set rows [dict get [::imarga::libread::arc_table $library $cell $pin $related $type $table] rows]
+        lappend result [format %.3f [lindex $rows $i $j]]
+    }
+    foreach {pin type table i} {CLK min_pulse_width rise_constraint 1 CLK min_pulse_width fall_constraint 2
+                                RESET_B min_pulse_width fall_constraint 0} {
+        set rows [dict get [::imarga::libread::arc_table $library $cell $pin $pin $type $table] rows]
+        lappend result [format %.3f [lindex $rows $i]]
+    }
+    set result
+} -result {1.021 2.102 3.010 4.022 5.010 5.120 6.100}
+
+test liberty-8 {constraint tables take related slew as index_1 from their template} -body {
+    set library [constrained_library]
+    set table [::imarga::libread::arc_table $library sky130_fd_sc_hd__dfrtp_4 D CLK setup_rising fall_constraint]
+    set template [::imarga::libread::child $library lu_table_template setup_sky130_fd_sc_hd__dfrtp_4]
+    list [::imarga::libread::attribute $template variable_1] [::imarga::libread::attribute $template variable_2] \
+         [dict get $table index_1]
+} -result {related_pin_transition constrained_pin_transition {0.01 0.1 1}}
+
+test liberty-9 {each arc keeps the axes of its own grid, in its own template} -body {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 liberty]
+    dict set context timing [made_up_timing]
+    dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+    set constraints [made_up_constraints]
+    dict set constraints removal index_2 {0.02 0.3 1.2}
+    dict set constraints recovery index_1 {0.01 0.2 1.5}
+    dict set context constraints $constraints
+    set library [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
+    set cell sky130_fd_sc_hd__dfrtp_4
+    set removal [::imarga::libread::arc_table $library $cell RESET_B CLK removal_rising rise_constraint]
+    set recovery [::imarga::libread::arc_table $library $cell RESET_B CLK recovery_rising rise_constraint]
+    set hold [::imarga::libread::arc_table $library $cell D CLK hold_rising rise_constraint]
+    set template [::imarga::libread::child $library lu_table_template removal_$cell]
+    list [dict get $removal index_2] [dict get $recovery index_1] [dict get $hold index_2] \
+         [::imarga::libread::attribute $template index_2]
+} -result {{0.02 0.3 1.2} {0.01 0.2 1.5} {0.01 0.1 1} {{0.02, 0.3, 1.2}}}
+
+test liberty-10 {a pulse-width template has one axis} -body {
+    set library [constrained_library]
+    set template [::imarga::libread::child $library lu_table_template pulse_clock_sky130_fd_sc_hd__dfrtp_4]
+    list [::imarga::libread::attribute $template variable_1] \
+         [catch {::imarga::libread::attribute $template variable_2}] \
+         [catch {::imarga::libread::attribute $template index_2}]
+} -result {related_pin_transition 1 1}
+
 cleanupTests

@@ -133,3 +133,109 @@ proc ::imarga::check::unseen_report {context unseen liberty_path} {
     lappend lines "result: [expr {[dict get $result pass] ? "pass" : "MISS"}]"
     return [dict create pass [dict get $result pass] text [join $lines \n] worst $worst]
 }
+
+# ==========================================================================
+# Constraints at unseen points
+# ==========================================================================
+
+# Direct bisection at the centre of every constraint-table cell, against
+# lookup in the written Liberty. Rows are arc, related slew, constrained
+# slew ("-" for a pulse width), table value, direct value and its
+# governing criterion.
+proc ::imarga::check::constraint_points {context unseen library} {
+    set cell [dict get $context cell]
+    set points {}
+    dict for {arc results} $unseen {
+        set definition [::imarga::constraint::arc $arc]
+        set pin [dict get $results pin]
+        set related_pin [dict get $results related_pin]
+        set pulse [::imarga::constraint::is_pulse $arc]
+        foreach table [dict get $definition tables] {
+            if {![dict exists $results tables $table]} {
+                ::imarga::fail $context "unseen results of $arc have no $table"
+            }
+            set liberty [::imarga::libread::arc_table $library $cell $pin $related_pin \
+                [dict get $definition timing_type] $table]
+            set measured [dict get $results tables $table value]
+            set governing [dict get $results tables $table governing]
+            set label "$related_pin->$pin [dict get $definition timing_type] $table"
+            if {$pulse} {
+                foreach related [dict get $results index_1] value $measured criterion $governing {
+                    set looked [::imarga::table::lookup1 [dict get $liberty index_1] \
+                        [dict get $liberty rows] $related]
+                    lappend points [list $label $related - $looked $value $criterion]
+                }
+                continue
+            }
+            foreach related [dict get $results index_1] row $measured criteria $governing {
+                foreach constrained [dict get $results index_2] value $row criterion $criteria {
+                    set looked [::imarga::table::lookup2 [dict get $liberty index_1] \
+                        [dict get $liberty index_2] [dict get $liberty rows] $related $constrained]
+                    lappend points [list $label $related $constrained $looked $value $criterion]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Constraints cross zero, so the worst row is the one nearest its bound
+# (the larger of 5 % and 2 ps), not the one with the largest percentage.
+proc ::imarga::check::constraint_compare {points} {
+    variable bound_pct
+    variable bound_ps
+    if {[llength $points] == 0} {
+        error "imarga: no unseen constraint point to compare"
+    }
+    set rows {}
+    set worst {}
+    set pass 1
+    foreach point $points {
+        lassign $point label related constrained table simulated criterion
+        foreach value [list $table $simulated] {
+            if {![::imarga::is_number $value]} {
+                error "imarga: $label at ($related, $constrained): '$value' is not a number"
+            }
+        }
+        set error_ps [expr {($table - $simulated) * 1e3}]
+        set allowed [expr {max($bound_pct / 100.0 * abs($simulated) * 1e3, $bound_ps)}]
+        set share [expr {abs($error_ps) / $allowed}]
+        set ok [::imarga::check::within $table $simulated]
+        set row [list $label $related $constrained $table $simulated $criterion $error_ps $share $ok]
+        lappend rows $row
+        if {!$ok} {
+            set pass 0
+        }
+        if {$worst eq "" || $share > [lindex $worst 7]} {
+            set worst $row
+        }
+    }
+    return [dict create rows $rows worst $worst pass $pass]
+}
+
+proc ::imarga::check::constraint_report {context unseen liberty_path {cells "every cell"}} {
+    variable bound_pct
+    variable bound_ps
+    if {![file exists $liberty_path]} {
+        ::imarga::fail $context "Liberty $liberty_path is missing"
+    }
+    set library [::imarga::libread::parse [::imarga::read_file $liberty_path] $liberty_path]
+    set result [::imarga::within_job $context {
+        ::imarga::check::constraint_compare [::imarga::check::constraint_points $context $unseen $library]
+    }]
+    set lines [list "unseen constraint points of [dict get $context cell] at [dict get $context corner],\
+        centre of $cells of each table (bound ${bound_pct} % or ${bound_ps} ps, times in ns)"]
+    lappend lines [format "%-44s %7s %7s %10s %10s %-9s %8s %6s %s" arc related constr \
+        table bisection criterion "error ps" "share" result]
+    foreach row [dict get $result rows] {
+        lassign $row label related constrained table simulated criterion error_ps share ok
+        lappend lines [format "%-44s %7s %7s %10.5f %10.5f %-9s %8.2f %6.2f %s" $label $related \
+            $constrained $table $simulated $criterion $error_ps $share [expr {$ok ? "pass" : "MISS"}]]
+    }
+    set worst [dict get $result worst]
+    lappend lines [format "worst: %s at (%s, %s) %.2f ps, %.2f of its bound" \
+        {*}[lrange $worst 0 2] [lindex $worst 6] [lindex $worst 7]]
+    lappend lines "points: [llength [dict get $result rows]]"
+    lappend lines "result: [expr {[dict get $result pass] ? "pass" : "MISS"}]"
+    return [dict create pass [dict get $result pass] text [join $lines \n] worst $worst]
+}

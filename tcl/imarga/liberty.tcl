@@ -110,12 +110,58 @@ proc ::imarga::liberty::library {kit corner cells} {
         lappend lines "        variable_1 : input_transition_time;"
         lappend lines "        index_1 (\"[::imarga::liberty::values [dict get $timing slews]]\");"
         lappend lines "    \}"
+        if {[dict exists $context constraints]} {
+            dict for {arc results} [dict get $context constraints] {
+                lappend lines "    lu_table_template (${arc}_$cell) \{"
+                lappend lines "        variable_1 : related_pin_transition;"
+                if {[dict exists $results index_2]} {
+                    lappend lines "        variable_2 : constrained_pin_transition;"
+                }
+                lappend lines "        index_1 (\"[::imarga::liberty::values [dict get $results index_1]]\");"
+                if {[dict exists $results index_2]} {
+                    lappend lines "        index_2 (\"[::imarga::liberty::values [dict get $results index_2]]\");"
+                }
+                lappend lines "    \}"
+            }
+        }
     }
     foreach context $cells {
         lappend lines [::imarga::liberty::flop_clear $context $header]
     }
     lappend lines "\}"
     return "[join $lines \n]\n"
+}
+
+# ==========================================================================
+# Constraints
+# ==========================================================================
+
+# Timing groups of the constraint arcs whose constrained pin has the role
+# given. Each table holds the value of the governing criterion.
+proc ::imarga::liberty::constraint_groups {context role} {
+    set name [dict get $context cell]
+    set lines {}
+    dict for {arc results} [dict get $context constraints] {
+        set definition [::imarga::constraint::arc $arc]
+        if {[dict get $definition pin] ne $role} {
+            continue
+        }
+        set slews [dict get $results index_1]
+        lappend lines "            timing () \{"
+        lappend lines "                related_pin : \"[dict get $context cell_data [dict get $definition related]]\";"
+        lappend lines "                timing_type : [dict get $definition timing_type];"
+        foreach table [dict get $definition tables] {
+            set values [dict get $results tables $table value]
+            if {[::imarga::constraint::is_pulse $arc]} {
+                lappend lines [::imarga::liberty::table 16 $table ${arc}_$name $slews "" $values]
+            } else {
+                lappend lines [::imarga::liberty::table 16 $table ${arc}_$name $slews \
+                    [dict get $results index_2] $values]
+            }
+        }
+        lappend lines "            \}"
+    }
+    return $lines
 }
 
 # ==========================================================================
@@ -190,6 +236,9 @@ proc ::imarga::liberty::flop_clear {context header} {
         lappend lines "            rise_capacitance : [::imarga::format_number $rise];"
         lappend lines "            fall_capacitance : [::imarga::format_number $fall];"
         lappend lines "            max_transition : [::imarga::format_number [lindex $slews end]];"
+        if {[dict exists $context constraints]} {
+            lappend lines {*}[::imarga::liberty::constraint_groups $context $key]
+        }
         set rise_energy [{*}$column [dict get $tables energy_${key}_rise]]
         lappend lines "            internal_power () \{"
         lappend lines [::imarga::liberty::table 16 rise_power pin_energy_$name $slews "" $rise_energy]

@@ -26,6 +26,17 @@ proc ::imarga::report::lines {path patterns} {
     return $found
 }
 
+# A corner above the models' temperature range is marked extrapolated.
+proc ::imarga::report::corner_label {kit_data corner} {
+    if {![dict exists $kit_data corners $corner]} {
+        error "imarga: kit [dict get $kit_data name] has no corner $corner"
+    }
+    if {[dict get $kit_data corners $corner temp] > [dict get $kit_data model_max_temp]} {
+        return "$corner (extrapolated)"
+    }
+    return $corner
+}
+
 proc ::imarga::report::commit {} {
     if {[catch {exec git -C $::imarga::root rev-parse --short HEAD} hash]} {
         error "imarga: the commit of the report cannot be read: $hash"
@@ -59,14 +70,7 @@ proc ::imarga::report::accuracy {kit corners config} {
 
     set labels {}
     foreach corner $corners {
-        if {![dict exists $kit_data corners $corner]} {
-            error "imarga: kit $kit has no corner $corner"
-        }
-        set label $corner
-        if {[dict get $kit_data corners $corner temp] > [dict get $kit_data model_max_temp]} {
-            append label " (extrapolated)"
-        }
-        dict set labels $corner $label
+        dict set labels $corner [::imarga::report::corner_label $kit_data $corner]
     }
 
     set text {}
@@ -104,22 +108,49 @@ proc ::imarga::report::accuracy {kit corners config} {
     }
 
     lappend text ""
-    lappend text "## 3. Timed flop-to-flop path"
+    lappend text "## 3. Constraints at unseen points"
     lappend text ""
-    lappend text "Arrival at the second flop's D pin in OpenSTA with the written Liberty, by hand from the same tables, and in ngspice (bound 10 %). Times are in ns."
+    lappend text "Direct bisection at cell centres of every constraint table, against lookup in the written Liberty (bound 5 % or 2 ps). The worst point is the one nearest its bound. \`make library\` bisects the centre of every cell and \`make test\` that of the last cell only, and each row names the set that was run."
+    lappend text ""
+    lappend text "| corner | cell | summary |"
+    lappend text "|---|---|---|"
+    foreach corner $corners {
+        foreach cell $cells {
+            set found 0
+            foreach name {unseen_constraints unseen_last_constraints} {
+                set path [file join $reports $corner $cell $name.txt]
+                if {![file exists $path]} {
+                    continue
+                }
+                incr found
+                foreach line [::imarga::report::lines $path {^unseen ^worst ^points}] {
+                    regsub {^unseen constraint points of \S+ at \S+, } $line "" line
+                    lappend text "| [dict get $labels $corner] | $cell | $line |"
+                }
+            }
+            if {!$found} {
+                error "imarga: no unseen constraint report of $cell at $corner"
+            }
+        }
+    }
+
+    lappend text ""
+    lappend text "## 4. Timed flop-to-flop path"
+    lappend text ""
+    lappend text "Arrival at the second flop's D pin in OpenSTA with the written Liberty, by hand from the same tables, and in ngspice (bound 10 %). The setup slack at the second flop follows, from OpenSTA and from the least period at which ngspice still captures, by the more pessimistic of the two criteria (bound 10 % of that period). Times are in ns."
     lappend text ""
     foreach corner $corners {
         lappend text "At [dict get $labels $corner]:"
         lappend text ""
         lappend text "\`\`\`"
-        foreach line [::imarga::report::lines [file join $reports $corner path.txt] {^clock ^edge ^rise ^fall ^worst}] {
+        foreach line [::imarga::report::lines [file join $reports $corner path.txt] {^clock ^edge ^rise ^fall ^worst ^setup ^criteria}] {
             lappend text $line
         }
         lappend text "\`\`\`"
         lappend text ""
     }
 
-    lappend text "## 4. Mapping"
+    lappend text "## 5. Mapping"
     lappend text ""
     lappend text "Yosys maps tests/cases/small_design.v onto each written library."
     lappend text ""
@@ -131,9 +162,9 @@ proc ::imarga::report::accuracy {kit corners config} {
     }
 
     lappend text ""
-    lappend text "## 5. Second methods"
+    lappend text "## 6. Second methods"
     lappend text ""
-    lappend text "Figures that signoff judges only roughly, against a second simulation (bound 10 %)."
+    lappend text "Figures that signoff judges only roughly, against a second simulation (bound 10 %). Setup, hold, recovery, removal and the three pulse widths at one point come from two decks written apart from the product's templates, each with its own stimulus and bisection (bound 5 % or 2 ps)."
     foreach corner $corners {
         foreach cell $cells {
             set path [file join $reports $corner $cell second.txt]
@@ -144,11 +175,97 @@ proc ::imarga::report::accuracy {kit corners config} {
             lappend text "At [dict get $labels $corner], $cell:"
             lappend text ""
             lappend text "\`\`\`"
-            foreach line [::imarga::report::lines $path {^figure ^D ^leakage}] {
+            foreach line [::imarga::report::lines $path {^figure ^D ^leakage ^setup ^hold ^recovery ^removal ^min_pulse_width}] {
                 lappend text $line
             }
             lappend text "\`\`\`"
         }
     }
     return "[join $text \n]\n"
+}
+
+# ==========================================================================
+# Constraints
+# ==========================================================================
+
+proc ::imarga::report::cell_value {value} {
+    if {$value eq "na"} {
+        return "not applicable"
+    }
+    if {![::imarga::is_number $value]} {
+        error "imarga: constraint value '$value' is not a number"
+    }
+    return [format %.4f $value]
+}
+
+# Both criteria per point of every constraint table, and the one that set
+# the Liberty value, from the results of the constraint stages.
+proc ::imarga::report::constraints {kit corners} {
+    set kit_data [::imarga::kit::load $kit]
+    set text {}
+    lappend text "# Constraints of $kit"
+    lappend text ""
+    lappend text "Generated by \`bin/imarga report constraints $kit [join $corners]\` from the constraint stages of \`make test\`, at commit [::imarga::report::commit]."
+    lappend text ""
+    lappend text "Each value is found by bisection to 0.5 ps under two criteria where both apply. Push-out passes while the clock-to-Q delay is at most 110 % of its reference, which is taken with the constrained edge 10 reference delays away. Pass-fail passes while every output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. The Liberty value is the larger of the two, and its criterion is said to govern. Times are in ns, slews are Liberty slews, and the reference delay and transients count the runs of the point."
+    set section 0
+    foreach corner $corners {
+        set label [::imarga::report::corner_label $kit_data $corner]
+        foreach cell [dict get $kit_data cells] {
+            incr section
+            lappend text ""
+            lappend text "## $section. $cell at $label"
+            lappend text ""
+            lappend text "The runs of each arc are listed below."
+            lappend text ""
+            lappend text "| arc | transients | wall time (s) |"
+            lappend text "|---|---|---|"
+            set arcs {}
+            foreach arc [::imarga::constraint::arcs] {
+                set path [file join $::imarga::root build run $kit $corner $cell $arc results.tcl]
+                if {![file exists $path]} {
+                    error "imarga: constraint results $path are missing"
+                }
+                set results [::imarga::read_file $path]
+                dict set arcs $arc $results
+                lappend text "| $arc | [dict get $results transients] | [format %.1f [dict get $results seconds]] |"
+            }
+            dict for {arc results} $arcs {
+                set pulse [::imarga::constraint::is_pulse $arc]
+                foreach table [dict get [::imarga::constraint::arc $arc] tables] {
+                    set data [dict get $results tables $table]
+                    lappend text ""
+                    lappend text "[dict get $results related_pin] to [dict get $results pin],\
+                        [dict get $results timing_type] $table:"
+                    lappend text ""
+                    lappend text "| related slew | constrained slew | push-out | pass-fail | Liberty | governs | reference delay | transients |"
+                    lappend text "|---|---|---|---|---|---|---|---|"
+                    foreach related [dict get $results index_1] i [::imarga::report::range [llength [dict get $results index_1]]] {
+                        set columns [expr {$pulse ? [list -] : [dict get $results index_2]}]
+                        foreach constrained $columns j [::imarga::report::range [llength $columns]] {
+                            set get [expr {$pulse ? [list apply {{list i j} {lindex $list $i}}]
+                                                  : [list apply {{list i j} {lindex $list $i $j}}]}]
+                            set cells {}
+                            foreach name {push_out pass_fail value} {
+                                lappend cells [::imarga::report::cell_value [{*}$get [dict get $data $name] $i $j]]
+                            }
+                            lappend text [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $related $constrained \
+                                {*}$cells [string map {_ -} [{*}$get [dict get $data governing] $i $j]] \
+                                [::imarga::report::cell_value [{*}$get [dict get $data reference] $i $j]] \
+                                [{*}$get [dict get $data transients] $i $j]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return "[join $text \n]\n"
+}
+
+proc ::imarga::report::range {count} {
+    set indices {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend indices $i
+    }
+    return $indices
 }

@@ -1,0 +1,655 @@
+# ==========================================================================
+# constraint.tcl  Setup, hold, recovery, removal and pulse width
+# ==========================================================================
+
+namespace eval ::imarga::constraint {
+    # Push-out passes at most this share of the reference delay, taken
+    # with the constrained edge this many reference delays away.
+    variable push_out_limit     1.10
+    variable reference_distance 10
+
+    # Share of vdd that an output may lie from its expected rail at the
+    # end, or stray from it after arriving.
+    variable level_tolerance 0.1
+
+    # The stray window opens where the output crosses into its band, so
+    # the first sample of the window lies on the band's edge. Rounding
+    # there is not a stray.
+    variable stray_rounding 1e-3
+
+    # Arcs of a flop with clear. Each names its Liberty timing type, the
+    # constrained and related pin roles, the criteria that apply and its
+    # tables. Pulse widths have one axis, the pulse's own slew.
+    variable flop_clear_arcs {
+        setup       {timing_type setup_rising    pin data  related clock
+                     criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
+        hold        {timing_type hold_rising     pin data  related clock
+                     criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
+        recovery    {timing_type recovery_rising pin clear related clock
+                     criteria {push_out pass_fail} tables {rise_constraint}}
+        removal     {timing_type removal_rising  pin clear related clock
+                     criteria {pass_fail}          tables {rise_constraint}}
+        pulse_clock {timing_type min_pulse_width pin clock related clock
+                     criteria {pass_fail}          tables {rise_constraint fall_constraint}}
+        pulse_clear {timing_type min_pulse_width pin clear related clear
+                     criteria {pass_fail}          tables {fall_constraint}}
+    }
+}
+
+proc ::imarga::constraint::arcs {} {
+    variable flop_clear_arcs
+    return [dict keys $flop_clear_arcs]
+}
+
+proc ::imarga::constraint::arc {name} {
+    variable flop_clear_arcs
+    if {![dict exists $flop_clear_arcs $name]} {
+        error "imarga: unknown constraint arc '$name' (known: [dict keys $flop_clear_arcs])"
+    }
+    return [dict get $flop_clear_arcs $name]
+}
+
+proc ::imarga::constraint::is_pulse {name} {
+    return [expr {[dict get [::imarga::constraint::arc $name] timing_type] eq "min_pulse_width"}]
+}
+
+# ==========================================================================
+# Stimulus
+# ==========================================================================
+
+# Piecewise-linear points of one source: an initial level (0 or 1) and
+# edges of {t50 direction ramp}, where t50 is the input-threshold crossing
+# and ramp the full swing time. An edge that starts before the previous
+# one ends cuts it where the two ramps meet, as a pulse shorter than its
+# ramps does.
+proc ::imarga::constraint::pwl {level edges vdd threshold_rise threshold_fall} {
+    set points [list 0 [expr {$level * $vdd}]]
+    set last_start -1
+    set last_end 0
+    set last_slope 0
+    set last_level [expr {$level * $vdd}]
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge t50 direction ramp
+        if {$ramp <= 0} {
+            error "imarga: edge at $t50 s has ramp $ramp s"
+        }
+        if {($direction eq "rise") == $level} {
+            error "imarga: a $direction edge at $t50 s does not change level $level"
+        }
+        if {$direction eq "rise"} {
+            set start [expr {$t50 - $threshold_rise * $ramp}]
+            set slope [expr {$vdd / $ramp}]
+            set level 1
+        } else {
+            set start [expr {$t50 - (1.0 - $threshold_fall) * $ramp}]
+            set slope [expr {-$vdd / $ramp}]
+            set level 0
+        }
+        set from [expr {(1 - $level) * $vdd}]
+        if {$start <= 0} {
+            error "imarga: edge at $t50 s starts at or before time 0"
+        }
+        if {$start < $last_end} {
+            # meeting point of the previous ramp and this one
+            set previous_start [lindex $points end-3]
+            set previous_from [lindex $points end-2]
+            set time [expr {($from - $previous_from + $last_slope * $previous_start - $slope * $start)
+                            / ($last_slope - $slope)}]
+            if {$time <= $previous_start || $time <= $start} {
+                error "imarga: edge at $t50 s leaves no pulse before it"
+            }
+            set value [expr {$previous_from + $last_slope * ($time - $previous_start)}]
+            set points [lreplace $points end-1 end $time $value]
+        } else {
+            lappend points $start $from
+        }
+        set end [expr {$start + $ramp}]
+        lappend points $end [expr {$level * $vdd}]
+        set last_end $end
+        set last_slope $slope
+    }
+    return $points
+}
+
+# The stimulus of one transient: for each pin role its initial level and
+# edges, the time at which the state is checked, the output's level before
+# and after, the edge that push-out is timed from, the stray window and the
+# stop time. Offsets are in seconds, positive where the constraint is met
+# more easily. Init edges use the side ramp. A run that needs the output
+# low starts in reset and releases it, and one that needs it high takes a
+# clock pulse with D high, because each init edge costs about as much
+# simulation as the event itself.
+proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_ramp side_ramp settle} {
+    set longest [expr {max($related_ramp, $constrained_ramp)}]
+    set gap [expr {$settle + 2.0 * $side_ramp}]
+    set levels [dict create clock 0 data 0 clear 0]
+    set edges [dict create clock {} data {} clear {}]
+    set stray none
+    set trigger {clock rise}
+
+    switch -- $arc/$table {
+        setup/rise_constraint {
+            set init {clear rise}
+            set before 0
+            set after 1
+        }
+        setup/fall_constraint {
+            dict set levels data 1
+            dict set levels clear 1
+            set init {clock rise clock fall}
+            set before 1
+            set after 0
+        }
+        hold/rise_constraint {
+            dict set levels data 1
+            dict set levels clear 1
+            set init {clock rise clock fall data fall}
+            set before 1
+            set after 0
+            set stray arrival
+        }
+        hold/fall_constraint {
+            set init {clear rise data rise}
+            set before 0
+            set after 1
+            set stray arrival
+        }
+        recovery/rise_constraint {
+            dict set levels data 1
+            set init {}
+            set before 0
+            set after 1
+        }
+        removal/rise_constraint {
+            dict set levels data 1
+            set init {}
+            set before 0
+            set after 0
+            set stray check
+            set trigger {}
+        }
+        pulse_clock/rise_constraint {
+            dict set levels data 1
+            set init {clear rise}
+            set before 0
+            set after 1
+            set trigger {}
+        }
+        pulse_clock/fall_constraint {
+            dict set levels data 1
+            dict set levels clock 1
+            set init {clear rise}
+            set before 0
+            set after 1
+            set trigger {}
+        }
+        pulse_clear/fall_constraint {
+            dict set levels data 1
+            dict set levels clear 1
+            set init {clock rise clock fall}
+            set before 1
+            set after 0
+            set trigger {}
+        }
+        default {
+            error "imarga: no stimulus for $table of arc $arc"
+        }
+    }
+
+    # init sequence, one edge per gap
+    set time 0.0
+    foreach {role direction} $init {
+        set time [expr {$time + $gap}]
+        dict lappend edges $role [list $time $direction $side_ramp]
+    }
+    set check [expr {$time + $gap}]
+
+    # event under test, whose ramps start after the check
+    set event [dict get [::imarga::constraint::arc $arc] pin]
+    set related [dict get [::imarga::constraint::arc $arc] related]
+    set direction [expr {$table eq "rise_constraint" ? "rise" : "fall"}]
+    set opposite [expr {$direction eq "rise" ? "fall" : "rise"}]
+    if {[::imarga::constraint::is_pulse $arc]} {
+        if {$offset <= 0} {
+            error "imarga: pulse width [::imarga::search::ps $offset] ps is not positive"
+        }
+        set edge [expr {$check + $longest}]
+        dict lappend edges $related [list $edge $direction $related_ramp]
+        dict lappend edges $related [list [expr {$edge + $offset}] $opposite $related_ramp]
+        set last [expr {$edge + $offset}]
+    } else {
+        # setup and recovery lead the clock, hold and removal trail it
+        set shift [expr {$arc in {setup recovery} ? -$offset : $offset}]
+        set edge [expr {$check + $longest + max(0.0, -$shift)}]
+        dict lappend edges $related [list $edge rise $related_ramp]
+        dict lappend edges $event [list [expr {$edge + $shift}] $direction $constrained_ramp]
+        set last [expr {$edge + max(0.0, $shift)}]
+    }
+    set stop [expr {$last + $longest + $settle}]
+    return [dict create levels $levels edges $edges check $check before $before after $after \
+        trigger $trigger stray $stray stop $stop]
+}
+
+# ==========================================================================
+# Criteria
+# ==========================================================================
+
+# Both outcomes of one transient from its measured values: q_before and
+# q_end always, delay and q_stray where the run asked for them. A wrong
+# state before the event stops the job. An output that does not end at its
+# expected level fails both criteria, because its edge is missing.
+proc ::imarga::constraint::outcomes {context where scenario values vdd reference} {
+    variable push_out_limit
+    variable level_tolerance
+    variable stray_rounding
+    foreach name {q_before q_end} {
+        if {![dict exists $values $name]} {
+            ::imarga::fail $context "$where: no $name"
+        }
+    }
+    set before [expr {[dict get $scenario before] * $vdd}]
+    set after [expr {[dict get $scenario after] * $vdd}]
+    set band [expr {$level_tolerance * $vdd}]
+    if {abs([dict get $values q_before] - $before) > $band} {
+        ::imarga::fail $context "$where: output at [dict get $values q_before] V before\
+            the event, expected $before V"
+    }
+    set ended [expr {abs([dict get $values q_end] - $after) <= $band}]
+    set pass_fail $ended
+    if {$ended && [dict get $scenario stray] ne "none"} {
+        if {![dict exists $values q_stray]} {
+            ::imarga::fail $context "$where: no q_stray"
+        }
+        if {abs([dict get $values q_stray] - $after) > $band * (1.0 + $stray_rounding)} {
+            set pass_fail 0
+        }
+    }
+    set result [dict create pass_fail $pass_fail]
+    if {[dict get $scenario trigger] ne ""} {
+        set push_out 0
+        if {$ended} {
+            if {![dict exists $values delay]} {
+                ::imarga::fail $context "$where: no delay"
+            }
+            set delay [dict get $values delay]
+            dict set result delay $delay
+            if {$reference ne ""} {
+                set push_out [expr {$delay <= $push_out_limit * $reference}]
+            }
+        }
+        dict set result push_out $push_out
+    }
+    return $result
+}
+
+# The governing criterion is the one whose value is the more pessimistic,
+# the larger offset. Criteria that do not apply are absent.
+proc ::imarga::constraint::govern {values} {
+    if {[dict size $values] == 0} {
+        error "imarga: no criterion to govern"
+    }
+    set governing ""
+    dict for {criterion value} $values {
+        if {![::imarga::is_number $value]} {
+            error "imarga: $criterion value '$value' is not a number"
+        }
+        if {$governing eq "" || $value > [dict get $values $governing]} {
+            set governing $criterion
+        }
+    }
+    return [list $governing [dict get $values $governing]]
+}
+
+# ==========================================================================
+# One table point
+# ==========================================================================
+
+# Searches every criterion at one point. The evaluator is a command prefix
+# that takes an offset and returns the outcomes dictionary. Transients are
+# shared between the criteria, because each judges both. Seeds map each
+# criterion to the values that seed its bracket. Brackets of criteria that
+# overlap are joined, so that they share their ends, and a criterion
+# without seeds starts from the first bracket. Returns per criterion its
+# passing and failing ends, and the governing criterion and value.
+proc ::imarga::constraint::point {evaluate criteria first seeds floor where} {
+    variable cache
+    set cache {}
+    set brackets {}
+    foreach criterion $criteria {
+        if {[dict exists $seeds $criterion]} {
+            set bracket [::imarga::search::seeded [dict get $seeds $criterion]]
+        } else {
+            set bracket $first
+        }
+        lassign $bracket low high
+        dict set brackets $criterion [list [expr {max($low, $floor)}] $high]
+    }
+    foreach criterion $criteria {
+        lassign [dict get $brackets $criterion] low high
+        foreach other $criteria {
+            lassign [dict get $brackets $other] other_low other_high
+            if {$other_low <= $high && $low <= $other_high} {
+                set low [expr {min($low, $other_low)}]
+                set high [expr {max($high, $other_high)}]
+            }
+        }
+        dict set brackets $criterion [list $low $high]
+    }
+
+    set result [dict create criteria {}]
+    set values {}
+    foreach criterion $criteria {
+        lassign [dict get $brackets $criterion] low high
+        if {$low >= $high} {
+            error "imarga: $where, $criterion: bracket lies below the least offset that can be simulated"
+        }
+        set search [::imarga::search::bisect \
+            [list ::imarga::constraint::cached $evaluate $criterion $floor] \
+            $low $high "$where, $criterion"]
+        dict set result criteria $criterion $search
+        dict set values $criterion [dict get $search pass]
+    }
+    lassign [::imarga::constraint::govern $values] governing value
+    dict set result governing $governing
+    dict set result value $value
+    dict set result transients [dict size $cache]
+    return $result
+}
+
+# A search may reach below the floor only by doubling. There the outcome
+# cannot be simulated, so the search stops.
+proc ::imarga::constraint::cached {evaluate criterion floor offset} {
+    variable cache
+    if {$offset < $floor} {
+        error "imarga: the search reached [::imarga::search::ps $offset] ps, below the\
+            least offset that can be simulated ([::imarga::search::ps $floor] ps)"
+    }
+    set key [format %.6e $offset]
+    if {![dict exists $cache $key]} {
+        dict set cache $key [{*}$evaluate $offset]
+    }
+    return [dict get $cache $key $criterion]
+}
+
+# ==========================================================================
+# One table
+# ==========================================================================
+
+# Every point of a constraint table, in an order where each point follows
+# a neighbour: along the constrained axis, turning at each end. The point
+# command is called with the related and constrained slews and the seeds,
+# and returns the result of ::imarga::constraint::point. The seeds are the
+# neighbour's result for every criterion and, where the two points before
+# lie on the same row, the straight-line prediction from them, because
+# constraints move by hundreds of picoseconds along a slew axis.
+proc ::imarga::constraint::grid {related_slews constrained_slews point_command} {
+    set results {}
+    set row 0
+    foreach related $related_slews {
+        set order $constrained_slews
+        if {$row % 2} {
+            set order [lreverse $order]
+        }
+        set previous {}
+        foreach constrained $order {
+            set seeds {}
+            if {[info exists last]} {
+                dict for {criterion search} [dict get $last criteria] {
+                    dict lappend seeds $criterion [dict get $search pass]
+                }
+            }
+            if {[llength $previous] == 2} {
+                lassign $previous first second
+                set ratio [expr {($constrained - [lindex $second 0]) / double([lindex $second 0] - [lindex $first 0])}]
+                dict for {criterion search} [dict get $last criteria] {
+                    set near [dict get $search pass]
+                    set far [dict get [lindex $first 1] criteria $criterion pass]
+                    dict lappend seeds $criterion [expr {$near + $ratio * ($near - $far)}]
+                }
+            }
+            set last [{*}$point_command $related $constrained $seeds]
+            dict set results [list $related $constrained] $last
+            lappend previous [list $constrained $last]
+            set previous [lrange $previous end-1 end]
+        }
+        incr row
+    }
+    return $results
+}
+
+# ==========================================================================
+# Simulation
+# ==========================================================================
+
+# Values that every transient of a job needs, in seconds and volts.
+proc ::imarga::constraint::job {context header arc} {
+    set cell [dict get $context cell_data]
+    set units [::imarga::header::units $header]
+    set pins {}
+    foreach role {clock data clear output} {
+        dict set pins $role [dict get $cell $role]
+    }
+    set related [lindex [::imarga::kit::constraint_slews $context $arc] 0]
+    return [dict create context $context pins $pins vdd [dict get $context vdd] \
+        time [dict get $units time] \
+        ramp_per_slew [::imarga::header::ramp_per_slew $header] \
+        input_rise  [expr {[dict get $header input_threshold_pct_rise] / 100.0}] \
+        input_fall  [expr {[dict get $header input_threshold_pct_fall] / 100.0}] \
+        output_rise [expr {[dict get $header output_threshold_pct_rise] / 100.0}] \
+        output_fall [expr {[dict get $header output_threshold_pct_fall] / 100.0}] \
+        side_ramp [expr {[lindex $related 0] * [dict get $units time] * [::imarga::header::ramp_per_slew $header]}] \
+        settle [dict get $context corner_data constraint_settle] \
+        print_step [dict get $context kit_data print_step] \
+        max_step [dict get $context kit_data max_step]]
+}
+
+proc ::imarga::constraint::seconds {job slew} {
+    return [expr {$slew * [dict get $job time] * [dict get $job ramp_per_slew]}]
+}
+
+# Commands of the first batch of one transient: sources, the run and the
+# output's level before the event and at the end.
+proc ::imarga::constraint::run_commands {job scenario} {
+    set vdd [dict get $job vdd]
+    set output [dict get $job pins output]
+    set commands [list "destroy all"]
+    foreach {role source} {clock vclk data vd clear vrst} {
+        set points [::imarga::constraint::pwl [dict get $scenario levels $role] \
+            [dict get $scenario edges $role] $vdd [dict get $job input_rise] [dict get $job input_fall]]
+        lappend commands "alter @$source\[pwl\] = \[ [join [lmap value $points {format %.9e $value}]] \]"
+    }
+    set stop [dict get $scenario stop]
+    set end [expr {$stop + [dict get $job print_step]}]
+    lappend commands [format "tran %s %.9e 0 %s" [dict get $job print_step] $end [dict get $job max_step]]
+    lappend commands [format "meas tran q_before find v(%s) at=%.9e" $output [dict get $scenario check]]
+    lappend commands [format "meas tran q_end find v(%s) at=%.9e" $output $stop]
+    lappend commands {echo "q_before = $&q_before"} {echo "q_end = $&q_end"}
+    if {[dict get $scenario stray] eq "check"} {
+        set extreme [expr {[dict get $scenario after] ? "min" : "max"}]
+        lappend commands [format "meas tran q_stray %s v(%s) from=%.9e to=%.9e" \
+            $extreme $output [dict get $scenario check] $stop]
+        lappend commands {echo "q_stray = $&q_stray"}
+    }
+    return $commands
+}
+
+# Commands of the second batch, run only when the output ended at its
+# expected level, so that its crossings exist.
+proc ::imarga::constraint::edge_commands {job scenario} {
+    set vdd [dict get $job vdd]
+    set output [dict get $job pins output]
+    set check [dict get $scenario check]
+    set after [dict get $scenario after]
+    set sense [expr {$after ? "rise" : "fall"}]
+    set commands {}
+    if {[dict get $scenario trigger] ne ""} {
+        lassign [dict get $scenario trigger] role direction
+        set input [dict get $job input_$direction]
+        set level [dict get $job output_$sense]
+        lappend commands [format "meas tran delay trig v(%s) val=%.6g td=%.9e %s=1 targ v(%s) val=%.6g td=%.9e %s=1" \
+            [dict get $job pins $role] [expr {$input * $vdd}] $check $direction \
+            $output [expr {$level * $vdd}] $check $sense]
+        lappend commands {echo "delay = $&delay"}
+    }
+    if {[dict get $scenario stray] eq "arrival"} {
+        set band [expr {$after ? (1.0 - $::imarga::constraint::level_tolerance) * $vdd
+                               : $::imarga::constraint::level_tolerance * $vdd}]
+        set extreme [expr {$after ? "min" : "max"}]
+        lappend commands [format "meas tran t_arrive when v(%s)=%.6g td=%.9e %s=1" $output $band $check $sense]
+        lappend commands [format "meas tran q_stray %s v(%s) from=\$&t_arrive to=%.9e" \
+            $extreme $output [dict get $scenario stop]]
+        lappend commands {echo "q_stray = $&q_stray"}
+    }
+    return $commands
+}
+
+# One transient at an offset (seconds). Returns the outcomes of both
+# criteria and the delay when the output switched.
+proc ::imarga::constraint::simulate {job handle arc table related_slew constrained_slew reference offset} {
+    set context [dict get $job context]
+    set scenario [::imarga::constraint::scenario $arc $table $offset \
+        [::imarga::constraint::seconds $job $related_slew] \
+        [::imarga::constraint::seconds $job $constrained_slew] \
+        [dict get $job side_ramp] [dict get $job settle]]
+    set where "$arc $table at ($related_slew, $constrained_slew), offset [::imarga::search::ps $offset] ps"
+    set values [::imarga::session::send $handle [::imarga::constraint::run_commands $job $scenario]]
+    set vdd [dict get $job vdd]
+    set band [expr {$::imarga::constraint::level_tolerance * $vdd}]
+    if {[dict exists $values q_end]
+        && abs([dict get $values q_end] - [dict get $scenario after] * $vdd) <= $band} {
+        set commands [::imarga::constraint::edge_commands $job $scenario]
+        if {[llength $commands] > 0} {
+            set values [dict merge $values [::imarga::session::send $handle $commands]]
+        }
+    }
+    return [::imarga::constraint::outcomes $context $where $scenario $values $vdd $reference]
+}
+
+# The reference delay of a push-out point: one run with the constrained
+# edge at the reference distance in delays of an estimate. The estimate is
+# the neighbouring point's reference, or at the first point of a table the
+# delay of a run with the edge one settle time away.
+proc ::imarga::constraint::reference {job handle arc table related_slew constrained_slew {estimate ""}} {
+    variable reference_distance
+    set context [dict get $job context]
+    set runs {reference}
+    if {$estimate eq ""} {
+        set runs {first reference}
+        set offset [dict get $job settle]
+    } else {
+        set offset [expr {$reference_distance * $estimate}]
+    }
+    foreach run $runs {
+        set outcome [::imarga::constraint::simulate $job $handle $arc $table \
+            $related_slew $constrained_slew "" $offset]
+        if {![dict exists $outcome delay]} {
+            ::imarga::fail $context "$arc $table at ($related_slew, $constrained_slew): the $run\
+                run at [::imarga::search::ps $offset] ps does not switch the output"
+        }
+        set delay [dict get $outcome delay]
+        if {$delay <= 0} {
+            ::imarga::fail $context "$arc $table at ($related_slew, $constrained_slew): the $run\
+                run gives delay $delay s"
+        }
+        set offset [expr {$reference_distance * $delay}]
+    }
+    return $delay
+}
+
+# ==========================================================================
+# Stage
+# ==========================================================================
+
+# Searches every table of one arc over the given slews (library unit) in
+# one session. Pulse widths take the related slews only. Returns the
+# tables in the library's time unit, indexed [related][constrained].
+proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
+    set header [::imarga::measure::header $context]
+    set job [::imarga::constraint::job $context $header $arc]
+    set definition [::imarga::constraint::arc $arc]
+    set criteria [dict get $definition criteria]
+    set pulse [::imarga::constraint::is_pulse $arc]
+    set time [dict get $job time]
+    if {$pulse} {
+        set first [dict get $context kit_data pulse_bracket]
+        set floor [lindex $first 0]
+        set constrained_slews [list [lindex $related_slews 0]]
+    } else {
+        set first [dict get $context kit_data constraint_bracket]
+        set floor -1.0
+    }
+
+    set values [::imarga::measure::deck_values $context $header {clock data clear output}]
+    dict set values load [::imarga::format_number \
+        [expr {[lindex [::imarga::kit::loads $context] 0] * [dict get [::imarga::header::units $header] capacitance]}]]
+    set deck [::imarga::within_job $context {
+        ::imarga::deck::expand [::imarga::deck::template flop_constraint] $values
+    }]
+    set handle [::imarga::session::open $context [::imarga::measure::run_folder $context] $deck]
+    try {
+        set tables {}
+        foreach table [dict get $definition tables] {
+            variable last_reference ""
+            set start [::imarga::session::transients $handle]
+            set points [::imarga::constraint::grid $related_slews $constrained_slews \
+                [list ::imarga::constraint::search_point $job $handle $arc $table $criteria $first $floor $pulse]]
+            set rows {}
+            foreach related $related_slews {
+                set row {}
+                foreach constrained $constrained_slews {
+                    set point [dict get $points [list $related $constrained]]
+                    foreach criterion {push_out pass_fail} {
+                        dict lappend row $criterion [expr {$criterion in $criteria
+                            ? [dict get $point criteria $criterion pass] / $time : "na"}]
+                    }
+                    dict lappend row value [expr {[dict get $point value] / $time}]
+                    dict lappend row governing [dict get $point governing]
+                    dict lappend row reference [expr {[dict exists $point reference]
+                        ? [dict get $point reference] / $time : "na"}]
+                    dict lappend row transients [dict get $point transients]
+                }
+                dict for {name list} $row {
+                    dict lappend rows $name [expr {$pulse ? [lindex $list 0] : $list}]
+                }
+            }
+            dict set rows runs [expr {[::imarga::session::transients $handle] - $start}]
+            dict set tables $table $rows
+        }
+        set transients [::imarga::session::transients $handle]
+    } finally {
+        ::imarga::session::close $handle
+    }
+    set result [dict create arc $arc timing_type [dict get $definition timing_type] \
+        pin [dict get $context cell_data [dict get $definition pin]] \
+        related_pin [dict get $context cell_data [dict get $definition related]] \
+        criteria $criteria index_1 $related_slews]
+    if {!$pulse} {
+        dict set result index_2 $constrained_slews
+    }
+    dict set result tables $tables
+    dict set result transients $transients
+    return $result
+}
+
+# One point through ngspice: the reference delay where push-out applies,
+# then the searches. Slews are in the library unit.
+proc ::imarga::constraint::search_point {job handle arc table criteria first floor pulse related constrained seeds} {
+    set start [::imarga::session::transients $handle]
+    variable last_reference
+    set reference ""
+    if {"push_out" in $criteria} {
+        set reference [::imarga::constraint::reference $job $handle $arc $table $related $constrained \
+            $last_reference]
+        set last_reference $reference
+    }
+    set where "[dict get $job context cell] [dict get $job context corner] $arc $table\
+        at ($related, [expr {$pulse ? "-" : $constrained}])"
+    set result [::imarga::constraint::point \
+        [list ::imarga::constraint::simulate $job $handle $arc $table $related $constrained $reference] \
+        $criteria $first $seeds $floor $where]
+    if {$reference ne ""} {
+        dict set result reference $reference
+    }
+    dict set result transients [expr {[::imarga::session::transients $handle] - $start}]
+    return $result
+}

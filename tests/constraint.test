@@ -1,0 +1,228 @@
+# ==========================================================================
+# constraint.test  Stimulus, criteria and the point and grid searches
+# ==========================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Times in ns and levels in V, in the order of the points.
+proc ns {points} {
+    return [lmap {time value} $points {list [format %.4f [expr {$time * 1e9}]] [format %.4f $value]}]
+}
+
+# ==========================================================================
+# Stimulus
+# ==========================================================================
+
+test constraint-1.1 {a rising ramp is centred on its threshold crossing} -body {
+    ns [::imarga::constraint::pwl 0 {{1e-9 rise 0.5e-9}} 1.0 0.5 0.5]
+} -result {{0.0000 0.0000} {0.7500 0.0000} {1.2500 1.0000}}
+
+test constraint-1.2 {a falling ramp crosses its own threshold at t50} -body {
+    # 30 % fall threshold: the ramp has fallen 70 % of 1 ns when it crosses
+    ns [::imarga::constraint::pwl 1 {{2e-9 fall 1e-9}} 1.0 0.5 0.3]
+} -result {{0.0000 1.0000} {1.3000 1.0000} {2.3000 0.0000}}
+
+test constraint-1.3 {a pulse shorter than its ramps is cut where they meet} -body {
+    # rise from 0.75 ns, fall from 0.95 ns, both over 0.5 ns: they meet at
+    # 1.1 ns and 0.7 V, and the fall ends at 1.45 ns
+    ns [::imarga::constraint::pwl 0 {{1.2e-9 fall 0.5e-9} {1.0e-9 rise 0.5e-9}} 1.0 0.5 0.5]
+} -result {{0.0000 0.0000} {0.7500 0.0000} {1.1000 0.7000} {1.4500 0.0000}}
+
+test constraint-1.4 {an edge that does not change the level fails} -body {
+    ::imarga::constraint::pwl 1 {{1e-9 rise 0.5e-9}} 1.0 0.5 0.5
+} -returnCodes error -match glob -result {*does not change level 1*}
+
+test constraint-1.5 {an edge that starts before time 0 fails} -body {
+    ::imarga::constraint::pwl 0 {{0.2e-9 rise 0.5e-9}} 1.0 0.5 0.5
+} -returnCodes error -match glob -result {*starts at or before time 0*}
+
+# ==========================================================================
+# Scenarios
+# ==========================================================================
+
+proc event_edges {arc table offset} {
+    set scenario [::imarga::constraint::scenario $arc $table $offset 0.2e-9 0.3e-9 0.02e-9 2e-9]
+    set clock [lindex [dict get $scenario edges clock] end]
+    set pin [dict get [::imarga::constraint::arc $arc] pin]
+    set constrained [lindex [dict get $scenario edges $pin] end]
+    return [list [format %.1f [expr {([lindex $clock 0] - [lindex $constrained 0]) * 1e12}]] \
+        [lindex $constrained 1] [dict get $scenario before] [dict get $scenario after] \
+        [expr {[dict get $scenario check] < [lindex $clock 0] - 0.5 * 0.2e-9
+               && [dict get $scenario check] < [lindex $constrained 0] - 0.5 * 0.3e-9}] \
+        [expr {[dict get $scenario stop] > max([lindex $clock 0], [lindex $constrained 0]) + 2e-9}]]
+}
+
+test constraint-2.1 {setup: data leads the clock by the offset, Q opposite beforehand} -body {
+    list [event_edges setup rise_constraint 150e-12] [event_edges setup fall_constraint -40e-12]
+} -result {{150.0 rise 0 1 1 1} {-40.0 fall 1 0 1 1}}
+
+test constraint-2.2 {hold: data trails the clock by the offset, Q opposite beforehand} -body {
+    list [event_edges hold rise_constraint 30e-12] [event_edges hold fall_constraint -450e-12]
+} -result {{-30.0 rise 1 0 1 1} {450.0 fall 0 1 1 1}}
+
+test constraint-2.3 {recovery leads and removal trails, with D opposite to the reset value} -body {
+    list [event_edges recovery rise_constraint 100e-12] [event_edges removal rise_constraint 300e-12] \
+         [dict get [::imarga::constraint::scenario removal rise_constraint 1e-10 2e-10 2e-10 2e-11 2e-9] levels data]
+} -result {{100.0 rise 0 1 1 1} {-300.0 rise 0 0 1 1} 1}
+
+test constraint-2.4 {pulse widths put both edges on the related pin} -body {
+    set scenario [::imarga::constraint::scenario pulse_clock fall_constraint 250e-12 0.2e-9 0.2e-9 0.02e-9 2e-9]
+    set edges [lrange [dict get $scenario edges clock] end-1 end]
+    list [dict get $scenario levels clock] [lmap edge $edges {lindex $edge 1}] \
+         [format %.1f [expr {([lindex $edges 1 0] - [lindex $edges 0 0]) * 1e12}]]
+} -result {1 {fall rise} 250.0}
+
+test constraint-2.5 {a pulse width that is not positive fails} -body {
+    ::imarga::constraint::scenario pulse_clear fall_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9
+} -returnCodes error -match glob -result {*is not positive*}
+
+test constraint-2.6 {an arc and table without a stimulus fail} -body {
+    ::imarga::constraint::scenario removal fall_constraint 1e-10 2e-10 2e-10 2e-11 2e-9
+} -returnCodes error -match glob -result {*no stimulus for fall_constraint of arc removal*}
+
+# ==========================================================================
+# Criteria
+# ==========================================================================
+
+set hold_rise [::imarga::constraint::scenario hold rise_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9]
+set removal [::imarga::constraint::scenario removal rise_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9]
+
+test constraint-3.1 {a run that starts in the captured state stops the job} -body {
+    ::imarga::constraint::outcomes [test_context] here $hold_rise {q_before 0.01 q_end 0.0} 1.8 0.5e-9
+} -returnCodes error -match glob -result {*here: output at 0.01 V before the event, expected 1.8 V*}
+
+test constraint-3.2 {a missing output edge fails both criteria and is no error} -body {
+    ::imarga::constraint::outcomes [test_context] here $hold_rise {q_before 1.8 q_end 1.79} 1.8 0.5e-9
+} -result {pass_fail 0 push_out 0}
+
+test constraint-3.3 {push-out just inside 110 % passes, just past fails} -body {
+    lmap delay {0.5499e-9 0.5501e-9} {
+        dict get [::imarga::constraint::outcomes [test_context] here $hold_rise \
+            [dict create q_before 1.8 q_end 0.0 delay $delay q_stray 0.05] 1.8 0.5e-9] push_out
+    }
+} -result {1 0}
+
+test constraint-3.4 {an output that ends just past 10 % of vdd fails both} -body {
+    lmap end {0.179 0.181} {
+        set outcome [::imarga::constraint::outcomes [test_context] here $hold_rise \
+            [dict create q_before 1.8 q_end $end delay 0.5e-9 q_stray 0.1] 1.8 0.5e-9]
+        list [dict get $outcome pass_fail] [dict get $outcome push_out]
+    }
+} -result {{1 1} {0 0}}
+
+test constraint-3.5 {a hold stray past the band fails pass-fail only} -body {
+    # the band is 0.18 V; rounding of the window's first sample is 0.1 % of it
+    lmap stray {0.1801 0.1803} {
+        set outcome [::imarga::constraint::outcomes [test_context] here $hold_rise \
+            [dict create q_before 1.8 q_end 0.0 delay 0.5e-9 q_stray $stray] 1.8 0.5e-9]
+        list [dict get $outcome pass_fail] [dict get $outcome push_out]
+    }
+} -result {{1 1} {0 1}}
+
+test constraint-3.6 {removal has pass-fail only, judged on any stray} -body {
+    list [::imarga::constraint::outcomes [test_context] here $removal {q_before 0 q_end 0 q_stray 0.17} 1.8 ""] \
+         [::imarga::constraint::outcomes [test_context] here $removal {q_before 0 q_end 0 q_stray 0.19} 1.8 ""]
+} -result {{pass_fail 1} {pass_fail 0}}
+
+test constraint-3.7 {a switched output without its delay stops the job} -body {
+    ::imarga::constraint::outcomes [test_context] here $hold_rise {q_before 1.8 q_end 0 q_stray 0} 1.8 0.5e-9
+} -returnCodes error -match glob -result {*here: no delay*}
+
+test constraint-3.8 {a run without its end level stops the job} -body {
+    ::imarga::constraint::outcomes [test_context] here $removal {q_before 0} 1.8 ""
+} -returnCodes error -match glob -result {*here: no q_end*}
+
+# ==========================================================================
+# Governing criterion
+# ==========================================================================
+
+test constraint-4.1 {the larger value governs, in either order} -body {
+    list [::imarga::constraint::govern {push_out 0.2 pass_fail 0.1}] \
+         [::imarga::constraint::govern {push_out 0.1 pass_fail 0.2}] \
+         [::imarga::constraint::govern {pass_fail -0.3 push_out -0.25}] \
+         [::imarga::constraint::govern {pass_fail -0.25 push_out -0.3}]
+} -result {{push_out 0.2} {pass_fail 0.2} {push_out -0.25} {pass_fail -0.25}}
+
+test constraint-4.2 {one criterion governs alone} -body {
+    ::imarga::constraint::govern {pass_fail 0.4}
+} -result {pass_fail 0.4}
+
+test constraint-4.3 {a garbled value fails, and so does no value} -body {
+    list [catch {::imarga::constraint::govern {push_out x pass_fail 0.1}}] \
+         [catch {::imarga::constraint::govern {}}]
+} -result {1 1}
+
+# ==========================================================================
+# Point and grid with a stub simulator
+# ==========================================================================
+
+proc stub_outcomes {push_out_at pass_fail_at offset} {
+    incr ::stub_runs
+    return [dict create push_out [expr {$offset >= $push_out_at}] pass_fail [expr {$offset >= $pass_fail_at}]]
+}
+
+test constraint-5.1 {both criteria are found, the larger governs, transients are shared} -body {
+    set ::stub_runs 0
+    set result [::imarga::constraint::point {stub_outcomes 40e-12 25e-12} {push_out pass_fail} \
+        {-500e-12 500e-12} {} -1 stub]
+    set calls [expr {[dict get $result criteria push_out calls] + [dict get $result criteria pass_fail calls]}]
+    set push_out [dict get $result criteria push_out pass]
+    set pass_fail [dict get $result criteria pass_fail pass]
+    list [dict get $result governing] [expr {[dict get $result value] == $push_out}] \
+         [expr {$push_out >= 40e-12 && $push_out - 40e-12 <= 0.5e-12}] \
+         [expr {$pass_fail >= 25e-12 && $pass_fail - 25e-12 <= 0.5e-12}] \
+         [expr {[dict get $result transients] == $::stub_runs}] [expr {$::stub_runs < $calls}]
+} -result {push_out 1 1 1 1 1}
+
+test constraint-5.2 {with the thresholds swapped pass-fail governs} -body {
+    set result [::imarga::constraint::point {stub_outcomes 25e-12 40e-12} {push_out pass_fail} \
+        {-500e-12 500e-12} {} -1 stub]
+    list [dict get $result governing] [expr {abs([dict get $result value] - 40e-12) <= 0.5e-12}]
+} -result {pass_fail 1}
+
+test constraint-5.3 {overlapping seeded brackets are joined, 50 ps beyond their seeds} -body {
+    set result [::imarga::constraint::point {stub_outcomes 40e-12 -60e-12} {push_out pass_fail} \
+        {-500e-12 500e-12} {push_out {0 20e-12} pass_fail -80e-12} -1 stub]
+    list [dict get $result criteria push_out bracket] [dict get $result criteria pass_fail bracket]
+} -result {{-1.3e-10 7e-11} {-1.3e-10 7e-11}}
+
+test constraint-5.3b {seeded brackets far apart stay apart} -body {
+    set result [::imarga::constraint::point {stub_outcomes 40e-12 -420e-12} {push_out pass_fail} \
+        {-500e-12 500e-12} {push_out 0 pass_fail -400e-12} -1 stub]
+    lmap criterion {push_out pass_fail} {
+        lmap end [dict get $result criteria $criterion bracket] {format %.1f [expr {$end * 1e12}]}
+    }
+} -result {{-50.0 50.0} {-450.0 -350.0}}
+
+test constraint-5.3c {a criterion without seeds starts from the first bracket} -body {
+    set result [::imarga::constraint::point {stub_outcomes 40e-12 -420e-12} {push_out pass_fail} \
+        {-500e-12 500e-12} {push_out 0} -1 stub]
+    list [dict get $result criteria push_out bracket] [dict get $result criteria pass_fail bracket]
+} -result {{-5e-10 5e-10} {-5e-10 5e-10}}
+
+test constraint-5.4 {a pulse search may not double below its floor} -body {
+    ::imarga::constraint::point {stub_outcomes 0 0} {pass_fail} {1e-12 1e-9} {} 1e-12 stub
+} -returnCodes error -match glob -result {*below the least offset that can be simulated*}
+
+proc stub_point {calls_name related constrained seeds} {
+    upvar #0 $calls_name calls
+    lappend calls [list $related $constrained $seeds]
+    set value [expr {$related * 1000 + $constrained * $constrained}]
+    return [dict create criteria [dict create pass_fail [dict create pass $value]]]
+}
+
+test constraint-6.1 {the grid walks each row and turns, seeding from the last point and the row's line} -body {
+    # row 1 gives 1100, 1400, 1900: the line through the first two predicts
+    # 1700 at 30. Row 2 turns at 30 (2900), then 2400, and predicts 1900 at 10.
+    set ::calls {}
+    ::imarga::constraint::grid {1 2} {10 20 30} {stub_point ::calls}
+    set ::calls
+} -result {{1 10 {}} {1 20 {pass_fail 1100}} {1 30 {pass_fail {1400 1700.0}}} {2 30 {pass_fail 1900}} {2 20 {pass_fail 2900}} {2 10 {pass_fail {2400 1900.0}}}}
+
+test constraint-6.2 {results are keyed by related and constrained slew} -body {
+    set ::calls {}
+    set results [::imarga::constraint::grid {1 2} {10 20} {stub_point ::calls}]
+    dict get $results {2 10} criteria pass_fail pass
+} -result 2100
+
+cleanupTests

@@ -32,7 +32,21 @@ The kits are read from `$PDK_ROOT` (sky130A, with its sky130_fd_sc_hd cells).
 
 ## 3. Built so far
 
-The first step characterises sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and ss_150C_1v40. The Liberty of ss_150C_1v40 says in its library comment that the corner lies above 125 C, outside the range over which the device models were fitted. Everything of the specification that is not built yet stands on signoff/pending, which `make test` prints.
+sky130_fd_sc_hd__dfrtp_4 is characterised at tt_025C_1v80 and ss_150C_1v40. The Liberty of ss_150C_1v40 says in its library comment that the corner lies above 125 C, outside the range over which the device models were fitted. Everything of the specification that is not built yet stands on signoff/pending, which `make test` prints.
+
+The tables written so far are listed below.
+
+| figure | Liberty groups | grid |
+|---|---|---|
+| clock to Q, clear to Q | cell_rise, cell_fall, rise_transition, fall_transition | 7 slews by 7 loads |
+| pin capacitance, internal power, leakage | capacitance, internal_power, leakage_power per state | 7 slews |
+| setup and hold of D | setup_rising, hold_rising, rise_constraint and fall_constraint | 9 clock slews by 10 D slews |
+| recovery and removal of RESET_B | recovery_rising, removal_rising, rise_constraint | 11 (recovery) or 9 (removal) clock slews by 10 RESET_B slews |
+| pulse width of CLK high and low, RESET_B low | min_pulse_width, rise_constraint and fall_constraint | 9 slews |
+
+Constraints are found by bisection to 0.5 ps. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while the output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/sky130A/constraints.md gives both per point with the one that governs.
+
+Every table is checked between its points by direct bisection at cell centres (bound 5 % or 2 ps). `make library` bisects the centre of every cell. `make test` bisects the centre of the last cell of each table only, which lies off the grid in both axes and in the last interval, because the full set would not fit CI's hour on two cores. Each arc has its own grid in kits/sky130A.tcl, placed where bilinear lookup needs points to stay within the bound.
 
 | output | path |
 |---|---|
@@ -41,6 +55,7 @@ The first step characterises sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and ss_150
 | run folders (deck, ngspice log, parsed results) | build/run/KIT/CORNER/CELL/STAGE/ |
 | check reports | build/reports/KIT/... |
 | committed accuracy report | reports/sky130A/accuracy.md |
+| committed constraint report | reports/sky130A/constraints.md |
 
 ## 4. Layout
 
