@@ -326,12 +326,12 @@ same step. Each row names the check or test that now guards the fix.
        bracket ends, about 8 halvings per criterion, shared where the
        criteria agree) and 22 for recovery, whose criteria lie up to 1 ns
        apart. The denser grids make the tables of one cell at two corners
-       about 18,000 transients, several times the plan's estimate for
-       its 3 by 3 grids.
-     - CI bisects the centre of the last cell of each table only
-       (the third cut of the plan's CI budget), while ``make library``
-       bisects every centre. The budget of later steps has to be
-       recomputed with this cost.
+       about 18,000 transients, several times the estimate of the
+       architecture (section 10.3) for its 3 by 3 grids.
+     - CI bisects the centre of the last cell of each table only, the
+       third cut of the CI budget in the architecture (section 10.3),
+       while ``make library`` bisects every centre. The budget of later
+       steps has to be recomputed with this cost.
    * - Shared bracket of both criteria
      - Joining the brackets of push-out and pass-fail always let their
        ends be shared, but for recovery, whose two criteria lie up to

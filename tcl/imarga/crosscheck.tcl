@@ -18,10 +18,6 @@ namespace eval ::imarga::crosscheck {
         {RESET_B 1 CLK 0 D 0 Q 1}
     }
 
-    # The specification's bound on constraints, the larger of the two.
-    # Setup and hold cross zero, so a percentage alone cannot serve.
-    variable constraint_bound_pct 5.0
-    variable constraint_bound_ps  2.0
 
     # Arc, table and the point the second deck reports it under
     variable constraint_cases {
@@ -275,10 +271,12 @@ proc ::imarga::crosscheck::product_figure {results figure second} {
 }
 
 # Within the larger of the percentage of the second value and the
-# absolute bound. Returns the error and the allowance in ps, and pass.
+# absolute bound, the specification's bound between table points, which
+# serves here because constraints cross zero. Returns the error and the
+# allowance in ps, and pass.
 proc ::imarga::crosscheck::constraint_within {product second} {
-    variable constraint_bound_pct
-    variable constraint_bound_ps
+    set constraint_bound_pct $::imarga::check::bound_pct
+    set constraint_bound_ps  $::imarga::check::bound_ps
     foreach value [list $product $second] {
         if {![::imarga::is_number $value]} {
             error "imarga: constraint value '$value' is not a number"
@@ -347,8 +345,8 @@ proc ::imarga::crosscheck::when {state} {
 proc ::imarga::crosscheck::run {context liberty_path} {
     variable bound_pct
     variable bias_steps
-    variable constraint_bound_pct
-    variable constraint_bound_ps
+    set constraint_bound_pct $::imarga::check::bound_pct
+    set constraint_bound_ps  $::imarga::check::bound_ps
     variable constraint_cases
     variable constraint_criteria
     variable recovery_pulse_figures
