@@ -13,6 +13,14 @@ CORNERS_sky130A  := tt_025C_1v80 ss_150C_1v40
 CONFIG_sky130A   := signoff/ci_sky130.toml
 SECOND_sky130A   := tt_025C_1v80
 
+# Corners whose Liberty carries constraint tables: every corner in the
+# full run, the reference corner alone in CI. The tables of one cell at
+# one corner take about an hour of one core, so CI on two cores cannot
+# build them at both corners within its hour.
+CONSTRAINTS_sky130A    ?= $(CORNERS_sky130A)
+CI_CONSTRAINTS_sky130A := tt_025C_1v80
+constrained = $(filter $(1),$(CONSTRAINTS_sky130A))
+
 # Constraint arcs, one job each, and their unseen-point jobs
 ARCS     := setup hold recovery removal pulse_clock pulse_clear
 
@@ -28,10 +36,10 @@ UNSEEN    := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call 
 SECOND    := $(foreach c,$(SECOND_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/second.pass))
 PATHS     := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/path.pass)
 MAPPING   := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/mapping.pass)
-UNSEEN_CONSTRAINTS := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_constraints.pass))
-UNSEEN_LAST        := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_last_constraints.pass))
+UNSEEN_CONSTRAINTS := $(foreach c,$(CONSTRAINTS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_constraints.pass))
+UNSEEN_LAST        := $(foreach c,$(CONSTRAINTS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_last_constraints.pass))
 
-.PHONY: library test tools unit netlists checks checks-ci check-unseen check-unseen-constraints check-unseen-last check-second check-path check-mapping signoff pending report clean
+.PHONY: FORCE library test tools unit netlists checks checks-ci check-unseen check-unseen-constraints check-unseen-last check-second check-path check-mapping signoff pending report clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
@@ -42,8 +50,8 @@ library: tools $(LIBERTIES) checks
 
 test: tools
 	$(MAKE) unit
-	$(MAKE) checks-ci signoff
-	$(MAKE) report
+	$(MAKE) checks-ci signoff CONSTRAINTS_sky130A="$(CI_CONSTRAINTS_sky130A)"
+	$(MAKE) report CONSTRAINTS_sky130A="$(CI_CONSTRAINTS_sky130A)"
 	$(MAKE) pending
 
 tools:
@@ -56,7 +64,7 @@ checks: check-unseen check-unseen-constraints check-second check-path check-mapp
 
 # CI checks constraints at the centre of the last cell of each table only,
 # which lies off the grid in both axes and in the last interval. A table
-# of 9 by 9 points has 64 cells, and bisecting all of them in CI as well
+# of 9 by 10 points has 72 cells, and bisecting all of them in CI as well
 # as the tables themselves would not fit its hour on two cores.
 checks-ci: check-unseen check-unseen-last check-second check-path check-mapping
 
@@ -103,11 +111,16 @@ $(call run,$(1),$(2),unseen_last_$(3)): build/extracted/$(2).spice kits/sky130A.
 endef
 $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(foreach a,$(ARCS),$(eval $(call arc_rules,$(c),$(x),$(a))))))
 
+# A Liberty is written again whenever its corner gains or loses its
+# constraint tables, which the mode file records.
 define corner_rules
-$(call liberty,$(1)): $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage) $(foreach a,$(ARCS),$(call run,$(1),$(x),$(a)))) $(CODE)
-	$(IMARGA) liberty sky130A $(1) $(CELLS_sky130A)
+build/mode/sky130A/$(1).constraints: FORCE
+	@mkdir -p $$(dir $$@)
+	@echo "$(if $(call constrained,$(1)),with,without)" | cmp -s - $$@ || echo "$(if $(call constrained,$(1)),with,without)" > $$@
+$(call liberty,$(1)): build/mode/sky130A/$(1).constraints $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage) $(if $(call constrained,$(1)),$(foreach a,$(ARCS),$(call run,$(1),$(x),$(a))))) $(CODE)
+	$(IMARGA) liberty $(if $(call constrained,$(1)),,-no-constraints) sky130A $(1) $(CELLS_sky130A)
 $(call reports,$(1))/path.pass: $(call liberty,$(1)) decks/flop_path.sp decks/flop_path_setup.sp tests/paths/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
-	$(IMARGA) check path sky130A $(1)
+	$(IMARGA) check path sky130A $(1) $(if $(call constrained,$(1)),,arrival)
 $(call reports,$(1))/mapping.pass: $(call liberty,$(1)) tests/cases/small_design.v $(CODE)
 	$(IMARGA) check mapping sky130A $(1)
 endef
@@ -130,7 +143,7 @@ signoff: $(LIBERTIES)
 # Run after checks and signoff, which make test orders.
 report:
 	$(IMARGA) report accuracy sky130A $(CONFIG_sky130A) $(CORNERS_sky130A)
-	$(IMARGA) report constraints sky130A $(CORNERS_sky130A)
+	$(IMARGA) report constraints sky130A $(CONSTRAINTS_sky130A)
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending

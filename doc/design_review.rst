@@ -328,10 +328,12 @@ same step. Each row names the check or test that now guards the fix.
        apart. The denser grids make the tables of one cell at two corners
        about 18,000 transients, several times the estimate of the
        architecture (section 10.3) for its 3 by 3 grids.
-     - CI bisects the centre of the last cell of each table only, the
-       third cut of the CI budget in the architecture (section 10.3),
-       while ``make library`` bisects every centre. The budget of later
-       steps has to be recomputed with this cost.
+     - CI builds the constraint tables at tt_025C_1v80 only and bisects
+       the centre of the last cell of each table, the third cut of the CI
+       budget in the architecture (section 10.3). ``make library`` builds
+       them at every corner and bisects every centre. The missing tables
+       of the CI sample at ss_150C_1v40 stand on signoff/pending, and the
+       budget of later steps has to be recomputed with this cost.
    * - Shared bracket of both criteria
      - Joining the brackets of push-out and pass-fail always let their
        ends be shared, but for recovery, whose two criteria lie up to
@@ -344,3 +346,13 @@ same step. Each row names the check or test that now guards the fix.
      - A run that needs the output low releases the reset once, and one
        that needs it high takes one clock pulse with D high and no reset
        edge. The state before the event is still checked in every run.
+   * - Initial state by nodesets
+     - Starting every run from an operating point with nodesets on the
+       storage nodes, instead of a reset or clock sequence, made runs
+       about three times faster but moved setup fall by 16 ps and hold
+       fall by 7 ps at tt_025C_1v80. Stacked internal nodes hold the
+       charge of the last transition for nanoseconds, and an operating
+       point sets them to their leakage equilibrium instead.
+     - Rejected. Every run keeps its reset or clock sequence, whose values
+       the second simulations, with their own sequences and 8 ns of
+       settling, reproduce within 0.5 ps.

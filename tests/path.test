@@ -565,4 +565,16 @@ test path-9.1 {ff1/Q drives ff2/D, and each CLK pin takes its own clock net} -bo
     ::imarga::path::two_flops $context {CLK D RESET_B VGND VPWR Q} clk1 clk2
 } -result {first_ports {clk1 d rst_n VGND VPWR q1} second_ports {clk2 q1 rst_n VGND VPWR q}}
 
+test path-9.2 {without constraint tables sta gives arrivals only, and they are enough} -body {
+    set text "clock_period = 3\nclock_slew_rise = 0.1\narrival_rise = 0.41\narrival_fall = 0.50\n"
+    set timing [::imarga::path::parse_sta [path_context] $text stub 0]
+    ::imarga::path::check_sta [path_context] $timing 0.1 3 0
+    list [dict get $timing arrival rise] [dict exists $timing slack]
+} -result {0.41 0}
+
+test path-9.3 {the same output fails where the setup check is asked for} -body {
+    set text "clock_period = 3\nclock_slew_rise = 0.1\narrival_rise = 0.41\narrival_fall = 0.50\n"
+    ::imarga::path::parse_sta [path_context] $text stub 1
+} -returnCodes error -match glob -result {*gives no d_slew_rise*}
+
 cleanupTests

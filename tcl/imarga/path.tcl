@@ -414,11 +414,14 @@ proc ::imarga::path::setup_simulate {context slew} {
 # once as a number. Returns the clock's slew and period, and per edge the
 # arrival at ff2/D, its slew and the setup check's time, required time and
 # slack.
-proc ::imarga::path::parse_sta {context text {source {sta output}}} {
+proc ::imarga::path::parse_sta {context text {source {sta output}} {setup 1}} {
     variable edges
     set wanted {clock_slew_rise clock_period}
     foreach edge $edges {
-        lappend wanted arrival_$edge d_slew_$edge setup_time_$edge setup_required_$edge setup_slack_$edge
+        lappend wanted arrival_$edge
+        if {$setup} {
+            lappend wanted d_slew_$edge setup_time_$edge setup_required_$edge setup_slack_$edge
+        }
     }
     set values {}
     set number 0
@@ -451,6 +454,9 @@ proc ::imarga::path::parse_sta {context text {source {sta output}}} {
         period [dict get $values clock_period]]
     foreach edge $edges {
         dict set result arrival  $edge [dict get $values arrival_$edge]
+        if {!$setup} {
+            continue
+        }
         dict set result d_slew   $edge [dict get $values d_slew_$edge]
         dict set result setup    $edge [dict get $values setup_time_$edge]
         dict set result required $edge [dict get $values setup_required_$edge]
@@ -463,7 +469,7 @@ proc ::imarga::path::parse_sta {context text {source {sta output}}} {
 # each other: the clock as asked, positive arrivals, a required time of
 # the period less the setup time, and a slack of the required time less
 # the arrival.
-proc ::imarga::path::check_sta {context timing slew period} {
+proc ::imarga::path::check_sta {context timing slew period {setup 1}} {
     variable hand_tolerance
     variable sum_tolerance
     variable edges
@@ -476,15 +482,18 @@ proc ::imarga::path::check_sta {context timing slew period} {
     }
     foreach edge $edges {
         set arrival [dict get $timing arrival $edge]
-        set setup [dict get $timing setup $edge]
-        set required [dict get $timing required $edge]
-        set slack [dict get $timing slack $edge]
         if {$arrival <= 0} {
             ::imarga::fail $context "sta arrival of the $edge edge is $arrival"
         }
-        if {abs($period - $setup - $required) > $sum_tolerance} {
+        if {!$setup} {
+            continue
+        }
+        set setup_time [dict get $timing setup $edge]
+        set required [dict get $timing required $edge]
+        set slack [dict get $timing slack $edge]
+        if {abs($period - $setup_time - $required) > $sum_tolerance} {
             ::imarga::fail $context "sta required time $required of the $edge edge is not\
-                the period $period less the setup time $setup"
+                the period $period less the setup time $setup_time"
         }
         if {abs($required - $arrival - $slack) > $sum_tolerance} {
             ::imarga::fail $context "sta slack $slack of the $edge edge is not the required\
@@ -494,8 +503,9 @@ proc ::imarga::path::check_sta {context timing slew period} {
 }
 
 # OpenSTA on the written Liberty at a clock slew and period (library time
-# unit). Returns what parse_sta gives.
-proc ::imarga::path::sta {kit corner slew period} {
+# unit), with the setup check at ff2 where the Liberty has constraint
+# tables. Returns what parse_sta gives.
+proc ::imarga::path::sta {kit corner slew period {setup 1}} {
     variable verilog
     variable script
     set context [::imarga::path::context $kit $corner]
@@ -518,6 +528,7 @@ proc ::imarga::path::sta {kit corner slew period} {
         [list set verilog [file join $::imarga::root $verilog]] \
         [list set slew $slew] \
         [list set period $period] \
+        [list set setup $setup] \
         [list source [file join $::imarga::root $script]]] \n]\n
 
     set status [catch {exec sta -no_init -exit $driver >& $log} message]
@@ -527,8 +538,8 @@ proc ::imarga::path::sta {kit corner slew period} {
     if {$status} {
         ::imarga::fail $context "sta stopped: [lindex [split $message \n] 0] (log $log)"
     }
-    set timing [::imarga::path::parse_sta $context [::imarga::read_file $log] $log]
-    ::imarga::path::check_sta $context $timing $slew $period
+    set timing [::imarga::path::parse_sta $context [::imarga::read_file $log] $log $setup]
+    ::imarga::path::check_sta $context $timing $slew $period $setup
     return $timing
 }
 
@@ -716,7 +727,7 @@ proc ::imarga::path::off_grid {context what slew axis} {
 # One corner: STA, the hand lookup, the arrivals in one ngspice run and
 # the setup search in one ngspice session. Returns pass and the report
 # text.
-proc ::imarga::path::check {kit corner} {
+proc ::imarga::path::check {kit corner {setup 1}} {
     variable slew_seconds
     variable period_seconds
     variable bound_pct
@@ -746,43 +757,52 @@ proc ::imarga::path::check {kit corner} {
         foreach edge $edges {
             dict set capacitances $edge [::imarga::path::data_capacitance $library $cell $edge]
             dict set hand $edge [::imarga::path::hand_arrival $library $cell $slew $edge]
-            dict set data_slews $edge [::imarga::path::hand_data_slew $library $cell $slew $edge]
-            dict set setups $edge [::imarga::path::hand_setup $library $cell $slew \
-                [dict get $data_slews $edge] $edge]
+            if {$setup} {
+                dict set data_slews $edge [::imarga::path::hand_data_slew $library $cell $slew $edge]
+                dict set setups $edge [::imarga::path::hand_setup $library $cell $slew \
+                    [dict get $data_slews $edge] $edge]
+            }
         }
         set slews [dict get [::imarga::libread::arc_table $library $cell \
             [dict get $pins output] [dict get $pins clock] rising_edge cell_rise] index_1]
-        set constraint_slews [dict get [::imarga::libread::arc_table $library $cell \
-            [dict get $pins data] [dict get $pins clock] setup_rising rise_constraint] index_1]
+        if {$setup} {
+            set constraint_slews [dict get [::imarga::libread::arc_table $library $cell \
+                [dict get $pins data] [dict get $pins clock] setup_rising rise_constraint] index_1]
+        }
     } on error {message} {
         ::imarga::fail $context "hand lookup: [regsub {^imarga: } $message ""]"
     }
     ::imarga::path::off_grid $context "clock slew" $slew $slews
-    ::imarga::path::off_grid $context "clock slew" $slew $constraint_slews
+    if {$setup} {
+        ::imarga::path::off_grid $context "clock slew" $slew $constraint_slews
+    }
 
     # sta, then ngspice
-    set timed [::imarga::path::sta $kit $corner $slew $period]
+    set timed [::imarga::path::sta $kit $corner $slew $period $setup]
     set simulated [::imarga::path::simulate $context $slew]
-    set start [clock milliseconds]
-    set searched [::imarga::path::setup_simulate $context $slew]
-    set search_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$setup} {
+        set start [clock milliseconds]
+        set searched [::imarga::path::setup_simulate $context $slew]
+        set search_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    }
 
     set rows [lmap edge $edges {
         list $corner $edge [dict get $timed arrival $edge] [dict get $simulated $edge]
     }]
     set result [::imarga::path::compare $rows]
     set pass [dict get $result pass]
-    set setup_rows [lmap edge $edges {
-        list $corner $edge $period [dict get $timed slack $edge] [dict get $searched $edge least]
-    }]
-    set setup_result [::imarga::path::compare_setup $setup_rows]
-    if {![dict get $setup_result pass]} {
-        set pass 0
+    if {$setup} {
+        set setup_rows [lmap edge $edges {
+            list $corner $edge $period [dict get $timed slack $edge] [dict get $searched $edge least]
+        }]
+        set setup_result [::imarga::path::compare_setup $setup_rows]
+        if {![dict get $setup_result pass]} {
+            set pass 0
+        }
     }
 
     # report
     set folder [::imarga::relative [::imarga::measure::run_folder $context]]
-    set setup_folder [::imarga::relative [dict get $searched folder]]
     lassign [dict get $header capacitive_load_unit] scale unit
     set time_unit [dict get $header time_unit]
     regexp {^1([A-Za-z]+)$} $time_unit -> time_unit
@@ -809,6 +829,12 @@ proc ::imarga::path::check {kit corner} {
     lappend lines [format "worst: %s at %.2f %%" [lindex $worst 1] [lindex $worst 4]]
 
     # setup report
+    if {!$setup} {
+        lappend lines "setup of ff2 not checked: the Liberty of $corner was written without constraint tables"
+        lappend lines "result: [expr {$pass ? "pass" : "MISS"}]"
+        return [dict create pass $pass text [join $lines \n]]
+    }
+    set setup_folder [::imarga::relative [dict get $searched folder]]
     lappend lines "setup of ff2 with a clock period of $period $time_unit in sta, bound $bound_pct % of\
         the path T_min, the least period at which ff2 captures q1 in ngspice"
     lappend lines "ngspice  $setup_folder/deck.sp (log $setup_folder/ngspice.log), launch edge at ff1/CLK\

@@ -110,7 +110,7 @@ proc ::imarga::report::accuracy {kit corners config} {
     lappend text ""
     lappend text "## 3. Constraints at unseen points"
     lappend text ""
-    lappend text "Direct bisection at cell centres of every constraint table, against lookup in the written Liberty (bound 5 % or 2 ps). The worst point is the one nearest its bound. \`make library\` bisects the centre of every cell and \`make test\` that of the last cell only, and each row names the set that was run."
+    lappend text "Direct bisection at cell centres of every constraint table, against lookup in the written Liberty (bound 5 % or 2 ps). The worst point is the one nearest its bound. \`make library\` bisects the centre of every cell at every corner, and \`make test\` the centre of the last cell at the corner where CI writes constraint tables. Each row names the set that was run."
     lappend text ""
     lappend text "| corner | cell | summary |"
     lappend text "|---|---|---|"
@@ -129,7 +129,11 @@ proc ::imarga::report::accuracy {kit corners config} {
                 }
             }
             if {!$found} {
-                error "imarga: no unseen constraint report of $cell at $corner"
+                set liberty [::imarga::liberty::path $kit $corner]
+                if {![file exists $liberty] || [string first "timing_type : setup_rising" [::imarga::read_file $liberty]] >= 0} {
+                    error "imarga: no unseen constraint report of $cell at $corner"
+                }
+                lappend text "| [dict get $labels $corner] | $cell | not run: the Liberty of this corner was written without constraint tables |"
             }
         }
     }

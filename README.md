@@ -46,7 +46,7 @@ The tables written so far are listed below.
 
 Constraints are found by bisection to 0.5 ps. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while the output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/sky130A/constraints.md gives both per point with the one that governs.
 
-Every table is checked between its points by direct bisection at cell centres (bound 5 % or 2 ps). `make library` bisects the centre of every cell. `make test` bisects the centre of the last cell of each table only, which lies off the grid in both axes and in the last interval, because the full set would not fit CI's hour on two cores. Each arc has its own grid in kits/sky130A.tcl, placed where bilinear lookup needs points to stay within the bound.
+Every table is checked between its points by direct bisection at cell centres (bound 5 % or 2 ps). Each arc has its own grid in kits/sky130A.tcl, placed where bilinear lookup needs points to stay within the bound, and the tables of one cell at one corner take about an hour of one core. `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. The CI sample's Liberty of ss_150C_1v40, committed under liberty/sky130A/, has no constraint tables, and that corner stands on signoff/pending for it.
 
 | output | path |
 |---|---|
