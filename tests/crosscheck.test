@@ -54,11 +54,11 @@ proc row_results {rows} {
 set realistic {0.036 0.018 0.075 0.062 -0.048 -0.050 0.005 -0.025}
 
 test crosscheck-7 {just past 5 % fails in both signs} -body {
-    lmap product {0.1049 0.1051 0.0951 0.0949} {lindex [::imarga::crosscheck::constraint_within $product 0.1] 2}
+    lmap product {0.1049 0.1051 0.0951 0.0949} {lindex [::imarga::check::margin $product 0.1] 2}
 } -result {1 0 1 0}
 
 test crosscheck-8 {just past 2 ps fails in both signs near zero} -body {
-    lmap product {-0.0081 -0.0079 -0.0119 -0.0121} {lindex [::imarga::crosscheck::constraint_within $product -0.01] 2}
+    lmap product {-0.0081 -0.0079 -0.0119 -0.0121} {lindex [::imarga::check::margin $product -0.01] 2}
 } -result {1 0 1 0}
 
 test crosscheck-9 {equal sides pass every row} -body {

@@ -179,11 +179,25 @@ proc ::imarga::check::constraint_points {context unseen library} {
     return $points
 }
 
-# Constraints cross zero, so the worst row is the one nearest its bound
-# (the larger of 5 % and 2 ps), not the one with the largest percentage.
-proc ::imarga::check::constraint_compare {points} {
+# The error in ps of a table value against a simulated one, the bound in
+# ps (the larger of the percentage and the absolute bound) and whether the
+# error lies within it. Constraints cross zero, so both are needed.
+proc ::imarga::check::margin {table simulated} {
     variable bound_pct
     variable bound_ps
+    foreach value [list $table $simulated] {
+        if {![::imarga::is_number $value]} {
+            error "imarga: constraint value '$value' is not a number"
+        }
+    }
+    set error_ps [expr {($table - $simulated) * 1e3}]
+    set allowed_ps [expr {max($bound_pct / 100.0 * abs($simulated) * 1e3, $bound_ps)}]
+    return [list $error_ps $allowed_ps [expr {abs($error_ps) <= $allowed_ps}]]
+}
+
+# The worst row is the one nearest its bound, not the one with the
+# largest percentage.
+proc ::imarga::check::constraint_compare {points} {
     if {[llength $points] == 0} {
         error "imarga: no unseen constraint point to compare"
     }
@@ -197,10 +211,8 @@ proc ::imarga::check::constraint_compare {points} {
                 error "imarga: $label at ($related, $constrained): '$value' is not a number"
             }
         }
-        set error_ps [expr {($table - $simulated) * 1e3}]
-        set allowed [expr {max($bound_pct / 100.0 * abs($simulated) * 1e3, $bound_ps)}]
+        lassign [::imarga::check::margin $table $simulated] error_ps allowed ok
         set share [expr {abs($error_ps) / $allowed}]
-        set ok [::imarga::check::within $table $simulated]
         set row [list $label $related $constrained $table $simulated $criterion $error_ps $share $ok]
         lappend rows $row
         if {!$ok} {

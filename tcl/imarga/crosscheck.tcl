@@ -270,23 +270,6 @@ proc ::imarga::crosscheck::product_figure {results figure second} {
     return [::imarga::crosscheck::product_pulse $results [lindex $slews 0] $table $criterion]
 }
 
-# Within the larger of the percentage of the second value and the
-# absolute bound, the specification's bound between table points, which
-# serves here because constraints cross zero. Returns the error and the
-# allowance in ps, and pass.
-proc ::imarga::crosscheck::constraint_within {product second} {
-    set constraint_bound_pct $::imarga::check::bound_pct
-    set constraint_bound_ps  $::imarga::check::bound_ps
-    foreach value [list $product $second] {
-        if {![::imarga::is_number $value]} {
-            error "imarga: constraint value '$value' is not a number"
-        }
-    }
-    set error_ps [expr {($product - $second) * 1e3}]
-    set allowed_ps [expr {max($constraint_bound_pct / 100.0 * abs($second) * 1e3, $constraint_bound_ps)}]
-    return [list $error_ps $allowed_ps [expr {abs($error_ps) <= $allowed_ps}]]
-}
-
 # Figures of the setup and hold deck, labelled by arc, table and criterion
 proc ::imarga::crosscheck::setup_hold_figures {} {
     variable constraint_cases
@@ -316,7 +299,7 @@ proc ::imarga::crosscheck::constraint_rows {product second {figures {}}} {
                 error "imarga: the $side side has no $arc $table $criterion"
             }
         }
-        lassign [::imarga::crosscheck::constraint_within \
+        lassign [::imarga::check::margin \
             [dict get $product $arc $table $criterion] \
             [dict get $second $arc $table $criterion]] error_ps allowed_ps ok
         lappend rows [list $label [dict get $product $arc $table $criterion] \

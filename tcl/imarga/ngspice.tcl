@@ -60,7 +60,6 @@ proc ::imarga::ngspice::run {context folder deck {init {}}} {
 # lines inside it. The session must end with 'done = 1'. Any error line, a
 # failed measure or a value that is not a number voids the whole session.
 proc ::imarga::ngspice::parse {context log {source log}} {
-    variable fatal_patterns
     set points {}
     set current {}
     set globals {}
@@ -68,11 +67,7 @@ proc ::imarga::ngspice::parse {context log {source log}} {
     set number 0
     foreach line [split $log \n] {
         incr number
-        foreach pattern $fatal_patterns {
-            if {[regexp -- $pattern $line]} {
-                ::imarga::fail $context "ngspice: $source line $number: [string trim $line]"
-            }
-        }
+        set pair [::imarga::ngspice::line $context $line "$source line $number"]
         if {[regexp {^point\s+(.*\S)\s*$} $line -> key]} {
             if {$done} {
                 ::imarga::fail $context "$source line $number: a point after the end"
@@ -84,13 +79,10 @@ proc ::imarga::ngspice::parse {context log {source log}} {
             dict set points $current {}
             continue
         }
-        if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> name value]} {
+        if {$pair eq ""} {
             continue
         }
-        set value [string trim $value]
-        if {![::imarga::is_number $value]} {
-            ::imarga::fail $context "ngspice: $source line $number: $name has no value ('$value')"
-        }
+        lassign $pair name value
         if {$name eq "done"} {
             set done 1
         } elseif {$current eq ""} {
@@ -103,6 +95,26 @@ proc ::imarga::ngspice::parse {context log {source log}} {
         ::imarga::fail $context "ngspice: $source ended without 'done = 1'"
     }
     return [dict create globals $globals points $points]
+}
+
+# One line of output: any error line voids the session, and a 'name =
+# value' line must give a number. Returns the name and value, or nothing
+# for any other line.
+proc ::imarga::ngspice::line {context line where} {
+    variable fatal_patterns
+    foreach pattern $fatal_patterns {
+        if {[regexp -- $pattern $line]} {
+            ::imarga::fail $context "ngspice: $where: [string trim $line]"
+        }
+    }
+    if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> name value]} {
+        return {}
+    }
+    set value [string trim $value]
+    if {![::imarga::is_number $value]} {
+        ::imarga::fail $context "ngspice: $where: $name has no value ('$value')"
+    }
+    return [list $name $value]
 }
 
 proc ::imarga::ngspice::value {context results point name} {

@@ -119,19 +119,10 @@ proc ::imarga::session::values {context text source} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        foreach pattern $::imarga::ngspice::fatal_patterns {
-            if {[regexp -- $pattern $line]} {
-                ::imarga::fail $context "ngspice: $source line $number: [string trim $line]"
-            }
+        set pair [::imarga::ngspice::line $context $line "$source line $number"]
+        if {$pair ne ""} {
+            dict set values {*}$pair
         }
-        if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> name value]} {
-            continue
-        }
-        set value [string trim $value]
-        if {![::imarga::is_number $value]} {
-            ::imarga::fail $context "ngspice: $source line $number: $name has no value ('$value')"
-        }
-        dict set values $name $value
     }
     return $values
 }
