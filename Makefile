@@ -6,20 +6,39 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 MAKEFLAGS   += -j$(shell nproc) --no-print-directory
 IMARGA      := bin/imarga
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
 
-# Cells and corners built so far
-CELLS_sky130A    := sky130_fd_sc_hd__dfrtp_4
-CORNERS_sky130A  := tt_025C_1v80 ss_150C_1v40
-CONFIG_sky130A   := signoff/ci_sky130.toml
-SECOND_sky130A   := tt_025C_1v80
+KITS := sky130A ihp-sg13g2
 
-# Corners whose Liberty carries constraint tables: every corner in the
-# full run, the reference corner alone in CI. The tables of one cell at
-# one corner take about an hour of one core, so CI on two cores cannot
-# build them at both corners within its hour.
+# Cells, corners and configurations of each kit. CORNERS and CONSTRAINTS
+# are the full run's; make test narrows them to the CI sample.
+CELLS_sky130A          := sky130_fd_sc_hd__dfrtp_4
+CORNERS_sky130A        ?= tt_025C_1v80 ss_150C_1v40
 CONSTRAINTS_sky130A    ?= $(CORNERS_sky130A)
+SECOND_sky130A         ?= tt_025C_1v80
+CI_CORNERS_sky130A     := tt_025C_1v80 ss_150C_1v40
 CI_CONSTRAINTS_sky130A := tt_025C_1v80
-constrained = $(filter $(1),$(CONSTRAINTS_sky130A))
+CI_SECOND_sky130A      := tt_025C_1v80
+CONFIG_sky130A         := signoff/ci_sky130.toml
+PRODUCT_sky130A        := signoff/sky130.toml
+
+CELLS_ihp-sg13g2          := sg13g2_dfrbp_2
+CORNERS_ihp-sg13g2        ?= typ_1p20V_25C slow_1p08V_125C slow_1p08V_150C
+CONSTRAINTS_ihp-sg13g2    ?= $(CORNERS_ihp-sg13g2)
+SECOND_ihp-sg13g2         ?= typ_1p20V_25C
+CI_CORNERS_ihp-sg13g2     := slow_1p08V_125C slow_1p08V_150C
+CI_CONSTRAINTS_ihp-sg13g2 :=
+CI_SECOND_ihp-sg13g2      := slow_1p08V_125C
+CONFIG_ihp-sg13g2         := signoff/ci_sg13g2.toml
+PRODUCT_ihp-sg13g2        := signoff/sg13g2.toml
+
+# The constraint tables of one cell at one corner take about an hour of
+# one core, so CI builds them at tt_025C_1v80 only and bisects the centre
+# of the last cell of each table only. At a corner without constraint
+# tables the second simulations compare with the product's search at
+# their own point alone (the point stages).
+CI_SAMPLE := $(foreach k,$(KITS),CORNERS_$(k)="$(CI_CORNERS_$(k))" CONSTRAINTS_$(k)="$(CI_CONSTRAINTS_$(k))" SECOND_$(k)="$(CI_SECOND_$(k))")
 
 # Constraint arcs, one job each, and their unseen-point jobs
 ARCS     := setup hold recovery removal pulse_clock pulse_clear
@@ -27,31 +46,38 @@ ARCS     := setup hold recovery removal pulse_clock pulse_clear
 # Results are stale whenever the code that made them changes.
 CODE     := bin/imarga $(wildcard tcl/imarga/*.tcl)
 
-run      = build/run/sky130A/$(1)/$(2)/$(3)/results.tcl
-liberty  = build/liberty/sky130A/$(1)/imarga_sky130A_$(1).lib
-reports  = build/reports/sky130A/$(1)
+run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
+liberty  = build/liberty/$(1)/$(2)/imarga_$(1)_$(2).lib
+reports  = build/reports/$(1)/$(2)
+constrained = $(filter $(2),$(CONSTRAINTS_$(1)))
 
-LIBERTIES := $(foreach c,$(CORNERS_sky130A),$(call liberty,$(c)))
-UNSEEN    := $(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen.pass))
-SECOND    := $(foreach c,$(SECOND_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/second.pass))
-PATHS     := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/path.pass)
-MAPPING   := $(foreach c,$(CORNERS_sky130A),$(call reports,$(c))/mapping.pass)
-UNSEEN_CONSTRAINTS := $(foreach c,$(CONSTRAINTS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_constraints.pass))
-UNSEEN_LAST        := $(foreach c,$(CONSTRAINTS_sky130A),$(foreach x,$(CELLS_sky130A),$(call reports,$(c))/$(x)/unseen_last_constraints.pass))
+# The netlist that signoff simulates is the one characterised: for sky130A
+# the extraction that signoff writes, for ihp-sg13g2 the kit's own SPICE.
+netlist  = $(if $(filter sky130A,$(1)),build/extracted/$(2).spice,$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice)
 
-.PHONY: FORCE library test tools unit netlists checks checks-ci check-unseen check-unseen-constraints check-unseen-last check-second check-path check-mapping signoff pending report clean
+LIBERTIES := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call liberty,$(k),$(c))))
+UNSEEN    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/unseen.pass)))
+SECOND    := $(foreach k,$(KITS),$(foreach c,$(SECOND_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/second.pass)))
+PATHS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call reports,$(k),$(c))/path.pass))
+MAPPING   := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call reports,$(k),$(c))/mapping.pass))
+UNSEEN_CONSTRAINTS := $(foreach k,$(KITS),$(foreach c,$(CONSTRAINTS_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/unseen_constraints.pass)))
+UNSEEN_LAST        := $(foreach k,$(KITS),$(foreach c,$(CONSTRAINTS_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/unseen_last_constraints.pass)))
+
+.PHONY: FORCE library libraries test tools unit netlists checks checks-ci check-unseen check-unseen-constraints check-unseen-last check-second check-path check-mapping signoff signoff-product pending report clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
 # The two commands of the README
 # ==========================================================================
 
-library: tools $(LIBERTIES) checks
+library: tools
+	$(MAKE) libraries checks
+	$(MAKE) signoff-product
 
 test: tools
 	$(MAKE) unit
-	$(MAKE) checks-ci signoff CONSTRAINTS_sky130A="$(CI_CONSTRAINTS_sky130A)"
-	$(MAKE) report CONSTRAINTS_sky130A="$(CI_CONSTRAINTS_sky130A)"
+	$(MAKE) checks-ci signoff $(CI_SAMPLE)
+	$(MAKE) report $(CI_SAMPLE)
 	$(MAKE) pending
 
 tools:
@@ -60,19 +86,18 @@ tools:
 unit:
 	tclsh tests/all.tcl
 
+libraries: $(LIBERTIES)
+
 checks: check-unseen check-unseen-constraints check-second check-path check-mapping
 
 # CI checks constraints at the centre of the last cell of each table only,
-# which lies off the grid in both axes and in the last interval. A table
-# of 9 by 10 points has 72 cells, and bisecting all of them in CI as well
-# as the tables themselves would not fit its hour on two cores.
+# which lies off the grid in both axes and in the last interval.
 checks-ci: check-unseen check-unseen-last check-second check-path check-mapping
 
 # ==========================================================================
 # Netlists
 # ==========================================================================
 
-# The netlist that signoff simulates is the one characterised.
 build/extracted/%.spice:
 	signoff extract $(CONFIG_sky130A) $* -j 1 --out build/signoff/extract/$*
 
@@ -82,49 +107,52 @@ netlists: $(foreach x,$(CELLS_sky130A),build/extracted/$(x).spice)
 # Stages
 # ==========================================================================
 
+# $(1) kit, $(2) corner, $(3) cell
 define stage_rules
-$(call run,$(1),$(2),timing): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp $(CODE)
-	$(IMARGA) stage timing sky130A $(1) $(2)
-$(call run,$(1),$(2),leakage): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/leakage.sp $(CODE)
-	$(IMARGA) stage leakage sky130A $(1) $(2)
-$(call run,$(1),$(2),unseen): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_clear.sp $(CODE)
-	$(IMARGA) stage unseen sky130A $(1) $(2)
-$(call reports,$(1))/$(2)/unseen.pass: $(call run,$(1),$(2),unseen) $(call liberty,$(1)) $(CODE)
-	$(IMARGA) check unseen sky130A $(1) $(2)
-$(call reports,$(1))/$(2)/second.pass: $(call liberty,$(1)) $(foreach a,$(ARCS),$(call run,$(1),$(2),$(a))) decks/capacitance_ac.sp decks/leakage_transient.sp tests/cases/setup_hold_second.sp tests/cases/recovery_pulse_second.sp $(CODE)
-	$(IMARGA) check second sky130A $(1) $(2)
-$(call reports,$(1))/$(2)/unseen_constraints.pass: $(foreach a,$(ARCS),$(call run,$(1),$(2),unseen_$(a))) $(call liberty,$(1)) $(CODE)
-	$(IMARGA) check unseen_constraints sky130A $(1) $(2)
-$(call reports,$(1))/$(2)/unseen_last_constraints.pass: $(foreach a,$(ARCS),$(call run,$(1),$(2),unseen_last_$(a))) $(call liberty,$(1)) $(CODE)
-	$(IMARGA) check unseen_last_constraints sky130A $(1) $(2)
+$(call run,$(1),$(2),$(3),timing): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/flop_clear.sp $(CODE)
+	$(IMARGA) stage timing $(1) $(2) $(3)
+$(call run,$(1),$(2),$(3),leakage): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/leakage.sp $(CODE)
+	$(IMARGA) stage leakage $(1) $(2) $(3)
+$(call run,$(1),$(2),$(3),unseen): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/flop_clear.sp $(CODE)
+	$(IMARGA) stage unseen $(1) $(2) $(3)
+$(call reports,$(1),$(2))/$(3)/unseen.pass: $(call run,$(1),$(2),$(3),unseen) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check unseen $(1) $(2) $(3)
+$(call reports,$(1),$(2))/$(3)/second.pass: $(call liberty,$(1),$(2)) $(foreach a,$(ARCS),$(call run,$(1),$(2),$(3),$(if $(call constrained,$(1),$(2)),,point_)$(a))) decks/capacitance_ac.sp decks/leakage_transient.sp $(wildcard tests/cases/*_second.sp) $(CODE)
+	$(IMARGA) check second $(1) $(2) $(3) $(if $(call constrained,$(1),$(2)),,point)
+$(call reports,$(1),$(2))/$(3)/unseen_constraints.pass: $(foreach a,$(ARCS),$(call run,$(1),$(2),$(3),unseen_$(a))) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check unseen_constraints $(1) $(2) $(3)
+$(call reports,$(1),$(2))/$(3)/unseen_last_constraints.pass: $(foreach a,$(ARCS),$(call run,$(1),$(2),$(3),unseen_last_$(a))) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check unseen_last_constraints $(1) $(2) $(3)
 endef
-$(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(eval $(call stage_rules,$(c),$(x)))))
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(CELLS_$(k)),$(eval $(call stage_rules,$(k),$(c),$(x))))))
 
 # One job per constraint arc, and one per arc at the unseen points
 define arc_rules
-$(call run,$(1),$(2),$(3)): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_constraint.sp $(CODE)
-	$(IMARGA) stage $(3) sky130A $(1) $(2)
-$(call run,$(1),$(2),unseen_$(3)): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_constraint.sp $(CODE)
-	$(IMARGA) stage unseen_$(3) sky130A $(1) $(2)
-$(call run,$(1),$(2),unseen_last_$(3)): build/extracted/$(2).spice kits/sky130A.tcl cells/$(2).tcl decks/flop_constraint.sp $(CODE)
-	$(IMARGA) stage unseen_last_$(3) sky130A $(1) $(2)
+$(call run,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/flop_constraint.sp $(CODE)
+	$(IMARGA) stage $(4) $(1) $(2) $(3)
+$(call run,$(1),$(2),$(3),unseen_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/flop_constraint.sp $(CODE)
+	$(IMARGA) stage unseen_$(4) $(1) $(2) $(3)
+$(call run,$(1),$(2),$(3),unseen_last_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/flop_constraint.sp $(CODE)
+	$(IMARGA) stage unseen_last_$(4) $(1) $(2) $(3)
+$(call run,$(1),$(2),$(3),point_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/flop_constraint.sp $(CODE)
+	$(IMARGA) stage point_$(4) $(1) $(2) $(3)
 endef
-$(foreach c,$(CORNERS_sky130A),$(foreach x,$(CELLS_sky130A),$(foreach a,$(ARCS),$(eval $(call arc_rules,$(c),$(x),$(a))))))
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(CELLS_$(k)),$(foreach a,$(ARCS),$(eval $(call arc_rules,$(k),$(c),$(x),$(a)))))))
 
 # A Liberty is written again whenever its corner gains or loses its
 # constraint tables, which the mode file records.
 define corner_rules
-build/mode/sky130A/$(1).constraints: FORCE
+build/mode/$(1)/$(2).constraints: FORCE
 	@mkdir -p $$(dir $$@)
-	@echo "$(if $(call constrained,$(1)),with,without)" | cmp -s - $$@ || echo "$(if $(call constrained,$(1)),with,without)" > $$@
-$(call liberty,$(1)): build/mode/sky130A/$(1).constraints $(foreach x,$(CELLS_sky130A),$(call run,$(1),$(x),timing) $(call run,$(1),$(x),leakage) $(if $(call constrained,$(1)),$(foreach a,$(ARCS),$(call run,$(1),$(x),$(a))))) $(CODE)
-	$(IMARGA) liberty $(if $(call constrained,$(1)),,-no-constraints) sky130A $(1) $(CELLS_sky130A)
-$(call reports,$(1))/path.pass: $(call liberty,$(1)) decks/flop_path.sp decks/flop_path_setup.sp tests/paths/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
-	$(IMARGA) check path sky130A $(1) $(if $(call constrained,$(1)),,arrival)
-$(call reports,$(1))/mapping.pass: $(call liberty,$(1)) tests/cases/small_design.v $(CODE)
-	$(IMARGA) check mapping sky130A $(1)
+	@echo "$(if $(call constrained,$(1),$(2)),with,without)" | cmp -s - $$@ || echo "$(if $(call constrained,$(1),$(2)),with,without)" > $$@
+$(call liberty,$(1),$(2)): build/mode/$(1)/$(2).constraints $(foreach x,$(CELLS_$(1)),$(call run,$(1),$(2),$(x),timing) $(call run,$(1),$(2),$(x),leakage) $(if $(call constrained,$(1),$(2)),$(foreach a,$(ARCS),$(call run,$(1),$(2),$(x),$(a))))) $(CODE)
+	$(IMARGA) liberty $(if $(call constrained,$(1),$(2)),,-no-constraints) $(1) $(2) $(CELLS_$(1))
+$(call reports,$(1),$(2))/path.pass: $(call liberty,$(1),$(2)) decks/flop_path.sp decks/flop_path_setup.sp tests/paths/$(1)/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
+	$(IMARGA) check path $(1) $(2) $(if $(call constrained,$(1),$(2)),,arrival)
+$(call reports,$(1),$(2))/mapping.pass: $(call liberty,$(1),$(2)) tests/cases/small_design.v $(CODE)
+	$(IMARGA) check mapping $(1) $(2)
 endef
-$(foreach c,$(CORNERS_sky130A),$(eval $(call corner_rules,$(c))))
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
 
 # ==========================================================================
 # Checks
@@ -137,13 +165,20 @@ check-second: $(SECOND)
 check-path:   $(PATHS)
 check-mapping: $(MAPPING)
 
+# Each configuration judges the libraries of one kit, and each run empties
+# its own folder under build/signoff/, so they may run side by side.
 signoff: $(LIBERTIES)
 	signoff run $(CONFIG_sky130A) -j 2
+	signoff run $(CONFIG_ihp-sg13g2) -j 2
+
+signoff-product: $(LIBERTIES)
+	signoff run $(PRODUCT_sky130A) -j 2
+	signoff run $(PRODUCT_ihp-sg13g2) -j 2
 
 # Run after checks and signoff, which make test orders.
+# A kit whose CI sample has no constraint tables has no constraint report.
 report:
-	$(IMARGA) report accuracy sky130A $(CONFIG_sky130A) $(CORNERS_sky130A)
-	$(IMARGA) report constraints sky130A $(CONSTRAINTS_sky130A)
+	$(foreach k,$(KITS),$(IMARGA) report accuracy $(k) $(CONFIG_$(k)) $(CORNERS_$(k)) && $(if $(CONSTRAINTS_$(k)),$(IMARGA) report constraints $(k) $(CONSTRAINTS_$(k)) && ,) ) true
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending

@@ -4,8 +4,13 @@
 * per: RESET_B rises, D rises, CLK rises (Q rises), CLK falls, D falls,
 * CLK rises (Q falls), CLK falls, CLK rises with Q steady, CLK falls,
 * D rises, CLK rises (Q rises), CLK falls, RESET_B falls (Q clears),
-* RESET_B rises, RESET_B falls with Q steady. The last half of the settle
-* time before each event is the quiet window, where Q must have settled.
+* RESET_B rises, RESET_B falls with Q steady, RESET_B rises, CLK rises
+* (Q rises), RESET_B falls (Q clears with CLK high), CLK falls. The clear
+* is timed in both clock states, because the clock sets which latch the
+* clear reaches Q through. The last half of the settle time before each
+* event is the quiet window, where Q must have settled.
+* A cell with Q_N runs this deck twice, sweeping the load of one output
+* while the other carries the smallest load of the grid.
 * ==========================================================================
 
 .lib {model_library} {section}
@@ -22,17 +27,18 @@ vd   {data}  0 pwl(0 0 1 0)
 vrst {clear} 0 pwl(0 0 1 0)
 
 xdut {ports} {cell}
-cload {output} 0 1f
+cload {output} 0 {output_load}
+{inverted_load}
 
 .control
-let vdd    = {vdd}
-let vin    = vdd * {input_threshold}
-let vout_r = vdd * {output_threshold_rise}
-let vout_f = vdd * {output_threshold_fall}
-let vlo_r  = vdd * {slew_lower_rise}
-let vhi_r  = vdd * {slew_upper_rise}
-let vlo_f  = vdd * {slew_lower_fall}
-let vhi_f  = vdd * {slew_upper_fall}
+let rail    = {vdd}
+let vin    = rail * {input_threshold}
+let vout_r = rail * {output_threshold_rise}
+let vout_f = rail * {output_threshold_fall}
+let vlo_r  = rail * {slew_lower_rise}
+let vhi_r  = rail * {slew_upper_rise}
+let vlo_f  = rail * {slew_lower_fall}
+let vhi_f  = rail * {slew_upper_fall}
 let settle = {settle}
 let quiet  = settle / 2
 
@@ -86,14 +92,26 @@ foreach slew {slews}
     let t15e = t15 + ramp
     let w15 = t15 - quiet
     let t16 = 16 * per
+    let t16e = t16 + ramp
     let w16 = t16 - quiet
+    let t17 = 17 * per
+    let t17e = t17 + ramp
+    let w17 = t17 - quiet
+    let t18 = 18 * per
+    let t18e = t18 + ramp
+    let w18 = t18 - quiet
+    let t19 = 19 * per
+    let t19e = t19 + ramp
+    let w19 = t19 - quiet
+    let t20 = 20 * per
+    let w20 = t20 - quiet
     let tmax = {max_step}
 
-    alter @vrst[pwl] = [ 0 0 $&t1 0 $&t1e $&vdd $&t13 $&vdd $&t13e 0 $&t14 0 $&t14e $&vdd $&t15 $&vdd $&t15e 0 ]
-    alter @vd[pwl]   = [ 0 0 $&t2 0 $&t2e $&vdd $&t5 $&vdd $&t5e 0 $&t10 0 $&t10e $&vdd ]
-    alter @vclk[pwl] = [ 0 0 $&t3 0 $&t3e $&vdd $&t4 $&vdd $&t4e 0 $&t6 0 $&t6e $&vdd $&t7 $&vdd $&t7e 0 $&t8 0 $&t8e $&vdd $&t9 $&vdd $&t9e 0 $&t11 0 $&t11e $&vdd $&t12 $&vdd $&t12e 0 ]
-    alter cload = $load
-    tran {print_step} $&t16 0 $&tmax
+    alter @vrst[pwl] = [ 0 0 $&t1 0 $&t1e $&rail $&t13 $&rail $&t13e 0 $&t14 0 $&t14e $&rail $&t15 $&rail $&t15e 0 $&t16 0 $&t16e $&rail $&t18 $&rail $&t18e 0 ]
+    alter @vd[pwl]   = [ 0 0 $&t2 0 $&t2e $&rail $&t5 $&rail $&t5e 0 $&t10 0 $&t10e $&rail ]
+    alter @vclk[pwl] = [ 0 0 $&t3 0 $&t3e $&rail $&t4 $&rail $&t4e 0 $&t6 0 $&t6e $&rail $&t7 $&rail $&t7e 0 $&t8 0 $&t8e $&rail $&t9 $&rail $&t9e 0 $&t11 0 $&t11e $&rail $&t12 $&rail $&t12e 0 $&t17 0 $&t17e $&rail $&t19 $&rail $&t19e 0 ]
+    alter {swept_load} = $load
+    tran {print_step} $&t20 0 $&tmax
 
     * output at the start of every quiet window
     meas tran q_w1 find v({output}) at=$&w1
@@ -112,6 +130,10 @@ foreach slew {slews}
     meas tran q_w14 find v({output}) at=$&w14
     meas tran q_w15 find v({output}) at=$&w15
     meas tran q_w16 find v({output}) at=$&w16
+    meas tran q_w17 find v({output}) at=$&w17
+    meas tran q_w18 find v({output}) at=$&w18
+    meas tran q_w19 find v({output}) at=$&w19
+    meas tran q_w20 find v({output}) at=$&w20
 
     * clock to output and clear to output
     meas tran cell_rise  trig v({clock}) val=$&vin td=$&t3 rise=1 targ v({output}) val=$&vout_r td=$&t3 rise=1
@@ -120,6 +142,8 @@ foreach slew {slews}
     meas tran fall_tran  trig v({output}) val=$&vhi_f td=$&t6 fall=1 targ v({output}) val=$&vlo_f td=$&t6 fall=1
     meas tran clear_fall trig v({clear}) val=$&vin td=$&t13 fall=1 targ v({output}) val=$&vout_f td=$&t13 fall=1
     meas tran clear_tran trig v({output}) val=$&vhi_f td=$&t13 fall=1 targ v({output}) val=$&vlo_f td=$&t13 fall=1
+    meas tran clear_fall_ck1 trig v({clear}) val=$&vin td=$&t18 fall=1 targ v({output}) val=$&vout_f td=$&t18 fall=1
+    meas tran clear_tran_ck1 trig v({output}) val=$&vhi_f td=$&t18 fall=1 targ v({output}) val=$&vlo_f td=$&t18 fall=1
 
     * supply charge per period, and the quiet current before each event
     meas tran qs_t1 integ i(vsupply) from=$&t1 to=$&t2
@@ -161,6 +185,7 @@ foreach slew {slews}
     meas tran qi_clock_rise integ i(vclk) from=$&t8  to=$&t9
     meas tran qi_clock_fall integ i(vclk) from=$&t9  to=$&t10
     meas tran qi_clear_fall integ i(vrst) from=$&t15 to=$&t16
+{inverted_measures}
 
     echo "point $slew $load"
     echo "per = $&per"
@@ -180,12 +205,18 @@ foreach slew {slews}
     echo "q_w14 = $&q_w14"
     echo "q_w15 = $&q_w15"
     echo "q_w16 = $&q_w16"
+    echo "q_w17 = $&q_w17"
+    echo "q_w18 = $&q_w18"
+    echo "q_w19 = $&q_w19"
+    echo "q_w20 = $&q_w20"
     echo "cell_rise = $&cell_rise"
     echo "rise_tran = $&rise_tran"
     echo "cell_fall = $&cell_fall"
     echo "fall_tran = $&fall_tran"
     echo "clear_fall = $&clear_fall"
     echo "clear_tran = $&clear_tran"
+    echo "clear_fall_ck1 = $&clear_fall_ck1"
+    echo "clear_tran_ck1 = $&clear_tran_ck1"
     echo "qs_t1 = $&qs_t1"
     echo "qs_t2 = $&qs_t2"
     echo "qs_t3 = $&qs_t3"
@@ -223,6 +254,7 @@ foreach slew {slews}
     echo "qi_clock_rise = $&qi_clock_rise"
     echo "qi_clock_fall = $&qi_clock_fall"
     echo "qi_clear_fall = $&qi_clear_fall"
+{inverted_echoes}
     destroy all
   end
 end

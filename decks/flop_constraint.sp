@@ -22,8 +22,9 @@ vrst {clear} 0 pwl(0 0 1 0)
 
 xdut {ports} {cell}
 cload {output} 0 {load}
+{inverted_load}
 
 .control
-let vdd = {vdd}
+let rail = {vdd}
 .endc
 .end

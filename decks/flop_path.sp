@@ -19,10 +19,10 @@ xff1 {first_ports} {cell}
 xff2 {second_ports} {cell}
 
 .control
-let vdd    = {vdd}
-let vin    = vdd * {input_threshold}
-let vout_r = vdd * {output_threshold_rise}
-let vout_f = vdd * {output_threshold_fall}
+let rail    = {vdd}
+let vin    = rail * {input_threshold}
+let vout_r = rail * {output_threshold_rise}
+let vout_f = rail * {output_threshold_fall}
 let settle = {settle}
 let ramp   = {slew} * {ramp_per_slew}
 let per    = 2 * ramp + settle
@@ -46,9 +46,9 @@ let t7  = 7 * per
 let t7e = t7 + ramp
 let t8  = 8 * per
 
-alter @vrst[pwl] = [ 0 0 $&t1 0 $&t1e $&vdd ]
-alter @vd[pwl]   = [ 0 0 $&t2 0 $&t2e $&vdd $&t5 $&vdd $&t5e 0 ]
-alter @vclk[pwl] = [ 0 0 $&t3 0 $&t3e $&vdd $&t4 $&vdd $&t4e 0 $&t6 0 $&t6e $&vdd $&t7 $&vdd $&t7e 0 ]
+alter @vrst[pwl] = [ 0 0 $&t1 0 $&t1e $&rail ]
+alter @vd[pwl]   = [ 0 0 $&t2 0 $&t2e $&rail $&t5 $&rail $&t5e 0 ]
+alter @vclk[pwl] = [ 0 0 $&t3 0 $&t3e $&rail $&t4 $&rail $&t4e 0 $&t6 0 $&t6e $&rail $&t7 $&rail $&t7e 0 ]
 tran {print_step} $&t8 0 $&tmax
 
 * states of both flops before each clock edge and at the end

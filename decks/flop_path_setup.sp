@@ -29,6 +29,6 @@ xff1 {first_ports} {cell}
 xff2 {second_ports} {cell}
 
 .control
-let vdd = {vdd}
+let rail = {vdd}
 .endc
 .end

@@ -6,13 +6,16 @@
 .lib {model_library} {section}
 .include {netlist}
 .temp {temp}
-.option abstol=1e-15 gmin=1e-15
+* Some states need more than the default 100 Newton steps. gmin stepping,
+* which ngspice falls back on, starts far from the nodesets and can settle
+* a latch in the other state.
+.option abstol=1e-15 gmin=1e-15 itl1=500
 
 * states
 {states}
 
 .control
-let vdd = {vdd}
+let rail = {vdd}
 op
 {report}
 echo "done = 1"

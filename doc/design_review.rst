@@ -5,17 +5,22 @@ imarga design review
 1. Design
 =========
 
-This table lists each finding of the design review of the architecture,
-with its failing case, its severity, the fix adopted and the test or run
-that covers it. A row whose part is not built yet names the step of the
-order of work (the architecture, section 12) that will cover it. Step 1a
-builds the skeleton and the nominal tables of sky130_fd_sc_hd__dfrtp_4 at
-tt_025C_1v80 and ss_150C_1v40, with the unseen-point, flop-to-flop path and
-mapping checks, signoff/ci_sky130.toml, signoff/pending and CI. Step 1b
-adds the constraint search with both criteria and the setup, hold,
-recovery, removal and pulse-width tables of the same cell and corners.
+The tables below list each finding of the design review of the
+architecture, with its failing case, its severity, the fix adopted and the
+test or run that covers it. A row whose part is not built yet names the
+step of the order of work (the architecture, section 12) that will cover
+it. Step 1a builds the skeleton and the nominal tables of
+sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and ss_150C_1v40, with the
+unseen-point, flop-to-flop path and mapping checks, signoff/ci_sky130.toml,
+signoff/pending and CI. Step 1b adds the constraint search with both
+criteria and the setup, hold, recovery, removal and pulse-width tables of
+the same cell and corners. Step 2a adds the ihp-sg13g2 kit and
+sg13g2_dfrbp_2 (outputs Q and Q_N) at typ_1p20V_25C, slow_1p08V_125C and
+slow_1p08V_150C, with every figure of steps 1a and 1b.
 
-Section numbers in the tables below refer to the architecture.
+The plan was reviewed once more after the fixes of the second review, and
+section 4 lists the findings of that review of the revised plan. Section
+numbers in the tables below refer to the architecture.
 
 2. Findings of the design review
 ================================
@@ -101,11 +106,10 @@ The findings R1 to R7 are listed below with the step that covers each.
        which is about 2.2σ and not 3σ. Per-point limits at a 0.27 % rate
        with no correction for the 378 points of a full run give about a
        64 % chance of at least one false miss.
-     - Every point is also played back at two thirds of its margin, where
-       a true 3σ margin fails 2.28 % of samples. Binomial limits are
-       computed in code for a 1 % false-miss rate over the run
-       (Bonferroni), and the σ that the playback demonstrates is reported
-       (section 6.1).
+     - Binomial thresholds are computed in code for a 1 % false-miss rate
+       over the run (Bonferroni), and the σ that the playback demonstrates
+       is reported (section 6.1). The playback at two thirds of the margin
+       first adopted here was replaced by the fix of S3.
      - Step 5, with a hand-computed limit case and a planted zero margin.
    * - R6
      - Left-out cells did not match the signoff configurations
@@ -129,8 +133,9 @@ The findings R1 to R7 are listed below with the step that covers each.
        itself, and six cell-corners with playback of both formulas came to
        about 114 minutes. The scan-flop chain of the full run was 2.4 hours
        at any core count.
-     - Calibration runs in the full run only, by pass-fail on a bracket of
-       the nominal hold ±6σ (about eight steps), with the grid points
+     - Calibration runs in the full run only, with the governing criterion
+       of each point (S1) on a bracket of the nominal hold ±6σ (about
+       eight steps), with the grid points
        looped inside each sample (section 5.3). CI refits the committed
        calibration table and plays back the path method only, jobs are
        split per cell, corner and hold edge, and the CI sample, its counts
@@ -143,50 +148,53 @@ The findings R1 to R7 are listed below with the step that covers each.
 =============================
 
 A second review of the architecture raised four further cases from the text
-alone, and none of them has been simulated. Every case concerns a part that
-is not built in step 1a (constraints in step 1b, calibration in step 4,
-playback and closure in step 5, the full-run budget in step 6). Its rule is
-therefore stated here for the step that builds the part, and the case stands
-on signoff/pending until then. The figures of each case were recomputed, and
-a row says so where they differ.
+alone. Each case held when checked against the architecture and was fixed
+in it, and the table gives the fix adopted with the sections that state it.
+The figures of each case were recomputed and agree. Step 1b built the
+constraint search, so every constraint point now records its governing
+criterion. Calibration, playback, path closure and the full-run budget
+land in steps 4 to 6, and each case stands on signoff/pending until its
+part is built.
 
 The four cases are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 13 13 30 26 14
+   :widths: 4 12 12 28 30 14
 
-   * - No.
+   * - Id
      - Title
      - Part
      - Case
-     - Rule
+     - Fix
      - Status
-   * - 1
+   * - S1
      - Hold margin calibrated and proved on pass-fail while push-out sets
        the table
      - Constraints, calibration, outputs and playback (sections 4.3, 5.3,
-       5.5, 6.1), steps 1b, 4 and 5
+       5.5, 6.1), steps 1b, 4a and 5a
      - The dfrtp_4 hold at ss_150C_1v40 has a pass-fail mean of -148 ps and
        σ 22.6 ps, and push-out is supposed to set the table at -128 ps. If
        the nominal subtracted is the table value, the written hold is
        -80 ps, only 48 ps or 2.1σ beyond the push-out centre, so about
        1.7 % of samples push clock-to-Q past 110 % while a pass-fail
        playback passes. If it is the pass-fail value, the written hold
-       lands 20 ps late and a margin one third short still passes at two
-       thirds. The figures agree with our count.
-     - One criterion is used throughout. Where push-out sets the table
-       value, calibration bisects each sample with push-out, playback
-       judges each sample with push-out, and the nominal hold subtracted
-       is found by that same criterion.
-     - In part. From step 1b every constraint point records its governing
-       criterion (reports/sky130A/constraints.md). Calibration and playback
-       by that criterion are not built yet, so the case stays on
-       signoff/pending as imarga:review:1.
-   * - 2
+       lands 20 ps late and a margin one third short still passes.
+     - Each table point records its governing criterion (section 4.3).
+       Calibration, the held-out margin points and playback judge every
+       Monte Carlo sample at that point by that criterion alone, and a
+       push-out sample is judged against its own reference delay. A margin
+       is measured from the nominal value found by the same criterion
+       (sections 5.3, 6.1).
+     - In part. Since step 1b every constraint point records its governing
+       criterion in reports/sky130A/constraints.md, and from step 2a also
+       in reports/ihp-sg13g2/constraints.md. Calibration, the held-out
+       points and playback by that criterion are not built yet, so the
+       case stands on signoff/pending as imarga:review:1.
+   * - S2
      - The closure check needs a data-path delay that does not exist when
        hold passes
-     - Path closure with path tracing (sections 6.2, 5.1), step 5
+     - Path closure with path tracing (sections 6.2, 5.1), step 5b
      - At the margined hold a correct flop keeps its old value, so the
        clocked devices shut before the new value completes its transition
        at a_543_47 and the delay from D cannot be measured in nearly every
@@ -195,31 +203,33 @@ The four cases are listed below.
        of the in-flop σ but not out of the path-deck σ, so missing
        mismatch in them could go unseen. The node qint of sg13g2_dlhq_1
        behaves the same.
-     - In each mismatch sample the data-path delay is measured on a
-       separate data edge, applied while the clock holds the clocked
-       devices open. The clock-path delay is still measured in the
-       playback.
+     - The data-path delay is taken on a separate data edge, applied
+       earlier in the same transient while the clock holds the clocked
+       devices open. The clock-path delay is still taken on the clock edge
+       of the playback (section 6.2).
      - Not built yet, listed on signoff/pending as imarga:review:2.
-   * - 3
+   * - S3
      - Playback limits accept a 2.2σ margin as a 3σ margin
-     - Full-flop playback (section 6.1), step 5, with the full-run counts
+     - Full-flop playback (section 6.1), step 5a, with the full-run counts
        of step 6
-     - The full run has 14 hold arcs (7 data pins, two edges) at 3 corners
-       and 9 points, 378 points played twice. A 1 % false-miss rate over
-       756 tests sets the miss limits at 5 failures in 200 at the margined
-       hold and 17 at two thirds. A margin of 2.2σ fails 1.4 % of samples
-       at the margined hold (about 3) and 7.1 % at two thirds (about 14),
-       so a point passes both with a probability of about 0.63. A margin
-       10 % short (2.7σ) is caught at one point with a probability of only
-       about 0.2 %. Every added cell loosens the limits, and CI, with 50
-       samples and no two-thirds run, is weaker. The figures agree with
-       our count.
-     - The false-miss limit is kept. Sample counts and playback fractions
-       are also chosen so that a margin more than 10 % short is caught
-       with a stated probability per arc, and the report gives that
-       probability.
+     - The 378 hold-table points of the full run were to be played twice.
+       A 1 % false-miss rate over 756 tests sets the miss limits at 5
+       failures in 200 at the margined hold and 17 at two thirds. A margin
+       of 2.2σ fails 1.4 % of samples at the margined hold (about 3) and
+       7.1 % at two thirds (about 14), so a point passes both with a
+       probability of about 0.63. A margin 10 % short (2.7σ) is caught at
+       one point with a probability of only about 0.2 %. Every added cell
+       loosens the limits, and CI, with 50 samples and no two-thirds run,
+       is weaker.
+     - Each point is played at fractions 0, 1/2 and 1 of its margin. The
+       demonstrated level 2·q(p1/2) − q(p0) is pooled per arc by inverse
+       variance and gated at 3 less k standard errors, with k set for a
+       1 % false-miss rate over the arcs. The probability of catching a
+       margin 10 % short is computed and reported (section 6.1). The
+       probabilities first stated with this fix assumed independent points
+       and were corrected after T2.
      - Not built yet, listed on signoff/pending as imarga:review:3.
-   * - 4
+   * - S4
      - The full run needs more simulation than its budget allows
      - Budgets with calibration, playback and the margin check (sections
        10.3, 5.3, 6.1, 8), steps 4 to 6
@@ -230,15 +240,121 @@ The four cases are listed below.
        calibration at 200 samples on the four grid corners takes 102,400.
        The 470,000 transients cost 47,000 to 94,000 core-seconds at 0.1 to
        0.2 s each, before nominal tables, constraint searches, unseen
-       points and path Monte Carlo. The figures agree with our count, and
-       the 0.3 s of each mc_source call comes on top.
-     - The calibration sample count is stated. The earliest hold is played
-       first and only the failing samples are replayed at later ones. Each
-       sample's bisection starts from its neighbouring grid point, and the
-       budget is recomputed before step 4.
+       points and path Monte Carlo. The 0.3 s of each ``mc_source`` call
+       comes on top.
+     - N_cal = 200 is stated (section 5.3). A sample's bisection starts
+       from the result of its neighbouring point, and playback runs the
+       earliest offset first and replays only the failing samples (section
+       6.1). The full run is split into ``make library`` and
+       ``make verify``, and the budget table is recomputed from the
+       measurements of step 3 before step 4 starts (section 10.3).
      - Not built yet, listed on signoff/pending as imarga:review:4.
 
-4. Findings of step 1a
+4. Findings of the review of the revised plan
+=============================================
+
+The revised plan, with the fixes of section 3, was reviewed once more for
+faults at limits, errors and budgets. Five faults were shown, and each was
+checked against the architecture and fixed in it. The findings T1 to T5 are
+listed below with the step that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 27 27 21
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - Seeded brackets could not reach the next grid point
+     - High
+     - Calibration points sit at the ends of the slew axes. In the kits'
+       own tables the dfrtp_4 hold at tt moves from -36 ps to -485 ps along
+       the data-slew axis, and the sg13g2_dfrbp_2 hold by 424 to 514 ps. A
+       bracket of ±2σ around the sample's result at the neighbour (σ about
+       7.5 ps at tt, estimated) reaches at most about 225 ps after three
+       widenings, so every sample would stop at its second point. The
+       nominal search, seeded from its neighbour with no widening, fails in
+       the same way.
+     - A sample's bracket is centred on the nominal hold of its point plus
+       the neighbour's deviation from nominal, and every bracket is doubled
+       at most four times before the search fails. The nominal search
+       starts from a bracket at least 100 ps wide (sections 4.3, 5.3).
+     - Step 1b for the nominal search. A point's bracket reaches 50 ps
+       beyond both its neighbour's result and the straight-line prediction
+       along its row, so it is at least 100 ps wide. A bracket that does
+       not bracket is doubled at most four times, and the search then
+       stops with the cell, corner, arc, table, point and bracket
+       (tests/search.test, tests/constraint.test). The full grids of
+       dfrtp_4 at tt_025C_1v80 and ss_150C_1v40 and of sg13g2_dfrbp_2 at
+       its three corners run with these brackets. The sample brackets of
+       calibration land in step 4a.
+   * - T2
+     - Pooled playback levels treated points sharing a draw as independent
+     - High
+     - The nine points of an arc-corner were looped inside each sample and so
+       saw the same 200 mismatch draws. With the hold correlated at about
+       0.8 between points, the pooled standard error is 0.09 to 0.10 and
+       not 0.055. An arc at exactly 3σ then misses falsely in about 4 % of
+       runs (46 % of full runs over 14 arcs), and a margin 10 % short is
+       caught about half as often as stated.
+     - The playback deck holds one flop instance per table point, so each
+       draw gives every point its own mismatch. The cost is that every
+       instance runs at each offset (sections 6.1, 10.3).
+     - Step 5a, with one flop instance per table point in the playback
+       deck and a check that the spread of the level across points matches
+       its standard error. Not built yet, listed on signoff/pending under
+       the playback stage.
+   * - T3
+     - A pooled normal-model level missed part-table and tail shortfalls
+     - Medium to high
+     - With the data-slew columns at 3.3σ, 3.0σ and 2.5σ, the arc pools to
+       2.88 with a standard error of 0.054 and passes, while the 2.5σ
+       points fail at 4.6 times the target rate. A lognormal hold of
+       skewness 0.3 with a margin of exactly mean plus 3σ gives z = 2.85
+       but a true failure rate of 0.37 %.
+     - Levels are also gated per slew row and column, and the counts at
+       fraction 1 are pooled per arc in a test that assumes no
+       distribution (section 6.1). Calibration reports the skewness of
+       each point with its standard error (section 5.3).
+     - Step 5a for the row and column gates and the pooled count at
+       fraction 1, with a planted margin short along one slew axis. Step
+       4a for the reported skewness. Not built yet.
+   * - T4
+     - The budgets left out overheads, and CI stayed over its limit after
+       the cut
+     - High
+     - The budget did not count ``mc_source`` per sample, the two
+       bracket-end checks of each search or the own-reference runs of
+       push-out samples. With them the CI sample takes about 70 minutes on
+       two cores after its only cut, and ``make library`` about 2.03 hours
+       on eight cores against 2 hours.
+     - The budget counts every overhead. ``make library`` and
+       ``make verify`` are each given 2.5 hours on eight cores, and four
+       ordered cuts, each keeping every check, bring CI under 50 minutes on
+       two cores (section 10.3).
+     - Step 6, with ``make bench``. Not built yet. Step 1b measured 17 to
+       23 transients per constraint point on grids of 90 to 110 points per
+       table, so the constraint budget is already above the estimate of
+       section 10.3. The imarga:review:4 row of signoff/pending notes it.
+   * - T5
+     - A point with no failure at fraction 1/2 broke the pooled gate
+     - Medium
+     - The guard band, the largest calibration shortfall in ps, is mostly
+       Monte Carlo noise (about 6 ps at the hot corners) and pushes tt
+       points, where σ is 5 to 7.5 ps, to about 4σ. Such a point often has
+       no failure at fraction 1/2 in 200 draws. Its variance is then zero
+       and its weight infinite, and the undecided gate fails the run.
+     - Failure fractions are taken as (failures + 1/2)/(draws + 1), and the
+       guard band counts only the part of a shortfall beyond two standard
+       errors of its reference (sections 5.4, 6.1).
+     - Steps 4b and 5a, with a unit test of a zero count at fraction 1/2.
+       Not built yet.
+
+5. Findings of step 1a
 ======================
 
 The faults below were found while step 1a was built, by its tests and by a
@@ -296,7 +412,7 @@ names the test or check that now guards the fix.
        measurement could leave old tables in place.
      - Every stage and check depends on ``bin/imarga`` and ``tcl/imarga/*.tcl``.
 
-5. Findings of step 1b
+6. Findings of step 1b
 ======================
 
 The faults below were found while the constraint search of step 1b was
@@ -356,3 +472,84 @@ same step. Each row names the check or test that now guards the fix.
      - Rejected. Every run keeps its reset or clock sequence, whose values
        the second simulations, with their own sequences and 8 ns of
        settling, reproduce within 0.5 ps.
+
+7. Findings of step 2a
+======================
+
+The faults below were found while the ihp-sg13g2 kit and sg13g2_dfrbp_2
+were built, by the project's checks, by signoff and by sweeps of every
+arc, and were fixed in the same step. Each row names the check or test
+that now guards the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Failing case
+     - Fix and guard
+   * - Licence block above the library group
+     - The IHP Liberty opens with a comment of several lines, so the
+       header reader found no library group and stopped every job.
+     - Comments are removed before the header is parsed. Guarded by
+       header.test with both kits' own headers.
+   * - Units of the wrong quantity
+     - The unit reader took any base unit after a prefix and only the
+       first letter of the capacitance unit, so a current unit of 1nW or
+       a capacitance unit of "pizza" gave a factor without an error.
+     - Each unit must carry the base of its quantity (s, V, A, W, F).
+       Guarded by header.test.
+   * - Leakage state lost to gmin stepping
+     - At slow_1p08V_125C the operating point of the state with CLK and
+       D high and Q low needed more than 100 Newton steps. ngspice fell
+       back on gmin stepping, which starts far from the nodesets, and the
+       master latch settled with Q high. The state check stopped the job.
+     - The leakage deck allows 500 Newton steps, and every state has
+       converged without gmin stepping at the three corners. The state
+       check of the leakage stage still guards every state.
+   * - Load of the other output
+     - Q's clock-to-Q delay at 100 fF fell by 5 % (567 ps to 538 ps at
+       slow_1p08V_150C) when Q_N's load rose from 1 fF to 300 fF, through
+       the Miller charge of Q_N's driver on the slave node.
+     - Each output's load is swept in a session of its own while the other
+       output carries the smallest load of the grid. The energy at that
+       smallest load is common to both tables, so each output carries half
+       of it. Guarded by signoff's arcs items of Q and Q_N and by
+       liberty.test.
+   * - Clear timed in one clock state only
+     - signoff found RESET_B to Q 11 % slower than the table at
+       slow_1p08V_125C (963 ps against 857 ps at a 1.75 ns slew), because
+       with CLK high the clear reaches Q through the master latch and the
+       open slave, and the timing deck cleared with CLK low only.
+     - The timing deck clears in both clock states and the table takes the
+       slower, for Q's clear and Q_N's preset and for sky130_fd_sc_hd__dfrtp_4
+       as well. Guarded by signoff's arcs items.
+   * - Long measure names
+     - ngspice prints a measure whose name has 19 characters or more as
+       "name = value targ=...", which the parser read as a garbled value
+       and stopped the timing job.
+     - Measure names stay below 19 characters. The parser's stop on a
+       garbled value still guards the case (ngspice.test).
+   * - Missing compiled device model
+     - A .spiceinit that names a missing OSDI file makes ngspice print an
+       error and then drop every PSP device as an unknown model.
+     - Every osdi line of the kit's .spiceinit is checked before a job
+       starts, and the job stops naming the kit and the file. Guarded by
+       kit.test and badinput.test.
+   * - Cost of PSP transients
+     - A timing transient of the IHP flop took 4.7 s at slow_1p08V_150C
+       with a 50 ps step limit, twice that of sky130.
+     - The IHP kit allows 200 ps steps. Clock-to-Q changed by less than
+       0.01 % and its slew by 0.2 %, with 2.5 times fewer time points.
+       sky130 keeps 50 ps, because its extracted netlist gained only 7 %.
+       Guarded by the unseen-point check and signoff's arcs items.
+   * - Supply node named like a deck variable
+     - The IHP cell's supply port VDD becomes a node vector vdd in every
+       transient plot, and ngspice looks a name up in the current plot
+       first. The second decks' control variable vdd therefore turned
+       into a waveform after the first transient, and the setup and hold
+       deck's hold measure failed at slow_1p08V_125C. The product's decks
+       were not hit, because they either destroy each plot before using
+       the name again or take their levels from Tcl.
+     - The control variable is named rail in every deck. Guarded by the
+       second simulations of sg13g2_dfrbp_2 in CI.

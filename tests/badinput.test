@@ -53,11 +53,11 @@ proc write_netlist {project cell} {
 }
 
 # Rewrites one entry of the copy's kit file and fails if it is not there.
-proc set_kit_entry {project key value} {
-    set path [file join $project kits $::kit.tcl]
+proc set_kit_entry {project kit key value} {
+    set path [file join $project kits $kit.tcl]
     set text [::imarga::read_file $path]
     if {![regsub -line "^(\\s*$key\\s+)\\S+\\s*\$" $text "\\1$value" text]} {
-        error "kits/$::kit.tcl has no $key line"
+        error "kits/$kit.tcl has no $key line"
     }
     write_text $path $text
 }
@@ -205,13 +205,13 @@ test badinput-4 {a missing netlist stops the job} -setup {
 test badinput-5 {a missing model library stops the job} -setup {
     set project [project_copy missing_models]
     write_netlist $project $cell
-    set_kit_entry $project model_library models/absent.lib.spice
+    set_kit_entry $project $kit model_library models/absent.lib.spice
     set output [results_path $project $kit $corner $cell timing]
     write_text $output "earlier good results"
 } -body {
     set run [run_imarga $project stage timing $kit $corner $cell]
     outcome $run $project $output "earlier good results"
-} -match glob -result {exit 1 message {imarga: sky130_fd_sc_hd__dfrtp_4 tt_025C_1v80 timing: model library */models/absent.lib.spice is missing*} output kept partial {}}
+} -match glob -result {exit 1 message {imarga: sky130_fd_sc_hd__dfrtp_4 tt_025C_1v80 timing: kit sky130A: model library */models/absent.lib.spice is missing*} output kept partial {}}
 
 # The header keeps the kit's own attribute lines but one, and ends on a
 # cell group so the reader knows where the header stops.
@@ -238,7 +238,7 @@ test badinput-6 {a Liberty header without an input threshold stops the job} -set
     }
     lappend lines "cell (x) \{"
     write_text [file join $project headers no_threshold.lib] "[join $lines \n]\n"
-    set_kit_entry $project header headers/no_threshold.lib
+    set_kit_entry $project $kit header headers/no_threshold.lib
     write_netlist $project $cell
     set output [results_path $project $kit $corner $cell timing]
     write_text $output "earlier good results"
@@ -307,5 +307,50 @@ test badinput-11 {missing timing results stop the library and keep the earlier o
     set run [run_imarga $project liberty $kit $corner $cell]
     outcome $run $project $output "earlier good library"
 } -match glob -result {exit 1 message {imarga: sky130_fd_sc_hd__dfrtp_4 tt_025C_1v80 timing: no results at */timing/results.tcl*} output kept partial {}}
+
+# ==========================================================================
+# ihp-sg13g2 model files
+# ==========================================================================
+
+# The kit's netlist is its own file under $PDK_ROOT, so a copy needs no
+# extracted netlist. Every case stops before ngspice, so no results exist.
+set ihp_kit    ihp-sg13g2
+set ihp_corner typ_1p20V_25C
+set ihp_cell   sg13g2_dfrbp_2
+
+test badinput-12 {a missing ihp-sg13g2 model library stops the job} -setup {
+    set project [project_copy ihp_missing_models]
+    set_kit_entry $project $ihp_kit model_library models/absent.lib
+    set output [results_path $project $ihp_kit $ihp_corner $ihp_cell leakage]
+} -body {
+    set run [run_imarga $project stage leakage $ihp_kit $ihp_corner $ihp_cell]
+    outcome $run $project $output ""
+} -match glob -result {exit 1 message {imarga: sg13g2_dfrbp_2 typ_1p20V_25C leakage: kit ihp-sg13g2: model library */models/absent.lib is missing} output missing partial {}}
+
+# The copy's setup is the kit's own .spiceinit with one osdi line renamed.
+test badinput-13 {a missing compiled device model of ihp-sg13g2 stops the job} -setup {
+    set project [project_copy ihp_missing_osdi]
+    set setup [string map [list {$PDK_ROOT} $pdk_root] \
+        [dict get [::imarga::kit::load $ihp_kit] spiceinit_file]]
+    set text [::imarga::read_file $setup]
+    if {[regsub -all -line {^(\s*osdi\s+'?\S*/)r3_cmc\.osdi} $text {\1absent.osdi} text] != 1} {
+        error "$setup holds no single r3_cmc.osdi line"
+    }
+    write_text [file join $project tests missing_osdi .spiceinit] $text
+    set_kit_entry $project $ihp_kit spiceinit_file tests/missing_osdi/.spiceinit
+    set output [results_path $project $ihp_kit $ihp_corner $ihp_cell leakage]
+} -body {
+    set run [run_imarga $project stage leakage $ihp_kit $ihp_corner $ihp_cell]
+    outcome $run $project $output ""
+} -match glob -result {exit 1 message {imarga: sg13g2_dfrbp_2 typ_1p20V_25C leakage: kit ihp-sg13g2: device model */ihp-sg13g2/libs.tech/ngspice/osdi/absent.osdi, named in */tests/missing_osdi/.spiceinit, is missing} output missing partial {}}
+
+test badinput-14 {a missing ngspice setup of ihp-sg13g2 stops the job} -setup {
+    set project [project_copy ihp_missing_setup]
+    set_kit_entry $project $ihp_kit spiceinit_file tests/absent/.spiceinit
+    set output [results_path $project $ihp_kit $ihp_corner $ihp_cell leakage]
+} -body {
+    set run [run_imarga $project stage leakage $ihp_kit $ihp_corner $ihp_cell]
+    outcome $run $project $output ""
+} -match glob -result {exit 1 message {imarga: sg13g2_dfrbp_2 typ_1p20V_25C leakage: kit ihp-sg13g2: ngspice setup */tests/absent/.spiceinit is missing} output missing partial {}}
 
 cleanupTests

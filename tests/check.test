@@ -5,25 +5,25 @@
 source [file join [file dirname [info script]] common.tcl]
 
 test check-1 {just inside 5 % passes, just past fails, both signs} -body {
-    list [::imarga::check::within 1.0499 1.0] [::imarga::check::within 1.0501 1.0] \
-         [::imarga::check::within 0.9501 1.0] [::imarga::check::within 0.9499 1.0]
+    list [::imarga::check::within 1.0499 1.0 1e-9] [::imarga::check::within 1.0501 1.0 1e-9] \
+         [::imarga::check::within 0.9501 1.0 1e-9] [::imarga::check::within 0.9499 1.0 1e-9]
 } -result {1 0 1 0}
 
 test check-2 {small values pass on 2 ps, and fail just past it} -body {
-    list [::imarga::check::within 0.0119 0.010] [::imarga::check::within 0.0121 0.010] \
-         [::imarga::check::within 0.0081 0.010] [::imarga::check::within 0.0079 0.010]
+    list [::imarga::check::within 0.0119 0.010 1e-9] [::imarga::check::within 0.0121 0.010 1e-9] \
+         [::imarga::check::within 0.0081 0.010 1e-9] [::imarga::check::within 0.0079 0.010 1e-9]
 } -result {1 0 1 0}
 
 test check-3 {the larger of the two bounds applies} -body {
     # 5 % of 0.03 ns is 1.5 ps, so 2 ps is the bound here
-    list [::imarga::check::within 0.0319 0.030] [::imarga::check::within 0.0321 0.030]
+    list [::imarga::check::within 0.0319 0.030 1e-9] [::imarga::check::within 0.0321 0.030 1e-9]
 } -result {1 0}
 
 test check-4 {the worst point is found whichever comes first} -body {
     set a {arc-a 0.1 0.01 1.02 1.0}
     set b {arc-b 0.2 0.02 0.96 1.0}
-    list [lindex [dict get [::imarga::check::compare [list $a $b]] worst] 0] \
-         [lindex [dict get [::imarga::check::compare [list $b $a]] worst] 0]
+    list [lindex [dict get [::imarga::check::compare [list $a $b] 1e-9] worst] 0] \
+         [lindex [dict get [::imarga::check::compare [list $b $a] 1e-9] worst] 0]
 } -result {arc-b arc-b}
 
 test check-5 {one miss fails the whole check and is named} -body {
@@ -31,20 +31,20 @@ test check-5 {one miss fails the whole check and is named} -body {
         {arc-a 0.1 0.01 1.02 1.0}
         {arc-b 0.2 0.02 1.06 1.0}
         {arc-c 0.3 0.03 1.01 1.0}
-    }]
+    } 1e-9]
     list [dict get $result pass] [lindex [dict get $result worst_failed] 0]
 } -result {0 arc-b}
 
 test check-6 {a zero simulated value fails} -body {
-    ::imarga::check::compare {{arc-a 0.1 0.01 1.0 0}}
+    ::imarga::check::compare {{arc-a 0.1 0.01 1.0 0}} 1e-9
 } -returnCodes error -match glob -result {*is zero*}
 
 test check-7 {nothing to compare fails} -body {
-    ::imarga::check::compare {}
+    ::imarga::check::compare {} 1e-9
 } -returnCodes error -match glob -result {*no unseen point*}
 
 test check-8 {a garbled value fails} -body {
-    ::imarga::check::compare {{arc-a 0.1 0.01 1.0 x}}
+    ::imarga::check::compare {{arc-a 0.1 0.01 1.0 x}} 1e-9
 } -returnCodes error -match glob -result {*}
 
 # ==========================================================================
@@ -57,7 +57,7 @@ test check-9 {a constraint just past 2 ps misses, just inside passes, both signs
         {b 0.1 0.1 0.0121 0.010 push_out}
         {c 0.1 0.1 -0.0121 -0.010 pass_fail}
         {d 0.1 0.1 -0.0119 -0.010 pass_fail}
-    }]
+    } 1e-9]
     list [lmap row [dict get $result rows] {lindex $row 8}] [dict get $result pass]
 } -result {{1 0 0 1} 0}
 
@@ -65,7 +65,7 @@ test check-10 {a large constraint is judged on 5 %} -body {
     set result [::imarga::check::constraint_compare {
         {a 0.1 0.1 -0.5249 -0.5 push_out}
         {b 0.1 0.1 -0.5251 -0.5 push_out}
-    }]
+    } 1e-9]
     lmap row [dict get $result rows] {lindex $row 8}
 } -result {1 0}
 
@@ -73,13 +73,13 @@ test check-11 {the worst row is the one nearest its bound, in either order} -bod
     # 1.5 ps on a 2 ps bound is 0.75 of it, 20 ps on a 25 ps bound is 0.80
     set a {a 0.1 0.1 0.0115 0.010 push_out}
     set b {b 0.1 0.1 -0.520 -0.5 push_out}
-    list [lindex [dict get [::imarga::check::constraint_compare [list $a $b]] worst] 0] \
-         [lindex [dict get [::imarga::check::constraint_compare [list $b $a]] worst] 0]
+    list [lindex [dict get [::imarga::check::constraint_compare [list $a $b] 1e-9] worst] 0] \
+         [lindex [dict get [::imarga::check::constraint_compare [list $b $a] 1e-9] worst] 0]
 } -result {b b}
 
 test check-12 {a garbled constraint value, or none, stops the check} -body {
-    list [catch {::imarga::check::constraint_compare {{a 0.1 0.1 x 0.01 push_out}}}] \
-         [catch {::imarga::check::constraint_compare {}}]
+    list [catch {::imarga::check::constraint_compare {{a 0.1 0.1 x 0.01 push_out}} 1e-9}] \
+         [catch {::imarga::check::constraint_compare {} 1e-9}]
 } -result {1 1}
 
 # A written setup table whose corners all differ, against unseen results

@@ -1,5 +1,5 @@
 # ==========================================================================
-# crosscheck.test  Second methods of capacitance, leakage and constraints
+# crosscheck.test  Second methods checked against the written Liberty
 # ==========================================================================
 
 source [file join [file dirname [info script]] common.tcl]
@@ -54,43 +54,43 @@ proc row_results {rows} {
 set realistic {0.036 0.018 0.075 0.062 -0.048 -0.050 0.005 -0.025}
 
 test crosscheck-7 {just past 5 % fails in both signs} -body {
-    lmap product {0.1049 0.1051 0.0951 0.0949} {lindex [::imarga::check::margin $product 0.1] 2}
+    lmap product {0.1049 0.1051 0.0951 0.0949} {lindex [::imarga::check::margin $product 0.1 1e-9] 2}
 } -result {1 0 1 0}
 
 test crosscheck-8 {just past 2 ps fails in both signs near zero} -body {
-    lmap product {-0.0081 -0.0079 -0.0119 -0.0121} {lindex [::imarga::check::margin $product -0.01] 2}
+    lmap product {-0.0081 -0.0079 -0.0119 -0.0121} {lindex [::imarga::check::margin $product -0.01 1e-9] 2}
 } -result {1 0 1 0}
 
 test crosscheck-9 {equal sides pass every row} -body {
-    row_results [::imarga::crosscheck::constraint_rows [constraint_values $realistic] [constraint_values $realistic]]
+    row_results [::imarga::crosscheck::constraint_rows [constraint_values $realistic] [constraint_values $realistic] 1e-9]
 } -result {1 1 1 1 1 1 1 1}
 
 test crosscheck-10 {setup rise and fall swapped fail in both orders} -body {
     set swapped [lreplace $realistic 0 3 0.075 0.062 0.036 0.018]
-    list [row_results [::imarga::crosscheck::constraint_rows [constraint_values $realistic] [constraint_values $swapped]]] \
-         [row_results [::imarga::crosscheck::constraint_rows [constraint_values $swapped] [constraint_values $realistic]]]
+    list [row_results [::imarga::crosscheck::constraint_rows [constraint_values $realistic] [constraint_values $swapped] 1e-9]] \
+         [row_results [::imarga::crosscheck::constraint_rows [constraint_values $swapped] [constraint_values $realistic] 1e-9]]
 } -result {{0 0 0 0 1 1 1 1} {0 0 0 0 1 1 1 1}}
 
 test crosscheck-11 {a hold of the wrong sense fails} -body {
     set flipped [lreplace $realistic 4 5 0.048 0.050]
-    row_results [::imarga::crosscheck::constraint_rows [constraint_values $realistic] [constraint_values $flipped]]
+    row_results [::imarga::crosscheck::constraint_rows [constraint_values $realistic] [constraint_values $flipped] 1e-9]
 } -result {1 1 1 1 0 0 1 1}
 
 test crosscheck-12 {a missing product value fails} -body {
     set product [constraint_values $realistic]
     dict unset product setup fall_constraint pass_fail
-    ::imarga::crosscheck::constraint_rows $product [constraint_values $realistic]
+    ::imarga::crosscheck::constraint_rows $product [constraint_values $realistic] 1e-9
 } -returnCodes error -match glob -result {*product side has no setup fall_constraint pass_fail*}
 
 test crosscheck-13 {a missing second value fails} -body {
     set second [constraint_values $realistic]
     dict unset second hold rise_constraint push_out
-    ::imarga::crosscheck::constraint_rows [constraint_values $realistic] $second
+    ::imarga::crosscheck::constraint_rows [constraint_values $realistic] $second 1e-9
 } -returnCodes error -match glob -result {*second side has no hold rise_constraint push_out*}
 
 test crosscheck-14 {a garbled value fails} -body {
     ::imarga::crosscheck::constraint_rows [constraint_values [lreplace $realistic 2 2 0.07S]] \
-        [constraint_values $realistic]
+        [constraint_values $realistic] 1e-9
 } -returnCodes error -match glob -result {*'0.07S' is not a number*}
 
 # A setup results file as the stage writes it, cut to its used keys
@@ -145,7 +145,7 @@ proc pulse_values {values} {
 }
 
 proc pulse_rows {product second} {
-    row_results [::imarga::crosscheck::constraint_rows [pulse_values $product] [pulse_values $second] \
+    row_results [::imarga::crosscheck::constraint_rows [pulse_values $product] [pulse_values $second] 1e-9 \
         $::imarga::crosscheck::recovery_pulse_figures]
 }
 
@@ -178,7 +178,7 @@ test crosscheck-24 {CLK high read from the CLK low table fails in both orders} -
 test crosscheck-25 {a missing product pulse value fails} -body {
     set product [pulse_values $pulse_realistic]
     dict unset product pulse_clear fall_constraint pass_fail
-    ::imarga::crosscheck::constraint_rows $product [pulse_values $pulse_realistic] \
+    ::imarga::crosscheck::constraint_rows $product [pulse_values $pulse_realistic] 1e-9 \
         $::imarga::crosscheck::recovery_pulse_figures
 } -returnCodes error -match glob -result {*product side has no pulse_clear fall_constraint pass_fail*}
 
@@ -189,7 +189,7 @@ test crosscheck-26 {a garbled product recovery value fails} -body {
 test crosscheck-27 {a missing second removal value fails} -body {
     set second [pulse_values $pulse_realistic]
     dict unset second removal rise_constraint pass_fail
-    ::imarga::crosscheck::constraint_rows [pulse_values $pulse_realistic] $second \
+    ::imarga::crosscheck::constraint_rows [pulse_values $pulse_realistic] $second 1e-9 \
         $::imarga::crosscheck::recovery_pulse_figures
 } -returnCodes error -match glob -result {*second side has no removal rise_constraint pass_fail*}
 
@@ -258,5 +258,181 @@ test crosscheck-34 {a missing recovery results file stops the check before ngspi
     file delete -force $::imarga::root $liberty
     set ::imarga::root $saved_root
 } -returnCodes error -match glob -result {*no recovery results at*crosscheck_root*recovery*}
+
+# ==========================================================================
+# Inverted output
+# ==========================================================================
+
+# Values of Q_N's arcs, keyed as the rows are, from a list in the order
+# cell_fall, fall_transition, cell_rise, rise_transition, preset cell_rise
+# and preset rise_transition
+proc inverted_values {values} {
+    set result {}
+    foreach figure $::imarga::crosscheck::inverted_figures value $values {
+        dict set result "[lindex $figure 1] [lindex $figure 2]" $value
+    }
+    return $result
+}
+
+proc inverted_results {liberty second} {
+    row_results [::imarga::crosscheck::inverted_rows [inverted_values $liberty] [inverted_values $second]]
+}
+
+# Q_N, and Q at the same tables (its clear arc for the preset arc), at
+# 0.02511 ns and 0.005872 pF from a Liberty written from a timing stage of
+# sg13g2_dfrbp_2 at slow_1p08V_125C
+set inverted_realistic {0.253408 0.0685742 0.222561 0.0551837 0.361814 0.0794664}
+set output_realistic   {0.313511 0.0377054 0.362505 0.0431983 0.4782 0.0427111}
+
+test crosscheck-35 {Q_N rows just inside 2 % pass and just past fail, in both signs} -body {
+    lmap scale {1.0199 0.9801 1.0201 0.9799} {
+        inverted_results [lmap value $inverted_realistic {expr {$value * $scale}}] $inverted_realistic
+    }
+} -result {{1 1 1 1 1 1} {1 1 1 1 1 1} {0 0 0 0 0 0} {0 0 0 0 0 0}}
+
+test crosscheck-36 {Q's values in place of Q_N's fail in both orders} -body {
+    list [inverted_results $output_realistic $inverted_realistic] \
+         [inverted_results $inverted_realistic $output_realistic]
+} -result {{0 0 0 0 0 0} {0 0 0 0 0 0}}
+
+test crosscheck-37 {a missing or garbled Q_N value fails on either side} -body {
+    set short [inverted_values $inverted_realistic]
+    dict unset short {preset rise_transition}
+    list [catch {::imarga::crosscheck::inverted_rows $short [inverted_values $inverted_realistic]} message] $message \
+         [catch {::imarga::crosscheck::inverted_rows [inverted_values $inverted_realistic] $short} message] $message \
+         [catch {inverted_results [lreplace $inverted_realistic 2 2 0.22O] $inverted_realistic} message] $message
+} -match glob -result {1 {*Liberty side has no preset rise_transition} 1 {*second side has no preset rise_transition} 1 {*rising_edge cell_rise on the Liberty side is '0.22O', not a number}}
+
+# The Q_N deck's report lines from its session at slow_1p08V_125C
+set inverted_log {slew = 2.511e-11
+load = 5.872e-15
+side_load = 5e-16
+qn_level_1 = 1.08
+qn_level_2 = 7.0207E-07
+qn_level_3 = 1.08
+qn_level_4 = 1.31281E-06
+qn_level_5 = 1.08
+qn_level_6 = 1.08
+qn_level_7 = 6.63141E-07
+qn_level_8 = 1.08
+q_level_1 = 6.54897E-07
+q_level_2 = 1.08
+q_level_3 = 6.54825E-07
+q_level_4 = 1.08
+q_level_5 = 6.6056E-07
+q_level_6 = 6.54955E-07
+q_level_7 = 1.08
+q_level_8 = 6.52577E-07
+qn_cell_fall = 2.53808E-10
+qn_fall_tran = 6.8495E-11
+qn_cell_rise = 2.22793E-10
+qn_rise_tran = 5.5066E-11
+qn_preset_low = 3.6034E-10
+qn_preset_tran_low = 7.895E-11
+qn_preset_high = 3.3418E-10
+qn_preset_tran_high = 5.395E-11
+done = 1
+}
+
+proc inverted_deck {log} {
+    set results [::imarga::ngspice::parse [test_context] $log]
+    dict map {key value} [::imarga::crosscheck::inverted_second [test_context] $results 1.08 1 1e-9] {
+        format %.6g $value
+    }
+}
+
+test crosscheck-38 {the Q_N deck's values are read in the library's unit} -body {
+    inverted_deck $inverted_log
+} -result {{rising_edge cell_fall} 0.253808 {rising_edge fall_transition} 0.068495 {rising_edge cell_rise} 0.222793 {rising_edge rise_transition} 0.055066 {preset cell_rise} 0.36034 {preset rise_transition} 0.07895}
+
+test crosscheck-39 {the preset takes the slower of its two clock states} -body {
+    set slower_high [string map {"qn_preset_high = 3.3418E-10" "qn_preset_high = 3.7E-10"
+                                  "qn_preset_tran_high = 5.395E-11" "qn_preset_tran_high = 8.1E-11"} $inverted_log]
+    dict filter [inverted_deck $slower_high] key preset*
+} -result {{preset cell_rise} 0.37 {preset rise_transition} 0.081}
+
+test crosscheck-40 {a missing, garbled or failed Q_N deck value fails} -body {
+    lmap edit {
+        {"qn_preset_tran_high = 5.395E-11\n" ""}
+        {"qn_cell_rise = 2.22793E-10" "qn_cell_rise = 2.22793E-1O"}
+        {"qn_fall_tran = 6.8495E-11" "qn_fall_tran = "}
+        {"qn_cell_fall = 2.53808E-10" "qn_cell_fall = -2.53808E-10"}
+        {"done = 1\n" ""}
+    } {
+        catch {inverted_deck [string map $edit $inverted_log]} message
+        set message
+    }
+} -match glob -result {{*reported no qn_preset_tran_high} {*qn_cell_rise has no value ('2.22793E-1O')} {*qn_fall_tran has no value ('')} {*qn_cell_fall '-2.53808E-10', not a positive time} {*ended without 'done = 1'}}
+
+test crosscheck-41 {Q_N off its rail before an event fails} -body {
+    list [catch {inverted_deck [string map {"qn_level_2 = 7.0207E-07" "qn_level_2 = 1.08"} $inverted_log]} message] $message \
+         [catch {inverted_deck [string map {"q_level_4 = 1.08" "q_level_4 = 0.9"} $inverted_log]} message] $message \
+         [catch {inverted_deck [string map {"qn_level_5 = 1.08\n" ""} $inverted_log]} message] $message
+} -match glob -result {1 {*state qn_level_2 at the Q_N deck is 1.08 V, expected 0.0 V} 1 {*state q_level_4 at the Q_N deck is 0.9 V, expected 1.08 V} 1 {*no state qn_level_5 at the Q_N deck}}
+
+# A Liberty of Q_N's two timing groups on a grid of two slews and three
+# loads, whose every value names its table, row and column
+proc inverted_library {} {
+    set groups {}
+    foreach {related type tables} {CLK rising_edge {cell_fall fall_transition cell_rise rise_transition}
+                                   RESET_B preset {cell_rise rise_transition}} {
+        set body {}
+        set base [expr {$type eq "preset" ? 5 : 1}]
+        foreach table $tables {
+            set rows [lmap row {0 1} {format {"%s"} [join [lmap column {0 1 2} {
+                format %.2f [expr {$base + $row * 0.1 + $column * 0.01}]}] ", "]}]
+            append body "$table (delay) { index_1 (\"0.01, 0.02511\"); index_2 (\"0.0005, 0.001714, 0.005872\");\
+                values ([join $rows ", "]); }\n"
+            incr base
+        }
+        append groups "timing () { related_pin : \"$related\"; timing_type : $type; $body }\n"
+    }
+    return [::imarga::libread::parse "library (test) { cell (test_dfrbp) { pin (Q_N) { $groups } } }"]
+}
+
+test crosscheck-42 {the Liberty's Q_N values are read at [slew][load] without interpolation} -body {
+    set pins {clock CLK clear RESET_B inverted_output Q_N}
+    dict values [::imarga::crosscheck::liberty_inverted [inverted_library] test_dfrbp $pins 0.02511 0.005872]
+} -result {1.12 2.12 3.12 4.12 5.12 6.12}
+
+test crosscheck-43 {a Q_N point off the Liberty's grid or a missing preset fails} -body {
+    set pins {clock CLK clear RESET_B inverted_output Q_N}
+    list [catch {::imarga::crosscheck::liberty_inverted [inverted_library] test_dfrbp $pins 0.02511 0.003} message] $message \
+         [catch {::imarga::crosscheck::liberty_inverted [inverted_library] test_dfrbp \
+             [dict replace $pins clear CLK] 0.02511 0.005872} message] $message
+} -match glob -result {1 {*0.003 is not on the axis*} 1 {*no preset arc from CLK to Q_N}}
+
+# The product's timing stage and the Q_N deck at the deck's grid point.
+# The run folders go to a scratch directory, so no result of a real stage
+# is touched, and a machine without ngspice or the kit fails the test.
+test crosscheck-44 {the product's Q_N tables and the second deck agree at one point} -setup {
+    close [file tempfile marker crosscheck_qn]
+    set scratch [file join [file dirname $marker] crosscheck_qn_[pid]]
+    file delete $marker
+    rename ::imarga::measure::run_folder ::imarga::measure::saved_run_folder
+    proc ::imarga::measure::run_folder {context} {
+        file join $::scratch [dict get $context stage]
+    }
+} -body {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
+        error "the ihp-sg13g2 kit is not under \$PDK_ROOT"
+    }
+    set context [::imarga::kit::context ihp-sg13g2 slow_1p08V_125C sg13g2_dfrbp_2 test_inverted_output]
+    lassign [::imarga::crosscheck::inverted_grid_point $context] slew load
+    set tables [dict get [::imarga::measure::timing $context [list $slew] [list $load]] tables]
+    set product [inverted_values [lmap name {inverted_cell_fall inverted_fall_transition inverted_cell_rise
+                                             inverted_rise_transition preset_rise preset_rise_transition} {
+        lindex [dict get $tables $name] 0 0
+    }]]
+    set second [::imarga::crosscheck::inverted_output $context [::imarga::measure::header $context]]
+    list $slew $load [row_results [::imarga::crosscheck::inverted_rows $product [dict get $second values]]]
+} -cleanup {
+    rename ::imarga::measure::run_folder {}
+    rename ::imarga::measure::saved_run_folder ::imarga::measure::run_folder
+    file delete -force $scratch
+} -result {0.02511 0.005872 {1 1 1 1 1 1}}
 
 cleanupTests

@@ -179,4 +179,50 @@ test liberty-10 {a pulse-width template has one axis} -body {
          [catch {::imarga::libread::attribute $template index_2}]
 } -result {related_pin_transition 1 1}
 
+# ==========================================================================
+# Names and shared energy
+# ==========================================================================
+
+test liberty-11 {a hyphen of the kit name becomes an underscore} -body {
+    list [::imarga::liberty::name ihp-sg13g2 typ_1p20V_25C] [::imarga::liberty::name sky130A tt_025C_1v80]
+} -result {imarga_ihp_sg13g2_typ_1p20V_25C imarga_sky130A_tt_025C_1v80}
+
+test liberty-12 {each row loses half of its own first value} -body {
+    ::imarga::liberty::shared {{2 3 5} {7 11 13} {17 19 23}}
+} -result {{1.0 2.0 4.0} {3.5 7.5 9.5} {8.5 10.5 14.5}}
+
+# Event energy E(Q load, Q_N load) = row + 3 Q load + 5 Q_N load over a
+# 3 by 3 grid. Q's sweep holds Q_N at the first load and Q_N's sweep holds
+# Q there, so both sweeps share E(first, first) in their first column.
+test liberty-13 {Q at one load plus Q_N at another is the event energy less the shared point} -body {
+    set loads {0.5 2 8}
+    set rows {10 20 40}
+    set q_sweep [lmap row $rows {lmap load $loads {expr {$row + 3 * $load + 5 * 0.5}}}]
+    set qn_sweep [lmap row $rows {lmap load $loads {expr {$row + 3 * 0.5 + 5 * $load}}}]
+    set q_table [::imarga::liberty::shared $q_sweep]
+    set qn_table [::imarga::liberty::shared $qn_sweep]
+    set misses {}
+    foreach row $rows q_row $q_table qn_row $qn_table q_energy $q_sweep qn_energy $qn_sweep {
+        set common [lindex $q_energy 0]
+        if {$common != [lindex $qn_energy 0]} {
+            lappend misses "row $row: sweeps differ at the first load"
+        }
+        foreach i {0 1 2} {
+            foreach j {0 1 2} {
+                set sum [expr {[lindex $q_row $i] + [lindex $qn_row $j]}]
+                set expected [expr {[lindex $q_energy $i] + [lindex $qn_energy $j] - $common}]
+                if {$sum != $expected} {
+                    lappend misses "row $row, Q load $i, Q_N load $j: $sum against $expected"
+                }
+            }
+        }
+    }
+    list [llength $q_table] $misses
+} -result {3 {}}
+
+test liberty-14 {a row with a non-number fails} -body {
+    list [catch {::imarga::liberty::shared {{1 2 3} {4 five 6}}}] \
+         [catch {::imarga::liberty::shared {{1 2 3} {four 5 6}}}]
+} -result {1 1}
+
 cleanupTests

@@ -34,7 +34,7 @@ test measure-4c {the timing deck reports every quiet-window state that is checke
     lmap name [dict keys $::imarga::measure::flop_clear_states] {
         expr {[string first "echo \"$name = \$&$name\"" $template] >= 0}
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test measure-5 {event energy against a hand calculation} -body {
     # 1.8 V * (30 fC drawn - 2 uA mean quiet current * 5 ns) = 36 fJ

@@ -25,7 +25,7 @@ proc row_passes {result edge} {
 # ==========================================================================
 
 test path-1.1 {10.1 % over fails, 9.9 % over passes} -body {
-    set result [::imarga::path::compare {
+    set result [::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 {
         {tt_025C_1v80 rise 0.5505 0.5}
         {tt_025C_1v80 fall 0.5495 0.5}
     }]
@@ -33,7 +33,7 @@ test path-1.1 {10.1 % over fails, 9.9 % over passes} -body {
 } -result {0 1 0}
 
 test path-1.2 {10.1 % under fails, 9.9 % under passes} -body {
-    set result [::imarga::path::compare {
+    set result [::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 {
         {ss_150C_1v40 rise 0.4495 0.5}
         {ss_150C_1v40 fall 0.4505 0.5}
     }]
@@ -41,7 +41,7 @@ test path-1.2 {10.1 % under fails, 9.9 % under passes} -body {
 } -result {0 1 0}
 
 test path-1.3 {9.9 % either way passes the corner} -body {
-    dict get [::imarga::path::compare {
+    dict get [::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 {
         {tt_025C_1v80 rise 1.099 1.0}
         {tt_025C_1v80 fall 0.901 1.0}
     }] pass
@@ -54,15 +54,15 @@ test path-1.3 {9.9 % either way passes the corner} -body {
 test path-2.1 {worst row in either order, larger error positive} -body {
     set first  {tt_025C_1v80 rise 1.05 1.0}
     set second {tt_025C_1v80 fall 0.97 1.0}
-    list [lindex [dict get [::imarga::path::compare [list $first $second]] worst] 1] \
-         [lindex [dict get [::imarga::path::compare [list $second $first]] worst] 1]
+    list [lindex [dict get [::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 [list $first $second]] worst] 1] \
+         [lindex [dict get [::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 [list $second $first]] worst] 1]
 } -result {rise rise}
 
 test path-2.2 {worst row in either order, larger error negative} -body {
     set first  {tt_025C_1v80 rise 1.02 1.0}
     set second {tt_025C_1v80 fall 0.94 1.0}
-    list [lindex [dict get [::imarga::path::compare [list $first $second]] worst] 1] \
-         [lindex [dict get [::imarga::path::compare [list $second $first]] worst] 1]
+    list [lindex [dict get [::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 [list $first $second]] worst] 1] \
+         [lindex [dict get [::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 [list $second $first]] worst] 1]
 } -result {fall fall}
 
 # ==========================================================================
@@ -70,19 +70,19 @@ test path-2.2 {worst row in either order, larger error negative} -body {
 # ==========================================================================
 
 test path-3.1 {zero ngspice arrival fails} -body {
-    ::imarga::path::compare {{tt_025C_1v80 rise 0.41 0}}
+    ::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 {{tt_025C_1v80 rise 0.41 0}}
 } -returnCodes error -match glob -result {*tt_025C_1v80 path*zero*}
 
 test path-3.2 {missing ngspice arrival fails} -body {
-    ::imarga::path::compare {{tt_025C_1v80 rise 0.41}}
+    ::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 {{tt_025C_1v80 rise 0.41}}
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__dfrtp_4 tt_025C_1v80 path*}
 
 test path-3.3 {garbled ngspice arrival fails} -body {
-    ::imarga::path::compare {{tt_025C_1v80 fall 0.41 4.1e-1x}}
+    ::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 {{tt_025C_1v80 fall 0.41 4.1e-1x}}
 } -returnCodes error -match glob -result {*not a number*}
 
 test path-3.4 {empty ngspice arrival fails} -body {
-    ::imarga::path::compare {{tt_025C_1v80 fall 0.41 {}}}
+    ::imarga::path::compare sky130_fd_sc_hd__dfrtp_4 {{tt_025C_1v80 fall 0.41 {}}}
 } -returnCodes error -match glob -result {*not a number*}
 
 # ==========================================================================
@@ -247,7 +247,7 @@ test path-6.3 {hand arrival of an unknown edge fails} -body {
 # slack is 2.0 and 0.1 of error is 10 % of the path.
 
 test path-7.1 {setup slack 10.1 % over fails, 9.9 % over passes} -body {
-    set result [::imarga::path::compare_setup {
+    set result [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 {
         {tt_025C_1v80 rise 3.0 2.101 1.0}
         {tt_025C_1v80 fall 3.0 2.099 1.0}
     }]
@@ -255,7 +255,7 @@ test path-7.1 {setup slack 10.1 % over fails, 9.9 % over passes} -body {
 } -result {0 1 0}
 
 test path-7.2 {setup slack 10.1 % under fails, 9.9 % under passes} -body {
-    set result [::imarga::path::compare_setup {
+    set result [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 {
         {ss_150C_1v40 rise 3.0 1.899 1.0}
         {ss_150C_1v40 fall 3.0 1.901 1.0}
     }]
@@ -263,7 +263,7 @@ test path-7.2 {setup slack 10.1 % under fails, 9.9 % under passes} -body {
 } -result {0 1 0}
 
 test path-7.3 {setup slack 9.9 % either way passes the corner} -body {
-    dict get [::imarga::path::compare_setup {
+    dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 {
         {tt_025C_1v80 rise 3.0 2.099 1.0}
         {tt_025C_1v80 fall 3.0 1.901 1.0}
     }] pass
@@ -271,22 +271,22 @@ test path-7.3 {setup slack 9.9 % either way passes the corner} -body {
 
 test path-7.4 {share of the path, not of the slack} -body {
     # 0.15 of error is 5 % of a 3.0 path but 150 % of ngspice's 0.1 slack
-    set row [lindex [dict get [::imarga::path::compare_setup {
+    set row [lindex [dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 {
         {ss_150C_1v40 fall 3.1 0.25 3.0}
     }] rows] 0]
     list [format %.6f [lindex $row 5]] [format %.6f [lindex $row 6]] [format %.3f [lindex $row 7]] [lindex $row 8]
 } -result {0.100000 0.150000 5.000 1}
 
 test path-7.5 {zero ngspice least period fails} -body {
-    ::imarga::path::compare_setup {{tt_025C_1v80 rise 3.0 2.5 0}}
+    ::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 {{tt_025C_1v80 rise 3.0 2.5 0}}
 } -returnCodes error -match glob -result {*least period of the rise edge is 0*}
 
 test path-7.6 {garbled STA slack fails} -body {
-    ::imarga::path::compare_setup {{tt_025C_1v80 fall 3.0 2.5x 0.5}}
+    ::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 {{tt_025C_1v80 fall 3.0 2.5x 0.5}}
 } -returnCodes error -match glob -result {*sta slack of the fall edge is not a number*}
 
 test path-7.7 {missing ngspice least period fails} -body {
-    ::imarga::path::compare_setup {{tt_025C_1v80 fall 3.0 2.5}}
+    ::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 {{tt_025C_1v80 fall 3.0 2.5}}
 } -returnCodes error -match glob -result {*tt_025C_1v80 path*is not corner, edge, period*}
 
 # ==========================================================================
@@ -296,23 +296,23 @@ test path-7.7 {missing ngspice least period fails} -body {
 test path-8.1 {worst setup row in either order, larger error positive} -body {
     set first  {tt_025C_1v80 rise 3.0 2.06 1.0}
     set second {tt_025C_1v80 fall 3.0 1.97 1.0}
-    list [lindex [dict get [::imarga::path::compare_setup [list $first $second]] worst] 1] \
-         [lindex [dict get [::imarga::path::compare_setup [list $second $first]] worst] 1]
+    list [lindex [dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 [list $first $second]] worst] 1] \
+         [lindex [dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 [list $second $first]] worst] 1]
 } -result {rise rise}
 
 test path-8.2 {worst setup row in either order, larger error negative} -body {
     set first  {tt_025C_1v80 rise 3.0 2.02 1.0}
     set second {tt_025C_1v80 fall 3.0 1.93 1.0}
-    list [lindex [dict get [::imarga::path::compare_setup [list $first $second]] worst] 1] \
-         [lindex [dict get [::imarga::path::compare_setup [list $second $first]] worst] 1]
+    list [lindex [dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 [list $first $second]] worst] 1] \
+         [lindex [dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 [list $second $first]] worst] 1]
 } -result {fall fall}
 
 test path-8.3 {worst setup row by share of its own path} -body {
     # 20 ps is 4 % of a 0.5 path, 30 ps is 2 % of a 1.5 path
     set first  {ss_150C_1v40 rise 3.0 2.52 0.5}
     set second {ss_150C_1v40 fall 3.0 1.53 1.5}
-    list [lindex [dict get [::imarga::path::compare_setup [list $first $second]] worst] 1] \
-         [lindex [dict get [::imarga::path::compare_setup [list $second $first]] worst] 1]
+    list [lindex [dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 [list $first $second]] worst] 1] \
+         [lindex [dict get [::imarga::path::compare_setup sky130_fd_sc_hd__dfrtp_4 [list $second $first]] worst] 1]
 } -result {rise rise}
 
 test path-8.4 {least period is the larger criterion, in either order} -body {

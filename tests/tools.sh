@@ -32,8 +32,10 @@ for command in ngspice sta yosys signoff; do
         exit 1
     fi
 done
-if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
-    echo "tools: PDK_ROOT does not hold sky130A" >&2
-    exit 1
-fi
+for kit in sky130A ihp-sg13g2; do
+    if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/$kit" ]; then
+        echo "tools: PDK_ROOT does not hold $kit" >&2
+        exit 1
+    fi
+done
 echo "tools: tclsh $(echo 'puts [info patchlevel]' | tclsh), $(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1), $(yosys -V | cut -d' ' -f1-2), sta $(sta -version), signoff present"

@@ -8,14 +8,21 @@ namespace eval ::imarga::check {
     variable bound_ps  2.0
 
     # Arcs of a flop with clear: Liberty table, timing deck table, related
-    # pin key and timing type.
+    # pin key, timing type and output pin key. The arcs of Q_N apply to a
+    # cell that has one.
     variable flop_clear_arcs {
-        {cell_rise       cell_rise             clock rising_edge}
-        {cell_fall       cell_fall             clock rising_edge}
-        {rise_transition rise_transition       clock rising_edge}
-        {fall_transition fall_transition       clock rising_edge}
-        {cell_fall       clear_fall            clear clear}
-        {fall_transition clear_fall_transition clear clear}
+        {cell_rise       cell_rise                clock rising_edge output}
+        {cell_fall       cell_fall                clock rising_edge output}
+        {rise_transition rise_transition          clock rising_edge output}
+        {fall_transition fall_transition          clock rising_edge output}
+        {cell_fall       clear_fall               clear clear       output}
+        {fall_transition clear_fall_transition    clear clear       output}
+        {cell_rise       inverted_cell_rise       clock rising_edge inverted_output}
+        {cell_fall       inverted_cell_fall       clock rising_edge inverted_output}
+        {rise_transition inverted_rise_transition clock rising_edge inverted_output}
+        {fall_transition inverted_fall_transition clock rising_edge inverted_output}
+        {cell_rise       preset_rise              clear preset      inverted_output}
+        {rise_transition preset_rise_transition   clear preset      inverted_output}
     }
 }
 
@@ -36,19 +43,20 @@ proc ::imarga::check::unseen_measure {context} {
 # ==========================================================================
 
 # An error passes when it is within the percentage or within the absolute
-# bound, whichever is larger. Times are in ns.
-proc ::imarga::check::within {table simulated} {
+# bound, whichever is larger. Times are in the library's unit, of time
+# seconds each.
+proc ::imarga::check::within {table simulated time} {
     variable bound_pct
     variable bound_ps
     set error [expr {abs($table - $simulated)}]
-    set allowed [expr {max($bound_pct / 100.0 * abs($simulated), $bound_ps * 1e-3)}]
+    set allowed [expr {max($bound_pct / 100.0 * abs($simulated), $bound_ps * 1e-12 / $time)}]
     return [expr {$error <= $allowed}]
 }
 
 # Compares every point of every arc and returns rows of arc, slew, load,
 # table value, simulated value, error in percent and pass, and the worst
 # row by relative error among those that fail, or overall when none fails.
-proc ::imarga::check::compare {points} {
+proc ::imarga::check::compare {points time} {
     set worst {}
     set worst_failed {}
     set pass 1
@@ -59,7 +67,7 @@ proc ::imarga::check::compare {points} {
             error "imarga: simulated value of $arc at ($slew, $load) is zero"
         }
         set percent [expr {100.0 * ($table - $simulated) / abs($simulated)}]
-        set ok [::imarga::check::within $table $simulated]
+        set ok [::imarga::check::within $table $simulated $time]
         set row [list $arc $slew $load $table $simulated $percent $ok]
         lappend rows $row
         if {$worst eq "" || abs($percent) > abs([lindex $worst 5])} {
@@ -86,15 +94,19 @@ proc ::imarga::check::unseen_points {context unseen library} {
     set loads [dict get $unseen loads]
     set points {}
     foreach arc $flop_clear_arcs {
-        lassign $arc group key pin_key timing_type
-        set table [::imarga::libread::arc_table $library $name [dict get $cell output] \
+        lassign $arc group key pin_key timing_type output_key
+        if {![dict exists $cell $output_key]} {
+            continue
+        }
+        set output [dict get $cell $output_key]
+        set table [::imarga::libread::arc_table $library $name $output \
             [dict get $cell $pin_key] $timing_type $group]
         set measured [dict get $unseen tables $key]
         foreach slew $slews measured_row $measured {
             foreach load $loads simulated $measured_row {
                 set value [::imarga::table::lookup2 [dict get $table index_1] \
                     [dict get $table index_2] [dict get $table rows] $slew $load]
-                lappend points [list "[dict get $cell $pin_key]->[dict get $cell output] $group" \
+                lappend points [list "[dict get $cell $pin_key]->$output $group" \
                     $slew $load $value $simulated]
             }
         }
@@ -109,7 +121,8 @@ proc ::imarga::check::unseen_report {context unseen liberty_path} {
         ::imarga::fail $context "Liberty $liberty_path is missing"
     }
     set library [::imarga::libread::parse [::imarga::read_file $liberty_path] $liberty_path]
-    set result [::imarga::check::compare [::imarga::check::unseen_points $context $unseen $library]]
+    set time [dict get [::imarga::header::units [::imarga::measure::header $context]] time]
+    set result [::imarga::check::compare [::imarga::check::unseen_points $context $unseen $library] $time]
     set lines [list "unseen points of [dict get $context cell] at [dict get $context corner]\
         (bound ${bound_pct} % or ${bound_ps} ps, times in ns)"]
     lappend lines [format "%-24s %8s %8s %10s %10s %8s %s" arc slew load table ngspice error result]
@@ -179,10 +192,11 @@ proc ::imarga::check::constraint_points {context unseen library} {
     return $points
 }
 
-# The error in ps of a table value against a simulated one, the bound in
-# ps (the larger of the percentage and the absolute bound) and whether the
-# error lies within it. Constraints cross zero, so both are needed.
-proc ::imarga::check::margin {table simulated} {
+# The error in ps of a table value against a simulated one, both in the
+# library's unit of time seconds, the bound in ps (the larger of the
+# percentage and the absolute bound) and whether the error lies within it.
+# Constraints cross zero, so both are needed.
+proc ::imarga::check::margin {table simulated time} {
     variable bound_pct
     variable bound_ps
     foreach value [list $table $simulated] {
@@ -190,14 +204,15 @@ proc ::imarga::check::margin {table simulated} {
             error "imarga: constraint value '$value' is not a number"
         }
     }
-    set error_ps [expr {($table - $simulated) * 1e3}]
-    set allowed_ps [expr {max($bound_pct / 100.0 * abs($simulated) * 1e3, $bound_ps)}]
+    set ps [expr {$time / 1e-12}]
+    set error_ps [expr {($table - $simulated) * $ps}]
+    set allowed_ps [expr {max($bound_pct / 100.0 * abs($simulated) * $ps, $bound_ps)}]
     return [list $error_ps $allowed_ps [expr {abs($error_ps) <= $allowed_ps}]]
 }
 
 # The worst row is the one nearest its bound, not the one with the
 # largest percentage.
-proc ::imarga::check::constraint_compare {points} {
+proc ::imarga::check::constraint_compare {points time} {
     if {[llength $points] == 0} {
         error "imarga: no unseen constraint point to compare"
     }
@@ -211,7 +226,7 @@ proc ::imarga::check::constraint_compare {points} {
                 error "imarga: $label at ($related, $constrained): '$value' is not a number"
             }
         }
-        lassign [::imarga::check::margin $table $simulated] error_ps allowed ok
+        lassign [::imarga::check::margin $table $simulated $time] error_ps allowed ok
         set share [expr {abs($error_ps) / $allowed}]
         set row [list $label $related $constrained $table $simulated $criterion $error_ps $share $ok]
         lappend rows $row
@@ -232,8 +247,9 @@ proc ::imarga::check::constraint_report {context unseen liberty_path {cells "eve
         ::imarga::fail $context "Liberty $liberty_path is missing"
     }
     set library [::imarga::libread::parse [::imarga::read_file $liberty_path] $liberty_path]
+    set time [dict get [::imarga::header::units [::imarga::measure::header $context]] time]
     set result [::imarga::within_job $context {
-        ::imarga::check::constraint_compare [::imarga::check::constraint_points $context $unseen $library]
+        ::imarga::check::constraint_compare [::imarga::check::constraint_points $context $unseen $library] $time
     }]
     set lines [list "unseen constraint points of [dict get $context cell] at [dict get $context corner],\
         centre of $cells of each table (bound ${bound_pct} % or ${bound_ps} ps, times in ns)"]

@@ -255,13 +255,33 @@ proc ::imarga::constraint::outcomes {context where scenario values vdd reference
             the event, expected $before V"
     }
     set ended [expr {abs([dict get $values q_end] - $after) <= $band}]
+    set inverted [expr {[dict exists $scenario inverted] && [dict get $scenario inverted]}]
+    if {$inverted} {
+        foreach name {qn_before qn_end} {
+            if {![dict exists $values $name]} {
+                ::imarga::fail $context "$where: no $name"
+            }
+        }
+        if {abs([dict get $values qn_before] - ($vdd - $before)) > $band} {
+            ::imarga::fail $context "$where: inverted output at [dict get $values qn_before] V before\
+                the event, expected [expr {$vdd - $before}] V"
+        }
+        set inverted_after [expr {$vdd - $after}]
+        set ended [expr {$ended && abs([dict get $values qn_end] - $inverted_after) <= $band}]
+    }
     set pass_fail $ended
     if {$ended && [dict get $scenario stray] ne "none"} {
-        if {![dict exists $values q_stray]} {
-            ::imarga::fail $context "$where: no q_stray"
+        set strays [list q_stray $after]
+        if {$inverted} {
+            lappend strays qn_stray $inverted_after
         }
-        if {abs([dict get $values q_stray] - $after) > $band * (1.0 + $stray_rounding)} {
-            set pass_fail 0
+        foreach {name level} $strays {
+            if {![dict exists $values $name]} {
+                ::imarga::fail $context "$where: no $name"
+            }
+            if {abs([dict get $values $name] - $level) > $band * (1.0 + $stray_rounding)} {
+                set pass_fail 0
+            }
         }
     }
     set result [dict create pass_fail $pass_fail]
@@ -426,8 +446,10 @@ proc ::imarga::constraint::job {context header arc} {
     set cell [dict get $context cell_data]
     set units [::imarga::header::units $header]
     set pins {}
-    foreach role {clock data clear output} {
-        dict set pins $role [dict get $cell $role]
+    foreach role {clock data clear output inverted_output} {
+        if {[dict exists $cell $role]} {
+            dict set pins $role [dict get $cell $role]
+        }
     }
     set related [lindex [::imarga::kit::constraint_slews $context $arc] 0]
     return [dict create context $context pins $pins vdd [dict get $context vdd] \
@@ -464,13 +486,32 @@ proc ::imarga::constraint::run_commands {job scenario} {
     lappend commands [format "meas tran q_before find v(%s) at=%.9e" $output [dict get $scenario check]]
     lappend commands [format "meas tran q_end find v(%s) at=%.9e" $output $stop]
     lappend commands {echo "q_before = $&q_before"} {echo "q_end = $&q_end"}
+    if {[dict exists $job pins inverted_output]} {
+        set inverted [dict get $job pins inverted_output]
+        lappend commands [format "meas tran qn_before find v(%s) at=%.9e" $inverted [dict get $scenario check]]
+        lappend commands [format "meas tran qn_end find v(%s) at=%.9e" $inverted $stop]
+        lappend commands {echo "qn_before = $&qn_before"} {echo "qn_end = $&qn_end"}
+    }
     if {[dict get $scenario stray] eq "check"} {
-        set extreme [expr {[dict get $scenario after] ? "min" : "max"}]
-        lappend commands [format "meas tran q_stray %s v(%s) from=%.9e to=%.9e" \
-            $extreme $output [dict get $scenario check] $stop]
-        lappend commands {echo "q_stray = $&q_stray"}
+        foreach {prefix pin after} [::imarga::constraint::output_levels $job $scenario] {
+            set extreme [expr {$after ? "min" : "max"}]
+            lappend commands [format "meas tran ${prefix}_stray %s v(%s) from=%.9e to=%.9e" \
+                $extreme $pin [dict get $scenario check] $stop]
+            lappend commands "echo \"${prefix}_stray = \$&${prefix}_stray\""
+        }
     }
     return $commands
+}
+
+# Prefix, pin and final level (0 or 1) of every output: Q, and Q_N at
+# the opposite level where the cell has it.
+proc ::imarga::constraint::output_levels {job scenario} {
+    set after [dict get $scenario after]
+    set levels [list q [dict get $job pins output] $after]
+    if {[dict exists $job pins inverted_output]} {
+        lappend levels qn [dict get $job pins inverted_output] [expr {1 - $after}]
+    }
+    return $levels
 }
 
 # Commands of the second batch, run only when the output ended at its
@@ -492,13 +533,17 @@ proc ::imarga::constraint::edge_commands {job scenario} {
         lappend commands {echo "delay = $&delay"}
     }
     if {[dict get $scenario stray] eq "arrival"} {
-        set band [expr {$after ? (1.0 - $::imarga::constraint::level_tolerance) * $vdd
-                               : $::imarga::constraint::level_tolerance * $vdd}]
-        set extreme [expr {$after ? "min" : "max"}]
-        lappend commands [format "meas tran t_arrive when v(%s)=%.6g td=%.9e %s=1" $output $band $check $sense]
-        lappend commands [format "meas tran q_stray %s v(%s) from=\$&t_arrive to=%.9e" \
-            $extreme $output [dict get $scenario stop]]
-        lappend commands {echo "q_stray = $&q_stray"}
+        foreach {prefix pin level} [::imarga::constraint::output_levels $job $scenario] {
+            set band [expr {$level ? (1.0 - $::imarga::constraint::level_tolerance) * $vdd
+                                   : $::imarga::constraint::level_tolerance * $vdd}]
+            set extreme [expr {$level ? "min" : "max"}]
+            set edge [expr {$level ? "rise" : "fall"}]
+            lappend commands [format "meas tran t_%s_arrive when v(%s)=%.6g td=%.9e %s=1" \
+                $prefix $pin $band $check $edge]
+            lappend commands [format "meas tran %s_stray %s v(%s) from=\$&t_%s_arrive to=%.9e" \
+                $prefix $extreme $pin $prefix [dict get $scenario stop]]
+            lappend commands "echo \"${prefix}_stray = \$&${prefix}_stray\""
+        }
     }
     return $commands
 }
@@ -511,12 +556,19 @@ proc ::imarga::constraint::simulate {job handle arc table related_slew constrain
         [::imarga::constraint::seconds $job $related_slew] \
         [::imarga::constraint::seconds $job $constrained_slew] \
         [dict get $job side_ramp] [dict get $job settle]]
+    dict set scenario inverted [dict exists $job pins inverted_output]
     set where "$arc $table at ($related_slew, $constrained_slew), offset [::imarga::search::ps $offset] ps"
     set values [::imarga::session::send $handle [::imarga::constraint::run_commands $job $scenario]]
     set vdd [dict get $job vdd]
     set band [expr {$::imarga::constraint::level_tolerance * $vdd}]
-    if {[dict exists $values q_end]
-        && abs([dict get $values q_end] - [dict get $scenario after] * $vdd) <= $band} {
+    set ended 1
+    foreach {prefix pin level} [::imarga::constraint::output_levels $job $scenario] {
+        if {![dict exists $values ${prefix}_end]
+            || abs([dict get $values ${prefix}_end] - $level * $vdd) > $band} {
+            set ended 0
+        }
+    }
+    if {$ended} {
         set commands [::imarga::constraint::edge_commands $job $scenario]
         if {[llength $commands] > 0} {
             set values [dict merge $values [::imarga::session::send $handle $commands]]
@@ -582,6 +634,8 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
     set values [::imarga::measure::deck_values $context $header {clock data clear output}]
     dict set values load [::imarga::format_number \
         [expr {[lindex [::imarga::kit::loads $context] 0] * [dict get [::imarga::header::units $header] capacitance]}]]
+    dict set values inverted_load [expr {[dict exists $context cell_data inverted_output]
+        ? "cload_n [dict get $context cell_data inverted_output] 0 [dict get $values load]" : ""}]
     set deck [::imarga::within_job $context {
         ::imarga::deck::expand [::imarga::deck::template flop_constraint] $values
     }]

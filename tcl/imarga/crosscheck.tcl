@@ -1,8 +1,12 @@
 # ==========================================================================
-# crosscheck.tcl  Second simulations of capacitance, leakage and constraints
+# crosscheck.tcl  Second simulations checked against the written Liberty
 # ==========================================================================
 
 namespace eval ::imarga::crosscheck {
+    # Slew of the constraint decks' point, in the library's time unit. The
+    # decks fix it in seconds, and the point stages search there.
+    variable point_slew 0.3336
+
     # Agreement asked of a second method. Both methods integrate the same
     # charge or current, so 10 % is loose enough for their differences in
     # slew and settling and tight enough to catch a factor of 2.
@@ -39,6 +43,35 @@ namespace eval ::imarga::crosscheck {
         {"min_pulse_width CLK low"            pulse_clock fall_constraint pass_fail clock_low  pulse_slew}
         {"min_pulse_width RESET_B low"        pulse_clear fall_constraint pass_fail clear_low  pulse_slew}
     }
+
+    # Grid point of the Q_N deck, as indices into the kit's slews and
+    # loads. At 0.02511 ns and 0.005872 pF every Q table of sg13g2_dfrbp_2
+    # lies at least 17 % from its Q_N table at typ_1p20V_25C,
+    # slow_1p08V_125C and slow_1p08V_150C, so a swap of the two pins shows.
+    variable inverted_point {1 2}
+
+    # Agreement asked of the Q_N deck. It and the product's timing deck run
+    # the same models at the same point and agreed within 0.7 % at those
+    # three corners, so 2 % leaves room for step control while a swap of Q
+    # and Q_N misses by more than eight times the bound.
+    variable inverted_bound_pct 2.0
+
+    # Arcs of Q_N: related pin role, timing type, table, the names the deck
+    # reports it under and its kind. The preset arc is timed with CLK low
+    # and with CLK high, and one table must cover both, so the larger
+    # value is taken.
+    variable inverted_figures {
+        {clock rising_edge cell_fall       qn_cell_fall                            delay}
+        {clock rising_edge fall_transition qn_fall_tran                            transition}
+        {clock rising_edge cell_rise       qn_cell_rise                            delay}
+        {clock rising_edge rise_transition qn_rise_tran                            transition}
+        {clear preset      cell_rise       {qn_preset_low qn_preset_high}          delay}
+        {clear preset      rise_transition {qn_preset_tran_low qn_preset_tran_high} transition}
+    }
+
+    # Levels of Q_N at the deck's eight checks, before each event and
+    # after each clear. Q holds the opposite level at each.
+    variable inverted_levels {1 0 1 0 1 1 0 1}
 }
 
 # ==========================================================================
@@ -102,6 +135,9 @@ proc ::imarga::crosscheck::leakage {context header} {
             ::imarga::fail $context "leakage transient state $index ($state) holds Q at $q V"
         }
         set current [expr {-[::imarga::ngspice::value $context $results $index supply_current]}]
+        if {[dict exists $context cell_data inverted_output]} {
+            dict set state [dict get $context cell_data inverted_output] [expr {1 - [dict get $state Q]}]
+        }
         lappend powers [list $state [expr {$current * $vdd}]]
     }
     return $powers
@@ -128,13 +164,15 @@ proc ::imarga::crosscheck::second_header {context header deck} {
     }
 }
 
-# One second deck from tests/cases, run in its own folder. Returns the
-# parsed results and the wall time in seconds.
-proc ::imarga::crosscheck::second_deck {context header file folder} {
+# One second deck from tests/cases, run in its own folder, with any extra
+# values the deck takes. Returns the parsed results and the wall time in
+# seconds.
+proc ::imarga::crosscheck::second_deck {context header file folder {extra {}}} {
     set units [::imarga::header::units $header]
     set values [::imarga::measure::deck_values $context $header {clock data clear output}]
     dict set values load [::imarga::format_number \
         [expr {[lindex [::imarga::kit::loads $context] 0] * [dict get $units capacitance]}]]
+    set values [dict merge $values $extra]
     set deck [::imarga::within_job $context {
         ::imarga::deck::expand [::imarga::read_file \
             [file join $::imarga::root tests cases $file]] $values
@@ -202,16 +240,16 @@ proc ::imarga::crosscheck::recovery_pulse {context header} {
     return $second
 }
 
-# Index of a slew on a results axis, matched to a part in a million
-proc ::imarga::crosscheck::axis_index {axis slew} {
+# Index of a slew or load on an axis, matched to a part in a million
+proc ::imarga::crosscheck::axis_index {axis point} {
     set index 0
     foreach value $axis {
-        if {[::imarga::is_number $value] && abs($value - $slew) <= 1e-6 * abs($slew)} {
+        if {[::imarga::is_number $value] && abs($value - $point) <= 1e-6 * abs($point)} {
             return $index
         }
         incr index
     }
-    error "imarga: slew $slew is not on the axis {$axis}"
+    error "imarga: $point is not on the axis {$axis}"
 }
 
 # One criterion's offset at one point of a constraint stage's results
@@ -287,7 +325,7 @@ proc ::imarga::crosscheck::setup_hold_figures {} {
 # those of setup and hold unless others are given. Both sides are
 # dictionaries of arc, table and criterion, in ns, and must hold every
 # value.
-proc ::imarga::crosscheck::constraint_rows {product second {figures {}}} {
+proc ::imarga::crosscheck::constraint_rows {product second time {figures {}}} {
     if {[llength $figures] == 0} {
         set figures [::imarga::crosscheck::setup_hold_figures]
     }
@@ -301,9 +339,149 @@ proc ::imarga::crosscheck::constraint_rows {product second {figures {}}} {
         }
         lassign [::imarga::check::margin \
             [dict get $product $arc $table $criterion] \
-            [dict get $second $arc $table $criterion]] error_ps allowed_ps ok
+            [dict get $second $arc $table $criterion] $time] error_ps allowed_ps ok
         lappend rows [list $label [dict get $product $arc $table $criterion] \
             [dict get $second $arc $table $criterion] $error_ps $ok]
+    }
+    return $rows
+}
+
+# ==========================================================================
+# Inverted output
+# ==========================================================================
+
+# The slew and load of the Q_N deck's grid point, in library units
+proc ::imarga::crosscheck::inverted_grid_point {context} {
+    variable inverted_point
+    lassign $inverted_point slew_index load_index
+    set slew [lindex [::imarga::kit::slews $context] $slew_index]
+    set load [lindex [::imarga::kit::loads $context] $load_index]
+    if {$slew eq "" || $load eq ""} {
+        ::imarga::fail $context "the Q_N deck's grid point {$inverted_point} lies off the kit's grid"
+    }
+    return [list $slew $load]
+}
+
+# Runs the Q_N deck. Returns its slew and load in library units, its
+# values by timing type and table in the library's time unit and its wall
+# time in seconds.
+proc ::imarga::crosscheck::inverted_output {context header} {
+    ::imarga::crosscheck::second_header $context $header "Q_N"
+    foreach {name level} {slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+                          slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80} {
+        if {[dict get $header $name] != $level} {
+            ::imarga::fail $context "the Q_N deck takes $name $level, the header has\
+                [dict get $header $name]"
+        }
+    }
+    set units [::imarga::header::units $header]
+    set time [dict get $units time]
+    lassign [::imarga::crosscheck::inverted_grid_point $context] slew load
+
+    # The deck's events lie at least 1.5 ns apart, which leaves room for
+    # ramps of up to 0.5 ns only.
+    set ramp [expr {$slew * $time * [::imarga::header::ramp_per_slew $header]}]
+    if {$ramp > 0.5e-9} {
+        ::imarga::fail $context "the Q_N deck takes ramps up to 0.5 ns, the point's slew\
+            $slew gives [::imarga::format_number $ramp] s"
+    }
+    set extra [dict create \
+        inverted_output [dict get $context cell_data inverted_output] \
+        slew            [::imarga::format_number [expr {$slew * $time}]] \
+        ramp            [::imarga::format_number $ramp] \
+        inverted_load   [::imarga::format_number [expr {$load * [dict get $units capacitance]}]]]
+    lassign [::imarga::crosscheck::second_deck $context $header inverted_output_second.sp \
+        inverted_output $extra] results seconds
+    set values [::imarga::crosscheck::inverted_second $context $results \
+        [dict get $context vdd] [dict get $header slew_derate_from_library] $time]
+    return [dict create slew $slew load $load values $values seconds $seconds]
+}
+
+# The Q_N deck's values by timing type and table, in the library's time
+# unit, after its levels of Q_N and Q are checked against their rails.
+proc ::imarga::crosscheck::inverted_second {context results vdd derate time} {
+    variable inverted_figures
+    variable inverted_levels
+    set globals [dict get $results globals]
+    set expected {}
+    set index 0
+    foreach level $inverted_levels {
+        incr index
+        dict set expected qn_level_$index $level
+        dict set expected q_level_$index [expr {1 - $level}]
+    }
+    ::imarga::measure::check_states $context "the Q_N deck" $vdd $globals $expected \
+        $::imarga::measure::settled_tolerance
+
+    set values {}
+    foreach figure $inverted_figures {
+        lassign $figure - timing_type table names kind
+        set value 0.0
+        foreach name $names {
+            if {![dict exists $globals $name]} {
+                ::imarga::fail $context "the Q_N deck reported no $name"
+            }
+            set time_value [dict get $globals $name]
+            if {![::imarga::is_number $time_value] || $time_value <= 0} {
+                ::imarga::fail $context "the Q_N deck gave $name '$time_value', not a positive time"
+            }
+            set value [expr {max($value, $time_value)}]
+        }
+        if {$kind eq "transition"} {
+            set value [expr {$value / $derate}]
+        }
+        dict set values "$timing_type $table" [expr {$value / $time}]
+    }
+    return $values
+}
+
+# The Liberty's Q_N values at one grid point, read without interpolation.
+# Pins maps the roles clock, clear and inverted_output to pin names.
+proc ::imarga::crosscheck::liberty_inverted {library cell pins slew load} {
+    variable inverted_figures
+    set values {}
+    foreach figure $inverted_figures {
+        lassign $figure role timing_type table
+        set arc [::imarga::libread::arc_table $library $cell [dict get $pins inverted_output] \
+            [dict get $pins $role] $timing_type $table]
+        set row [::imarga::crosscheck::axis_index [dict get $arc index_1] $slew]
+        set column [::imarga::crosscheck::axis_index [dict get $arc index_2] $load]
+        set value [lindex [dict get $arc rows] $row $column]
+        if {![::imarga::is_number $value]} {
+            error "imarga: $timing_type $table of [dict get $pins inverted_output] at\
+                ($slew, $load) is '$value', not a number"
+        }
+        dict set values "$timing_type $table" $value
+    }
+    return $values
+}
+
+# Rows of timing type and table, Liberty value, second value, error in
+# percent and pass for every arc of Q_N. Both sides are dictionaries of
+# timing type and table in one unit, and must hold every value.
+proc ::imarga::crosscheck::inverted_rows {liberty second} {
+    variable inverted_figures
+    variable inverted_bound_pct
+    set rows {}
+    foreach figure $inverted_figures {
+        lassign $figure - timing_type table
+        set key "$timing_type $table"
+        foreach {side values} [list Liberty $liberty second $second] {
+            if {![dict exists $values $key]} {
+                error "imarga: the $side side has no $key"
+            }
+            if {![::imarga::is_number [dict get $values $key]]} {
+                error "imarga: $key on the $side side is '[dict get $values $key]', not a number"
+            }
+        }
+        set liberty_value [dict get $liberty $key]
+        set second_value [dict get $second $key]
+        if {$second_value == 0} {
+            error "imarga: the second side gave zero for $key"
+        }
+        set percent [expr {100.0 * ($liberty_value - $second_value) / abs($second_value)}]
+        lappend rows [list $key $liberty_value $second_value $percent \
+            [expr {abs($percent) <= $inverted_bound_pct}]]
     }
     return $rows
 }
@@ -325,7 +503,10 @@ proc ::imarga::crosscheck::when {state} {
     return [join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] &]
 }
 
-proc ::imarga::crosscheck::run {context liberty_path} {
+# The product's constraints come from the stages of the written tables or,
+# with source point_, from the point stages, which search the second decks'
+# point alone for a corner whose Liberty has no constraint tables.
+proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
     variable bound_pct
     variable bias_steps
     set constraint_bound_pct $::imarga::check::bound_pct
@@ -333,6 +514,8 @@ proc ::imarga::crosscheck::run {context liberty_path} {
     variable constraint_cases
     variable constraint_criteria
     variable recovery_pulse_figures
+    variable inverted_bound_pct
+    variable inverted_figures
     if {![file exists $liberty_path]} {
         ::imarga::fail $context "Liberty $liberty_path is missing"
     }
@@ -340,7 +523,7 @@ proc ::imarga::crosscheck::run {context liberty_path} {
         [lmap figure $recovery_pulse_figures {lindex $figure 1}]]
     set product_results {}
     foreach arc [lsort -unique $arcs] {
-        set path [file join [::imarga::measure::run_folder [dict replace $context stage $arc]] results.tcl]
+        set path [file join [::imarga::measure::run_folder [dict replace $context stage $source$arc]] results.tcl]
         if {![file exists $path]} {
             ::imarga::fail $context "no $arc results at $path"
         }
@@ -348,12 +531,32 @@ proc ::imarga::crosscheck::run {context liberty_path} {
     }
     set header [::imarga::measure::header $context]
     set units [::imarga::header::units $header]
+    set time [dict get $units time]
     set library [::imarga::libread::parse [::imarga::read_file $liberty_path] $liberty_path]
     set cell_group [::imarga::libread::child $library cell [dict get $context cell]]
     set cell [dict get $context cell_data]
+
+    # Q_N's tables at the deck's grid point, read before any session
+    set inverted [dict exists $cell inverted_output]
+    if {$inverted} {
+        lassign [::imarga::crosscheck::inverted_grid_point $context] inverted_slew inverted_load
+        set inverted_liberty [::imarga::within_job $context {
+            ::imarga::crosscheck::liberty_inverted $library [dict get $context cell] $cell \
+                $inverted_slew $inverted_load
+        }]
+    }
+
     set pass 1
-    set lines [list "second methods for [dict get $context cell] at [dict get $context corner]\
-        (bound $bound_pct %, constraints $constraint_bound_pct % or $constraint_bound_ps ps)"]
+    set title "second methods for [dict get $context cell] at [dict get $context corner]\
+        (bound $bound_pct %, constraints $constraint_bound_pct % or $constraint_bound_ps ps"
+    if {$inverted} {
+        append title ", [dict get $cell inverted_output] $inverted_bound_pct %"
+    }
+    set lines [list "$title)"]
+    if {$source ne ""} {
+        lappend lines "constraints of the product from its search at this point alone (stages ${source}ARC),\
+            because this corner's Liberty has no constraint tables"
+    }
     lappend lines [format "%-40s %12s %12s %8s %s" figure Liberty second error result]
 
     # data pin capacitance, charge over swing against small signal
@@ -363,7 +566,7 @@ proc ::imarga::crosscheck::run {context liberty_path} {
     set second [expr {[::imarga::crosscheck::capacitance $context $header] / [dict get $units capacitance]}]
     lassign [::imarga::crosscheck::agree $liberty_capacitance $second] percent ok
     set pass [expr {$pass && $ok}]
-    lappend lines [format "%-40s %12.6g %12.6g %7.2f%% %s" "[dict get $cell data] capacitance (pF), AC over $bias_steps biases" \
+    lappend lines [format "%-40s %12.6g %12.6g %7.2f%% %s" "[dict get $cell data] capacitance ([lindex [dict get $header capacitive_load_unit] 1]), AC over $bias_steps biases" \
         $liberty_capacitance $second $percent [expr {$ok ? "pass" : "MISS"}]]
 
     # leakage, operating point against transient average
@@ -380,7 +583,7 @@ proc ::imarga::crosscheck::run {context liberty_path} {
         set second [expr {$watts / [dict get $units power]}]
         lassign [::imarga::crosscheck::agree [dict get $states $when] $second] percent ok
         set pass [expr {$pass && $ok}]
-        lappend lines [format "%-40s %12.6g %12.6g %7.2f%% %s" "leakage $when (nW), transient" \
+        lappend lines [format "%-40s %12.6g %12.6g %7.2f%% %s" "leakage $when ([string trimleft [dict get $header leakage_power_unit] 1]), transient" \
             [dict get $states $when] $second $percent [expr {$ok ? "pass" : "MISS"}]]
     }
 
@@ -396,7 +599,7 @@ proc ::imarga::crosscheck::run {context liberty_path} {
         }
     }
     set rows [::imarga::within_job $context {
-        ::imarga::crosscheck::constraint_rows $product [dict get $search values]
+        ::imarga::crosscheck::constraint_rows $product [dict get $search values] $time
     }]
     foreach row $rows {
         lassign $row label product_value second_value error_ps ok
@@ -418,7 +621,7 @@ proc ::imarga::crosscheck::run {context liberty_path} {
         }]
     }
     set rows [::imarga::within_job $context {
-        ::imarga::crosscheck::constraint_rows $product [dict get $pulses values] $recovery_pulse_figures
+        ::imarga::crosscheck::constraint_rows $product [dict get $pulses values] $time $recovery_pulse_figures
     }]
     foreach row $rows {
         lassign $row label product_value second_value error_ps ok
@@ -430,6 +633,26 @@ proc ::imarga::crosscheck::run {context liberty_path} {
         pulse slew %g ns: %d transients, %.1f s" \
         [dict get $pulses clock_slew] [dict get $pulses clear_slew] [dict get $pulses pulse_slew] \
         [dict get $pulses transients] [dict get $pulses seconds]]
+
+    # Q_N's delays and transitions, the written Liberty against the second deck
+    if {$inverted} {
+        set inverted_second [::imarga::crosscheck::inverted_output $context $header]
+        set rows [::imarga::within_job $context {
+            ::imarga::crosscheck::inverted_rows $inverted_liberty [dict get $inverted_second values]
+        }]
+        foreach row $rows figure $inverted_figures {
+            lassign $row - liberty_value second_value percent ok
+            lassign $figure role - table
+            set pass [expr {$pass && $ok}]
+            set label "[dict get $cell $role]->[dict get $cell inverted_output] $table (ns)"
+            lappend lines [format "%-40s %12.6g %12.6g %7.2f%% %s" $label \
+                $liberty_value $second_value $percent [expr {$ok ? "pass" : "MISS"}]]
+        }
+        lappend lines [format "%s at slew %g ns, load %g %s, %s at the smallest load: 1 transient, %.1f s" \
+            [dict get $cell inverted_output] [dict get $inverted_second slew] \
+            [dict get $inverted_second load] [lindex [dict get $header capacitive_load_unit] 1] \
+            [dict get $cell output] [dict get $inverted_second seconds]]
+    }
     lappend lines "result: [expr {$pass ? "pass" : "MISS"}]"
     return [dict create pass $pass text [join $lines \n]]
 }

@@ -43,6 +43,8 @@ proc ::imarga::header::parse {text path {found_cell 1}} {
     variable required_numbers
     variable required_units
 
+    # Comments may span lines, as a licence block above the library does.
+    set text [string trimleft [regsub -all {/\*.*?\*/} $text ""]]
     if {![regexp {^\s*library\s*\(\s*"?([^")]+)"?\s*\)\s*\{} $text -> library]} {
         error "imarga: $path: no library group at the head of the file"
     }
@@ -116,33 +118,46 @@ proc ::imarga::header::parse {text path {found_cell 1}} {
 # Units
 # ==========================================================================
 
-proc ::imarga::header::scale {text} {
-    if {![regexp {^\s*([0-9.]+)\s*([a-zA-Z]+)\s*$} $text -> number unit]} {
+# The factor of a unit such as "1ns" or "10kohm". Where a base unit is
+# given, the text must be in that unit (s, V, A, W, ohm or F).
+proc ::imarga::header::scale {text {base ""}} {
+    if {![regexp {^\s*([0-9]+(?:\.[0-9]*)?)\s*([a-zA-Z]+)\s*$} $text -> number unit]
+        || $number <= 0} {
         error "imarga: unit '$text' cannot be read"
     }
     set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6}
-    set first [string index $unit 0]
-    set base [string range $unit 1 end]
-    if {[dict exists $prefixes $first] && $base in {s V A W ohm F f}} {
-        return [expr {$number * [dict get $prefixes $first]}]
+    set bases {s V A W ohm F}
+    if {$unit in $bases} {
+        set found $unit
+        set factor 1
+    } elseif {[dict exists $prefixes [string index $unit 0]]
+              && [string range $unit 1 end] in $bases} {
+        set found [string range $unit 1 end]
+        set factor [dict get $prefixes [string index $unit 0]]
+    } else {
+        error "imarga: unit '$text' cannot be read"
     }
-    if {$unit in {s V A W ohm}} {
-        return $number
+    if {$base ne "" && $found ne $base} {
+        error "imarga: unit '$text' is not in $base"
     }
-    error "imarga: unit '$text' cannot be read"
+    return [expr {$number * $factor}]
 }
 
 # SI factors of the library's units. Energy follows the capacitance and
-# voltage units, as Liberty defines internal power.
+# voltage units, as Liberty defines internal power. Liberty writes the
+# capacitance unit in lower case (pf, ff).
 proc ::imarga::header::units {header} {
     lassign [dict get $header capacitive_load_unit] scale unit
-    set capacitance [expr {$scale * [::imarga::header::scale "1[string index $unit 0]F"]}]
-    set voltage [::imarga::header::scale [dict get $header voltage_unit]]
+    if {![regexp {^([fpnum])f$} [string tolower $unit] -> prefix]} {
+        error "imarga: capacitive_load_unit '$unit' cannot be read"
+    }
+    set capacitance [::imarga::header::scale "$scale${prefix}F" F]
+    set voltage [::imarga::header::scale [dict get $header voltage_unit] V]
     return [dict create \
-        time        [::imarga::header::scale [dict get $header time_unit]] \
+        time        [::imarga::header::scale [dict get $header time_unit] s] \
         voltage     $voltage \
-        current     [::imarga::header::scale [dict get $header current_unit]] \
-        power       [::imarga::header::scale [dict get $header leakage_power_unit]] \
+        current     [::imarga::header::scale [dict get $header current_unit] A] \
+        power       [::imarga::header::scale [dict get $header leakage_power_unit] W] \
         capacitance $capacitance \
         energy      [expr {$capacitance * $voltage * $voltage}]]
 }

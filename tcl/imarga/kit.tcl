@@ -77,9 +77,48 @@ proc ::imarga::kit::context {kit_name corner_name cell_name stage} {
 proc ::imarga::kit::model_library {context} {
     set path [::imarga::expand_path [dict get $context kit_data model_library]]
     if {![file exists $path]} {
-        ::imarga::fail $context "model library $path is missing"
+        ::imarga::fail $context "kit [dict get $context kit]: model library $path is missing"
     }
     return $path
+}
+
+# Lines of the run folder's .spiceinit that the kit needs: its own
+# .spiceinit, where it has one, with $PDK_ROOT and $PDK replaced, then its
+# extra lines. Every compiled device model that an osdi line names must
+# exist, because ngspice only warns about a missing one and then ignores
+# every device that uses it.
+proc ::imarga::kit::spiceinit {context} {
+    set kit [dict get $context kit_data]
+    set lines {}
+    if {[dict exists $kit spiceinit_file] && [dict get $kit spiceinit_file] ne ""} {
+        set path [::imarga::within_job $context {
+            ::imarga::expand_path [dict get $kit spiceinit_file]
+        }]
+        if {![file exists $path]} {
+            ::imarga::fail $context "kit [dict get $context kit]: ngspice setup $path is missing"
+        }
+        if {![info exists ::env(PDK_ROOT)]} {
+            ::imarga::fail $context "kit [dict get $context kit]: PDK_ROOT is not set"
+        }
+        if {![dict exists $kit pdk]} {
+            ::imarga::fail $context "kit [dict get $context kit] names an ngspice setup but no pdk"
+        }
+        set mapping [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} [dict get $kit pdk]]
+        foreach line [split [::imarga::read_file $path] \n] {
+            set line [string map $mapping $line]
+            if {[regexp {^\s*osdi\s+'?([^'\s]+)'?\s*$} $line -> model]} {
+                if {![file exists $model]} {
+                    ::imarga::fail $context "kit [dict get $context kit]: device model $model,\
+                        named in $path, is missing"
+                }
+            }
+            lappend lines $line
+        }
+    }
+    if {[dict exists $kit spiceinit]} {
+        lappend lines {*}[dict get $kit spiceinit]
+    }
+    return $lines
 }
 
 proc ::imarga::kit::netlist {context} {

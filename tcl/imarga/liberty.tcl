@@ -4,8 +4,10 @@
 
 namespace eval ::imarga::liberty {}
 
+# Liberty names are identifiers, so a hyphen of the kit's name becomes an
+# underscore.
 proc ::imarga::liberty::name {kit corner} {
-    return imarga_${kit}_$corner
+    return imarga_[string map {- _} $kit]_$corner
 }
 
 proc ::imarga::liberty::path {kit corner} {
@@ -38,6 +40,25 @@ proc ::imarga::liberty::less_pin {rows pin_energy} {
         error "imarga: [llength $rows] energy rows for [llength $pin_energy] pin energies"
     }
     return [lmap row $rows pin $pin_energy {lmap value $row {expr {$value - $pin}}}]
+}
+
+# Rows of an output energy table for a cell with two outputs that switch
+# together. Each output's session sweeps its own load while the other
+# carries the first load of the grid, so the energy at that first load is
+# common to both and each table carries half of it. The sum of the two
+# tables at their own loads is then the energy of the event.
+proc ::imarga::liberty::shared {rows} {
+    foreach row $rows {
+        foreach value $row {
+            if {![::imarga::is_number $value]} {
+                error "imarga: energy '$value' is not a number"
+            }
+        }
+    }
+    return [lmap row $rows {
+        set common [expr {[lindex $row 0] / 2.0}]
+        lmap value $row {expr {$value - $common}}
+    }]
 }
 
 # ==========================================================================
@@ -168,7 +189,11 @@ proc ::imarga::liberty::constraint_groups {context role} {
 # Flop with clear
 # ==========================================================================
 
-proc ::imarga::liberty::flop_clear {context header} {
+# Sets the values that every group of a cell needs in the caller.
+proc ::imarga::liberty::cell_values {context} {
+    foreach variable {cell name timing slews loads tables clock clear power_pin ground_pin} {
+        upvar 1 $variable $variable
+    }
     set cell [dict get $context cell_data]
     set name [dict get $context cell]
     set timing [dict get $context timing]
@@ -176,13 +201,16 @@ proc ::imarga::liberty::flop_clear {context header} {
     set loads [dict get $timing loads]
     set tables [dict get $timing tables]
     set clock [dict get $cell clock]
-    set data [dict get $cell data]
     set clear [dict get $cell clear]
-    set output [dict get $cell output]
-    lassign [dict get $cell ff] ff_state ff_state_n
-    set supplies [dict get $context kit_data supplies]
     set power_pin [dict get $context kit_data power_pin]
     set ground_pin [dict get $context kit_data ground_pin]
+}
+
+proc ::imarga::liberty::flop_clear {context header} {
+    ::imarga::liberty::cell_values $context
+    set data [dict get $cell data]
+    lassign [dict get $cell ff] ff_state ff_state_n
+    set supplies [dict get $context kit_data supplies]
     set middle [expr {[llength $slews] / 2}]
 
     # pin energy is load-independent, so the first load column is taken
@@ -250,10 +278,48 @@ proc ::imarga::liberty::flop_clear {context header} {
         lappend lines "        \}"
     }
 
-    # output
+    # outputs
+    lappend lines {*}[::imarga::liberty::output_pin $context Q]
+    if {[dict exists $cell inverted_output]} {
+        lappend lines {*}[::imarga::liberty::output_pin $context Q_N]
+    }
+    lappend lines "    \}"
+    return [join $lines \n]
+}
+
+# One output pin of a flop with clear. Q rises on a clock edge that
+# captures a one and falls at the clear; Q_N does the opposite, so its
+# clear arc is a preset.
+proc ::imarga::liberty::output_pin {context role} {
+    ::imarga::liberty::cell_values $context
+    set two [dict exists $cell inverted_output]
+    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
+    set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
+    set clear_fall [{*}$column [dict get $tables energy_clear_fall]]
+    if {$role eq "Q"} {
+        set output [dict get $cell output]
+        set function [lindex [dict get $cell ff] 0]
+        set delays {cell_rise cell_rise rise_transition rise_transition
+                    cell_fall cell_fall fall_transition fall_transition}
+        set clear_arc [list clear positive_unate cell_fall clear_fall \
+            fall_transition clear_fall_transition]
+        set clock_energy {rise_power energy_clock_q_rise fall_power energy_clock_q_fall}
+        set clear_energy {fall_power energy_clear_q_fall}
+    } else {
+        set output [dict get $cell inverted_output]
+        set function [lindex [dict get $cell ff] 1]
+        set delays {cell_rise inverted_cell_rise rise_transition inverted_rise_transition
+                    cell_fall inverted_cell_fall fall_transition inverted_fall_transition}
+        set clear_arc [list preset negative_unate cell_rise preset_rise \
+            rise_transition preset_rise_transition]
+        set clock_energy {rise_power energy_clock_qn_rise fall_power energy_clock_qn_fall}
+        set clear_energy {rise_power energy_clear_qn_rise}
+    }
+
+    set lines {}
     lappend lines "        pin ($output) \{"
     lappend lines "            direction : output;"
-    lappend lines "            function : \"$ff_state\";"
+    lappend lines "            function : \"$function\";"
     lappend lines "            related_power_pin : $power_pin;"
     lappend lines "            related_ground_pin : $ground_pin;"
     lappend lines "            max_capacitance : [::imarga::format_number [lindex $loads end]];"
@@ -261,38 +327,34 @@ proc ::imarga::liberty::flop_clear {context header} {
     lappend lines "                related_pin : \"$clock\";"
     lappend lines "                timing_type : rising_edge;"
     lappend lines "                timing_sense : non_unate;"
-    foreach {group key} {cell_rise cell_rise rise_transition rise_transition
-                         cell_fall cell_fall fall_transition fall_transition} {
+    foreach {group key} $delays {
         lappend lines [::imarga::liberty::table 16 $group delay_$name $slews $loads [dict get $tables $key]]
     }
     lappend lines "            \}"
+    lassign $clear_arc type sense delay_group delay_key transition_group transition_key
     lappend lines "            timing () \{"
     lappend lines "                related_pin : \"$clear\";"
-    lappend lines "                timing_type : clear;"
-    lappend lines "                timing_sense : positive_unate;"
-    lappend lines [::imarga::liberty::table 16 cell_fall delay_$name $slews $loads [dict get $tables clear_fall]]
-    lappend lines [::imarga::liberty::table 16 fall_transition delay_$name $slews $loads [dict get $tables clear_fall_transition]]
+    lappend lines "                timing_type : $type;"
+    lappend lines "                timing_sense : $sense;"
+    lappend lines [::imarga::liberty::table 16 $delay_group delay_$name $slews $loads [dict get $tables $delay_key]]
+    lappend lines [::imarga::liberty::table 16 $transition_group delay_$name $slews $loads [dict get $tables $transition_key]]
     lappend lines "            \}"
 
     # Output energy excludes the input pin's own energy at that slew,
     # because static analysis adds the pin's internal power on every edge
     # of that pin, whether the output switches or not.
-    set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
-    foreach {group key} {rise_power energy_clock_q_rise fall_power energy_clock_q_fall} {
-        dict set output_energy $group [::imarga::liberty::less_pin [dict get $tables $key] $clock_rise]
+    foreach {related energies pin_energy} [list $clock $clock_energy $clock_rise $clear $clear_energy $clear_fall] {
+        lappend lines "            internal_power () \{"
+        lappend lines "                related_pin : \"$related\";"
+        foreach {group key} $energies {
+            set rows [::imarga::liberty::less_pin [dict get $tables $key] $pin_energy]
+            if {$two} {
+                set rows [::imarga::liberty::shared $rows]
+            }
+            lappend lines [::imarga::liberty::table 16 $group energy_$name $slews $loads $rows]
+        }
+        lappend lines "            \}"
     }
-    lappend lines "            internal_power () \{"
-    lappend lines "                related_pin : \"$clock\";"
-    lappend lines [::imarga::liberty::table 16 rise_power energy_$name $slews $loads [dict get $output_energy rise_power]]
-    lappend lines [::imarga::liberty::table 16 fall_power energy_$name $slews $loads [dict get $output_energy fall_power]]
-    lappend lines "            \}"
-    set rows [::imarga::liberty::less_pin [dict get $tables energy_clear_q_fall] \
-        [{*}$column [dict get $tables energy_clear_fall]]]
-    lappend lines "            internal_power () \{"
-    lappend lines "                related_pin : \"$clear\";"
-    lappend lines [::imarga::liberty::table 16 fall_power energy_$name $slews $loads $rows]
-    lappend lines "            \}"
     lappend lines "        \}"
-    lappend lines "    \}"
-    return [join $lines \n]
+    return $lines
 }

@@ -14,6 +14,15 @@ proc ::imarga::measure::run_folder {context} {
         [dict get $context corner] [dict get $context cell] [dict get $context stage]]
 }
 
+# Output pins of a cell: Q, then Q_N where the cell has one.
+proc ::imarga::measure::outputs {cell} {
+    set outputs [list [dict get $cell output]]
+    if {[dict exists $cell inverted_output]} {
+        lappend outputs [dict get $cell inverted_output]
+    }
+    return $outputs
+}
+
 proc ::imarga::measure::header {context} {
     return [::imarga::within_job $context {
         ::imarga::header::read [::imarga::expand_path [dict get $context kit_data header]]
@@ -46,9 +55,42 @@ proc ::imarga::measure::deck_values {context header {roles {}}} {
         ports          $ports]]
 }
 
+# Measures of Q_N, which switches against Q at every event: clock to Q_N
+# at events 3 (falls) and 6 (rises), the preset arc of the clear at event
+# 13 (rises), and its level at every quiet window.
+proc ::imarga::measure::inverted_lines {pin clock clear} {
+    set measures {}
+    set echoes {}
+    for {set k 1} {$k <= 20} {incr k} {
+        lappend measures "    meas tran qn_w$k find v($pin) at=\$&w$k"
+        lappend echoes "    echo \"qn_w$k = \$&qn_w$k\""
+    }
+    # Measure names stay below 19 characters, because ngspice prints a
+    # longer one as "name = value targ=...", which reads as a garbled value.
+    foreach {name transition source trigger event edge} [list \
+        qn_cell_fall   qn_fall_tran       $clock rise 3  fall \
+        qn_cell_rise   qn_rise_tran       $clock rise 6  rise \
+        qn_preset_rise qn_preset_tran     $clear fall 13 rise \
+        qn_preset_ck1  qn_preset_tran_ck1 $clear fall 18 rise] {
+        set level [expr {$edge eq "rise" ? "vout_r" : "vout_f"}]
+        lappend measures "    meas tran $name trig v($source) val=\$&vin td=\$&t$event $trigger=1\
+            targ v($pin) val=\$&$level td=\$&t$event $edge=1"
+        if {$edge eq "rise"} {
+            lappend measures "    meas tran $transition trig v($pin) val=\$&vlo_r td=\$&t$event rise=1\
+                targ v($pin) val=\$&vhi_r td=\$&t$event rise=1"
+        } else {
+            lappend measures "    meas tran $transition trig v($pin) val=\$&vhi_f td=\$&t$event fall=1\
+                targ v($pin) val=\$&vlo_f td=\$&t$event fall=1"
+        }
+        lappend echoes "    echo \"$name = \$&$name\"" "    echo \"$transition = \$&$transition\""
+    }
+    return [list [join $measures \n] [join $echoes \n]]
+}
+
 # The timing deck of a flop with a clear, at the given slews (time unit)
-# and loads (capacitance unit).
-proc ::imarga::measure::timing_deck {context header slews loads} {
+# and loads (capacitance unit). A cell with Q_N sweeps the load of the
+# output named by swept, Q or Q_N, and gives the other the side load.
+proc ::imarga::measure::timing_deck {context header slews loads {swept ""} {side_load 0}} {
     set cell [dict get $context cell_data]
     set units [::imarga::header::units $header]
     set values [::imarga::measure::deck_values $context $header {clock data clear output}]
@@ -67,6 +109,24 @@ proc ::imarga::measure::timing_deck {context header slews loads} {
         ::imarga::format_number [expr {$slew * [dict get $units time]}]}]]
     dict set values loads [join [lmap load $loads {
         ::imarga::format_number [expr {$load * [dict get $units capacitance]}]}]]
+    set side [::imarga::format_number [expr {$side_load * [dict get $units capacitance]}]]
+    if {[dict exists $cell inverted_output]} {
+        set inverted [dict get $cell inverted_output]
+        set sweeps_inverted [expr {$swept eq $inverted}]
+        dict set values output_load   [expr {$sweeps_inverted ? $side : "1f"}]
+        dict set values inverted_load "cload_n $inverted 0 [expr {$sweeps_inverted ? "1f" : $side}]"
+        dict set values swept_load    [expr {$sweeps_inverted ? "cload_n" : "cload"}]
+        lassign [::imarga::measure::inverted_lines $inverted [dict get $cell clock] \
+            [dict get $cell clear]] measures echoes
+        dict set values inverted_measures $measures
+        dict set values inverted_echoes   $echoes
+    } else {
+        dict set values output_load       1f
+        dict set values inverted_load     ""
+        dict set values swept_load        cload
+        dict set values inverted_measures ""
+        dict set values inverted_echoes   ""
+    }
     return [::imarga::within_job $context {
         ::imarga::deck::expand [::imarga::deck::template [dict get $cell template]] $values
     }]
@@ -81,8 +141,25 @@ proc ::imarga::measure::timing_deck {context header slews loads} {
 proc ::imarga::measure::timing {context slews loads} {
     set header [::imarga::measure::header $context]
     set units [::imarga::header::units $header]
-    set deck [::imarga::measure::timing_deck $context $header $slews $loads]
-    set results [::imarga::ngspice::run $context [::imarga::measure::run_folder $context] $deck]
+    set cell [dict get $context cell_data]
+    set folder [::imarga::measure::run_folder $context]
+    set inverted [dict exists $cell inverted_output]
+    set side_load [lindex [::imarga::kit::loads $context] 0]
+    set deck [::imarga::measure::timing_deck $context $header $slews $loads \
+        [dict get $cell output] $side_load]
+    set results [::imarga::ngspice::run $context \
+        [expr {$inverted ? [file join $folder [dict get $cell output]] : $folder}] $deck]
+    if {$inverted} {
+        set deck [::imarga::measure::timing_deck $context $header $slews $loads \
+            [dict get $cell inverted_output] $side_load]
+        set inverted_results [::imarga::ngspice::run $context \
+            [file join $folder [dict get $cell inverted_output]] $deck]
+        set states [dict merge $::imarga::measure::flop_clear_states \
+            [::imarga::measure::inverted_states $::imarga::measure::flop_clear_states]]
+    } else {
+        set states $::imarga::measure::flop_clear_states
+    }
+    set si_side [expr {$side_load * [dict get $units capacitance]}]
     set derate [dict get $header slew_derate_from_library]
     set vdd [dict get $context vdd]
     set time [dict get $units time]
@@ -101,7 +178,7 @@ proc ::imarga::measure::timing {context slews loads} {
                 ::imarga::fail $context "ngspice reported no point $point"
             }
             ::imarga::measure::check_states $context "point $point" $vdd \
-                [dict get $results points $point] $::imarga::measure::flop_clear_states \
+                [dict get $results points $point] $states \
                 $::imarga::measure::settled_tolerance
 
             # delays and slews
@@ -109,14 +186,45 @@ proc ::imarga::measure::timing {context slews loads} {
             dict lappend rows cell_fall  [expr {[{*}$get cell_fall] / $time}]
             dict lappend rows rise_transition [expr {[{*}$get rise_tran] / $derate / $time}]
             dict lappend rows fall_transition [expr {[{*}$get fall_tran] / $derate / $time}]
-            dict lappend rows clear_fall [expr {[{*}$get clear_fall] / $time}]
-            dict lappend rows clear_fall_transition [expr {[{*}$get clear_tran] / $derate / $time}]
+            # The clear is timed with the clock low and high, and the
+            # table takes the slower of the two.
+            dict lappend rows clear_fall [expr {max([{*}$get clear_fall], [{*}$get clear_fall_ck1]) / $time}]
+            dict lappend rows clear_fall_transition [expr {max([{*}$get clear_tran],
+                [{*}$get clear_tran_ck1]) / $derate / $time}]
 
-            # energies of the output events
+            # energies of the output events, less the energy of each load
+            # that rises
             set load_energy [expr {$si_load * $vdd * $vdd}]
-            dict lappend rows energy_clock_q_rise [expr {([::imarga::measure::event_energy $context $results $point 3 $vdd] - $load_energy) / $energy}]
-            dict lappend rows energy_clock_q_fall [expr {[::imarga::measure::event_energy $context $results $point 6 $vdd] / $energy}]
-            dict lappend rows energy_clear_q_fall [expr {[::imarga::measure::event_energy $context $results $point 13 $vdd] / $energy}]
+            set side_energy [expr {$inverted ? $si_side * $vdd * $vdd : 0.0}]
+            foreach {name event rising} [list energy_clock_q_rise 3 $load_energy \
+                    energy_clock_q_fall 6 $side_energy energy_clear_q_fall 13 $side_energy] {
+                dict lappend rows $name [expr {([::imarga::measure::event_energy $context $results \
+                    $point $event $vdd] - $rising) / $energy}]
+            }
+
+            # Q_N, from the session that sweeps its load
+            if {$inverted} {
+                if {![dict exists $inverted_results points $point]} {
+                    ::imarga::fail $context "ngspice reported no point $point of [dict get $cell inverted_output]"
+                }
+                set get_n [list ::imarga::ngspice::value $context $inverted_results $point]
+                ::imarga::measure::check_states $context "point $point of [dict get $cell inverted_output]" \
+                    $vdd [dict get $inverted_results points $point] $states \
+                    $::imarga::measure::settled_tolerance
+                dict lappend rows inverted_cell_rise [expr {[{*}$get_n qn_cell_rise] / $time}]
+                dict lappend rows inverted_cell_fall [expr {[{*}$get_n qn_cell_fall] / $time}]
+                dict lappend rows inverted_rise_transition [expr {[{*}$get_n qn_rise_tran] / $derate / $time}]
+                dict lappend rows inverted_fall_transition [expr {[{*}$get_n qn_fall_tran] / $derate / $time}]
+                dict lappend rows preset_rise [expr {max([{*}$get_n qn_preset_rise],
+                    [{*}$get_n qn_preset_ck1]) / $time}]
+                dict lappend rows preset_rise_transition [expr {max([{*}$get_n qn_preset_tran],
+                    [{*}$get_n qn_preset_tran_ck1]) / $derate / $time}]
+                foreach {name event rising} [list energy_clock_qn_fall 3 [expr {$si_side * $vdd * $vdd}] \
+                        energy_clock_qn_rise 6 $load_energy energy_clear_qn_rise 13 $load_energy] {
+                    dict lappend rows $name [expr {([::imarga::measure::event_energy $context \
+                        $inverted_results $point $event $vdd] - $rising) / $energy}]
+                }
+            }
 
             # input pins, with the output steady
             foreach {name event} {energy_clock_rise 8 energy_clock_fall 9 energy_data_rise 2
@@ -136,7 +244,9 @@ proc ::imarga::measure::timing {context slews loads} {
             dict lappend tables $name $row
         }
     }
-    return [dict create slews $slews loads $loads tables $tables]
+    set sessions [expr {$inverted ? 2 : 1}]
+    return [dict create slews $slews loads $loads tables $tables sessions $sessions \
+        transients [expr {$sessions * [llength $slews] * [llength $loads]}]]
 }
 
 # Supply energy of the period that starts at event k, less the leakage over
@@ -153,12 +263,22 @@ proc ::imarga::measure::event_energy {context results point k vdd} {
 
 # Q at the start of the quiet window before every event, which must be on
 # its rail within the settled tolerance: low after reset and before each
-# rising capture, high before each falling capture and before the clear.
+# rising capture, high before each falling capture and before each clear.
 # A point whose output has not settled there would put the output's tail
 # into the next period's leakage and energy, so it is void.
 variable ::imarga::measure::flop_clear_states {
     q_w1 0  q_w2 0  q_w3 0  q_w4 1  q_w5 1  q_w6 1  q_w7 0  q_w8 0
     q_w9 0  q_w10 0 q_w11 0 q_w12 1 q_w13 1 q_w14 0 q_w15 0 q_w16 0
+    q_w17 0 q_w18 1 q_w19 0 q_w20 0
+}
+
+# Q_N's levels at the same windows, opposite to Q's.
+proc ::imarga::measure::inverted_states {states} {
+    set result {}
+    dict for {name level} $states {
+        dict set result [regsub {^q_} $name qn_] [expr {1 - $level}]
+    }
+    return $result
 }
 
 proc ::imarga::measure::check_states {context where vdd values expected {tolerance {}}} {
@@ -203,7 +323,7 @@ proc ::imarga::measure::leakage_deck {context header} {
                 } else {
                     lappend nets 0
                 }
-            } elseif {$port eq [dict get $cell output]} {
+            } elseif {$port in [::imarga::measure::outputs $cell]} {
                 lappend nets s${index}_$port
             } elseif {[dict exists $state $port]} {
                 lappend nets s${index}_$port
@@ -220,13 +340,18 @@ proc ::imarga::measure::leakage_deck {context header} {
             set bit [expr {[string index $level 0] eq "!" ? !$q : $q}]
             lappend nodesets "v(x$index.$node)=[expr {$bit * $vdd}]"
         }
-        lappend nodesets "v(s${index}_[dict get $cell output])=[expr {[dict get $state Q] * $vdd}]"
+        foreach output [::imarga::measure::outputs $cell] {
+            lappend nodesets "v(s${index}_$output)=[expr {[dict get $state $output] * $vdd}]"
+        }
         lappend lines ".nodeset [join $nodesets { }]"
         lappend echoes "echo \"point $index\"" \
             "let i_$index = -i(vsupply_$index)" \
-            "echo \"supply_current = \$&i_$index\"" \
-            "let q_$index = v(s${index}_[dict get $cell output])" \
-            "echo \"q = \$&q_$index\""
+            "echo \"supply_current = \$&i_$index\""
+        foreach output [::imarga::measure::outputs $cell] {
+            set name [string tolower $output]
+            lappend echoes "let ${name}_$index = v(s${index}_$output)" \
+                "echo \"$name = \$&${name}_$index\""
+        }
     }
     dict unset values ports
     dict unset values supply_sources
@@ -248,9 +373,14 @@ proc ::imarga::measure::leakage {context} {
     set index 0
     foreach state [dict get $context cell_data leakage_states] {
         incr index
-        set q [::imarga::ngspice::value $context $results $index q]
-        if {abs($q - [dict get $state Q] * $vdd) > $state_tolerance * $vdd} {
-            ::imarga::fail $context "leakage state $index ($state) settled with Q at $q V"
+        foreach output [::imarga::measure::outputs [dict get $context cell_data]] {
+            if {![dict exists $state $output]} {
+                ::imarga::fail $context "leakage state $index ($state) gives no level of $output"
+            }
+            set level [::imarga::ngspice::value $context $results $index [string tolower $output]]
+            if {abs($level - [dict get $state $output] * $vdd) > $state_tolerance * $vdd} {
+                ::imarga::fail $context "leakage state $index ($state) settled with $output at $level V"
+            }
         }
         set current [::imarga::ngspice::value $context $results $index supply_current]
         if {$current <= 0} {

@@ -29,8 +29,8 @@ proc ::imarga::ngspice::run {context folder deck {init {}}} {
     set deck_path [file join $folder deck.sp]
     set log_path [file join $folder ngspice.log]
     ::imarga::write_atomic $deck_path $deck
-    if {[dict exists $context kit_data spiceinit]} {
-        set init [concat [dict get $context kit_data spiceinit] $init]
+    if {[dict exists $context kit_data]} {
+        set init [concat [::imarga::kit::spiceinit $context] $init]
     }
     ::imarga::write_atomic [file join $folder .spiceinit] \
         [join [concat [list "set num_threads=1"] $init] \n]\n

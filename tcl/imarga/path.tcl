@@ -20,15 +20,18 @@ namespace eval ::imarga::path {
     variable hand_tolerance 1e-6
     variable sum_tolerance  2e-6
 
-    variable cell    sky130_fd_sc_hd__dfrtp_4
-    variable verilog tests/paths/flop_to_flop.v
     variable script  tests/paths/flop_to_flop.tcl
     variable edges   {rise fall}
 }
 
+# The path is made of the kit's first cell, a flop.
 proc ::imarga::path::context {kit corner} {
-    variable cell
+    set cell [lindex [dict get [::imarga::kit::load $kit] cells] 0]
     return [::imarga::kit::context $kit $corner $cell path]
+}
+
+proc ::imarga::path::verilog {kit} {
+    return tests/paths/$kit/flop_to_flop.v
 }
 
 # ==========================================================================
@@ -60,11 +63,15 @@ proc ::imarga::path::two_flops {context ports first_clock second_clock} {
     set data   [dict get $cell data]
     set clear  [dict get $cell clear]
     set output [dict get $cell output]
+    set first  [dict create $clock $first_clock  $data d  $clear rst_n $output q1]
+    set second [dict create $clock $second_clock $data q1 $clear rst_n $output q]
+    if {[dict exists $cell inverted_output]} {
+        dict set first  [dict get $cell inverted_output] q1_n
+        dict set second [dict get $cell inverted_output] q_n
+    }
     return [list \
-        first_ports  [::imarga::path::instance_ports $context $ports \
-            [dict create $clock $first_clock  $data d  $clear rst_n $output q1]] \
-        second_ports [::imarga::path::instance_ports $context $ports \
-            [dict create $clock $second_clock $data q1 $clear rst_n $output q]]]
+        first_ports  [::imarga::path::instance_ports $context $ports $first] \
+        second_ports [::imarga::path::instance_ports $context $ports $second]]
 }
 
 # The path deck at one clock slew (library time unit).
@@ -506,8 +513,8 @@ proc ::imarga::path::check_sta {context timing slew period {setup 1}} {
 # unit), with the setup check at ff2 where the Liberty has constraint
 # tables. Returns what parse_sta gives.
 proc ::imarga::path::sta {kit corner slew period {setup 1}} {
-    variable verilog
     variable script
+    set verilog [::imarga::path::verilog $kit]
     set context [::imarga::path::context $kit $corner]
     set liberty [::imarga::liberty::path $kit $corner]
     foreach path [list $liberty [file join $::imarga::root $verilog] [file join $::imarga::root $script]] {
@@ -629,9 +636,8 @@ proc ::imarga::path::hand_setup {library cell clock_slew data_slew edge} {
 # Rows are corner, edge, STA arrival and ngspice arrival. Returns every
 # row with its error in percent and its pass, the worst row by relative
 # error and the overall pass.
-proc ::imarga::path::compare {rows} {
+proc ::imarga::path::compare {cell rows} {
     variable bound_pct
-    variable cell
     if {[llength $rows] == 0} {
         error "imarga: $cell - path: no arrival to compare"
     }
@@ -672,9 +678,8 @@ proc ::imarga::path::compare {rows} {
 # error is STA's slack less ngspice's, and its share is taken of the least
 # period, the path. Returns every row with ngspice's slack, the error, its
 # share and its pass, the worst row by share and the overall pass.
-proc ::imarga::path::compare_setup {rows} {
+proc ::imarga::path::compare_setup {cell rows} {
     variable bound_pct
-    variable cell
     if {[llength $rows] == 0} {
         error "imarga: $cell - path: no setup slack to compare"
     }
@@ -733,8 +738,8 @@ proc ::imarga::path::check {kit corner {setup 1}} {
     variable bound_pct
     variable hand_tolerance
     variable edges
-    variable verilog
     variable script
+    set verilog [::imarga::path::verilog $kit]
     set context [::imarga::path::context $kit $corner]
     set cell [dict get $context cell]
     set pins [dict get $context cell_data]
@@ -789,13 +794,13 @@ proc ::imarga::path::check {kit corner {setup 1}} {
     set rows [lmap edge $edges {
         list $corner $edge [dict get $timed arrival $edge] [dict get $simulated $edge]
     }]
-    set result [::imarga::path::compare $rows]
+    set result [::imarga::path::compare $cell $rows]
     set pass [dict get $result pass]
     if {$setup} {
         set setup_rows [lmap edge $edges {
             list $corner $edge $period [dict get $timed slack $edge] [dict get $searched $edge least]
         }]
-        set setup_result [::imarga::path::compare_setup $setup_rows]
+        set setup_result [::imarga::path::compare_setup $cell $setup_rows]
         if {![dict get $setup_result pass]} {
             set pass 0
         }

@@ -168,7 +168,7 @@ proc ::imarga::report::accuracy {kit corners config} {
     lappend text ""
     lappend text "## 6. Second methods"
     lappend text ""
-    lappend text "Figures that signoff judges only roughly, against a second simulation (bound 10 %). Setup, hold, recovery, removal and the three pulse widths at one point come from two decks written apart from the product's templates, each with its own stimulus and bisection (bound 5 % or 2 ps)."
+    lappend text "Figures that signoff judges only roughly, against a second simulation (bound 10 %). Setup, hold, recovery, removal and the three pulse widths at one point come from two decks written apart from the product's templates, each with its own stimulus and bisection (bound 5 % or 2 ps). Where a corner's Liberty has no constraint tables, the product's side is its search at that point alone. Q_N's delays and transitions at one grid point come from a third such deck (bound 2 %)."
     foreach corner $corners {
         foreach cell $cells {
             set path [file join $reports $corner $cell second.txt]
@@ -179,7 +179,7 @@ proc ::imarga::report::accuracy {kit corners config} {
             lappend text "At [dict get $labels $corner], $cell:"
             lappend text ""
             lappend text "\`\`\`"
-            foreach line [::imarga::report::lines $path {^figure ^D ^leakage ^setup ^hold ^recovery ^removal ^min_pulse_width}] {
+            foreach line [::imarga::report::lines $path {^figure ^constraints ^D ^leakage ^setup ^hold ^recovery ^removal ^min_pulse_width {^\S+->} {^Q_N at}}] {
                 lappend text $line
             }
             lappend text "\`\`\`"

@@ -20,8 +20,8 @@ proc ::imarga::session::open {context folder deck {init {}}} {
     variable next
     file mkdir $folder
     ::imarga::write_atomic [file join $folder deck.sp] $deck
-    if {[dict exists $context kit_data spiceinit]} {
-        set init [concat [dict get $context kit_data spiceinit] $init]
+    if {[dict exists $context kit_data]} {
+        set init [concat [::imarga::kit::spiceinit $context] $init]
     }
     ::imarga::write_atomic [file join $folder .spiceinit] \
         [join [concat [list "set num_threads=1" "set noaskquit"] $init] \n]\n

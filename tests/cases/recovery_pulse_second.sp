@@ -37,7 +37,7 @@ cload {output} 0 {load}
 * Fixed values
 * ==========================================================================
 
-let vdd          = {vdd}
+let rail          = {vdd}
 let clock_slew   = 0.3336e-9
 let clear_slew   = 0.3336e-9
 let pulse_slew   = 0.3336e-9
@@ -49,8 +49,8 @@ let clock_start  = event - clock_ramp / 2
 let preset_end   = 3.5e-9
 let settle       = 3e-9
 let max_step     = 10e-12
-let band         = 0.1 * vdd
-let half         = 0.5 * vdd
+let band         = 0.1 * rail
+let half         = 0.5 * rail
 let push_limit   = 1.1
 let distance     = 10
 let first        = 2e-9
@@ -126,7 +126,7 @@ foreach case 1 2 3 4 5
     let has_push     = 1
     let lead         = 1
     let q_start      = 0
-    let q_target     = vdd
+    let q_target     = rail
     let ramp         = clear_ramp
     let bracket_low  = -1e-9
     let bracket_high = 1e-9
@@ -146,8 +146,8 @@ foreach case 1 2 3 4 5
     let pulse_case   = 1
     let clock_pulse  = 1
     let q_start      = 0
-    let q_target     = vdd
-    let swing        = vdd
+    let q_target     = rail
+    let swing        = rail
     let ramp         = pulse_ramp
     let bracket_low  = 10e-12
     let bracket_high = 2010e-12
@@ -158,8 +158,8 @@ foreach case 1 2 3 4 5
     let pulse_case   = 1
     let clock_pulse  = 1
     let q_start      = 0
-    let q_target     = vdd
-    let swing        = -vdd
+    let q_target     = rail
+    let swing        = -rail
     let ramp         = pulse_ramp
     let bracket_low  = 10e-12
     let bracket_high = 2010e-12
@@ -169,9 +169,9 @@ foreach case 1 2 3 4 5
   if $case eq 5
     set name = clear_low
     let pulse_case   = 1
-    let q_start      = vdd
+    let q_start      = rail
     let q_target     = 0
-    let swing        = -vdd
+    let swing        = -rail
     let ramp         = pulse_ramp
     let bracket_low  = 10e-12
     let bracket_high = 2010e-12

@@ -36,7 +36,7 @@ cload {output} 0 {load}
 * Fixed values
 * ==========================================================================
 
-let vdd          = {vdd}
+let rail          = {vdd}
 let clock_slew   = 0.3336e-9
 let data_slew    = 0.3336e-9
 let clock_ramp   = clock_slew / 0.6
@@ -48,8 +48,8 @@ let check        = clock_start - 1e-12
 let preset_end   = 3.5e-9
 let settle       = 3e-9
 let max_step     = 10e-12
-let band         = 0.1 * vdd
-let half         = 0.5 * vdd
+let band         = 0.1 * rail
+let half         = 0.5 * rail
 let push_limit   = 1.1
 let distance     = 10
 let first        = 2e-9
@@ -105,7 +105,7 @@ foreach case 1 2 3 4
     set sense = rise
     let direction = -1
     let q_start   = 0
-    let q_target  = vdd
+    let q_target  = rail
     let hold_case = 0
     alter @vlevel[pwl] = [ 0 0 1 0 ]
     alter @vedge[pwl]  = [ 0 0 0.556n {vdd} ]
@@ -114,7 +114,7 @@ foreach case 1 2 3 4
     set name = setup_fall
     set sense = fall
     let direction = -1
-    let q_start   = vdd
+    let q_start   = rail
     let q_target  = 0
     let hold_case = 0
     alter @vlevel[pwl] = [ 0 {vdd} 1 {vdd} ]
@@ -124,7 +124,7 @@ foreach case 1 2 3 4
     set name = hold_rise
     set sense = fall
     let direction = 1
-    let q_start   = vdd
+    let q_start   = rail
     let q_target  = 0
     let hold_case = 1
     alter @vlevel[pwl] = [ 0 {vdd} 2.8979166667n {vdd} 3.1020833333n 0 ]
@@ -135,7 +135,7 @@ foreach case 1 2 3 4
     set sense = rise
     let direction = 1
     let q_start   = 0
-    let q_target  = vdd
+    let q_target  = rail
     let hold_case = 1
     alter @vlevel[pwl] = [ 0 0 2.8979166667n 0 3.1020833333n {vdd} ]
     alter @vedge[pwl]  = [ 0 0 0.556n -{vdd} ]

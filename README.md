@@ -28,34 +28,45 @@ The tools below must be on PATH. Debian's packages are installed by `tests/tools
 
 `signoff` is the project's sign-off and imarga writes no check that it makes. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
 
-The kits are read from `$PDK_ROOT` (sky130A, with its sky130_fd_sc_hd cells).
+The kits are read from `$PDK_ROOT` (sky130A with its sky130_fd_sc_hd cells, ihp-sg13g2 with its sg13g2_stdcell cells and compiled device models).
 
 ## 3. Built so far
 
-sky130_fd_sc_hd__dfrtp_4 is characterised at tt_025C_1v80 and ss_150C_1v40. The Liberty of ss_150C_1v40 says in its library comment that the corner lies above 125 C, outside the range over which the device models were fitted. Everything of the specification that is not built yet stands on signoff/pending, which `make test` prints.
+The cells and corners built so far are listed below. Everything of the specification that is not built yet stands on signoff/pending, which `make test` prints.
+
+| kit | cell | outputs | corners |
+|---|---|---|---|
+| sky130A | sky130_fd_sc_hd__dfrtp_4 | Q | tt_025C_1v80, ss_150C_1v40 |
+| ihp-sg13g2 | sg13g2_dfrbp_2 | Q, Q_N | typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_150C |
+
+A corner above 125 C lies outside the range over which the device models were fitted, and its Liberty says so in its library comment. sky130A is characterised on the netlist that `signoff extract` writes (Magic C-only extraction of the kit's layout), ihp-sg13g2 on the kit's own plain SPICE netlist with the compiled PSP models that the kit's .spiceinit loads. Units, thresholds and slew derating come from each kit's Liberty header (1mA and 1nW for sky130A, 1uA and 1pW for ihp-sg13g2).
 
 The tables written so far are listed below.
 
 | figure | Liberty groups | grid |
 |---|---|---|
-| clock to Q, clear to Q | cell_rise, cell_fall, rise_transition, fall_transition | 7 slews by 7 loads |
+| clock to Q and Q_N, clear to Q, preset of Q_N | cell_rise, cell_fall, rise_transition, fall_transition | 7 slews by 7 loads |
 | pin capacitance, internal power, leakage | capacitance, internal_power, leakage_power per state | 7 slews |
-| setup and hold of D | setup_rising, hold_rising, rise_constraint and fall_constraint | 9 clock slews by 10 D slews |
-| recovery and removal of RESET_B | recovery_rising, removal_rising, rise_constraint | 11 (recovery) or 9 (removal) clock slews by 10 RESET_B slews |
-| pulse width of CLK high and low, RESET_B low | min_pulse_width, rise_constraint and fall_constraint | 9 slews |
+| setup and hold of D | setup_rising, hold_rising, rise_constraint and fall_constraint | per arc and kit, see kits/ |
+| recovery and removal of RESET_B | recovery_rising, removal_rising, rise_constraint | per arc and kit |
+| pulse width of CLK high and low, RESET_B low | min_pulse_width, rise_constraint and fall_constraint | per arc and kit |
 
-Constraints are found by bisection to 0.5 ps. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while the output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/sky130A/constraints.md gives both per point with the one that governs.
+Each output of a cell with Q and Q_N is timed in a session of its own, with the other output at the smallest load of the grid. The energy at that smallest load is common to both outputs, so each output's internal power table carries half of it. The clear is timed with the clock low and with the clock high, and the table takes the slower.
 
-Every table is checked between its points by direct bisection at cell centres (bound 5 % or 2 ps). Each arc has its own grid in kits/sky130A.tcl, placed where bilinear lookup needs points to stay within the bound, and the tables of one cell at one corner take about an hour of one core. `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. The CI sample's Liberty of ss_150C_1v40, committed under liberty/sky130A/, has no constraint tables, and that corner stands on signoff/pending for it.
+Constraints are found by bisection to 0.5 ps. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while every output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/KIT/constraints.md gives both per point with the one that governs.
+
+Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound, and the tables of one cell at one corner take about an hour of one core (sky130A) or about an hour and a half (ihp-sg13g2). `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
+
+`make library` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs signoff/ci_sky130.toml and signoff/ci_sg13g2.toml on the CI sample.
 
 | output | path |
 |---|---|
-| Liberty, one per kit and corner | build/liberty/KIT/CORNER/imarga_KIT_CORNER.lib |
-| committed CI samples | liberty/sky130A/ |
+| Liberty, one per kit and corner | build/liberty/KIT/CORNER/imarga_KIT_CORNER.lib (a hyphen of the kit's name becomes an underscore) |
+| committed CI samples | liberty/sky130A/, liberty/ihp-sg13g2/ |
 | run folders (deck, ngspice log, parsed results) | build/run/KIT/CORNER/CELL/STAGE/ |
 | check reports | build/reports/KIT/... |
-| committed accuracy report | reports/sky130A/accuracy.md |
-| committed constraint report | reports/sky130A/constraints.md |
+| committed accuracy reports | reports/KIT/accuracy.md |
+| committed constraint reports | reports/KIT/constraints.md |
 
 ## 4. Layout
 
@@ -67,5 +78,5 @@ Every table is checked between its points by direct bisection at cell centres (b
 | decks/ | SPICE deck templates with their .control loops |
 | tcl/imarga/ | the package |
 | signoff/ | signoff configurations and the list of unmet figures |
-| tests/ | tcltest files, tests/cases/ (inputs written here), tests/paths/ (the timed-path netlist and OpenSTA script) |
+| tests/ | tcltest files, tests/cases/ (inputs written here), tests/paths/ (the timed-path netlists per kit and the OpenSTA script) |
 | doc/ | design_review.rst |
