@@ -553,3 +553,16 @@ that now guards the fix.
        the name again or take their levels from Tcl.
      - The control variable is named rail in every deck. Guarded by the
        second simulations of sg13g2_dfrbp_2 in CI.
+   * - Cost of the IHP constraint tables
+     - Sweeps of setup, recovery, removal and the pulse widths at
+       slow_1p08V_125C and slow_1p08V_150C on 11 by 11 slews kept 9 to 11
+       slews per axis under a greedy thinning to 60 % of the bound, because
+       the constraints cross zero at large slews, where 2 ps applies. A
+       point costs 11 to 19 transients of 0.35 to 0.5 s, so the tables of
+       one corner take about 100 minutes of one core, and their unseen
+       centres as long again.
+     - ``make library`` builds the 11 by 11 tables at every corner and
+       bisects every centre. CI builds no IHP constraint tables. It runs
+       the product's search at the second decks' point alone (the point
+       stages) and compares it with those decks, and both CI corners stand
+       on signoff/pending.
