@@ -59,4 +59,14 @@ test ngspice-10 {the message names cell, corner and stage} -body {
     ::imarga::ngspice::parse [test_context] ""
 } -returnCodes error -result {imarga: sky130_fd_sc_hd__dfrtp_4 tt_025C_1v80 test: ngspice: log ended without 'done = 1'}
 
+
+test ngspice-11 {a device model that fails to load names the kit and the file} -body {
+    set context [dict create kit ihp-sg13g2 corner typ_1p20V_25C cell sg13g2_dfrbp_2 stage test]
+    ::imarga::ngspice::parse $context "Error: Library /pdk/osdi/psp103.osdi couldn't be loaded!\ndone = 1\n"
+} -returnCodes error -match glob -result {*kit ihp-sg13g2: a device model failed to load*psp103.osdi*}
+
+test ngspice-12 {a model type that ngspice does not know fails} -body {
+    ::imarga::ngspice::parse [test_context] "Unknown model type psp103va - ignored\ndone = 1\n"
+} -returnCodes error -match glob -result {*kit sky130A: a device model failed to load*psp103va*}
+
 cleanupTests

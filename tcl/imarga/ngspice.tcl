@@ -102,6 +102,11 @@ proc ::imarga::ngspice::parse {context log {source log}} {
 # for any other line.
 proc ::imarga::ngspice::line {context line where} {
     variable fatal_patterns
+    if {[regexp -nocase {osdi|couldn't be loaded|unknown model type} $line]
+        && [regexp -- {[Ee]rror|[Uu]nknown model} $line]} {
+        set kit [expr {[dict exists $context kit] ? [dict get $context kit] : "-"}]
+        ::imarga::fail $context "kit $kit: a device model failed to load, $where: [string trim $line]"
+    }
     foreach pattern $fatal_patterns {
         if {[regexp -- $pattern $line]} {
             ::imarga::fail $context "ngspice: $where: [string trim $line]"
