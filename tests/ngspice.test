@@ -69,4 +69,40 @@ test ngspice-12 {a model type that ngspice does not know fails} -body {
     ::imarga::ngspice::parse [test_context] "Unknown model type psp103va - ignored\ndone = 1\n"
 } -returnCodes error -match glob -result {*kit sky130A: a device model failed to load*psp103va*}
 
+# A stand-in for a batch ngspice run that writes its values to standard
+# output and the text given to its error stream.
+proc batch_stand_in {error_text} {
+    set bin [makeDirectory ngspice_bin_[incr ::batch_count]]
+    set path [makeFile "#!/bin/sh
+echo 'point 1'
+echo 'q = 1.5'
+echo '$error_text' >&2
+echo 'done = 1'
+" ngspice $bin]
+    file attributes $path -permissions 0755
+    return $bin
+}
+set batch_count 0
+
+test ngspice-13 {a warning on the error stream leaves the values alone} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) "[batch_stand_in {Warning: Eta0 = -0.0286127 is negative.}]:$saved"
+    try {
+        set results [::imarga::ngspice::run [test_context] [makeDirectory batch_run_1] "* deck\n"]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    ::imarga::ngspice::value [test_context] $results 1 q
+} -result 1.5
+
+test ngspice-14 {an error on the error stream stops the job and names the file} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) "[batch_stand_in {Error: no such vector q_w3}]:$saved"
+    try {
+        ::imarga::ngspice::run [test_context] [makeDirectory batch_run_2] "* deck\n"
+    } finally {
+        set ::env(PATH) $saved
+    }
+} -returnCodes error -match glob -result {*ngspice.err line 1: Error: no such vector q_w3*}
+
 cleanupTests

@@ -5,8 +5,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # A stand-in for ngspice in pipe mode: it answers 'echo' as ngspice does,
-# prints a value for 'tran', an error line for 'bad' and ends at 'quit'
-# or 'die'.
+# prints a value for 'tran', an error line for 'bad', a warning or an
+# error on its error stream for 'warn' and 'worse', and ends at 'quit' or
+# 'die'.
 set bin [makeDirectory session_bin]
 set stand_in [makeFile {#!/bin/sh
 while read -r line; do
@@ -15,6 +16,8 @@ while read -r line; do
         die)  exit 3 ;;
         "tran "*) echo "No. of Data Rows : 10"; echo "delay = 4.1e-10" ;;
         bad)  echo "Error: measure  delay  trig : out of interval" ;;
+        warn) echo "Warning: Eta0 = -0.0286127 is negative." >&2; echo "q_end = 1.8" ;;
+        worse) echo "Error: singular matrix" >&2; echo "q_end = 1.8" ;;
         "echo "*) echo "${line#echo }" ;;
     esac
 done
@@ -64,5 +67,23 @@ test session-5 {the deck and the one-thread init are written to the run folder} 
     list [::imarga::read_file [file join $folder deck.sp]] \
          [lindex [split [::imarga::read_file [file join $folder .spiceinit]] \n] 0]
 } -result [list "* deck\n" "set num_threads=1"]
+
+test session-6 {a warning on the error stream leaves the values alone} -body {
+    set handle [::imarga::session::open [test_context] $folder "* deck\n"]
+    try {
+        ::imarga::session::send $handle {warn}
+    } finally {
+        ::imarga::session::close $handle
+    }
+} -result {q_end 1.8}
+
+test session-7 {an error on the error stream stops the job and names the file} -body {
+    set handle [::imarga::session::open [test_context] $folder "* deck\n"]
+    try {
+        ::imarga::session::send $handle {worse}
+    } finally {
+        ::imarga::session::close $handle
+    }
+} -returnCodes error -match glob -result {*ngspice.err batch 1 line 1: Error: singular matrix*}
 
 cleanupTests

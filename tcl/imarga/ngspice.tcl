@@ -41,13 +41,23 @@ proc ::imarga::ngspice::run {context folder deck {init {}}} {
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec ngspice -b deck.sp >& ngspice.log} message]
+        set status [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err} message]
     } finally {
         cd $here
     }
     set log [::imarga::read_file $log_path]
     if {$status} {
         ::imarga::fail $context "ngspice stopped: [lindex [split $message \n] 0] (log $log_path)"
+    }
+
+    # Warnings go to their own file, because ngspice buffers its output
+    # and a warning written between two flushes can cut a value line in
+    # two. Every line there is still searched for errors.
+    set error_path [file join $folder ngspice.err]
+    set number 0
+    foreach line [split [::imarga::read_file $error_path] \n] {
+        incr number
+        ::imarga::ngspice::fatal $context $line "$error_path line $number"
     }
     return [::imarga::ngspice::parse $context $log $log_path]
 }
@@ -101,6 +111,19 @@ proc ::imarga::ngspice::parse {context log {source log}} {
 # value' line must give a number. Returns the name and value, or nothing
 # for any other line.
 proc ::imarga::ngspice::line {context line where} {
+    ::imarga::ngspice::fatal $context $line $where
+    if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> name value]} {
+        return {}
+    }
+    set value [string trim $value]
+    if {![::imarga::is_number $value]} {
+        ::imarga::fail $context "ngspice: $where: $name has no value ('$value')"
+    }
+    return [list $name $value]
+}
+
+# Stops the job on an error line or a device model that failed to load.
+proc ::imarga::ngspice::fatal {context line where} {
     variable fatal_patterns
     if {[regexp -nocase {osdi|couldn't be loaded|unknown model type} $line]
         && [regexp -- {[Ee]rror|[Uu]nknown model} $line]} {
@@ -112,14 +135,6 @@ proc ::imarga::ngspice::line {context line where} {
             ::imarga::fail $context "ngspice: $where: [string trim $line]"
         }
     }
-    if {![regexp {^([a-z][a-z0-9_]*) = (.*)$} $line -> name value]} {
-        return {}
-    }
-    set value [string trim $value]
-    if {![::imarga::is_number $value]} {
-        ::imarga::fail $context "ngspice: $where: $name has no value ('$value')"
-    }
-    return [list $name $value]
 }
 
 proc ::imarga::ngspice::value {context results point name} {

@@ -31,17 +31,21 @@ proc ::imarga::session::open {context folder deck {init {}}} {
     set ::env(OMP_NUM_THREADS) 1
     set log_path [file join $folder ngspice.log]
     set log [::open $log_path w]
+
+    # Warnings go to a file of their own, as in a batch run, and are
+    # searched for errors after every batch.
+    set error_path [file join $folder ngspice.err]
     set here [pwd]
     cd $folder
     try {
-        set channel [::open "|ngspice -p deck.sp 2>@1" r+]
+        set channel [::open "|ngspice -p deck.sp 2> ngspice.err" r+]
     } finally {
         cd $here
     }
     fconfigure $channel -buffering line -translation lf
     set handle session[incr next]
     dict set sessions $handle [dict create channel $channel log $log log_path $log_path \
-        context $context transients 0 batches 0]
+        error_path $error_path error_offset 0 context $context transients 0 batches 0]
     ::imarga::session::send $handle {}
     return $handle
 }
@@ -110,8 +114,32 @@ proc ::imarga::session::send {handle commands} {
     }
     puts $log "* batch $batch\n$text"
     flush $log
+    ::imarga::session::errors $handle $batch
     return [::imarga::session::values $context $text \
         "[dict get $session log_path] batch $batch"]
+}
+
+# Searches what the session wrote to its error file since the last batch.
+proc ::imarga::session::errors {handle batch} {
+    variable sessions
+    set session [dict get $sessions $handle]
+    set path [dict get $session error_path]
+    if {![file exists $path]} {
+        return
+    }
+    set channel [::open $path r]
+    try {
+        seek $channel [dict get $session error_offset]
+        set text [read $channel]
+        dict set sessions $handle error_offset [tell $channel]
+    } finally {
+        ::close $channel
+    }
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        ::imarga::ngspice::fatal [dict get $session context] $line "$path batch $batch line $number"
+    }
 }
 
 proc ::imarga::session::values {context text source} {
