@@ -132,6 +132,61 @@ test constraint-3.8 {a run without its end level stops the job} -body {
     ::imarga::constraint::outcomes [test_context] here $removal {q_before 0} 1.8 ""
 } -returnCodes error -match glob -result {*here: no q_end*}
 
+# A cell with Q_N: hold rise ends with Q low and Q_N high.
+set hold_rise_n [dict replace $hold_rise inverted 1]
+set removal_n [dict replace $removal inverted 1]
+set hold_good {q_before 1.8 q_end 0.0 delay 0.5e-9 q_stray 0.05 qn_before 0.0 qn_end 1.8 qn_stray 1.75}
+
+test constraint-3.9 {Q_N that ends just past 10 % of vdd from its level fails both} -body {
+    lmap end {1.621 1.619} {
+        set outcome [::imarga::constraint::outcomes [test_context] here $hold_rise_n \
+            [dict replace $hold_good qn_end $end] 1.8 0.5e-9]
+        list [dict get $outcome pass_fail] [dict get $outcome push_out]
+    }
+} -result {{1 1} {0 0}}
+
+test constraint-3.10 {a Q_N stray past the band fails pass-fail only} -body {
+    lmap stray {1.6199 1.6197} {
+        set outcome [::imarga::constraint::outcomes [test_context] here $hold_rise_n \
+            [dict replace $hold_good qn_stray $stray] 1.8 0.5e-9]
+        list [dict get $outcome pass_fail] [dict get $outcome push_out]
+    }
+} -result {{1 1} {0 1}}
+
+test constraint-3.11 {Q_N in the captured state before the event stops the job} -body {
+    ::imarga::constraint::outcomes [test_context] here $hold_rise_n \
+        [dict replace $hold_good qn_before 1.8] 1.8 0.5e-9
+} -returnCodes error -match glob -result {*here: inverted output at 1.8 V before the event, expected 0.0 V*}
+
+test constraint-3.12 {a cell with Q_N needs its levels and its stray} -body {
+    list [catch {::imarga::constraint::outcomes [test_context] here $hold_rise_n \
+              [dict remove $hold_good qn_end] 1.8 0.5e-9} message] [string match *no\ qn_end* $message] \
+         [catch {::imarga::constraint::outcomes [test_context] here $hold_rise_n \
+              [dict remove $hold_good qn_stray] 1.8 0.5e-9} message] [string match *no\ qn_stray* $message] \
+         [catch {::imarga::constraint::outcomes [test_context] here $removal_n \
+              {q_before 0 q_end 0 q_stray 0.1 qn_end 1.8 qn_stray 1.7} 1.8 ""} message] \
+         [string match *no\ qn_before* $message]
+} -result {1 1 1 1 1 1}
+
+test constraint-3.13 {removal of a cell with Q_N is judged on the stray of either output} -body {
+    list [::imarga::constraint::outcomes [test_context] here $removal_n \
+              {q_before 0 q_end 0 q_stray 0.1 qn_before 1.8 qn_end 1.8 qn_stray 1.63} 1.8 ""] \
+         [::imarga::constraint::outcomes [test_context] here $removal_n \
+              {q_before 0 q_end 0 q_stray 0.1 qn_before 1.8 qn_end 1.8 qn_stray 1.61} 1.8 ""] \
+         [::imarga::constraint::outcomes [test_context] here $removal_n \
+              {q_before 0 q_end 0 q_stray 0.19 qn_before 1.8 qn_end 1.8 qn_stray 1.7} 1.8 ""]
+} -result {{pass_fail 1} {pass_fail 0} {pass_fail 0}}
+
+test constraint-3.14 {the commands of a cell with Q_N measure both outputs} -body {
+    set job [dict create vdd 1.8 print_step 1e-11 max_step 5e-11 input_rise 0.5 input_fall 0.5 \
+        output_rise 0.5 output_fall 0.5 pins {clock CLK data D clear RESET_B output Q inverted_output Q_N}]
+    set commands [concat [::imarga::constraint::run_commands $job $hold_rise_n] \
+        [::imarga::constraint::edge_commands $job $hold_rise_n]]
+    lmap name {q_end qn_before qn_end q_stray qn_stray} {
+        expr {[lsearch -glob $commands "echo \"$name = *"] >= 0}
+    }
+} -result {1 1 1 1 1}
+
 # ==========================================================================
 # Governing criterion
 # ==========================================================================

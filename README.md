@@ -8,7 +8,7 @@ Two commands set up and run everything on a fresh machine of this project's kind
 
 | command | what it does |
 |---|---|
-| `make library` | the full run: every built cell at every built corner, its Liberty and the project's own checks |
+| `make library` | the full run: every built cell at every built corner, its Liberty, the project's own checks and `signoff run` on the product configurations |
 | `make test` | what CI runs: unit tests, the CI sample, the project's checks, `signoff run` on every CI configuration, the accuracy report and the list of unmet figures |
 
 `.ci/run` calls `make test` with an empty HOME.
