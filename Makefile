@@ -47,7 +47,7 @@ ARCS     := setup hold recovery removal pulse_clock pulse_clear
 CODE     := bin/imarga $(wildcard tcl/imarga/*.tcl)
 
 run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
-liberty  = build/liberty/$(1)/$(2)/imarga_$(1)_$(2).lib
+liberty  = build/liberty/$(1)/$(2)/imarga_$(subst -,_,$(1))_$(2).lib
 reports  = build/reports/$(1)/$(2)
 constrained = $(filter $(2),$(CONSTRAINTS_$(1)))
 
