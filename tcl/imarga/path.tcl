@@ -7,8 +7,8 @@ namespace eval ::imarga::path {
     variable bound_pct 10.0
 
     # Clock slew in seconds. It lies between two slews of every grid so far,
-    # so that the clock-to-Q lookup interpolates.
-    variable slew_seconds 100e-12
+    # the constraint grids too, so that every lookup interpolates.
+    variable slew_seconds 80e-12
 
     # Clock period of the setup check in seconds. It leaves positive slack
     # at every corner built so far.
