@@ -558,9 +558,10 @@ that now guards the fix.
        slow_1p08V_125C and slow_1p08V_150C on 11 by 11 slews kept 9 to 11
        slews per axis under a greedy thinning to 60 % of the bound, because
        the constraints cross zero at large slews, where 2 ps applies. A
-       point costs 11 to 19 transients of 0.35 to 0.5 s, so the tables of
-       one corner take about 100 minutes of one core, and their unseen
-       centres as long again.
+       point costs 11 to 19 transients of 0.35 to 0.7 s. In the full run
+       the tables of one corner took 7,000 to 7,300 s of one core and their
+       unseen centres 5,500 to 5,700 s, against 2,300 to 2,500 s and 1,600
+       to 2,100 s for sky130_fd_sc_hd__dfrtp_4.
      - ``make library`` builds the 11 by 11 tables at every corner and
        bisects every centre. CI builds no IHP constraint tables. It runs
        the product's search at the second decks' point alone (the point

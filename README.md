@@ -55,7 +55,7 @@ Each output of a cell with Q and Q_N is timed in a session of its own, with the 
 
 Constraints are found by bisection to 0.5 ps. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while every output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/KIT/constraints.md gives both per point with the one that governs.
 
-Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound, and the tables of one cell at one corner take about an hour of one core (sky130A) or about an hour and a half (ihp-sg13g2). `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
+Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound, and the tables of one cell at one corner take about an hour of one core (sky130A) or about two hours (ihp-sg13g2). `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
 
 The figures of both kits, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md. The kit median against the kit's own tables is 2.87 % at tt_025C_1v80 (bound 10 %, extracted netlist), 3.03 % at typ_1p20V_25C and 3.60 % at slow_1p08V_125C (bound 25 %, plain netlist), from the product configurations of a full run.
 
