@@ -85,8 +85,8 @@ proc ::imarga::kit::model_library {context} {
 # Lines of the run folder's .spiceinit that the kit needs: its own
 # .spiceinit, where it has one, with $PDK_ROOT and $PDK replaced, then its
 # extra lines. Every compiled device model that an osdi line names must
-# exist, because ngspice only warns about a missing one and then ignores
-# every device that uses it.
+# exist, because ngspice goes on after it fails to load one and then
+# ignores every device that uses it.
 proc ::imarga::kit::spiceinit {context} {
     set kit [dict get $context kit_data]
     set lines {}

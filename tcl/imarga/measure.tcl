@@ -56,8 +56,8 @@ proc ::imarga::measure::deck_values {context header {roles {}}} {
 }
 
 # Measures of Q_N, which switches against Q at every event: clock to Q_N
-# at events 3 (falls) and 6 (rises), the preset arc of the clear at event
-# 13 (rises), and its level at every quiet window.
+# at events 3 (falls) and 6 (rises), the preset arc of the clear at events
+# 13 (clock low) and 18 (clock high), and its level at every quiet window.
 proc ::imarga::measure::inverted_lines {pin clock clear} {
     set measures {}
     set echoes {}
