@@ -33,6 +33,7 @@ variable kit {
     }
     cells {
         sg13g2_dfrbp_2
+        sg13g2_dlhq_1
     }
 }
 
@@ -42,11 +43,14 @@ variable kit {
 
 # Slews run geometrically up to the header's default_max_transition. Loads
 # run geometrically up to where Q's rise transition reaches that slew at
-# slow_1p08V_150C (2.47 ns at 0.8 pF, from a load sweep of 0.2 to 0.8 pF).
+# slow_1p08V_150C: 2.47 ns at 0.8 pF for dfrbp_2 (a load sweep of 0.2 to
+# 0.8 pF), and 2.48 and 3.09 ns at 0.4 and 0.5 pF for dlhq_1.
 
 dict set kit grid slews {0.01 0.02511 0.06306 0.1583 0.3976 0.9985 2.5074}
 dict set kit grid loads sg13g2_dfrbp_2 \
     {0.0005 0.001714 0.005872 0.02012 0.06897 0.2364 0.81}
+dict set kit grid loads sg13g2_dlhq_1 \
+    {0.0005 0.001527 0.004661 0.01423 0.04345 0.1327 0.405}
 
 # Every constraint arc takes 11 related-pin slews by 11 constrained-pin
 # slews, and a pulse width 11 slews. Setup, recovery, removal and the
@@ -60,11 +64,22 @@ dict set kit grid loads sg13g2_dfrbp_2 \
 
 set slews {0.01 0.05 0.1 0.2 0.3336 0.55 0.8 1.1 1.5 2.0 2.5074}
 
-dict set kit grid constraint setup       [list related $slews constrained $slews]
-dict set kit grid constraint hold        [list related $slews constrained $slews]
-dict set kit grid constraint recovery    [list related $slews constrained $slews]
-dict set kit grid constraint removal     [list related $slews constrained $slews]
-dict set kit grid constraint pulse_clock [list related $slews]
-dict set kit grid constraint pulse_clear [list related $slews]
+set flop sg13g2_dfrbp_2
+dict set kit grid constraint $flop setup       [list related $slews constrained $slews]
+dict set kit grid constraint $flop hold        [list related $slews constrained $slews]
+dict set kit grid constraint $flop recovery    [list related $slews constrained $slews]
+dict set kit grid constraint $flop removal     [list related $slews constrained $slews]
+dict set kit grid constraint $flop pulse_clock [list related $slews]
+dict set kit grid constraint $flop pulse_clear [list related $slews]
+
+# The latch's setup and hold fall bend along GATE's slew where they cross
+# zero. On the flop's grid their centres at slow_1p08V_125C reached 0.95
+# and 0.94 of the bound at (0.2668, 0.03), so GATE's axis gains 0.27 and
+# 0.44.
+set latch sg13g2_dlhq_1
+set gate_slews {0.01 0.05 0.1 0.2 0.27 0.3336 0.44 0.55 0.8 1.1 1.5 2.0 2.5074}
+dict set kit grid constraint $latch setup       [list related $gate_slews constrained $slews]
+dict set kit grid constraint $latch hold        [list related $gate_slews constrained $slews]
+dict set kit grid constraint $latch pulse_clock [list related $slews]
 dict set kit constraint_bracket {-0.5e-9 0.5e-9}
 dict set kit pulse_bracket      {1e-12 1e-9}

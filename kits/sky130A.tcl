@@ -28,6 +28,7 @@ variable kit {
     }
     cells {
         sky130_fd_sc_hd__dfrtp_4
+        sky130_fd_sc_hd__dlxtp_1
     }
 }
 
@@ -37,12 +38,15 @@ variable kit {
 
 # Slews run geometrically up to the header's default_max_transition. Loads
 # run geometrically up to where Q's rise transition reaches that slew at
-# ss_150C_1v40 (1.5 ns near 0.33 pF, from the timing deck of that corner
-# at 0.2, 0.3 and 0.4 pF).
+# ss_150C_1v40, from the timing deck of that corner at the largest slew:
+# 1.5 ns near 0.33 pF for dfrtp_4 (at 0.2, 0.3 and 0.4 pF) and near
+# 0.084 pF for dlxtp_1 (1.42 and 1.53 ns at 0.08 and 0.085 pF).
 
 dict set kit grid slews {0.01 0.02306 0.05318 0.1226 0.2828 0.6522 1.5}
 dict set kit grid loads sky130_fd_sc_hd__dfrtp_4 \
     {0.0005 0.001474 0.004346 0.01281 0.03777 0.1114 0.33}
+dict set kit grid loads sky130_fd_sc_hd__dlxtp_1 \
+    {0.0005 0.001175 0.002759 0.006481 0.01522 0.03576 0.084}
 
 # Each constraint arc has its own grid of related-pin (clock) slews by
 # constrained-pin slews, and a pulse width its own slews. Bilinear lookup
@@ -57,12 +61,23 @@ set clock_slews {0.01 0.0953 0.2021 0.3336 0.5506 0.7074 0.9088 1.2 1.5}
 set data_slews  {0.01 0.05 0.1225 0.2291 0.3336 0.5 0.7074 0.95 1.1676 1.5}
 set clear_slews {0.01 0.05 0.1225 0.2291 0.3336 0.7074 0.95 1.06 1.1676 1.5}
 
-dict set kit grid constraint setup       [list related $clock_slews constrained $data_slews]
-dict set kit grid constraint hold        [list related $clock_slews constrained $data_slews]
-dict set kit grid constraint recovery    [list related {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5} \
-                                               constrained $clear_slews]
-dict set kit grid constraint removal     [list related $clock_slews constrained $clear_slews]
-dict set kit grid constraint pulse_clock [list related $clock_slews]
-dict set kit grid constraint pulse_clear [list related $clock_slews]
+set flop sky130_fd_sc_hd__dfrtp_4
+dict set kit grid constraint $flop setup       [list related $clock_slews constrained $data_slews]
+dict set kit grid constraint $flop hold        [list related $clock_slews constrained $data_slews]
+dict set kit grid constraint $flop recovery    [list related {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5} \
+                                                     constrained $clear_slews]
+dict set kit grid constraint $flop removal     [list related $clock_slews constrained $clear_slews]
+dict set kit grid constraint $flop pulse_clock [list related $clock_slews]
+dict set kit grid constraint $flop pulse_clear [list related $clock_slews]
+
+# The latch's setup and hold fall bend along GATE's slew where they cross
+# zero near 0.4 ns. On the flop's grid their centres at ss_150C_1v40
+# reached 0.98 and 1.00 of the bound at (0.4421, 0.1758), so GATE's axis
+# gains 0.27 and 0.44.
+set latch sky130_fd_sc_hd__dlxtp_1
+set gate_slews {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5}
+dict set kit grid constraint $latch setup       [list related $gate_slews constrained $data_slews]
+dict set kit grid constraint $latch hold        [list related $gate_slews constrained $data_slews]
+dict set kit grid constraint $latch pulse_clock [list related $clock_slews]
 dict set kit constraint_bracket {-0.5e-9 0.5e-9}
 dict set kit pulse_bracket      {1e-12 1e-9}

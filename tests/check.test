@@ -121,7 +121,7 @@ test check-13 {unseen constraints are looked up off the grid in both axes and in
                 governing {{push_out push_out} {pass_fail push_out}}] \
             fall_constraint [dict create value {{1.1275 1.235} {1.1825 1.315}} \
                 governing {{push_out push_out} {push_out push_out}}]]]]
-    set context [dict create kit sky130A corner tt_025C_1v80 cell x stage test]
+    set context [dict create kit sky130A corner tt_025C_1v80 cell x stage test cell_data {template flop_clear}]
     lmap point [lrange [::imarga::check::constraint_points $context $unseen $library] 0 3] {
         list [lindex $point 1] [lindex $point 2] [format %.4f [lindex $point 3]] [lindex $point 5]
     }
@@ -130,7 +130,7 @@ test check-13 {unseen constraints are looked up off the grid in both axes and in
 test check-14 {unseen results without a table of the arc stop the check} -body {
     set library [::imarga::libread::parse $constraint_liberty]
     set unseen [dict create setup [dict create pin D related_pin CLK index_1 {0.055} index_2 {0.055} tables {}]]
-    ::imarga::check::constraint_points [dict create kit sky130A corner tt cell x stage test] $unseen $library
+    ::imarga::check::constraint_points [dict create kit sky130A corner tt cell x stage test cell_data {template flop_clear}] $unseen $library
 } -returnCodes error -match glob -result {*unseen results of setup have no rise_constraint*}
 
 cleanupTests

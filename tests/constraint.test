@@ -41,9 +41,9 @@ test constraint-1.5 {an edge that starts before time 0 fails} -body {
 # ==========================================================================
 
 proc event_edges {arc table offset} {
-    set scenario [::imarga::constraint::scenario $arc $table $offset 0.2e-9 0.3e-9 0.02e-9 2e-9]
+    set scenario [::imarga::constraint::scenario flop_clear $arc $table $offset 0.2e-9 0.3e-9 0.02e-9 2e-9]
     set clock [lindex [dict get $scenario edges clock] end]
-    set pin [dict get [::imarga::constraint::arc $arc] pin]
+    set pin [dict get [::imarga::constraint::arc flop_clear $arc] pin]
     set constrained [lindex [dict get $scenario edges $pin] end]
     return [list [format %.1f [expr {([lindex $clock 0] - [lindex $constrained 0]) * 1e12}]] \
         [lindex $constrained 1] [dict get $scenario before] [dict get $scenario after] \
@@ -62,30 +62,73 @@ test constraint-2.2 {hold: data trails the clock by the offset, Q opposite befor
 
 test constraint-2.3 {recovery leads and removal trails, with D opposite to the reset value} -body {
     list [event_edges recovery rise_constraint 100e-12] [event_edges removal rise_constraint 300e-12] \
-         [dict get [::imarga::constraint::scenario removal rise_constraint 1e-10 2e-10 2e-10 2e-11 2e-9] levels data]
+         [dict get [::imarga::constraint::scenario flop_clear removal rise_constraint 1e-10 2e-10 2e-10 2e-11 2e-9] levels data]
 } -result {{100.0 rise 0 1 1 1} {-300.0 rise 0 0 1 1} 1}
 
 test constraint-2.4 {pulse widths put both edges on the related pin} -body {
-    set scenario [::imarga::constraint::scenario pulse_clock fall_constraint 250e-12 0.2e-9 0.2e-9 0.02e-9 2e-9]
+    set scenario [::imarga::constraint::scenario flop_clear pulse_clock fall_constraint 250e-12 0.2e-9 0.2e-9 0.02e-9 2e-9]
     set edges [lrange [dict get $scenario edges clock] end-1 end]
     list [dict get $scenario levels clock] [lmap edge $edges {lindex $edge 1}] \
          [format %.1f [expr {([lindex $edges 1 0] - [lindex $edges 0 0]) * 1e12}]]
 } -result {1 {fall rise} 250.0}
 
 test constraint-2.5 {a pulse width that is not positive fails} -body {
-    ::imarga::constraint::scenario pulse_clear fall_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9
+    ::imarga::constraint::scenario flop_clear pulse_clear fall_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9
 } -returnCodes error -match glob -result {*is not positive*}
 
 test constraint-2.6 {an arc and table without a stimulus fail} -body {
-    ::imarga::constraint::scenario removal fall_constraint 1e-10 2e-10 2e-10 2e-11 2e-9
-} -returnCodes error -match glob -result {*no stimulus for fall_constraint of arc removal*}
+    ::imarga::constraint::scenario flop_clear removal fall_constraint 1e-10 2e-10 2e-10 2e-11 2e-9
+} -returnCodes error -match glob -result {*no stimulus for fall_constraint of arc removal of template flop_clear*}
+
+# A latch is checked at GATE's closing edge.
+proc latch_edges {arc table offset} {
+    set scenario [::imarga::constraint::scenario latch $arc $table $offset 0.2e-9 0.3e-9 0.02e-9 2e-9]
+    set gate [lindex [dict get $scenario edges clock] end]
+    set data [lindex [dict get $scenario edges data] end]
+    return [list [format %.1f [expr {([lindex $gate 0] - [lindex $data 0]) * 1e12}]] \
+        [lindex $gate 1] [lindex $data 1] [dict get $scenario levels clock] \
+        [dict get $scenario before] [dict get $scenario after] [dict get $scenario trigger] \
+        [dict get $scenario stray] [dict exists $scenario levels clear]]
+}
+
+test constraint-2.7 {latch setup: D leads GATE's falling edge, push-out timed from D} -body {
+    list [latch_edges setup rise_constraint 120e-12] [latch_edges setup fall_constraint -30e-12]
+} -result {{120.0 fall rise 1 0 1 {data rise} none 0} {-30.0 fall fall 1 1 0 {data fall} none 0}}
+
+test constraint-2.8 {latch hold: D trails GATE's falling edge, Q keeps its level, no push-out} -body {
+    list [latch_edges hold rise_constraint 80e-12] [latch_edges hold fall_constraint -25e-12]
+} -result {{-80.0 fall rise 1 0 0 {} check 0} {25.0 fall fall 1 1 1 {} check 0}}
+
+test constraint-2.9 {a GATE pulse follows an init that leaves Q low and D high} -body {
+    set scenario [::imarga::constraint::scenario latch pulse_clock rise_constraint 300e-12 0.2e-9 0.2e-9 0.02e-9 2e-9]
+    set edges [dict get $scenario edges clock]
+    set pulse [lrange $edges end-1 end]
+    list [dict get $scenario levels clock] [lmap edge $edges {lindex $edge 1}] \
+         [lmap edge [dict get $scenario edges data] {lindex $edge 1}] \
+         [format %.1f [expr {([lindex $pulse 1 0] - [lindex $pulse 0 0]) * 1e12}]] \
+         [dict get $scenario before] [dict get $scenario after] \
+         [expr {[dict get $scenario check] < [lindex $pulse 0 0] - 0.1e-9}]
+} -result {0 {rise fall rise fall} rise 300.0 0 1 1}
+
+test constraint-2.10 {a latch has no recovery, and a GATE pulse no fall table} -body {
+    list [catch {::imarga::constraint::scenario latch recovery rise_constraint 1e-10 2e-10 2e-10 2e-11 2e-9} message] \
+         [string match {*unknown constraint arc 'recovery' of template 'latch'*} $message] \
+         [catch {::imarga::constraint::scenario latch pulse_clock fall_constraint 1e-10 2e-10 2e-10 2e-11 2e-9} message] \
+         [string match {*no stimulus for fall_constraint of arc pulse_clock of template latch*} $message]
+} -result {1 1 1 1}
+
+test constraint-2.11 {the arcs of each template and their timing types} -body {
+    list [lmap arc [::imarga::constraint::arcs latch] {dict get [::imarga::constraint::arc latch $arc] timing_type}] \
+         [lmap arc [::imarga::constraint::arcs flop_clear] {dict get [::imarga::constraint::arc flop_clear $arc] timing_type}] \
+         [catch {::imarga::constraint::arcs nolatch}]
+} -result {{setup_falling hold_falling min_pulse_width} {setup_rising hold_rising recovery_rising removal_rising min_pulse_width min_pulse_width} 1}
 
 # ==========================================================================
 # Criteria
 # ==========================================================================
 
-set hold_rise [::imarga::constraint::scenario hold rise_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9]
-set removal [::imarga::constraint::scenario removal rise_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9]
+set hold_rise [::imarga::constraint::scenario flop_clear hold rise_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9]
+set removal [::imarga::constraint::scenario flop_clear removal rise_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9]
 
 test constraint-3.1 {a run that starts in the captured state stops the job} -body {
     ::imarga::constraint::outcomes [test_context] here $hold_rise {q_before 0.01 q_end 0.0} 1.8 0.5e-9
@@ -187,6 +230,34 @@ test constraint-3.14 {the commands of a cell with Q_N measure both outputs} -bod
     }
 } -result {1 1 1 1 1}
 
+# A latch's hold: Q does not switch on a passing hold, so push-out never
+# applies, even when a delay was measured.
+set latch_hold [::imarga::constraint::scenario latch hold rise_constraint 0 0.2e-9 0.2e-9 0.02e-9 2e-9]
+
+test constraint-3.15 {a latch hold is judged by pass-fail alone, a measured delay is ignored} -body {
+    list [::imarga::constraint::outcomes [test_context] here $latch_hold \
+              {q_before 0.0 q_end 0.0 q_stray 0.17 delay 0.3e-9} 1.8 0.2e-9] \
+         [::imarga::constraint::outcomes [test_context] here $latch_hold \
+              {q_before 0.0 q_end 0.0 q_stray 0.19 delay 0.1e-9} 1.8 0.2e-9]
+} -result {{pass_fail 1} {pass_fail 0}}
+
+test constraint-3.16 {a latch hold with a Q that switched fails, and without its stray stops} -body {
+    list [::imarga::constraint::outcomes [test_context] here $latch_hold {q_before 0.0 q_end 1.8 delay 0.3e-9} 1.8 ""] \
+         [catch {::imarga::constraint::outcomes [test_context] here $latch_hold {q_before 0.0 q_end 0.0} 1.8 ""} message] \
+         [string match {*no q_stray*} $message]
+} -result {{pass_fail 0} 1 1}
+
+test constraint-3.17 {a latch setup times push-out from D, not from GATE} -body {
+    set job [dict create vdd 1.8 print_step 1e-11 max_step 5e-11 input_rise 0.5 input_fall 0.5 \
+        output_rise 0.5 output_fall 0.5 pins {clock GATE data D output Q}]
+    set scenario [::imarga::constraint::scenario latch setup fall_constraint 1e-10 0.2e-9 0.2e-9 0.02e-9 2e-9]
+    set commands [concat [::imarga::constraint::run_commands $job $scenario] \
+        [::imarga::constraint::edge_commands $job $scenario]]
+    list [llength [lsearch -all -glob $commands "alter @vrst*"]] [llength [lsearch -all -glob $commands "alter @v*"]] \
+         [regexp {meas tran delay trig v\(D\) val=0\.9 td=\S+ fall=1 targ v\(Q\) val=0\.9 td=\S+ fall=1} \
+             [lsearch -inline -glob $commands "meas tran delay*"]]
+} -result {0 2 1}
+
 # ==========================================================================
 # Governing criterion
 # ==========================================================================
@@ -258,6 +329,13 @@ test constraint-5.3c {a criterion without seeds starts from the first bracket} -
 test constraint-5.4 {a pulse search may not double below its floor} -body {
     ::imarga::constraint::point {stub_outcomes 0 0} {pass_fail} {1e-12 1e-9} {} 1e-12 stub
 } -returnCodes error -match glob -result {*below the least offset that can be simulated*}
+
+test constraint-5.5 {a search of pass-fail alone ignores a push-out outcome that the stub also gives} -body {
+    set result [::imarga::constraint::point {stub_outcomes 90e-12 -60e-12} {pass_fail} \
+        {-500e-12 500e-12} {} -1 stub]
+    list [dict keys [dict get $result criteria]] [dict get $result governing] \
+         [expr {abs([dict get $result value] + 60e-12) <= 0.5e-12}]
+} -result {pass_fail pass_fail 1}
 
 proc stub_point {calls_name related constrained seeds} {
     upvar #0 $calls_name calls

@@ -121,10 +121,15 @@ test crosscheck-19 {a garbled results file fails} -body {
     ::imarga::crosscheck::product_constraint "index_1 \{0.01 0.1225" 0.1225 0.1225 rise_constraint push_out
 } -returnCodes error -match glob -result {*not a dictionary*}
 
+# The check chooses its figures by the cell's template
+proc flop_context {} {
+    return [dict replace [test_context] cell_data {template flop_clear}]
+}
+
 test crosscheck-20 {missing constraint results stop the check before ngspice} -setup {
     close [file tempfile liberty crosscheck.lib]
 } -body {
-    ::imarga::crosscheck::run [dict replace [test_context] corner no_such_corner] $liberty
+    ::imarga::crosscheck::run [dict replace [flop_context] corner no_such_corner] $liberty
 } -cleanup {
     file delete $liberty
 } -returnCodes error -match glob -result {*no hold results at*no_such_corner*}
@@ -251,7 +256,7 @@ test crosscheck-34 {a missing recovery results file stops the check before ngspi
         error "ngspice reached"
     }
 } -body {
-    ::imarga::crosscheck::run [test_context] $liberty
+    ::imarga::crosscheck::run [flop_context] $liberty
 } -cleanup {
     rename ::imarga::ngspice::run {}
     rename ::imarga::ngspice::saved_run ::imarga::ngspice::run
@@ -434,5 +439,317 @@ test crosscheck-44 {the product's Q_N tables and the second deck agree at one po
     rename ::imarga::measure::saved_run_folder ::imarga::measure::run_folder
     file delete -force $scratch
 } -result {0.02511 0.005872 {1 1 1 1 1 1}}
+
+# ==========================================================================
+# Latch
+# ==========================================================================
+
+test crosscheck-45 {the latch's transient states are leakage states of both latches, in their order} -body {
+    set whens [lmap state [dict get $::imarga::crosscheck::transient_states latch] {
+        ::imarga::crosscheck::when $state
+    }]
+    set found {}
+    foreach cell {sky130_fd_sc_hd__dlxtp_1 sg13g2_dlhq_1} {
+        set cell_whens [lmap state [dict get [::imarga::kit::load_cell $cell] leakage_states] {
+            ::imarga::crosscheck::when $state
+        }]
+        lappend found [lmap when $whens {expr {$when in $cell_whens}}]
+    }
+    list $whens $found
+} -result {{GATE&D&Q !GATE&!D&Q !GATE&D&!Q} {{1 1 1} {1 1 1}}}
+
+test crosscheck-46 {the latch's capacitance deck steers its storage nodes to Q low} -body {
+    ::imarga::crosscheck::latch_nodesets {vdd 1.80 cell_data {storage {a_560_47 Q a_713_21 !Q}}}
+} -result {.nodeset v(xdut.a_560_47)=0.0 v(xdut.a_713_21)=1.8}
+
+test crosscheck-47 {a template without second methods fails} -body {
+    set context [dict replace [test_context] cell_data {template latch_low}]
+    list [catch {::imarga::crosscheck::static_deck $context leakage} message] $message \
+         [catch {::imarga::crosscheck::run $context [info script]} message] $message
+} -match glob -result {1 {*no second methods for template 'latch_low'*} 1 {*no second methods for template 'latch_low'}}
+
+# ngspice is replaced by a command that returns the given results, so the
+# latch's levels are judged without a simulation. The decks are expanded
+# for the real cell, so its netlist must be present.
+proc latch_static {command results} {
+    rename ::imarga::ngspice::run ::imarga::ngspice::saved_run
+    proc ::imarga::ngspice::run {context folder deck {init {}}} [list return $results]
+    try {
+        set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 test_latch]
+        return [::imarga::crosscheck::$command $context {}]
+    } finally {
+        rename ::imarga::ngspice::run {}
+        rename ::imarga::ngspice::saved_run ::imarga::ngspice::run
+    }
+}
+
+test crosscheck-48 {a latch not held low in the capacitance deck fails, as does a missing level} -setup {
+    set saved_steps $::imarga::crosscheck::bias_steps
+    set ::imarga::crosscheck::bias_steps 1
+} -body {
+    set points {0 {capacitance 2e-15} 1.8 {capacitance 2e-15}}
+    list [format %.3g [latch_static capacitance [dict create globals {q 0.02} points $points]]] \
+         [catch {latch_static capacitance [dict create globals {q 0.9} points $points]} message] $message \
+         [catch {latch_static capacitance [dict create globals {} points $points]} message] $message
+} -cleanup {
+    set ::imarga::crosscheck::bias_steps $saved_steps
+} -match glob -result {2e-15 1 {*holds Q at 0.9 V, not low} 1 {*reported no level of Q}}
+
+test crosscheck-49 {a latch state whose Q is off its rail fails} -body {
+    set points {1 {supply_current -8e-12 q 1.8} 2 {supply_current -6e-12 q 1.8} 3 {supply_current -12e-12 q 0}}
+    set good [latch_static leakage [dict create globals {} points $points]]
+    list [lmap entry $good {format "%s %.3g" [::imarga::crosscheck::when [lindex $entry 0]] [lindex $entry 1]}] \
+         [catch {latch_static leakage [dict create globals {} points [dict replace $points 2 {supply_current -6e-12 q 0}]]} message] $message
+} -match glob -result {{{GATE&D&Q 1.44e-11} {!GATE&!D&Q 1.08e-11} {!GATE&D&!Q 2.16e-11}} 1 {*state 2 (GATE 0 D 0 Q 1) holds Q at 0 V}}
+
+# The latch deck's report lines from its run at sky130A tt_025C_1v80
+set latch_log {gate_slew = 3.336E-10
+data_slew = 3.336E-10
+pulse_slew = 3.336E-10
+point data_q
+data_cell_rise = 3.73566E-10
+data_cell_fall = 3.39798E-10
+runs = 1
+point setup_rise
+reference = 3.73495E-10
+push_out = 1.79688E-10
+push_out_fails = 1.79199E-10
+pass_fail = 1.66992E-10
+pass_fail_fails = 1.66504E-10
+runs = 21
+point setup_fall
+reference = 3.4112E-10
+push_out = 2.34375E-11
+push_out_fails = 2.29492E-11
+pass_fail = 1.70898E-11
+pass_fail_fails = 1.66016E-11
+runs = 19
+point hold_rise
+pass_fail = -1.64063E-10
+pass_fail_fails = -1.64551E-10
+runs = 14
+point hold_fall
+pass_fail = -1.66016E-11
+pass_fail_fails = -1.70898E-11
+runs = 14
+point gate_high
+pass_fail = 2.17031E-10
+pass_fail_fails = 2.16543E-10
+runs = 14
+done = 1
+}
+
+proc latch_deck {log} {
+    set second [::imarga::crosscheck::latch_second [test_context] [::imarga::ngspice::parse [test_context] $log] 1e-9]
+    dict for {key value} [dict get $second values] {
+        dict set second values $key [dict map {table criteria} $value {
+            dict map {criterion offset} $criteria {format %.6g $offset}
+        }]
+    }
+    dict set second delays [dict map {table delay} [dict get $second delays] {format %.6g $delay}]
+    return $second
+}
+
+test crosscheck-50 {the latch deck's values are read in the library's unit} -body {
+    set second [latch_deck $latch_log]
+    list [dict get $second delays] [dict get $second values] [dict get $second transients] \
+         [dict get $second gate_slew] [dict get $second pulse_slew]
+} -result {{cell_rise 0.373566 cell_fall 0.339798} {setup {rise_constraint {push_out 0.179688 pass_fail 0.166992} fall_constraint {push_out 0.0234375 pass_fail 0.0170898}} hold {rise_constraint {pass_fail -0.164063} fall_constraint {pass_fail -0.0166016}} pulse_clock {rise_constraint {pass_fail 0.217031}}} 83 0.3336 0.3336}
+
+test crosscheck-51 {a missing point, value or slew of the latch deck fails} -body {
+    lmap edit {
+        {"point hold_fall\npass_fail = -1.66016E-11\npass_fail_fails = -1.70898E-11\nruns = 14\n" ""}
+        {"point data_q\ndata_cell_rise = 3.73566E-10\ndata_cell_fall = 3.39798E-10\nruns = 1\n" ""}
+        {"push_out = 2.34375E-11\n" ""}
+        {"pulse_slew = 3.336E-10\n" ""}
+        {"data_cell_fall = 3.39798E-10" "data_cell_fall = -3.39798E-10"}
+        {"pass_fail = 2.17031E-10" "pass_fail = 2.17O31E-10"}
+    } {
+        catch {latch_deck [string map $edit $latch_log]} message
+        set message
+    }
+} -match glob -result {{*no value of pass_fail at point hold_fall} {*no value of data_cell_rise at point data_q} {*no value of push_out at point setup_fall} {*reported no pulse_slew} {*gave data_cell_fall -3.39798E-10 s, not a positive time} {*pass_fail has no value ('2.17O31E-10')}}
+
+# D to Q rise and fall, keyed as the rows are
+proc latch_delays {rise fall} {
+    return [dict create cell_rise $rise cell_fall $fall]
+}
+
+proc latch_delay_results {liberty second} {
+    row_results [::imarga::crosscheck::latch_delay_rows $liberty $second]
+}
+
+test crosscheck-52 {D->Q rows just inside 2 % pass and just past fail, in both signs} -body {
+    lmap scale {1.0199 0.9801 1.0201 0.9799} {
+        latch_delay_results [latch_delays [expr {0.373566 * $scale}] [expr {0.339798 * $scale}]] \
+            [latch_delays 0.373566 0.339798]
+    }
+} -result {{1 1} {1 1} {0 0} {0 0}}
+
+test crosscheck-53 {a missing or garbled D->Q value fails on either side} -body {
+    set short [dict remove [latch_delays 0.373566 0.339798] cell_fall]
+    list [catch {::imarga::crosscheck::latch_delay_rows $short [latch_delays 0.373566 0.339798]} message] $message \
+         [catch {::imarga::crosscheck::latch_delay_rows [latch_delays 0.373566 0.339798] $short} message] $message \
+         [catch {latch_delay_results [latch_delays 0.37356b 0.339798] [latch_delays 0.373566 0.339798]} message] $message
+} -match glob -result {1 {*Liberty side has no cell_fall} 1 {*second side has no cell_fall} 1 {*cell_rise on the Liberty side is '0.37356b', not a number}}
+
+# Setup rise and fall push-out and pass-fail, hold rise and fall and GATE
+# high in turn, in ns, from the latch deck's run at sky130A tt_025C_1v80
+proc latch_values {values} {
+    set result {}
+    foreach figure $::imarga::crosscheck::latch_figures value $values {
+        lassign $figure - arc table criterion
+        dict set result $arc $table $criterion $value
+    }
+    return $result
+}
+
+proc latch_rows {product second} {
+    row_results [::imarga::crosscheck::constraint_rows [latch_values $product] [latch_values $second] 1e-9 \
+        $::imarga::crosscheck::latch_figures]
+}
+
+set latch_realistic {0.179688 0.166992 0.0234375 0.0170898 -0.164063 -0.0166016 0.217031}
+
+test crosscheck-54 {latch rows above 40 ps take 5 %, just inside and past in both signs} -body {
+    lmap scale {1.0499 0.9501 1.0501 0.9499} {
+        latch_rows [lmap value $latch_realistic index {0 1 2 3 4 5 6} {
+            expr {$index in {0 1 4 6} ? $value * $scale : $value}
+        }] $latch_realistic
+    }
+} -result {{1 1 1 1 1 1 1} {1 1 1 1 1 1 1} {0 0 1 1 0 1 0} {0 0 1 1 0 1 0}}
+
+test crosscheck-55 {latch rows near zero take 2 ps, just inside and past in both signs} -body {
+    lmap shift {0.00199 -0.00199 0.00201 -0.00201} {
+        latch_rows [lmap value $latch_realistic index {0 1 2 3 4 5 6} {
+            expr {$index in {2 3 5} ? $value + $shift : $value}
+        }] $latch_realistic
+    }
+} -result {{1 1 1 1 1 1 1} {1 1 1 1 1 1 1} {1 1 0 0 1 0 1} {1 1 0 0 1 0 1}}
+
+test crosscheck-56 {setup rise and fall of the latch swapped fail in both orders} -body {
+    set swapped [lreplace $latch_realistic 0 3 0.0234375 0.0170898 0.179688 0.166992]
+    list [latch_rows $swapped $latch_realistic] [latch_rows $latch_realistic $swapped]
+} -result {{0 0 0 0 1 1 1} {0 0 0 0 1 1 1}}
+
+test crosscheck-57 {a latch's rows with a missing figure or a garbled value fail} -body {
+    set product [latch_values $latch_realistic]
+    dict unset product hold fall_constraint pass_fail
+    set second [latch_values $latch_realistic]
+    dict unset second pulse_clock
+    list [catch {::imarga::crosscheck::constraint_rows $product [latch_values $latch_realistic] 1e-9 \
+             $::imarga::crosscheck::latch_figures} message] $message \
+         [catch {::imarga::crosscheck::constraint_rows [latch_values $latch_realistic] $second 1e-9 \
+             $::imarga::crosscheck::latch_figures} message] $message \
+         [catch {latch_rows [lreplace $latch_realistic 6 6 0.2l7031] $latch_realistic} message] $message \
+         [catch {latch_rows $latch_realistic [lreplace $latch_realistic 4 4 -0.164O63]} message] $message
+} -match glob -result {1 {*product side has no hold fall_constraint pass_fail} 1 {*second side has no pulse_clock rise_constraint pass_fail} 1 {*'0.2l7031' is not a number} 1 {*'-0.164O63' is not a number}}
+
+# Point stage results of the latch as the stages write them, cut to their
+# used keys
+set latch_point_results {
+    setup       {index_1 0.3336 index_2 0.3336 tables {rise_constraint {push_out 0.1796875 pass_fail 0.1669921875}
+                                                      fall_constraint {push_out 0.0234375 pass_fail 0.01708984375}}}
+    hold        {index_1 0.3336 index_2 0.3336 tables {rise_constraint {push_out na pass_fail -0.1640625}
+                                                      fall_constraint {push_out na pass_fail -0.0166015625}}}
+    pulse_clock {index_1 0.3336 tables {rise_constraint {push_out na pass_fail 0.217580078125}}}
+}
+
+test crosscheck-58 {each latch figure reads its own point stage and table} -body {
+    set slews {gate_slew 0.3336 data_slew 0.3336 pulse_slew 0.3336}
+    lmap figure $::imarga::crosscheck::latch_figures {
+        ::imarga::crosscheck::product_figure [dict get $latch_point_results [lindex $figure 1]] $figure $slews
+    }
+} -result {0.1796875 0.1669921875 0.0234375 0.01708984375 -0.1640625 -0.0166015625 0.217580078125}
+
+test crosscheck-59 {a latch figure off the stage's point or read as na fails} -body {
+    set figures $::imarga::crosscheck::latch_figures
+    list [catch {::imarga::crosscheck::product_figure [dict get $latch_point_results hold] [lindex $figures 4] \
+             {gate_slew 0.3336 data_slew 0.2291 pulse_slew 0.3336}} message] $message \
+         [catch {::imarga::crosscheck::product_figure [dict get $latch_point_results hold] \
+             [lreplace [lindex $figures 4] 3 3 push_out] {gate_slew 0.3336 data_slew 0.3336 pulse_slew 0.3336}} message] $message
+} -match glob -result {1 {*0.2291 is not on the axis*} 1 {*is 'na', not a number}}
+
+# A Liberty of D to Q of one latch on a grid of two slews and two loads,
+# whose rise values lie near 0.3 ns and fall values near 0.2 ns
+proc latch_library {} {
+    set body {}
+    foreach {table base} {cell_rise 0.3 cell_fall 0.2} {
+        append body "$table (delay) { index_1 (\"0.2828, 0.6522\"); index_2 (\"0.0005, 0.001175\");\
+            values (\"$base, [expr {$base + 0.01}]\", \"[expr {$base + 0.1}], [expr {$base + 0.11}]\"); }\n"
+    }
+    set timing "timing () { related_pin : \"D\"; timing_type : combinational; $body }"
+    return [::imarga::libread::parse "library (test) { cell (test_dlxtp) { pin (Q) { $timing } } }"]
+}
+
+test crosscheck-60 {the Liberty's D->Q is read by bilinear lookup, each edge from its table} -body {
+    set pins {data D output Q}
+    set values [::imarga::crosscheck::liberty_latch_delays [latch_library] test_dlxtp $pins 0.3336 0.0005]
+    dict map {table value} $values {format %.6f $value}
+} -result {cell_rise 0.313752 cell_fall 0.213752}
+
+test crosscheck-61 {a D->Q point beyond the Liberty's grid or a missing arc fails} -body {
+    list [catch {::imarga::crosscheck::liberty_latch_delays [latch_library] test_dlxtp {data D output Q} 0.2 0.0005} message] $message \
+         [catch {::imarga::crosscheck::liberty_latch_delays [latch_library] test_dlxtp {data D output Q} 0.3336 0.002} message] $message \
+         [catch {::imarga::crosscheck::liberty_latch_delays [latch_library] test_dlxtp {data GATE output Q} 0.3336 0.0005} message] $message
+} -match glob -result {1 {*0.2 lies outside the cell_rise index_1*} 1 {*0.002 lies outside the cell_rise index_2*} 1 {*no combinational arc from GATE to Q}}
+
+test crosscheck-62 {a missing pulse_clock results file stops the latch check before ngspice} -setup {
+    close [file tempfile liberty crosscheck.lib]
+    set saved_root $::imarga::root
+    set ::imarga::root [file join [file dirname $liberty] crosscheck_latch_root_[pid]]
+    foreach arc {setup hold} {
+        set folder [file join $::imarga::root build run sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 point_$arc]
+        file mkdir $folder
+        ::imarga::write_atomic [file join $folder results.tcl] [dict get $latch_point_results $arc]
+    }
+    rename ::imarga::ngspice::run ::imarga::ngspice::saved_run
+    proc ::imarga::ngspice::run {args} {
+        error "ngspice reached"
+    }
+} -body {
+    set context [dict replace [test_context] cell sky130_fd_sc_hd__dlxtp_1 cell_data {template latch}]
+    ::imarga::crosscheck::run $context $liberty point_
+} -cleanup {
+    rename ::imarga::ngspice::run {}
+    rename ::imarga::ngspice::saved_run ::imarga::ngspice::run
+    file delete -force $::imarga::root $liberty
+    set ::imarga::root $saved_root
+} -returnCodes error -match glob -result {*no pulse_clock results at*crosscheck_latch_root*point_pulse_clock*}
+
+# The product's timing deck and the latch deck at the deck's point, run
+# as crosscheck-44 runs its stages. D->Q rise and fall lie about 10 %
+# apart there, so either edge read for the other misses the 2 % bound.
+test crosscheck-63 {the product's D->Q and the latch deck agree at one point, and a swapped edge misses in both orders} -setup {
+    close [file tempfile marker crosscheck_latch]
+    set scratch [file join [file dirname $marker] crosscheck_latch_[pid]]
+    file delete $marker
+    rename ::imarga::measure::run_folder ::imarga::measure::saved_run_folder
+    proc ::imarga::measure::run_folder {context} {
+        file join $::scratch [dict get $context stage]
+    }
+} -body {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
+        error "the sky130A kit is not under \$PDK_ROOT"
+    }
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 test_latch]
+    set slew $::imarga::crosscheck::point_slew
+    set load [lindex [::imarga::kit::loads $context] 0]
+    set tables [dict get [::imarga::measure::timing $context [list $slew] [list $load]] tables]
+    set rise [lindex [dict get $tables data_cell_rise] 0 0]
+    set fall [lindex [dict get $tables data_cell_fall] 0 0]
+    set second [dict get [::imarga::crosscheck::latch $context [::imarga::measure::header $context]] delays]
+    set swapped [latch_delays [dict get $second cell_fall] [dict get $second cell_rise]]
+    list [latch_delay_results [latch_delays $rise $fall] $second] \
+         [latch_delay_results [latch_delays $fall $rise] $second] \
+         [latch_delay_results [latch_delays $rise $fall] $swapped]
+} -cleanup {
+    rename ::imarga::measure::run_folder {}
+    rename ::imarga::measure::saved_run_folder ::imarga::measure::run_folder
+    file delete -force $scratch
+} -result {{1 1} {0 0} {0 0}}
 
 cleanupTests

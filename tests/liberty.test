@@ -90,12 +90,12 @@ test liberty-6 {an extrapolated corner says so in the library comment} -body {
 # Constraint results whose values encode arc, table, row and column: the
 # arc's number, then 0.1 for a fall table, 0.01 per related slew and
 # 0.001 per constrained slew.
-proc made_up_constraints {{slews {0.01 0.1 1.0}}} {
+proc made_up_constraints {{slews {0.01 0.1 1.0}} {template flop_clear}} {
     set constraints {}
     set code 1
-    foreach arc [::imarga::constraint::arcs] {
-        set definition [::imarga::constraint::arc $arc]
-        set pulse [::imarga::constraint::is_pulse $arc]
+    foreach arc [::imarga::constraint::arcs $template] {
+        set definition [::imarga::constraint::arc $template $arc]
+        set pulse [::imarga::constraint::is_pulse $template $arc]
         set tables {}
         foreach table [dict get $definition tables] {
             set base [expr {$code + ($table eq "fall_constraint" ? 0.1 : 0)}]
@@ -224,5 +224,125 @@ test liberty-14 {a row with a non-number fails} -body {
     list [catch {::imarga::liberty::shared {{1 2 3} {4 five 6}}}] \
          [catch {::imarga::liberty::shared {{1 2 3} {four 5 6}}}]
 } -result {1 1}
+
+# ==========================================================================
+# Latch
+# ==========================================================================
+
+# Latch tables of 3 slews by 2 loads, each value its table's number plus
+# 0.1 per slew and 0.01 per load
+proc made_up_latch_timing {} {
+    set tables {}
+    set code 1
+    foreach name {data_cell_rise data_cell_fall data_rise_transition data_fall_transition
+                  cell_rise cell_fall rise_transition fall_transition
+                  energy_data_q_rise energy_data_q_fall energy_clock_q_rise energy_clock_q_fall
+                  energy_clock_rise energy_clock_fall energy_data_rise energy_data_fall
+                  capacitance_clock_rise capacitance_clock_fall
+                  capacitance_data_rise capacitance_data_fall} {
+        dict set tables $name [lmap i {0 1 2} {lmap j {0 1} {expr {$code + 0.1 * $i + 0.01 * $j}}}]
+        incr code
+    }
+    return [dict create slews {0.01 0.1 1.0} loads {0.001 0.01} tables $tables]
+}
+
+proc latch_library {kit corner cell} {
+    set context [::imarga::kit::context $kit $corner $cell liberty]
+    dict set context timing [made_up_latch_timing]
+    dict set context leakage {states {{{GATE 1 D 0 Q 0} 0.01} {{GATE 0 D 1 Q 0} 0.02}}}
+    dict set context constraints [made_up_constraints {0.01 0.1 1.0} latch]
+    return [::imarga::libread::parse [::imarga::liberty::library $kit $corner [list $context]]]
+}
+
+# Each timing group of a cell as its pin, related pin, timing type, timing
+# sense where it has one, and table groups
+proc timing_groups {library cell} {
+    set found {}
+    foreach pin [::imarga::libread::children [::imarga::libread::child $library cell $cell] pin] {
+        foreach timing [::imarga::libread::children $pin timing] {
+            set sense -
+            if {![catch {::imarga::libread::attribute $timing timing_sense} value]} {
+                set sense $value
+            }
+            lappend found [list [dict get $pin name] \
+                [::imarga::libread::attribute $timing related_pin] \
+                [::imarga::libread::attribute $timing timing_type] $sense \
+                [lmap group [dict get $timing groups] {dict get $group type}]]
+        }
+    }
+    return $found
+}
+
+set one_latch [file join $::imarga::root tests cases one_latch.lib]
+
+test liberty-15 {the closing edge of a high-transparent latch is named falling in one_latch.lib} -body {
+    set library [::imarga::libread::parse [::imarga::read_file $one_latch] $one_latch]
+    lsearch -all -inline -index 0 [timing_groups $library sky130_fd_sc_hd__dlxtp_1] D
+} -result {{D GATE setup_falling - {rise_constraint fall_constraint}} {D GATE hold_falling - {rise_constraint fall_constraint}}}
+
+test liberty-16 {the GATE pulse width of one_latch.lib has a rise constraint only} -body {
+    set library [::imarga::libread::parse [::imarga::read_file $one_latch] $one_latch]
+    lsearch -all -inline -index 0 [timing_groups $library sky130_fd_sc_hd__dlxtp_1] GATE
+} -result {{GATE GATE min_pulse_width - rise_constraint}}
+
+test liberty-17 {the latch group of one_latch.lib has enable GATE and data_in D} -body {
+    set library [::imarga::libread::parse [::imarga::read_file $one_latch] $one_latch]
+    set latch [::imarga::libread::child [::imarga::libread::child $library cell sky130_fd_sc_hd__dlxtp_1] latch]
+    list [dict get $latch arguments] [dict get $latch attributes]
+} -result {{IQ IQ_N} {enable GATE data_in D}}
+
+test liberty-18 {one_latch.lib names its generator and is what the generator writes now} -body {
+    set folder [file join $::imarga::root build test liberty]
+    file delete -force [file join $folder one_latch.lib]
+    exec [info nameofexecutable] [file join $::imarga::root tests cases one_latch.tcl] $folder
+    set committed [::imarga::read_file $one_latch]
+    list [lindex [split $committed \n] 0] \
+        [expr {$committed eq [::imarga::read_file [file join $folder one_latch.lib]]}]
+} -result {{/* Generated by 'tclsh tests/cases/one_latch.tcl', which runs ::imarga::liberty::library on made-up tables. */} 1}
+
+test liberty-19 {the writer gives a latch exactly its timing types, in both kits} -body {
+    lmap {kit corner cell} {sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1
+                            ihp-sg13g2 typ_1p20V_25C sg13g2_dlhq_1} {
+        timing_groups [latch_library $kit $corner $cell] $cell
+    }
+} -result [lrepeat 2 [list \
+    {GATE GATE min_pulse_width - rise_constraint} \
+    {D GATE setup_falling - {rise_constraint fall_constraint}} \
+    {D GATE hold_falling - {rise_constraint fall_constraint}} \
+    {Q D combinational positive_unate {cell_rise rise_transition cell_fall fall_transition}} \
+    {Q GATE rising_edge non_unate {cell_rise rise_transition cell_fall fall_transition}}]]
+
+# D to Q comes from the data tables and GATE to Q from the others. Setup
+# is the first constraint arc (1), hold the second (2) and the pulse width
+# the third (3).
+test liberty-20 {each latch table sits on its own arc} -body {
+    set library [latch_library sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1]
+    set cell sky130_fd_sc_hd__dlxtp_1
+    set result {}
+    foreach {pin related type table i j} {
+        Q D    combinational cell_rise       2 1
+        Q D    combinational fall_transition 1 0
+        Q GATE rising_edge   cell_fall       0 1
+        Q GATE rising_edge   rise_transition 2 0
+        D GATE setup_falling rise_constraint 2 1
+        D GATE setup_falling fall_constraint 0 2
+        D GATE hold_falling  rise_constraint 1 1
+        D GATE hold_falling  fall_constraint 2 0
+    } {
+        set rows [dict get [::imarga::libread::arc_table $library $cell $pin $related $type $table] rows]
+        lappend result [format %.3f [lindex $rows $i $j]]
+    }
+    set rows [dict get [::imarga::libread::arc_table $library $cell GATE GATE min_pulse_width rise_constraint] rows]
+    lappend result [format %.3f [lindex $rows 2]]
+} -result {1.210 4.100 6.010 7.200 1.021 1.102 2.011 2.120 3.020}
+
+test liberty-21 {a latch without the pulse-width results stops the writer} -body {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 liberty]
+    dict set context timing [made_up_latch_timing]
+    dict set context leakage {states {{{GATE 1 D 0 Q 0} 0.01}}}
+    dict set context constraints [made_up_constraints {0.01 0.1 1.0} latch]
+    dict unset context constraints pulse_clock tables rise_constraint
+    ::imarga::liberty::library sky130A tt_025C_1v80 [list $context]
+} -returnCodes error -match glob -result {*rise_constraint*}
 
 cleanupTests

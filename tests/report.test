@@ -24,4 +24,15 @@ test report-4 {a report without the section asked for stops the report} -body {
     ::imarga::report::lines $passing {^arrival}
 } -returnCodes error -match glob -result {*no line matching*}
 
+test report-5 {a report of some cells is named for them, one of every cell is not} -body {
+    list [::imarga::report::file_name sky130A accuracy {}] \
+         [::imarga::report::file_name sky130A accuracy {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1}] \
+         [::imarga::report::file_name sky130A constraints sky130_fd_sc_hd__dlxtp_1] \
+         [::imarga::report::cells_option [::imarga::kit::load sky130A] sky130_fd_sc_hd__dlxtp_1]
+} -result {accuracy.md accuracy.md constraints_sky130_fd_sc_hd__dlxtp_1.md {-cells "sky130_fd_sc_hd__dlxtp_1" }}
+
+test report-6 {a cell that is not the kit's stops the report} -body {
+    ::imarga::report::file_name ihp-sg13g2 accuracy sky130_fd_sc_hd__dlxtp_1
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__dlxtp_1 is not a cell of kit ihp-sg13g2*}
+
 cleanupTests

@@ -5,7 +5,7 @@
 set -euo pipefail
 
 # Debian packages, installed when missing and the machine allows it
-declare -A packages=([tclsh]=tcl8.6 [make]=make [git]=git)
+declare -A packages=([tclsh]=tcl8.6 [make]=make [git]=git [patch]=patch)
 for command in "${!packages[@]}"; do
     if ! command -v "$command" >/dev/null 2>&1; then
         if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null 2>&1; then

@@ -7,22 +7,34 @@ namespace eval ::imarga::check {
     variable bound_pct 5.0
     variable bound_ps  2.0
 
-    # Arcs of a flop with clear: Liberty table, timing deck table, related
-    # pin key, timing type and output pin key. The arcs of Q_N apply to a
-    # cell that has one.
-    variable flop_clear_arcs {
-        {cell_rise       cell_rise                clock rising_edge output}
-        {cell_fall       cell_fall                clock rising_edge output}
-        {rise_transition rise_transition          clock rising_edge output}
-        {fall_transition fall_transition          clock rising_edge output}
-        {cell_fall       clear_fall               clear clear       output}
-        {fall_transition clear_fall_transition    clear clear       output}
-        {cell_rise       inverted_cell_rise       clock rising_edge inverted_output}
-        {cell_fall       inverted_cell_fall       clock rising_edge inverted_output}
-        {rise_transition inverted_rise_transition clock rising_edge inverted_output}
-        {fall_transition inverted_fall_transition clock rising_edge inverted_output}
-        {cell_rise       preset_rise              clear preset      inverted_output}
-        {rise_transition preset_rise_transition   clear preset      inverted_output}
+    # Arcs of each cell template: Liberty table, timing deck table,
+    # related pin key, timing type and output pin key. The arcs of Q_N
+    # apply to a cell that has one.
+    variable arcs {
+        flop_clear {
+            {cell_rise       cell_rise                clock rising_edge output}
+            {cell_fall       cell_fall                clock rising_edge output}
+            {rise_transition rise_transition          clock rising_edge output}
+            {fall_transition fall_transition          clock rising_edge output}
+            {cell_fall       clear_fall               clear clear       output}
+            {fall_transition clear_fall_transition    clear clear       output}
+            {cell_rise       inverted_cell_rise       clock rising_edge inverted_output}
+            {cell_fall       inverted_cell_fall       clock rising_edge inverted_output}
+            {rise_transition inverted_rise_transition clock rising_edge inverted_output}
+            {fall_transition inverted_fall_transition clock rising_edge inverted_output}
+            {cell_rise       preset_rise              clear preset      inverted_output}
+            {rise_transition preset_rise_transition   clear preset      inverted_output}
+        }
+        latch {
+            {cell_rise       data_cell_rise           data  combinational output}
+            {cell_fall       data_cell_fall           data  combinational output}
+            {rise_transition data_rise_transition     data  combinational output}
+            {fall_transition data_fall_transition     data  combinational output}
+            {cell_rise       cell_rise                clock rising_edge   output}
+            {cell_fall       cell_fall                clock rising_edge   output}
+            {rise_transition rise_transition          clock rising_edge   output}
+            {fall_transition fall_transition          clock rising_edge   output}
+        }
     }
 }
 
@@ -87,13 +99,13 @@ proc ::imarga::check::compare {points time} {
 }
 
 proc ::imarga::check::unseen_points {context unseen library} {
-    variable flop_clear_arcs
+    variable arcs
     set cell [dict get $context cell_data]
     set name [dict get $context cell]
     set slews [dict get $unseen slews]
     set loads [dict get $unseen loads]
     set points {}
-    foreach arc $flop_clear_arcs {
+    foreach arc [dict get $arcs [dict get $cell template]] {
         lassign $arc group key pin_key timing_type output_key
         if {![dict exists $cell $output_key]} {
             continue
@@ -159,10 +171,11 @@ proc ::imarga::check::constraint_points {context unseen library} {
     set cell [dict get $context cell]
     set points {}
     dict for {arc results} $unseen {
-        set definition [::imarga::constraint::arc $arc]
+        set template [dict get $context cell_data template]
+        set definition [::imarga::constraint::arc $template $arc]
         set pin [dict get $results pin]
         set related_pin [dict get $results related_pin]
-        set pulse [::imarga::constraint::is_pulse $arc]
+        set pulse [::imarga::constraint::is_pulse $template $arc]
         foreach table [dict get $definition tables] {
             if {![dict exists $results tables $table]} {
                 ::imarga::fail $context "unseen results of $arc have no $table"

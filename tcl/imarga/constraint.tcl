@@ -17,40 +17,62 @@ namespace eval ::imarga::constraint {
     # there is not a stray.
     variable stray_rounding 1e-3
 
-    # Arcs of a flop with clear. Each names its Liberty timing type, the
-    # constrained and related pin roles, the criteria that apply and its
-    # tables. Pulse widths have one axis, the pulse's own slew.
-    variable flop_clear_arcs {
-        setup       {timing_type setup_rising    pin data  related clock
-                     criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
-        hold        {timing_type hold_rising     pin data  related clock
-                     criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
-        recovery    {timing_type recovery_rising pin clear related clock
-                     criteria {push_out pass_fail} tables {rise_constraint}}
-        removal     {timing_type removal_rising  pin clear related clock
-                     criteria {pass_fail}          tables {rise_constraint}}
-        pulse_clock {timing_type min_pulse_width pin clock related clock
-                     criteria {pass_fail}          tables {rise_constraint fall_constraint}}
-        pulse_clear {timing_type min_pulse_width pin clear related clear
-                     criteria {pass_fail}          tables {fall_constraint}}
+    # Arcs of each cell template. Each names its Liberty timing type, the
+    # constrained and related pin roles, the related pin's edge, the
+    # criteria that apply and its tables. Pulse widths have one axis, the
+    # pulse's own slew. A latch is checked at its closing edge, where Q
+    # does not switch on a passing hold, so its hold has pass-fail only.
+    variable arcs {
+        flop_clear {
+            setup       {timing_type setup_rising    pin data  related clock related_edge rise
+                         criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
+            hold        {timing_type hold_rising     pin data  related clock related_edge rise
+                         criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
+            recovery    {timing_type recovery_rising pin clear related clock related_edge rise
+                         criteria {push_out pass_fail} tables {rise_constraint}}
+            removal     {timing_type removal_rising  pin clear related clock related_edge rise
+                         criteria {pass_fail}          tables {rise_constraint}}
+            pulse_clock {timing_type min_pulse_width pin clock related clock
+                         criteria {pass_fail}          tables {rise_constraint fall_constraint}}
+            pulse_clear {timing_type min_pulse_width pin clear related clear
+                         criteria {pass_fail}          tables {fall_constraint}}
+        }
+        latch {
+            setup       {timing_type setup_falling   pin data  related clock related_edge fall
+                         criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
+            hold        {timing_type hold_falling    pin data  related clock related_edge fall
+                         criteria {pass_fail}          tables {rise_constraint fall_constraint}}
+            pulse_clock {timing_type min_pulse_width pin clock related clock
+                         criteria {pass_fail}          tables {rise_constraint}}
+        }
+    }
+
+    # Session deck of each template
+    variable decks {
+        flop_clear flop_constraint
+        latch      latch_constraint
     }
 }
 
-proc ::imarga::constraint::arcs {} {
-    variable flop_clear_arcs
-    return [dict keys $flop_clear_arcs]
-}
-
-proc ::imarga::constraint::arc {name} {
-    variable flop_clear_arcs
-    if {![dict exists $flop_clear_arcs $name]} {
-        error "imarga: unknown constraint arc '$name' (known: [dict keys $flop_clear_arcs])"
+proc ::imarga::constraint::arcs {template} {
+    variable arcs
+    if {![dict exists $arcs $template]} {
+        error "imarga: no constraint arcs for template '$template' (known: [dict keys $arcs])"
     }
-    return [dict get $flop_clear_arcs $name]
+    return [dict keys [dict get $arcs $template]]
 }
 
-proc ::imarga::constraint::is_pulse {name} {
-    return [expr {[dict get [::imarga::constraint::arc $name] timing_type] eq "min_pulse_width"}]
+proc ::imarga::constraint::arc {template name} {
+    variable arcs
+    if {![dict exists $arcs $template $name]} {
+        error "imarga: unknown constraint arc '$name' of template '$template'\
+            (known: [::imarga::constraint::arcs $template])"
+    }
+    return [dict get $arcs $template $name]
+}
+
+proc ::imarga::constraint::is_pulse {template name} {
+    return [expr {[dict get [::imarga::constraint::arc $template $name] timing_type] eq "min_pulse_width"}]
 }
 
 # ==========================================================================
@@ -119,28 +141,34 @@ proc ::imarga::constraint::pwl {level edges vdd threshold_rise threshold_fall} {
 # low starts in reset and releases it, and one that needs it high takes a
 # clock pulse with D high, because each init edge costs about as much
 # simulation as the event itself.
-proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_ramp side_ramp settle} {
+proc ::imarga::constraint::scenario {template arc table offset related_ramp constrained_ramp side_ramp settle} {
+    set definition [::imarga::constraint::arc $template $arc]
     set longest [expr {max($related_ramp, $constrained_ramp)}]
     set gap [expr {$settle + 2.0 * $side_ramp}]
-    set levels [dict create clock 0 data 0 clear 0]
-    set edges [dict create clock {} data {} clear {}]
+    if {$template eq "latch"} {
+        set levels [dict create clock 0 data 0]
+        set edges [dict create clock {} data {}]
+    } else {
+        set levels [dict create clock 0 data 0 clear 0]
+        set edges [dict create clock {} data {} clear {}]
+    }
     set stray none
     set trigger {clock rise}
 
-    switch -- $arc/$table {
-        setup/rise_constraint {
+    switch -- $template/$arc/$table {
+        flop_clear/setup/rise_constraint {
             set init {clear rise}
             set before 0
             set after 1
         }
-        setup/fall_constraint {
+        flop_clear/setup/fall_constraint {
             dict set levels data 1
             dict set levels clear 1
             set init {clock rise clock fall}
             set before 1
             set after 0
         }
-        hold/rise_constraint {
+        flop_clear/hold/rise_constraint {
             dict set levels data 1
             dict set levels clear 1
             set init {clock rise clock fall data fall}
@@ -148,19 +176,19 @@ proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_r
             set after 0
             set stray arrival
         }
-        hold/fall_constraint {
+        flop_clear/hold/fall_constraint {
             set init {clear rise data rise}
             set before 0
             set after 1
             set stray arrival
         }
-        recovery/rise_constraint {
+        flop_clear/recovery/rise_constraint {
             dict set levels data 1
             set init {}
             set before 0
             set after 1
         }
-        removal/rise_constraint {
+        flop_clear/removal/rise_constraint {
             dict set levels data 1
             set init {}
             set before 0
@@ -168,14 +196,14 @@ proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_r
             set stray check
             set trigger {}
         }
-        pulse_clock/rise_constraint {
+        flop_clear/pulse_clock/rise_constraint {
             dict set levels data 1
             set init {clear rise}
             set before 0
             set after 1
             set trigger {}
         }
-        pulse_clock/fall_constraint {
+        flop_clear/pulse_clock/fall_constraint {
             dict set levels data 1
             dict set levels clock 1
             set init {clear rise}
@@ -183,7 +211,7 @@ proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_r
             set after 1
             set trigger {}
         }
-        pulse_clear/fall_constraint {
+        flop_clear/pulse_clear/fall_constraint {
             dict set levels data 1
             dict set levels clear 1
             set init {clock rise clock fall}
@@ -191,8 +219,46 @@ proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_r
             set after 0
             set trigger {}
         }
+        latch/setup/rise_constraint {
+            dict set levels clock 1
+            set init {}
+            set before 0
+            set after 1
+            set trigger {data rise}
+        }
+        latch/setup/fall_constraint {
+            dict set levels clock 1
+            dict set levels data 1
+            set init {}
+            set before 1
+            set after 0
+            set trigger {data fall}
+        }
+        latch/hold/rise_constraint {
+            dict set levels clock 1
+            set init {}
+            set before 0
+            set after 0
+            set stray check
+            set trigger {}
+        }
+        latch/hold/fall_constraint {
+            dict set levels clock 1
+            dict set levels data 1
+            set init {}
+            set before 1
+            set after 1
+            set stray check
+            set trigger {}
+        }
+        latch/pulse_clock/rise_constraint {
+            set init {clock rise clock fall data rise}
+            set before 0
+            set after 1
+            set trigger {}
+        }
         default {
-            error "imarga: no stimulus for $table of arc $arc"
+            error "imarga: no stimulus for $table of arc $arc of template $template"
         }
     }
 
@@ -205,11 +271,11 @@ proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_r
     set check [expr {$time + $gap}]
 
     # event under test, whose ramps start after the check
-    set event [dict get [::imarga::constraint::arc $arc] pin]
-    set related [dict get [::imarga::constraint::arc $arc] related]
+    set event [dict get $definition pin]
+    set related [dict get $definition related]
     set direction [expr {$table eq "rise_constraint" ? "rise" : "fall"}]
     set opposite [expr {$direction eq "rise" ? "fall" : "rise"}]
-    if {[::imarga::constraint::is_pulse $arc]} {
+    if {[::imarga::constraint::is_pulse $template $arc]} {
         if {$offset <= 0} {
             error "imarga: pulse width [::imarga::search::ps $offset] ps is not positive"
         }
@@ -221,7 +287,7 @@ proc ::imarga::constraint::scenario {arc table offset related_ramp constrained_r
         # setup and recovery lead the clock, hold and removal trail it
         set shift [expr {$arc in {setup recovery} ? -$offset : $offset}]
         set edge [expr {$check + $longest + max(0.0, -$shift)}]
-        dict lappend edges $related [list $edge rise $related_ramp]
+        dict lappend edges $related [list $edge [dict get $definition related_edge] $related_ramp]
         dict lappend edges $event [list [expr {$edge + $shift}] $direction $constrained_ramp]
         set last [expr {$edge + max(0.0, $shift)}]
     }
@@ -452,8 +518,8 @@ proc ::imarga::constraint::job {context header arc} {
         }
     }
     set related [lindex [::imarga::kit::constraint_slews $context $arc] 0]
-    return [dict create context $context pins $pins vdd [dict get $context vdd] \
-        time [dict get $units time] \
+    return [dict create context $context template [dict get $cell template] pins $pins \
+        vdd [dict get $context vdd] time [dict get $units time] \
         ramp_per_slew [::imarga::header::ramp_per_slew $header] \
         input_rise  [expr {[dict get $header input_threshold_pct_rise] / 100.0}] \
         input_fall  [expr {[dict get $header input_threshold_pct_fall] / 100.0}] \
@@ -476,6 +542,9 @@ proc ::imarga::constraint::run_commands {job scenario} {
     set output [dict get $job pins output]
     set commands [list "destroy all"]
     foreach {role source} {clock vclk data vd clear vrst} {
+        if {![dict exists $scenario levels $role]} {
+            continue
+        }
         set points [::imarga::constraint::pwl [dict get $scenario levels $role] \
             [dict get $scenario edges $role] $vdd [dict get $job input_rise] [dict get $job input_fall]]
         lappend commands "alter @$source\[pwl\] = \[ [join [lmap value $points {format %.9e $value}]] \]"
@@ -552,7 +621,7 @@ proc ::imarga::constraint::edge_commands {job scenario} {
 # criteria and the delay when the output switched.
 proc ::imarga::constraint::simulate {job handle arc table related_slew constrained_slew reference offset} {
     set context [dict get $job context]
-    set scenario [::imarga::constraint::scenario $arc $table $offset \
+    set scenario [::imarga::constraint::scenario [dict get $job template] $arc $table $offset \
         [::imarga::constraint::seconds $job $related_slew] \
         [::imarga::constraint::seconds $job $constrained_slew] \
         [dict get $job side_ramp] [dict get $job settle]]
@@ -618,9 +687,10 @@ proc ::imarga::constraint::reference {job handle arc table related_slew constrai
 proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
     set header [::imarga::measure::header $context]
     set job [::imarga::constraint::job $context $header $arc]
-    set definition [::imarga::constraint::arc $arc]
+    set template [dict get $job template]
+    set definition [::imarga::constraint::arc $template $arc]
     set criteria [dict get $definition criteria]
-    set pulse [::imarga::constraint::is_pulse $arc]
+    set pulse [::imarga::constraint::is_pulse $template $arc]
     set time [dict get $job time]
     if {$pulse} {
         set first [dict get $context kit_data pulse_bracket]
@@ -631,13 +701,16 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
         set floor -1.0
     }
 
-    set values [::imarga::measure::deck_values $context $header {clock data clear output}]
+    set values [::imarga::measure::deck_values $context $header \
+        [lsearch -all -inline -not -exact [dict keys [dict get $job pins]] inverted_output]]
     dict set values load [::imarga::format_number \
         [expr {[lindex [::imarga::kit::loads $context] 0] * [dict get [::imarga::header::units $header] capacitance]}]]
-    dict set values inverted_load [expr {[dict exists $context cell_data inverted_output]
-        ? "cload_n [dict get $context cell_data inverted_output] 0 [dict get $values load]" : ""}]
+    if {$template eq "flop_clear"} {
+        dict set values inverted_load [expr {[dict exists $context cell_data inverted_output]
+            ? "cload_n [dict get $context cell_data inverted_output] 0 [dict get $values load]" : ""}]
+    }
     set deck [::imarga::within_job $context {
-        ::imarga::deck::expand [::imarga::deck::template flop_constraint] $values
+        ::imarga::deck::expand [::imarga::deck::template [dict get $::imarga::constraint::decks $template]] $values
     }]
     set handle [::imarga::session::open $context [::imarga::measure::run_folder $context] $deck]
     try {

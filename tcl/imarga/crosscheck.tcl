@@ -15,11 +15,29 @@ namespace eval ::imarga::crosscheck {
     variable frequency 1e6
     variable hold 500e-6
 
-    # States the leakage transient visits, in order.
+    # Capacitance and leakage decks of each cell template, with the pin
+    # roles each takes
+    variable static_decks {
+        flop_clear {capacitance capacitance_ac          capacitance_roles {clock clear data}
+                    leakage     leakage_transient       leakage_roles     {clock clear data output}}
+        latch      {capacitance capacitance_ac_latch    capacitance_roles {clock data output}
+                    leakage     leakage_transient_latch leakage_roles     {clock data output}}
+    }
+
+    # States the leakage transient visits, in order, by cell template. A
+    # latch's states are written in the order of its leakage_states, GATE,
+    # D and Q, as its when strings are.
     variable transient_states {
-        {RESET_B 0 CLK 0 D 1 Q 0}
-        {RESET_B 1 CLK 1 D 1 Q 1}
-        {RESET_B 1 CLK 0 D 0 Q 1}
+        flop_clear {
+            {RESET_B 0 CLK 0 D 1 Q 0}
+            {RESET_B 1 CLK 1 D 1 Q 1}
+            {RESET_B 1 CLK 0 D 0 Q 1}
+        }
+        latch {
+            {GATE 1 D 1 Q 1}
+            {GATE 0 D 0 Q 1}
+            {GATE 0 D 1 Q 0}
+        }
     }
 
 
@@ -72,6 +90,33 @@ namespace eval ::imarga::crosscheck {
     # Levels of Q_N at the deck's eight checks, before each event and
     # after each clear. Q holds the opposite level at each.
     variable inverted_levels {1 0 1 0 1 1 0 1}
+
+    # Figures of the latch deck, named and placed as those of the
+    # recovery and pulse deck
+    variable latch_figures {
+        {"setup rise_constraint push_out"  setup       rise_constraint push_out  setup_rise {gate_slew data_slew}}
+        {"setup rise_constraint pass_fail" setup       rise_constraint pass_fail setup_rise {gate_slew data_slew}}
+        {"setup fall_constraint push_out"  setup       fall_constraint push_out  setup_fall {gate_slew data_slew}}
+        {"setup fall_constraint pass_fail" setup       fall_constraint pass_fail setup_fall {gate_slew data_slew}}
+        {"hold rise_constraint pass_fail"  hold        rise_constraint pass_fail hold_rise  {gate_slew data_slew}}
+        {"hold fall_constraint pass_fail"  hold        fall_constraint pass_fail hold_fall  {gate_slew data_slew}}
+        {"min_pulse_width GATE high"       pulse_clock rise_constraint pass_fail gate_high  pulse_slew}
+    }
+
+    # D to Q through the open latch: the Liberty's table and the name the
+    # deck reports it under
+    variable latch_delays {
+        cell_rise data_cell_rise
+        cell_fall data_cell_fall
+    }
+
+    # Agreement asked of D to Q. At the deck's point the product's timing
+    # deck agreed with it within 0.05 % at sky130A tt_025C_1v80, but the
+    # slew of 0.3336 ns lies between grid slews, where the Liberty is read
+    # by bilinear lookup. That lookup read 0.5 % to 0.8 % low there and at
+    # ihp-sg13g2 slow_1p08V_125C, so 2 % leaves room for it, while rise
+    # and fall, 9 % to 11 % apart, cannot pass for each other.
+    variable latch_delay_bound_pct 2.0
 }
 
 # ==========================================================================
@@ -95,20 +140,59 @@ proc ::imarga::crosscheck::charge_over_swing {biases capacitances} {
     return [expr {$charge / ([lindex $biases end] - [lindex $biases 0])}]
 }
 
+# The capacitance or leakage deck of the cell's template, its name and
+# the roles it takes
+proc ::imarga::crosscheck::static_deck {context kind} {
+    variable static_decks
+    set template [dict get $context cell_data template]
+    if {![dict exists $static_decks $template]} {
+        ::imarga::fail $context "no second methods for template '$template'\
+            (known: [dict keys $static_decks])"
+    }
+    return [list [dict get $static_decks $template $kind] \
+        [dict get $static_decks $template ${kind}_roles]]
+}
+
+# A closed latch is held with Q low by nodesets on its storage nodes
+proc ::imarga::crosscheck::latch_nodesets {context} {
+    set vdd [dict get $context vdd]
+    set nodesets {}
+    dict for {node level} [dict get $context cell_data storage] {
+        set bit [expr {[string index $level 0] eq "!"}]
+        lappend nodesets "v(xdut.$node)=[expr {$bit * $vdd}]"
+    }
+    return ".nodeset [join $nodesets { }]"
+}
+
 proc ::imarga::crosscheck::capacitance {context header} {
     variable bias_steps
     variable frequency
     set vdd [dict get $context vdd]
-    set values [::imarga::measure::deck_values $context $header {clock clear data}]
+    lassign [::imarga::crosscheck::static_deck $context capacitance] template roles
+    set values [::imarga::measure::deck_values $context $header $roles]
     dict set values frequency $frequency
+    set latch [expr {[dict get $context cell_data template] eq "latch"}]
+    if {$latch} {
+        dict unset values vdd
+        dict set values nodesets [::imarga::crosscheck::latch_nodesets $context]
+    }
     set biases {}
     for {set step 0} {$step <= $bias_steps} {incr step} {
         lappend biases [::imarga::format_number [expr {$vdd * $step / double($bias_steps)}]]
     }
     dict set values biases [join $biases]
-    set deck [::imarga::deck::expand [::imarga::deck::template capacitance_ac] $values]
+    set deck [::imarga::deck::expand [::imarga::deck::template $template] $values]
     set folder [file join [::imarga::measure::run_folder $context] capacitance]
     set results [::imarga::ngspice::run $context $folder $deck]
+    if {$latch} {
+        if {![dict exists $results globals q]} {
+            ::imarga::fail $context "the capacitance deck reported no level of Q"
+        }
+        set q [dict get $results globals q]
+        if {abs($q) > $::imarga::measure::state_tolerance * $vdd} {
+            ::imarga::fail $context "the capacitance deck holds Q at $q V, not low"
+        }
+    }
     set capacitances [lmap bias $biases {::imarga::ngspice::value $context $results $bias capacitance}]
     return [::imarga::crosscheck::charge_over_swing $biases $capacitances]
 }
@@ -121,14 +205,15 @@ proc ::imarga::crosscheck::leakage {context header} {
     variable hold
     variable transient_states
     set vdd [dict get $context vdd]
-    set values [::imarga::measure::deck_values $context $header {clock clear data output}]
+    lassign [::imarga::crosscheck::static_deck $context leakage] template roles
+    set values [::imarga::measure::deck_values $context $header $roles]
     dict set values hold $hold
-    set deck [::imarga::deck::expand [::imarga::deck::template leakage_transient] $values]
+    set deck [::imarga::deck::expand [::imarga::deck::template $template] $values]
     set folder [file join [::imarga::measure::run_folder $context] leakage]
     set results [::imarga::ngspice::run $context $folder $deck]
     set powers {}
     set index 0
-    foreach state $transient_states {
+    foreach state [dict get $transient_states [dict get $context cell_data template]] {
         incr index
         set q [::imarga::ngspice::value $context $results $index q]
         if {abs($q - [dict get $state Q] * $vdd) > $::imarga::measure::state_tolerance * $vdd} {
@@ -169,7 +254,13 @@ proc ::imarga::crosscheck::second_header {context header deck} {
 # seconds.
 proc ::imarga::crosscheck::second_deck {context header file folder {extra {}}} {
     set units [::imarga::header::units $header]
-    set values [::imarga::measure::deck_values $context $header {clock data clear output}]
+    set roles {}
+    foreach role {clock data clear output} {
+        if {[dict exists $context cell_data $role]} {
+            lappend roles $role
+        }
+    }
+    set values [::imarga::measure::deck_values $context $header $roles]
     dict set values load [::imarga::format_number \
         [expr {[lindex [::imarga::kit::loads $context] 0] * [dict get $units capacitance]}]]
     set values [dict merge $values $extra]
@@ -462,10 +553,16 @@ proc ::imarga::crosscheck::liberty_inverted {library cell pins slew load} {
 proc ::imarga::crosscheck::inverted_rows {liberty second} {
     variable inverted_figures
     variable inverted_bound_pct
+    set keys [lmap figure $inverted_figures {lrange $figure 1 2}]
+    return [::imarga::crosscheck::percent_rows $keys $liberty $second $inverted_bound_pct]
+}
+
+# Rows of key, Liberty value, second value, error in percent and pass
+# within the bound for every key. Both sides are dictionaries in one unit,
+# and must hold every value.
+proc ::imarga::crosscheck::percent_rows {keys liberty second bound_pct} {
     set rows {}
-    foreach figure $inverted_figures {
-        lassign $figure - timing_type table
-        set key "$timing_type $table"
+    foreach key $keys {
         foreach {side values} [list Liberty $liberty second $second] {
             if {![dict exists $values $key]} {
                 error "imarga: the $side side has no $key"
@@ -481,9 +578,136 @@ proc ::imarga::crosscheck::inverted_rows {liberty second} {
         }
         set percent [expr {100.0 * ($liberty_value - $second_value) / abs($second_value)}]
         lappend rows [list $key $liberty_value $second_value $percent \
-            [expr {abs($percent) <= $inverted_bound_pct}]]
+            [expr {abs($percent) <= $bound_pct}]]
     }
     return $rows
+}
+
+# ==========================================================================
+# Latch
+# ==========================================================================
+
+# Runs the latch deck. Returns its slews and load in library units, its
+# offsets by arc, table and criterion and its D to Q delays by table in
+# the library's time unit, its transients and its wall time in seconds.
+proc ::imarga::crosscheck::latch {context header} {
+    ::imarga::crosscheck::second_header $context $header "latch"
+    set time [dict get [::imarga::header::units $header] time]
+    lassign [::imarga::crosscheck::second_deck $context $header latch_second.sp latch] \
+        results seconds
+    set second [::imarga::crosscheck::latch_second $context $results $time]
+    dict set second load [lindex [::imarga::kit::loads $context] 0]
+    dict set second seconds $seconds
+    return $second
+}
+
+# The latch deck's slews, offsets, delays and transients from its results
+proc ::imarga::crosscheck::latch_second {context results time} {
+    variable latch_figures
+    variable latch_delays
+    set second [dict merge [dict create transients 0 values {} delays {}] \
+        [::imarga::crosscheck::deck_slews $context $results {gate_slew data_slew pulse_slew} $time]]
+    foreach {table name} $latch_delays {
+        set delay [::imarga::ngspice::value $context $results data_q $name]
+        if {$delay <= 0} {
+            ::imarga::fail $context "the latch deck gave $name $delay s, not a positive time"
+        }
+        dict set second delays $table [expr {$delay / $time}]
+    }
+    foreach figure $latch_figures {
+        lassign $figure - arc table criterion point
+        dict set second values $arc $table $criterion \
+            [expr {[::imarga::ngspice::value $context $results $point $criterion] / $time}]
+    }
+    foreach point [lsort -unique [concat data_q [lmap figure $latch_figures {lindex $figure 4}]]] {
+        dict incr second transients [::imarga::ngspice::value $context $results $point runs]
+    }
+    return $second
+}
+
+# The Liberty's D to Q delays by table at a slew and load in library
+# units, by bilinear lookup as static timing reads them. A point off the
+# grid's span would be extrapolated, so it fails.
+proc ::imarga::crosscheck::liberty_latch_delays {library cell pins slew load} {
+    variable latch_delays
+    set values {}
+    foreach {table -} $latch_delays {
+        set arc [::imarga::libread::arc_table $library $cell [dict get $pins output] \
+            [dict get $pins data] combinational $table]
+        foreach axis {index_1 index_2} point [list $slew $load] {
+            set values_on_axis [dict get $arc $axis]
+            if {$point < [lindex $values_on_axis 0] || $point > [lindex $values_on_axis end]} {
+                error "imarga: $point lies outside the $table $axis {$values_on_axis}"
+            }
+        }
+        dict set values $table [::imarga::table::lookup2 [dict get $arc index_1] \
+            [dict get $arc index_2] [dict get $arc rows] $slew $load]
+    }
+    return $values
+}
+
+# Report lines of the latch deck: D to Q against the written Liberty's
+# values, given at the deck's point, and the constraints against the
+# product's search results by arc. Returns the pass and the lines.
+proc ::imarga::crosscheck::latch_lines {context header product_results liberty} {
+    variable latch_figures
+    variable point_slew
+    set cell [dict get $context cell_data]
+    set time [dict get [::imarga::header::units $header] time]
+    set second [::imarga::crosscheck::latch $context $header]
+    if {abs([dict get $second data_slew] - $point_slew) > 1e-6 * $point_slew} {
+        ::imarga::fail $context "the latch deck ran D at slew [dict get $second data_slew],\
+            the Liberty was read at $point_slew"
+    }
+    set pass 1
+    set lines {}
+
+    # D to Q against the written Liberty
+    set rows [::imarga::within_job $context {
+        ::imarga::crosscheck::latch_delay_rows $liberty [dict get $second delays]
+    }]
+    foreach row $rows {
+        lassign $row table liberty_value second_value percent ok
+        set pass [expr {$pass && $ok}]
+        lappend lines [format "%-40s %12.6g %12.6g %7.2f%% %s" \
+            "[dict get $cell data]->[dict get $cell output] $table (ns)" \
+            $liberty_value $second_value $percent [expr {$ok ? "pass" : "MISS"}]]
+    }
+
+    # constraints against the product's search
+    set product {}
+    foreach figure $latch_figures {
+        lassign $figure - arc table criterion
+        dict set product $arc $table $criterion [::imarga::within_job $context {
+            ::imarga::crosscheck::product_figure [dict get $product_results $arc] $figure $second
+        }]
+    }
+    set rows [::imarga::within_job $context {
+        ::imarga::crosscheck::constraint_rows $product [dict get $second values] $time $latch_figures
+    }]
+    foreach row $rows {
+        lassign $row label product_value second_value error_ps ok
+        set pass [expr {$pass && $ok}]
+        lappend lines [format "%-40s %12.6g %12.6g %6.2fps %s" "$label (ns)" \
+            $product_value $second_value $error_ps [expr {$ok ? "pass" : "MISS"}]]
+    }
+    lappend lines [format "%s->%s, setup, hold and %s pulse at %s slew %g ns, %s slew %g ns,\
+        pulse slew %g ns, %s load %g %s: %d transients, %.1f s" \
+        [dict get $cell data] [dict get $cell output] [dict get $cell clock] \
+        [dict get $cell clock] [dict get $second gate_slew] [dict get $cell data] [dict get $second data_slew] \
+        [dict get $second pulse_slew] [dict get $cell output] [dict get $second load] \
+        [lindex [dict get $header capacitive_load_unit] 1] \
+        [dict get $second transients] [dict get $second seconds]]
+    return [list $pass $lines]
+}
+
+# Rows of table, Liberty value, second value, error in percent and pass
+# for D to Q rise and fall
+proc ::imarga::crosscheck::latch_delay_rows {liberty second} {
+    variable latch_delays
+    variable latch_delay_bound_pct
+    return [::imarga::crosscheck::percent_rows [dict keys $latch_delays] $liberty $second \
+        $latch_delay_bound_pct]
 }
 
 # ==========================================================================
@@ -516,11 +740,25 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
     variable recovery_pulse_figures
     variable inverted_bound_pct
     variable inverted_figures
+    variable latch_figures
+    variable latch_delay_bound_pct
+    variable point_slew
     if {![file exists $liberty_path]} {
         ::imarga::fail $context "Liberty $liberty_path is missing"
     }
-    set arcs [concat [lmap {arc table point} $constraint_cases {set arc}] \
-        [lmap figure $recovery_pulse_figures {lindex $figure 1}]]
+    set template [dict get $context cell_data template]
+    switch -- $template {
+        flop_clear {
+            set arcs [concat [lmap {arc table point} $constraint_cases {set arc}] \
+                [lmap figure $recovery_pulse_figures {lindex $figure 1}]]
+        }
+        latch {
+            set arcs [lmap figure $latch_figures {lindex $figure 1}]
+        }
+        default {
+            ::imarga::fail $context "no second methods for template '$template'"
+        }
+    }
     set product_results {}
     foreach arc [lsort -unique $arcs] {
         set path [file join [::imarga::measure::run_folder [dict replace $context stage $source$arc]] results.tcl]
@@ -546,11 +784,22 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
         }]
     }
 
+    # the latch's D to Q at its deck's point, read before any session
+    if {$template eq "latch"} {
+        set latch_liberty [::imarga::within_job $context {
+            ::imarga::crosscheck::liberty_latch_delays $library [dict get $context cell] $cell \
+                $point_slew [lindex [::imarga::kit::loads $context] 0]
+        }]
+    }
+
     set pass 1
     set title "second methods for [dict get $context cell] at [dict get $context corner]\
         (bound $bound_pct %, constraints $constraint_bound_pct % or $constraint_bound_ps ps"
     if {$inverted} {
         append title ", [dict get $cell inverted_output] $inverted_bound_pct %"
+    }
+    if {$template eq "latch"} {
+        append title ", [dict get $cell data]->[dict get $cell output] $latch_delay_bound_pct %"
     }
     set lines [list "$title)"]
     if {$source ne ""} {
@@ -585,6 +834,15 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
         set pass [expr {$pass && $ok}]
         lappend lines [format "%-40s %12.6g %12.6g %7.2f%% %s" "leakage $when ([string trimleft [dict get $header leakage_power_unit] 1]), transient" \
             [dict get $states $when] $second $percent [expr {$ok ? "pass" : "MISS"}]]
+    }
+
+    # D to Q, setup, hold and the GATE pulse, against the latch deck
+    if {$template eq "latch"} {
+        lassign [::imarga::crosscheck::latch_lines $context $header $product_results $latch_liberty] \
+            ok latch_lines
+        set pass [expr {$pass && $ok}]
+        lappend lines {*}$latch_lines "result: [expr {$pass ? "pass" : "MISS"}]"
+        return [dict create pass $pass text [join $lines \n]]
     }
 
     # setup and hold, the product's search against the second deck

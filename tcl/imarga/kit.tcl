@@ -134,15 +134,16 @@ proc ::imarga::kit::slews {context} {
     return [dict get $context kit_data grid slews]
 }
 
-# The related-pin and constrained-pin slews of one constraint arc. A
-# pulse width has no constrained axis.
+# The related-pin and constrained-pin slews of one constraint arc of the
+# context's cell. A pulse width has no constrained axis.
 proc ::imarga::kit::constraint_slews {context arc} {
-    if {![dict exists $context kit_data grid constraint $arc related]} {
-        ::imarga::fail $context "kit [dict get $context kit] has no constraint grid for $arc"
+    set cell [dict get $context cell]
+    if {![dict exists $context kit_data grid constraint $cell $arc related]} {
+        ::imarga::fail $context "kit [dict get $context kit] has no constraint grid for $arc of $cell"
     }
-    set axes [list [dict get $context kit_data grid constraint $arc related]]
-    if {[dict exists $context kit_data grid constraint $arc constrained]} {
-        lappend axes [dict get $context kit_data grid constraint $arc constrained]
+    set axes [list [dict get $context kit_data grid constraint $cell $arc related]]
+    if {[dict exists $context kit_data grid constraint $cell $arc constrained]} {
+        lappend axes [dict get $context kit_data grid constraint $cell $arc constrained]
     }
     return $axes
 }

@@ -147,7 +147,13 @@ proc ::imarga::liberty::library {kit corner cells} {
         }
     }
     foreach context $cells {
-        lappend lines [::imarga::liberty::flop_clear $context $header]
+        switch -- [dict get $context cell_data template] {
+            flop_clear { lappend lines [::imarga::liberty::flop_clear $context $header] }
+            latch      { lappend lines [::imarga::liberty::latch $context $header] }
+            default {
+                ::imarga::fail $context "no Liberty writer for template [dict get $context cell_data template]"
+            }
+        }
     }
     lappend lines "\}"
     return "[join $lines \n]\n"
@@ -163,7 +169,8 @@ proc ::imarga::liberty::constraint_groups {context role} {
     set name [dict get $context cell]
     set lines {}
     dict for {arc results} [dict get $context constraints] {
-        set definition [::imarga::constraint::arc $arc]
+        set template [dict get $context cell_data template]
+        set definition [::imarga::constraint::arc $template $arc]
         if {[dict get $definition pin] ne $role} {
             continue
         }
@@ -173,7 +180,7 @@ proc ::imarga::liberty::constraint_groups {context role} {
         lappend lines "                timing_type : [dict get $definition timing_type];"
         foreach table [dict get $definition tables] {
             set values [dict get $results tables $table value]
-            if {[::imarga::constraint::is_pulse $arc]} {
+            if {[::imarga::constraint::is_pulse $template $arc]} {
                 lappend lines [::imarga::liberty::table 16 $table ${arc}_$name $slews "" $values]
             } else {
                 lappend lines [::imarga::liberty::table 16 $table ${arc}_$name $slews \
@@ -182,6 +189,78 @@ proc ::imarga::liberty::constraint_groups {context role} {
         }
         lappend lines "            \}"
     }
+    return $lines
+}
+
+# ==========================================================================
+# Groups common to every cell
+# ==========================================================================
+
+# One leakage_power group per state, and their mean as the cell's leakage
+proc ::imarga::liberty::leakage {context} {
+    set lines {}
+    set total 0.0
+    set states [dict get $context leakage states]
+    foreach entry $states {
+        lassign $entry state power
+        set terms [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}]
+        lappend lines "        leakage_power () \{"
+        lappend lines "            when : \"[join $terms &]\";"
+        lappend lines "            value : [::imarga::format_number $power];"
+        lappend lines "        \}"
+        set total [expr {$total + $power}]
+    }
+    lappend lines "        cell_leakage_power : [::imarga::format_number [expr {$total / [llength $states]}]];"
+    return $lines
+}
+
+proc ::imarga::liberty::pg_pins {context} {
+    set power_pin [dict get $context kit_data power_pin]
+    set ground_pin [dict get $context kit_data ground_pin]
+    set lines {}
+    dict for {port level} [dict get $context kit_data supplies] {
+        set type [expr {$level eq "vdd" ? ($port eq $power_pin ? "primary_power" : "nwell")
+                                        : ($port eq $ground_pin ? "primary_ground" : "pwell")}]
+        lappend lines "        pg_pin ($port) \{"
+        lappend lines "            pg_type : $type;"
+        lappend lines "            voltage_name : $port;"
+        lappend lines "        \}"
+    }
+    return $lines
+}
+
+# One input pin with its capacitance at the middle slew, its constraint
+# groups and its internal power. Key names the pin's role in the tables.
+proc ::imarga::liberty::input_pin {context pin key is_clock} {
+    ::imarga::liberty::cell_values $context
+    set middle [expr {[llength $slews] / 2}]
+    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
+    set rise [lindex [dict get $tables capacitance_${key}_rise] $middle 0]
+    set fall [lindex [dict get $tables capacitance_${key}_fall] $middle 0]
+    set lines {}
+    lappend lines "        pin ($pin) \{"
+    lappend lines "            direction : input;"
+    if {$is_clock} {
+        lappend lines "            clock : true;"
+    }
+    lappend lines "            related_power_pin : $power_pin;"
+    lappend lines "            related_ground_pin : $ground_pin;"
+    lappend lines "            capacitance : [::imarga::format_number [expr {max($rise, $fall)}]];"
+    lappend lines "            rise_capacitance : [::imarga::format_number $rise];"
+    lappend lines "            fall_capacitance : [::imarga::format_number $fall];"
+    lappend lines "            max_transition : [::imarga::format_number [lindex $slews end]];"
+    if {[dict exists $context constraints]} {
+        lappend lines {*}[::imarga::liberty::constraint_groups $context $key]
+    }
+    set rise_energy [{*}$column [dict get $tables energy_${key}_rise]]
+    lappend lines "            internal_power () \{"
+    lappend lines [::imarga::liberty::table 16 rise_power pin_energy_$name $slews "" $rise_energy]
+    if {[dict exists $tables energy_${key}_fall]} {
+        set fall_energy [{*}$column [dict get $tables energy_${key}_fall]]
+        lappend lines [::imarga::liberty::table 16 fall_power pin_energy_$name $slews "" $fall_energy]
+    }
+    lappend lines "            \}"
+    lappend lines "        \}"
     return $lines
 }
 
@@ -201,7 +280,7 @@ proc ::imarga::liberty::cell_values {context} {
     set loads [dict get $timing loads]
     set tables [dict get $timing tables]
     set clock [dict get $cell clock]
-    set clear [dict get $cell clear]
+    set clear [expr {[dict exists $cell clear] ? [dict get $cell clear] : ""}]
     set power_pin [dict get $context kit_data power_pin]
     set ground_pin [dict get $context kit_data ground_pin]
 }
@@ -210,72 +289,22 @@ proc ::imarga::liberty::flop_clear {context header} {
     ::imarga::liberty::cell_values $context
     set data [dict get $cell data]
     lassign [dict get $cell ff] ff_state ff_state_n
-    set supplies [dict get $context kit_data supplies]
-    set middle [expr {[llength $slews] / 2}]
-
-    # pin energy is load-independent, so the first load column is taken
-    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
 
     set lines {}
     lappend lines "    cell ($name) \{"
     lappend lines "        area : [::imarga::format_number [::imarga::kit::area $context]];"
 
-    # leakage
-    set total 0.0
-    set states [dict get $context leakage states]
-    foreach entry $states {
-        lassign $entry state power
-        set terms [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}]
-        lappend lines "        leakage_power () \{"
-        lappend lines "            when : \"[join $terms &]\";"
-        lappend lines "            value : [::imarga::format_number $power];"
-        lappend lines "        \}"
-        set total [expr {$total + $power}]
-    }
-    lappend lines "        cell_leakage_power : [::imarga::format_number [expr {$total / [llength $states]}]];"
-
+    lappend lines {*}[::imarga::liberty::leakage $context]
     lappend lines "        ff ($ff_state, $ff_state_n) \{"
     lappend lines "            clocked_on : \"$clock\";"
     lappend lines "            next_state : \"$data\";"
     lappend lines "            clear : \"!$clear\";"
     lappend lines "        \}"
-
-    dict for {port level} $supplies {
-        set type [expr {$level eq "vdd" ? ($port eq $power_pin ? "primary_power" : "nwell")
-                                        : ($port eq $ground_pin ? "primary_ground" : "pwell")}]
-        lappend lines "        pg_pin ($port) \{"
-        lappend lines "            pg_type : $type;"
-        lappend lines "            voltage_name : $port;"
-        lappend lines "        \}"
-    }
+    lappend lines {*}[::imarga::liberty::pg_pins $context]
 
     # inputs
-    foreach {pin key is_clock} [list $clock clock true $data data false $clear clear false] {
-        set rise [lindex [dict get $tables capacitance_${key}_rise] $middle 0]
-        set fall [lindex [dict get $tables capacitance_${key}_fall] $middle 0]
-        lappend lines "        pin ($pin) \{"
-        lappend lines "            direction : input;"
-        if {$is_clock} {
-            lappend lines "            clock : true;"
-        }
-        lappend lines "            related_power_pin : $power_pin;"
-        lappend lines "            related_ground_pin : $ground_pin;"
-        lappend lines "            capacitance : [::imarga::format_number [expr {max($rise, $fall)}]];"
-        lappend lines "            rise_capacitance : [::imarga::format_number $rise];"
-        lappend lines "            fall_capacitance : [::imarga::format_number $fall];"
-        lappend lines "            max_transition : [::imarga::format_number [lindex $slews end]];"
-        if {[dict exists $context constraints]} {
-            lappend lines {*}[::imarga::liberty::constraint_groups $context $key]
-        }
-        set rise_energy [{*}$column [dict get $tables energy_${key}_rise]]
-        lappend lines "            internal_power () \{"
-        lappend lines [::imarga::liberty::table 16 rise_power pin_energy_$name $slews "" $rise_energy]
-        if {[dict exists $tables energy_${key}_fall]} {
-            set fall_energy [{*}$column [dict get $tables energy_${key}_fall]]
-            lappend lines [::imarga::liberty::table 16 fall_power pin_energy_$name $slews "" $fall_energy]
-        }
-        lappend lines "            \}"
-        lappend lines "        \}"
+    foreach {pin key is_clock} [list $clock clock 1 $data data 0 $clear clear 0] {
+        lappend lines {*}[::imarga::liberty::input_pin $context $pin $key $is_clock]
     }
 
     # outputs
@@ -357,4 +386,72 @@ proc ::imarga::liberty::output_pin {context role} {
     }
     lappend lines "        \}"
     return $lines
+}
+
+# ==========================================================================
+# Latch
+# ==========================================================================
+
+# A high-transparent latch: D to Q while GATE is high (combinational), and
+# GATE to Q on the opening edge. Its constraints belong to the closing
+# edge, so they are setup_falling and hold_falling.
+proc ::imarga::liberty::latch {context header} {
+    ::imarga::liberty::cell_values $context
+    set data [dict get $cell data]
+    set output [dict get $cell output]
+    lassign [dict get $cell latch] state state_n
+    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
+
+    set lines {}
+    lappend lines "    cell ($name) \{"
+    lappend lines "        area : [::imarga::format_number [::imarga::kit::area $context]];"
+    lappend lines {*}[::imarga::liberty::leakage $context]
+    lappend lines "        latch ($state, $state_n) \{"
+    lappend lines "            enable : \"$clock\";"
+    lappend lines "            data_in : \"$data\";"
+    lappend lines "        \}"
+    lappend lines {*}[::imarga::liberty::pg_pins $context]
+    foreach {pin key is_clock} [list $clock clock 1 $data data 0] {
+        lappend lines {*}[::imarga::liberty::input_pin $context $pin $key $is_clock]
+    }
+
+    lappend lines "        pin ($output) \{"
+    lappend lines "            direction : output;"
+    lappend lines "            function : \"$state\";"
+    lappend lines "            related_power_pin : $power_pin;"
+    lappend lines "            related_ground_pin : $ground_pin;"
+    lappend lines "            max_capacitance : [::imarga::format_number [lindex $loads end]];"
+    foreach {related type sense prefix} [list $data combinational positive_unate data_ \
+                                              $clock rising_edge non_unate ""] {
+        lappend lines "            timing () \{"
+        lappend lines "                related_pin : \"$related\";"
+        lappend lines "                timing_type : $type;"
+        lappend lines "                timing_sense : $sense;"
+        foreach {group key} [list cell_rise ${prefix}cell_rise rise_transition ${prefix}rise_transition \
+                                  cell_fall ${prefix}cell_fall fall_transition ${prefix}fall_transition] {
+            lappend lines [::imarga::liberty::table 16 $group delay_$name $slews $loads [dict get $tables $key]]
+        }
+        lappend lines "            \}"
+    }
+
+    # Output energy excludes the input pin's own energy at that slew and
+    # edge (pin energy is load-independent, so its first load column is
+    # taken): D's edge of the same direction, and GATE's rising edge.
+    set data_rise [{*}$column [dict get $tables energy_data_rise]]
+    set data_fall [{*}$column [dict get $tables energy_data_fall]]
+    set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
+    foreach {related energies} [list \
+            $data  [list rise_power energy_data_q_rise $data_rise fall_power energy_data_q_fall $data_fall] \
+            $clock [list rise_power energy_clock_q_rise $clock_rise fall_power energy_clock_q_fall $clock_rise]] {
+        lappend lines "            internal_power () \{"
+        lappend lines "                related_pin : \"$related\";"
+        foreach {group key pin_energy} $energies {
+            set rows [::imarga::liberty::less_pin [dict get $tables $key] $pin_energy]
+            lappend lines [::imarga::liberty::table 16 $group energy_$name $slews $loads $rows]
+        }
+        lappend lines "            \}"
+    }
+    lappend lines "        \}"
+    lappend lines "    \}"
+    return [join $lines \n]
 }

@@ -6,16 +6,22 @@ namespace eval ::imarga::mapping {
     variable design [file join $::imarga::root tests cases small_design.v]
     variable top    small_design
 
-    # Yosys internal cells that hold state
-    variable sequential_types {
-        {$_DFF*} {$_SDFF*} {$_ALDFF*} {$_DLATCH*} {$_SR_*} {$_FF_}
-        {$dff} {$dffe} {$adff} {$adffe} {$aldff} {$aldffe} {$sdff} {$sdffe}
-        {$sdffce} {$dffsr} {$dffsre} {$dlatch} {$adlatch} {$dlatchsr} {$sr}
-        {$ff} {$mem*}
+    # Yosys internal cells that hold state, by kind
+    variable state_types {
+        flop   {{$_DFF*} {$_SDFF*} {$_ALDFF*} {$_FF_} {$dff} {$dffe} {$adff} {$adffe}
+                {$aldff} {$aldffe} {$sdff} {$sdffe} {$sdffce} {$dffsr} {$dffsre} {$ff}}
+        latch  {{$_DLATCH*} {$_SR_*} {$dlatch} {$adlatch} {$dlatchsr} {$sr}}
+        memory {{$mem*}}
     }
 
-    # Liberty groups of a sequential cell
-    variable state_groups {ff latch ff_bank latch_bank statetable}
+    # Liberty groups of a sequential cell, by kind
+    variable state_groups {
+        ff         flop
+        ff_bank    flop
+        latch      latch
+        latch_bank latch
+        statetable state
+    }
 
     variable legalize_error {ERROR: FF .* \(type (\$[^)\s]+)\) cannot be legalized: ([^\n]*)}
 }
@@ -151,7 +157,8 @@ proc ::imarga::mapping::statistics {text {source statistics}} {
     return $counts
 }
 
-# Name of the library and, for each cell, whether it holds state.
+# Name of the library and the state kind of each cell, flop, latch or
+# state, left empty for a cell without state.
 proc ::imarga::mapping::library_cells {liberty_path} {
     variable state_groups
     if {![file exists $liberty_path]} {
@@ -163,13 +170,18 @@ proc ::imarga::mapping::library_cells {liberty_path} {
     }
     set cells {}
     foreach cell [::imarga::libread::children $library cell] {
-        set sequential 0
+        set kinds {}
         foreach child [dict get $cell groups] {
-            if {[dict get $child type] in $state_groups} {
-                set sequential 1
+            set type [dict get $child type]
+            if {[dict exists $state_groups $type]} {
+                lappend kinds [dict get $state_groups $type]
             }
         }
-        dict set cells [dict get $cell name] $sequential
+        set kinds [lsort -unique $kinds]
+        if {[llength $kinds] > 1} {
+            error "imarga: $liberty_path: cell [dict get $cell name] is both [join $kinds " and "]"
+        }
+        dict set cells [dict get $cell name] [lindex $kinds 0]
     }
     if {$cells eq ""} {
         error "imarga: $liberty_path has no cell"
@@ -177,49 +189,63 @@ proc ::imarga::mapping::library_cells {liberty_path} {
     return [dict create name [dict get $library name] cells $cells]
 }
 
-proc ::imarga::mapping::is_sequential {type} {
-    variable sequential_types
-    foreach pattern $sequential_types {
-        if {[string match $pattern $type]} {
-            return 1
+# State kind of a Yosys cell type, or empty for a gate
+proc ::imarga::mapping::state_kind {type} {
+    variable state_types
+    dict for {kind patterns} $state_types {
+        foreach pattern $patterns {
+            if {[string match $pattern $type]} {
+                return $kind
+            }
         }
     }
-    return 0
+    return ""
 }
 
-# Library cells, state left in Yosys cells and Yosys gates. A cell of any
-# other kind, such as an unflattened $paramod module, stops the check.
+# Library cells, state left in Yosys cells and Yosys gates, with the kind
+# of each library and Yosys cell that holds state and the number of cells
+# of each kind. A cell of any other type, such as an unflattened $paramod
+# module, stops the check.
 proc ::imarga::mapping::classify {counts cells} {
     set mapped {}
-    set flops 0
     set unmapped {}
     set gates {}
+    set kinds {}
+    set state [dict create flop 0 latch 0]
+    set mapped_state [dict create flop 0 latch 0]
     dict for {type count} $counts {
         if {[dict exists $cells $type]} {
             dict set mapped $type $count
-            if {[dict get $cells $type]} {
-                incr flops $count
+            set kind [dict get $cells $type]
+            if {$kind ne ""} {
+                dict set kinds $type $kind
+                dict incr state $kind $count
+                dict incr mapped_state $kind $count
             }
-        } elseif {[::imarga::mapping::is_sequential $type]} {
+        } elseif {[set kind [::imarga::mapping::state_kind $type]] ne ""} {
             dict set unmapped $type $count
+            dict set kinds $type $kind
+            dict incr state $kind $count
         } elseif {[regexp {^\$(_[A-Z0-9_]+_|[a-z][a-z0-9_]*)$} $type]} {
             dict set gates $type $count
         } else {
             error "imarga: cell type $type is neither a library cell nor a Yosys cell"
         }
     }
-    return [dict create mapped $mapped flops $flops unmapped $unmapped \
-        unmapped_count [tcl::mathop::+ 0 {*}[dict values $unmapped]] gates $gates]
+    return [dict create mapped $mapped unmapped $unmapped gates $gates kinds $kinds \
+        state $state mapped_state $mapped_state \
+        unmapped_count [tcl::mathop::+ 0 {*}[dict values $unmapped]]]
 }
 
 # ==========================================================================
 # Mapping run
 # ==========================================================================
 
-# dfflibmap stops Yosys on the first flop it cannot legalise, so the
-# mapping runs as its two halves, dfflegalize and dfflibmap -map-only.
+# dfflibmap stops Yosys on the first flop or latch it cannot legalise, so
+# the mapping runs as its two halves, dfflegalize and dfflibmap -map-only.
 # Each type that dfflegalize refuses is taken out of its selection and the
-# session repeated, and the cells of that type are left unmapped.
+# session repeated, and the cells of that type are left unmapped. The
+# flops and latches of the synthesised design are counted before mapping.
 proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
     variable legalize_error
     set library [::imarga::mapping::library_cells $liberty_path]
@@ -233,17 +259,25 @@ proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
     set sessions {}
 
     # Synthesis
-    file delete -force [file join $folder legalize.txt]
+    set synthesis_path [file join $folder synthesis.json]
+    file delete -force [file join $folder legalize.txt] $synthesis_path
     set session [::imarga::mapping::yosys $folder synth [list \
         "read_liberty -lib $liberty" \
         "read_verilog $verilog" \
         "synth -top $top" \
         "write_rtlil synth.il" \
+        "tee -q -o synthesis.json stat -json -top $top" \
         "tee -q -o legalize.txt dfflibmap -info -liberty $liberty"]]
     lappend sessions $session
     if {[dict get $session status] || [dict get $session error] ne ""} {
         ::imarga::mapping::stopped $session "synthesis of $verilog_path"
     }
+    if {![file exists $synthesis_path]} {
+        error "imarga: yosys wrote no statistics to $synthesis_path"
+    }
+    set synthesised [::imarga::mapping::classify \
+        [::imarga::mapping::statistics [::imarga::read_file $synthesis_path] $synthesis_path] \
+        [dict get $library cells]]
     set legalize [::imarga::mapping::legalize_command \
         [::imarga::read_file [file join $folder legalize.txt]]]
 
@@ -284,26 +318,28 @@ proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
     set result [::imarga::mapping::classify $counts [dict get $library cells]]
     set milliseconds [tcl::mathop::+ {*}[lmap session $sessions {dict get $session milliseconds}]]
     return [dict merge $result [dict create \
-        library  [dict get $library name] \
-        liberty  $liberty_path \
-        design   $verilog_path \
-        top      $top \
-        refused  $refused \
-        sessions [llength $sessions] \
-        seconds  [expr {$milliseconds / 1000.0}]]]
+        library      [dict get $library name] \
+        liberty      $liberty_path \
+        design       $verilog_path \
+        top          $top \
+        design_state [dict get $synthesised state] \
+        refused      $refused \
+        sessions     [llength $sessions] \
+        seconds      [expr {$milliseconds / 1000.0}]]]
 }
 
 # ==========================================================================
 # Decision and report
 # ==========================================================================
 
-proc ::imarga::mapping::count_lines {label counts {notes {}}} {
+proc ::imarga::mapping::count_lines {label counts {kinds {}} {notes {}}} {
     if {$counts eq ""} {
         return [list [format "%-12s %s" $label none]]
     }
     set lines {}
     dict for {type count} $counts {
-        set line [format "%-12s %-32s %6d" $label $type $count]
+        set kind [expr {[dict exists $kinds $type] ? [dict get $kinds $type] : ""}]
+        set line [string trimright [format "%-12s %-32s %-6s %6d" $label $type $kind $count]]
         if {[dict exists $notes $type]} {
             append line "  [dict get $notes $type]"
         }
@@ -313,17 +349,47 @@ proc ::imarga::mapping::count_lines {label counts {notes {}}} {
     return $lines
 }
 
+proc ::imarga::mapping::quantity {count kind} {
+    set plural [dict get {flop flops latch latches} $kind]
+    return "$count [expr {$count == 1 ? $kind : $plural}]"
+}
+
+# The mapping passes when no flop or latch is left in a Yosys cell, at
+# least one library flop or latch is mapped, and the mapped design has as
+# many flops and as many latches as the synthesised one. A count that
+# differs means that a flop or latch was dropped or emulated.
 proc ::imarga::mapping::report {result} {
-    set flops    [dict get $result flops]
-    set unmapped [dict get $result unmapped_count]
-    set pass [expr {$flops > 0 && $unmapped == 0}]
+    set design_state [dict get $result design_state]
+    set mapped_state [dict get $result mapped_state]
+    set unmapped     [dict get $result unmapped_count]
+
+    set reasons {}
+    if {[dict get $mapped_state flop] + [dict get $mapped_state latch] == 0} {
+        lappend reasons "no library flop or latch mapped"
+    }
+    if {$unmapped > 0} {
+        lappend reasons "$unmapped sequential [expr {$unmapped == 1 ? "cell" : "cells"}] unmapped"
+    }
+    foreach kind {flop latch} {
+        set expected [dict get $design_state $kind]
+        set found [dict get $result state $kind]
+        if {$found != $expected} {
+            lappend reasons "[::imarga::mapping::quantity $found $kind] after mapping\
+                for [::imarga::mapping::quantity $expected $kind] in the design"
+        }
+    }
+    set pass [expr {$reasons eq ""}]
 
     set lines [list "mapping of [::imarga::relative [dict get $result design]]\
         (top [dict get $result top]) onto [dict get $result library]"]
     lappend lines [format "%-12s %s" liberty [::imarga::relative [dict get $result liberty]]]
-    lappend lines {*}[::imarga::mapping::count_lines mapped [dict get $result mapped]]
+    lappend lines [format "%-12s %s, %s" design \
+        [::imarga::mapping::quantity [dict get $design_state flop] flop] \
+        [::imarga::mapping::quantity [dict get $design_state latch] latch]]
+    lappend lines {*}[::imarga::mapping::count_lines mapped [dict get $result mapped] \
+        [dict get $result kinds]]
     lappend lines {*}[::imarga::mapping::count_lines unmapped [dict get $result unmapped] \
-        [dict get $result refused]]
+        [dict get $result kinds] [dict get $result refused]]
     lappend lines {*}[::imarga::mapping::count_lines "gates left" [dict get $result gates]]
     lappend lines [format "%-12s %d sessions, %.2f s" yosys \
         [dict get $result sessions] [dict get $result seconds]]
@@ -331,13 +397,6 @@ proc ::imarga::mapping::report {result} {
     if {$pass} {
         lappend lines "result: pass"
     } else {
-        set reasons {}
-        if {$flops == 0} {
-            lappend reasons "no library flop or latch mapped"
-        }
-        if {$unmapped > 0} {
-            lappend reasons "$unmapped sequential [expr {$unmapped == 1 ? "cell" : "cells"}] unmapped"
-        }
         lappend lines "result: FAIL ([join $reasons " and "])"
     }
     return [dict create pass $pass text [join $lines \n]]

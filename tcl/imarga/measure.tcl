@@ -87,13 +87,11 @@ proc ::imarga::measure::inverted_lines {pin clock clear} {
     return [list [join $measures \n] [join $echoes \n]]
 }
 
-# The timing deck of a flop with a clear, at the given slews (time unit)
-# and loads (capacitance unit). A cell with Q_N sweeps the load of the
-# output named by swept, Q or Q_N, and gives the other the side load.
-proc ::imarga::measure::timing_deck {context header slews loads {swept ""} {side_load 0}} {
-    set cell [dict get $context cell_data]
+# Thresholds, ramps, settle time and the grid of a timing deck, at the
+# given slews (time unit) and loads (capacitance unit).
+proc ::imarga::measure::timing_values {context header roles slews loads} {
     set units [::imarga::header::units $header]
-    set values [::imarga::measure::deck_values $context $header {clock data clear output}]
+    set values [::imarga::measure::deck_values $context $header $roles]
     dict set values input_threshold       [expr {[dict get $header input_threshold_pct_rise] / 100.0}]
     dict set values output_threshold_rise [expr {[dict get $header output_threshold_pct_rise] / 100.0}]
     dict set values output_threshold_fall [expr {[dict get $header output_threshold_pct_fall] / 100.0}]
@@ -109,6 +107,16 @@ proc ::imarga::measure::timing_deck {context header slews loads {swept ""} {side
         ::imarga::format_number [expr {$slew * [dict get $units time]}]}]]
     dict set values loads [join [lmap load $loads {
         ::imarga::format_number [expr {$load * [dict get $units capacitance]}]}]]
+    return $values
+}
+
+# The timing deck of a flop with a clear, at the given slews (time unit)
+# and loads (capacitance unit). A cell with Q_N sweeps the load of the
+# output named by swept, Q or Q_N, and gives the other the side load.
+proc ::imarga::measure::timing_deck {context header slews loads {swept ""} {side_load 0}} {
+    set cell [dict get $context cell_data]
+    set units [::imarga::header::units $header]
+    set values [::imarga::measure::timing_values $context $header {clock data clear output} $slews $loads]
     set side [::imarga::format_number [expr {$side_load * [dict get $units capacitance]}]]
     if {[dict exists $cell inverted_output]} {
         set inverted [dict get $cell inverted_output]
@@ -136,9 +144,19 @@ proc ::imarga::measure::timing_deck {context header slews loads {swept ""} {side
 # Timing stage
 # ==========================================================================
 
-# Runs the timing deck over a grid and returns tables in library units,
-# indexed [slew][load]. Every point's states are checked first.
+# Runs the cell's timing deck over a grid and returns tables in library
+# units, indexed [slew][load]. Every point's states are checked first.
 proc ::imarga::measure::timing {context slews loads} {
+    switch -- [dict get $context cell_data template] {
+        flop_clear { return [::imarga::measure::flop_timing $context $slews $loads] }
+        latch      { return [::imarga::measure::latch_timing $context $slews $loads] }
+        default {
+            ::imarga::fail $context "no timing deck for template [dict get $context cell_data template]"
+        }
+    }
+}
+
+proc ::imarga::measure::flop_timing {context slews loads} {
     set header [::imarga::measure::header $context]
     set units [::imarga::header::units $header]
     set cell [dict get $context cell_data]
@@ -247,6 +265,93 @@ proc ::imarga::measure::timing {context slews loads} {
     set sessions [expr {$inverted ? 2 : 1}]
     return [dict create slews $slews loads $loads tables $tables sessions $sessions \
         transients [expr {$sessions * [llength $slews] * [llength $loads]}]]
+}
+
+# ==========================================================================
+# Latch timing
+# ==========================================================================
+
+# Q at the start of the quiet window before every event of the latch deck
+variable ::imarga::measure::latch_states {
+    q_w1 0 q_w2 1 q_w3 0 q_w4 0 q_w5 0 q_w6 1 q_w7 1 q_w8 1 q_w9 0 q_w10 0 q_w11 0
+}
+
+proc ::imarga::measure::latch_timing_deck {context header slews loads} {
+    set values [::imarga::measure::timing_values $context $header {clock data output} $slews $loads]
+    return [::imarga::within_job $context {
+        ::imarga::deck::expand [::imarga::deck::template latch] $values
+    }]
+}
+
+# D to Q through the open latch (events 1 and 2) and GATE to Q on the
+# opening edge (events 5 and 8), with the energies of those events and of
+# the input edges that leave Q steady.
+proc ::imarga::measure::latch_timing {context slews loads} {
+    variable latch_states
+    set header [::imarga::measure::header $context]
+    set units [::imarga::header::units $header]
+    set folder [::imarga::measure::run_folder $context]
+    set results [::imarga::ngspice::run $context $folder \
+        [::imarga::measure::latch_timing_deck $context $header $slews $loads]]
+    set derate [dict get $header slew_derate_from_library]
+    set vdd [dict get $context vdd]
+    set time [dict get $units time]
+    set energy [dict get $units energy]
+    set capacitance [dict get $units capacitance]
+
+    set tables {}
+    set si_slews [lmap slew $slews {::imarga::format_number [expr {$slew * $time}]}]
+    set si_loads [lmap load $loads {::imarga::format_number [expr {$load * $capacitance}]}]
+    foreach slew $slews si_slew $si_slews {
+        set rows {}
+        foreach load $loads si_load $si_loads {
+            set point "$si_slew $si_load"
+            if {![dict exists $results points $point]} {
+                ::imarga::fail $context "ngspice reported no point $point"
+            }
+            set get [list ::imarga::ngspice::value $context $results $point]
+            ::imarga::measure::check_states $context "point $point" $vdd \
+                [dict get $results points $point] $latch_states \
+                $::imarga::measure::settled_tolerance
+
+            # delays and slews
+            foreach {name key} {data_cell_rise data_cell_rise data_cell_fall data_cell_fall
+                                cell_rise cell_rise cell_fall cell_fall} {
+                dict lappend rows $name [expr {[{*}$get $key] / $time}]
+            }
+            foreach {name key} {data_rise_transition data_rise_tran data_fall_transition data_fall_tran
+                                rise_transition rise_tran fall_transition fall_tran} {
+                dict lappend rows $name [expr {[{*}$get $key] / $derate / $time}]
+            }
+
+            # output events, less the energy of the load where it rises
+            set load_energy [expr {$si_load * $vdd * $vdd}]
+            foreach {name event rising} [list energy_data_q_rise 1 $load_energy energy_data_q_fall 2 0.0 \
+                    energy_clock_q_rise 5 $load_energy energy_clock_q_fall 8 0.0] {
+                dict lappend rows $name [expr {([::imarga::measure::event_energy $context $results \
+                    $point $event $vdd] - $rising) / $energy}]
+            }
+
+            # input pins, with the output steady
+            foreach {name event} {energy_clock_fall 3 energy_data_rise 4 energy_data_fall 7
+                                  energy_clock_rise 10} {
+                dict lappend rows $name [expr {[::imarga::measure::event_energy $context $results \
+                    $point $event $vdd] / $energy}]
+            }
+            foreach {name sign} {qi_clock_rise -1 qi_clock_fall 1 qi_data_rise -1 qi_data_fall 1} {
+                set charge [expr {$sign * [{*}$get $name]}]
+                if {$charge <= 0} {
+                    ::imarga::fail $context "$name at point $point has the wrong sign ($charge C)"
+                }
+                dict lappend rows capacitance_[string range $name 3 end] [expr {$charge / $vdd / $capacitance}]
+            }
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+    }
+    return [dict create slews $slews loads $loads tables $tables sessions 1 \
+        transients [expr {[llength $slews] * [llength $loads]}]]
 }
 
 # Supply energy of the period that starts at event k, less the leakage over

@@ -1,14 +1,16 @@
 // ==========================================================================
-// small_design.v  Shift register, counter and output stage
+// small_design.v  Shift register, counter, output stage and latch
 // ==========================================================================
 
 module small_design (
     input  wire       clk,
     input  wire       rst_n,
     input  wire       serial_in,
+    input  wire       sample,
     output wire [3:0] shift,
     output wire [3:0] count,
-    output reg        flag
+    output reg        flag,
+    output reg  [3:0] held
 );
 
     reg [3:0] shift_q;
@@ -36,6 +38,12 @@ module small_design (
             flag <= 1'b0;
         else
             flag <= shift_q[3] ^ count_q[3];
+    end
+
+    // Count latch, transparent while sample is high
+    always @* begin
+        if (sample)
+            held = count_q;
     end
 
     assign shift = shift_q;

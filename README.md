@@ -34,10 +34,12 @@ The kits are read from `$PDK_ROOT` (sky130A with its sky130_fd_sc_hd cells, ihp-
 
 The cells and corners built so far are listed below. Everything of the specification that is not built yet stands on signoff/pending, which `make test` prints.
 
-| kit | cell | outputs | corners |
-|---|---|---|---|
-| sky130A | sky130_fd_sc_hd__dfrtp_4 | Q | tt_025C_1v80, ss_150C_1v40 |
-| ihp-sg13g2 | sg13g2_dfrbp_2 | Q, Q_N | typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_150C |
+| kit | cell | kind | outputs | corners |
+|---|---|---|---|---|
+| sky130A | sky130_fd_sc_hd__dfrtp_4 | flop, rising edge, clear | Q | tt_025C_1v80, ss_150C_1v40 |
+| sky130A | sky130_fd_sc_hd__dlxtp_1 | latch, transparent while GATE is high | Q | tt_025C_1v80, ss_150C_1v40 |
+| ihp-sg13g2 | sg13g2_dfrbp_2 | flop, rising edge, clear | Q, Q_N | typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_150C |
+| ihp-sg13g2 | sg13g2_dlhq_1 | latch, transparent while GATE is high | Q | typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_150C |
 
 A corner above 125 C lies outside the range over which the device models were fitted, and its Liberty says so in its library comment. sky130A is characterised on the netlist that `signoff extract` writes (Magic C-only extraction of the kit's layout), ihp-sg13g2 on the kit's own plain SPICE netlist with the compiled PSP models that the kit's .spiceinit loads. Units, thresholds and slew derating come from each kit's Liberty header (1mA and 1nW for sky130A, 1uA and 1pW for ihp-sg13g2).
 
@@ -46,14 +48,18 @@ The tables written so far are listed below.
 | figure | Liberty groups | grid |
 |---|---|---|
 | clock to Q and Q_N, clear to Q, preset of Q_N | cell_rise, cell_fall, rise_transition, fall_transition | 7 slews by 7 loads |
+| latch D to Q while GATE is high, GATE to Q on the opening edge | combinational (positive_unate) and rising_edge, the same four tables | 7 slews by 7 loads |
 | pin capacitance, internal power, leakage | capacitance, internal_power, leakage_power per state | 7 slews |
-| setup and hold of D | setup_rising, hold_rising, rise_constraint and fall_constraint | per arc and kit, see kits/ |
-| recovery and removal of RESET_B | recovery_rising, removal_rising, rise_constraint | per arc and kit |
-| pulse width of CLK high and low, RESET_B low | min_pulse_width, rise_constraint and fall_constraint | per arc and kit |
+| setup and hold of a flop's D | setup_rising, hold_rising, rise_constraint and fall_constraint | per cell and arc, see kits/ |
+| setup and hold of a latch's D at GATE's closing edge | setup_falling, hold_falling, rise_constraint and fall_constraint | per cell and arc |
+| recovery and removal of RESET_B | recovery_rising, removal_rising, rise_constraint | per cell and arc |
+| pulse width of CLK high and low, RESET_B low, GATE high | min_pulse_width, rise_constraint (high) and fall_constraint (low) | per cell and arc |
 
 Each output of a cell with Q and Q_N is timed in a session of its own, with the other output at the smallest load of the grid. The energy at that smallest load is common to both outputs, so each output's internal power table carries half of it. The clear is timed with the clock low and with the clock high, and the table takes the slower.
 
 Constraints are found by bisection to 0.5 ps. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while every output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/KIT/constraints.md gives both per point with the one that governs.
+
+A latch is checked at GATE's closing edge, so its constraints are setup_falling and hold_falling. Its setup takes push-out on the D to Q delay of the data edge, which starts while GATE is still high, and pass-fail. Its hold has pass-fail only, because Q does not switch when the hold is met: Q must keep the value it held when GATE closed and never stray more than 10 % of vdd toward the other rail. The latch's timing deck opens with GATE high and D low, times D to Q on both edges while GATE is high, then closes GATE, moves D and times GATE to Q on the opening edge for both values.
 
 Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound, and the tables of one cell at one corner take about an hour of one core (sky130A) or about two hours (ihp-sg13g2). `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
 
