@@ -567,3 +567,61 @@ that now guards the fix.
        the product's search at the second decks' point alone (the point
        stages) and compares it with those decks, and both CI corners stand
        on signoff/pending.
+
+8. Findings of step 2b
+======================
+
+The faults below were found while the latches sky130_fd_sc_hd__dlxtp_1
+and sg13g2_dlhq_1 were built, by the project's checks, by signoff and by
+sweeps of their arcs, and were fixed in the same step. Each row names the
+check or test that now guards the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Failing case
+     - Fix and guard
+   * - Arcs fixed to the flop
+     - The constraint arcs, their stimulus, the timing tables of the
+       unseen-point check and the Liberty writer named the flop's arcs
+       only, so a latch would have been searched at a rising clock edge
+       with recovery and removal it does not have.
+     - Each cell names a template (flop_clear or latch), and the arcs,
+       decks, unseen-point tables and writer are chosen by it. A latch
+       has setup_falling, hold_falling and the GATE high pulse. Guarded by
+       constraint.test and liberty.test, and by the one-cell library
+       tests/cases/one_latch.lib.
+   * - Latch hold has no output edge
+     - At GATE's closing edge Q does not switch when the hold is met, so
+       a push-out of the hold has no delay to measure.
+     - The latch's hold is judged by pass-fail alone, and a delay that a
+       run happens to report is ignored. Guarded by constraint.test.
+   * - D to Q measured with GATE closed
+     - A timing deck whose GATE closes before D's first edge still gives
+       a D to Q figure, the delay to GATE's next opening.
+     - Q's level is checked before every event, and the stage stops.
+       Guarded by measure.test with the planted deck of tests/faults.
+   * - One load grid for a weaker output
+     - The latches drive Q with one small inverter, and their rise
+       transition reaches the largest slew near 0.084 pF (sky130A,
+       ss_150C_1v40) and 0.405 pF (ihp-sg13g2, slow_1p08V_150C), against
+       0.33 and 0.81 pF for the flops.
+     - Each cell has its own load grid up to that load. Guarded by the
+       unseen-point check and signoff's arcs items.
+   * - Zero crossing of the latch's setup and hold fall
+     - On the flop's constraint grid, the latch's setup and hold fall
+       bend along GATE's slew where they cross zero, and their cell
+       centres reached 1.00 and 0.98 of the bound at ss_150C_1v40 and
+       0.95 and 0.94 at slow_1p08V_125C.
+     - Constraint grids are per cell, and the latch's GATE axis gains
+       0.27 and 0.44 ns. The worst centres then came to 0.42 and 0.48 at
+       ss_150C_1v40 and 0.60 and 0.67 at slow_1p08V_125C. Guarded by the
+       unseen constraint check.
+   * - Closed latch at mid-rail in the AC deck
+     - With GATE low and no initial state, ngspice settled the latch's
+       storage nodes near 0.8 V in the operating point of the second
+       capacitance deck.
+     - The deck sets nodesets for Q low and checks Q's level in an
+       operating point before the AC sweep. Guarded by crosscheck.test.

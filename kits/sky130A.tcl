@@ -72,7 +72,7 @@ dict set kit grid constraint $flop pulse_clear [list related $clock_slews]
 
 # The latch's setup and hold fall bend along GATE's slew where they cross
 # zero near 0.4 ns. On the flop's grid their centres at ss_150C_1v40
-# reached 0.98 and 1.00 of the bound at (0.4421, 0.1758), so GATE's axis
+# reached 1.00 and 0.98 of the bound at (0.4421, 0.1758), so GATE's axis
 # gains 0.27 and 0.44.
 set latch sky130_fd_sc_hd__dlxtp_1
 set gate_slews {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5}

@@ -475,7 +475,7 @@ proc latch_static {command results} {
     rename ::imarga::ngspice::run ::imarga::ngspice::saved_run
     proc ::imarga::ngspice::run {context folder deck {init {}}} [list return $results]
     try {
-        set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 test_latch]
+        set context [::imarga::kit::context ihp-sg13g2 typ_1p20V_25C sg13g2_dlhq_1 test_latch]
         return [::imarga::crosscheck::$command $context {}]
     } finally {
         rename ::imarga::ngspice::run {}
@@ -487,7 +487,7 @@ test crosscheck-48 {a latch not held low in the capacitance deck fails, as does 
     set saved_steps $::imarga::crosscheck::bias_steps
     set ::imarga::crosscheck::bias_steps 1
 } -body {
-    set points {0 {capacitance 2e-15} 1.8 {capacitance 2e-15}}
+    set points {0 {capacitance 2e-15} 1.2 {capacitance 2e-15}}
     list [format %.3g [latch_static capacitance [dict create globals {q 0.02} points $points]]] \
          [catch {latch_static capacitance [dict create globals {q 0.9} points $points]} message] $message \
          [catch {latch_static capacitance [dict create globals {} points $points]} message] $message
@@ -496,11 +496,11 @@ test crosscheck-48 {a latch not held low in the capacitance deck fails, as does 
 } -match glob -result {2e-15 1 {*holds Q at 0.9 V, not low} 1 {*reported no level of Q}}
 
 test crosscheck-49 {a latch state whose Q is off its rail fails} -body {
-    set points {1 {supply_current -8e-12 q 1.8} 2 {supply_current -6e-12 q 1.8} 3 {supply_current -12e-12 q 0}}
+    set points {1 {supply_current -8e-12 q 1.2} 2 {supply_current -6e-12 q 1.2} 3 {supply_current -12e-12 q 0}}
     set good [latch_static leakage [dict create globals {} points $points]]
     list [lmap entry $good {format "%s %.3g" [::imarga::crosscheck::when [lindex $entry 0]] [lindex $entry 1]}] \
          [catch {latch_static leakage [dict create globals {} points [dict replace $points 2 {supply_current -6e-12 q 0}]]} message] $message
-} -match glob -result {{{GATE&D&Q 1.44e-11} {!GATE&!D&Q 1.08e-11} {!GATE&D&!Q 2.16e-11}} 1 {*state 2 (GATE 0 D 0 Q 1) holds Q at 0 V}}
+} -match glob -result {{{GATE&D&Q 9.6e-12} {!GATE&!D&Q 7.2e-12} {!GATE&D&!Q 1.44e-11}} 1 {*state 2 (GATE 0 D 0 Q 1) holds Q at 0 V}}
 
 # The latch deck's report lines from its run at sky130A tt_025C_1v80
 set latch_log {gate_slew = 3.336E-10
@@ -718,8 +718,9 @@ test crosscheck-62 {a missing pulse_clock results file stops the latch check bef
 } -returnCodes error -match glob -result {*no pulse_clock results at*crosscheck_latch_root*point_pulse_clock*}
 
 # The product's timing deck and the latch deck at the deck's point, run
-# as crosscheck-44 runs its stages. D->Q rise and fall lie about 10 %
-# apart there, so either edge read for the other misses the 2 % bound.
+# as crosscheck-44 runs its stages, on sg13g2_dlhq_1 at slow_1p08V_125C,
+# whose netlist is the kit's own. D->Q rise and fall lie about 10 % apart
+# there, so either edge read for the other misses the 2 % bound.
 test crosscheck-63 {the product's D->Q and the latch deck agree at one point, and a swapped edge misses in both orders} -setup {
     close [file tempfile marker crosscheck_latch]
     set scratch [file join [file dirname $marker] crosscheck_latch_[pid]]
@@ -732,10 +733,10 @@ test crosscheck-63 {the product's D->Q and the latch deck agree at one point, an
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} {
-        error "the sky130A kit is not under \$PDK_ROOT"
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
+        error "the ihp-sg13g2 kit is not under \$PDK_ROOT"
     }
-    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 test_latch]
+    set context [::imarga::kit::context ihp-sg13g2 slow_1p08V_125C sg13g2_dlhq_1 test_latch]
     set slew $::imarga::crosscheck::point_slew
     set load [lindex [::imarga::kit::loads $context] 0]
     set tables [dict get [::imarga::measure::timing $context [list $slew] [list $load]] tables]
