@@ -61,7 +61,7 @@ Constraints are found by bisection to 0.5 ps. Each run starts from a checked sta
 
 A latch is checked at GATE's closing edge, so its constraints are setup_falling and hold_falling. Its setup takes push-out on the D to Q delay of the data edge, which starts while GATE is still high, and pass-fail. Its hold has pass-fail only, because Q does not switch when the hold is met: Q must keep the value it held when GATE closed and never stray more than 10 % of vdd toward the other rail. The latch's timing deck opens with GATE high and D low, times D to Q on both edges while GATE is high, then closes GATE, moves D and times GATE to Q on the opening edge for both values.
 
-Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound, and the tables of one cell at one corner take about an hour of one core (sky130A) or about two hours (ihp-sg13g2). `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
+Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc of each cell has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound. The tables of a flop at one corner take about an hour of one core (sky130A) or about two hours (ihp-sg13g2), those of a latch 5 to 12 minutes, because a latch transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop. `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
 
 The figures of both kits, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md. The kit median against the kit's own tables is 2.87 % at tt_025C_1v80 (bound 10 %, extracted netlist), 3.03 % at typ_1p20V_25C and 3.60 % at slow_1p08V_125C (bound 25 %, plain netlist), from the product configurations of a full run.
 
