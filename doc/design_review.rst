@@ -625,3 +625,75 @@ check or test that now guards the fix.
        capacitance deck.
      - The deck sets nodesets for Q low and checks Q's level in an
        operating point before the AC sweep. Guarded by crosscheck.test.
+
+8.1 CI estimate of the sample
+-----------------------------
+
+The CI sample now holds the flop and the latch of each kit at both CI
+corners, 8 cell-corners. ``.ci/run`` on a clean clone at 3c4b85c, pinned
+to two cores, ended green in 27:49 (1669 s). Its stages took 2667 s of
+one core, 546 s of them the latches' and 433 s the latches' at the
+reference corners tt_025C_1v80 and slow_1p08V_125C.
+
+The stages of the sample that later steps add are estimated below from
+the unit costs of the plan's full-run budget, scaled to this project's
+hold tables: 90 points for sky130_fd_sc_hd__dfrtp_4 and 121 points for
+sg13g2_dfrbp_2, where the budget assumed 9. The IHP flop's transients
+cost about 4.6 times those of sky130 in the constraint searches, which
+the plan's unit costs do not include, so the playback figure is a lower
+bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Stage
+     - Basis
+     - Core-seconds
+   * - Built stages and checks
+     - measured, two-core run at 3c4b85c
+     - 3338 (1669 s on two cores)
+   * - Path Monte Carlo
+     - 2 arc-corners at 120 s each
+     - 240
+   * - Playback and closure
+     - 211 table points at 104.8 s each
+     - 22110
+   * - Held-out margin
+     - 2 grid centres at 1080 s each
+     - 2160
+   * - Signoff of the margined configurations
+     - 2 runs at about 120 s each
+     - 240
+
+The estimate comes to about 234 minutes on two cores. The cut order of
+the plan, applied to it in turn, gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Cut
+     - Saves (min on two cores)
+     - Estimate after it (min)
+   * - 1. The latches at the reference corners leave the CI sample
+     - 5
+     - 229
+   * - 2. The held-out margin point runs on the sky130 flop only
+     - 9
+     - 220
+   * - 3. Unseen constraint points at the centre of the last cell only
+     - already in force
+     - 220
+   * - 4. CI playback at N_ver = 100
+     - 92
+     - 128
+
+After all four cuts the estimate stays above the hour, because playback
+at every point of the hold tables grows with the grids that the unseen
+checks needed. The sample must therefore be planned again before the
+playback lands, and the budget row of signoff/pending says so. Cut 1 is
+not taken in the CI of this step. The CI as built ends in 28 minutes on
+two cores, and the cut would remove the latches' only constraint tables,
+second methods and setup-slack paths from CI while bringing the estimate
+nowhere near the hour.

@@ -75,9 +75,10 @@ dict set kit grid constraint $flop pulse_clear [list related $slews]
 # The latch's setup and hold fall bend along GATE's slew where they cross
 # zero. On the flop's grid their centres at slow_1p08V_125C reached 0.95
 # and 0.94 of the bound at (0.2668, 0.03), so GATE's axis gains 0.27 and
-# 0.44.
+# 0.44. With those, typ_1p20V_25C still reached 0.88 and 0.81 at
+# (0.15, 0.03), so it gains 0.15 too.
 set latch sg13g2_dlhq_1
-set gate_slews {0.01 0.05 0.1 0.2 0.27 0.3336 0.44 0.55 0.8 1.1 1.5 2.0 2.5074}
+set gate_slews {0.01 0.05 0.1 0.15 0.2 0.27 0.3336 0.44 0.55 0.8 1.1 1.5 2.0 2.5074}
 dict set kit grid constraint $latch setup       [list related $gate_slews constrained $slews]
 dict set kit grid constraint $latch hold        [list related $gate_slews constrained $slews]
 dict set kit grid constraint $latch pulse_clock [list related $slews]

@@ -63,7 +63,7 @@ A latch is checked at GATE's closing edge, so its constraints are setup_falling 
 
 Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc of each cell has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound. The tables of a flop at one corner take about an hour of one core (sky130A) or about two hours (ihp-sg13g2), those of a latch 5 to 12 minutes, because a latch transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop. `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
 
-The figures of both kits, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md. The kit median against the kit's own tables is 2.87 % at tt_025C_1v80 (bound 10 %, extracted netlist), 3.03 % at typ_1p20V_25C and 3.60 % at slow_1p08V_125C (bound 25 %, plain netlist), from the product configurations of a full run.
+The figures of the flops, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md, from the full run of step 2a. Those of the latches are in reports/KIT/accuracy_LATCH.md and reports/KIT/constraints_LATCH.md. They come from two runs of this step, because the flops' constraint tables take about 13 hours of one core. The first built the latches alone at every corner with their constraint tables and ran their unseen-point checks and second methods (`make libraries check-unseen check-unseen-constraints check-second` with CELLS_KIT set to the latch). The second wrote both cells of each kit at every corner without constraint tables and ran the unseen-point, path and mapping checks and `make signoff-product` (CONSTRAINTS_KIT empty), so the kit medians and the path arrivals include both cells while no setup slack is timed. The kit median against the kit's own tables, with the latches, is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). Without them it was 2.87 %, 3.03 % and 3.60 % in the full run of step 2a.
 
 `make library` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs signoff/ci_sky130.toml and signoff/ci_sg13g2.toml on the CI sample.
 
