@@ -617,8 +617,11 @@ check or test that now guards the fix.
        0.95 and 0.94 at slow_1p08V_125C.
      - Constraint grids are per cell, and the latch's GATE axis gains
        0.27 and 0.44 ns. The worst centres then came to 0.42 and 0.48 at
-       ss_150C_1v40 and 0.60 and 0.67 at slow_1p08V_125C. Guarded by the
-       unseen constraint check.
+       ss_150C_1v40 and 0.60 and 0.67 at slow_1p08V_125C. At
+       typ_1p20V_25C setup and hold fall still reached 0.88 and 0.81 at
+       (0.15, 0.03), so the IHP latch's GATE axis gains 0.15 as well, and
+       the worst centre of every IHP latch table is then at most 0.62 of
+       its bound. Guarded by the unseen constraint check.
    * - Closed latch at mid-rail in the AC deck
      - With GATE low and no initial state, ngspice settled the latch's
        storage nodes near 0.8 V in the operating point of the second
@@ -636,12 +639,12 @@ one core, 546 s of them the latches' and 433 s the latches' at the
 reference corners tt_025C_1v80 and slow_1p08V_125C.
 
 The stages of the sample that later steps add are estimated below from
-the unit costs of the plan's full-run budget, scaled to this project's
-hold tables: 90 points for sky130_fd_sc_hd__dfrtp_4 and 121 points for
-sg13g2_dfrbp_2, where the budget assumed 9. The IHP flop's transients
-cost about 4.6 times those of sky130 in the constraint searches, which
-the plan's unit costs do not include, so the playback figure is a lower
-bound.
+the unit costs of the full-run budget in the architecture (section
+10.3), scaled to this project's hold tables: 90 points for
+sky130_fd_sc_hd__dfrtp_4 and 121 points for sg13g2_dfrbp_2, where the
+budget assumed 9. The IHP flop's transients cost about 4.6 times those
+of sky130 in the constraint searches, which those unit costs do not
+include, so the playback figure is a lower bound.
 
 .. list-table::
    :header-rows: 1
@@ -667,7 +670,8 @@ bound.
      - 240
 
 The estimate comes to about 234 minutes on two cores. The cut order of
-the plan, applied to it in turn, gives the figures below.
+the architecture (section 10.3), applied to it in turn, gives the
+figures below.
 
 .. list-table::
    :header-rows: 1
