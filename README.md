@@ -61,6 +61,8 @@ Constraints are found by bisection to 0.5 ps. Each run starts from a checked sta
 
 A latch is checked at GATE's closing edge, so its constraints are setup_falling and hold_falling. Its setup takes push-out on the D to Q delay of the data edge, which starts while GATE is still high, and pass-fail. Its hold has pass-fail only, because Q does not switch when the hold is met: Q must keep the value it held when GATE closed and never stray more than 10 % of vdd toward the other rail. The latch's timing deck opens with GATE high and D low, times D to Q on both edges while GATE is high, then closes GATE, moves D and times GATE to Q on the opening edge for both values.
 
+Two timed paths per kit chain only imarga's cells and compare OpenSTA, with the written Liberty, against the same chain in ngspice (bound 10 %): flop to flop, and flop to latch to flop. The latch chain runs twice, once with GATE high while the data passes (the latch's D to Q arc) and once with GATE opening after the data has arrived (its GATE to Q arc and its setup at the closing edge). Arrivals are compared at every corner, and the setup slacks of the second flop and of the latch where the Liberty has constraint tables.
+
 Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc of each cell has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound. The tables of a flop at one corner take about an hour of one core (sky130A) or about two hours (ihp-sg13g2), those of a latch 5 to 12 minutes, because a latch transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop. `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
 
 The figures of the flops, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md, from the full run of step 2a. Those of the latches are in reports/KIT/accuracy_LATCH.md and reports/KIT/constraints_LATCH.md. They come from two runs of this step, because the flops' constraint tables take about 13 hours of one core. The first built the latches alone at every corner with their constraint tables and ran their unseen-point checks and second methods (`make libraries check-unseen check-unseen-constraints check-second` with CELLS_KIT set to the latch). The second wrote both cells of each kit at every corner without constraint tables and ran the unseen-point, path and mapping checks and `make signoff-product` (CONSTRAINTS_KIT empty), so the kit medians and the path arrivals include both cells while no setup slack is timed. The kit median against the kit's own tables, with the latches, is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). Without them it was 2.87 %, 3.03 % and 3.60 % in the full run of step 2a.
@@ -86,5 +88,5 @@ The figures of the flops, with the runs that made them, are in reports/sky130A/a
 | decks/ | SPICE deck templates with their .control loops |
 | tcl/imarga/ | the package |
 | signoff/ | signoff configurations and the list of unmet figures |
-| tests/ | tcltest files, tests/cases/ (inputs written here), tests/paths/ (the timed-path netlists per kit and the OpenSTA script) |
+| tests/ | tcltest files, tests/cases/ (inputs written here), tests/paths/ (the timed-path netlists per kit and the OpenSTA scripts of the flop-to-flop and flop-to-latch-to-flop paths), tests/faults/ (deliberate test bugs, each a patch that a test applies to a copy) |
 | doc/ | design_review.rst |
