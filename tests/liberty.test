@@ -343,6 +343,6 @@ test liberty-21 {a latch without the pulse-width results stops the writer} -body
     dict set context constraints [made_up_constraints {0.01 0.1 1.0} latch]
     dict unset context constraints pulse_clock tables rise_constraint
     ::imarga::liberty::library sky130A tt_025C_1v80 [list $context]
-} -returnCodes error -match glob -result {*rise_constraint*}
+} -returnCodes error -match glob -result {imarga: sky130_fd_sc_hd__dlxtp_1 tt_025C_1v80 liberty: the pulse_clock results have no rise_constraint}
 
 cleanupTests

@@ -179,6 +179,9 @@ proc ::imarga::liberty::constraint_groups {context role} {
         lappend lines "                related_pin : \"[dict get $context cell_data [dict get $definition related]]\";"
         lappend lines "                timing_type : [dict get $definition timing_type];"
         foreach table [dict get $definition tables] {
+            if {![dict exists $results tables $table value]} {
+                ::imarga::fail $context "the $arc results have no $table"
+            }
             set values [dict get $results tables $table value]
             if {[::imarga::constraint::is_pulse $template $arc]} {
                 lappend lines [::imarga::liberty::table 16 $table ${arc}_$name $slews "" $values]
