@@ -437,6 +437,32 @@ proc ::imarga::crosscheck::constraint_rows {product second time {figures {}}} {
     return $rows
 }
 
+# Whether every figure of a second deck lies within the constraint bound
+# of the product's search, and one report line per figure. Each figure
+# names its row, arc, table, criterion, point and the deck's slews that
+# locate it in the product's results.
+proc ::imarga::crosscheck::figure_lines {context product_results second figures time} {
+    set product {}
+    foreach figure $figures {
+        lassign $figure - arc table criterion
+        dict set product $arc $table $criterion [::imarga::within_job $context {
+            ::imarga::crosscheck::product_figure [dict get $product_results $arc] $figure $second
+        }]
+    }
+    set rows [::imarga::within_job $context {
+        ::imarga::crosscheck::constraint_rows $product [dict get $second values] $time $figures
+    }]
+    set pass 1
+    set lines {}
+    foreach row $rows {
+        lassign $row label product_value second_value error_ps ok
+        set pass [expr {$pass && $ok}]
+        lappend lines [format "%-40s %12.6g %12.6g %6.2fps %s" "$label (ns)" \
+            $product_value $second_value $error_ps [expr {$ok ? "pass" : "MISS"}]]
+    }
+    return [list $pass $lines]
+}
+
 # ==========================================================================
 # Inverted output
 # ==========================================================================
@@ -675,22 +701,10 @@ proc ::imarga::crosscheck::latch_lines {context header product_results liberty} 
     }
 
     # constraints against the product's search
-    set product {}
-    foreach figure $latch_figures {
-        lassign $figure - arc table criterion
-        dict set product $arc $table $criterion [::imarga::within_job $context {
-            ::imarga::crosscheck::product_figure [dict get $product_results $arc] $figure $second
-        }]
-    }
-    set rows [::imarga::within_job $context {
-        ::imarga::crosscheck::constraint_rows $product [dict get $second values] $time $latch_figures
-    }]
-    foreach row $rows {
-        lassign $row label product_value second_value error_ps ok
-        set pass [expr {$pass && $ok}]
-        lappend lines [format "%-40s %12.6g %12.6g %6.2fps %s" "$label (ns)" \
-            $product_value $second_value $error_ps [expr {$ok ? "pass" : "MISS"}]]
-    }
+    lassign [::imarga::crosscheck::figure_lines $context $product_results $second $latch_figures $time] \
+        ok figure_lines
+    set pass [expr {$pass && $ok}]
+    lappend lines {*}$figure_lines
     lappend lines [format "%s->%s, setup, hold and %s pulse at %s slew %g ns, %s slew %g ns,\
         pulse slew %g ns, %s load %g %s: %d transients, %.1f s" \
         [dict get $cell data] [dict get $cell output] [dict get $cell clock] \
@@ -871,22 +885,10 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
 
     # recovery, removal and pulse widths, the product's search against the second deck
     set pulses [::imarga::crosscheck::recovery_pulse $context $header]
-    set product {}
-    foreach figure $recovery_pulse_figures {
-        lassign $figure - arc table criterion
-        dict set product $arc $table $criterion [::imarga::within_job $context {
-            ::imarga::crosscheck::product_figure [dict get $product_results $arc] $figure $pulses
-        }]
-    }
-    set rows [::imarga::within_job $context {
-        ::imarga::crosscheck::constraint_rows $product [dict get $pulses values] $time $recovery_pulse_figures
-    }]
-    foreach row $rows {
-        lassign $row label product_value second_value error_ps ok
-        set pass [expr {$pass && $ok}]
-        lappend lines [format "%-40s %12.6g %12.6g %6.2fps %s" "$label (ns)" \
-            $product_value $second_value $error_ps [expr {$ok ? "pass" : "MISS"}]]
-    }
+    lassign [::imarga::crosscheck::figure_lines $context $product_results $pulses \
+        $recovery_pulse_figures $time] ok figure_lines
+    set pass [expr {$pass && $ok}]
+    lappend lines {*}$figure_lines
     lappend lines [format "recovery, removal and pulse width at clock slew %g ns, RESET_B slew %g ns,\
         pulse slew %g ns: %d transients, %.1f s" \
         [dict get $pulses clock_slew] [dict get $pulses clear_slew] [dict get $pulses pulse_slew] \
