@@ -9,37 +9,58 @@ IMARGA      := bin/imarga
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 
-KITS := sky130A ihp-sg13g2
+KITS   := sky130A ihp-sg13g2
+SAMPLE ?= full
 
-# Cells, corners and configurations of each kit. CORNERS and CONSTRAINTS
-# are the full run's; make test narrows them to the CI sample.
-CELLS_sky130A          := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
-CORNERS_sky130A        ?= tt_025C_1v80 ss_150C_1v40
-CONSTRAINTS_sky130A    ?= $(CORNERS_sky130A)
-SECOND_sky130A         ?= tt_025C_1v80
-CI_CORNERS_sky130A     := tt_025C_1v80 ss_150C_1v40
-CI_CONSTRAINTS_sky130A := tt_025C_1v80
-CI_SECOND_sky130A      := tt_025C_1v80
-CONFIG_sky130A         := signoff/ci_sky130.toml
-PRODUCT_sky130A        := signoff/sky130.toml
+# A transient of the ihp-sg13g2 flop costs about twice one of sky130A, so
+# its constraint jobs are started first.
+SLOWEST_FIRST := ihp-sg13g2 sky130A
 
-CELLS_ihp-sg13g2          := sg13g2_dfrbp_2 sg13g2_dlhq_1
-CORNERS_ihp-sg13g2        ?= typ_1p20V_25C slow_1p08V_125C slow_1p08V_150C
-CONSTRAINTS_ihp-sg13g2    ?= $(CORNERS_ihp-sg13g2)
-SECOND_ihp-sg13g2         ?= typ_1p20V_25C
-CI_CORNERS_ihp-sg13g2     := slow_1p08V_125C slow_1p08V_150C
-CI_CONSTRAINTS_ihp-sg13g2 :=
-CI_SECOND_ihp-sg13g2      := slow_1p08V_125C
-CONFIG_ihp-sg13g2         := signoff/ci_sg13g2.toml
-PRODUCT_ihp-sg13g2        := signoff/sg13g2.toml
+# Cells and corners of each kit in the full run. Every cell is built at
+# every corner with every constraint table, whose centres are all
+# bisected again, and the second methods run at one corner per kit.
+CELLS_sky130A       := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
+FLOP_sky130A        := sky130_fd_sc_hd__dfrtp_4
+LATCH_sky130A       := sky130_fd_sc_hd__dlxtp_1
+CORNERS_sky130A     := tt_025C_1v80 ss_150C_1v40
+SECOND_sky130A      := tt_025C_1v80
 
-# The constraint tables of the sky130A flop at one corner take about an
-# hour of one core, and those of the ihp-sg13g2 flop about two, so CI
-# builds them at tt_025C_1v80 only and bisects the centre of the last cell
-# of each table only. At a corner without constraint tables the second
-# simulations compare with the product's search at their own point alone
-# (the point stages).
-CI_SAMPLE := $(foreach k,$(KITS),CORNERS_$(k)="$(CI_CORNERS_$(k))" CONSTRAINTS_$(k)="$(CI_CONSTRAINTS_$(k))" SECOND_$(k)="$(CI_SECOND_$(k))")
+CELLS_ihp-sg13g2    := sg13g2_dfrbp_2 sg13g2_dlhq_1
+FLOP_ihp-sg13g2     := sg13g2_dfrbp_2
+LATCH_ihp-sg13g2    := sg13g2_dlhq_1
+CORNERS_ihp-sg13g2  := typ_1p20V_25C slow_1p08V_125C slow_1p08V_150C
+SECOND_ihp-sg13g2   := typ_1p20V_25C
+
+UNSEEN_STAGE := unseen
+CONFIGS      := sky130 sg13g2
+
+# The CI sample builds every cell at each kit's reference corner without
+# constraint tables, where the product's search runs at the second decks'
+# point of every arc, and sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40 with its
+# D hold tables, whose last cell centre is bisected again. A variable
+# CELLS_KIT_CORNER or TABLES_KIT_CORNER narrows the cells or the arcs with
+# tables of one corner.
+ifeq ($(SAMPLE),ci)
+CORNERS_sky130A                   := tt_025C_1v80 ss_150C_1v40
+CELLS_sky130A_ss_150C_1v40        := sky130_fd_sc_hd__dfrtp_4
+TABLES_sky130A_tt_025C_1v80       :=
+TABLES_sky130A_ss_150C_1v40       := hold
+CORNERS_ihp-sg13g2                := slow_1p08V_125C
+TABLES_ihp-sg13g2_slow_1p08V_125C :=
+SECOND_ihp-sg13g2                 := slow_1p08V_125C
+UNSEEN_STAGE                      := unseen_last
+CONFIGS                           := ci_sky130 ci_sky130_hot ci_sg13g2
+else ifneq ($(SAMPLE),full)
+$(error SAMPLE is '$(SAMPLE)', not full or ci)
+endif
+
+# Kit and corners of each signoff configuration. The cells of a
+# configuration are those of its first corner, and its corners share them.
+CONFIG_sky130        := sky130A tt_025C_1v80 ss_150C_1v40
+CONFIG_sg13g2        := ihp-sg13g2 typ_1p20V_25C slow_1p08V_125C slow_1p08V_150C
+CONFIG_ci_sky130     := sky130A tt_025C_1v80
+CONFIG_ci_sky130_hot := sky130A ss_150C_1v40
+CONFIG_ci_sg13g2     := ihp-sg13g2 slow_1p08V_125C
 
 # Template of each cell, and the timing deck, constraint deck and
 # constraint arcs of each template. Every arc is one job, as is each of
@@ -66,22 +87,36 @@ CODE     := bin/imarga $(wildcard tcl/imarga/*.tcl)
 run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
 liberty  = build/liberty/$(1)/$(2)/imarga_$(subst -,_,$(1))_$(2).lib
 reports  = build/reports/$(1)/$(2)
-constrained = $(filter $(2),$(CONSTRAINTS_$(1)))
+
+# Cells of a corner, the arcs of a cell with tables at a corner, the arcs
+# with tables of any cell at a corner, and whether every arc of a cell has
+# its table there. $(1) kit, $(2) corner, $(3) cell.
+cells_at    = $(if $(filter undefined,$(origin CELLS_$(1)_$(2))),$(CELLS_$(1)),$(CELLS_$(1)_$(2)))
+tables      = $(if $(filter undefined,$(origin TABLES_$(1)_$(2))),$(call arcs,$(3)),$(filter $(TABLES_$(1)_$(2)),$(call arcs,$(3))))
+tables_at   = $(sort $(foreach x,$(call cells_at,$(1),$(2)),$(call tables,$(1),$(2),$(x))))
+all_tables  = $(if $(filter-out $(call tables,$(1),$(2),$(3)),$(call arcs,$(3))),,yes)
+has         = $(filter $(3),$(call cells_at,$(1),$(2)))
+
+# The timed paths compare setup slacks only where the Liberty has the
+# setup tables of every cell on them. The latch path and the mapping of
+# tests/cases/small_design.v need the kit's latch beside its flop.
+flop_mode   = $(if $(filter setup,$(call tables,$(1),$(2),$(FLOP_$(1)))),,arrival)
+latch_mode  = $(if $(filter setup,$(call tables,$(1),$(2),$(FLOP_$(1)))),$(if $(filter setup,$(call tables,$(1),$(2),$(LATCH_$(1)))),,arrival),arrival)
+with_latch  = $(and $(call has,$(1),$(2),$(FLOP_$(1))),$(call has,$(1),$(2),$(LATCH_$(1))))
 
 # The netlist of a cell is the one that its kit file names: for sky130A
 # the extraction that signoff writes, for ihp-sg13g2 the kit's own SPICE.
 netlist  = $(subst {cell},$(2),$(subst $$PDK_ROOT,$(PDK_ROOT),$(shell sed -n 's/^ *netlist  *//p' kits/$(1).tcl)))
 
 LIBERTIES := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call liberty,$(k),$(c))))
-UNSEEN    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/unseen.pass)))
-SECOND    := $(foreach k,$(KITS),$(foreach c,$(SECOND_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/second.pass)))
-PATHS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call reports,$(k),$(c))/path.pass))
-LATCH_PATHS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call reports,$(k),$(c))/latch_path.pass))
-MAPPING   := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call reports,$(k),$(c))/mapping.pass))
-UNSEEN_CONSTRAINTS := $(foreach k,$(KITS),$(foreach c,$(CONSTRAINTS_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/unseen_constraints.pass)))
-UNSEEN_LAST        := $(foreach k,$(KITS),$(foreach c,$(CONSTRAINTS_$(k)),$(foreach x,$(CELLS_$(k)),$(call reports,$(k),$(c))/$(x)/unseen_last_constraints.pass)))
+UNSEEN    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/unseen.pass)))
+SECOND    := $(foreach k,$(KITS),$(foreach c,$(SECOND_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/second.pass)))
+PATHS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call has,$(k),$(c),$(FLOP_$(k))),$(call reports,$(k),$(c))/path.pass)))
+LATCH_PATHS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_latch,$(k),$(c)),$(call reports,$(k),$(c))/latch_path.pass)))
+MAPPING   := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_latch,$(k),$(c)),$(call reports,$(k),$(c))/mapping.pass)))
+UNSEEN_CONSTRAINTS := $(foreach k,$(SLOWEST_FIRST),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(if $(call tables,$(k),$(c),$(x)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE)_constraints.pass))))
 
-.PHONY: FORCE library libraries test tools unit netlists checks checks-ci check-unseen check-unseen-constraints check-unseen-last check-second check-path check-mapping signoff signoff-product pending report clean
+.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks signoff pending report bench clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
@@ -89,13 +124,13 @@ UNSEEN_LAST        := $(foreach k,$(KITS),$(foreach c,$(CONSTRAINTS_$(k)),$(fore
 # ==========================================================================
 
 library: tools
-	$(MAKE) libraries checks
-	$(MAKE) signoff-product
+	$(MAKE) characterise
+	$(MAKE) calibrate
 
 test: tools
 	$(MAKE) unit
-	$(MAKE) checks-ci signoff $(CI_SAMPLE)
-	$(MAKE) report $(CI_SAMPLE)
+	$(MAKE) checks signoff SAMPLE=ci
+	$(MAKE) report SAMPLE=ci
 	$(MAKE) pending
 
 tools:
@@ -104,20 +139,41 @@ tools:
 unit:
 	tclsh tests/all.tcl
 
+# ==========================================================================
+# Targets of the full run
+# ==========================================================================
+
+# characterise writes and checks the nominal libraries and ends with
+# signoff on them. calibrate and verify hold the stages of the hold-margin
+# method, which are not built yet and stand on signoff/pending, so they
+# print those rows. verify fails, because it has no margined library to
+# prove.
+characterise: tools
+	$(MAKE) libraries checks
+	$(MAKE) signoff
+	$(MAKE) report
+
+calibrate: tools
+	@echo "calibrate: path Monte Carlo, calibration, fits and margined libraries are not built yet:"
+	@grep -E '^imarga:(stage:(path_montecarlo|calibration|fit|margined_liberty)|check:margin_unseen|report:margin\.md) ' signoff/pending
+
+verify: tools
+	@echo "verify: playback and the closure check are not built yet, so no margined library is proved:"
+	@grep -E '^imarga:(stage:playback|check:path_closure) ' signoff/pending
+	@false
+
 libraries: $(LIBERTIES)
 
-checks: check-unseen check-unseen-constraints check-second check-path check-mapping
-
-# CI checks constraints at the centre of the last cell of each table only,
-# which lies off the grid in both axes and in the last interval.
-checks-ci: check-unseen check-unseen-last check-second check-path check-mapping
+# The constraint tables are the longest jobs, so their checks come first
+# and make starts them first.
+checks: $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING)
 
 # ==========================================================================
 # Netlists
 # ==========================================================================
 
 build/extracted/%.spice:
-	signoff extract $(CONFIG_sky130A) $* -j 1 --out build/signoff/extract/$*
+	signoff extract signoff/sky130.toml $* -j 1 --out build/signoff/extract/$*
 
 netlists: $(foreach x,$(CELLS_sky130A),build/extracted/$(x).spice)
 
@@ -135,70 +191,74 @@ $(call run,$(1),$(2),$(3),unseen): $(call netlist,$(1),$(3)) kits/$(1).tcl cells
 	$(IMARGA) stage unseen $(1) $(2) $(3)
 $(call reports,$(1),$(2))/$(3)/unseen.pass: $(call run,$(1),$(2),$(3),unseen) $(call liberty,$(1),$(2)) $(CODE)
 	$(IMARGA) check unseen $(1) $(2) $(3)
-$(call reports,$(1),$(2))/$(3)/second.pass: $(call liberty,$(1),$(2)) $(foreach a,$(call arcs,$(3)),$(call run,$(1),$(2),$(3),$(if $(call constrained,$(1),$(2)),,point_)$(a))) $(wildcard decks/capacitance_ac*.sp decks/leakage_transient*.sp tests/cases/*_second.sp) $(CODE)
-	$(IMARGA) check second $(1) $(2) $(3) $(if $(call constrained,$(1),$(2)),,point)
-$(call reports,$(1),$(2))/$(3)/unseen_constraints.pass: $(foreach a,$(call arcs,$(3)),$(call run,$(1),$(2),$(3),unseen_$(a))) $(call liberty,$(1),$(2)) $(CODE)
-	$(IMARGA) check unseen_constraints $(1) $(2) $(3)
-$(call reports,$(1),$(2))/$(3)/unseen_last_constraints.pass: $(foreach a,$(call arcs,$(3)),$(call run,$(1),$(2),$(3),unseen_last_$(a))) $(call liberty,$(1),$(2)) $(CODE)
-	$(IMARGA) check unseen_last_constraints $(1) $(2) $(3)
+$(call reports,$(1),$(2))/$(3)/second.pass: $(call liberty,$(1),$(2)) $(foreach a,$(call arcs,$(3)),$(call run,$(1),$(2),$(3),$(if $(call all_tables,$(1),$(2),$(3)),,point_)$(a))) $(wildcard decks/capacitance_ac*.sp decks/leakage_transient*.sp tests/cases/*_second.sp) $(CODE)
+	$(IMARGA) check second $(1) $(2) $(3) $(if $(call all_tables,$(1),$(2),$(3)),,point)
+$(call reports,$(1),$(2))/$(3)/$(UNSEEN_STAGE)_constraints.pass: $(foreach a,$(call tables,$(1),$(2),$(3)),$(call run,$(1),$(2),$(3),$(UNSEEN_STAGE)_$(a))) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check $(UNSEEN_STAGE)_constraints $(1) $(2) $(3) -arcs "$(call tables,$(1),$(2),$(3))"
 endef
-$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(CELLS_$(k)),$(eval $(call stage_rules,$(k),$(c),$(x))))))
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(eval $(call stage_rules,$(k),$(c),$(x))))))
 
-# One job per constraint arc, and one per arc at the unseen points
+# One job per constraint arc, and one per arc at the unseen points, which
+# start from the arc's own table
 define arc_rules
 $(call run,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
 	$(IMARGA) stage $(4) $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),unseen_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),unseen_$(4)): $(call run,$(1),$(2),$(3),$(4)) $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
 	$(IMARGA) stage unseen_$(4) $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),unseen_last_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),unseen_last_$(4)): $(call run,$(1),$(2),$(3),$(4)) $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
 	$(IMARGA) stage unseen_last_$(4) $(1) $(2) $(3)
 $(call run,$(1),$(2),$(3),point_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
 	$(IMARGA) stage point_$(4) $(1) $(2) $(3)
 endef
-$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(CELLS_$(k)),$(foreach a,$(call arcs,$(x)),$(eval $(call arc_rules,$(k),$(c),$(x),$(a)))))))
+$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(call arcs,$(x)),$(eval $(call arc_rules,$(k),$(c),$(x),$(a)))))))
 
-# A Liberty is written again whenever its corner gains or loses its
-# constraint tables, which the mode file records.
+# A Liberty is written again whenever its corner's cells or tables change,
+# which the mode file records.
 define corner_rules
 build/mode/$(1)/$(2).constraints: FORCE
 	@mkdir -p $$(dir $$@)
-	@echo "$(if $(call constrained,$(1),$(2)),with,without)" | cmp -s - $$@ || echo "$(if $(call constrained,$(1),$(2)),with,without)" > $$@
-$(call liberty,$(1),$(2)): build/mode/$(1)/$(2).constraints $(foreach x,$(CELLS_$(1)),$(call run,$(1),$(2),$(x),timing) $(call run,$(1),$(2),$(x),leakage) $(if $(call constrained,$(1),$(2)),$(foreach a,$(call arcs,$(x)),$(call run,$(1),$(2),$(x),$(a))))) $(CODE)
-	$(IMARGA) liberty $(if $(call constrained,$(1),$(2)),,-no-constraints) $(1) $(2) $(CELLS_$(1))
+	@echo "$(call cells_at,$(1),$(2)) / $(call tables_at,$(1),$(2))" | cmp -s - $$@ || echo "$(call cells_at,$(1),$(2)) / $(call tables_at,$(1),$(2))" > $$@
+$(call liberty,$(1),$(2)): build/mode/$(1)/$(2).constraints $(foreach x,$(call cells_at,$(1),$(2)),$(call run,$(1),$(2),$(x),timing) $(call run,$(1),$(2),$(x),leakage) $(foreach a,$(call tables,$(1),$(2),$(x)),$(call run,$(1),$(2),$(x),$(a)))) $(CODE)
+	$(IMARGA) liberty -arcs "$(call tables_at,$(1),$(2))" $(1) $(2) $(call cells_at,$(1),$(2))
 $(call reports,$(1),$(2))/path.pass: $(call liberty,$(1),$(2)) decks/flop_path.sp decks/flop_path_setup.sp tests/paths/$(1)/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
-	$(IMARGA) check path $(1) $(2) $(if $(call constrained,$(1),$(2)),,arrival)
+	$(IMARGA) check path $(1) $(2) $(call flop_mode,$(1),$(2))
 $(call reports,$(1),$(2))/latch_path.pass: $(call liberty,$(1),$(2)) decks/latch_path.sp tests/paths/$(1)/flop_latch_flop.v tests/paths/flop_latch_flop.tcl $(CODE)
-	$(IMARGA) check latch_path $(1) $(2) $(if $(call constrained,$(1),$(2)),,arrival)
+	$(IMARGA) check latch_path $(1) $(2) $(call latch_mode,$(1),$(2))
 $(call reports,$(1),$(2))/mapping.pass: $(call liberty,$(1),$(2)) tests/cases/small_design.v $(CODE)
 	$(IMARGA) check mapping $(1) $(2)
 endef
 $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
 
 # ==========================================================================
-# Checks
+# Signoff and reports
 # ==========================================================================
 
-check-unseen: $(UNSEEN)
-check-unseen-constraints: $(UNSEEN_CONSTRAINTS)
-check-unseen-last: $(UNSEEN_LAST)
-check-second: $(SECOND)
-check-path:   $(PATHS) $(LATCH_PATHS)
-check-mapping: $(MAPPING)
+# Each configuration empties its own folder under build/signoff/, so they
+# may run side by side.
+config_kit     = $(firstword $(CONFIG_$(1)))
+config_corners = $(wordlist 2,99,$(CONFIG_$(1)))
+config_cells   = $(call cells_at,$(call config_kit,$(1)),$(firstword $(call config_corners,$(1))))
 
-# Each configuration judges the libraries of one kit, and each run empties
-# its own folder under build/signoff/, so they may run side by side.
-signoff: $(LIBERTIES)
-	signoff run $(CONFIG_sky130A) -j 2
-	signoff run $(CONFIG_ihp-sg13g2) -j 2
+signoff: $(foreach n,$(CONFIGS),signoff-$(n))
 
-signoff-product: $(LIBERTIES)
-	signoff run $(PRODUCT_sky130A) -j 2
-	signoff run $(PRODUCT_ihp-sg13g2) -j 2
+define signoff_rules
+.PHONY: signoff-$(1)
+signoff-$(1): $(foreach c,$(call config_corners,$(1)),$(call liberty,$(call config_kit,$(1)),$(c)))
+	signoff run signoff/$(1).toml -j 2
+endef
+$(foreach n,$(CONFIGS),$(eval $(call signoff_rules,$(n))))
 
-# Run after checks and signoff, which make test orders.
-# A kit whose CI sample has no constraint tables has no constraint report.
+# Run after checks and signoff. One accuracy report per configuration,
+# and one constraint report of its corners with tables, whose arcs are
+# those of the first such corner.
+config_tabled  = $(foreach c,$(call config_corners,$(1)),$(if $(call tables_at,$(call config_kit,$(1)),$(c)),$(c)))
 report:
-	$(foreach k,$(KITS),$(IMARGA) report accuracy -cells "$(CELLS_$(k))" $(k) $(CONFIG_$(k)) $(CORNERS_$(k)) && $(if $(CONSTRAINTS_$(k)),$(IMARGA) report constraints -cells "$(CELLS_$(k))" $(k) $(CONSTRAINTS_$(k)) && ,) ) true
+	$(foreach n,$(CONFIGS),$(IMARGA) report accuracy -cells "$(call config_cells,$(n))" $(call config_kit,$(n)) signoff/$(n).toml $(call config_corners,$(n)) && $(if $(call config_tabled,$(n)),$(IMARGA) report constraints -cells "$(call config_cells,$(n))" -arcs "$(call tables_at,$(call config_kit,$(n)),$(firstword $(call config_tabled,$(n))))" $(call config_kit,$(n)) $(call config_tabled,$(n)) && )) true
+
+# Points, transients per point and the hit rate of predicted brackets of
+# every constraint stage built so far
+bench:
+	$(foreach k,$(KITS),$(IMARGA) report bench $(k) &&) true
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending

@@ -19,8 +19,10 @@ sg13g2_dfrbp_2 (outputs Q and Q_N) at typ_1p20V_25C, slow_1p08V_125C and
 slow_1p08V_150C, with every figure of steps 1a and 1b.
 
 The plan was reviewed once more after the fixes of the second review, and
-section 4 lists the findings of that review of the revised plan. Section
-numbers in the tables below refer to the architecture.
+section 4 lists the findings of that review of the revised plan. After
+step 2b the budgets were recomputed from measured costs and the CI sample
+was planned again, and section 9 lists the findings of the review of that
+revision. Section numbers in the tables below refer to the architecture.
 
 2. Findings of the design review
 ================================
@@ -283,15 +285,14 @@ listed below with the step that covers each.
        the neighbour's deviation from nominal, and every bracket is doubled
        at most four times before the search fails. The nominal search
        starts from a bracket at least 100 ps wide (sections 4.3, 5.3).
-     - Step 1b for the nominal search. A point's bracket reaches 50 ps
-       beyond both its neighbour's result and the straight-line prediction
-       along its row, so it is at least 100 ps wide. A bracket that does
-       not bracket is doubled at most four times, and the search then
-       stops with the cell, corner, arc, table, point and bracket
-       (tests/search.test, tests/constraint.test). The full grids of
-       dfrtp_4 at tt_025C_1v80 and ss_150C_1v40 and of sg13g2_dfrbp_2 at
-       its three corners run with these brackets. The sample brackets of
-       calibration land in step 4a.
+     - Step 1b for the nominal search, whose brackets step 2c replaced
+       by the predicted ones of U4 (section 9). A point without two
+       searched neighbours on its row or column still starts from 100 ps
+       around its nearest neighbour. A bracket that does not bracket is
+       widened to three times its width at most four times, and the
+       search then stops with the cell, corner, arc, table, point and
+       bracket (tests/search.test, tests/constraint.test). The sample
+       brackets of calibration land in step 4a.
    * - T2
      - Pooled playback levels treated points sharing a draw as independent
      - High
@@ -701,3 +702,108 @@ not taken in the CI of this step. The CI as built ends in 28 minutes on
 two cores, and the cut would remove the latches' only constraint tables,
 second methods and setup-slack paths from CI while bringing the estimate
 nowhere near the hour.
+
+
+9. Findings of the review of the recomputed budgets
+===================================================
+
+The constraint grids grew to 90 to 121 points a table for the unseen
+check to hold, so the budgets of the architecture (section 10.3) were
+recomputed from measured costs, playback moved to a fixed 3 by 3 subgrid
+of each hold table, the full run was split into three resumable targets,
+the constraint search gained predicted brackets and the CI sample was
+planned again. One reviewer read the revision, and the findings U1 to U5
+are listed below with the step, test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 27 27 21
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - The path Monte Carlo was costed at one slew
+     - High
+     - 42 arc-corners, 2 paths, 200 samples and 0.43 s a sample come to
+       2.0 core-hours, but every sample loops 9 to 11 slews, so a
+       path-sample costs 1.5 to 1.7 s and the line is 7 to 11.5
+       core-hours, which put ``make calibrate`` at 3.3 to 3.9 hours on
+       eight cores.
+     - The clock path is shared by a pin's two data edges, so the full
+       run has 57 path runs, costed at ``mc_source`` plus about 10 slews
+       a sample with IHP at 2.5 times (7.5 core-hours). The held-out line
+       counts ``mc_source``, and each target has 4 hours on eight cores
+       (section 10.3).
+     - Step 3, whose ``make bench`` measures the path deck per sample and
+       slew on both kits. Not built yet, listed on signoff/pending under
+       the path Monte Carlo and bench stages.
+   * - U2
+     - One CI configuration could not hold cells at different corners
+     - High
+     - signoff judges every cell of a configuration at every corner. With
+       both sky130A cells at tt_025C_1v80 and the flop alone at
+       ss_150C_1v40, one configuration either looks for a latch that CI
+       never builds at ss_150C_1v40, or leaves the hot library with the
+       hold tables unread by OpenSTA and uncompared by ``[[rebuilt]]``.
+     - One CI configuration per set of cells that share corners (sections
+       9.1 and 10.3).
+     - Step 2c: signoff/ci_sky130.toml (both sky130A cells at
+       tt_025C_1v80), ci_sky130_hot.toml (the flop at ss_150C_1v40, with
+       its D hold tables) and ci_sg13g2.toml (both IHP cells at
+       slow_1p08V_125C), each with its committed library and a
+       ``[[rebuilt]]`` entry, all run by ``make test``. The margined
+       configuration follows in step 5.
+   * - U3
+     - The CI margined library had a falling-data hold table without path
+       spreads
+     - Medium
+     - CI built both D hold tables of dfrtp_4 at ss_150C_1v40 but ran the
+       path Monte Carlo for rising data only, so the writer would have to
+       stop or write a falling-data table without a margin.
+     - CI's path Monte Carlo runs the clock path and both data paths, and
+       only playback stays at rising data (section 10.3).
+     - Step 2c builds both D hold tables of dfrtp_4 at ss_150C_1v40 in CI.
+       The path Monte Carlo of both data paths lands in step 3 and the
+       margined tables in step 4b. Not built yet.
+   * - U4
+     - A widened bracket lost resolution or cost more than the old search
+     - Medium
+     - With a fixed 4 halvings from an 8 ps bracket, one widening to 24 ps
+       ends at 1.5 ps and two at 4.5 ps, past the 2 ps bound near a zero
+       crossing. Counting halvings from the final width instead, each
+       widening costs about 2.6 transients, and linear extrapolation in
+       index missed a linear hold by 28 to 78 ps on an uneven axis.
+     - Halvings are counted from the final width. Predictions are in
+       slew, and from the second row on use three searched neighbours. A
+       point with fewer than two searched neighbours on its row or column
+       keeps the 100 ps bracket, the predicted bracket is about 16 ps and
+       the unseen one about 8 ps, and ``make bench`` reports the hit rate
+       and the transients per point (sections 4.3 and 10.3).
+     - Step 2c. tests/search.test holds the widths of each kind, the
+       widening to three times the width just inside and just past its
+       third end, a bracket that never brackets after four widenings
+       (which fails naming the point) and the count of judged offsets
+       from the final width. tests/constraint.test holds the walk with
+       its neighbour, row, column and plane brackets on exact values, a
+       column line on an uneven axis, a one-column grid, the interpolated
+       brackets of unseen points, and a prediction far off that widens and
+       ends on the value found from a near one. The tables built with the
+       old and the new search are compared in section 10.
+   * - U5
+     - Characterisation figures below the slower costs, and the longest job
+     - Medium
+     - At the slower unit costs sky130A characterisation is about 10.7
+       core-hours, not 9.8, and an IHP constraint job of two 11 by 11
+       tables with unseen points runs for hours.
+     - sky130A characterisation is costed at 11.0 core-hours with the
+       latch at 1,000 s a corner, and the longest job, an IHP constraint
+       stage of about 1.3 hours, bounds a target's wall time from below
+       (section 10.3).
+     - Step 2c measures ``make characterise`` of the cells and corners
+       built so far with the time of each stage (section 10), and step
+       2d measures it for the 15 cell-corners.
+

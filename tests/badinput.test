@@ -95,6 +95,12 @@ echo "Error: unknown subckt"
 echo "done = 1"
 exit 0
 }
+    interrupt {#!/bin/sh
+# Test stand-in for ngspice that kills the job which started it, as an
+# interrupt of make would, while the session is open
+kill -9 $PPID
+exit 0
+}
 }
 
 proc stand_in {project kind} {
@@ -352,5 +358,58 @@ test badinput-14 {a missing ngspice setup of ihp-sg13g2 stops the job} -setup {
     set run [run_imarga $project stage leakage $ihp_kit $ihp_corner $ihp_cell]
     outcome $run $project $output ""
 } -match glob -result {exit 1 message {imarga: sg13g2_dfrbp_2 typ_1p20V_25C leakage: kit ihp-sg13g2: ngspice setup */tests/absent/.spiceinit is missing} output missing partial {}}
+
+# ==========================================================================
+# A stage stopped part-way
+# ==========================================================================
+
+# make asked whether a target is up to date: 0 yes, 1 no, 2 an error.
+proc make_question {project target} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) $::pdk_root
+    try {
+        set status [catch {exec make -C $project -q $target SAMPLE=ci 2>@1} output options]
+        if {$status} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    return $status
+}
+
+proc inside {project path} {
+    return [string range $path [string length $project/] end]
+}
+
+proc stopped_copy {name} {
+    set project [project_copy $name]
+    file copy [file join $::source_root Makefile] $project
+    stand_in $project interrupt
+    return $project
+}
+
+test badinput-15 {a stage killed in its session leaves no output, and make redoes it} -setup {
+    set project [stopped_copy stopped_stage]
+    set output [results_path $project $ihp_kit slow_1p08V_125C $ihp_cell point_pulse_clear]
+} -body {
+    set run [run_imarga $project stage point_pulse_clear $ihp_kit slow_1p08V_125C $ihp_cell]
+    list killed [expr {[dict get $run status] != 0}] \
+         {*}[lrange [outcome $run $project $output ""] 4 end] \
+         make [make_question $project [inside $project $output]]
+} -result {killed 1 output missing partial {} make 1}
+
+test badinput-16 {a half-written output under its temporary name is not taken as complete} -setup {
+    set project [stopped_copy half_written]
+    foreach stage {timing leakage} {
+        write_text [results_path $project $ihp_kit slow_1p08V_125C $ihp_cell $stage] "earlier good results"
+    }
+    set output [results_path $project $ihp_kit slow_1p08V_125C $ihp_cell pulse_clear]
+    write_text $output.4242.partial "index_1 \{0.01\} tables \{fall_constraint \{value \{0."
+} -body {
+    set run [run_imarga $project liberty -arcs pulse_clear $ihp_kit slow_1p08V_125C $ihp_cell]
+    list make [make_question $project [inside $project $output]] \
+         liberty [dict get $run status] [string match "*no results at */pulse_clear/results.tcl*" [dict get $run message]]
+} -result {make 1 liberty 1 1}
 
 cleanupTests

@@ -306,25 +306,46 @@ test constraint-5.2 {with the thresholds swapped pass-fail governs} -body {
     list [dict get $result governing] [expr {abs([dict get $result value] - 40e-12) <= 0.5e-12}]
 } -result {pass_fail 1}
 
-test constraint-5.3 {overlapping seeded brackets are joined, 50 ps beyond their seeds} -body {
-    set result [::imarga::constraint::point {stub_outcomes 40e-12 -60e-12} {push_out pass_fail} \
-        {-500e-12 500e-12} {push_out {0 20e-12} pass_fail -80e-12} -1 stub]
-    list [dict get $result criteria push_out bracket] [dict get $result criteria pass_fail bracket]
-} -result {{-1.3e-10 7e-11} {-1.3e-10 7e-11}}
+test constraint-5.3 {overlapping brackets are joined and keep their kinds} -body {
+    set result [::imarga::constraint::point {stub_outcomes 25e-12 35e-12} {push_out pass_fail} \
+        {-500e-12 500e-12} {push_out {predicted {10e-12 30e-12}} pass_fail {neighbour {20e-12 40e-12}}} -1 stub]
+    list [dict get $result criteria push_out bracket] [dict get $result criteria pass_fail bracket] \
+         [dict get $result criteria push_out kind] [dict get $result criteria pass_fail kind]
+} -result {{1e-11 4e-11} {1e-11 4e-11} predicted neighbour}
 
-test constraint-5.3b {seeded brackets far apart stay apart} -body {
+test constraint-5.3b {brackets far apart stay apart} -body {
     set result [::imarga::constraint::point {stub_outcomes 40e-12 -420e-12} {push_out pass_fail} \
-        {-500e-12 500e-12} {push_out 0 pass_fail -400e-12} -1 stub]
+        {-500e-12 500e-12} {push_out {predicted {32e-12 48e-12}} pass_fail {predicted {-428e-12 -412e-12}}} -1 stub]
     lmap criterion {push_out pass_fail} {
-        lmap end [dict get $result criteria $criterion bracket] {format %.1f [expr {$end * 1e12}]}
+        list [lmap end [dict get $result criteria $criterion bracket] {format %.1f [expr {$end * 1e12}]}] \
+             [dict get $result criteria $criterion widenings]
     }
-} -result {{-50.0 50.0} {-450.0 -350.0}}
+} -result {{{32.0 48.0} 0} {{-428.0 -412.0} 0}}
 
-test constraint-5.3c {a criterion without seeds starts from the first bracket} -body {
+test constraint-5.3c {a criterion without a bracket starts from the first bracket, which takes in the other} -body {
     set result [::imarga::constraint::point {stub_outcomes 40e-12 -420e-12} {push_out pass_fail} \
-        {-500e-12 500e-12} {push_out 0} -1 stub]
-    list [dict get $result criteria push_out bracket] [dict get $result criteria pass_fail bracket]
-} -result {{-5e-10 5e-10} {-5e-10 5e-10}}
+        {-500e-12 500e-12} {push_out {predicted {32e-12 48e-12}}} -1 stub]
+    list [dict get $result criteria push_out bracket] [dict get $result criteria pass_fail bracket] \
+         [dict get $result criteria pass_fail kind]
+} -result {{-5e-10 5e-10} {-5e-10 5e-10} first}
+
+test constraint-5.3d {a prediction far off widens and ends on the value of a wide bracket, at the same resolution} -body {
+    set wide [::imarga::constraint::point {stub_outcomes 40e-12 143.3e-12} {pass_fail} \
+        {-500e-12 500e-12} {} -1 stub]
+    set far [::imarga::constraint::point {stub_outcomes 40e-12 143.3e-12} {pass_fail} \
+        {-500e-12 500e-12} {pass_fail {predicted {-8e-12 8e-12}}} -1 stub]
+    set searches [lmap result [list $wide $far] {dict get $result criteria pass_fail}]
+    list [lmap search $searches {dict get $search widenings}] \
+         [expr {abs([dict get $wide value] - [dict get $far value]) <= 0.5e-12}] \
+         [lmap search $searches {expr {[dict get $search pass] - [dict get $search fail] <= 0.5e-12 * (1 + 1e-9)}}] \
+         [lmap search $searches {expr {[dict get $search pass] >= 143.3e-12 && [dict get $search fail] < 143.3e-12}}]
+} -result {{0 2} 1 {1 1} {1 1}}
+
+test constraint-5.3e {a prediction that never brackets fails after four widenings, naming the point} -body {
+    ::imarga::constraint::point {stub_outcomes 40e-12 40e-9} {pass_fail} {-500e-12 500e-12} \
+        {pass_fail {predicted {-8e-12 8e-12}}} -1 "sky130_fd_sc_hd__dfrtp_4 ss_150C_1v40 hold rise_constraint at (0.5506, 0.95)"
+} -returnCodes error -match glob \
+  -result {*sky130_fd_sc_hd__dfrtp_4 ss_150C_1v40 hold rise_constraint at (0.5506, 0.95), pass_fail: bracket \[632.00, 1928.00\] ps does not bracket: both ends fail after 4 widenings*}
 
 test constraint-5.4 {a pulse search may not double below its floor} -body {
     ::imarga::constraint::point {stub_outcomes 0 0} {pass_fail} {1e-12 1e-9} {} 1e-12 stub
@@ -337,25 +358,134 @@ test constraint-5.5 {a search of pass-fail alone ignores a push-out outcome that
          [expr {abs([dict get $result value] + 60e-12) <= 0.5e-12}]
 } -result {pass_fail pass_fail 1}
 
-proc stub_point {calls_name related constrained seeds} {
+# A stub point whose value, in seconds, is 100 ps per unit of related slew
+# and 2 ps per unit of constrained slew, so that every plane and line
+# prediction is exact. Each call records the bracket kind and centre in ps.
+proc stub_point {calls_name related constrained brackets} {
     upvar #0 $calls_name calls
-    lappend calls [list $related $constrained $seeds]
-    set value [expr {$related * 1000 + $constrained * $constrained}]
+    set seen {}
+    dict for {criterion bracket} $brackets {
+        lassign $bracket kind ends
+        lappend seen $kind [format %.1f [expr {([lindex $ends 0] + [lindex $ends 1]) / 2e-12}]] \
+            [format %.1f [expr {([lindex $ends 1] - [lindex $ends 0]) / 1e-12}]]
+    }
+    lappend calls [list $related $constrained $seen]
+    set value [expr {(100.0 * $related + 2.0 * $constrained) * 1e-12}]
     return [dict create criteria [dict create pass_fail [dict create pass $value]]]
 }
 
-test constraint-6.1 {the grid walks each row and turns, seeding from the last point and the row's line} -body {
-    # row 1 gives 1100, 1400, 1900: the line through the first two predicts
-    # 1700 at 30. Row 2 turns at 30 (2900), then 2400, and predicts 1900 at 10.
+test constraint-6.1 {the grid walks each row and turns, with neighbour, line and plane brackets} -body {
     set ::calls {}
-    ::imarga::constraint::grid {1 2} {10 20 30} {stub_point ::calls}
+    ::imarga::constraint::grid {1 2 3} {10 20 30} {stub_point ::calls}
     set ::calls
-} -result {{1 10 {}} {1 20 {pass_fail 1100}} {1 30 {pass_fail {1400 1700.0}}} {2 30 {pass_fail 1900}} {2 20 {pass_fail 2900}} {2 10 {pass_fail {2400 1900.0}}}}
+} -result {{1 10 {}} {1 20 {neighbour 120.0 100.0}} {1 30 {row 160.0 16.0}} {2 30 {neighbour 160.0 100.0}} {2 20 {plane 240.0 16.0}} {2 10 {plane 220.0 16.0}} {3 10 {column 320.0 16.0}} {3 20 {plane 340.0 16.0}} {3 30 {plane 360.0 16.0}}}
 
 test constraint-6.2 {results are keyed by related and constrained slew} -body {
     set ::calls {}
     set results [::imarga::constraint::grid {1 2} {10 20} {stub_point ::calls}]
-    dict get $results {2 10} criteria pass_fail pass
-} -result 2100
+    format %.1f [expr {[dict get $results {2 10} criteria pass_fail pass] * 1e12}]
+} -result 220.0
+
+test constraint-6.3 {lines extrapolate in slew, not in index, on an uneven axis} -body {
+    set ::calls {}
+    ::imarga::constraint::grid {1 2 4} {10} {stub_point ::calls}
+    lindex $::calls 2
+} -result {4 10 {column 420.0 16.0}}
+
+test constraint-6.4 {a one-column grid, as of a pulse width, takes first, neighbour and column brackets} -body {
+    set ::calls {}
+    ::imarga::constraint::grid {1 2 3 5} {10} {stub_point ::calls}
+    lmap call $::calls {lindex $call 2 0}
+} -result {{} neighbour column column}
+
+# Stubs whose value rises and falls along both axes, in ps, for the
+# prediction checks below.
+proc stub_value {sense related constrained} {
+    return [expr {$sense * (100.0 * $related + 2.0 * $constrained) + ($sense < 0 ? 900.0 : 0.0)}]
+}
+
+proc stub_sensed {sense calls_name related constrained brackets} {
+    upvar #0 $calls_name calls
+    set centre ""
+    set kind first
+    if {[dict exists $brackets pass_fail]} {
+        lassign [dict get $brackets pass_fail] kind ends
+        set centre [expr {([lindex $ends 0] + [lindex $ends 1]) / 2e-12}]
+    }
+    lappend calls [list $kind $centre [stub_value $sense $related $constrained]]
+    return [dict create criteria [dict create pass_fail [dict create \
+        pass [expr {[stub_value $sense $related $constrained] * 1e-12}]]]]
+}
+
+test constraint-6.6 {plane and line predictions land on the value whether it rises or falls} -body {
+    lmap sense {1 -1} {
+        set ::calls {}
+        ::imarga::constraint::grid {0.01 0.1 0.3 0.8} {0.02 0.05 0.4} [list stub_sensed $sense ::calls]
+        set off {}
+        set kinds {}
+        foreach call $::calls {
+            lassign $call kind centre value
+            dict incr kinds $kind
+            if {$kind in {plane row column} && abs($centre - $value) > 1e-6} {
+                lappend off $call
+            }
+        }
+        list $kinds $off
+    }
+} -result {{{first 1 neighbour 2 row 1 plane 6 column 2} {}} {{first 1 neighbour 2 row 1 plane 6 column 2} {}}}
+
+proc stub_predictor {related constrained} {
+    return [dict create pass_fail [expr {(100.0 * $related + 2.0 * $constrained + 1.0) * 1e-12}]]
+}
+
+test constraint-6.5 {with a predictor every point takes an interpolated bracket around its value} -body {
+    set ::calls {}
+    ::imarga::constraint::grid {1.5 2.5} {15} {stub_point ::calls} stub_predictor
+    set ::calls
+} -result {{1.5 15 {interpolated 181.0 8.0}} {2.5 15 {interpolated 281.0 8.0}}}
+
+# ==========================================================================
+# Interpolated values at unseen points
+# ==========================================================================
+
+# A 3 by 3 table, in ns, whose corners all differ; na marks a criterion
+# that does not apply.
+set searched_results {
+    index_1 {0.1 0.2 0.4} index_2 {0.01 0.05 0.25}
+    tables {
+        rise_constraint {
+            push_out  {{0.10 0.12 0.20} {0.08 0.11 0.22} {0.05 0.09 0.30}}
+            pass_fail {{0.01 0.02 0.03} {0.04 0.05 0.06} {0.07 0.08 0.10}}
+        }
+    }
+}
+
+test constraint-7.1 {the interpolated value at the centre of the last cell, off the grid in both axes} -body {
+    # (0.3, 0.15): rows 0.2 and 0.4 at 0.15 give 0.165 and 0.195, whose
+    # middle is 0.18 ns; pass-fail gives 0.055 and 0.09, middle 0.0725.
+    set values [::imarga::constraint::interpolated [test_context] $searched_results rise_constraint \
+        {push_out pass_fail} 0 1e-9 0.3 0.15]
+    dict map {criterion value} $values {format %.4f [expr {$value * 1e9}]}
+} -result {push_out 0.1800 pass_fail 0.0725}
+
+test constraint-7.2 {a pulse width interpolates along its one axis, in the last interval} -body {
+    set pulse {index_1 {0.1 0.2 0.4} tables {rise_constraint {pass_fail {0.30 0.34 0.50}}}}
+    set values [::imarga::constraint::interpolated [test_context] $pulse rise_constraint \
+        {pass_fail} 1 1e-9 0.3 0.3]
+    format %.4f [expr {[dict get $values pass_fail] * 1e9}]
+} -result 0.4200
+
+test constraint-7.3 {a missing table, a missing criterion and a garbled value fail} -body {
+    set garbled $searched_results
+    dict set garbled tables rise_constraint pass_fail {{0.01 0.02 0.03} {0.04 x 0.06} {0.07 0.08 0.10}}
+    list [catch {::imarga::constraint::interpolated [test_context] $searched_results fall_constraint \
+              {pass_fail} 0 1e-9 0.3 0.15} first] [string match "*no fall_constraint*" $first] \
+         [catch {::imarga::constraint::interpolated [test_context] [dict remove $searched_results index_2] \
+              rise_constraint {pass_fail} 0 1e-9 0.3 0.15} second] \
+         [catch {::imarga::constraint::interpolated [test_context] $searched_results rise_constraint \
+              {push_out recovery} 0 1e-9 0.3 0.15} third] [string match "*no recovery values*" $third] \
+         [catch {::imarga::constraint::interpolated [test_context] $garbled rise_constraint \
+              {pass_fail} 0 1e-9 0.3 0.15} fourth] [string match "*'x'*" $fourth]
+} -result {1 1 1 1 1 1 1}
 
 cleanupTests

@@ -345,4 +345,22 @@ test liberty-21 {a latch without the pulse-width results stops the writer} -body
     ::imarga::liberty::library sky130A tt_025C_1v80 [list $context]
 } -returnCodes error -match glob -result {imarga: sky130_fd_sc_hd__dlxtp_1 tt_025C_1v80 liberty: the pulse_clock results have no rise_constraint}
 
+test liberty-22 {a library with some constraint arcs names them in its comment and generator line} -body {
+    set result {}
+    foreach arcs {{hold} {} {setup hold recovery removal pulse_clock pulse_clear}} {
+        set context [::imarga::kit::context sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 liberty]
+        dict set context timing [made_up_timing]
+        dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+        dict set context constraints [dict filter [made_up_constraints] script {arc results} {
+            expr {$arc in $arcs}
+        }]
+        set text [::imarga::liberty::library sky130A ss_150C_1v40 [list $context]]
+        set library [::imarga::libread::parse $text]
+        set comment [::imarga::libread::attribute $library comment]
+        lappend result [lindex [regexp -inline {(It holds no constraint tables\.|Of the constraints[^.]*\.)?$} $comment] 0] \
+            [regexp -inline {liberty -arcs "[^"]*"} [lindex [split $text \n] 0]]
+    }
+    set result
+} -result {{Of the constraints of its cells it holds hold_rising only.} {{liberty -arcs "hold"}} {It holds no constraint tables.} {{liberty -arcs ""}} {} {{liberty -arcs "hold pulse_clear pulse_clock recovery removal setup"}}}
+
 cleanupTests

@@ -35,4 +35,73 @@ test report-6 {a cell that is not the kit's stops the report} -body {
     ::imarga::report::file_name ihp-sg13g2 accuracy sky130_fd_sc_hd__dlxtp_1
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__dlxtp_1 is not a cell of kit ihp-sg13g2*}
 
+# ==========================================================================
+# Searches and their changes
+# ==========================================================================
+
+# Hold results of a flop on 2 by 2 slews, in ns, with a bracket record per
+# point as the constraint stage writes it.
+proc hold_results {push_out pass_fail {search ""}} {
+    set value [lmap push $push_out fail $pass_fail {
+        lmap a $push b $fail {expr {max($a, $b)}}
+    }]
+    if {$search eq ""} {
+        set search {{{push_out {kind first widenings 0} pass_fail {kind first widenings 0}}
+                     {push_out {kind neighbour widenings 1} pass_fail {kind neighbour widenings 0}}}
+                    {{push_out {kind column widenings 0} pass_fail {kind column widenings 2}}
+                     {push_out {kind plane widenings 0} pass_fail {kind plane widenings 0}}}}
+    }
+    set table [dict create push_out $push_out pass_fail $pass_fail value $value search $search]
+    return [dict create index_1 {0.01 0.5} index_2 {0.01 1.5} transients 40 seconds 12.5 \
+        tables [dict create rise_constraint $table fall_constraint $table]]
+}
+
+set before [hold_results {{-0.100 -0.300} {-0.050 -0.250}} {{-0.120 -0.320} {-0.070 -0.270}}]
+
+test report-7 {search figures count points, hits and widenings per kind} -body {
+    set figures [::imarga::report::search_figures flop_clear hold $before]
+    list [dict get $figures points] [::imarga::report::hits $figures {plane row column}] \
+         [::imarga::report::hits $figures neighbour] [::imarga::report::hits $figures interpolated] \
+         [dict get $figures kinds column widenings]
+} -result {8 {6/8 (75 %)} {2/4 (50 %)} none 4}
+
+test report-8 {results without a bracket record or with garbled widenings stop the figures} -body {
+    set old [hold_results {{0 0} {0 0}} {{0 0} {0 0}}]
+    dict unset old tables rise_constraint search
+    set garbled [hold_results {{0 0} {0 0}} {{0 0} {0 0}} \
+        {{{pass_fail {kind first widenings x}} {pass_fail {kind first widenings 0}}} {{pass_fail {kind first widenings 0}} {pass_fail {kind first widenings 0}}}}]
+    list [catch {::imarga::report::search_figures flop_clear hold $old} first] \
+         [string match "*no bracket record of rise_constraint*" $first] \
+         [catch {::imarga::report::search_figures flop_clear hold $garbled} second] \
+         [string match "*widenings 'x'*" $second]
+} -result {1 1 1 1}
+
+# The pass-fail value at (0.5, 1.5) moves by +0.6 ps and the push-out value
+# at (0.01, 0.01) by -0.4 ps, then the other way round.
+test report-9 {the largest change is found whichever sign and criterion holds it} -body {
+    set up [hold_results {{-0.1004 -0.300} {-0.050 -0.250}} {{-0.120 -0.320} {-0.070 -0.2694}}]
+    set down [hold_results {{-0.0994 -0.300} {-0.050 -0.250}} {{-0.120 -0.320} {-0.070 -0.2706}}]
+    lmap after [list $up $down] {
+        set largest [::imarga::report::changes flop_clear hold $before $after]
+        lmap name {push_out pass_fail value} {
+            set change [dict get $largest $name]
+            list [format %+.1f [expr {[dict get $change change] * 1e3}]] \
+                 [dict get $change related] [dict get $change constrained]
+        }
+    }
+} -result {{{-0.4 0.01 0.01} {+0.6 0.5 1.5} {-0.4 0.01 0.01}} {{+0.6 0.01 0.01} {-0.6 0.5 1.5} {+0.6 0.01 0.01}}}
+
+test report-10 {other slews, a criterion that applies on one side only and a garbled value stop the comparison} -body {
+    set moved $before
+    dict set moved index_2 {0.01 1.2}
+    set one_sided $before
+    dict set one_sided tables fall_constraint push_out {{na -0.300} {-0.050 -0.250}}
+    set garbled $before
+    dict set garbled tables fall_constraint pass_fail {{-0.120 -0.320} {x -0.270}}
+    lmap after [list $moved $one_sided $garbled] {
+        list [catch {::imarga::report::changes flop_clear hold $before $after} message] \
+             [lindex [regexp -inline {other slews|'na' before|'-0.100' before|is not a number} $message] 0]
+    }
+} -result {{1 {other slews}} {1 {'-0.100' before}} {1 {is not a number}}}
+
 cleanupTests

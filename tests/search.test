@@ -41,27 +41,44 @@ test search-2.2 {a negative flip is found as well} -body {
     format %.2f [expr {[dict get $result pass] * 1e12}]
 } -result -457.03
 
-test search-2.3 {a bracket whose ends both fail is doubled upward until it brackets} -body {
+test search-2.3 {a bracket whose ends both fail is widened upward to three times its width} -body {
     set ::stub_calls 0
     set result [::imarga::search::bisect {flips_at 250e-12} -50e-12 50e-12 stub]
-    list [dict get $result doubles] [dict get $result bracket] \
+    list [dict get $result widenings] [dict get $result bracket] \
          [expr {abs([dict get $result pass] - 250e-12) <= 0.5e-12}]
-} -result {1 {50e-12 2.5e-10} 1}
+} -result {1 {50e-12 3.5e-10} 1}
 
-test search-2.4 {a bracket whose ends both pass is doubled downward} -body {
-    set result [::imarga::search::bisect {flips_at -300e-12} -50e-12 50e-12 stub]
-    list [dict get $result doubles] [dict get $result bracket]
-} -result {2 {-6.5e-10 -2.5e-10}}
+test search-2.4 {a bracket whose ends both pass is widened downward, twice when once is short} -body {
+    set result [::imarga::search::bisect {flips_at -500e-12} -50e-12 50e-12 stub]
+    list [dict get $result widenings] [dict get $result bracket]
+} -result {2 {-1.25e-9 -3.5e-10}}
 
-test search-2.5 {four doublings that never bracket fail with the point and bracket} -body {
-    ::imarga::search::bisect {flips_at 4e-9} -50e-12 50e-12 "dfrtp_4 tt setup rise_constraint at (0.01, 0.01)"
+test search-2.5 {four widenings that never bracket fail with the point and bracket} -body {
+    ::imarga::search::bisect {flips_at 20e-9} -50e-12 50e-12 "dfrtp_4 tt setup rise_constraint at (0.01, 0.01)"
 } -returnCodes error -match glob \
-  -result {*dfrtp_4 tt setup rise_constraint at (0.01, 0.01): bracket \[1450.00, 3050.00\] ps does not bracket: both ends fail after 4 doublings*}
+  -result {*dfrtp_4 tt setup rise_constraint at (0.01, 0.01): bracket \[3950.00, 12050.00\] ps does not bracket: both ends fail after 4 widenings*}
 
-test search-2.6 {a flip reached by the fourth doubling is still found} -body {
-    set result [::imarga::search::bisect {flips_at 3e-9} -50e-12 50e-12 stub]
-    list [dict get $result doubles] [expr {abs([dict get $result pass] - 3e-9) <= 0.5e-12}]
+test search-2.6 {a flip reached by the fourth widening is still found} -body {
+    set result [::imarga::search::bisect {flips_at 5e-9} -50e-12 50e-12 stub]
+    list [dict get $result widenings] [expr {abs([dict get $result pass] - 5e-9) <= 0.5e-12}]
 } -result {4 1}
+
+# A predicted bracket of 16 ps around 0 widens to 48, 144, 432 and 1296 ps,
+# so its upper end reaches 8, 56, 200, 632 and 1928 ps.
+test search-2.6b {a flip just inside the third widening's end takes three, just past it four} -body {
+    set inside [::imarga::search::bisect {flips_at 631e-12} -8e-12 8e-12 stub]
+    set past [::imarga::search::bisect {flips_at 633e-12} -8e-12 8e-12 stub]
+    list [dict get $inside widenings] [dict get $past widenings] \
+         [format %.0f [expr {1e12 * ([lindex [dict get $past bracket] 1] - [lindex [dict get $past bracket] 0])}]] \
+         [expr {abs([dict get $past pass] - 633e-12) <= 0.5e-12}]
+} -result {3 4 1296 1}
+
+test search-2.6c {each widening costs one judged offset, and the halvings follow the final width} -body {
+    set ::stub_calls 0
+    set result [::imarga::search::bisect {flips_at 30e-12} -8e-12 8e-12 stub]
+    # 16 ps widened once to 48 ps: two ends, one widening, 7 halvings
+    list [dict get $result widenings] [dict get $result calls] $::stub_calls
+} -result {1 10 10}
 
 test search-2.7 {a bracket given upside down fails} -body {
     ::imarga::search::bisect {flips_at 0} 100e-12 -100e-12 stub
@@ -96,13 +113,15 @@ test search-3.2 {a bracket just past the step limit fails before any step} -body
 # Seeds
 # ==========================================================================
 
-test search-4.1 {a seeded bracket reaches 50 ps beyond its lowest and highest seed} -body {
-    list [lmap value [::imarga::search::seeded -0.2e-9] {format %.1f [expr {$value * 1e12}]}] \
-         [lmap value [::imarga::search::seeded {-0.1e-9 -0.3e-9 -0.2e-9}] {format %.1f [expr {$value * 1e12}]}]
-} -result {{-250.0 -150.0} {-350.0 -50.0}}
+test search-4.1 {brackets of each kind take their width around their centre} -body {
+    lmap kind {neighbour predicted interpolated} {
+        lmap value [::imarga::search::around $kind -200e-12] {format %.1f [expr {$value * 1e12}]}
+    }
+} -result {{-250.0 -150.0} {-208.0 -192.0} {-204.0 -196.0}}
 
-test search-4.2 {a seeded bracket without a seed fails} -body {
-    ::imarga::search::seeded {}
-} -returnCodes error -match glob -result {*at least one value*}
+test search-4.2 {an unknown kind and a garbled centre fail} -body {
+    list [catch {::imarga::search::around wide 0} first] [string match "*unknown bracket kind 'wide'*" $first] \
+         [catch {::imarga::search::around predicted na} second] [string match "*needs a number*'na'*" $second]
+} -result {1 1 1 1}
 
 cleanupTests

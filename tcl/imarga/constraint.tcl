@@ -392,46 +392,51 @@ proc ::imarga::constraint::govern {values} {
 
 # Searches every criterion at one point. The evaluator is a command prefix
 # that takes an offset and returns the outcomes dictionary. Transients are
-# shared between the criteria, because each judges both. Seeds map each
-# criterion to the values that seed its bracket. Brackets of criteria that
-# overlap are joined, so that they share their ends, and a criterion
-# without seeds starts from the first bracket. Returns per criterion its
-# passing and failing ends, and the governing criterion and value.
-proc ::imarga::constraint::point {evaluate criteria first seeds floor where} {
+# shared between the criteria, because each judges both. Brackets map each
+# criterion to its kind and bracket, and a criterion without one starts
+# from the first bracket. Brackets of criteria that overlap are joined, so
+# that they share their ends. Returns per criterion its passing and
+# failing ends, bracket kind and widenings, and the governing criterion
+# and value.
+proc ::imarga::constraint::point {evaluate criteria first brackets floor where} {
     variable cache
     set cache {}
-    set brackets {}
+    set kinds {}
+    set spans {}
     foreach criterion $criteria {
-        if {[dict exists $seeds $criterion]} {
-            set bracket [::imarga::search::seeded [dict get $seeds $criterion]]
+        if {[dict exists $brackets $criterion]} {
+            lassign [dict get $brackets $criterion] kind bracket
         } else {
+            set kind first
             set bracket $first
         }
         lassign $bracket low high
-        dict set brackets $criterion [list [expr {max($low, $floor)}] $high]
+        dict set kinds $criterion $kind
+        dict set spans $criterion [list [expr {max($low, $floor)}] $high]
     }
     foreach criterion $criteria {
-        lassign [dict get $brackets $criterion] low high
+        lassign [dict get $spans $criterion] low high
         foreach other $criteria {
-            lassign [dict get $brackets $other] other_low other_high
+            lassign [dict get $spans $other] other_low other_high
             if {$other_low <= $high && $low <= $other_high} {
                 set low [expr {min($low, $other_low)}]
                 set high [expr {max($high, $other_high)}]
             }
         }
-        dict set brackets $criterion [list $low $high]
+        dict set spans $criterion [list $low $high]
     }
 
     set result [dict create criteria {}]
     set values {}
     foreach criterion $criteria {
-        lassign [dict get $brackets $criterion] low high
+        lassign [dict get $spans $criterion] low high
         if {$low >= $high} {
             error "imarga: $where, $criterion: bracket lies below the least offset that can be simulated"
         }
         set search [::imarga::search::bisect \
             [list ::imarga::constraint::cached $evaluate $criterion $floor] \
             $low $high "$where, $criterion"]
+        dict set search kind [dict get $kinds $criterion]
         dict set result criteria $criterion $search
         dict set values $criterion [dict get $search pass]
     }
@@ -442,7 +447,7 @@ proc ::imarga::constraint::point {evaluate criteria first seeds floor where} {
     return $result
 }
 
-# A search may reach below the floor only by doubling. There the outcome
+# A search may reach below the floor only by widening. There the outcome
 # cannot be simulated, so the search stops.
 proc ::imarga::constraint::cached {evaluate criterion floor offset} {
     variable cache
@@ -463,44 +468,102 @@ proc ::imarga::constraint::cached {evaluate criterion floor offset} {
 
 # Every point of a constraint table, in an order where each point follows
 # a neighbour: along the constrained axis, turning at each end. The point
-# command is called with the related and constrained slews and the seeds,
-# and returns the result of ::imarga::constraint::point. The seeds are the
-# neighbour's result for every criterion and, where the two points before
-# lie on the same row, the straight-line prediction from them, because
-# constraints move by hundreds of picoseconds along a slew axis.
-proc ::imarga::constraint::grid {related_slews constrained_slews point_command} {
+# command is called with the related and constrained slews and the
+# brackets, and returns the result of ::imarga::constraint::point. Without
+# a predictor the brackets come from the searched neighbours. With one,
+# the predictor is called with the related and constrained slews and
+# returns each criterion's interpolated value in seconds.
+proc ::imarga::constraint::grid {related_slews constrained_slews point_command {predictor ""}} {
     set results {}
-    set row 0
-    foreach related $related_slews {
-        set order $constrained_slews
-        if {$row % 2} {
-            set order [lreverse $order]
+    set searched {}
+    set columns [llength $constrained_slews]
+    for {set i 0} {$i < [llength $related_slews]} {incr i} {
+        set step [expr {$i % 2 ? -1 : 1}]
+        set order {}
+        for {set k 0} {$k < $columns} {incr k} {
+            lappend order [expr {$step > 0 ? $k : $columns - 1 - $k}]
         }
-        set previous {}
-        foreach constrained $order {
-            set seeds {}
-            if {[info exists last]} {
-                dict for {criterion search} [dict get $last criteria] {
-                    dict lappend seeds $criterion [dict get $search pass]
+        foreach j $order {
+            set related [lindex $related_slews $i]
+            set constrained [lindex $constrained_slews $j]
+            if {$predictor ne ""} {
+                set brackets {}
+                dict for {criterion centre} [{*}$predictor $related $constrained] {
+                    dict set brackets $criterion [list interpolated \
+                        [::imarga::search::around interpolated $centre]]
                 }
+            } else {
+                set brackets [::imarga::constraint::predict $searched $related_slews \
+                    $constrained_slews $i $j $step]
             }
-            if {[llength $previous] == 2} {
-                lassign $previous first second
-                set ratio [expr {($constrained - [lindex $second 0]) / double([lindex $second 0] - [lindex $first 0])}]
-                dict for {criterion search} [dict get $last criteria] {
-                    set near [dict get $search pass]
-                    set far [dict get [lindex $first 1] criteria $criterion pass]
-                    dict lappend seeds $criterion [expr {$near + $ratio * ($near - $far)}]
-                }
-            }
-            set last [{*}$point_command $related $constrained $seeds]
-            dict set results [list $related $constrained] $last
-            lappend previous [list $constrained $last]
-            set previous [lrange $previous end-1 end]
+            set result [{*}$point_command $related $constrained $brackets]
+            dict set searched [list $i $j] $result
+            dict set results [list $related $constrained] $result
         }
-        incr row
     }
     return $results
+}
+
+# Brackets of point (i, j) from the points searched before it, per
+# criterion, each with its kind. Three searched neighbours predict it on
+# their plane, v(i-1, j) + v(i, j') - v(i-1, j'), where j' is the point
+# before it on its row (kind plane). Otherwise two points before it on its
+# row or its column predict it on their line in slew (row, column). Both
+# take the predicted width. Otherwise the bracket is centred on the nearest
+# searched neighbour and takes the neighbour width (neighbour), because
+# neighbouring points can differ by hundreds of picoseconds along a slew
+# axis. The first point has none.
+proc ::imarga::constraint::predict {searched related_slews constrained_slews i j step} {
+    set before [expr {$j - $step}]
+    set twice [expr {$j - 2 * $step}]
+    set has [list apply {{searched i j} {dict exists $searched [list $i $j]}} $searched]
+    set row_before [{*}$has $i $before]
+    if {$i > 0 && $row_before && [{*}$has [expr {$i - 1}] $before]} {
+        set kind plane
+        set points [list [list [expr {$i - 1}] $j 1] [list $i $before 1] [list [expr {$i - 1}] $before -1]]
+    } elseif {$row_before && [{*}$has $i $twice]} {
+        set kind row
+        set points [::imarga::constraint::line_weights $constrained_slews $j $before $twice]
+        set points [list [list $i $before [lindex $points 0]] [list $i $twice [lindex $points 1]]]
+    } elseif {$i > 1 && [{*}$has [expr {$i - 1}] $j] && [{*}$has [expr {$i - 2}] $j]} {
+        set kind column
+        set points [::imarga::constraint::line_weights $related_slews $i [expr {$i - 1}] [expr {$i - 2}]]
+        set points [list [list [expr {$i - 1}] $j [lindex $points 0]] [list [expr {$i - 2}] $j [lindex $points 1]]]
+    } elseif {$row_before} {
+        set kind neighbour
+        set points [list [list $i $before 1]]
+    } elseif {$i > 0 && [{*}$has [expr {$i - 1}] $j]} {
+        set kind neighbour
+        set points [list [list [expr {$i - 1}] $j 1]]
+    } else {
+        return {}
+    }
+    set width [expr {$kind eq "neighbour" ? "neighbour" : "predicted"}]
+    set brackets {}
+    set first [dict get $searched [lrange [lindex $points 0] 0 1]]
+    foreach criterion [dict keys [dict get $first criteria]] {
+        set centre 0.0
+        foreach point $points {
+            lassign $point row column weight
+            set value [dict get $searched [list $row $column] criteria $criterion pass]
+            set centre [expr {$centre + $weight * $value}]
+        }
+        dict set brackets $criterion [list $kind [::imarga::search::around $width $centre]]
+    }
+    return $brackets
+}
+
+# Weights of the values at indices near and far that extrapolate their
+# line in slew to the index at.
+proc ::imarga::constraint::line_weights {axis at near far} {
+    set x [lindex $axis $at]
+    set x_near [lindex $axis $near]
+    set x_far [lindex $axis $far]
+    if {$x_near == $x_far} {
+        error "imarga: slews $x_near and $x_far of one axis are equal"
+    }
+    set ratio [expr {($x - $x_near) / double($x_near - $x_far)}]
+    return [list [expr {1.0 + $ratio}] [expr {-$ratio}]]
 }
 
 # ==========================================================================
@@ -682,9 +745,11 @@ proc ::imarga::constraint::reference {job handle arc table related_slew constrai
 # ==========================================================================
 
 # Searches every table of one arc over the given slews (library unit) in
-# one session. Pulse widths take the related slews only. Returns the
-# tables in the library's time unit, indexed [related][constrained].
-proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
+# one session. Pulse widths take the related slews only. At unseen points
+# the arc's own table results are given, and each search starts around
+# their interpolated value. Returns the tables in the library's time unit,
+# indexed [related][constrained].
+proc ::imarga::constraint::stage {context arc related_slews constrained_slews {tables_searched ""}} {
     set header [::imarga::measure::header $context]
     set job [::imarga::constraint::job $context $header $arc]
     set template [dict get $job template]
@@ -718,8 +783,14 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
         foreach table [dict get $definition tables] {
             variable last_reference ""
             set start [::imarga::session::transients $handle]
+            set predictor ""
+            if {$tables_searched ne ""} {
+                set predictor [list ::imarga::constraint::interpolated $context $tables_searched $table \
+                    $criteria $pulse $time]
+            }
             set points [::imarga::constraint::grid $related_slews $constrained_slews \
-                [list ::imarga::constraint::search_point $job $handle $arc $table $criteria $first $floor $pulse]]
+                [list ::imarga::constraint::search_point $job $handle $arc $table $criteria $first $floor $pulse] \
+                $predictor]
             set rows {}
             foreach related $related_slews {
                 set row {}
@@ -734,6 +805,9 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
                     dict lappend row reference [expr {[dict exists $point reference]
                         ? [dict get $point reference] / $time : "na"}]
                     dict lappend row transients [dict get $point transients]
+                    dict lappend row search [dict map {criterion search} [dict get $point criteria] {
+                        dict filter $search key kind widenings calls
+                    }]
                 }
                 dict for {name list} $row {
                     dict lappend rows $name [expr {$pulse ? [lindex $list 0] : $list}]
@@ -758,9 +832,38 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews} {
     return $result
 }
 
+# Each criterion's value at one point by bilinear lookup in the searched
+# table of the same arc (linear for a pulse width), in seconds.
+proc ::imarga::constraint::interpolated {context results table criteria pulse time related constrained} {
+    if {![dict exists $results tables $table] || ![dict exists $results index_1]
+        || (!$pulse && ![dict exists $results index_2])} {
+        ::imarga::fail $context "the searched results of the arc have no $table"
+    }
+    set centres {}
+    foreach criterion $criteria {
+        if {![dict exists $results tables $table $criterion]} {
+            ::imarga::fail $context "the searched $table has no $criterion values"
+        }
+        set values [dict get $results tables $table $criterion]
+        foreach value [concat {*}$values] {
+            if {![::imarga::is_number $value]} {
+                ::imarga::fail $context "the searched $table holds '$value' among its $criterion values"
+            }
+        }
+        if {$pulse} {
+            set value [::imarga::table::lookup1 [dict get $results index_1] $values $related]
+        } else {
+            set value [::imarga::table::lookup2 [dict get $results index_1] \
+                [dict get $results index_2] $values $related $constrained]
+        }
+        dict set centres $criterion [expr {$value * $time}]
+    }
+    return $centres
+}
+
 # One point through ngspice: the reference delay where push-out applies,
 # then the searches. Slews are in the library unit.
-proc ::imarga::constraint::search_point {job handle arc table criteria first floor pulse related constrained seeds} {
+proc ::imarga::constraint::search_point {job handle arc table criteria first floor pulse related constrained brackets} {
     set start [::imarga::session::transients $handle]
     variable last_reference
     set reference ""
@@ -773,7 +876,7 @@ proc ::imarga::constraint::search_point {job handle arc table criteria first flo
         at ($related, [expr {$pulse ? "-" : $constrained}])"
     set result [::imarga::constraint::point \
         [list ::imarga::constraint::simulate $job $handle $arc $table $related $constrained $reference] \
-        $criteria $first $seeds $floor $where]
+        $criteria $first $brackets $floor $where]
     if {$reference ne ""} {
         dict set result reference $reference
     }

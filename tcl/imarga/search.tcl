@@ -4,13 +4,18 @@
 
 namespace eval ::imarga::search {
     # Resolution of every search, in seconds, and the counts that bound it.
-    variable resolution  0.5e-12
-    variable max_steps   16
-    variable max_doubles 4
+    variable resolution    0.5e-12
+    variable max_steps     16
+    variable max_widenings 4
 
-    # Margin of a seeded bracket beyond the values that seed it, in
-    # seconds, so that every seeded bracket is at least 100 ps wide.
-    variable seed_margin 50e-12
+    # Bracket widths, in seconds: around the nearest searched neighbour,
+    # around a prediction from searched neighbours, and around the table's
+    # interpolated value at an unseen point.
+    variable widths {
+        neighbour    100e-12
+        predicted    16e-12
+        interpolated 8e-12
+    }
 }
 
 # ==========================================================================
@@ -38,12 +43,14 @@ proc ::imarga::search::steps {width} {
 # Finds the least offset that passes, where outcomes pass above some
 # offset and fail below it. The judge is a command prefix called with an
 # offset that returns 1 (pass) or 0 (fail). The bracket ends are checked
-# first. A bracket whose ends agree is doubled away from the side they
-# share, at most max_doubles times. Returns the passing end, the failing
-# end, the number of judged offsets and the final bracket.
+# first. A bracket whose ends agree is widened away from the side they
+# share to three times its width, at most max_widenings times, and the
+# halvings are counted from the final width. Returns the passing end, the
+# failing end, the number of judged offsets, the final bracket and the
+# number of widenings.
 proc ::imarga::search::bisect {judge low high where} {
     variable max_steps
-    variable max_doubles
+    variable max_widenings
     if {![::imarga::is_number $low] || ![::imarga::is_number $high] || $low >= $high} {
         error "imarga: $where: bracket \[$low, $high\] is not an interval"
     }
@@ -51,23 +58,23 @@ proc ::imarga::search::bisect {judge low high where} {
     set low_pass [::imarga::search::outcome $judge $low $where]
     set high_pass [::imarga::search::outcome $judge $high $where]
     incr calls 2
-    set doubles 0
+    set widenings 0
     while {$low_pass == $high_pass} {
-        if {$doubles == $max_doubles} {
+        if {$widenings == $max_widenings} {
             set side [expr {$low_pass ? "pass" : "fail"}]
             error "imarga: $where: bracket \[[::imarga::search::ps $low],\
                 [::imarga::search::ps $high]\] ps does not bracket: both ends $side\
-                after $max_doubles doublings"
+                after $max_widenings widenings"
         }
-        incr doubles
-        set width [expr {$high - $low}]
+        incr widenings
+        set width [expr {3.0 * ($high - $low)}]
         if {$low_pass} {
             set high $low
-            set low [expr {$low - 2.0 * $width}]
+            set low [expr {$low - $width}]
             set low_pass [::imarga::search::outcome $judge $low $where]
         } else {
             set low $high
-            set high [expr {$high + 2.0 * $width}]
+            set high [expr {$high + $width}]
             set high_pass [::imarga::search::outcome $judge $high $where]
         }
         incr calls
@@ -91,7 +98,7 @@ proc ::imarga::search::bisect {judge low high where} {
         }
         incr calls
     }
-    return [dict create pass $high fail $low calls $calls bracket $bracket doubles $doubles]
+    return [dict create pass $high fail $low calls $calls bracket $bracket widenings $widenings]
 }
 
 proc ::imarga::search::outcome {judge offset where} {
@@ -106,13 +113,20 @@ proc ::imarga::search::ps {seconds} {
     return [format %.2f [expr {$seconds * 1e12}]]
 }
 
-# The bracket over the values that seed a search: the results of a
-# neighbouring point and any predictions, with the margin beyond both ends.
-proc ::imarga::search::seeded {values} {
-    variable seed_margin
-    if {[llength $values] == 0} {
-        error "imarga: a seeded bracket needs at least one value"
+# ==========================================================================
+# Brackets
+# ==========================================================================
+
+# A bracket of the width of its kind (neighbour, predicted, interpolated)
+# centred on a value in seconds.
+proc ::imarga::search::around {kind centre} {
+    variable widths
+    if {![dict exists $widths $kind]} {
+        error "imarga: unknown bracket kind '$kind' (known: [dict keys $widths])"
     }
-    set sorted [lsort -real $values]
-    return [list [expr {[lindex $sorted 0] - $seed_margin}] [expr {[lindex $sorted end] + $seed_margin}]]
+    if {![::imarga::is_number $centre]} {
+        error "imarga: a $kind bracket needs a number for its centre, got '$centre'"
+    }
+    set half [expr {[dict get $widths $kind] / 2.0}]
+    return [list [expr {$centre - $half}] [expr {$centre + $half}]]
 }

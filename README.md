@@ -8,10 +8,17 @@ Two commands set up and run everything on a fresh machine of this project's kind
 
 | command | what it does |
 |---|---|
-| `make library` | the full run: every built cell at every built corner, its Liberty, the project's own checks and `signoff run` on the product configurations |
-| `make test` | what CI runs: unit tests, the CI sample, the project's checks, `signoff run` on every CI configuration, the accuracy report and the list of unmet figures |
+| `make library` | the full run: `make characterise`, then `make calibrate` |
+| `make test` | what CI runs: unit tests, the CI sample, the project's checks, `signoff run` on every CI configuration, the accuracy reports and the list of unmet figures |
 
-`.ci/run` calls `make test` with an empty HOME.
+`.ci/run` calls `make test` with an empty HOME. The full run is split into targets, each a chain of file targets that resumes where it stopped.
+
+| target | what it does |
+|---|---|
+| `make characterise` | every built cell at every built corner with every constraint table, its Liberty, the project's own checks, `signoff run` on the product configurations and the reports |
+| `make calibrate` | the stages of the hold-margin method; none is built yet, so it prints their rows of signoff/pending |
+| `make verify` | the proof of the margined libraries; none exists yet, so it prints its rows of signoff/pending and fails |
+| `make bench` | points, transients per point and the hit rate of predicted brackets of every constraint stage under build/run |
 
 ## 2. Tools
 
@@ -57,17 +64,27 @@ The tables written so far are listed below.
 
 Each output of a cell with Q and Q_N is timed in a session of its own, with the other output at the smallest load of the grid. The energy at that smallest load is common to both outputs, so each output's internal power table carries half of it. The clear is timed with the clock low and with the clock high, and the table takes the slower.
 
-Constraints are found by bisection to 0.5 ps. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while every output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/KIT/constraints.md gives both per point with the one that governs.
+Constraints are found by bisection to 0.5 ps, with the number of halvings set by the width of the final bracket. A table is searched row by row along the constrained pin's slew, turning at each end, and each point's bracket comes from the points searched before it. The first point of a table starts from the kit file's bracket, and a point with fewer than two searched neighbours on its row or column from 100 ps around its nearest searched neighbour. Every other point starts from 16 ps around the value predicted by three searched neighbours, v(i-1, j) + v(i, j') - v(i-1, j') with j' the point before it on its row, or else by the line in slew through the two points before it on its row or column. An unseen point starts from 8 ps around the table's interpolated value. A bracket whose ends agree is widened away from the side they share to three times its width, at most four times, and the search then stops with the cell, arc, point and bracket. A widening costs transients but never changes the result. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while every output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/KIT/constraints.md gives both per point with the one that governs.
 
 A latch is checked at GATE's closing edge, so its constraints are setup_falling and hold_falling. Its setup takes push-out on the D to Q delay of the data edge, which starts while GATE is still high, and pass-fail. Its hold has pass-fail only, because Q does not switch when the hold is met: Q must keep the value it held when GATE closed and never stray more than 10 % of vdd toward the other rail. The latch's timing deck opens with GATE high and D low, times D to Q on both edges while GATE is high, then closes GATE, moves D and times GATE to Q on the opening edge for both values.
 
 Two timed paths per kit chain only imarga's cells and compare OpenSTA, with the written Liberty, against the same chain in ngspice (bound 10 %): flop to flop, and flop to latch to flop. The latch chain runs twice, once with GATE high while the data passes (the latch's D to Q arc) and once with GATE opening after the data has arrived (its GATE to Q arc and its setup at the closing edge). Arrivals are compared at every corner, and the setup slacks of the second flop and of the latch where the Liberty has constraint tables.
 
-Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc of each cell has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound. The tables of a flop at one corner take about an hour of one core (sky130A) or about two hours (ihp-sg13g2), those of a latch 5 to 12 minutes, because a latch transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop. `make library` therefore builds the constraint tables at every corner and bisects the centre of every cell. `make test` builds them at tt_025C_1v80 only and bisects the centre of the last cell of each table, which lies off the grid in both axes and in the last interval, so that CI ends within its hour on two cores. At the ihp-sg13g2 corners of the CI sample it runs the product's search at the one point of the second decks instead (the point stages) and compares it with them. The CI sample's Liberty of ss_150C_1v40, slow_1p08V_125C and slow_1p08V_150C, committed under liberty/, therefore has no constraint tables, and those corners stand on signoff/pending for it.
+Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc of each cell has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound. The tables of a flop at one corner took about an hour of one core (sky130A) or about two hours (ihp-sg13g2) with the search of step 2a, those of a latch 5 to 12 minutes, because a latch transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop. `make characterise` therefore builds the constraint tables at every corner and bisects the centre of every cell.
 
-The figures of the flops, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md, from the full run of step 2a. Those of the latches are in reports/KIT/accuracy_LATCH.md and reports/KIT/constraints_LATCH.md. They come from two runs of this step, because the flops' constraint tables take about 13 hours of one core. The first built the latches alone at every corner with their constraint tables and ran their unseen-point checks and second methods (`make libraries check-unseen check-unseen-constraints check-second` with CELLS_KIT set to the latch). The second wrote both cells of each kit at every corner without constraint tables and ran the unseen-point, path and mapping checks and `make signoff-product` (CONSTRAINTS_KIT empty), so the kit medians and the path arrivals include both cells while no setup slack is timed. The kit median against the kit's own tables, with the latches, is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). Without them it was 2.87 %, 3.03 % and 3.60 % in the full run of step 2a.
+`make test` builds the CI sample below, so that CI ends within its hour on two cores. Every cell is built at its kit's reference corner, where the kit's own tables judge it, and sky130_fd_sc_hd__dfrtp_4 also at ss_150C_1v40, the corner at which the hold-margin method will be run in CI.
 
-`make library` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs signoff/ci_sky130.toml and signoff/ci_sg13g2.toml on the CI sample.
+| kit | corner | cells | constraint tables | constraints checked |
+|---|---|---|---|---|
+| sky130A | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlxtp_1 | none | the product's search at the second decks' point of every arc, against those decks |
+| sky130A | ss_150C_1v40 | sky130_fd_sc_hd__dfrtp_4 | D hold, both edges | bisection at the centre of the last cell of each table, off the grid in both axes and in the last interval |
+| ihp-sg13g2 | slow_1p08V_125C | sg13g2_dfrbp_2, sg13g2_dlhq_1 | none | as at tt_025C_1v80 |
+
+A Liberty of the CI sample holds only the cells and tables that CI built, and `make characterise` builds all of them, so nothing that the sample leaves out stands on signoff/pending. The timed paths of the sample compare arrivals only, because none of its corners has setup tables. The flop-to-latch-to-flop path and the mapping need the latch, so they run at the reference corners. The CI sample's libraries are committed under liberty/, and each CI configuration compares them with the ones just built.
+
+The figures of the flops, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md, from the full run of step 2a. Those of the latches are in reports/KIT/accuracy_LATCH.md and reports/KIT/constraints_LATCH.md, from two runs of step 2b, because the flops' constraint tables take about 13 hours of one core. The first built the latches alone at every corner with their constraint tables, their unseen points and their second methods. The second wrote both cells of each kit at every corner without constraint tables and ran the unseen-point, path and mapping checks and signoff on the product configurations, so the kit medians and the path arrivals include both cells while no setup slack is timed. The kit median against the kit's own tables, with the latches, is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). Without them it was 2.87 %, 3.03 % and 3.60 % in the full run of step 2a.
+
+`make characterise` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs one CI configuration per set of cells that share corners: signoff/ci_sky130.toml (both sky130A cells at tt_025C_1v80), signoff/ci_sky130_hot.toml (the flop at ss_150C_1v40) and signoff/ci_sg13g2.toml (both ihp-sg13g2 cells at slow_1p08V_125C).
 
 | output | path |
 |---|---|
@@ -75,8 +92,10 @@ The figures of the flops, with the runs that made them, are in reports/sky130A/a
 | committed CI samples | liberty/sky130A/, liberty/ihp-sg13g2/ |
 | run folders (deck, ngspice log, parsed results) | build/run/KIT/CORNER/CELL/STAGE/ |
 | check reports | build/reports/KIT/... |
+| accuracy and constraint reports, one per configuration, named for its cells when it holds some of the kit's | build/reports/KIT/accuracy*.md, build/reports/KIT/constraints*.md |
 | committed accuracy reports | reports/KIT/accuracy.md |
 | committed constraint reports | reports/KIT/constraints.md |
+| constraint searches | build/reports/KIT/bench.md |
 
 ## 4. Layout
 
