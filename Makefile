@@ -114,7 +114,7 @@ SECOND    := $(foreach k,$(KITS),$(foreach c,$(SECOND_$(k)),$(foreach x,$(call c
 PATHS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call has,$(k),$(c),$(FLOP_$(k))),$(call reports,$(k),$(c))/path.pass)))
 LATCH_PATHS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_latch,$(k),$(c)),$(call reports,$(k),$(c))/latch_path.pass)))
 MAPPING   := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_latch,$(k),$(c)),$(call reports,$(k),$(c))/mapping.pass)))
-UNSEEN_CONSTRAINTS := $(foreach k,$(SLOWEST_FIRST),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(if $(call tables,$(k),$(c),$(x)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE)_constraints.pass))))
+UNSEEN_CONSTRAINTS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(if $(call tables,$(k),$(c),$(x)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE)_constraints.pass))))
 
 .PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks signoff pending report bench clean
 .DELETE_ON_ERROR:
@@ -127,8 +127,12 @@ library: tools
 	$(MAKE) characterise
 	$(MAKE) calibrate
 
+# The extracted netlists come first, because make would otherwise fill
+# the job slots with other stages while they are made and start the
+# longest stage, a constraint table, late.
 test: tools
 	$(MAKE) unit
+	$(MAKE) netlists
 	$(MAKE) checks signoff SAMPLE=ci
 	$(MAKE) report SAMPLE=ci
 	$(MAKE) pending
@@ -149,7 +153,8 @@ unit:
 # print those rows. verify fails, because it has no margined library to
 # prove.
 characterise: tools
-	$(MAKE) libraries checks
+	$(MAKE) netlists
+	$(MAKE) checks
 	$(MAKE) signoff
 	$(MAKE) report
 
@@ -164,9 +169,10 @@ verify: tools
 
 libraries: $(LIBERTIES)
 
-# The constraint tables are the longest jobs, so their checks come first
-# and make starts them first.
-checks: $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING)
+# The setup and hold tables are the longest stages, so checks names them
+# first and make starts them first.
+FIRST  := $(foreach k,$(SLOWEST_FIRST),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(filter setup hold,$(call tables,$(k),$(c),$(x))),$(call run,$(k),$(c),$(x),$(a))))))
+checks: $(FIRST) $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING)
 
 # ==========================================================================
 # Netlists
