@@ -37,9 +37,11 @@ CONFIGS      := sky130 sg13g2
 # The CI sample builds every cell at each kit's reference corner without
 # constraint tables, where the product's search runs at the second decks'
 # point of every arc, and sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40 with its
-# D hold tables, whose last cell centre is bisected again. A variable
-# CELLS_KIT_CORNER or TABLES_KIT_CORNER narrows the cells or the arcs with
-# tables of one corner.
+# D hold tables. Its unseen points are the centres of the last cell of
+# every table, delay and slew too, which is the second cut of the CI
+# budget in the architecture (section 10.3). A variable CELLS_KIT_CORNER
+# or TABLES_KIT_CORNER narrows the cells or the arcs with tables of one
+# corner.
 ifeq ($(SAMPLE),ci)
 CORNERS_sky130A                   := tt_025C_1v80 ss_150C_1v40
 CELLS_sky130A_ss_150C_1v40        := sky130_fd_sc_hd__dfrtp_4
@@ -109,7 +111,7 @@ with_latch  = $(and $(call has,$(1),$(2),$(FLOP_$(1))),$(call has,$(1),$(2),$(LA
 netlist  = $(subst {cell},$(2),$(subst $$PDK_ROOT,$(PDK_ROOT),$(shell sed -n 's/^ *netlist  *//p' kits/$(1).tcl)))
 
 LIBERTIES := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call liberty,$(k),$(c))))
-UNSEEN    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/unseen.pass)))
+UNSEEN    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE).pass)))
 SECOND    := $(foreach k,$(KITS),$(foreach c,$(SECOND_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/second.pass)))
 PATHS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call has,$(k),$(c),$(FLOP_$(k))),$(call reports,$(k),$(c))/path.pass)))
 LATCH_PATHS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_latch,$(k),$(c)),$(call reports,$(k),$(c))/latch_path.pass)))
@@ -195,8 +197,12 @@ $(call run,$(1),$(2),$(3),leakage): $(call netlist,$(1),$(3)) kits/$(1).tcl cell
 	$(IMARGA) stage leakage $(1) $(2) $(3)
 $(call run,$(1),$(2),$(3),unseen): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(CODE)
 	$(IMARGA) stage unseen $(1) $(2) $(3)
+$(call run,$(1),$(2),$(3),unseen_last): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(CODE)
+	$(IMARGA) stage unseen_last $(1) $(2) $(3)
 $(call reports,$(1),$(2))/$(3)/unseen.pass: $(call run,$(1),$(2),$(3),unseen) $(call liberty,$(1),$(2)) $(CODE)
 	$(IMARGA) check unseen $(1) $(2) $(3)
+$(call reports,$(1),$(2))/$(3)/unseen_last.pass: $(call run,$(1),$(2),$(3),unseen_last) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check unseen_last $(1) $(2) $(3)
 $(call reports,$(1),$(2))/$(3)/second.pass: $(call liberty,$(1),$(2)) $(foreach a,$(call arcs,$(3)),$(call run,$(1),$(2),$(3),$(if $(call all_tables,$(1),$(2),$(3)),,point_)$(a))) $(wildcard decks/capacitance_ac*.sp decks/leakage_transient*.sp tests/cases/*_second.sp) $(CODE)
 	$(IMARGA) check second $(1) $(2) $(3) $(if $(call all_tables,$(1),$(2),$(3)),,point)
 $(call reports,$(1),$(2))/$(3)/$(UNSEEN_STAGE)_constraints.pass: $(foreach a,$(call tables,$(1),$(2),$(3)),$(call run,$(1),$(2),$(3),$(UNSEEN_STAGE)_$(a))) $(call liberty,$(1),$(2)) $(CODE)

@@ -133,4 +133,13 @@ test check-14 {unseen results without a table of the arc stop the check} -body {
     ::imarga::check::constraint_points [dict create kit sky130A corner tt cell x stage test cell_data {template flop_clear}] $unseen $library
 } -returnCodes error -match glob -result {*unseen results of setup have no rise_constraint*}
 
+test check-15 {the last cell's centre lies in the last interval of both axes, off the grid} -body {
+    list [::imarga::check::unseen_axes {0.01 0.1 1.0} {0.001 0.01 0.1} every] \
+         [::imarga::check::unseen_axes {0.01 0.1 1.0} {0.001 0.01 0.1} last]
+} -result {{{0.055 0.55} {0.0055 0.055}} {0.55 0.055}}
+
+test check-16 {a set of cells that is neither every nor last fails} -body {
+    ::imarga::check::unseen_axes {0.01 0.1 1.0} {0.001 0.01 0.1} first
+} -returnCodes error -match glob -result {*neither every nor last*}
+
 cleanupTests

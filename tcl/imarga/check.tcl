@@ -42,12 +42,31 @@ namespace eval ::imarga::check {
 # Measurement
 # ==========================================================================
 
-# Direct ngspice at the centre of every table cell. The centres of the
-# last row and column lie in the last interval of each axis.
-proc ::imarga::check::unseen_measure {context} {
-    set slews [::imarga::table::centres [::imarga::kit::slews $context]]
-    set loads [::imarga::table::centres [::imarga::kit::loads $context]]
+# Direct ngspice at the centre of every table cell, or of the last cell
+# alone. The centres of the last row and column lie in the last interval
+# of each axis.
+proc ::imarga::check::unseen_measure {context {cells every}} {
+    lassign [::imarga::check::unseen_axes [::imarga::kit::slews $context] \
+        [::imarga::kit::loads $context] $cells] slews loads
     return [::imarga::measure::timing $context $slews $loads]
+}
+
+# The slews and loads of the unseen points of a grid: the centres of every
+# cell, or of the last cell alone.
+proc ::imarga::check::unseen_axes {slews loads cells} {
+    set slews [::imarga::table::centres $slews]
+    set loads [::imarga::table::centres $loads]
+    switch -- $cells {
+        every {}
+        last {
+            set slews [lrange $slews end end]
+            set loads [lrange $loads end end]
+        }
+        default {
+            error "imarga: unseen cells '$cells' is neither every nor last"
+        }
+    }
+    return [list $slews $loads]
 }
 
 # ==========================================================================
@@ -126,7 +145,7 @@ proc ::imarga::check::unseen_points {context unseen library} {
     return $points
 }
 
-proc ::imarga::check::unseen_report {context unseen liberty_path} {
+proc ::imarga::check::unseen_report {context unseen liberty_path {cells "every cell"}} {
     variable bound_pct
     variable bound_ps
     if {![file exists $liberty_path]} {
@@ -135,8 +154,8 @@ proc ::imarga::check::unseen_report {context unseen liberty_path} {
     set library [::imarga::libread::parse [::imarga::read_file $liberty_path] $liberty_path]
     set time [dict get [::imarga::header::units [::imarga::measure::header $context]] time]
     set result [::imarga::check::compare [::imarga::check::unseen_points $context $unseen $library] $time]
-    set lines [list "unseen points of [dict get $context cell] at [dict get $context corner]\
-        (bound ${bound_pct} % or ${bound_ps} ps, times in ns)"]
+    set lines [list "unseen points of [dict get $context cell] at [dict get $context corner],\
+        centre of $cells (bound ${bound_pct} % or ${bound_ps} ps, times in ns)"]
     lappend lines [format "%-24s %8s %8s %10s %10s %8s %s" arc slew load table ngspice error result]
     set last_slew [lindex [dict get $unseen slews] end]
     set last_load [lindex [dict get $unseen loads] end]

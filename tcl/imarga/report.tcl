@@ -128,14 +128,26 @@ proc ::imarga::report::accuracy {kit corners config {cells {}}} {
     lappend text ""
     lappend text "## 2. Delay and slew at unseen points"
     lappend text ""
-    lappend text "Direct ngspice at the centre of every table cell, against bilinear lookup in the written Liberty (bound 5 % or 2 ps)."
+    lappend text "Direct ngspice at cell centres of every delay and slew table, against bilinear lookup in the written Liberty (bound 5 % or 2 ps). \`make characterise\` simulates the centre of every cell, and \`make test\` the centre of the last cell, which lies off the grid in both axes and in the last interval. Each row names the set that was run."
     lappend text ""
     lappend text "| corner | cell | summary |"
     lappend text "|---|---|---|"
     foreach corner $corners {
         foreach cell $cells {
-            foreach line [::imarga::report::lines [file join $reports $corner $cell unseen.txt] {^worst ^points}] {
-                lappend text "| [dict get $labels $corner] | $cell | $line |"
+            set found 0
+            foreach name {unseen unseen_last} {
+                set path [file join $reports $corner $cell $name.txt]
+                if {![file exists $path]} {
+                    continue
+                }
+                incr found
+                foreach line [::imarga::report::lines $path {^unseen ^worst ^points}] {
+                    regsub {^unseen points of \S+ at \S+, } $line "" line
+                    lappend text "| [dict get $labels $corner] | $cell | $line |"
+                }
+            }
+            if {!$found} {
+                error "imarga: no unseen-point report of $cell at $corner"
             }
         }
     }

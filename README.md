@@ -77,8 +77,10 @@ Every table is checked between its points by direct ngspice or direct bisection 
 | kit | corner | cells | constraint tables | constraints checked |
 |---|---|---|---|---|
 | sky130A | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlxtp_1 | none | the product's search at the second decks' point of every arc, against those decks |
-| sky130A | ss_150C_1v40 | sky130_fd_sc_hd__dfrtp_4 | D hold, both edges | bisection at the centre of the last cell of each table, off the grid in both axes and in the last interval |
+| sky130A | ss_150C_1v40 | sky130_fd_sc_hd__dfrtp_4 | D hold, both edges | bisection at the centre of the last cell of each table |
 | ihp-sg13g2 | slow_1p08V_125C | sg13g2_dfrbp_2, sg13g2_dlhq_1 | none | as at tt_025C_1v80 |
+
+The unseen points of the sample's delay and slew tables are likewise the centre of the last cell of each table, which lies off the grid in both axes and in the last interval. That is the second cut of the CI budget in the architecture (section 10.3), taken because the sample with every centre took 29 minutes on two cores of this machine and would take more than 50 on a host twice as slow. The first cut, a smaller path Monte Carlo, has nothing to cut until that stage exists.
 
 A Liberty of the CI sample holds only the cells and tables that CI built, and `make characterise` builds all of them, so nothing that the sample leaves out stands on signoff/pending. The timed paths of the sample compare arrivals only, because none of its corners has setup tables. The flop-to-latch-to-flop path and the mapping need the latch, so they run at the reference corners. The CI sample's libraries are committed under liberty/, and each CI configuration compares them with the ones just built.
 
