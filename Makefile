@@ -171,9 +171,9 @@ verify: tools
 
 libraries: $(LIBERTIES)
 
-# The setup and hold tables are the longest stages, so checks names them
-# first and make starts them first.
-FIRST  := $(foreach k,$(SLOWEST_FIRST),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(filter setup hold,$(call tables,$(k),$(c),$(x))),$(call run,$(k),$(c),$(x),$(a))))))
+# The constraint tables are the longest stages, setup and hold the
+# longest of them, so checks names them first and make starts them first.
+FIRST  := $(foreach k,$(SLOWEST_FIRST),$(foreach g,setup hold recovery removal,$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(filter $(g),$(call tables,$(k),$(c),$(x))),$(call run,$(k),$(c),$(x),$(a)))))))
 checks: $(FIRST) $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING)
 
 # ==========================================================================

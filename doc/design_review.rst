@@ -807,3 +807,73 @@ are listed below with the step, test or run that covers each.
        built so far with the time of each stage (section 10), and step
        2d measures it for the 15 cell-corners.
 
+
+10. Findings of step 2c
+=======================
+
+Step 2c gave the constraint search its predicted brackets, split the full
+run into the targets ``make characterise``, ``make calibrate`` and
+``make verify``, and built the characterisation part of the CI sample of
+the architecture (section 10.3). The faults below were found while it was
+built, by its runs and by its tests, and were fixed in the same step.
+Each row names the check, test or run that now guards the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Failing case
+     - Fix and guard
+   * - Widening by twice the width
+     - The old search moved a bracket whose ends agreed to the far side
+       of its shared end with twice its width, so its reach grew as 2, 4,
+       8 and 16 widths, against 3, 9, 27 and 81 in the architecture
+       (section 4.3), and a 16 ps prediction that missed by 150 ps needed
+       three widenings instead of two.
+     - Each widening moves the bracket to three times its width, beside
+       the shared end, and the halvings follow the final width. Guarded
+       by search.test (a flip just inside and just past the end of the
+       third widening, and the judged offsets of one widening).
+   * - The longest stage started last
+     - In the first CI run of the new sample on two cores, make filled
+       both job slots with the IHP timing and unseen stages while the
+       extracted netlists were made, and started the D hold tables of
+       sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40, the longest stage of the
+       sample, only after the reference corners were done.
+     - The netlists are made in a step of their own, and the checks name
+       the setup and hold tables first, those of ihp-sg13g2 before those
+       of sky130A, so that make starts them first. Guarded by the
+       two-core CI time, measured at the close of each step.
+   * - Signoff waited for every library
+     - One recipe ran every configuration after the last library of the
+       sample was written, so the configurations of the reference corners
+       waited for the hold tables at ss_150C_1v40.
+     - Each configuration is a target of its own that depends on its own
+       libraries.
+   * - A library without the latch
+     - The CI library of ss_150C_1v40 holds the flop alone, so
+       tests/cases/small_design.v, which holds a latch, cannot map onto
+       it, and the flop-to-latch-to-flop path cannot be built.
+     - The mapping and the latch path run only where the kit's latch is
+       built beside its flop, and the accuracy report of a configuration
+       without a latch says so in place of those sections.
+   * - A sample library that looks complete
+     - A CI library with the hold tables alone, or with no constraint
+       tables, read like a product library with the setup and recovery
+       checks of its cells missing.
+     - The library comment names the constraint timing types that it
+       holds whenever some of its cells' arcs are left out, and the
+       generator line names the arcs that were asked for. Guarded by
+       liberty-22.
+   * - A stage stopped part-way
+     - A stage killed inside its ngspice session, or an output left under
+       its temporary name, must never be taken as a complete result by
+       make or by the Liberty writer.
+     - Outputs are written under a temporary name and renamed when
+       complete, as before. Guarded by badinput-15 (a stage whose
+       stand-in ngspice kills it: no output, no temporary file, and
+       ``make -q`` asks for the stage again) and badinput-16 (a
+       half-written temporary file, which make and the writer both
+       refuse).
+

@@ -61,10 +61,14 @@ set clock_slews {0.01 0.0953 0.2021 0.3336 0.5506 0.7074 0.9088 1.2 1.5}
 set data_slews  {0.01 0.05 0.1225 0.2291 0.3336 0.5 0.7074 0.95 1.1676 1.5}
 set clear_slews {0.01 0.05 0.1225 0.2291 0.3336 0.7074 0.95 1.06 1.1676 1.5}
 
+# Recovery at tt_025C_1v80 bends along CLK's slew between 0.0953 and
+# 0.2021 ns, where its centre at (0.1487, 0.8287) came to 0.97 of the
+# bound in step 2a and to 1.00, a miss, in step 2c, so CLK's axis of
+# recovery gains 0.15.
 set flop sky130_fd_sc_hd__dfrtp_4
 dict set kit grid constraint $flop setup       [list related $clock_slews constrained $data_slews]
 dict set kit grid constraint $flop hold        [list related $clock_slews constrained $data_slews]
-dict set kit grid constraint $flop recovery    [list related {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5} \
+dict set kit grid constraint $flop recovery    [list related {0.01 0.0953 0.15 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5} \
                                                      constrained $clear_slews]
 dict set kit grid constraint $flop removal     [list related $clock_slews constrained $clear_slews]
 dict set kit grid constraint $flop pulse_clock [list related $clock_slews]
