@@ -876,4 +876,96 @@ Each row names the check, test or run that now guards the fix.
        ``make -q`` asks for the stage again) and badinput-16 (a
        half-written temporary file, which make and the writer both
        refuse).
+   * - Recovery centre at the bound
+     - The first ``make characterise`` of this step found the recovery of
+       sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 2.00 ps off at the centre
+       (0.1487, 0.8287), 1.00 of its bound, a miss. The full run of step
+       2a had 1.93 ps, 0.97 of the bound, at the same point. The table
+       there moved by less than 0.15 ps between the searches, and the
+       errors of the whole CLK column at 0.1487 ns lie at 0.3 to 0.64 of
+       the bound, while the columns on either side lie near zero, so the
+       recovery bends along CLK's slew between 0.0953 and 0.2021 ns.
+     - CLK's axis of the sky130A recovery grid gains 0.15 ns. Guarded by
+       the unseen constraint check of ``make characterise``.
+   * - Stray window opened on the band edge
+     - Pass-fail of a hold or removal run fails when an output strays more
+       than 10 % of vdd toward the other rail after it has arrived, and
+       the window opens where the output crosses into its band, with a
+       rounding allowance of 0.1 % of the band. A probe of
+       sg13g2_dfrbp_2's hold at slow_1p08V_150C, rising data at (0.01,
+       2.0), gave a maximum of 65.6 mV after arrival at -518.50 ps, but
+       108.2 mV at -518.52 ps, 107.4 mV at -518.54 ps and 103.2 mV at
+       -518.60 ps against a band of 108 mV: at those offsets ngspice
+       returned the interpolated value at the window's first point. The
+       search of step 2a judged -518.52 ps a failure and wrote -518.2 ps
+       for pass-fail, where the search of this step found -542.4 ps and a
+       probe in 2 ps steps finds the boundary between -544 and -542 ps.
+       Push-out governs at that point, and no written value of the two
+       compared tables moved by more than 0.48 ps.
+     - Not fixed in this step. Opening the window one print step after
+       the crossing would measure the output only once it has arrived,
+       without widening the allowance, but it changes pass-fail values
+       and so needs a full run. It stands on signoff/pending as
+       imarga:fault:stray_window.
+   * - Pulse widths seldom predicted
+     - The pulse-width tables have one axis, so every point after the
+       second is predicted by the line through the two before it. The
+       width grows faster than that line along the slew axis, and only 0
+       to 29 % of those predictions bracketed without widening.
+     - Kept, because a widening still ends on the same value and the
+       pulse widths took 10.0 to 10.3 transients a point against 11.1 to
+       12.1 before. Reported by ``make bench``.
+
+10.1 Predicted brackets, before and after
+-----------------------------------------
+
+The tables of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and of
+sg13g2_dfrbp_2 at slow_1p08V_150C were built with the search of step 2a
+(a clone at 8dbc639) and with the predicted brackets (the first
+``make characterise`` of this step, at 370ab7f, on the recovery grid
+before it gained 0.15 ns). reports/sky130A/search_comparison_*.md and
+reports/ihp-sg13g2/search_comparison_*.md hold the comparison of every
+arc, and the totals are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Cell and corner
+     - Transients before
+     - After
+     - Predicted hits
+     - Largest change of a written value
+   * - sky130_fd_sc_hd__dfrtp_4, tt_025C_1v80
+     - 9,997
+     - 7,923 (-20.7 %)
+     - 965/1,018 (95 %)
+     - 0.46 ps (recovery)
+   * - sg13g2_dfrbp_2, slow_1p08V_150C
+     - 13,294
+     - 10,618 (-20.1 %)
+     - 1,200/1,325 (91 %)
+     - 0.48 ps (setup and hold)
+
+Setup, hold and recovery fell from 17 to 22 transients a point to 14.7
+to 15.6, and removal, which has pass-fail alone, from 10.6 and 10.8 to
+7.3. The saving is about a fifth, against the quarter that the
+architecture expected (section 10.3). Every written value moved by less
+than the resolution, and every criterion did too except the pass-fail
+value of the stray window finding above.
+
+10.2 CI on two cores
+--------------------
+
+``.ci/run`` on a clean clone at 370ab7f, pinned with ``taskset -c 6,7``,
+ended green in 29:05 (55.9 core-minutes), with every centre of the delay
+and slew tables in the sample. Its stages took 2,651 s of one core, the D
+hold tables at ss_150C_1v40 876 s of them and the unseen delay and slew
+points 603 s. The unit costs of this machine were those of the full runs
+of step 2a (sky130A hold at tt_025C_1v80 1,007 s against 857 s), and a
+host twice as slow would take about 58 minutes, past the 50 of the
+architecture (section 10.3). The first cut, a path Monte Carlo of 100
+samples, has nothing to cut before step 3, so the second was taken: the
+unseen delay and slew points of the sample are the centre of the last
+cell of each table.
 
