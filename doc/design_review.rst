@@ -969,3 +969,63 @@ samples, has nothing to cut before step 3, so the second was taken: the
 unseen delay and slew points of the sample are the centre of the last
 cell of each table.
 
+
+10.3 ``make characterise`` on eight cores
+-----------------------------------------
+
+``make characterise`` at 741c772, on the eight cores of this machine with
+nothing else running, built both cells of each kit at every corner (10
+cell-corners) with every constraint table and every unseen centre, ran
+the checks and signoff on both product configurations, and ended green
+in 85:31, 637 core-minutes. Both configurations ended SIGNOFF PASS, and
+every unseen-point check passed. Its stages are summed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 10 14 40
+
+   * - Kit
+     - Stage
+     - Jobs
+     - Core-seconds
+     - Longest job (s)
+   * - ihp-sg13g2
+     - constraint tables
+     - 27
+     - 16,752
+     - 2,086 (hold of sg13g2_dfrbp_2 at typ_1p20V_25C)
+   * - ihp-sg13g2
+     - unseen constraint points
+     - 27
+     - 10,528
+     - 1,349 (its unseen centres)
+   * - ihp-sg13g2
+     - timing, unseen delay and slew, leakage
+     - 18
+     - 1,950
+     - 330 (timing of sg13g2_dfrbp_2 at slow_1p08V_150C)
+   * - sky130A
+     - constraint tables
+     - 18
+     - 3,848
+     - 731 (hold of sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40)
+   * - sky130A
+     - unseen constraint points
+     - 18
+     - 2,940
+     - 516 (its unseen centres)
+   * - sky130A
+     - timing, unseen delay and slew, leakage
+     - 12
+     - 670
+     - 151 (timing of sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40)
+
+The stages took 36,687 core-seconds, and the checks and signoff the rest.
+The longest chain is the hold table of sg13g2_dfrbp_2 at typ_1p20V_25C and
+its unseen centres, 57 minutes, which bounds the target's wall time from
+below. The first run of the target, at 370ab7f, stopped after 97:41 on
+the recovery miss above, and the order in which make starts the tables
+was changed after it (every constraint table heads the checks, not only
+setup and hold), which the run at 741c772 already had. The predicted
+brackets hit 91 to 99 % of the time for setup, hold, recovery and
+removal, and 88 to 100 % at the unseen points (reports/KIT/bench.md).

@@ -84,7 +84,7 @@ The unseen points of the sample's delay and slew tables are likewise the centre 
 
 A Liberty of the CI sample holds only the cells and tables that CI built, and `make characterise` builds all of them, so nothing that the sample leaves out stands on signoff/pending. The timed paths of the sample compare arrivals only, because none of its corners has setup tables. The flop-to-latch-to-flop path and the mapping need the latch, so they run at the reference corners. The CI sample's libraries are committed under liberty/, and each CI configuration compares them with the ones just built.
 
-The figures of the flops, with the runs that made them, are in reports/sky130A/accuracy.md and reports/ihp-sg13g2/accuracy.md, from the full run of step 2a. Those of the latches are in reports/KIT/accuracy_LATCH.md and reports/KIT/constraints_LATCH.md, from two runs of step 2b, because the flops' constraint tables take about 13 hours of one core. The first built the latches alone at every corner with their constraint tables, their unseen points and their second methods. The second wrote both cells of each kit at every corner without constraint tables and ran the unseen-point, path and mapping checks and signoff on the product configurations, so the kit medians and the path arrivals include both cells while no setup slack is timed. The kit median against the kit's own tables, with the latches, is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). Without them it was 2.87 %, 3.03 % and 3.60 % in the full run of step 2a.
+The figures of both kits, with the run that made them, are in reports/KIT/accuracy.md, reports/KIT/constraints.md and reports/KIT/bench.md, from `make characterise` at 741c772, which built every cell at every corner with every constraint table and every unseen centre in 85 minutes on eight cores. Every unseen-point check passed, the timed paths include the setup slacks, and both product configurations ended SIGNOFF PASS. The kit median against the kit's own tables is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). reports/KIT/search_comparison_*.md compare the constraint tables of one flop per kit searched with the brackets of step 2a and with the predicted brackets.
 
 `make characterise` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs one CI configuration per set of cells that share corners: signoff/ci_sky130.toml (both sky130A cells at tt_025C_1v80), signoff/ci_sky130_hot.toml (the flop at ss_150C_1v40) and signoff/ci_sg13g2.toml (both ihp-sg13g2 cells at slow_1p08V_125C).
 
