@@ -134,21 +134,12 @@ proc ::imarga::report::accuracy {kit corners config {cells {}}} {
     lappend text "|---|---|---|"
     foreach corner $corners {
         foreach cell $cells {
-            set found 0
-            foreach name {unseen unseen_last} {
-                set path [file join $reports $corner $cell $name.txt]
-                if {![file exists $path]} {
-                    continue
-                }
-                incr found
-                foreach line [::imarga::report::lines $path {^unseen ^worst ^points}] {
-                    regsub {^unseen points of \S+ at \S+, } $line "" line
-                    lappend text "| [dict get $labels $corner] | $cell | $line |"
-                }
-            }
-            if {!$found} {
+            set rows [::imarga::report::unseen_rows [file join $reports $corner $cell] \
+                {unseen unseen_last} "unseen points" [dict get $labels $corner] $cell]
+            if {[llength $rows] == 0} {
                 error "imarga: no unseen-point report of $cell at $corner"
             }
+            lappend text {*}$rows
         }
     }
 
@@ -161,25 +152,18 @@ proc ::imarga::report::accuracy {kit corners config {cells {}}} {
     lappend text "|---|---|---|"
     foreach corner $corners {
         foreach cell $cells {
-            set found 0
-            foreach name {unseen_constraints unseen_last_constraints} {
-                set path [file join $reports $corner $cell $name.txt]
-                if {![file exists $path]} {
-                    continue
-                }
-                incr found
-                foreach line [::imarga::report::lines $path {^unseen ^worst ^points}] {
-                    regsub {^unseen constraint points of \S+ at \S+, } $line "" line
-                    lappend text "| [dict get $labels $corner] | $cell | $line |"
-                }
-            }
-            if {!$found} {
+            set rows [::imarga::report::unseen_rows [file join $reports $corner $cell] \
+                {unseen_constraints unseen_last_constraints} "unseen constraint points" \
+                [dict get $labels $corner] $cell]
+            if {[llength $rows] == 0} {
                 set liberty [::imarga::liberty::path $kit $corner]
-                if {![file exists $liberty] || [string first "timing_type : setup_rising" [::imarga::read_file $liberty]] >= 0} {
+                if {![file exists $liberty] || [regexp {timing_type : (setup|hold|recovery|removal|min_pulse_width)} \
+                        [::imarga::read_file $liberty]]} {
                     error "imarga: no unseen constraint report of $cell at $corner"
                 }
-                lappend text "| [dict get $labels $corner] | $cell | not run: the Liberty of this corner was written without constraint tables |"
+                set rows [list "| [dict get $labels $corner] | $cell | not run: the Liberty of this corner was written without constraint tables |"]
             }
+            lappend text {*}$rows
         }
     }
 
@@ -261,6 +245,24 @@ proc ::imarga::report::accuracy {kit corners config {cells {}}} {
         }
     }
     return "[join $text \n]\n"
+}
+
+# Table rows of the unseen-point reports of one cell at one corner, of
+# whichever of the named checks ran, each line without its title's cell
+# and corner.
+proc ::imarga::report::unseen_rows {folder names title label cell} {
+    set rows {}
+    foreach name $names {
+        set path [file join $folder $name.txt]
+        if {![file exists $path]} {
+            continue
+        }
+        foreach line [::imarga::report::lines $path {^unseen ^worst ^points}] {
+            regsub "^$title of \\S+ at \\S+, " $line "" line
+            lappend rows "| $label | $cell | $line |"
+        }
+    }
+    return $rows
 }
 
 # ==========================================================================
