@@ -735,9 +735,9 @@ are listed below with the step, test or run that covers each.
        eight cores.
      - The clock path is shared by a pin's two data edges, so the full
        run has 57 path runs, costed at ``mc_source`` plus about 10 slews
-       a sample with IHP at 2.5 times (7.5 core-hours). The held-out line
-       counts ``mc_source``, and each target has 4 hours on eight cores
-       (section 10.3).
+       a sample with IHP at 2.5 times (7.5 core-hours). The budget of
+       the held-out margin points counts ``mc_source``, and each target
+       has 4 hours on eight cores (section 10.3).
      - Step 3, whose ``make bench`` measures the path deck per sample and
        slew on both kits. Not built yet, listed on signoff/pending under
        the path Monte Carlo and bench stages.
