@@ -265,7 +265,7 @@ $(foreach n,$(CONFIGS),$(eval $(call signoff_rules,$(n))))
 # those of the first such corner.
 config_tabled  = $(foreach c,$(call config_corners,$(1)),$(if $(call tables_at,$(call config_kit,$(1)),$(c)),$(c)))
 report:
-	$(foreach n,$(CONFIGS),$(IMARGA) report accuracy -cells "$(call config_cells,$(n))" $(call config_kit,$(n)) signoff/$(n).toml $(call config_corners,$(n)) && $(if $(call config_tabled,$(n)),$(IMARGA) report constraints -cells "$(call config_cells,$(n))" -arcs "$(call tables_at,$(call config_kit,$(n)),$(firstword $(call config_tabled,$(n))))" $(call config_kit,$(n)) $(call config_tabled,$(n)) && )) true
+	$(foreach n,$(CONFIGS),$(IMARGA) report accuracy -cells "$(call config_cells,$(n))" -unseen $(if $(filter unseen_last,$(UNSEEN_STAGE)),last,every) $(call config_kit,$(n)) signoff/$(n).toml $(call config_corners,$(n)) && $(if $(call config_tabled,$(n)),$(IMARGA) report constraints -cells "$(call config_cells,$(n))" -arcs "$(call tables_at,$(call config_kit,$(n)),$(firstword $(call config_tabled,$(n))))" $(call config_kit,$(n)) $(call config_tabled,$(n)) && )) true
 
 # Points, transients per point and the hit rate of predicted brackets of
 # every constraint stage built so far

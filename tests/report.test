@@ -104,4 +104,13 @@ test report-10 {other slews, a criterion that applies on one side only and a gar
     }
 } -result {{1 {other slews}} {1 {'-0.100' before}} {1 {is not a number}}}
 
+set unseen_folder [makeDirectory report_unseen]
+makeFile "unseen points of c at k, centre of every cell (bound)\nworst: a at (1, 2) 3.00 %\npoints: 36\nresult: pass" unseen.txt $unseen_folder
+makeFile "unseen points of c at k, centre of the last cell (bound)\nworst: b at (3, 4) 1.00 %\npoints: 1\nresult: pass" unseen_last.txt $unseen_folder
+
+test report-11 {the rows of one set of unseen points are read, never the other set's, and none where it did not run} -body {
+    list [::imarga::report::unseen_rows $unseen_folder unseen_last "unseen points" k c] \
+         [::imarga::report::unseen_rows $unseen_folder unseen_constraints "unseen constraint points" k c]
+} -result {{{| k | c | centre of the last cell (bound) |} {| k | c | worst: b at (3, 4) 1.00 % |} {| k | c | points: 1 |}} {}}
+
 cleanupTests
