@@ -19,10 +19,10 @@ SLOWEST_FIRST := ihp-sg13g2 sky130A
 # Cells and corners of each kit in the full run. Every cell is built at
 # every corner with every constraint table, whose centres are all
 # bisected again, and the second methods run at one corner per kit.
-CELLS_sky130A       := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
+CELLS_sky130A       := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dlxtp_1
 FLOP_sky130A        := sky130_fd_sc_hd__dfrtp_4
 LATCH_sky130A       := sky130_fd_sc_hd__dlxtp_1
-CORNERS_sky130A     := tt_025C_1v80 ss_150C_1v40
+CORNERS_sky130A     := tt_025C_1v80 ss_125C_1v60 ss_150C_1v40
 SECOND_sky130A      := tt_025C_1v80
 
 CELLS_ihp-sg13g2    := sg13g2_dfrbp_2 sg13g2_dlhq_1
@@ -33,6 +33,12 @@ SECOND_ihp-sg13g2   := typ_1p20V_25C
 
 UNSEEN_STAGE := unseen
 CONFIGS      := sky130 sg13g2
+
+# The full run records a cell's missed check in its report, and the miss
+# list of its corner leaves the cell out of the product Liberty. In CI
+# every check must pass.
+CHECKED := txt
+RECORD  := -record
 
 # The CI sample builds every cell at each kit's reference corner without
 # constraint tables, where the product's search runs at the second decks'
@@ -52,13 +58,15 @@ TABLES_ihp-sg13g2_slow_1p08V_125C :=
 SECOND_ihp-sg13g2                 := slow_1p08V_125C
 UNSEEN_STAGE                      := unseen_last
 CONFIGS                           := ci_sky130 ci_sky130_hot ci_sg13g2
+CHECKED                           := pass
+RECORD                            :=
 else ifneq ($(SAMPLE),full)
 $(error SAMPLE is '$(SAMPLE)', not full or ci)
 endif
 
 # Kit and corners of each signoff configuration. The cells of a
 # configuration are those of its first corner, and its corners share them.
-CONFIG_sky130        := sky130A tt_025C_1v80 ss_150C_1v40
+CONFIG_sky130        := sky130A tt_025C_1v80 ss_125C_1v60 ss_150C_1v40
 CONFIG_sg13g2        := ihp-sg13g2 typ_1p20V_25C slow_1p08V_125C slow_1p08V_150C
 CONFIG_ci_sky130     := sky130A tt_025C_1v80
 CONFIG_ci_sky130_hot := sky130A ss_150C_1v40
@@ -67,28 +75,37 @@ CONFIG_ci_sg13g2     := ihp-sg13g2 slow_1p08V_125C
 # Template of each cell, and the timing deck, constraint deck and
 # constraint arcs of each template. Every arc is one job, as is each of
 # its unseen-point and point jobs.
-TEMPLATE_sky130_fd_sc_hd__dfrtp_4 := flop_clear
+TEMPLATE_sky130_fd_sc_hd__dfrtp_4  := flop_clear
+TEMPLATE_sky130_fd_sc_hd__sdfxtp_1 := flop_scan
 TEMPLATE_sky130_fd_sc_hd__dlxtp_1 := latch
 TEMPLATE_sg13g2_dfrbp_2           := flop_clear
 TEMPLATE_sg13g2_dlhq_1            := latch
 
 TIMING_DECK_flop_clear     := flop_clear
+TIMING_DECK_flop_scan      := flop_scan
 TIMING_DECK_latch          := latch
 CONSTRAINT_DECK_flop_clear := flop_constraint
+CONSTRAINT_DECK_flop_scan  := flop_scan_constraint
 CONSTRAINT_DECK_latch      := latch_constraint
 ARCS_flop_clear := setup hold recovery removal pulse_clock pulse_clear
+ARCS_flop_scan  := setup hold scan_setup scan_hold enable_setup enable_hold pulse_clock
 ARCS_latch      := setup hold pulse_clock
 
 arcs            = $(ARCS_$(TEMPLATE_$(1)))
 timing_deck     = decks/$(TIMING_DECK_$(TEMPLATE_$(1))).sp
 constraint_deck = decks/$(CONSTRAINT_DECK_$(TEMPLATE_$(1))).sp
 
-# Results are stale whenever the code that made them changes.
-CODE     := bin/imarga $(wildcard tcl/imarga/*.tcl)
+# Results are stale whenever the code that made them changes. A stage's
+# results and the Liberty hang on the code that measures and writes them,
+# so a change to a check leaves them standing. Checks, lists and reports
+# hang on all of it.
+CODE       := bin/imarga $(wildcard tcl/imarga/*.tcl)
+STAGE_CODE := bin/imarga $(foreach f,pkgIndex util kit header netlist deck ngspice session search table measure constraint check,tcl/imarga/$(f).tcl)
 
 run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
 liberty  = build/liberty/$(1)/$(2)/imarga_$(subst -,_,$(1))_$(2).lib
 reports  = build/reports/$(1)/$(2)
+misses   = build/reports/$(1)/$(2)/misses.txt
 
 # Cells of a corner, the arcs of a cell with tables at a corner, the arcs
 # with tables of any cell at a corner, and whether every arc of a cell has
@@ -111,14 +128,18 @@ with_latch  = $(and $(call has,$(1),$(2),$(FLOP_$(1))),$(call has,$(1),$(2),$(LA
 netlist  = $(subst {cell},$(2),$(subst $$PDK_ROOT,$(PDK_ROOT),$(shell sed -n 's/^ *netlist  *//p' kits/$(1).tcl)))
 
 LIBERTIES := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call liberty,$(k),$(c))))
-UNSEEN    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE).pass)))
-SECOND    := $(foreach k,$(KITS),$(foreach c,$(SECOND_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/second.pass)))
+UNSEEN    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE).$(CHECKED))))
+SECOND    := $(foreach k,$(KITS),$(foreach c,$(SECOND_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(call reports,$(k),$(c))/$(x)/second.$(CHECKED))))
 PATHS     := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call has,$(k),$(c),$(FLOP_$(k))),$(call reports,$(k),$(c))/path.pass)))
 LATCH_PATHS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_latch,$(k),$(c)),$(call reports,$(k),$(c))/latch_path.pass)))
 MAPPING   := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_latch,$(k),$(c)),$(call reports,$(k),$(c))/mapping.pass)))
-UNSEEN_CONSTRAINTS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(if $(call tables,$(k),$(c),$(x)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE)_constraints.pass))))
+UNSEEN_CONSTRAINTS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(if $(call tables,$(k),$(c),$(x)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE)_constraints.$(CHECKED)))))
+MISSES    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call misses,$(k),$(c))))
 
-.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks signoff pending report bench clean
+# Check reports of one cell at one corner. $(1) kit, $(2) corner, $(3) cell
+cell_checks = $(UNSEEN_STAGE) $(if $(call tables,$(1),$(2),$(3)),$(UNSEEN_STAGE)_constraints) $(if $(filter $(2),$(SECOND_$(1))),second)
+
+.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks present signoff pending report bench clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
@@ -157,6 +178,7 @@ unit:
 characterise: tools
 	$(MAKE) netlists
 	$(MAKE) checks
+	$(MAKE) present
 	$(MAKE) signoff
 	$(MAKE) report
 
@@ -173,8 +195,8 @@ libraries: $(LIBERTIES)
 
 # The constraint tables are the longest stages, setup and hold the
 # longest of them, so checks names them first and make starts them first.
-FIRST  := $(foreach k,$(SLOWEST_FIRST),$(foreach g,setup hold recovery removal,$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(filter $(g),$(call tables,$(k),$(c),$(x))),$(call run,$(k),$(c),$(x),$(a)))))))
-checks: $(FIRST) $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING)
+FIRST  := $(foreach k,$(SLOWEST_FIRST),$(foreach g,setup hold scan_setup scan_hold enable_setup enable_hold recovery removal,$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(filter $(g),$(call tables,$(k),$(c),$(x))),$(call run,$(k),$(c),$(x),$(a)))))))
+checks: $(FIRST) $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING) $(MISSES)
 
 # ==========================================================================
 # Netlists
@@ -191,35 +213,35 @@ netlists: $(foreach x,$(CELLS_sky130A),build/extracted/$(x).spice)
 
 # $(1) kit, $(2) corner, $(3) cell
 define stage_rules
-$(call run,$(1),$(2),$(3),timing): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),timing): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(STAGE_CODE)
 	$(IMARGA) stage timing $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),leakage): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/leakage.sp $(CODE)
+$(call run,$(1),$(2),$(3),leakage): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/leakage.sp $(STAGE_CODE)
 	$(IMARGA) stage leakage $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),unseen): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),unseen): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(STAGE_CODE)
 	$(IMARGA) stage unseen $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),unseen_last): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),unseen_last): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(STAGE_CODE)
 	$(IMARGA) stage unseen_last $(1) $(2) $(3)
-$(call reports,$(1),$(2))/$(3)/unseen.pass: $(call run,$(1),$(2),$(3),unseen) $(call liberty,$(1),$(2)) $(CODE)
-	$(IMARGA) check unseen $(1) $(2) $(3)
-$(call reports,$(1),$(2))/$(3)/unseen_last.pass: $(call run,$(1),$(2),$(3),unseen_last) $(call liberty,$(1),$(2)) $(CODE)
-	$(IMARGA) check unseen_last $(1) $(2) $(3)
-$(call reports,$(1),$(2))/$(3)/second.pass: $(call liberty,$(1),$(2)) $(foreach a,$(call arcs,$(3)),$(call run,$(1),$(2),$(3),$(if $(call all_tables,$(1),$(2),$(3)),,point_)$(a))) $(wildcard decks/capacitance_ac*.sp decks/leakage_transient*.sp tests/cases/*_second.sp) $(CODE)
-	$(IMARGA) check second $(1) $(2) $(3) $(if $(call all_tables,$(1),$(2),$(3)),,point)
-$(call reports,$(1),$(2))/$(3)/$(UNSEEN_STAGE)_constraints.pass: $(foreach a,$(call tables,$(1),$(2),$(3)),$(call run,$(1),$(2),$(3),$(UNSEEN_STAGE)_$(a))) $(call liberty,$(1),$(2)) $(CODE)
-	$(IMARGA) check $(UNSEEN_STAGE)_constraints $(1) $(2) $(3) -arcs "$(call tables,$(1),$(2),$(3))"
+$(call reports,$(1),$(2))/$(3)/unseen.$(CHECKED): $(call run,$(1),$(2),$(3),unseen) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check unseen $(1) $(2) $(3) $(RECORD)
+$(call reports,$(1),$(2))/$(3)/unseen_last.$(CHECKED): $(call run,$(1),$(2),$(3),unseen_last) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check unseen_last $(1) $(2) $(3) $(RECORD)
+$(call reports,$(1),$(2))/$(3)/second.$(CHECKED): $(call liberty,$(1),$(2)) $(foreach a,$(call arcs,$(3)),$(call run,$(1),$(2),$(3),$(if $(call all_tables,$(1),$(2),$(3)),,point_)$(a))) $(wildcard decks/capacitance_ac*.sp decks/leakage_transient*.sp tests/cases/*_second.sp) $(CODE)
+	$(IMARGA) check second $(1) $(2) $(3) $(if $(call all_tables,$(1),$(2),$(3)),,point) $(RECORD)
+$(call reports,$(1),$(2))/$(3)/$(UNSEEN_STAGE)_constraints.$(CHECKED): $(foreach a,$(call tables,$(1),$(2),$(3)),$(call run,$(1),$(2),$(3),$(UNSEEN_STAGE)_$(a))) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) check $(UNSEEN_STAGE)_constraints $(1) $(2) $(3) -arcs "$(call tables,$(1),$(2),$(3))" $(RECORD)
 endef
 $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(eval $(call stage_rules,$(k),$(c),$(x))))))
 
 # One job per constraint arc, and one per arc at the unseen points, which
 # start from the arc's own table
 define arc_rules
-$(call run,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(STAGE_CODE)
 	$(IMARGA) stage $(4) $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),unseen_$(4)): $(call run,$(1),$(2),$(3),$(4)) $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),unseen_$(4)): $(call run,$(1),$(2),$(3),$(4)) $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(STAGE_CODE)
 	$(IMARGA) stage unseen_$(4) $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),unseen_last_$(4)): $(call run,$(1),$(2),$(3),$(4)) $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),unseen_last_$(4)): $(call run,$(1),$(2),$(3),$(4)) $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(STAGE_CODE)
 	$(IMARGA) stage unseen_last_$(4) $(1) $(2) $(3)
-$(call run,$(1),$(2),$(3),point_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(CODE)
+$(call run,$(1),$(2),$(3),point_$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(STAGE_CODE) tcl/imarga/crosscheck.tcl
 	$(IMARGA) stage point_$(4) $(1) $(2) $(3)
 endef
 $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(call arcs,$(x)),$(eval $(call arc_rules,$(k),$(c),$(x),$(a)))))))
@@ -230,7 +252,7 @@ define corner_rules
 build/mode/$(1)/$(2).constraints: FORCE
 	@mkdir -p $$(dir $$@)
 	@echo "$(call cells_at,$(1),$(2)) / $(call tables_at,$(1),$(2))" | cmp -s - $$@ || echo "$(call cells_at,$(1),$(2)) / $(call tables_at,$(1),$(2))" > $$@
-$(call liberty,$(1),$(2)): build/mode/$(1)/$(2).constraints $(foreach x,$(call cells_at,$(1),$(2)),$(call run,$(1),$(2),$(x),timing) $(call run,$(1),$(2),$(x),leakage) $(foreach a,$(call tables,$(1),$(2),$(x)),$(call run,$(1),$(2),$(x),$(a)))) $(CODE)
+$(call liberty,$(1),$(2)): build/mode/$(1)/$(2).constraints $(foreach x,$(call cells_at,$(1),$(2)),$(call run,$(1),$(2),$(x),timing) $(call run,$(1),$(2),$(x),leakage) $(foreach a,$(call tables,$(1),$(2),$(x)),$(call run,$(1),$(2),$(x),$(a)))) $(STAGE_CODE) tcl/imarga/liberty.tcl
 	$(IMARGA) liberty -arcs "$(call tables_at,$(1),$(2))" $(1) $(2) $(call cells_at,$(1),$(2))
 $(call reports,$(1),$(2))/path.pass: $(call liberty,$(1),$(2)) decks/flop_path.sp decks/flop_path_setup.sp tests/paths/$(1)/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
 	$(IMARGA) check path $(1) $(2) $(call flop_mode,$(1),$(2))
@@ -238,6 +260,8 @@ $(call reports,$(1),$(2))/latch_path.pass: $(call liberty,$(1),$(2)) decks/latch
 	$(IMARGA) check latch_path $(1) $(2) $(call latch_mode,$(1),$(2))
 $(call reports,$(1),$(2))/mapping.pass: $(call liberty,$(1),$(2)) tests/cases/small_design.v $(CODE)
 	$(IMARGA) check mapping $(1) $(2)
+$(call misses,$(1),$(2)): $(foreach x,$(call cells_at,$(1),$(2)),$(foreach n,$(call cell_checks,$(1),$(2),$(x)),$(call reports,$(1),$(2))/$(x)/$(n).$(CHECKED))) $(call liberty,$(1),$(2)) $(CODE)
+	$(IMARGA) misses $(1) $(2) -cells "$(call cells_at,$(1),$(2))" $(foreach x,$(call cells_at,$(1),$(2)),$(foreach n,$(call cell_checks,$(1),$(2),$(x)),$(call reports,$(1),$(2))/$(x)/$(n).txt))
 endef
 $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
 
@@ -255,7 +279,7 @@ signoff: $(foreach n,$(CONFIGS),signoff-$(n))
 
 define signoff_rules
 .PHONY: signoff-$(1)
-signoff-$(1): $(foreach c,$(call config_corners,$(1)),$(call liberty,$(call config_kit,$(1)),$(c)))
+signoff-$(1): $(foreach c,$(call config_corners,$(1)),$(call misses,$(call config_kit,$(1)),$(c)))
 	signoff run signoff/$(1).toml -j 2
 endef
 $(foreach n,$(CONFIGS),$(eval $(call signoff_rules,$(n))))
@@ -274,6 +298,11 @@ bench:
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending
+
+# signoff/pending's present rows of each product configuration, from the
+# miss lists of its corners
+present: $(MISSES)
+	$(foreach n,$(CONFIGS),$(IMARGA) pending $(n) $(foreach c,$(call config_corners,$(n)),$(call misses,$(call config_kit,$(n)),$(c))) &&) true
 
 clean:
 	rm -rf build

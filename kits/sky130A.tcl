@@ -28,6 +28,7 @@ variable kit {
     }
     cells {
         sky130_fd_sc_hd__dfrtp_4
+        sky130_fd_sc_hd__sdfxtp_1
         sky130_fd_sc_hd__dlxtp_1
     }
 }
@@ -40,11 +41,14 @@ variable kit {
 # run geometrically up to where Q's rise transition reaches that slew at
 # ss_150C_1v40, from the timing deck of that corner at the largest slew:
 # 1.5 ns near 0.33 pF for dfrtp_4 (at 0.2, 0.3 and 0.4 pF) and near
-# 0.084 pF for dlxtp_1 (1.42 and 1.53 ns at 0.08 and 0.085 pF).
+# 0.084 pF for dlxtp_1 (1.42 and 1.53 ns at 0.08 and 0.085 pF) and for
+# sdfxtp_1 (1.08 and 1.43 ns at 0.06 and 0.08 pF, 1.5 ns near 0.084 pF).
 
 dict set kit grid slews {0.01 0.02306 0.05318 0.1226 0.2828 0.6522 1.5}
 dict set kit grid loads sky130_fd_sc_hd__dfrtp_4 \
     {0.0005 0.001474 0.004346 0.01281 0.03777 0.1114 0.33}
+dict set kit grid loads sky130_fd_sc_hd__sdfxtp_1 \
+    {0.0005 0.001175 0.002759 0.006481 0.01522 0.03576 0.084}
 dict set kit grid loads sky130_fd_sc_hd__dlxtp_1 \
     {0.0005 0.001175 0.002759 0.006481 0.01522 0.03576 0.084}
 
@@ -73,6 +77,13 @@ dict set kit grid constraint $flop recovery    [list related {0.01 0.0953 0.15 0
 dict set kit grid constraint $flop removal     [list related $clock_slews constrained $clear_slews]
 dict set kit grid constraint $flop pulse_clock [list related $clock_slews]
 dict set kit grid constraint $flop pulse_clear [list related $clock_slews]
+
+# The scan flop starts from the flop's grids for every data pin.
+set scan sky130_fd_sc_hd__sdfxtp_1
+foreach arc {setup hold scan_setup scan_hold enable_setup enable_hold} {
+    dict set kit grid constraint $scan $arc [list related $clock_slews constrained $data_slews]
+}
+dict set kit grid constraint $scan pulse_clock [list related $clock_slews]
 
 # The latch's setup and hold fall bend along GATE's slew where they cross
 # zero near 0.4 ns. On the flop's grid their centres at ss_150C_1v40

@@ -488,4 +488,92 @@ test constraint-7.3 {a missing table, a missing criterion and a garbled value fa
               {pass_fail} 0 1e-9 0.3 0.15} fourth] [string match "*'x'*" $fourth]
 } -result {1 1 1 1 1 1 1}
 
+# ==========================================================================
+# Scan flop
+# ==========================================================================
+
+# Levels of every pin role at the clock edge of one scan scenario, the
+# value that the cell's next_state captures from them, and the value that
+# a mux with its select swapped would capture.
+proc scan_capture {arc table} {
+    set scenario [::imarga::constraint::scenario flop_scan $arc $table 150e-12 0.2e-9 0.3e-9 0.02e-9 2e-9]
+    set edge [lindex [lsort -real -index 0 [dict get $scenario edges clock]] end 0]
+    # a hold edge lands after the clock, so the captured level is the one before it
+    set levels {}
+    foreach role {data scan_data scan_enable} {
+        dict set levels $role [::imarga::constraint::level_at $scenario $role $edge]
+    }
+    dict with levels {
+        set captured [expr {$scan_enable ? $scan_data : $data}]
+        set swapped  [expr {$scan_enable ? $data : $scan_data}]
+    }
+    return [list [dict values $levels] $captured $swapped [dict get $scenario before] [dict get $scenario after]]
+}
+
+test constraint-8.1 {D and SCD take unequal levels in both orders, so a swapped select captures the wrong value} -body {
+    set rows {}
+    foreach arc {setup hold scan_setup scan_hold} {
+        foreach table {rise_constraint fall_constraint} {
+            lassign [scan_capture $arc $table] levels captured swapped before after
+            lappend rows [list $arc $table $levels [expr {$captured == $after}] [expr {$swapped != $after}] \
+                [expr {$before != $after}]]
+        }
+    }
+    join $rows \n
+} -result [join {
+    {setup rise_constraint {1 0 0} 1 1 1}
+    {setup fall_constraint {0 1 0} 1 1 1}
+    {hold rise_constraint {0 1 0} 1 1 1}
+    {hold fall_constraint {1 0 0} 1 1 1}
+    {scan_setup rise_constraint {0 1 1} 1 1 1}
+    {scan_setup fall_constraint {1 0 1} 1 1 1}
+    {scan_hold rise_constraint {1 0 1} 1 1 1}
+    {scan_hold fall_constraint {0 1 1} 1 1 1}
+} \n]
+
+test constraint-8.2 {SCE's edges switch the mux between D low and SCD high, each capturing the other value} -body {
+    set rows {}
+    foreach {arc table} {enable_setup rise_constraint enable_setup fall_constraint
+                         enable_hold rise_constraint enable_hold fall_constraint} {
+        lassign [scan_capture $arc $table] levels captured swapped before after
+        lappend rows [list $arc $table $levels $captured $before $after]
+    }
+    join $rows \n
+} -result [join {
+    {enable_setup rise_constraint {0 1 1} 1 0 1}
+    {enable_setup fall_constraint {0 1 0} 0 1 0}
+    {enable_hold rise_constraint {0 1 0} 0 1 0}
+    {enable_hold fall_constraint {0 1 1} 1 0 1}
+} \n]
+
+test constraint-8.3 {setup leads and hold trails the clock on every scan pin} -body {
+    lmap arc {setup scan_setup enable_setup hold scan_hold enable_hold} {
+        set scenario [::imarga::constraint::scenario flop_scan $arc rise_constraint 150e-12 0.2e-9 0.3e-9 0.02e-9 2e-9]
+        set pin [dict get [::imarga::constraint::arc flop_scan $arc] pin]
+        set clock [lindex [dict get $scenario edges clock] end 0]
+        set constrained [lindex [dict get $scenario edges $pin] end 0]
+        format %.1f [expr {($clock - $constrained) * 1e12}]
+    }
+} -result {150.0 150.0 150.0 -150.0 -150.0 -150.0}
+
+test constraint-8.4 {every scan arc's when condition holds in each of its tables' stimulus} -body {
+    lmap arc [::imarga::constraint::arcs flop_scan] {::imarga::constraint::when flop_scan $arc}
+} -result {{scan_enable 0} {scan_enable 0} {scan_enable 1} {scan_enable 1} {data 0 scan_data 1} {data 0 scan_data 1} {}}
+
+test constraint-8.5 {a when condition that no measured state satisfies fails} -body {
+    list [catch {::imarga::constraint::when flop_scan setup {scan_enable 1}} first] \
+         [string match "*asks scan_enable at 1*measured with scan_enable at 0*" $first] \
+         [catch {::imarga::constraint::when flop_scan enable_hold {data 1 scan_data 0}} second] \
+         [string match "*asks data at 1*" $second] \
+         [catch {::imarga::constraint::when flop_scan enable_setup {scan_enable 1}} third] \
+         [string match "*own constrained pin*" $third] \
+         [catch {::imarga::constraint::when flop_scan setup {clear 1}} fourth] \
+         [string match "*names clear*" $fourth]
+} -result {1 1 1 1 1 1 1 1}
+
+test constraint-8.6 {a level follows only the edges that cross before the time asked} -body {
+    set scenario [dict create levels {data 0} edges {data {{3e-9 fall 1e-10} {1e-9 rise 1e-10}}}]
+    lmap time {0.5e-9 1e-9 2e-9 4e-9} {::imarga::constraint::level_at $scenario data $time}
+} -result {0 0 1 0}
+
 cleanupTests

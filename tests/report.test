@@ -26,7 +26,7 @@ test report-4 {a report without the section asked for stops the report} -body {
 
 test report-5 {a report of some cells is named for them, one of every cell is not} -body {
     list [::imarga::report::file_name sky130A accuracy {}] \
-         [::imarga::report::file_name sky130A accuracy {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1}] \
+         [::imarga::report::file_name sky130A accuracy {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dlxtp_1}] \
          [::imarga::report::file_name sky130A constraints sky130_fd_sc_hd__dlxtp_1] \
          [::imarga::report::cells_option [::imarga::kit::load sky130A] sky130_fd_sc_hd__dlxtp_1]
 } -result {accuracy.md accuracy.md constraints_sky130_fd_sc_hd__dlxtp_1.md {-cells "sky130_fd_sc_hd__dlxtp_1" }}
@@ -112,5 +112,26 @@ test report-11 {the rows of one set of unseen points are read, never the other s
     list [::imarga::report::unseen_rows $unseen_folder unseen_last "unseen points" k c] \
          [::imarga::report::unseen_rows $unseen_folder unseen_constraints "unseen constraint points" k c]
 } -result {{{| k | c | centre of the last cell (bound) |} {| k | c | worst: b at (3, 4) 1.00 % |} {| k | c | points: 1 |}} {}}
+
+test report-12 {the governing table gives one letter per point, a row per related slew} -body {
+    set results [dict create index_1 {0.01 0.5} index_2 {0.01 0.2 1.5} tables [dict create \
+        rise_constraint [dict create governing {{push_out push_out pass_fail} {pass_fail push_out push_out}}]]]
+    ::imarga::report::governing_line c $results hold rise_constraint {ss c hold rise_constraint}
+} -result {ss c hold rise_constraint {0.01 0.5} {0.01 0.2 1.5} {PPF FPP}}
+
+test report-13 {a garbled criterion, a short row, a missing table or axis fails} -body {
+    set good [dict create index_1 {0.01 0.5} index_2 {0.01 0.2} tables [dict create \
+        rise_constraint [dict create governing {{push_out pass_fail} {pass_fail push_out}}]]]
+    set cases [list \
+        [dict set good tables rise_constraint governing {{push_out maybe} {pass_fail push_out}}] \
+        [dict set good tables rise_constraint governing {{push_out} {pass_fail push_out}}] \
+        [dict set good tables rise_constraint governing {{push_out pass_fail}}] \
+        [dict remove $good index_2] \
+        [dict set good tables {}]]
+    lmap results $cases {
+        catch {::imarga::report::governing_line c $results hold rise_constraint {}} message
+        regsub {^imarga: } $message ""
+    }
+} -result {{the hold rise_constraint of c names criterion 'maybe'} {a row of the hold rise_constraint of c has 1 points for 2 constrained slews} {the hold rise_constraint of c has 1 rows for 2 related slews} {the hold results of c have no index_2} {the hold results of c have no governing rise_constraint}}
 
 cleanupTests

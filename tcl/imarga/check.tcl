@@ -25,6 +25,12 @@ namespace eval ::imarga::check {
             {cell_rise       preset_rise              clear preset      inverted_output}
             {rise_transition preset_rise_transition   clear preset      inverted_output}
         }
+        flop_scan {
+            {cell_rise       cell_rise                clock rising_edge output}
+            {cell_fall       cell_fall                clock rising_edge output}
+            {rise_transition rise_transition          clock rising_edge output}
+            {fall_transition fall_transition          clock rising_edge output}
+        }
         latch {
             {cell_rise       data_cell_rise           data  combinational output}
             {cell_fall       data_cell_fall           data  combinational output}

@@ -22,6 +22,10 @@ namespace eval ::imarga::constraint {
     # criteria that apply and its tables. Pulse widths have one axis, the
     # pulse's own slew. A latch is checked at its closing edge, where Q
     # does not switch on a passing hold, so its hold has pass-fail only.
+    # The scan flop's arcs hold SCE at the level that selects their pin,
+    # and SCE's own arcs hold D low and SCD high, so that SCE's edge
+    # changes the captured value. Each such level is written as the
+    # arc's when condition.
     variable arcs {
         flop_clear {
             setup       {timing_type setup_rising    pin data  related clock related_edge rise
@@ -37,6 +41,28 @@ namespace eval ::imarga::constraint {
             pulse_clear {timing_type min_pulse_width pin clear related clear
                          criteria {pass_fail}          tables {fall_constraint}}
         }
+        flop_scan {
+            setup        {timing_type setup_rising    pin data        related clock related_edge rise
+                          criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
+                          when {scan_enable 0}}
+            hold         {timing_type hold_rising     pin data        related clock related_edge rise
+                          criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
+                          when {scan_enable 0}}
+            scan_setup   {timing_type setup_rising    pin scan_data   related clock related_edge rise
+                          criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
+                          when {scan_enable 1}}
+            scan_hold    {timing_type hold_rising     pin scan_data   related clock related_edge rise
+                          criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
+                          when {scan_enable 1}}
+            enable_setup {timing_type setup_rising    pin scan_enable related clock related_edge rise
+                          criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
+                          when {data 0 scan_data 1}}
+            enable_hold  {timing_type hold_rising     pin scan_enable related clock related_edge rise
+                          criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
+                          when {data 0 scan_data 1}}
+            pulse_clock  {timing_type min_pulse_width pin clock       related clock
+                          criteria {pass_fail}          tables {rise_constraint fall_constraint}}
+        }
         latch {
             setup       {timing_type setup_falling   pin data  related clock related_edge fall
                          criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
@@ -50,7 +76,13 @@ namespace eval ::imarga::constraint {
     # Session deck of each template
     variable decks {
         flop_clear flop_constraint
+        flop_scan  flop_scan_constraint
         latch      latch_constraint
+    }
+
+    # Sources of the constraint decks, by pin role
+    variable sources {
+        clock vclk data vd clear vrst scan_data vscd scan_enable vsce
     }
 }
 
@@ -145,12 +177,16 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
     set definition [::imarga::constraint::arc $template $arc]
     set longest [expr {max($related_ramp, $constrained_ramp)}]
     set gap [expr {$settle + 2.0 * $side_ramp}]
-    if {$template eq "latch"} {
-        set levels [dict create clock 0 data 0]
-        set edges [dict create clock {} data {}]
-    } else {
-        set levels [dict create clock 0 data 0 clear 0]
-        set edges [dict create clock {} data {} clear {}]
+    switch -- $template {
+        latch     { set roles {clock data} }
+        flop_scan { set roles {clock data scan_data scan_enable} }
+        default   { set roles {clock data clear} }
+    }
+    set levels {}
+    set edges {}
+    foreach role $roles {
+        dict set levels $role 0
+        dict set edges $role {}
     }
     set stray none
     set trigger {clock rise}
@@ -219,6 +255,81 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set after 0
             set trigger {}
         }
+        flop_scan/setup/rise_constraint -
+        flop_scan/scan_setup/rise_constraint {
+            dict set levels scan_enable [expr {$arc eq "scan_setup"}]
+            set init {clock rise clock fall}
+            set before 0
+            set after 1
+        }
+        flop_scan/setup/fall_constraint -
+        flop_scan/scan_setup/fall_constraint {
+            dict set levels scan_enable [expr {$arc eq "scan_setup"}]
+            dict set levels data 1
+            dict set levels scan_data 1
+            set init {clock rise clock fall}
+            set before 1
+            set after 0
+        }
+        flop_scan/hold/rise_constraint -
+        flop_scan/scan_hold/rise_constraint {
+            dict set levels scan_enable [expr {$arc eq "scan_hold"}]
+            dict set levels data 1
+            dict set levels scan_data 1
+            set init [list clock rise clock fall [dict get $definition pin] fall]
+            set before 1
+            set after 0
+            set stray arrival
+        }
+        flop_scan/hold/fall_constraint -
+        flop_scan/scan_hold/fall_constraint {
+            dict set levels scan_enable [expr {$arc eq "scan_hold"}]
+            set init [list clock rise clock fall [dict get $definition pin] rise]
+            set before 0
+            set after 1
+            set stray arrival
+        }
+        flop_scan/enable_setup/rise_constraint {
+            dict set levels scan_data 1
+            set init {clock rise clock fall}
+            set before 0
+            set after 1
+        }
+        flop_scan/enable_setup/fall_constraint {
+            dict set levels scan_data 1
+            dict set levels scan_enable 1
+            set init {clock rise clock fall}
+            set before 1
+            set after 0
+        }
+        flop_scan/enable_hold/rise_constraint {
+            dict set levels scan_data 1
+            dict set levels scan_enable 1
+            set init {clock rise clock fall scan_enable fall}
+            set before 1
+            set after 0
+            set stray arrival
+        }
+        flop_scan/enable_hold/fall_constraint {
+            dict set levels scan_data 1
+            set init {clock rise clock fall scan_enable rise}
+            set before 0
+            set after 1
+            set stray arrival
+        }
+        flop_scan/pulse_clock/rise_constraint {
+            set init {clock rise clock fall data rise}
+            set before 0
+            set after 1
+            set trigger {}
+        }
+        flop_scan/pulse_clock/fall_constraint {
+            dict set levels clock 1
+            set init {clock fall clock rise data rise}
+            set before 0
+            set after 1
+            set trigger {}
+        }
         latch/setup/rise_constraint {
             dict set levels clock 1
             set init {}
@@ -285,7 +396,8 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
         set last [expr {$edge + $offset}]
     } else {
         # setup and recovery lead the clock, hold and removal trail it
-        set shift [expr {$arc in {setup recovery} ? -$offset : $offset}]
+        set leads [regexp {^(setup|recovery)_} [dict get $definition timing_type]]
+        set shift [expr {$leads ? -$offset : $offset}]
         set edge [expr {$check + $longest + max(0.0, -$shift)}]
         dict lappend edges $related [list $edge [dict get $definition related_edge] $related_ramp]
         dict lappend edges $event [list [expr {$edge + $shift}] $direction $constrained_ramp]
@@ -294,6 +406,53 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
     set stop [expr {$last + $longest + $settle}]
     return [dict create levels $levels edges $edges check $check before $before after $after \
         trigger $trigger stray $stray stop $stop]
+}
+
+# Level (0 or 1) of one pin role at a time, from its initial level and
+# the edges whose input-threshold crossing lies before that time.
+proc ::imarga::constraint::level_at {scenario role time} {
+    set level [dict get $scenario levels $role]
+    foreach edge [lsort -real -index 0 [dict get $scenario edges $role]] {
+        lassign $edge t50 direction
+        if {$t50 < $time} {
+            set level [expr {$direction eq "rise"}]
+        }
+    }
+    return $level
+}
+
+# The arc's when condition as pin roles and levels, after every table's
+# stimulus is checked against it at the related pin's edge. A condition
+# that a measured state does not satisfy stops the writer, because the
+# Liberty would claim a state that was never simulated.
+proc ::imarga::constraint::when {template arc {when ""}} {
+    set definition [::imarga::constraint::arc $template $arc]
+    if {$when eq ""} {
+        if {![dict exists $definition when]} {
+            return {}
+        }
+        set when [dict get $definition when]
+    }
+    foreach table [dict get $definition tables] {
+        set scenario [::imarga::constraint::scenario $template $arc $table 100e-12 \
+            100e-12 100e-12 100e-12 1e-9]
+        set related [dict get $definition related]
+        set edge [lindex [lsort -real -index 0 [dict get $scenario edges $related]] end 0]
+        dict for {role level} $when {
+            if {![dict exists $scenario levels $role]} {
+                error "imarga: the when condition of $arc names $role, which the $table stimulus has not"
+            }
+            if {$role eq [dict get $definition pin]} {
+                error "imarga: the when condition of $arc names its own constrained pin"
+            }
+            set measured [::imarga::constraint::level_at $scenario $role $edge]
+            if {$measured != $level} {
+                error "imarga: the when condition of $arc asks $role at $level, but its $table\
+                    was measured with $role at $measured"
+            }
+        }
+    }
+    return $when
 }
 
 # ==========================================================================
@@ -575,7 +734,7 @@ proc ::imarga::constraint::job {context header arc} {
     set cell [dict get $context cell_data]
     set units [::imarga::header::units $header]
     set pins {}
-    foreach role {clock data clear output inverted_output} {
+    foreach role {clock data clear scan_data scan_enable output inverted_output} {
         if {[dict exists $cell $role]} {
             dict set pins $role [dict get $cell $role]
         }
@@ -604,7 +763,7 @@ proc ::imarga::constraint::run_commands {job scenario} {
     set vdd [dict get $job vdd]
     set output [dict get $job pins output]
     set commands [list "destroy all"]
-    foreach {role source} {clock vclk data vd clear vrst} {
+    foreach {role source} $::imarga::constraint::sources {
         if {![dict exists $scenario levels $role]} {
             continue
         }

@@ -172,6 +172,7 @@ proc ::imarga::liberty::library {kit corner cells} {
         switch -- [dict get $context cell_data template] {
             flop_clear { lappend lines [::imarga::liberty::flop_clear $context $header] }
             latch      { lappend lines [::imarga::liberty::latch $context $header] }
+            flop_scan  { lappend lines [::imarga::liberty::flop_scan $context $header] }
             default {
                 ::imarga::fail $context "no Liberty writer for template [dict get $context cell_data template]"
             }
@@ -200,6 +201,10 @@ proc ::imarga::liberty::constraint_groups {context role} {
         lappend lines "            timing () \{"
         lappend lines "                related_pin : \"[dict get $context cell_data [dict get $definition related]]\";"
         lappend lines "                timing_type : [dict get $definition timing_type];"
+        set when [::imarga::within_job $context {::imarga::constraint::when $template $arc}]
+        if {[dict size $when] > 0} {
+            lappend lines "                when : \"[::imarga::liberty::condition $context $when]\";"
+        }
         foreach table [dict get $definition tables] {
             if {![dict exists $results tables $table value]} {
                 ::imarga::fail $context "the $arc results have no $table"
@@ -215,6 +220,15 @@ proc ::imarga::liberty::constraint_groups {context role} {
         lappend lines "            \}"
     }
     return $lines
+}
+
+# A when condition of pin roles and levels, written with the cell's pin
+# names
+proc ::imarga::liberty::condition {context levels} {
+    return [join [lmap {role level} $levels {
+        set pin [dict get $context cell_data $role]
+        expr {$level ? $pin : "!$pin"}
+    }] &]
 }
 
 # ==========================================================================
@@ -337,6 +351,91 @@ proc ::imarga::liberty::flop_clear {context header} {
     if {[dict exists $cell inverted_output]} {
         lappend lines {*}[::imarga::liberty::output_pin $context Q_N]
     }
+    lappend lines "    \}"
+    return [join $lines \n]
+}
+
+# ==========================================================================
+# Scan flop
+# ==========================================================================
+
+# A rising-edge flop whose scan mux takes SCD while SCE is high. The pins
+# carry their nextstate_type, and the test_cell group gives the flop seen
+# without its mux, as scan insertion reads it.
+proc ::imarga::liberty::flop_scan {context header} {
+    ::imarga::liberty::cell_values $context
+    set data [dict get $cell data]
+    set scan_data [dict get $cell scan_data]
+    set scan_enable [dict get $cell scan_enable]
+    set output [dict get $cell output]
+    lassign [dict get $cell ff] ff_state ff_state_n
+    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
+
+    set lines {}
+    lappend lines "    cell ($name) \{"
+    lappend lines "        area : [::imarga::format_number [::imarga::kit::area $context]];"
+    lappend lines {*}[::imarga::liberty::leakage $context]
+    lappend lines "        ff ($ff_state, $ff_state_n) \{"
+    lappend lines "            clocked_on : \"$clock\";"
+    lappend lines "            next_state : \"($data&!$scan_enable) | ($scan_data&$scan_enable)\";"
+    lappend lines "        \}"
+    lappend lines {*}[::imarga::liberty::pg_pins $context]
+
+    # inputs, each with its role in the scan mux
+    foreach {pin key is_clock type} [list $clock clock 1 "" $data data 0 data \
+            $scan_data scan_data 0 scan_in $scan_enable scan_enable 0 scan_enable] {
+        set pin_lines [::imarga::liberty::input_pin $context $pin $key $is_clock]
+        if {$type ne ""} {
+            set pin_lines [linsert $pin_lines 2 "            nextstate_type : $type;"]
+        }
+        lappend lines {*}$pin_lines
+    }
+
+    lappend lines "        pin ($output) \{"
+    lappend lines "            direction : output;"
+    lappend lines "            function : \"$ff_state\";"
+    lappend lines "            related_power_pin : $power_pin;"
+    lappend lines "            related_ground_pin : $ground_pin;"
+    lappend lines "            max_capacitance : [::imarga::format_number [lindex $loads end]];"
+    lappend lines "            timing () \{"
+    lappend lines "                related_pin : \"$clock\";"
+    lappend lines "                timing_type : rising_edge;"
+    lappend lines "                timing_sense : non_unate;"
+    foreach group {cell_rise rise_transition cell_fall fall_transition} {
+        lappend lines [::imarga::liberty::table 16 $group delay_$name $slews $loads [dict get $tables $group]]
+    }
+    lappend lines "            \}"
+
+    # Output energy excludes the clock pin's own energy at that slew, as
+    # for the flop with clear.
+    set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
+    lappend lines "            internal_power () \{"
+    lappend lines "                related_pin : \"$clock\";"
+    foreach {group key} {rise_power energy_clock_q_rise fall_power energy_clock_q_fall} {
+        set rows [::imarga::liberty::less_pin [dict get $tables $key] $clock_rise]
+        lappend lines [::imarga::liberty::table 16 $group energy_$name $slews $loads $rows]
+    }
+    lappend lines "            \}"
+    lappend lines "        \}"
+
+    lappend lines "        test_cell () \{"
+    lappend lines "            ff ($ff_state, $ff_state_n) \{"
+    lappend lines "                clocked_on : \"$clock\";"
+    lappend lines "                next_state : \"$data\";"
+    lappend lines "            \}"
+    foreach pin [list $clock $data] {
+        lappend lines "            pin ($pin) \{" "                direction : input;" "            \}"
+    }
+    foreach {pin type} [list $scan_data test_scan_in $scan_enable test_scan_enable] {
+        lappend lines "            pin ($pin) \{" "                direction : input;" \
+            "                signal_type : $type;" "            \}"
+    }
+    lappend lines "            pin ($output) \{"
+    lappend lines "                direction : output;"
+    lappend lines "                function : \"$ff_state\";"
+    lappend lines "                signal_type : test_scan_out;"
+    lappend lines "            \}"
+    lappend lines "        \}"
     lappend lines "    \}"
     return [join $lines \n]
 }

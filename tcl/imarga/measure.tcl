@@ -150,6 +150,7 @@ proc ::imarga::measure::timing {context slews loads} {
     switch -- [dict get $context cell_data template] {
         flop_clear { return [::imarga::measure::flop_timing $context $slews $loads] }
         latch      { return [::imarga::measure::latch_timing $context $slews $loads] }
+        flop_scan  { return [::imarga::measure::scan_timing $context $slews $loads] }
         default {
             ::imarga::fail $context "no timing deck for template [dict get $context cell_data template]"
         }
@@ -344,6 +345,100 @@ proc ::imarga::measure::latch_timing {context slews loads} {
                     ::imarga::fail $context "$name at point $point has the wrong sign ($charge C)"
                 }
                 dict lappend rows capacitance_[string range $name 3 end] [expr {$charge / $vdd / $capacitance}]
+            }
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+    }
+    return [dict create slews $slews loads $loads tables $tables sessions 1 \
+        transients [expr {[llength $slews] * [llength $loads]}]]
+}
+
+# ==========================================================================
+# Scan flop timing
+# ==========================================================================
+
+# Q at the start of the quiet window before every event of the scan deck.
+# Q is not known before the first capture, so the first window has no
+# expected level.
+variable ::imarga::measure::scan_states {
+    q_w2 0  q_w3 0  q_w4 0  q_w5 1  q_w6 1  q_w7 1  q_w8 0  q_w9 0  q_w10 0
+    q_w11 0 q_w12 1 q_w13 1 q_w14 1 q_w15 0 q_w16 0 q_w17 0 q_w18 0 q_w19 0
+}
+
+proc ::imarga::measure::scan_timing_deck {context header slews loads} {
+    set values [::imarga::measure::timing_values $context $header \
+        {clock data scan_data scan_enable output} $slews $loads]
+    return [::imarga::within_job $context {
+        ::imarga::deck::expand [::imarga::deck::template flop_scan] $values
+    }]
+}
+
+# Clock to Q through D (events 4 and 7) and through SCD (events 11 and
+# 14), each table taking the slower path, with the energies of the D
+# captures and of the input edges that leave Q steady.
+proc ::imarga::measure::scan_timing {context slews loads} {
+    variable scan_states
+    set header [::imarga::measure::header $context]
+    set units [::imarga::header::units $header]
+    set folder [::imarga::measure::run_folder $context]
+    set results [::imarga::ngspice::run $context $folder \
+        [::imarga::measure::scan_timing_deck $context $header $slews $loads]]
+    set derate [dict get $header slew_derate_from_library]
+    set vdd [dict get $context vdd]
+    set time [dict get $units time]
+    set energy [dict get $units energy]
+    set capacitance [dict get $units capacitance]
+
+    set tables {}
+    set si_slews [lmap slew $slews {::imarga::format_number [expr {$slew * $time}]}]
+    set si_loads [lmap load $loads {::imarga::format_number [expr {$load * $capacitance}]}]
+    foreach slew $slews si_slew $si_slews {
+        set rows {}
+        foreach load $loads si_load $si_loads {
+            set point "$si_slew $si_load"
+            if {![dict exists $results points $point]} {
+                ::imarga::fail $context "ngspice reported no point $point"
+            }
+            set get [list ::imarga::ngspice::value $context $results $point]
+            ::imarga::measure::check_states $context "point $point" $vdd \
+                [dict get $results points $point] $scan_states \
+                $::imarga::measure::settled_tolerance
+
+            # delays and slews, the slower of the two mux inputs
+            foreach {name key} {cell_rise cell_rise cell_fall cell_fall} {
+                dict lappend rows $name [expr {max([{*}$get ${key}_d], [{*}$get ${key}_scd]) / $time}]
+            }
+            foreach {name key} {rise_transition rise_tran fall_transition fall_tran} {
+                dict lappend rows $name [expr {max([{*}$get ${key}_d], [{*}$get ${key}_scd]) / $derate / $time}]
+            }
+
+            # output events through D, less the energy of the load where it rises
+            set load_energy [expr {$si_load * $vdd * $vdd}]
+            foreach {name event rising} [list energy_clock_q_rise 4 $load_energy energy_clock_q_fall 7 0.0] {
+                dict lappend rows $name [expr {([::imarga::measure::event_energy $context $results \
+                    $point $event $vdd] - $rising) / $energy}]
+            }
+
+            # input pins, with the output steady
+            foreach {name event} {energy_data_rise 3 energy_data_fall 6 energy_scan_enable_rise 9
+                                  energy_scan_data_rise 10 energy_scan_data_fall 13
+                                  energy_clock_rise 16 energy_clock_fall 17 energy_scan_enable_fall 18} {
+                dict lappend rows $name [expr {[::imarga::measure::event_energy $context $results \
+                    $point $event $vdd] / $energy}]
+            }
+            # Measure names stay below 19 characters (see inverted_lines),
+            # so the scan pins' charges go by short names.
+            foreach {name key sign} {qi_clock_rise clock_rise -1 qi_clock_fall clock_fall 1
+                                     qi_data_rise data_rise -1 qi_data_fall data_fall 1
+                                     qi_scd_rise scan_data_rise -1 qi_scd_fall scan_data_fall 1
+                                     qi_sce_rise scan_enable_rise -1 qi_sce_fall scan_enable_fall 1} {
+                set charge [expr {$sign * [{*}$get $name]}]
+                if {$charge <= 0} {
+                    ::imarga::fail $context "$name at point $point has the wrong sign ($charge C)"
+                }
+                dict lappend rows capacitance_$key [expr {$charge / $vdd / $capacitance}]
             }
         }
         dict for {name row} $rows {
