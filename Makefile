@@ -106,6 +106,7 @@ run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
 liberty  = build/liberty/$(1)/$(2)/imarga_$(subst -,_,$(1))_$(2).lib
 reports  = build/reports/$(1)/$(2)
 misses   = build/reports/$(1)/$(2)/misses.txt
+product  = build/product/$(1)/$(2)/imarga_$(subst -,_,$(1))_$(2).lib
 
 # Cells of a corner, the arcs of a cell with tables at a corner, the arcs
 # with tables of any cell at a corner, and whether every arc of a cell has
@@ -139,7 +140,7 @@ MISSES    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call misses,$(k),
 # Check reports of one cell at one corner. $(1) kit, $(2) corner, $(3) cell
 cell_checks = $(UNSEEN_STAGE) $(if $(call tables,$(1),$(2),$(3)),$(UNSEEN_STAGE)_constraints) $(if $(filter $(2),$(SECOND_$(1))),second)
 
-.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks present signoff pending report bench clean
+.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks present signoff pending report publish bench clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
@@ -181,6 +182,7 @@ characterise: tools
 	$(MAKE) present
 	$(MAKE) signoff
 	$(MAKE) report
+	$(MAKE) publish
 
 calibrate: tools
 	@echo "calibrate: path Monte Carlo, calibration, fits and margined libraries are not built yet:"
@@ -298,6 +300,16 @@ bench:
 
 pending:
 	@tclsh tests/pending.tcl signoff/pending
+
+# The product libraries, each naming its run, and the governing
+# criterion of every hold point, which calibrate reads, are committed
+# under liberty/KIT/. A corner without a product library loses its copy.
+commit_name = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo " with uncommitted changes")
+define publish_corner
+if [ -f $(call product,$(1),$(2)) ]; then { echo "/* Product library of make characterise at commit $(commit_name), from $(call product,$(1),$(2)). */"; cat $(call product,$(1),$(2)); } > liberty/$(1)/product/$(notdir $(call product,$(1),$(2))); else rm -f liberty/$(1)/product/$(notdir $(call product,$(1),$(2))); fi
+endef
+publish:
+	$(foreach k,$(KITS),mkdir -p liberty/$(k)/product && $(IMARGA) report governing $(k) $(CORNERS_$(k)) && $(foreach c,$(CORNERS_$(k)),$(call publish_corner,$(k),$(c)) &&)) true
 
 # signoff/pending's present rows of each product configuration, from the
 # miss lists of its corners

@@ -363,4 +363,77 @@ test liberty-22 {a library with some constraint arcs names them in its comment a
     set result
 } -result {{Of the constraints of its cells it holds hold_rising only.} {{liberty -arcs "hold"}} {It holds no constraint tables.} {{liberty -arcs ""}} {} {{liberty -arcs "hold pulse_clear pulse_clock recovery removal setup"}}}
 
+# ==========================================================================
+# Scan flop
+# ==========================================================================
+
+proc made_up_scan_timing {} {
+    set tables {}
+    set code 1
+    foreach name {cell_rise cell_fall rise_transition fall_transition
+                  energy_clock_q_rise energy_clock_q_fall energy_clock_rise energy_clock_fall
+                  energy_data_rise energy_data_fall energy_scan_data_rise energy_scan_data_fall
+                  energy_scan_enable_rise energy_scan_enable_fall
+                  capacitance_clock_rise capacitance_clock_fall capacitance_data_rise capacitance_data_fall
+                  capacitance_scan_data_rise capacitance_scan_data_fall
+                  capacitance_scan_enable_rise capacitance_scan_enable_fall} {
+        dict set tables $name [lmap i {0 1 2} {lmap j {0 1} {expr {$code + 0.1 * $i + 0.01 * $j}}}]
+        incr code
+    }
+    return [dict create slews {0.01 0.1 1.0} loads {0.001 0.01} tables $tables]
+}
+
+proc scan_library {} {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1 liberty]
+    dict set context timing [made_up_scan_timing]
+    dict set context leakage {states {{{CLK 0 D 1 SCD 0 SCE 1 Q 0} 0.02}}}
+    dict set context constraints [made_up_constraints {0.01 0.1 1.0} flop_scan]
+    return [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
+}
+
+test liberty-23 {each scan constraint sits on its own pin with the when condition it was measured under} -body {
+    set library [scan_library]
+    set cell [::imarga::libread::child $library cell sky130_fd_sc_hd__sdfxtp_1]
+    set result {}
+    foreach pin {D SCD SCE CLK} {
+        foreach timing [::imarga::libread::children [::imarga::libread::child $cell pin $pin] timing] {
+            set when -
+            catch {set when [::imarga::libread::attribute $timing when]}
+            set rows [dict get [::imarga::libread::table $library [::imarga::libread::child $timing rise_constraint]] rows]
+            lappend result [list $pin [::imarga::libread::attribute $timing timing_type] $when \
+                [format %.3f [lindex [concat {*}$rows] 0]]]
+        }
+    }
+    join $result \n
+} -result [join {
+    {D setup_rising !SCE 1.000}
+    {D hold_rising !SCE 2.000}
+    {SCD setup_rising SCE 3.000}
+    {SCD hold_rising SCE 4.000}
+    {SCE setup_rising !D&SCD 5.000}
+    {SCE hold_rising !D&SCD 6.000}
+    {CLK min_pulse_width - 7.000}
+} \n]
+
+test liberty-24 {the scan mux, each pin's role in it and the test cell} -body {
+    set cell [::imarga::libread::child [scan_library] cell sky130_fd_sc_hd__sdfxtp_1]
+    set test_cell [::imarga::libread::child $cell test_cell]
+    list [::imarga::libread::attribute [::imarga::libread::child $cell ff] next_state] \
+        [lmap pin {D SCD SCE} {::imarga::libread::attribute [::imarga::libread::child $cell pin $pin] nextstate_type}] \
+        [::imarga::libread::attribute [::imarga::libread::child $test_cell ff] next_state] \
+        [lmap pin {SCD SCE Q} {::imarga::libread::attribute [::imarga::libread::child $test_cell pin $pin] signal_type}]
+} -result {{(D&!SCE) | (SCD&SCE)} {data scan_in scan_enable} D {test_scan_in test_scan_enable test_scan_out}}
+
+test liberty-25 {Q's energy is the capture's less the clock pin's, and each scan pin keeps its own tables} -body {
+    set library [scan_library]
+    set cell [::imarga::libread::child $library cell sky130_fd_sc_hd__sdfxtp_1]
+    set power [::imarga::libread::child [::imarga::libread::child $cell pin Q] internal_power]
+    set rise [dict get [::imarga::libread::table $library [::imarga::libread::child $power rise_power]] rows]
+    set sce [::imarga::libread::child $cell pin SCE]
+    list [format %.3f [lindex $rise 1 1]] \
+        [::imarga::libread::attribute $sce rise_capacitance] \
+        [dict get [::imarga::libread::table $library [::imarga::libread::child \
+            [::imarga::libread::child $sce internal_power] fall_power]] rows]
+} -result {-1.990 21.1 {14 14.1 14.2}}
+
 cleanupTests

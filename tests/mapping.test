@@ -33,13 +33,37 @@ proc statistics_text {lines {total 12}} {
 }
 
 # Result of a mapping run, classified on a library of one flop and one
-# latch
-proc mapping_result {counts design_state} {
-    set result [::imarga::mapping::classify $counts {test_dfrtp flop test_dlxtp latch}]
+# latch, or on the cells given
+proc mapping_result {counts design_state {cells {test_dfrtp flop test_dlxtp latch}}
+        {info {matches {} skipped {}}}} {
+    set result [::imarga::mapping::classify $counts $cells]
+    dict set result unused [::imarga::mapping::unused $cells [dict get $result mapped] \
+        [dict get $result unmapped] $info]
     return [dict merge $result [dict create library two_cells \
         liberty [file join $::cases one_flop.lib] design [file join $::cases small_design.v] \
         top small_design design_state $design_state refused {} sessions 2 seconds 0.3]]
 }
+
+# What dfflibmap -info prints for scan_flop.lib, its list of mappings cut
+# short
+set info_text [join {
+    ""
+    "4. Executing DFFLIBMAP pass (mapping DFF/DLATCH cells to sequential cells from liberty file)."
+    "Inference failed on expression '(D&!SCE) | (SCD&SCE)' in next_state attribute of cell 'test_sdfxtp' because it does not contain ff output 'IQ' - skipping."
+    "  cell test_dfrtp (noninv, pins=4, area=0.00) is a direct match for cell type $_DFF_PN0_."
+    "  cell test_dfstp (noninv, pins=4, area=0.00) is a direct match for cell type $_DFF_PN1_."
+    "  cell test_dlxtp (noninv, pins=3, area=0.00) is a direct match for cell type $_DLATCH_P_."
+    "  final dff/dlatch cell mappings:"
+    "    unmapped dff/dlatch cell: $_DFF_P_"
+    "    \\test_dfrtp _DFF_PN0_ (.CLK( C), .D( D), .Q( Q), .RESET_B( R));"
+    "    \\test_dfstp _DFF_PN1_ (.CLK( C), .D( D), .Q( Q), .SET_B( R));"
+    "    \\test_dlxtp _DLATCH_P_ (.D( D), .GATE( E), .Q( Q));"
+    "dfflegalize command line: dfflegalize -cell $_DFF_PN0_ 01 -cell $_DFF_PN1_ 01 -cell $_DLATCH_P_ 01 t:$_DFF* t:$_SDFF* t:$_DLATCH*"
+    ""
+} \n]
+
+set scan_message "Inference failed on expression '(D&!SCE) | (SCD&SCE)' in next_state attribute\
+    of cell 'test_sdfxtp' because it does not contain ff output 'IQ' - skipping."
 
 proc last_line {report} {
     return [lindex [split [dict get $report text] \n] end]
@@ -73,6 +97,24 @@ test mapping-1.4 {statistics without a design section stop the parse} -body {
     set text [statistics_text {{            "test_dfrtp": 12}}]
     ::imarga::mapping::statistics [string map {{"design":} {"summary":}} $text]
 } -returnCodes error -result {imarga: statistics has no design section}
+
+test mapping-1.5 {dfflibmap -info gives the types of each cell and the cells it skipped} -body {
+    set info [::imarga::mapping::dfflibmap_info $info_text]
+    list [dict get $info matches] [expr {[dict get $info skipped] eq [list test_sdfxtp $scan_message]}] \
+        [dict get $info legalize selection]
+} -result {{test_dfrtp {{$_DFF_PN0_}} test_dfstp {{$_DFF_PN1_}} test_dlxtp {{$_DLATCH_P_}}} 1 {{t:$_DFF*} {t:$_SDFF*} {t:$_DLATCH*}}}
+
+test mapping-1.6 {a dfflibmap line of no known form stops the read} -body {
+    ::imarga::mapping::dfflibmap_info [string map {{is a direct match} {matches}} $info_text]
+} -returnCodes error -match glob -result {imarga: dfflibmap -info: cannot read line '  cell test_dfrtp *matches*'}
+
+test mapping-1.7 {dfflibmap output cut before its list of mappings stops the read} -body {
+    ::imarga::mapping::dfflibmap_info [string range $info_text 0 [string first "  final" $info_text]-1]
+} -returnCodes error -result {imarga: dfflibmap -info has no list of final cell mappings}
+
+test mapping-1.8 {empty dfflibmap output stops the read} -body {
+    ::imarga::mapping::dfflibmap_info "\n"
+} -returnCodes error -result {imarga: dfflibmap -info holds 0 dfflibmap headers, not 1}
 
 # ==========================================================================
 # Decision
@@ -133,6 +175,17 @@ test mapping-2.11 {a result without the design's counts stops the report} -body 
     ::imarga::mapping::report [dict remove $result design_state]
 } -returnCodes error -match glob -result {key "design_state" not known in dictionary}
 
+test mapping-2.12 {a library cell without instance is named with its reason and does not fail} -body {
+    set info [::imarga::mapping::dfflibmap_info $info_text]
+    set result [mapping_result {test_dfrtp 10 test_dlxtp 4} {flop 10 latch 4} \
+        {test_dfrtp flop test_dfstp flop test_dlxtp latch test_sdfxtp flop test_inv {}} $info]
+    set report [::imarga::mapping::report $result]
+    set lines [split [dict get $report text] \n]
+    list [dict get $report pass] [lindex $lines 5] \
+        [expr {[lindex $lines 6] eq [format "%-12s %-32s %-6s %6d  %s" "" test_sdfxtp flop 0 \
+            "dfflibmap skipped it: \"$scan_message\""]}] [lindex $lines 7]
+} -result {1 {unused       test_dfstp                       flop        0  dfflibmap chose it for $_DFF_PN1_, which no cell of the design became} 1 {unmapped     none}}
+
 # ==========================================================================
 # Cell kinds
 # ==========================================================================
@@ -178,6 +231,15 @@ test mapping-3.7 {a cell type that is neither stops the count} -body {
     ::imarga::mapping::classify {test_dlxtp 2 {$paramod\\sub\\W=4} 1} {test_dlxtp latch}
 } -returnCodes error -match glob -result {imarga: cell type * is neither a library cell nor a Yosys cell}
 
+test mapping-3.8 {each sequential cell without instance takes the reason dfflibmap gives} -body {
+    set info [::imarga::mapping::dfflibmap_info $info_text]
+    set unused [::imarga::mapping::unused \
+        {test_dfrtp flop test_dfstp flop test_dfrbp flop test_dlxtp latch test_sdfxtp flop test_inv {}} \
+        {test_dfrtp 10} {{$_DLATCH_P_} 4} $info]
+    list [dict keys $unused] [dict get $unused test_dfrbp reason] [dict get $unused test_dlxtp reason] \
+        [expr {[dict get $unused test_sdfxtp reason] eq "dfflibmap skipped it: \"$scan_message\""}]
+} -result {{test_dfstp test_dfrbp test_dlxtp test_sdfxtp} {dfflibmap chose it for no Yosys cell type and printed no reason} {dfflibmap chose it for $_DLATCH_P_ but left $_DLATCH_P_ unmapped} 1}
+
 # ==========================================================================
 # Yosys
 # ==========================================================================
@@ -200,7 +262,7 @@ test mapping-4.2 {the latches of small_design stay unmapped on a library without
     set report [::imarga::mapping::report $result]
     list [dict get $result design_state] [dict get $result mapped] [dict get $result unmapped] \
         [dict get $result refused] [dict get $report pass] [last_line $report]
-} -result {{flop 9 latch 4} {test_dfrtp 9} {{$_DLATCH_P_} 4} {{$_DLATCH_P_} {D latches are not supported}} 0 {result: FAIL (4 sequential cells unmapped)}}
+} -result {{flop 10 latch 4} {test_dfrtp 10} {{$_DLATCH_P_} 4} {{$_DLATCH_P_} {D latches are not supported}} 0 {result: FAIL (4 sequential cells unmapped)}}
 
 test mapping-4.3 {a positive latch maps onto the latch cell} -body {
     set result [mapping_run one_latch positive_latch]
@@ -226,10 +288,22 @@ test mapping-4.6 {the flops of small_design stay unmapped on a library of one la
     set result [mapping_run one_latch small_design]
     list [dict get $result mapped] [dict get $result unmapped] \
         [dict get [::imarga::mapping::report $result] pass]
-} -result {{sky130_fd_sc_hd__dlxtp_1 4} {{$_DFF_PN0_} 9} 0}
+} -result {{sky130_fd_sc_hd__dlxtp_1 4} {{$_DFF_PN0_} 9 {$_DFF_P_} 1} 0}
 
 test mapping-4.7 {a missing design stops the run} -body {
     mapping_run one_latch no_such_design
 } -returnCodes error -match glob -result {imarga: design */no_such_design.v is missing}
+
+# dfflegalize turns the flop without reset into a clear flop with RESET_B
+# tied high. dfflibmap skips the scan flop, whose next_state is neither a
+# single pin nor an enable loop through IQ.
+test mapping-4.8 {small_design passes on scan_flop.lib and the scan flop is named with its reason} -body {
+    set result [mapping_run scan_flop small_design]
+    set report [::imarga::mapping::report $result]
+    list [dict get $result design_state] [dict get $result mapped] [dict get $result unmapped] \
+        [dict keys [dict get $result unused]] \
+        [expr {[dict get $result unused test_sdfxtp reason] eq "dfflibmap skipped it: \"$scan_message\""}] \
+        [dict get $report pass]
+} -result {{flop 10 latch 4} {test_dfrtp 10 test_dlxtp 4} {} {test_dfrbp test_dfstp test_sdfxtp} 1 1}
 
 cleanupTests

@@ -52,6 +52,9 @@ test session-3 {a garbled value stops the job} -body {
     }
 } -returnCodes error -match glob -result {*q_end has no value*}
 
+# The pipe is line-buffered, so the stand-in may end before the marker is
+# written, which stops the job at the write instead of the read. Both stop
+# it and name the session.
 test session-4 {a session that ends before its marker stops the job} -body {
     set handle [::imarga::session::open [test_context] $folder "* deck\n"]
     try {
@@ -59,7 +62,7 @@ test session-4 {a session that ends before its marker stops the job} -body {
     } finally {
         ::imarga::session::close $handle
     }
-} -returnCodes error -match glob -result {*ngspice session ended in batch 1*}
+} -returnCodes error -match regexp -result {ngspice session (ended in batch 1|closed: error writing .*broken pipe)}
 
 test session-5 {the deck and the one-thread init are written to the run folder} -body {
     set handle [::imarga::session::open [test_context] $folder "* deck\n"]

@@ -117,6 +117,45 @@ proc ::imarga::mapping::legalize_command {text} {
     return [dict create options $options selection $selection]
 }
 
+# What dfflibmap -info said of the library, as the Yosys cell types it
+# matched to each library cell, the debug message of each cell it skipped
+# and the dfflegalize call. A line of any other form stops the read.
+proc ::imarga::mapping::dfflibmap_info {text {source "dfflibmap -info"}} {
+    set matches {}
+    set skipped {}
+    set headers 0
+    set listing 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^[0-9.]+ Executing DFFLIBMAP pass } $line]} {
+            incr headers
+        } elseif {[regexp {^  cell (\S+) \((?:non)?inv, pins=\d+, area=\S+\) is a direct match for cell type (\S+)\.$} \
+                $line -> cell type]} {
+            dict lappend matches $cell $type
+        } elseif {[regexp {^(\S.* (?:of|in) cell '([^']+)'(?: .*)? - skipping\.)$} $line -> message cell]} {
+            dict set skipped $cell $message
+        } elseif {[regexp {^  final \S+ cell mappings:$} $line]} {
+            incr listing
+        } elseif {$listing && [regexp {^    (?:unmapped \S+ cell: \S+|\\\S+ _\S+_ \(.*\);)$} $line]} {
+            continue
+        } elseif {[regexp {^dfflegalize command line: } $line]} {
+            continue
+        } else {
+            error "imarga: $source: cannot read line '$line'"
+        }
+    }
+    if {$headers != 1} {
+        error "imarga: $source holds $headers dfflibmap headers, not 1"
+    }
+    if {$listing != 1} {
+        error "imarga: $source has no list of final cell mappings"
+    }
+    return [dict create matches $matches skipped $skipped \
+        legalize [::imarga::mapping::legalize_command $text]]
+}
+
 # Cell counts of the design section of 'stat -json'. Every line of the
 # count list must read as a name and a whole number, and the counts must
 # add up to the section's cell total.
@@ -237,6 +276,35 @@ proc ::imarga::mapping::classify {counts cells} {
         unmapped_count [tcl::mathop::+ 0 {*}[dict values $unmapped]]]
 }
 
+# The sequential library cells that received no instance, each with its
+# kind and the reason dfflibmap gives for it
+proc ::imarga::mapping::unused {cells mapped unmapped info} {
+    set unused {}
+    dict for {cell kind} $cells {
+        if {$kind eq "" || [dict exists $mapped $cell]} {
+            continue
+        }
+        if {[dict exists $info skipped $cell]} {
+            set reason "dfflibmap skipped it: \"[dict get $info skipped $cell]\""
+        } elseif {[dict exists $info matches $cell]} {
+            set types [dict get $info matches $cell]
+            set left [lmap type $types {
+                if {![dict exists $unmapped $type]} continue
+                set type
+            }]
+            if {$left eq ""} {
+                set reason "dfflibmap chose it for [join $types ", "], which no cell of the design became"
+            } else {
+                set reason "dfflibmap chose it for [join $types ", "] but left [join $left ", "] unmapped"
+            }
+        } else {
+            set reason "dfflibmap chose it for no Yosys cell type and printed no reason"
+        }
+        dict set unused $cell [dict create kind $kind reason $reason]
+    }
+    return $unused
+}
+
 # ==========================================================================
 # Mapping run
 # ==========================================================================
@@ -246,6 +314,10 @@ proc ::imarga::mapping::classify {counts cells} {
 # Each type that dfflegalize refuses is taken out of its selection and the
 # session repeated, and the cells of that type are left unmapped. The
 # flops and latches of the synthesised design are counted before mapping.
+#
+# dfflibmap says why it skips a library cell only in a debug message, and
+# only the first time in a Yosys process, so its -info call runs once and
+# under debug in the synthesis session.
 proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
     variable legalize_error
     set library [::imarga::mapping::library_cells $liberty_path]
@@ -260,14 +332,15 @@ proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
 
     # Synthesis
     set synthesis_path [file join $folder synthesis.json]
-    file delete -force [file join $folder legalize.txt] $synthesis_path
+    set info_path [file join $folder dfflibmap.txt]
+    file delete -force [file join $folder legalize.txt] $info_path $synthesis_path
     set session [::imarga::mapping::yosys $folder synth [list \
         "read_liberty -lib $liberty" \
         "read_verilog $verilog" \
         "synth -top $top" \
         "write_rtlil synth.il" \
         "tee -q -o synthesis.json stat -json -top $top" \
-        "tee -q -o legalize.txt dfflibmap -info -liberty $liberty"]]
+        "tee -q -o dfflibmap.txt debug dfflibmap -info -liberty $liberty"]]
     lappend sessions $session
     if {[dict get $session status] || [dict get $session error] ne ""} {
         ::imarga::mapping::stopped $session "synthesis of $verilog_path"
@@ -278,8 +351,11 @@ proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
     set synthesised [::imarga::mapping::classify \
         [::imarga::mapping::statistics [::imarga::read_file $synthesis_path] $synthesis_path] \
         [dict get $library cells]]
-    set legalize [::imarga::mapping::legalize_command \
-        [::imarga::read_file [file join $folder legalize.txt]]]
+    if {![file exists $info_path]} {
+        error "imarga: yosys wrote no dfflibmap output to $info_path"
+    }
+    set info [::imarga::mapping::dfflibmap_info [::imarga::read_file $info_path] $info_path]
+    set legalize [dict get $info legalize]
 
     # Mapping
     set refused {}
@@ -316,6 +392,8 @@ proc ::imarga::mapping::run {liberty_path verilog_path top folder} {
     }
     set counts [::imarga::mapping::statistics [::imarga::read_file $statistics_path] $statistics_path]
     set result [::imarga::mapping::classify $counts [dict get $library cells]]
+    dict set result unused [::imarga::mapping::unused [dict get $library cells] \
+        [dict get $result mapped] [dict get $result unmapped] $info]
     set milliseconds [tcl::mathop::+ {*}[lmap session $sessions {dict get $session milliseconds}]]
     return [dict merge $result [dict create \
         library      [dict get $library name] \
@@ -388,6 +466,11 @@ proc ::imarga::mapping::report {result} {
         [::imarga::mapping::quantity [dict get $design_state latch] latch]]
     lappend lines {*}[::imarga::mapping::count_lines mapped [dict get $result mapped] \
         [dict get $result kinds]]
+    set unused [dict get $result unused]
+    lappend lines {*}[::imarga::mapping::count_lines unused \
+        [dict map {cell entry} $unused {expr 0}] \
+        [dict map {cell entry} $unused {dict get $entry kind}] \
+        [dict map {cell entry} $unused {dict get $entry reason}]]
     lappend lines {*}[::imarga::mapping::count_lines unmapped [dict get $result unmapped] \
         [dict get $result kinds] [dict get $result refused]]
     lappend lines {*}[::imarga::mapping::count_lines "gates left" [dict get $result gates]]

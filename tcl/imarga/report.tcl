@@ -216,7 +216,7 @@ proc ::imarga::report::accuracy {kit corners config {cells {}} {unseen every}} {
 
     lappend text "## 6. Mapping"
     lappend text ""
-    lappend text "Yosys maps tests/cases/small_design.v, with its reset flops and its latch, onto each written library."
+    lappend text "Yosys maps tests/cases/small_design.v, with its reset flops, a capture flop without reset and its latch, onto each written library. A sequential cell that receives no flop or latch is named with the reason that Yosys gave."
     lappend text ""
     lappend text "| corner | result |"
     lappend text "|---|---|"
@@ -225,7 +225,7 @@ proc ::imarga::report::accuracy {kit corners config {cells {}} {unseen every}} {
     }
     foreach corner $corners_with_latch {
         set lines [::imarga::report::lines [file join $reports $corner mapping.txt] \
-            {^design ^mapped {^\s+\S+\s+(flop|latch)\s+\d+$} ^unmapped}]
+            {^design ^mapped {^\s+\S+\s+(flop|latch)\s+\d+$} ^unused {^\s+\S+\s+(flop|latch)\s+0\s+\S} ^unmapped}]
         lappend text "| [dict get $labels $corner] | [join [lmap line $lines {regsub -all {\s+} $line " "}] {, }] |"
     }
 

@@ -1,5 +1,5 @@
 // ==========================================================================
-// small_design.v  Shift register, counter, output stage and latch
+// small_design.v  Shift register, counter, output stage, capture flop and latch
 // ==========================================================================
 
 module small_design (
@@ -7,9 +7,12 @@ module small_design (
     input  wire       rst_n,
     input  wire       serial_in,
     input  wire       sample,
+    input  wire       scan_enable,
+    input  wire       scan_in,
     output wire [3:0] shift,
     output wire [3:0] count,
     output reg        flag,
+    output reg        captured,
     output reg  [3:0] held
 );
 
@@ -38,6 +41,14 @@ module small_design (
             flag <= 1'b0;
         else
             flag <= shift_q[3] ^ count_q[3];
+    end
+
+    // Capture flop without reset, taking scan_in while scan_enable is high
+    always @(posedge clk) begin
+        if (scan_enable)
+            captured <= scan_in;
+        else
+            captured <= flag;
     end
 
     // Count latch, transparent while sample is high

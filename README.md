@@ -43,8 +43,9 @@ The cells and corners built so far are listed below. Everything of the specifica
 
 | kit | cell | kind | outputs | corners |
 |---|---|---|---|---|
-| sky130A | sky130_fd_sc_hd__dfrtp_4 | flop, rising edge, clear | Q | tt_025C_1v80, ss_150C_1v40 |
-| sky130A | sky130_fd_sc_hd__dlxtp_1 | latch, transparent while GATE is high | Q | tt_025C_1v80, ss_150C_1v40 |
+| sky130A | sky130_fd_sc_hd__dfrtp_4 | flop, rising edge, clear | Q | tt_025C_1v80, ss_125C_1v60, ss_150C_1v40 |
+| sky130A | sky130_fd_sc_hd__sdfxtp_1 | scan flop, rising edge, SCD taken while SCE is high | Q | tt_025C_1v80, ss_125C_1v60, ss_150C_1v40 |
+| sky130A | sky130_fd_sc_hd__dlxtp_1 | latch, transparent while GATE is high | Q | tt_025C_1v80, ss_125C_1v60, ss_150C_1v40 |
 | ihp-sg13g2 | sg13g2_dfrbp_2 | flop, rising edge, clear | Q, Q_N | typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_150C |
 | ihp-sg13g2 | sg13g2_dlhq_1 | latch, transparent while GATE is high | Q | typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_150C |
 
@@ -58,6 +59,7 @@ The tables written so far are listed below.
 | latch D to Q while GATE is high, GATE to Q on the opening edge | combinational (positive_unate) and rising_edge, the same four tables | 7 slews by 7 loads |
 | pin capacitance, internal power, leakage | capacitance, internal_power, leakage_power per state | 7 slews |
 | setup and hold of a flop's D | setup_rising, hold_rising, rise_constraint and fall_constraint | per cell and arc, see kits/ |
+| setup and hold of the scan flop's D (when !SCE), SCD (when SCE) and SCE (when !D&SCD) | setup_rising, hold_rising, rise_constraint and fall_constraint | per cell and arc |
 | setup and hold of a latch's D at GATE's closing edge | setup_falling, hold_falling, rise_constraint and fall_constraint | per cell and arc |
 | recovery and removal of RESET_B | recovery_rising, removal_rising, rise_constraint | per cell and arc |
 | pulse width of CLK high and low, RESET_B low, GATE high | min_pulse_width, rise_constraint (high) and fall_constraint (low) | per cell and arc |
@@ -65,6 +67,8 @@ The tables written so far are listed below.
 Each output of a cell with Q and Q_N is timed in a session of its own, with the other output at the smallest load of the grid. The energy at that smallest load is common to both outputs, so each output's internal power table carries half of it. The clear is timed with the clock low and with the clock high, and the table takes the slower.
 
 Constraints are found by bisection to 0.5 ps, with the number of halvings set by the width of the final bracket. A table is searched row by row along the constrained pin's slew, turning at each end, and each point's bracket comes from the points searched before it. The first point of a table starts from the kit file's bracket, and a point with fewer than two searched neighbours on its row or column from 100 ps around its nearest searched neighbour. Every other point starts from 16 ps around the value predicted by three searched neighbours, v(i-1, j) + v(i, j') - v(i-1, j') with j' the point before it on its row, or else by the line in slew through the two points before it on its row or column. An unseen point starts from 8 ps around the table's interpolated value. A bracket whose ends agree is widened away from the side they share to three times its width, at most four times, and the search then stops with the cell, arc, point and bracket. A widening costs transients but never changes the result. Each run starts from a checked state, with the output at the opposite value of the one to be captured. Push-out passes while clock-to-Q is at most 110 % of its reference delay, taken with the constrained edge 10 reference delays away. Pass-fail passes while every output ends within 10 % of vdd of its expected level, and for hold and removal never strays further from it. Removal and pulse width have pass-fail only. The written value is the larger of the two, and reports/KIT/constraints.md gives both per point with the one that governs.
+
+The scan flop's clock-to-Q is timed through both inputs of its scan mux, and each table takes the slower. The setup and hold of D are searched with SCE low and those of SCD with SCE high, each with the other data pin at the opposite of the captured value, so that a select that took the wrong pin would capture the wrong value. The setup and hold of SCE are searched with D low and SCD high, so that SCE's rising edge captures a one and its falling edge a zero. Each of these arcs carries the state it was measured under as its `when` condition, and the writer stops when a condition is not the state of every table's stimulus at the clock edge. The kit's own library marks the scan pins the same way: nextstate_type data, scan_in and scan_enable on the pins, and a test_cell group with the flop seen without its mux. The other opposite state of SCE's arcs, D high and SCD low, is not searched.
 
 A latch is checked at GATE's closing edge, so its constraints are setup_falling and hold_falling. Its setup takes push-out on the D to Q delay of the data edge, which starts while GATE is still high, and pass-fail. Its hold has pass-fail only, because Q does not switch when the hold is met: Q must keep the value it held when GATE closed and never stray more than 10 % of vdd toward the other rail. The latch's timing deck opens with GATE high and D low, times D to Q on both edges while GATE is high, then closes GATE, moves D and times GATE to Q on the opening edge for both values.
 
@@ -86,11 +90,17 @@ A Liberty of the CI sample holds only the cells and tables that CI built, and `m
 
 The figures of both kits, with the run that made them, are in reports/KIT/accuracy.md, reports/KIT/constraints.md and reports/KIT/bench.md, from `make characterise` at 741c772, which built every cell at every corner with every constraint table and every unseen centre in 85 minutes on eight cores. Every unseen-point check passed, the timed paths include the setup slacks, and both product configurations ended SIGNOFF PASS. The kit median against the kit's own tables is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). reports/KIT/search_comparison_*.md compare the constraint tables of one flop per kit searched with the brackets of step 2a and with the predicted brackets.
 
+Each check of one cell at one corner (unseen delay and slew points, unseen constraint points, second methods) writes its report whether it passes or misses. In `make characterise` a miss is recorded there and does not stop the run. The miss list of each corner, build/reports/KIT/CORNER/misses.txt, is read from those reports, and the product Liberty of the corner, build/product/KIT/CORNER/, is the checked Liberty of build/liberty/ less every cell that missed, with their misses named in a comment. A corner whose every cell missed has no product Liberty. `make present` then writes signoff/pending's rows under signoff's own keys, CONFIG:liberty:CELL/CORNER/present for a cell and CONFIG:liberty:CORNER/present for a corner, each with the measured errors from the miss list, and replaces the rows of the last run. No such row is written by hand. In `make test` every check must pass, so the product libraries of the CI sample hold every cell. The timed paths and the mapping stay hard checks in both.
+
 `make characterise` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs one CI configuration per set of cells that share corners: signoff/ci_sky130.toml (both sky130A cells at tt_025C_1v80), signoff/ci_sky130_hot.toml (the flop at ss_150C_1v40) and signoff/ci_sg13g2.toml (both ihp-sg13g2 cells at slow_1p08V_125C).
 
 | output | path |
 |---|---|
-| Liberty, one per kit and corner | build/liberty/KIT/CORNER/imarga_KIT_CORNER.lib (a hyphen of the kit's name becomes an underscore) |
+| checked Liberty, one per kit and corner | build/liberty/KIT/CORNER/imarga_KIT_CORNER.lib (a hyphen of the kit's name becomes an underscore) |
+| miss list of a corner | build/reports/KIT/CORNER/misses.txt |
+| product Liberty, read by signoff | build/product/KIT/CORNER/imarga_KIT_CORNER.lib |
+| committed product libraries of the full run, each naming its run | liberty/KIT/product/ |
+| committed governing criterion of every hold point, read by later targets | liberty/KIT/imarga_KIT_hold_governing.txt |
 | committed CI samples | liberty/sky130A/, liberty/ihp-sg13g2/ |
 | run folders (deck, ngspice log, parsed results) | build/run/KIT/CORNER/CELL/STAGE/ |
 | check reports | build/reports/KIT/... |
