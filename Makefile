@@ -151,12 +151,11 @@ library: tools
 	$(MAKE) characterise
 	$(MAKE) calibrate
 
-# The extracted netlists come first, because make would otherwise fill
-# the job slots with other stages while they are made and start the
-# longest stage, a constraint table, late.
+# The extracted netlists come first, with the unit tests, because make
+# would otherwise fill the job slots with other stages while they are
+# made and start the longest stage, a constraint table, late.
 test: tools
 	$(MAKE) unit
-	$(MAKE) netlists
 	$(MAKE) checks signoff SAMPLE=ci
 	$(MAKE) report SAMPLE=ci
 	$(MAKE) pending
@@ -164,7 +163,9 @@ test: tools
 tools:
 	@bash tests/tools.sh
 
-unit:
+# Some tests expand decks for the extracted cells, so the netlists come
+# first.
+unit: netlists
 	tclsh tests/all.tcl
 
 # ==========================================================================

@@ -22,11 +22,15 @@ namespace eval ::imarga::crosscheck {
                     leakage     leakage_transient       leakage_roles     {clock clear data output}}
         latch      {capacitance capacitance_ac_latch    capacitance_roles {clock data output}
                     leakage     leakage_transient_latch leakage_roles     {clock data output}}
+        flop_scan  {capacitance capacitance_ac_scan     capacitance_roles {clock data scan_data scan_enable}
+                    leakage     leakage_transient_scan  leakage_roles     {clock data scan_data scan_enable output}}
     }
 
     # States the leakage transient visits, in order, by cell template. A
     # latch's states are written in the order of its leakage_states, GATE,
-    # D and Q, as its when strings are.
+    # D and Q, as its when strings are, and a scan flop's in the order CLK,
+    # D, SCD, SCE and Q. The scan flop's first and third states are loaded
+    # through opposite mux inputs, each against the other input's level.
     variable transient_states {
         flop_clear {
             {RESET_B 0 CLK 0 D 1 Q 0}
@@ -37,6 +41,11 @@ namespace eval ::imarga::crosscheck {
             {GATE 1 D 1 Q 1}
             {GATE 0 D 0 Q 1}
             {GATE 0 D 1 Q 0}
+        }
+        flop_scan {
+            {CLK 1 D 1 SCD 0 SCE 0 Q 1}
+            {CLK 0 D 0 SCD 1 SCE 1 Q 1}
+            {CLK 0 D 1 SCD 0 SCE 1 Q 0}
         }
     }
 
@@ -101,6 +110,37 @@ namespace eval ::imarga::crosscheck {
         {"hold rise_constraint pass_fail"  hold        rise_constraint pass_fail hold_rise  {gate_slew data_slew}}
         {"hold fall_constraint pass_fail"  hold        fall_constraint pass_fail hold_fall  {gate_slew data_slew}}
         {"min_pulse_width GATE high"       pulse_clock rise_constraint pass_fail gate_high  pulse_slew}
+    }
+
+    # Figures of the scan deck, named and placed as those of the recovery
+    # and pulse deck
+    variable scan_figures {
+        {"setup rise_constraint push_out"         setup        rise_constraint push_out  setup_rise        {clock_slew data_slew}}
+        {"setup rise_constraint pass_fail"        setup        rise_constraint pass_fail setup_rise        {clock_slew data_slew}}
+        {"setup fall_constraint push_out"         setup        fall_constraint push_out  setup_fall        {clock_slew data_slew}}
+        {"setup fall_constraint pass_fail"        setup        fall_constraint pass_fail setup_fall        {clock_slew data_slew}}
+        {"hold rise_constraint push_out"          hold         rise_constraint push_out  hold_rise         {clock_slew data_slew}}
+        {"hold rise_constraint pass_fail"         hold         rise_constraint pass_fail hold_rise         {clock_slew data_slew}}
+        {"hold fall_constraint push_out"          hold         fall_constraint push_out  hold_fall         {clock_slew data_slew}}
+        {"hold fall_constraint pass_fail"         hold         fall_constraint pass_fail hold_fall         {clock_slew data_slew}}
+        {"scan_setup rise_constraint push_out"    scan_setup   rise_constraint push_out  scan_setup_rise   {clock_slew data_slew}}
+        {"scan_setup rise_constraint pass_fail"   scan_setup   rise_constraint pass_fail scan_setup_rise   {clock_slew data_slew}}
+        {"scan_setup fall_constraint push_out"    scan_setup   fall_constraint push_out  scan_setup_fall   {clock_slew data_slew}}
+        {"scan_setup fall_constraint pass_fail"   scan_setup   fall_constraint pass_fail scan_setup_fall   {clock_slew data_slew}}
+        {"scan_hold rise_constraint push_out"     scan_hold    rise_constraint push_out  scan_hold_rise    {clock_slew data_slew}}
+        {"scan_hold rise_constraint pass_fail"    scan_hold    rise_constraint pass_fail scan_hold_rise    {clock_slew data_slew}}
+        {"scan_hold fall_constraint push_out"     scan_hold    fall_constraint push_out  scan_hold_fall    {clock_slew data_slew}}
+        {"scan_hold fall_constraint pass_fail"    scan_hold    fall_constraint pass_fail scan_hold_fall    {clock_slew data_slew}}
+        {"enable_setup rise_constraint push_out"  enable_setup rise_constraint push_out  enable_setup_rise {clock_slew data_slew}}
+        {"enable_setup rise_constraint pass_fail" enable_setup rise_constraint pass_fail enable_setup_rise {clock_slew data_slew}}
+        {"enable_setup fall_constraint push_out"  enable_setup fall_constraint push_out  enable_setup_fall {clock_slew data_slew}}
+        {"enable_setup fall_constraint pass_fail" enable_setup fall_constraint pass_fail enable_setup_fall {clock_slew data_slew}}
+        {"enable_hold rise_constraint push_out"   enable_hold  rise_constraint push_out  enable_hold_rise  {clock_slew data_slew}}
+        {"enable_hold rise_constraint pass_fail"  enable_hold  rise_constraint pass_fail enable_hold_rise  {clock_slew data_slew}}
+        {"enable_hold fall_constraint push_out"   enable_hold  fall_constraint push_out  enable_hold_fall  {clock_slew data_slew}}
+        {"enable_hold fall_constraint pass_fail"  enable_hold  fall_constraint pass_fail enable_hold_fall  {clock_slew data_slew}}
+        {"min_pulse_width CLK high"               pulse_clock  rise_constraint pass_fail clock_high        pulse_slew}
+        {"min_pulse_width CLK low"                pulse_clock  fall_constraint pass_fail clock_low         pulse_slew}
     }
 
     # D to Q through the open latch: the Liberty's table and the name the
@@ -172,8 +212,10 @@ proc ::imarga::crosscheck::capacitance {context header} {
     set values [::imarga::measure::deck_values $context $header $roles]
     dict set values frequency $frequency
     set latch [expr {[dict get $context cell_data template] eq "latch"}]
-    if {$latch} {
+    if {$latch || [dict get $context cell_data template] eq "flop_scan"} {
         dict unset values vdd
+    }
+    if {$latch} {
         dict set values nodesets [::imarga::crosscheck::latch_nodesets $context]
     }
     set biases {}
@@ -255,7 +297,7 @@ proc ::imarga::crosscheck::second_header {context header deck} {
 proc ::imarga::crosscheck::second_deck {context header file folder {extra {}}} {
     set units [::imarga::header::units $header]
     set roles {}
-    foreach role {clock data clear output} {
+    foreach role {clock data clear scan_data scan_enable output} {
         if {[dict exists $context cell_data $role]} {
             lappend roles $role
         }
@@ -725,6 +767,56 @@ proc ::imarga::crosscheck::latch_delay_rows {liberty second} {
 }
 
 # ==========================================================================
+# Scan flop
+# ==========================================================================
+
+# Runs the scan deck. Returns its slews in library units, its offsets and
+# widths by arc, table and criterion in the library's time unit, its
+# transients and its wall time in seconds.
+proc ::imarga::crosscheck::scan {context header} {
+    ::imarga::crosscheck::second_header $context $header "scan"
+    set time [dict get [::imarga::header::units $header] time]
+    lassign [::imarga::crosscheck::second_deck $context $header scan_second.sp scan] \
+        results seconds
+    set second [::imarga::crosscheck::scan_second $context $results $time]
+    dict set second seconds $seconds
+    return $second
+}
+
+# The scan deck's slews, offsets, widths and transients from its results
+proc ::imarga::crosscheck::scan_second {context results time} {
+    variable scan_figures
+    set second [dict merge [dict create transients 0 values {}] \
+        [::imarga::crosscheck::deck_slews $context $results {clock_slew data_slew pulse_slew} $time]]
+    foreach figure $scan_figures {
+        lassign $figure - arc table criterion point
+        dict set second values $arc $table $criterion \
+            [expr {[::imarga::ngspice::value $context $results $point $criterion] / $time}]
+    }
+    foreach point [lsort -unique [lmap figure $scan_figures {lindex $figure 4}]] {
+        dict incr second transients [::imarga::ngspice::value $context $results $point runs]
+    }
+    return $second
+}
+
+# Report lines of the scan deck against the product's search results by
+# arc. Returns the pass and the lines.
+proc ::imarga::crosscheck::scan_lines {context header product_results} {
+    variable scan_figures
+    set cell [dict get $context cell_data]
+    set time [dict get [::imarga::header::units $header] time]
+    set second [::imarga::crosscheck::scan $context $header]
+    lassign [::imarga::crosscheck::figure_lines $context $product_results $second $scan_figures $time] \
+        pass lines
+    lappend lines [format "setup and hold of %s, %s and %s and the %s pulse at clock slew %g ns,\
+        data slew %g ns, pulse slew %g ns: %d transients, %.1f s" \
+        [dict get $cell data] [dict get $cell scan_data] [dict get $cell scan_enable] \
+        [dict get $cell clock] [dict get $second clock_slew] [dict get $second data_slew] \
+        [dict get $second pulse_slew] [dict get $second transients] [dict get $second seconds]]
+    return [list $pass $lines]
+}
+
+# ==========================================================================
 # Comparison with the written Liberty
 # ==========================================================================
 
@@ -756,6 +848,7 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
     variable inverted_figures
     variable latch_figures
     variable latch_delay_bound_pct
+    variable scan_figures
     variable point_slew
     if {![file exists $liberty_path]} {
         ::imarga::fail $context "Liberty $liberty_path is missing"
@@ -768,6 +861,9 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
         }
         latch {
             set arcs [lmap figure $latch_figures {lindex $figure 1}]
+        }
+        flop_scan {
+            set arcs [lmap figure $scan_figures {lindex $figure 1}]
         }
         default {
             ::imarga::fail $context "no second methods for template '$template'"
@@ -856,6 +952,14 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
             ok latch_lines
         set pass [expr {$pass && $ok}]
         lappend lines {*}$latch_lines "result: [expr {$pass ? "pass" : "MISS"}]"
+        return [dict create pass $pass text [join $lines \n]]
+    }
+
+    # setup and hold of every mux pin and the CLK pulses, against the scan deck
+    if {$template eq "flop_scan"} {
+        lassign [::imarga::crosscheck::scan_lines $context $header $product_results] ok scan_lines
+        set pass [expr {$pass && $ok}]
+        lappend lines {*}$scan_lines "result: [expr {$pass ? "pass" : "MISS"}]"
         return [dict create pass $pass text [join $lines \n]]
     }
 
