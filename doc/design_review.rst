@@ -1029,3 +1029,86 @@ was changed after it (every constraint table heads the checks, not only
 setup and hold), which the run at 741c772 already had. The predicted
 brackets hit 91 to 99 % of the time for setup, hold, recovery and
 removal, and 88 to 100 % at the unseen points (reports/KIT/bench.md).
+
+
+11. Findings of step 2d
+=======================
+
+Step 2d added the scan flop sky130_fd_sc_hd__sdfxtp_1, the corner
+ss_125C_1v60 for every sky130A cell, the miss list with the product
+libraries and their present rows, and the committed product libraries of
+``make characterise``. The findings below came from its runs, its tests
+and its probes. Each row names the check, test or run that guards the
+fix, or says that no fix was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Failing case
+     - Fix and guard
+   * - A long measure name read as garbled
+     - The scan flop's timing deck first named the charge of SCE's rising
+       edge qi_scan_enable_rise, 19 characters, and ngspice printed it as
+       "name = value from=... to=...", which the parser refused.
+     - The scan pins' charges go by short measure names (qi_scd_rise,
+       qi_sce_rise and their falls) and are mapped to the table names in
+       the timing stage. The parser's refusal of a garbled value guards
+       the rule.
+   * - Yosys cannot map onto the scan flop
+     - dfflibmap skips a cell whose next_state holds neither one pin nor
+       an enable loop through the cell's own state, and says so only under
+       ``debug``: "Inference failed on expression '(D&!SCE) | (SCD&SCE)'
+       in next_state attribute of cell 'sky130_fd_sc_hd__sdfxtp_1' because
+       it does not contain ff output 'IQ' - skipping." The capture flop
+       without reset that tests/cases/small_design.v gained lands on
+       sky130_fd_sc_hd__dfrtp_4 with RESET_B tied high.
+     - No fix is possible in the library. The mapping check runs
+       dfflibmap under ``debug`` and names every sequential cell that
+       received no instance with the reason that Yosys printed. Guarded
+       by mapping.test (1.5 to 1.8, 2.12, 3.8 and 4.8).
+   * - A dead stand-in session failed at the write
+     - session-4 failed once while the full run loaded the machine. The
+       pipe to ngspice is line-buffered, so a stand-in that exits after
+       its first line may end before the batch's marker is written, and
+       the job then stops at the write with "ngspice session closed"
+       instead of at the read with "ngspice session ended".
+     - Both stop the job and name the session. The test accepts either
+       message. The product's two messages were left as they are, because
+       session.tcl is code that every stage result depends on and the
+       full run was under way.
+   * - Every stage was stale after any code change
+     - Every stage result and Liberty hung on every file of the package,
+       so a change to a check, a report or the mapping made make rebuild
+       every table of both kits.
+     - A stage's results and the checked Liberty hang on the code that
+       measures and writes them (the stage driver and the measuring
+       files of the package, and for the point stages the second methods'
+       point). Checks, miss lists and reports hang on all of it.
+   * - A product library that the checks had not judged
+     - The checks read the Liberty that holds every cell, and a cell that
+       missed had to stay in the library that signoff reads.
+     - The checks read build/liberty/, and the product library of
+       build/product/ is that Liberty less every cell of the corner's miss
+       list. Signoff and the committed copies read the product. Guarded
+       by misses.test (5.1, a delay planted 6 % off in a copy of the
+       unseen results).
+   * - A hold that depends on the age of the scan input's last edge
+     - The scan deck put the hold of SCD, and that of SCE's falling edge,
+       0.98 to 1.95 ps more negative than the product's search at
+       tt_025C_1v80 (0.3336 ns on both axes), while every setup, the
+       holds captured with SCE low and both pulse widths agreed within
+       0.5 ps. The deck sets the input's level 7 ns
+       before the clock edge, the product one constraint settle time
+       before it (1 ns at tt_025C_1v80). With that time set to 3 ns and
+       6 ns in a probe, the product's values moved to within 1 ps of the
+       deck's and then onto them. At ss_150C_1v40, 2 ns against 8 ns moved
+       the push-out value of SCD's hold fall by 4.4 ps (-252.9 to
+       -257.3 ps) and of SCE's hold fall by 3.4 ps. The node that carries
+       the history was not traced.
+     - No fix. The product's value is the less negative, so the more
+       pessimistic, and an input that changed within the cycle before the
+       clock edge is the usual case. The difference lies within the
+       bound of 5 % or 2 ps at every point compared, and the scan deck
+       compares the two at tt_025C_1v80 in every CI run.
