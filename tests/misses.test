@@ -96,7 +96,8 @@ test misses-3.1 {the product leaves out the missed cell and its templates} -body
     list [llength [::imarga::libread::children $library cell]] \
         [::imarga::libread::attribute [lindex [::imarga::libread::children $library cell] 0] area] \
         [regexp "cell \\($latch\\)|_$latch\\)" $text] [string match "*Left out by the miss list: planted*" $text]
-} -result [list 1 [::imarga::libread::attribute [::imarga::libread::child \
+} -result [list [expr {[llength [::imarga::libread::children [::imarga::libread::parse \
+    [::imarga::read_file $committed] c] cell]] - 1}] [::imarga::libread::attribute [::imarga::libread::child \
     [::imarga::libread::parse [::imarga::read_file $committed] c] cell $flop] area] 0 1]
 
 test misses-3.2 {no miss leaves the library as it is} -body {
@@ -104,8 +105,8 @@ test misses-3.2 {no miss leaves the library as it is} -body {
 } -result 1
 
 test misses-3.3 {a missed cell that the library lacks fails} -body {
-    ::imarga::misses::product_text [::imarga::read_file $committed] sky130_fd_sc_hd__sdfxtp_1 r
-} -returnCodes error -match glob -result {*has no cell sky130_fd_sc_hd__sdfxtp_1*}
+    ::imarga::misses::product_text [::imarga::read_file $committed] sky130_fd_sc_hd__dfxtp_1 r
+} -returnCodes error -match glob -result {*has no cell sky130_fd_sc_hd__dfxtp_1*}
 
 # ==========================================================================
 # Present rows

@@ -80,7 +80,7 @@ Every table is checked between its points by direct ngspice or direct bisection 
 
 | kit | corner | cells | constraint tables | constraints checked |
 |---|---|---|---|---|
-| sky130A | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlxtp_1 | none | the product's search at the second decks' point of every arc, against those decks |
+| sky130A | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__dlxtp_1 | none | the product's search at the second decks' point of every arc, against those decks |
 | sky130A | ss_150C_1v40 | sky130_fd_sc_hd__dfrtp_4 | D hold, both edges | bisection at the centre of the last cell of each table |
 | ihp-sg13g2 | slow_1p08V_125C | sg13g2_dfrbp_2, sg13g2_dlhq_1 | none | as at tt_025C_1v80 |
 
@@ -92,7 +92,7 @@ The figures of both kits, with the run that made them, are in reports/KIT/accura
 
 Each check of one cell at one corner (unseen delay and slew points, unseen constraint points, second methods) writes its report whether it passes or misses. In `make characterise` a miss is recorded there and does not stop the run. The miss list of each corner, build/reports/KIT/CORNER/misses.txt, is read from those reports, and the product Liberty of the corner, build/product/KIT/CORNER/, is the checked Liberty of build/liberty/ less every cell that missed, with their misses named in a comment. A corner whose every cell missed has no product Liberty. `make present` then writes signoff/pending's rows under signoff's own keys, CONFIG:liberty:CELL/CORNER/present for a cell and CONFIG:liberty:CORNER/present for a corner, each with the measured errors from the miss list, and replaces the rows of the last run. No such row is written by hand. In `make test` every check must pass, so the product libraries of the CI sample hold every cell. The timed paths and the mapping stay hard checks in both.
 
-`make characterise` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs one CI configuration per set of cells that share corners: signoff/ci_sky130.toml (both sky130A cells at tt_025C_1v80), signoff/ci_sky130_hot.toml (the flop at ss_150C_1v40) and signoff/ci_sg13g2.toml (both ihp-sg13g2 cells at slow_1p08V_125C).
+`make characterise` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs one CI configuration per set of cells that share corners: signoff/ci_sky130.toml (the three sky130A cells at tt_025C_1v80), signoff/ci_sky130_hot.toml (the flop at ss_150C_1v40) and signoff/ci_sg13g2.toml (both ihp-sg13g2 cells at slow_1p08V_125C).
 
 | output | path |
 |---|---|
