@@ -134,4 +134,12 @@ test report-13 {a garbled criterion, a short row, a missing table or axis fails}
     }
 } -result {{the hold rise_constraint of c names criterion 'maybe'} {a row of the hold rise_constraint of c has 1 points for 2 constrained slews} {the hold rise_constraint of c has 1 rows for 2 related slews} {the hold results of c have no index_2} {the hold results of c have no governing rise_constraint}}
 
+test report-14 {a recorded miss of one cell is shown, and refused where a pass is needed} -body {
+    set folder [makeDirectory report_missed]
+    makeFile "unseen points of c at k, centre of every cell (bound)\nx 1 2 6.78% MISS\nworst: x at (1, 2) 6.78 %\npoints: 36\nresult: MISS" unseen.txt $folder
+    list [::imarga::report::unseen_rows $folder unseen "unseen points" k c] \
+         [catch {::imarga::report::lines [file join $folder unseen.txt] {^worst}} message] \
+         [string match "*does not end in a pass*" $message]
+} -result {{{| k | c | centre of every cell (bound) |} {| k | c | worst: x at (1, 2) 6.78 % |} {| k | c | points: 36 |} {| k | c | result: MISS, so the cell is left out of the product library |}} 1 1}
+
 cleanupTests

@@ -4,7 +4,10 @@
 
 namespace eval ::imarga::report {}
 
-proc ::imarga::report::lines {path patterns} {
+# Lines of a check report that match the patterns. A report must end in
+# a pass, except a check of one cell in the full run, whose miss the miss
+# list reads and which leaves the cell out of the product library.
+proc ::imarga::report::lines {path patterns {miss refused}} {
     if {![file exists $path]} {
         error "imarga: report $path is missing"
     }
@@ -20,7 +23,12 @@ proc ::imarga::report::lines {path patterns} {
     if {$found eq ""} {
         error "imarga: report $path has no line matching $patterns"
     }
-    if {![regexp -line {^result: pass$} [::imarga::read_file $path]]} {
+    set text [::imarga::read_file $path]
+    if {$miss eq "recorded" && [regexp -line {^result: MISS$} $text]} {
+        lappend found "result: MISS, so the cell is left out of the product library"
+        return $found
+    }
+    if {![regexp -line {^result: pass$} $text]} {
         error "imarga: report $path does not end in a pass"
     }
     return $found
@@ -243,7 +251,8 @@ proc ::imarga::report::accuracy {kit corners config {cells {}} {unseen every}} {
             lappend text "At [dict get $labels $corner], $cell:"
             lappend text ""
             lappend text "\`\`\`"
-            foreach line [::imarga::report::lines $path {^figure ^constraints ^D ^leakage ^setup ^hold ^recovery ^removal ^min_pulse_width {^\S+->} {^Q_N at}}] {
+            foreach line [::imarga::report::lines $path {^figure ^constraints ^D ^leakage ^setup ^hold ^scan_
+                    ^enable_ ^recovery ^removal ^min_pulse_width {^\S+->} {^Q_N at}} recorded] {
                 lappend text $line
             }
             lappend text "\`\`\`"
@@ -262,7 +271,7 @@ proc ::imarga::report::unseen_rows {folder name title label cell} {
         return {}
     }
     set rows {}
-    foreach line [::imarga::report::lines $path {^unseen ^worst ^points}] {
+    foreach line [::imarga::report::lines $path {^unseen ^worst ^points} recorded] {
         regsub "^$title of \\S+ at \\S+, " $line "" line
         lappend rows "| $label | $cell | $line |"
     }
