@@ -1112,3 +1112,114 @@ fix, or says that no fix was made.
        clock edge is the usual case. The difference lies within the
        bound of 5 % or 2 ps at every point compared, and the scan deck
        compares the two at tt_025C_1v80 in every CI run.
+   * - The CLK low pulse width of the scan flop captured a one only
+     - Signoff's arcs check found sky130_fd_sc_hd__sdfxtp_1 at
+       tt_025C_1v80 still failing at 193.6 ps of CLK low, past the table's
+       184.4 ps at CLK slew 10 ps, when the pulse captures a zero
+       (CLK=1 D=0 SCD=1 SCE=0 Q=1). The search captures a one, with D high
+       and Q low before the pulse, as for the flop with clear.
+     - Not fixed in this step. The pulse-width search must take the
+       longer of both captured values, which changes code that every
+       stage result depends on and needs a full run. The item stands on
+       signoff/pending.
+   * - Signoff's sample of side states leaves out the master's state
+     - The table's internal energy of an input of the scan flop is taken
+       with CLK low, where the master follows the selected input, which
+       is the costliest state. Signoff's range for SCD at ss_125C_1v60
+       reached 14.27 fJ against the table's 34.27 fJ, and for D at
+       ss_150C_1v40 14.17 fJ against 21.68 fJ, while at the other corners
+       its range reached the table's value within 0.2 % (D 35.52 against
+       35.57 fJ and SCD 42.35 against 42.42 fJ at tt_025C_1v80, D 28.41
+       against 28.47 fJ at ss_125C_1v60). Its sample of the side states
+       varies by corner.
+     - Both items stand on signoff/pending with reasons that start with
+       "tool:". Signoff's own agreement in that state at the other
+       corners stands in.
+   * - A clear transition that bends in the last slew interval
+     - At ss_125C_1v60 the fall transition of RESET_B to Q of
+       sky130_fd_sc_hd__dfrtp_4 missed at the centres of the last slew
+       interval (0.6522 to 1.5 ns) at the two lightest loads, 6.78 % and
+       5.63 %, against 3.43 % at most at tt_025C_1v80.
+     - The miss list left the cell out of the product library of
+       ss_125C_1v60, and ``make present`` wrote its row. A slew between
+       0.6522 and 1.5 ns on the kit's grid would close it, and changes
+       every sky130A stage.
+
+
+11.1 ``make characterise`` of the 15 cell-corners
+-------------------------------------------------
+
+The full run built the three sky130A cells at tt_025C_1v80, ss_125C_1v60
+and ss_150C_1v40 and the two ihp-sg13g2 cells at their three corners, 15
+cell-corners, with every constraint table and every unseen centre. Its
+stages ran as ``make -k checks`` at cda4e01, whose stage code is that of
+every later commit of the step, on the eight cores of this machine from
+19:40 to 22:33 (2 h 52 min). For its first 70 minutes the machine also ran
+two CI runs of eight jobs, the helpers' point stages and the settle
+probes above, so its wall time and the times of its early jobs are longer
+than on an idle machine (the hold table of sg13g2_dfrbp_2 at typ_1p20V_25C
+took 3,126 s against 2,086 s at 741c772). ``make characterise`` then had
+nothing to build and ran the present rows and signoff. It stopped twice:
+on signoff's three failed items of the scan flop, which now stand on
+signoff/pending, and on the accuracy report, which refused a missed cell
+check until 3bd2978. At 3bd2978 it ran the checks again, because their
+code had changed, wrote the present rows, ran signoff on both product
+configurations, the reports and the committed copies, and ended in 13:31
+on six cores. Its stages are summed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 10 14 40
+
+   * - Kit
+     - Stage
+     - Jobs
+     - Core-seconds
+     - Longest job (s)
+   * - ihp-sg13g2
+     - constraint tables
+     - 27
+     - 23,934
+     - 3,126 (hold of sg13g2_dfrbp_2 at typ_1p20V_25C)
+   * - ihp-sg13g2
+     - unseen constraint points
+     - 27
+     - 13,020
+     - 1,730 (its unseen centres)
+   * - ihp-sg13g2
+     - timing, unseen delay and slew, leakage
+     - 18
+     - 2,209
+     - 367 (timing of sg13g2_dfrbp_2 at slow_1p08V_125C)
+   * - sky130A
+     - constraint tables
+     - 48
+     - 22,118
+     - 1,005 (setup of sky130_fd_sc_hd__sdfxtp_1 at ss_125C_1v60)
+   * - sky130A
+     - unseen constraint points
+     - 48
+     - 13,671
+     - 688 (unseen centres of SCE's hold at ss_150C_1v40)
+   * - sky130A
+     - timing, unseen delay and slew, leakage
+     - 27
+     - 1,910
+     - 174 (timing of sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40)
+
+The stages took 76,862 core-seconds (21.4 core-hours), against 23.3 in the
+architecture's table (section 10.3). The scan flop's stages took 7,409
+to 8,846 core-seconds a corner, 2.2 to 2.4 times those of
+sky130_fd_sc_hd__dfrtp_4 (3,135 to 3,668), against the 1.5 times that
+the architecture estimated, because 12 of its 14 constraint tables are
+setup and hold tables, the longest kind, against 4 of the flop's 9. Every unseen delay, slew and
+constraint check passed but one: the fall transition of RESET_B to Q of
+sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 %, above), so that cell is
+left out of the product library of that corner. The worst unseen
+constraint point of the scan flop lies at 0.75 of its bound (D hold at
+ss_125C_1v60 and at tt_025C_1v80), and its worst delay and slew point at
+0.32. signoff/sky130.toml ended SIGNOFF OPEN with only listed items and
+signoff/sg13g2.toml SIGNOFF PASS. The product libraries under
+liberty/KIT/product/ take 65 to 93 kB each, 453 kB for the six, and the
+governing tables of the hold points 9.0 kB (sky130A, 2,160 points set by
+push-out and 660 by pass-fail) and 4.2 kB (ihp-sg13g2, 726 and 924).

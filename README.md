@@ -88,7 +88,7 @@ The unseen points of the sample's delay and slew tables are likewise the centre 
 
 A Liberty of the CI sample holds only the cells and tables that CI built, and `make characterise` builds all of them, so nothing that the sample leaves out stands on signoff/pending. The timed paths of the sample compare arrivals only, because none of its corners has setup tables. The flop-to-latch-to-flop path and the mapping need the latch, so they run at the reference corners. The CI sample's libraries are committed under liberty/, and each CI configuration compares them with the ones just built.
 
-The figures of both kits, with the run that made them, are in reports/KIT/accuracy.md, reports/KIT/constraints.md and reports/KIT/bench.md, from `make characterise` at 741c772, which built every cell at every corner with every constraint table and every unseen centre in 85 minutes on eight cores. Every unseen-point check passed, the timed paths include the setup slacks, and both product configurations ended SIGNOFF PASS. The kit median against the kit's own tables is 4.60 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). reports/KIT/search_comparison_*.md compare the constraint tables of one flop per kit searched with the brackets of step 2a and with the predicted brackets.
+The figures of both kits, with the run that made them, are in reports/KIT/accuracy.md, reports/KIT/constraints.md and reports/KIT/bench.md, from `make characterise` at 3bd2978, which built the five cells at every corner of their kits (15 cell-corners) with every constraint table and every unseen centre. Its stages took 76,862 core-seconds. Every unseen-point check passed but one, the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 % at the centre of the last slew interval), so that cell is left out of the product library of that corner and its present row stands on signoff/pending. signoff/sky130.toml ended SIGNOFF OPEN with only listed items and signoff/sg13g2.toml SIGNOFF PASS. The kit median against the kit's own tables is 4.55 % at tt_025C_1v80 with the three sky130A cells (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The product libraries of that run are committed under liberty/KIT/product/, each naming its run, with the governing criterion of every hold point in liberty/KIT/imarga_KIT_hold_governing.txt. reports/KIT/search_comparison_*.md compare the constraint tables of one flop per kit searched with the brackets of step 2a and with the predicted brackets (from step 2c).
 
 Each check of one cell at one corner (unseen delay and slew points, unseen constraint points, second methods) writes its report whether it passes or misses. In `make characterise` a miss is recorded there and does not stop the run. The miss list of each corner, build/reports/KIT/CORNER/misses.txt, is read from those reports, and the product Liberty of the corner, build/product/KIT/CORNER/, is the checked Liberty of build/liberty/ less every cell that missed, with their misses named in a comment. A corner whose every cell missed has no product Liberty. `make present` then writes signoff/pending's rows under signoff's own keys, CONFIG:liberty:CELL/CORNER/present for a cell and CONFIG:liberty:CORNER/present for a corner, each with the measured errors from the miss list, and replaces the rows of the last run. No such row is written by hand. In `make test` every check must pass, so the product libraries of the CI sample hold every cell. The timed paths and the mapping stay hard checks in both.
 
