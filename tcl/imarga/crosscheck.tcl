@@ -351,6 +351,23 @@ proc ::imarga::crosscheck::setup_hold {context header} {
     return $second
 }
 
+# A second deck's slews, its figures by arc, table and criterion in the
+# library's time unit and the transients of its points, with those of any
+# further points given.
+proc ::imarga::crosscheck::figure_values {context results figures slews time {points {}}} {
+    set second [dict merge [dict create transients 0 values {}] \
+        [::imarga::crosscheck::deck_slews $context $results $slews $time]]
+    foreach figure $figures {
+        lassign $figure - arc table criterion point
+        dict set second values $arc $table $criterion \
+            [expr {[::imarga::ngspice::value $context $results $point $criterion] / $time}]
+    }
+    foreach point [lsort -unique [concat $points [lmap figure $figures {lindex $figure 4}]]] {
+        dict incr second transients [::imarga::ngspice::value $context $results $point runs]
+    }
+    return $second
+}
+
 # Runs the recovery, removal and pulse width deck, and returns as the
 # setup and hold deck does.
 proc ::imarga::crosscheck::recovery_pulse {context header} {
@@ -360,16 +377,9 @@ proc ::imarga::crosscheck::recovery_pulse {context header} {
     lassign [::imarga::crosscheck::second_deck $context $header recovery_pulse_second.sp \
         recovery_pulse] results seconds
 
-    set second [dict merge [dict create seconds $seconds transients 0 values {}] \
-        [::imarga::crosscheck::deck_slews $context $results {clock_slew clear_slew pulse_slew} $time]]
-    foreach figure $recovery_pulse_figures {
-        lassign $figure - arc table criterion point
-        dict set second values $arc $table $criterion \
-            [expr {[::imarga::ngspice::value $context $results $point $criterion] / $time}]
-    }
-    foreach point [lsort -unique [lmap figure $recovery_pulse_figures {lindex $figure 4}]] {
-        dict incr second transients [::imarga::ngspice::value $context $results $point runs]
-    }
+    set second [::imarga::crosscheck::figure_values $context $results $recovery_pulse_figures \
+        {clock_slew clear_slew pulse_slew} $time]
+    dict set second seconds $seconds
     return $second
 }
 
@@ -673,23 +683,17 @@ proc ::imarga::crosscheck::latch {context header} {
 proc ::imarga::crosscheck::latch_second {context results time} {
     variable latch_figures
     variable latch_delays
-    set second [dict merge [dict create transients 0 values {} delays {}] \
-        [::imarga::crosscheck::deck_slews $context $results {gate_slew data_slew pulse_slew} $time]]
+    set delays {}
     foreach {table name} $latch_delays {
         set delay [::imarga::ngspice::value $context $results data_q $name]
         if {$delay <= 0} {
             ::imarga::fail $context "the latch deck gave $name $delay s, not a positive time"
         }
-        dict set second delays $table [expr {$delay / $time}]
+        dict set delays $table [expr {$delay / $time}]
     }
-    foreach figure $latch_figures {
-        lassign $figure - arc table criterion point
-        dict set second values $arc $table $criterion \
-            [expr {[::imarga::ngspice::value $context $results $point $criterion] / $time}]
-    }
-    foreach point [lsort -unique [concat data_q [lmap figure $latch_figures {lindex $figure 4}]]] {
-        dict incr second transients [::imarga::ngspice::value $context $results $point runs]
-    }
+    set second [::imarga::crosscheck::figure_values $context $results $latch_figures \
+        {gate_slew data_slew pulse_slew} $time data_q]
+    dict set second delays $delays
     return $second
 }
 
@@ -786,17 +790,8 @@ proc ::imarga::crosscheck::scan {context header} {
 # The scan deck's slews, offsets, widths and transients from its results
 proc ::imarga::crosscheck::scan_second {context results time} {
     variable scan_figures
-    set second [dict merge [dict create transients 0 values {}] \
-        [::imarga::crosscheck::deck_slews $context $results {clock_slew data_slew pulse_slew} $time]]
-    foreach figure $scan_figures {
-        lassign $figure - arc table criterion point
-        dict set second values $arc $table $criterion \
-            [expr {[::imarga::ngspice::value $context $results $point $criterion] / $time}]
-    }
-    foreach point [lsort -unique [lmap figure $scan_figures {lindex $figure 4}]] {
-        dict incr second transients [::imarga::ngspice::value $context $results $point runs]
-    }
-    return $second
+    return [::imarga::crosscheck::figure_values $context $results $scan_figures \
+        {clock_slew data_slew pulse_slew} $time]
 }
 
 # Report lines of the scan deck against the product's search results by
