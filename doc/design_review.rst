@@ -1223,3 +1223,17 @@ signoff/sg13g2.toml SIGNOFF PASS. The product libraries under
 liberty/KIT/product/ take 65 to 93 kB each, 453 kB for the six, and the
 governing tables of the hold points 9.0 kB (sky130A, 2,160 points set by
 push-out and 660 by pass-fail) and 4.2 kB (ihp-sg13g2, 726 and 924).
+
+
+11.2 CI on two cores
+--------------------
+
+``.ci/run`` on a clean clone at 1393cd7, pinned with ``taskset -c 6,7``,
+ended green in 28:17, while ``make characterise`` ran its checks and
+signoff on the other six cores for the first 20 minutes. The sample
+gained the scan flop at tt_025C_1v80, whose stages took 314 s of one core
+and whose scan deck 181 s. A host twice as slow would take about 57
+minutes, past the 50 of the architecture (section 10.3). The second cut
+is taken, and the first, third and fourth cut stages that steps 3 and 5
+build, so the figure stands on signoff/pending until the budget of step 3
+is recomputed.
