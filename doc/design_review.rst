@@ -1237,3 +1237,10 @@ minutes, past the 50 of the architecture (section 10.3). The second cut
 is taken, and the first, third and fourth cut stages that steps 3 and 5
 build, so the figure stands on signoff/pending until the budget of step 3
 is recomputed.
+
+After the run, the timing stages of the latch and the scan flop were
+merged into one procedure driven by a table of figures per deck, and the
+Liberty writer's cell and output-pin openings into two. Both timing
+stages of sky130A at tt_025C_1v80, run again, and all six checked
+libraries, written again from the run's stage results, came out
+identical to the run's.

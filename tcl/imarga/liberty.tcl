@@ -268,6 +268,26 @@ proc ::imarga::liberty::pg_pins {context} {
     return $lines
 }
 
+# Opening lines of a cell group: its area and its leakage states
+proc ::imarga::liberty::cell_head {context} {
+    set lines [list "    cell ([dict get $context cell]) \{"]
+    lappend lines "        area : [::imarga::format_number [::imarga::kit::area $context]];"
+    lappend lines {*}[::imarga::liberty::leakage $context]
+    return $lines
+}
+
+# Opening lines of an output pin group, whose largest load is the last of
+# its grid
+proc ::imarga::liberty::output_head {context pin function} {
+    set lines [list "        pin ($pin) \{"]
+    lappend lines "            direction : output;"
+    lappend lines "            function : \"$function\";"
+    lappend lines "            related_power_pin : [dict get $context kit_data power_pin];"
+    lappend lines "            related_ground_pin : [dict get $context kit_data ground_pin];"
+    lappend lines "            max_capacitance : [::imarga::format_number [lindex [dict get $context timing loads] end]];"
+    return $lines
+}
+
 # One input pin with its capacitance at the middle slew, its constraint
 # groups and its internal power. Key names the pin's role in the tables.
 proc ::imarga::liberty::input_pin {context pin key is_clock} {
@@ -330,10 +350,7 @@ proc ::imarga::liberty::flop_clear {context header} {
     lassign [dict get $cell ff] ff_state ff_state_n
 
     set lines {}
-    lappend lines "    cell ($name) \{"
-    lappend lines "        area : [::imarga::format_number [::imarga::kit::area $context]];"
-
-    lappend lines {*}[::imarga::liberty::leakage $context]
+    lappend lines {*}[::imarga::liberty::cell_head $context]
     lappend lines "        ff ($ff_state, $ff_state_n) \{"
     lappend lines "            clocked_on : \"$clock\";"
     lappend lines "            next_state : \"$data\";"
@@ -372,9 +389,7 @@ proc ::imarga::liberty::flop_scan {context header} {
     set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
 
     set lines {}
-    lappend lines "    cell ($name) \{"
-    lappend lines "        area : [::imarga::format_number [::imarga::kit::area $context]];"
-    lappend lines {*}[::imarga::liberty::leakage $context]
+    lappend lines {*}[::imarga::liberty::cell_head $context]
     lappend lines "        ff ($ff_state, $ff_state_n) \{"
     lappend lines "            clocked_on : \"$clock\";"
     lappend lines "            next_state : \"($data&!$scan_enable) | ($scan_data&$scan_enable)\";"
@@ -391,12 +406,7 @@ proc ::imarga::liberty::flop_scan {context header} {
         lappend lines {*}$pin_lines
     }
 
-    lappend lines "        pin ($output) \{"
-    lappend lines "            direction : output;"
-    lappend lines "            function : \"$ff_state\";"
-    lappend lines "            related_power_pin : $power_pin;"
-    lappend lines "            related_ground_pin : $ground_pin;"
-    lappend lines "            max_capacitance : [::imarga::format_number [lindex $loads end]];"
+    lappend lines {*}[::imarga::liberty::output_head $context $output $ff_state]
     lappend lines "            timing () \{"
     lappend lines "                related_pin : \"$clock\";"
     lappend lines "                timing_type : rising_edge;"
@@ -470,12 +480,7 @@ proc ::imarga::liberty::output_pin {context role} {
     }
 
     set lines {}
-    lappend lines "        pin ($output) \{"
-    lappend lines "            direction : output;"
-    lappend lines "            function : \"$function\";"
-    lappend lines "            related_power_pin : $power_pin;"
-    lappend lines "            related_ground_pin : $ground_pin;"
-    lappend lines "            max_capacitance : [::imarga::format_number [lindex $loads end]];"
+    lappend lines {*}[::imarga::liberty::output_head $context $output $function]
     lappend lines "            timing () \{"
     lappend lines "                related_pin : \"$clock\";"
     lappend lines "                timing_type : rising_edge;"
@@ -527,9 +532,7 @@ proc ::imarga::liberty::latch {context header} {
     set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
 
     set lines {}
-    lappend lines "    cell ($name) \{"
-    lappend lines "        area : [::imarga::format_number [::imarga::kit::area $context]];"
-    lappend lines {*}[::imarga::liberty::leakage $context]
+    lappend lines {*}[::imarga::liberty::cell_head $context]
     lappend lines "        latch ($state, $state_n) \{"
     lappend lines "            enable : \"$clock\";"
     lappend lines "            data_in : \"$data\";"
@@ -539,12 +542,7 @@ proc ::imarga::liberty::latch {context header} {
         lappend lines {*}[::imarga::liberty::input_pin $context $pin $key $is_clock]
     }
 
-    lappend lines "        pin ($output) \{"
-    lappend lines "            direction : output;"
-    lappend lines "            function : \"$state\";"
-    lappend lines "            related_power_pin : $power_pin;"
-    lappend lines "            related_ground_pin : $ground_pin;"
-    lappend lines "            max_capacitance : [::imarga::format_number [lindex $loads end]];"
+    lappend lines {*}[::imarga::liberty::output_head $context $output $state]
     foreach {related type sense prefix} [list $data combinational positive_unate data_ \
                                               $clock rising_edge non_unate ""] {
         lappend lines "            timing () \{"

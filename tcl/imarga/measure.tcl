@@ -277,82 +277,24 @@ variable ::imarga::measure::latch_states {
     q_w1 0 q_w2 1 q_w3 0 q_w4 0 q_w5 0 q_w6 1 q_w7 1 q_w8 1 q_w9 0 q_w10 0 q_w11 0
 }
 
-proc ::imarga::measure::latch_timing_deck {context header slews loads} {
-    set values [::imarga::measure::timing_values $context $header {clock data output} $slews $loads]
-    return [::imarga::within_job $context {
-        ::imarga::deck::expand [::imarga::deck::template latch] $values
-    }]
-}
-
 # D to Q through the open latch (events 1 and 2) and GATE to Q on the
 # opening edge (events 5 and 8), with the energies of those events and of
 # the input edges that leave Q steady.
+variable ::imarga::measure::latch_figures {
+    delays      {data_cell_rise data_cell_rise data_cell_fall data_cell_fall
+                 cell_rise cell_rise cell_fall cell_fall}
+    transitions {data_rise_transition data_rise_tran data_fall_transition data_fall_tran
+                 rise_transition rise_tran fall_transition fall_tran}
+    outputs     {energy_data_q_rise 1 1 energy_data_q_fall 2 0
+                 energy_clock_q_rise 5 1 energy_clock_q_fall 8 0}
+    inputs      {energy_clock_fall 3 energy_data_rise 4 energy_data_fall 7 energy_clock_rise 10}
+    charges     {clock_rise qi_clock_rise -1 clock_fall qi_clock_fall 1
+                 data_rise qi_data_rise -1 data_fall qi_data_fall 1}
+}
+
 proc ::imarga::measure::latch_timing {context slews loads} {
-    variable latch_states
-    set header [::imarga::measure::header $context]
-    set units [::imarga::header::units $header]
-    set folder [::imarga::measure::run_folder $context]
-    set results [::imarga::ngspice::run $context $folder \
-        [::imarga::measure::latch_timing_deck $context $header $slews $loads]]
-    set derate [dict get $header slew_derate_from_library]
-    set vdd [dict get $context vdd]
-    set time [dict get $units time]
-    set energy [dict get $units energy]
-    set capacitance [dict get $units capacitance]
-
-    set tables {}
-    set si_slews [lmap slew $slews {::imarga::format_number [expr {$slew * $time}]}]
-    set si_loads [lmap load $loads {::imarga::format_number [expr {$load * $capacitance}]}]
-    foreach slew $slews si_slew $si_slews {
-        set rows {}
-        foreach load $loads si_load $si_loads {
-            set point "$si_slew $si_load"
-            if {![dict exists $results points $point]} {
-                ::imarga::fail $context "ngspice reported no point $point"
-            }
-            set get [list ::imarga::ngspice::value $context $results $point]
-            ::imarga::measure::check_states $context "point $point" $vdd \
-                [dict get $results points $point] $latch_states \
-                $::imarga::measure::settled_tolerance
-
-            # delays and slews
-            foreach {name key} {data_cell_rise data_cell_rise data_cell_fall data_cell_fall
-                                cell_rise cell_rise cell_fall cell_fall} {
-                dict lappend rows $name [expr {[{*}$get $key] / $time}]
-            }
-            foreach {name key} {data_rise_transition data_rise_tran data_fall_transition data_fall_tran
-                                rise_transition rise_tran fall_transition fall_tran} {
-                dict lappend rows $name [expr {[{*}$get $key] / $derate / $time}]
-            }
-
-            # output events, less the energy of the load where it rises
-            set load_energy [expr {$si_load * $vdd * $vdd}]
-            foreach {name event rising} [list energy_data_q_rise 1 $load_energy energy_data_q_fall 2 0.0 \
-                    energy_clock_q_rise 5 $load_energy energy_clock_q_fall 8 0.0] {
-                dict lappend rows $name [expr {([::imarga::measure::event_energy $context $results \
-                    $point $event $vdd] - $rising) / $energy}]
-            }
-
-            # input pins, with the output steady
-            foreach {name event} {energy_clock_fall 3 energy_data_rise 4 energy_data_fall 7
-                                  energy_clock_rise 10} {
-                dict lappend rows $name [expr {[::imarga::measure::event_energy $context $results \
-                    $point $event $vdd] / $energy}]
-            }
-            foreach {name sign} {qi_clock_rise -1 qi_clock_fall 1 qi_data_rise -1 qi_data_fall 1} {
-                set charge [expr {$sign * [{*}$get $name]}]
-                if {$charge <= 0} {
-                    ::imarga::fail $context "$name at point $point has the wrong sign ($charge C)"
-                }
-                dict lappend rows capacitance_[string range $name 3 end] [expr {$charge / $vdd / $capacitance}]
-            }
-        }
-        dict for {name row} $rows {
-            dict lappend tables $name $row
-        }
-    }
-    return [dict create slews $slews loads $loads tables $tables sessions 1 \
-        transients [expr {[llength $slews] * [llength $loads]}]]
+    return [::imarga::measure::deck_timing $context latch {clock data output} \
+        $::imarga::measure::latch_states $::imarga::measure::latch_figures $slews $loads]
 }
 
 # ==========================================================================
@@ -367,24 +309,47 @@ variable ::imarga::measure::scan_states {
     q_w11 0 q_w12 1 q_w13 1 q_w14 1 q_w15 0 q_w16 0 q_w17 0 q_w18 0 q_w19 0
 }
 
-proc ::imarga::measure::scan_timing_deck {context header slews loads} {
-    set values [::imarga::measure::timing_values $context $header \
-        {clock data scan_data scan_enable output} $slews $loads]
-    return [::imarga::within_job $context {
-        ::imarga::deck::expand [::imarga::deck::template flop_scan] $values
-    }]
-}
-
 # Clock to Q through D (events 4 and 7) and through SCD (events 11 and
 # 14), each table taking the slower path, with the energies of the D
-# captures and of the input edges that leave Q steady.
+# captures and of the input edges that leave Q steady. Measure names stay
+# below 19 characters (see inverted_lines), so the scan pins' charges go
+# by short names.
+variable ::imarga::measure::scan_figures {
+    delays      {cell_rise {cell_rise_d cell_rise_scd} cell_fall {cell_fall_d cell_fall_scd}}
+    transitions {rise_transition {rise_tran_d rise_tran_scd} fall_transition {fall_tran_d fall_tran_scd}}
+    outputs     {energy_clock_q_rise 4 1 energy_clock_q_fall 7 0}
+    inputs      {energy_data_rise 3 energy_data_fall 6 energy_scan_enable_rise 9
+                 energy_scan_data_rise 10 energy_scan_data_fall 13
+                 energy_clock_rise 16 energy_clock_fall 17 energy_scan_enable_fall 18}
+    charges     {clock_rise qi_clock_rise -1 clock_fall qi_clock_fall 1
+                 data_rise qi_data_rise -1 data_fall qi_data_fall 1
+                 scan_data_rise qi_scd_rise -1 scan_data_fall qi_scd_fall 1
+                 scan_enable_rise qi_sce_rise -1 scan_enable_fall qi_sce_fall 1}
+}
+
 proc ::imarga::measure::scan_timing {context slews loads} {
-    variable scan_states
+    return [::imarga::measure::deck_timing $context flop_scan {clock data scan_data scan_enable output} \
+        $::imarga::measure::scan_states $::imarga::measure::scan_figures $slews $loads]
+}
+
+# ==========================================================================
+# Timing deck of one session
+# ==========================================================================
+
+# Runs a timing deck that sweeps its one output's load, checks every
+# point's states and returns tables in library units, indexed
+# [slew][load]. Figures name, in this order, the delays and transitions
+# (each the largest of its measures), the output events (their event and
+# whether the load rises), the input events and the input charges (their
+# measure and sign).
+proc ::imarga::measure::deck_timing {context template roles states figures slews loads} {
     set header [::imarga::measure::header $context]
     set units [::imarga::header::units $header]
-    set folder [::imarga::measure::run_folder $context]
-    set results [::imarga::ngspice::run $context $folder \
-        [::imarga::measure::scan_timing_deck $context $header $slews $loads]]
+    set values [::imarga::measure::timing_values $context $header $roles $slews $loads]
+    set deck [::imarga::within_job $context {
+        ::imarga::deck::expand [::imarga::deck::template $template] $values
+    }]
+    set results [::imarga::ngspice::run $context [::imarga::measure::run_folder $context] $deck]
     set derate [dict get $header slew_derate_from_library]
     set vdd [dict get $context vdd]
     set time [dict get $units time]
@@ -403,37 +368,30 @@ proc ::imarga::measure::scan_timing {context slews loads} {
             }
             set get [list ::imarga::ngspice::value $context $results $point]
             ::imarga::measure::check_states $context "point $point" $vdd \
-                [dict get $results points $point] $scan_states \
+                [dict get $results points $point] $states \
                 $::imarga::measure::settled_tolerance
 
-            # delays and slews, the slower of the two mux inputs
-            foreach {name key} {cell_rise cell_rise cell_fall cell_fall} {
-                dict lappend rows $name [expr {max([{*}$get ${key}_d], [{*}$get ${key}_scd]) / $time}]
+            # delays and slews
+            foreach {name keys} [dict get $figures delays] {
+                dict lappend rows $name [expr {[::tcl::mathfunc::max {*}[lmap key $keys {{*}$get $key}]] / $time}]
             }
-            foreach {name key} {rise_transition rise_tran fall_transition fall_tran} {
-                dict lappend rows $name [expr {max([{*}$get ${key}_d], [{*}$get ${key}_scd]) / $derate / $time}]
+            foreach {name keys} [dict get $figures transitions] {
+                dict lappend rows $name [expr {[::tcl::mathfunc::max {*}[lmap key $keys {{*}$get $key}]] / $derate / $time}]
             }
 
-            # output events through D, less the energy of the load where it rises
-            set load_energy [expr {$si_load * $vdd * $vdd}]
-            foreach {name event rising} [list energy_clock_q_rise 4 $load_energy energy_clock_q_fall 7 0.0] {
+            # output events, less the energy of the load where it rises
+            foreach {name event rises} [dict get $figures outputs] {
+                set load_energy [expr {$rises ? $si_load * $vdd * $vdd : 0.0}]
                 dict lappend rows $name [expr {([::imarga::measure::event_energy $context $results \
-                    $point $event $vdd] - $rising) / $energy}]
+                    $point $event $vdd] - $load_energy) / $energy}]
             }
 
             # input pins, with the output steady
-            foreach {name event} {energy_data_rise 3 energy_data_fall 6 energy_scan_enable_rise 9
-                                  energy_scan_data_rise 10 energy_scan_data_fall 13
-                                  energy_clock_rise 16 energy_clock_fall 17 energy_scan_enable_fall 18} {
+            foreach {name event} [dict get $figures inputs] {
                 dict lappend rows $name [expr {[::imarga::measure::event_energy $context $results \
                     $point $event $vdd] / $energy}]
             }
-            # Measure names stay below 19 characters (see inverted_lines),
-            # so the scan pins' charges go by short names.
-            foreach {name key sign} {qi_clock_rise clock_rise -1 qi_clock_fall clock_fall 1
-                                     qi_data_rise data_rise -1 qi_data_fall data_fall 1
-                                     qi_scd_rise scan_data_rise -1 qi_scd_fall scan_data_fall 1
-                                     qi_sce_rise scan_enable_rise -1 qi_sce_fall scan_enable_fall 1} {
+            foreach {key name sign} [dict get $figures charges] {
                 set charge [expr {$sign * [{*}$get $name]}]
                 if {$charge <= 0} {
                     ::imarga::fail $context "$name at point $point has the wrong sign ($charge C)"
