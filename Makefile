@@ -18,9 +18,17 @@ export PDK_ROOT
 KITS   := sky130A ihp-sg13g2
 SAMPLE ?= full
 
+# KIT=NAME runs a target of the full run for one kit.
+ifneq ($(KIT),)
+ifeq ($(filter $(KIT),$(KITS)),)
+$(error KIT is '$(KIT)', not one of $(KITS))
+endif
+KITS := $(KIT)
+endif
+
 # A transient of the ihp-sg13g2 flop costs about twice one of sky130A, so
 # its constraint jobs are started first.
-SLOWEST_FIRST := ihp-sg13g2 sky130A
+SLOWEST_FIRST := $(filter $(KITS),ihp-sg13g2 sky130A)
 
 # Cells and corners of each kit in the full run. Every cell is built at
 # every corner with every constraint table, whose centres are all
@@ -45,7 +53,21 @@ CONFIGS      := sky130 sg13g2
 # point of its D hold at the kit's hottest corner.
 PATH_SAMPLES := 200
 MONTECARLO_AT = $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(k)/$(c)/$(x))))
-SPREAD_AT    := sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4 ihp-sg13g2/slow_1p08V_150C/sg13g2_dfrbp_2
+SPREAD_AT    := $(filter $(addsuffix /%,$(KITS)),sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4 ihp-sg13g2/slow_1p08V_150C/sg13g2_dfrbp_2)
+
+# Calibration runs the D hold of each kit's flop and latch, both data
+# edges, in full-flop Monte Carlo at the four corners of the grid at the
+# reference corner and the hottest, and at the held-out points in five
+# blocks at the hottest. CI runs one calibration point of the sky130A
+# flop instead, with its check.
+REFERENCE_sky130A    := tt_025C_1v80
+HOTTEST_sky130A      := ss_150C_1v40
+REFERENCE_ihp-sg13g2 := typ_1p20V_25C
+HOTTEST_ihp-sg13g2   := slow_1p08V_150C
+HELDOUT_BLOCKS       := 1 2 3 4 5
+CALIBRATION_AT        = $(foreach k,$(KITS),$(foreach c,$(REFERENCE_$(k)) $(HOTTEST_$(k)),$(foreach x,$(FLOP_$(k)) $(LATCH_$(k)),$(k)/$(c)/$(x))))
+HELDOUT_AT            = $(foreach k,$(KITS),$(foreach x,$(FLOP_$(k)) $(LATCH_$(k)),$(k)/$(HOTTEST_$(k))/$(x)))
+CALIBRATION_POINT_AT :=
 
 # The full run records a cell's missed check in its report, and the miss
 # list of its corner leaves the cell out of the product Liberty. In CI
@@ -76,6 +98,9 @@ RECORD                            :=
 MONTECARLO_AT                     := sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4
 SPREAD_AT                         := sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4
 PATH_SAMPLES                      := 100
+CALIBRATION_AT                    :=
+HELDOUT_AT                        :=
+CALIBRATION_POINT_AT              := sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4
 else ifneq ($(SAMPLE),full)
 $(error SAMPLE is '$(SAMPLE)', not full or ci)
 endif
@@ -87,6 +112,10 @@ CONFIG_sg13g2        := ihp-sg13g2 typ_1p20V_25C slow_1p08V_125C slow_1p08V_150C
 CONFIG_ci_sky130     := sky130A tt_025C_1v80
 CONFIG_ci_sky130_hot := sky130A ss_150C_1v40
 CONFIG_ci_sg13g2     := ihp-sg13g2 slow_1p08V_125C
+
+# The calibration point's fault is planted in a copy of the CI build, so
+# its configuration waits for the point and its check.
+SIGNOFF_AFTER_ci_sky130_hot = $(CALIBRATION_CHECKS)
 
 # Template of each cell, and the timing deck, constraint deck and
 # constraint arcs of each template. Every arc is one job, as is each of
@@ -125,6 +154,7 @@ constraint_deck = decks/$(CONSTRAINT_DECK_$(TEMPLATE_$(1))).sp
 CODE       := bin/imarga $(wildcard tcl/imarga/*.tcl)
 STAGE_CODE := bin/imarga $(foreach f,pkgIndex util kit header netlist deck ngspice session search table measure constraint check,tcl/imarga/$(f).tcl)
 PATH_CODE  := $(STAGE_CODE) tcl/imarga/trace.tcl tcl/imarga/montecarlo.tcl
+CALIBRATE_CODE := $(PATH_CODE) tcl/imarga/libread.tcl tcl/imarga/bench.tcl tcl/imarga/calibrate.tcl
 
 run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
 liberty  = build/liberty/$(1)/$(2)/imarga_$(subst -,_,$(1))_$(2).lib
@@ -162,6 +192,14 @@ UNSEEN_CONSTRAINTS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach 
 MISSES    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call misses,$(k),$(c))))
 PROBES    := $(foreach k,$(KITS),build/reports/$(k)/probe.pass)
 
+# Calibration stages, held-out blocks, the CI point and its check; an
+# entry of CALIBRATION_AT, HELDOUT_AT or CALIBRATION_POINT_AT is
+# kit/corner/cell.
+CALIBRATION_RUNS   = $(foreach e,$(CALIBRATION_AT),$(foreach d,rise fall,build/run/$(e)/calibration_$(d)/results.tcl))
+HELDOUT_RUNS       = $(foreach e,$(HELDOUT_AT),$(foreach d,rise fall,$(foreach b,$(HELDOUT_BLOCKS),build/run/$(e)/heldout_$(d)_$(b)/results.tcl)))
+CALIBRATION_TABLES = $(foreach k,$(KITS),reports/$(k)/calibration.csv)
+CALIBRATION_CHECKS = $(foreach e,$(CALIBRATION_POINT_AT),build/reports/$(e)/calibration_rise.pass)
+
 # Path runs and spread checks; an entry of MONTECARLO_AT or SPREAD_AT is
 # kit/corner/cell.
 at_words   = $(subst /, ,$(1))
@@ -171,7 +209,7 @@ SPREADS    = $(foreach e,$(SPREAD_AT),build/reports/$(word 1,$(call at_words,$(e
 # Check reports of one cell at one corner. $(1) kit, $(2) corner, $(3) cell
 cell_checks = $(UNSEEN_STAGE) $(if $(call tables,$(1),$(2),$(3)),$(UNSEEN_STAGE)_constraints) $(if $(filter $(2),$(SECOND_$(1))),second)
 
-.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks montecarlo spreads present signoff pending report publish bench clean
+.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks montecarlo calibration calibration-point spreads present signoff pending report publish stale bench clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
@@ -188,8 +226,10 @@ library: tools
 test: tools
 	@rm -f $(JOBS)
 	$(MAKE) unit
-	$(MAKE) checks montecarlo signoff SAMPLE=ci
+	$(MAKE) checks montecarlo calibration-point signoff SAMPLE=ci
 	$(MAKE) report SAMPLE=ci
+	bash tests/fresh_clone.sh
+	$(MAKE) stale
 	$(MAKE) pending
 
 tools:
@@ -205,11 +245,12 @@ unit: netlists
 # ==========================================================================
 
 # characterise writes and checks the nominal libraries and ends with
-# signoff on them. calibrate runs the path Monte Carlo of every cell at
-# every corner with the second simulation of its spread and commits the
-# spreads, then prints the rows of its stages that are not built yet.
-# verify prints its rows and fails, because it has no margined library to
-# prove.
+# signoff on them. calibrate compares the committed hand-off files with
+# their inputs, runs the path Monte Carlo of every cell at every corner
+# with the second simulation of its spread and commits the spreads, runs
+# the calibration and held-out points and commits their tables, then
+# prints the rows of its stages that are not built yet. verify prints its
+# rows and fails, because it has no margined library to prove.
 characterise: tools
 	$(MAKE) netlists JOBS=build/bench/characterise_jobs.txt
 	$(MAKE) checks JOBS=build/bench/characterise_jobs.txt
@@ -219,13 +260,16 @@ characterise: tools
 	$(MAKE) publish
 
 calibrate: tools
+	$(MAKE) stale
 	$(MAKE) netlists JOBS=build/bench/calibrate_jobs.txt
 	$(MAKE) montecarlo JOBS=build/bench/calibrate_jobs.txt
 	$(MAKE) spreads
-	@echo "calibrate: calibration, fits and margined libraries are not built yet:"
-	@grep -E '^imarga:(stage:(calibration|fit|margined_liberty)|check:margin_unseen|report:margin\.md) ' signoff/pending
+	$(MAKE) calibration JOBS=build/bench/calibrate_jobs.txt
+	@echo "calibrate: the fits and margined libraries are not built yet:"
+	@grep -E '^imarga:(stage:(fit|margined_liberty)|check:margin_unseen|report:margin\.md) ' signoff/pending
 
 verify: tools
+	$(MAKE) stale
 	@echo "verify: playback and the closure check are not built yet, so no margined library is proved:"
 	@grep -E '^imarga:(stage:playback|check:path_closure) ' signoff/pending
 	@false
@@ -239,6 +283,11 @@ checks: $(FIRST) $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATH
 
 # Path Monte Carlo and the second simulation of its spread
 montecarlo: $(path_runs) $(SPREADS)
+
+# Calibration and held-out points with their committed tables, and the
+# CI point with its check
+calibration: $(CALIBRATION_TABLES)
+calibration-point: $(CALIBRATION_CHECKS)
 
 # ==========================================================================
 # Netlists
@@ -305,6 +354,35 @@ $(call reports,$(1),$(2))/$(3)/spread.pass: $(call run,$(1),$(2),$(3),spread) $(
 endef
 $(foreach e,$(SPREAD_AT),$(eval $(call spread_rules,$(word 1,$(call at_words,$(e))),$(word 2,$(call at_words,$(e))),$(word 3,$(call at_words,$(e))))))
 
+# Calibration stages read the committed product Liberty, governing table
+# and path spreads of their kit, which make spreads rewrites from the
+# path runs before them. $(1) kit, $(2) corner, $(3) cell, $(4) stage
+handoff_inputs = liberty/$(1)/product/imarga_$(subst -,_,$(1))_$(2).lib liberty/$(1)/imarga_$(subst -,_,$(1))_hold_governing.txt liberty/$(1)/imarga_$(subst -,_,$(1))_path_spreads.txt
+define calibration_rules
+$(call run,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(call handoff_inputs,$(1),$(2)) $(CALIBRATE_CODE)
+	$$(TIMED) $(IMARGA) stage $(4) $(1) $(2) $(3)
+endef
+$(foreach e,$(CALIBRATION_AT),$(foreach d,rise fall,$(eval $(call calibration_rules,$(word 1,$(call at_words,$(e))),$(word 2,$(call at_words,$(e))),$(word 3,$(call at_words,$(e))),calibration_$(d)))))
+$(foreach e,$(HELDOUT_AT),$(foreach d,rise fall,$(foreach b,$(HELDOUT_BLOCKS),$(eval $(call calibration_rules,$(word 1,$(call at_words,$(e))),$(word 2,$(call at_words,$(e))),$(word 3,$(call at_words,$(e))),heldout_$(d)_$(b))))))
+$(foreach e,$(CALIBRATION_POINT_AT),$(eval $(call calibration_rules,$(word 1,$(call at_words,$(e))),$(word 2,$(call at_words,$(e))),$(word 3,$(call at_words,$(e))),calibration_point_rise)))
+
+# The committed tables of a kit, from all its calibration and held-out
+# stages
+define calibration_table_rules
+reports/$(1)/calibration.csv: $(filter build/run/$(1)/%,$(CALIBRATION_RUNS) $(HELDOUT_RUNS)) $(CALIBRATE_CODE)
+	$(IMARGA) report calibration $(1)
+endef
+$(foreach k,$(if $(CALIBRATION_AT),$(KITS)),$(eval $(call calibration_table_rules,$(k))))
+
+# The CI point's check: the bisection simulated again, the nominal hold
+# in the plain section against the table just built, and the committed
+# calibration row
+define calibration_check_rules
+build/reports/$(1)/$(2)/$(3)/calibration_rise.pass: $(call run,$(1),$(2),$(3),calibration_point_rise) $(call run,$(1),$(2),$(3),hold) reports/$(1)/calibration.csv $(CODE)
+	$$(TIMED) $(IMARGA) check calibration $(1) $(2) $(3) rise
+endef
+$(foreach e,$(CALIBRATION_POINT_AT),$(eval $(call calibration_check_rules,$(word 1,$(call at_words,$(e))),$(word 2,$(call at_words,$(e))),$(word 3,$(call at_words,$(e))))))
+
 # The mismatch probe of each kit
 build/reports/%/probe.pass: decks/probe.sp kits/%.tcl $(CODE)
 	$(TIMED) $(IMARGA) probe $*
@@ -329,6 +407,17 @@ endef
 $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(eval $(call corner_rules,$(k),$(c)))))
 
 # ==========================================================================
+# Hand-off files
+# ==========================================================================
+
+# Each hand-off file of a kit that exists is compared with the input
+# hashes it records, and signoff/pending gets the kit's stale rows.
+# KIT=NAME judges that kit alone and keeps the rows of the others. The
+# kits run one after another because each rewrites signoff/pending.
+stale:
+	$(foreach k,$(if $(KIT),$(KIT),$(KITS)),$(IMARGA) handoff stale $(k) &&) true
+
+# ==========================================================================
 # Signoff and reports
 # ==========================================================================
 
@@ -338,11 +427,14 @@ config_kit     = $(firstword $(CONFIG_$(1)))
 config_corners = $(wordlist 2,99,$(CONFIG_$(1)))
 config_cells   = $(call cells_at,$(call config_kit,$(1)),$(firstword $(call config_corners,$(1))))
 
+# A target of one kit judges only that kit's configurations.
+CONFIGS := $(foreach n,$(CONFIGS),$(if $(filter $(call config_kit,$(n)),$(KITS)),$(n)))
+
 signoff: $(foreach n,$(CONFIGS),signoff-$(n))
 
 define signoff_rules
 .PHONY: signoff-$(1)
-signoff-$(1): $(foreach c,$(call config_corners,$(1)),$(call misses,$(call config_kit,$(1)),$(c)))
+signoff-$(1): $(foreach c,$(call config_corners,$(1)),$(call misses,$(call config_kit,$(1)),$(c))) $(SIGNOFF_AFTER_$(1))
 	$$(TIMED) signoff run signoff/$(1).toml -j 2
 endef
 $(foreach n,$(CONFIGS),$(eval $(call signoff_rules,$(n))))
@@ -388,9 +480,13 @@ pending:
 # The product libraries, each naming its run, and the governing
 # criterion of every hold point, which calibrate reads, are committed
 # under liberty/KIT/. A corner without a product library loses its copy.
+# The Input lines of a copy follow its Generated by line, the first of
+# the product Liberty. The copy is written beside the committed one and
+# moved over it, so a failed step never leaves half a library there.
 commit_name = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo " with uncommitted changes")
+published   = liberty/$(1)/product/$(notdir $(call product,$(1),$(2)))
 define publish_corner
-if [ -f $(call product,$(1),$(2)) ]; then { echo "/* Product library of make characterise at commit $(commit_name), from $(call product,$(1),$(2)). */"; cat $(call product,$(1),$(2)); } > liberty/$(1)/product/$(notdir $(call product,$(1),$(2))); else rm -f liberty/$(1)/product/$(notdir $(call product,$(1),$(2))); fi
+if [ -f $(call product,$(1),$(2)) ]; then head -n 1 $(call product,$(1),$(2)) | grep -q '^/\* Generated by ' || { echo "publish: $(call product,$(1),$(2)) does not open with its Generated by line" >&2; exit 1; }; { echo "/* Product library of make characterise at commit $(commit_name), from $(call product,$(1),$(2)). */" && head -n 1 $(call product,$(1),$(2)) && $(IMARGA) report inputs $(1) product $(call cells_at,$(1),$(2)) && tail -n +2 $(call product,$(1),$(2)); } > $(call published,$(1),$(2)).partial && mv -f $(call published,$(1),$(2)).partial $(call published,$(1),$(2)) || { rm -f $(call published,$(1),$(2)).partial; exit 1; }; else rm -f $(call published,$(1),$(2)); fi
 endef
 publish:
 	$(foreach k,$(KITS),mkdir -p liberty/$(k)/product && $(IMARGA) report governing $(k) $(CORNERS_$(k)) && $(foreach c,$(CORNERS_$(k)),$(call publish_corner,$(k),$(c)) &&)) true

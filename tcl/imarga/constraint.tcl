@@ -556,8 +556,8 @@ proc ::imarga::constraint::govern {values} {
 # from the first bracket. Brackets of criteria that overlap are joined, so
 # that they share their ends. Returns per criterion its passing and
 # failing ends, bracket kind and widenings, and the governing criterion
-# and value.
-proc ::imarga::constraint::point {evaluate criteria first brackets floor where} {
+# and value. A resolution, where given, replaces the search's own.
+proc ::imarga::constraint::point {evaluate criteria first brackets floor where {resolution ""}} {
     variable cache
     set cache {}
     set kinds {}
@@ -594,7 +594,7 @@ proc ::imarga::constraint::point {evaluate criteria first brackets floor where} 
         }
         set search [::imarga::search::bisect \
             [list ::imarga::constraint::cached $evaluate $criterion $floor] \
-            $low $high "$where, $criterion"]
+            $low $high "$where, $criterion" $resolution]
         dict set search kind [dict get $kinds $criterion]
         dict set result criteria $criterion $search
         dict set values $criterion [dict get $search pass]

@@ -22,9 +22,15 @@ namespace eval ::imarga::search {
 # Step count
 # ==========================================================================
 
-# The least number of halvings that bring the width to the resolution.
-proc ::imarga::search::steps {width} {
-    variable resolution
+# The least number of halvings that bring the width to the resolution,
+# the search's own unless one is given.
+proc ::imarga::search::steps {width {resolution ""}} {
+    if {$resolution eq ""} {
+        set resolution $::imarga::search::resolution
+    }
+    if {![::imarga::is_number $resolution] || $resolution <= 0} {
+        error "imarga: resolution '$resolution' is not a positive number"
+    }
     if {$width <= 0} {
         error "imarga: bracket width $width is not positive"
     }
@@ -45,10 +51,11 @@ proc ::imarga::search::steps {width} {
 # offset that returns 1 (pass) or 0 (fail). The bracket ends are checked
 # first. A bracket whose ends agree is widened away from the side they
 # share to three times its width, at most max_widenings times, and the
-# halvings are counted from the final width. Returns the passing end, the
-# failing end, the number of judged offsets, the final bracket and the
-# number of widenings.
-proc ::imarga::search::bisect {judge low high where} {
+# halvings are counted from the final width down to the resolution, the
+# search's own unless one is given. Returns the passing end, the failing
+# end, the number of judged offsets, the final bracket and the number of
+# widenings.
+proc ::imarga::search::bisect {judge low high where {resolution ""}} {
     variable max_steps
     variable max_widenings
     if {![::imarga::is_number $low] || ![::imarga::is_number $high] || $low >= $high} {
@@ -84,7 +91,7 @@ proc ::imarga::search::bisect {judge low high where} {
             [::imarga::search::ps $low] ps passes, [::imarga::search::ps $high] ps fails"
     }
     set bracket [list $low $high]
-    set steps [::imarga::search::steps [expr {$high - $low}]]
+    set steps [::imarga::search::steps [expr {$high - $low}] $resolution]
     if {$steps > $max_steps} {
         error "imarga: $where: bracket \[[::imarga::search::ps $low],\
             [::imarga::search::ps $high]\] ps needs $steps steps, more than $max_steps"
