@@ -1554,3 +1554,280 @@ core-seconds. A first run of the sample before the step's last changes,
 on six cores while other runs loaded the machine, took 3,491
 core-seconds, which gives 58:11 on a host twice as slow, so the margin
 under 50 minutes holds only on a machine that CI has to itself.
+
+
+13. Findings of the review of the calibration resolution
+========================================================
+
+Step 3's bench put ``make calibrate`` at 4.7 hours on eight cores, so the
+plan changed: a calibration bisection stops at a quarter of the path
+sigma with Sheppard's correction, the held-out points draw 1,000 samples,
+prior-art playback moved to a target of its own (``make compare``) and
+the budget was recomputed from measured unit costs (architecture, sections
+5.3, 6.1 and 10.3). One reviewer read the revision, and the findings V1 to
+V5 are listed below with the step, test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 27 27 21
+
+   * - Id
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - The budget left out the playback's push-out references and assumed
+       the fastest host
+     - High
+     - Every push-out instance needs its own reference delay in every
+       draw, which the 2.5 runs a draw did not count (5.3 core-hours),
+       and hosts run 1.3 to 1.6 times slower than the developers'.
+     - The reference is a first capture in the playback transient, costed
+       as one more run, every target takes KIT= and each kit's run must
+       end within 4 hours on eight cores at 1.6 times the measured costs
+       (sections 6.1 and 10.3).
+     - Step 4a: ``make bench`` counts one reference run per push-out
+       instance of every playback deck (from the committed governing
+       tables), moves the prior art to ``make compare`` and prints every
+       target's estimate per kit at 1.6 times (section 14.2). Step 5a
+       times one playback arc-corner.
+   * - V2
+     - The held-out gate failed sound formulas on sampling noise
+     - High
+     - 16 held-out points, each judged at 10 % with a reference standard
+       error of 3.3 % (550 samples), fail a formula without error in
+       4.2 % of runs and one 5 % off at every point in about 67 %.
+     - 1,000 samples at every held-out point, with both figures computed
+       by the code from the run's own standard errors (section 8).
+     - Step 4a: calibrate.test (2.5) gives 4.2 % and 67 % for 16 points
+       at 3.33 %, and reports/KIT/calibration.md prints both figures for
+       the run's own standard errors. The gate itself follows in step 4b.
+   * - V3
+     - The second simulation of the bisection could not fail, or could
+       not decide
+     - Medium
+     - Offsets spaced by the resolution replay the bracket's own ends, so
+       a value stored at a bracket end, a margin measured from the other
+       edge's nominal or a factor of 2 in sigma pass.
+     - Offsets a quarter of the final bracket apart in a session that
+       draws the same mismatch, the plain section's nominal within 1 ps
+       of CI's table, and the point's mean and sigma against the
+       committed row within three combined standard errors (section 5.3).
+     - Step 4a: ``bin/imarga check calibration`` on the CI point, with
+       tests/faults/calibration_failing_end.patch planted by
+       signoff/ci_sky130_hot.toml. Section 14 gives the two changes that
+       step 4a made to the check: 64 samples instead of 8, and eight
+       samples replayed instead of two.
+   * - V4
+     - ``make compare`` would not draw the same mismatch
+     - Medium
+     - Seeds came from the job's name, and the compare and verify jobs
+       have different names, so their draws would differ unnoticed.
+     - The playback seed comes from the arc-corner deck's name, and
+       compare reuses verify's reference delays, measures every tenth
+       draw again and stops on a difference above 0.01 ps (sections 6.1
+       and 10.2).
+     - Step 5a. Not built yet; the playback rows stand on
+       signoff/pending.
+   * - V5
+     - A later target could not start from a fresh clone, or would use
+       stale hand-off files silently
+     - Medium
+     - On a fresh clone build/ is empty, so a make graph rooted in build/
+       runs characterise again before calibrate, and a graph that trusts
+       committed files uses them after a kit, cell or deck change.
+     - A later target's graph starts at the committed hand-off files,
+       each records its generator's commit and the hashes of its kit
+       file, cell files and deck templates, a changed input writes an
+       imarga:stale row, and CI runs ``make -n calibrate`` and ``make -n
+       verify`` on a fresh clone (section 10.3).
+     - Step 4a: tcl/imarga/handoff.tcl with handoff.test (an edited copy
+       of the kit file writes the stale row), ``make stale`` in
+       ``make test``, ``make calibrate`` and ``make verify``, and
+       tests/fresh_clone.sh in ``make test``.
+
+
+14. Findings of step 4a
+=======================
+
+Step 4a added the calibration and held-out stages of the hold-margin
+method (doc/method.rst, sections 4 and 5), their statistics and committed
+tables, the CI calibration point with its check and planted fault
+(section 6), the input hashes of the hand-off files with their stale rows
+and the fresh-clone dry run (section 7), and the calibration costs of
+``make bench``. The findings below came from the step's runs, tests and
+reasoning. Each row names the check, test or run that guards the fix, or
+says that it stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Failing case
+     - Fix and guard
+   * - Eight samples could neither pass nor catch
+     - At the plan's 8 samples against a row of 200, three combined
+       standard errors of the mean and sigma fail a correct point in
+       5.6 % of runs and catch a sigma twice the row's in 2.2 %, by
+       simulation of normal holds, because the standard error of an
+       8-sample sigma is a quarter of it and grows with the sigma. With a
+       fixed seed a false miss would repeat in every run.
+     - The CI point draws 64 samples: 0.95 % and 99.85 %, and 100 % for a
+       sigma half the row's. The check prints these figures for its own
+       counts. It costs about 3 core-minutes more than the plan's point.
+       Guarded by calibrate.test (4.2 to 4.4).
+   * - A value at a bracket end escaped the replay half the time
+     - The change of outcome lies anywhere inside a sample's final
+       bracket, so a value stored at its failing end lies more than w/2
+       from the change only where the change lies in the upper half, and
+       a test of the change's nearer offset alone catches it in a quarter
+       of the samples. Two replayed samples would miss it in 56 % of
+       runs.
+     - Both offsets around the change must lie within w/2 of the value,
+       which the midpoint always meets, so each sample catches an end
+       value with a chance of one half, and the check replays eight
+       samples (a chance of 1/256 to miss). signoff/ci_sky130_hot.toml
+       plants tests/faults/calibration_failing_end.patch and the check
+       must miss. Guarded by calibrate.test (3.2 to 3.6) and the fault.
+   * - A held-out point of 1,000 samples was one long job
+     - 1,000 samples of the flop at two points take about 1.5 hours of
+       one core at sky130A's costs and 3 at ihp-sg13g2's, which would
+       bound ``make calibrate`` from below.
+     - Five blocks of 200 samples run side by side, each under a seed of
+       its own name, and the table writer stops on two blocks that share
+       a seed or differ in a point's inputs. Guarded by calibrate.test
+       (5.4).
+   * - A slew written as 2 against 2.0
+     - The product Liberty writes the ihp-sg13g2 slew 2.0 as 2, and the
+       first comparison of its axes with the kit file's grid as strings
+       refused every ihp-sg13g2 point.
+     - Axes are compared as numbers. Guarded by calibrate.test (6.5).
+   * - The committed hand-off files recorded no inputs
+     - The product libraries, governing tables and path spreads named
+       their commit only, so a changed kit file went unnoticed.
+     - They carry the hashes of their inputs at their commit, added by
+       ``bin/imarga handoff stamp`` from git. The kit files gained their
+       inverter lines after 3bd2978, so the six product libraries and both
+       governing tables are stale, and eight imarga:stale rows stand on
+       signoff/pending until ``make characterise`` runs again in step 6.
+       The path spreads at 73bbd30 are fresh. Guarded by handoff.test.
+   * - Input hashes cover part of the inputs
+     - The device models, the netlists, the decks of the timed-path and
+       second-method checks and the code are not hashed, and a hash is
+       taken when its file is written, so ``make publish`` run alone
+       after an input edit would record new hashes against old results.
+     - Open. The commit names the code, and step 6 runs every target
+       again in order.
+   * - The CI estimate took a host twice as slow
+     - ``make bench`` estimated CI on a host 2.0 times slower, while the
+       hosts of this project differ by up to 1.6 times (architecture,
+       section 10.3).
+     - The estimate takes 1.6 times, as the architecture's limit does.
+
+
+14.1 Calibration of sky130A
+---------------------------
+
+``make calibration KIT=sky130A`` at 514f7bf ran the 8 calibration stages
+(200 samples at four points) and the 20 held-out blocks (200 samples at
+two points) of sky130A on the eight cores of this machine in 63 minutes,
+27,140 core-seconds, while a CI sample ran beside it. The tables are
+committed as reports/sky130A/calibration.csv and heldout.csv with
+reports/sky130A/calibration.md, and doc/method.rst (section 5) gives
+their figures. The flop's first point took 9.0 transients a sample and
+every later point 7.0 to 7.2, the latch's 8.0 and 6.0 to 6.2, the
+figures that the architecture's budget assumed. Every skewness lies
+within two standard errors of zero, and the standard error of a true
+margin is 5.3 to 6.1 % of it at 200 samples and 2.5 to 2.6 % at 1,000.
+The CI point, 64 samples at the last slews of the flop's rising-data
+hold at ss_150C_1v40, gave a mean of -272.62 ps and a sigma of 138.46 ps
+against the committed row's -292.22 ps and 135.37 ps, 0.99 and 0.22
+combined standard errors apart. Its replay passed all eight samples, and
+the planted fault missed six of them. The plain section bisected the
+nominal hold at -277.24 ps against the table's -277.02 ps.
+
+
+14.2 Recomputed budget
+----------------------
+
+``make bench`` now costs calibration and the held-out points from the
+calibration stages under build/run, per kit and template, and a kit
+without them at bench_hold's transient with the 9 and 7 transients of the
+resolution rule. A kind of unit cost without runs under build/run takes
+the figures of the bench report at 2cadea7, and every row says which.
+The run of section 14.1 gave 0.42 s a flop transient and 0.13 s a latch
+transient at four points, with the CI sample sharing the cores, against
+bench_hold's 0.32 s on a quiet machine. The prior art's playback is the
+target ``make compare``, and each push-out instance of a playback deck
+counts one more run for its reference capture. The estimates per kit
+at 1.6 times the costs on eight cores are given below, from
+``bin/imarga report bench`` on this machine with the stage results of
+section 14.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 22 14 16
+
+   * - Kit
+     - Target
+     - Core-hours
+     - Hours on eight cores at 1.6 times
+     - Limit
+     - Basis
+   * - sky130A
+     - characterise
+     - 10.5
+     - 2.09
+     - 4
+     - the run at 3bd2978
+   * - sky130A
+     - calibrate
+     - 9.5
+     - 1.89
+     - 4
+     - measured calibration stages
+   * - sky130A
+     - verify
+     - 19.5
+     - 3.90
+     - 4
+     - estimated, playback not built
+   * - sky130A
+     - compare
+     - 9.0
+     - 1.81
+     - 4
+     - estimated
+   * - ihp-sg13g2
+     - characterise
+     - 10.9
+     - 2.18
+     - 4
+     - the run at 3bd2978
+   * - ihp-sg13g2
+     - calibrate
+     - 18.6
+     - 3.72
+     - 4
+     - bench_hold's transient by the resolution rule
+   * - ihp-sg13g2
+     - verify
+     - 11.1
+     - 2.21
+     - 4
+     - estimated, playback not built
+   * - ihp-sg13g2
+     - compare
+     - 4.3
+     - 0.87
+     - 4
+     - estimated
+
+Every target of every kit now lies within its limit, so the two budget
+rows of step 3 leave signoff/pending. sky130A's verify lies 2.5 % under
+its limit on an estimate, and step 5a times one playback arc-corner
+before step 6 relies on it. ihp-sg13g2's calibrate rests on bench_hold's
+transient until step 6 runs it.

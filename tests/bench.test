@@ -111,9 +111,9 @@ test bench-3.4 {a spread run of more transients than samples is no flop transien
     ::imarga::bench::spread_costs {run {samples 20 transients 40 draw_seconds 2.0 transient_seconds 4.0 open_seconds 5}}
 } -returnCodes error -match glob -result {*ran 40 transients for 20 samples*}
 
-test bench-3.5 {a kit without path runs has no unit costs} -body {
+test bench-3.5 {a kit without path runs and without the bench report's figures has no unit costs} -body {
     ::imarga::bench::unit_costs [makeDirectory empty_root] nokit
-} -returnCodes error -match glob -result {*no montecarlo_* results of nokit*}
+} -returnCodes error -result {imarga: no montecarlo_* results of nokit under build/run/nokit, and the bench report at 2cadea7 (design review, section 12.2) gives no path unit costs of nokit (bin/imarga stage montecarlo_clock nokit CORNER CELL)}
 
 # ==========================================================================
 # Budget
@@ -121,34 +121,70 @@ test bench-3.5 {a kit without path runs has no unit costs} -body {
 
 set stand_in_counts [dict merge $::imarga::bench::counts {path_runs 2 playback_decks 2
     calibration_arc_corners 8 held_out_arc_corners 4}]
-set stand_in_kit {path_slews {10 9} decks 2 calibration 8 held_out 4}
+set stand_in_kit {path_slews {10 9} decks 2 push_out 10 calibration 8 held_out 4
+    calibration_templates {flop_clear 4 latch 4} held_out_templates {flop_clear 2 latch 2}}
 set stand_in_costs {
-    path   {overhead 5 draw 0.05 transient 0.03}
-    spread {open 5 draw 0.1 transient 0.12}
-    hold   {open 2 draw 0.1 point 4.0 transient 0.3}
+    path   {overhead 5  draw 0.05  transient 0.03  measured 1}
+    spread {open 5      draw 0.1   transient 0.12  measured 1}
+    hold   {open 2      draw 0.1   transient 0.3   measured 1  point 4.0}
 }
 set stand_in_groups {tables {seconds 3600 measured 1 stages 6 lacking 0}
     timing {seconds 1800 measured 0 stages 3 lacking 3}}
 
-proc stand_in_budget {} {
+proc stand_in_budget {{costs ""}} {
+    if {$costs eq ""} {
+        set costs $::stand_in_costs
+    }
     ::imarga::bench::budget $::stand_in_counts [dict create sky130A $::stand_in_kit] \
-        [dict create sky130A $::stand_in_costs] [dict create sky130A $::stand_in_groups]
+        [dict create sky130A $costs] [dict create sky130A $::stand_in_groups]
 }
 
-# By hand: characterise 3600 + 1800 s; path runs 5 + 200 * (0.05 + 10 *
-# 0.03) = 75 and 5 + 200 * (0.05 + 9 * 0.03) = 69; a later calibration
-# point 4.0 - log2(3) * 0.3 = 3.524511 s; calibration 8 * (2 + 200 * (0.1
-# + 4.0 + 3 * 3.524511)) = 23493.7; held-out 4 * (2 + 550 * (0.1 + 4.0 +
-# 3.524511)) = 16781.9; playback 2 * (5 + 200 * 9 * (0.1 + 2.5 * 0.3)) = 3070; prior
-# art 2 * 200 * 9 * 0.3 = 1080.
+# By hand, without calibration stages: characterise 3600 + 1800 s; path
+# runs 5 + 200 * (0.05 + 10 * 0.03) = 75 and 5 + 200 * (0.05 + 9 * 0.03)
+# = 69; calibration 8 * (2 + 200 * (0.1 + (9 + 3 * 7) * 0.3)) = 14576;
+# held-out 4 * (5 * 2 + 1000 * (0.1 + (9 + 7) * 0.3)) = 19640; playback
+# 2 * 5 + 200 * (2 * 9 * (0.1 + 2.5 * 0.3) + 10 * 0.3) = 3670; prior art
+# 2 * 5 + 200 * (2 * 9 * (0.1 + 0.3) + 10 * 0.1 * 0.3) = 1510.
 test bench-4.1 {the budget from stand-in unit costs against a hand calculation} -body {
-    lmap row [stand_in_budget] {list [dict get $row stage] [format %.1f [dict get $row seconds]]}
-} -result {{{sky130A, every cell at every corner} 5400.0} {{path Monte Carlo} 144.0} {calibration 23493.7} {{held-out margin points} 16781.9} {{playback, path method, fractions 0, 1/2 and 1} 3070.0} {{playback, prior art, fraction 1} 1080.0}}
+    lmap row [stand_in_budget] {
+        list [dict get $row target] [dict get $row stage] [format %.1f [dict get $row seconds]]
+    }
+} -result {{characterise {sky130A, every cell at every corner} 5400.0} {calibrate {path Monte Carlo} 144.0} {calibrate calibration 14576.0} {calibrate {held-out margin points} 19640.0} {verify {playback, path method, fractions 0, 1/2 and 1} 3670.0} {compare {playback, prior art, fraction 1} 1510.0}}
+
+test bench-4.1.1 {a kit without calibration stages says that it is costed by the resolution rule} -body {
+    set row [lindex [stand_in_budget] 2]
+    list [dict get $row measured] \
+        [string match "*In sky130A 4 flop_clear without calibration stages, at 9 transients and 7 by the resolution rule and bench_hold's 0.3000 s a transient measured under build/run and 4 latch without*" [dict get $row basis]]
+} -result {{estimated from bench_hold by the resolution rule} 1}
+
+# By hand, with the flop's calibration figures (8 and 6 transients, 0.2 s
+# each, mc_source 0.05 s, start 3 s) and none of the latch's, which takes
+# the flop's: calibration 8 * (3 + 200 * (0.05 + (8 + 3 * 6) * 0.2)) =
+# 8424; held-out 4 * (5 * 3 + 1000 * (0.05 + (8 + 6) * 0.2)) = 11460.
+test bench-4.1.2 {measured calibration figures of the flop cost the latch too, and say so} -body {
+    set costs [dict merge $::stand_in_costs {calibration {calibration {flop_clear {first 8 later 6
+        transient 0.2 draw 0.05 open 3 stages 1 samples 2 widenings 0}}}}]
+    set rows [stand_in_budget $costs]
+    list [format %.1f [dict get [lindex $rows 2] seconds]] [format %.1f [dict get [lindex $rows 3] seconds]] \
+        [dict get [lindex $rows 2] measured] \
+        [string match "*4 latch at the flop_clear's measured calibration figures*" [dict get [lindex $rows 2] basis]] \
+        [string match "*4 flop_clear at its own measured calibration figures*" [dict get [lindex $rows 2] basis]]
+} -result {8424.0 11460.0 {transients and unit costs measured} 1 1}
+
+test bench-4.1.3 {the rows carry their core-seconds by kit} -body {
+    lmap row [stand_in_budget] {format %.1f [dict get $row kits sky130A]}
+} -result {5400.0 144.0 14576.0 19640.0 3670.0 1510.0}
 
 test bench-4.2 {a characterisation taken in part from the design review says so} -body {
     set row [lindex [stand_in_budget] 0]
     list [dict get $row measured] [string match "*from the design review, section 11.1 (3 of 3 stages*" [dict get $row basis]]
 } -result {{measured in part} 1}
+
+test bench-4.2.1 {a characterisation taken wholly from the design review does not say measured} -body {
+    set groups [dict map {group figures} $::stand_in_groups {dict replace $figures measured 0 lacking 3}]
+    dict get [lindex [::imarga::bench::budget $::stand_in_counts [dict create sky130A $::stand_in_kit] \
+        [dict create sky130A $::stand_in_costs] [dict create sky130A $groups]] 0] measured
+} -result {from the design review, section 11.1}
 
 test bench-4.3 {a playback instance runs at the longer transient, in both orders} -body {
     list [::imarga::bench::playback_transient {spread {transient 0.12} hold {transient 0.3}}] \
@@ -175,10 +211,36 @@ test bench-4.6 {the kits of the project add up to the counts of the full run} -b
     ::imarga::bench::check_counts $::imarga::bench::counts $per_kit
     lmap kit {sky130A ihp-sg13g2} {
         set figures [dict get $per_kit $kit]
-        list [llength [dict get $figures path_slews]] [dict get $figures decks] \
-            [dict get $figures calibration] [dict get $figures held_out] [dict get $figures hottest]
+        list [llength [dict get $figures path_slews]] [dict get $figures decks] [dict get $figures push_out] \
+            [dict get $figures calibration] [dict get $figures held_out] [dict get $figures hottest] \
+            [dict get $figures calibration_templates] [dict get $figures held_out_templates]
     }
-} -result {{39 30 8 4 ss_150C_1v40} {18 12 8 4 slow_1p08V_150C}}
+} -result {{39 30 216 8 4 ss_150C_1v40 {flop_clear 4 latch 4} {flop_clear 2 latch 2}} {18 12 54 8 4 slow_1p08V_150C {flop_clear 4 latch 4} {flop_clear 2 latch 2}}}
+
+test bench-4.6.1 {counts of samples, points or blocks other than the calibration stages' stop the budget} -body {
+    set per_kit [dict create sky130A [::imarga::bench::kit_counts sky130A] \
+        ihp-sg13g2 [::imarga::bench::kit_counts ihp-sg13g2]]
+    lmap {key value} {held_out_samples 1001 calibration_points 5 held_out_blocks 4} {
+        list [catch {::imarga::bench::check_counts [dict replace $::imarga::bench::counts $key $value] $per_kit} message] \
+            [string match "*counts $key $value where the * stages take*" $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+# Every instance of a flop's D hold subgrid is judged by push-out in the
+# committed table, none of the latch's.
+test bench-4.6.2 {push-out instances of a playback deck from the committed governing table} -body {
+    lmap cell {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1} {
+        set context [::imarga::kit::context sky130A ss_150C_1v40 $cell bench]
+        lassign [::imarga::kit::constraint_slews $context hold] index_1 index_2
+        ::imarga::bench::push_out_instances sky130A ss_150C_1v40 $cell hold rise_constraint $index_1 $index_2
+    }
+} -result {9 0}
+
+test bench-4.6.3 {a deck missing from the governing table stops the count} -body {
+    set context [::imarga::kit::context sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 bench]
+    lassign [::imarga::kit::constraint_slews $context hold] index_1 index_2
+    ::imarga::bench::push_out_instances sky130A ss_150C_1v40 no_cell hold rise_constraint $index_1 $index_2
+} -returnCodes error -match glob -result {*has no line of no_cell*}
 
 # Two constraint stages measured, one timing stage without its seconds
 test bench-4.7 {a group is measured only where every stage has its seconds} -body {
@@ -259,5 +321,239 @@ test bench-6.3 {the committed governing table names the criterion of a hold poin
         [catch {::imarga::bench::committed_criterion sky130A ss_150C_1v40 no_cell hold \
             rise_constraint $slews_1 $slews_2 8 9} none] [string match "*has no line of no_cell*" $none]
 } -result {push_out 1 1 1 1}
+
+# ==========================================================================
+# Calibration unit costs
+# ==========================================================================
+
+# Two samples and two points. With point 1 visited first: first (9 + 10)
+# / 2 = 9.5, later (7 + 8) / 2 = 7.5, a transient 6.8 / 34 = 0.2 s,
+# mc_source 0.3 / 2 = 0.15 s, start 4 s, widenings 2 / 4 = 0.5 a point.
+set made_up {set calibration edge rise block 1 samples 2 transients 34 draw_seconds 0.3
+    transient_seconds 6.8 open_seconds 4.0 order {{1 -1} {0 1}}
+    points {{transients {7 8} widenings {0 1}} {transients {9 10} widenings {1 0}}}}
+
+proc calibration_figures {costs} {
+    lmap key {first later transient draw open widenings stages samples} {
+        format %.4g [dict get $costs $key]
+    }
+}
+
+test bench-7.1 {calibration costs of one stage against a hand calculation, in both orders} -body {
+    list [calibration_figures [::imarga::bench::calibration_costs [list run $::made_up]]] \
+        [calibration_figures [::imarga::bench::calibration_costs \
+            [list run [dict replace $::made_up order {{0 -1} {1 0}}]]]]
+} -result {{9.5 7.5 0.2 0.15 4 0.5 1 2} {7.5 9.5 0.2 0.15 4 0.5 1 2}}
+
+# A second stage visits point 0 first: first 12, later 22. Pooled: first
+# (19 + 12) / 4 = 7.75, later (15 + 22) / 4 = 9.25, a transient (6.8 +
+# 10.2) / 68 = 0.25 s, mc_source 0.8 / 4 = 0.2 s, start 5 s, widenings
+# 2 / 8 = 0.25.
+test bench-7.2 {calibration stages pooled against a hand calculation} -body {
+    set second [dict replace $::made_up order {{0 -1} {1 0}} transient_seconds 10.2 draw_seconds 0.5 \
+        open_seconds 6 points {{transients {6 6} widenings {0 0}} {transients {11 11} widenings {0 0}}}]
+    set costs [::imarga::bench::calibration_costs [list one $::made_up two $second]]
+    list [calibration_figures $costs] [dict get $costs runs]
+} -result {{7.75 9.25 0.25 0.2 5 0.25 2 4} {one two}}
+
+test bench-7.3 {a stage of one point gives no later figure} -body {
+    dict get [::imarga::bench::calibration_costs [list run {samples 2 transients 19 draw_seconds 0.3
+        transient_seconds 3.8 open_seconds 4 order {{0 -1}} points {{transients {9 10} widenings {0 0}}}}]] later
+} -result {}
+
+test bench-7.4 {a stage without its order, or with a garbled count, stops the report with its folder} -body {
+    set folder build/run/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/calibration_rise
+    lmap {label results} [list \
+        order [dict remove $::made_up order] \
+        letter [dict replace $::made_up points {{transients {7 8} widenings {0 1}} {transients {9 x} widenings {1 0}}}] \
+        short [dict replace $::made_up points {{transients {7 8} widenings {0 1}} {transients {19} widenings {1 0}}}] \
+        sum [dict replace $::made_up transients 35] \
+        twice [dict replace $::made_up order {{1 -1} {1 1}}] \
+        samples [dict replace $::made_up samples 2.5] \
+        text "not a dictionary of \{"] {
+        list $label [catch {::imarga::bench::calibration_costs [list $folder $results]} message] \
+            [string match "imarga: $folder*" $message] [regsub {^imarga: \S+:? } $message ""]
+    }
+} -result {{order 1 1 {has no order}} {letter 1 1 {point 1 has transients 'x'}} {short 1 1 {point 1 has no transients for each of its 2 samples}} {sum 1 1 {its points count 34 transients, the stage 35}} {twice 1 1 {its order does not visit each of its points once}} {samples 1 1 {has samples '2.5'}} {text 1 1 {the results are not a dictionary}}}
+
+set scratch [::tcltest::makeDirectory imarga_bench_[pid] [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]]
+
+proc plant {root cell stage results} {
+    set folder [file join $root build run sky130A ss_150C_1v40 $cell $stage]
+    file mkdir $folder
+    set channel [open [file join $folder results.tcl] w]
+    puts -nonewline $channel $results
+    close $channel
+}
+
+test bench-7.5 {stages under build/run by kind and template, and none but stages} -body {
+    set root [file join $::scratch kinds]
+    plant $root sky130_fd_sc_hd__dfrtp_4 calibration_rise $::made_up
+    plant $root sky130_fd_sc_hd__dfrtp_4 calibration_point_rise $::made_up
+    plant $root sky130_fd_sc_hd__dlxtp_1 heldout_fall_3 $::made_up
+    plant $root sky130_fd_sc_hd__dlxtp_1 calibration_replay $::made_up
+    set runs [::imarga::bench::calibration_runs $root sky130A]
+    list [dict keys $runs] [dict keys [dict get $runs calibration]] [dict keys [dict get $runs held_out]] \
+        [lmap {folder results} [dict get $runs calibration flop_clear] {file tail $folder}] \
+        [::imarga::bench::calibration_runs $root ihp-sg13g2]
+} -result {{calibration held_out} flop_clear latch {calibration_point_rise calibration_rise} {}}
+
+test bench-7.6 {a results file without its order under build/run stops the report, naming it} -body {
+    set root [file join $::scratch garbled]
+    plant $root sky130_fd_sc_hd__dfrtp_4 calibration_rise [dict remove $::made_up order]
+    dict for {kind templates} [::imarga::bench::calibration_runs $root sky130A] {
+        dict for {template runs} $templates {
+            ::imarga::bench::calibration_costs $runs
+        }
+    }
+} -returnCodes error -match glob -result {imarga: */build/run/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/calibration_rise has no order}
+
+# The flop's figures from calibration stages, the latch's from held-out
+# ones. By hand, 10 samples of 3 points in 2 blocks: 2 * 4 + 10 * (0.15
+# + (9.5 + 2 * 7.5) * 0.2) = 58.5.
+set flop_figures {first 9.5 later 7.5 transient 0.2 draw 0.15 open 4.0 stages 1 samples 2 widenings 0.5}
+set latch_figures {first 8 later 6 transient 0.05 draw 0.1 open 3.0 stages 1 samples 3 widenings 0}
+set measured_costs [dict create hold {open 2 draw 0.1 transient 0.3 measured 1} \
+    calibration [dict create calibration [dict create flop_clear $flop_figures] \
+        held_out [dict create latch $latch_figures]]]
+
+test bench-7.7 {a point's costs: its template's own of either kind, then the flop's} -body {
+    lmap {kind template} {calibration flop_clear calibration latch held_out flop_clear held_out latch} {
+        set point [::imarga::bench::point_costs $::measured_costs $kind $template]
+        list [dict get $point transient] [dict get $point measured] [lrange [dict get $point basis] 0 5]
+    }
+} -result {{0.2 1 {flop_clear at its own measured calibration}} {0.05 1 {latch at its own measured held-out}} {0.2 1 {flop_clear at its own measured calibration}} {0.05 1 {latch at its own measured held-out}}}
+
+test bench-7.8 {a kit without calibration stages, or with one-point stages only, takes the resolution rule} -body {
+    set none [::imarga::bench::point_costs {hold {open 2 draw 0.1 transient 0.3 measured 1}} calibration latch]
+    set single [::imarga::bench::point_costs [dict create hold {open 2 draw 0.1 transient 0.3 measured 1} \
+        calibration [dict create calibration [dict create flop_clear [dict replace $::flop_figures later ""]]]] \
+        held_out flop_clear]
+    lmap point [list $none $single] {
+        list [dict get $point first] [dict get $point later] [dict get $point transient] [dict get $point draw] \
+            [dict get $point open] [dict get $point measured]
+    }
+} -result {{9 7 0.3 0.1 2 0} {9 7 0.3 0.1 2 0}}
+
+test bench-7.9 {the latch without figures of its own takes the flop's, and no kind is guessed} -body {
+    set costs [dict create hold {open 2 draw 0.1 transient 0.3 measured 1} \
+        calibration [dict create calibration [dict create flop_clear $::flop_figures]]]
+    list [lrange [dict get [::imarga::bench::point_costs $costs held_out latch] basis] 0 6] \
+        [catch {::imarga::bench::point_costs $costs heldout latch} message] [string match "*no kind*" $message]
+} -result {{latch at the flop_clear's measured calibration figures} 1 1}
+
+test bench-7.10 {an arc-corner's core-seconds against a hand calculation} -body {
+    format %.4f [::imarga::bench::arc_corner_seconds $::flop_figures 10 3 2]
+} -result 58.5000
+
+# ==========================================================================
+# Targets per kit
+# ==========================================================================
+
+# By hand at 1.6 times on 8 cores: kit a's calibrate 1.6 * (36000 +
+# 36000) / 3600 / 8 = 4.0 hours, at the limit; its characterise 0.4 and
+# kit b's calibrate 0.2. One second more is past the limit.
+test bench-8.1 {each target's estimate per kit, at and just past four hours} -body {
+    set rows {{target characterise stage x kits {a 7200}} {target calibrate stage y kits {a 36000 b 3600}}
+        {target calibrate stage z kits {a 36000}}}
+    set at [::imarga::bench::target_estimates $rows]
+    set past [::imarga::bench::target_estimates [lreplace $rows 2 2 {target calibrate stage z kits {a 36001}}]]
+    list [lmap {kit target} {a characterise a calibrate b calibrate} {
+            list $kit $target [format %.2f [dict get $at $kit $target hours]] [dict get $at $kit $target within]
+        }] [format %.6f [dict get $past a calibrate hours]] [dict get $past a calibrate within]
+} -result {{{a characterise 0.40 1} {a calibrate 4.00 1} {b calibrate 0.20 1}} 4.000056 0}
+
+test bench-8.2 {the stand-in budget's targets per kit, and a row without its kits} -body {
+    set estimates [::imarga::bench::target_estimates [stand_in_budget]]
+    list [dict keys [dict get $estimates sky130A]] \
+        [lmap target {characterise calibrate verify compare} {format %.1f [dict get $estimates sky130A $target core]}] \
+        [catch {::imarga::bench::target_estimates {{target verify stage playback seconds 1}}} message] \
+        [string match "*row playback has no core-seconds by kit*" $message]
+} -result {{characterise calibrate verify compare} {5400.0 34360.0 3670.0 1510.0} 1 1}
+
+# ==========================================================================
+# Unit costs of the bench report at 2cadea7
+# ==========================================================================
+
+set spread_run {samples 20 transients 20 draw_seconds 2.0 transient_seconds 4.0 open_seconds 5}
+set hold_run {samples 4 transients 60 draw_seconds 0.6 transient_seconds 16.8 reference_seconds 1.6
+    open_seconds 3}
+
+test bench-9.1 {a kit without path runs takes the bench report's path figures and marks them} -body {
+    set root [file join $::scratch reviewed_path]
+    plant $root sky130_fd_sc_hd__dfrtp_4 spread $::spread_run
+    plant $root sky130_fd_sc_hd__dfrtp_4 bench_hold $::hold_run
+    set costs [::imarga::bench::unit_costs $root sky130A]
+    list [lmap kind {path spread hold} {dict get $costs $kind measured}] \
+        [lmap key {transient draw overhead runs} {dict get $costs path $key}] \
+        [format %.3f [dict get $costs spread transient]] [format %.3f [dict get $costs hold transient]]
+} -result {{0 1 1} {0.0323 0.0670 13.60 {}} 0.200 0.280}
+
+test bench-9.2 {a kit with path runs takes them over the bench report's, and the others from the report} -body {
+    set root [file join $::scratch measured_path]
+    plant $root sky130_fd_sc_hd__dfrtp_4 montecarlo_clock [dict get $::path_runs run_a]
+    plant $root sky130_fd_sc_hd__dfrtp_4 montecarlo_D_rise [dict get $::path_runs run_b]
+    set costs [::imarga::bench::unit_costs $root sky130A]
+    list [lmap kind {path spread hold} {dict get $costs $kind measured}] \
+        [format %.4f [dict get $costs path transient]] [format %.4f [dict get $costs path draw]] \
+        [lmap folder [dict get $costs path runs] {file tail $folder}] \
+        [dict get $costs spread transient] [dict get $costs hold transient] [dict exists $costs spread open]
+} -result {{1 0 0} 0.2000 0.0750 {montecarlo_D_rise montecarlo_clock} 0.1691 0.3151 1}
+
+# A kit with no runs at all: every unit cost is the report's, each cell
+# of the table and the runs line say so, and the session starts that the
+# report does not print are said to be missing.
+test bench-9.3 {the unit-cost table names the bench report for each figure taken from it} -body {
+    set costs [dict create ihp-sg13g2 [::imarga::bench::unit_costs [makeDirectory empty_kit_root] ihp-sg13g2]]
+    set text [::imarga::bench::unit_section [makeDirectory empty_kit_root] $costs]
+    set source "the bench report at 2cadea7 (design review, section 12.2)"
+    list [expr {"| path deck transient, a sample and slew (s) | 0.0440, from $source |\
+            transient seconds of the path runs over their samples times slews |" in $text}] \
+        [expr {"| start of the spread run with its operating point (s) | 0.52, from $source | a run |" in $text}] \
+        [expr {"- ihp-sg13g2: path runs, whole-cell spread, bench_hold from $source" in $text}] \
+        [llength [lsearch -all -glob $text "*No bench_hold run of ihp-sg13g2 is under build/run*"]] \
+        [llength [lsearch -all -glob $text "| ihp-sg13g2 | bench_hold, one point to 0.5 ps, from $source |\
+            flop_clear | none under build/run | 10 | 14.0 | none | 0.5751 | 0.0924 | 0.52 | 0.00 |"]]
+} -result {1 1 1 1 1}
+
+# The report's path figures on the stand-in kit: 13.60 + 200 * (0.0670 +
+# 10 * 0.0323) = 91.60 and 13.60 + 200 * (0.0670 + 9 * 0.0323) = 85.14.
+test bench-9.4 {budget rows on the bench report's figures say so in their basis and source} -body {
+    set reviewed [dict merge [dict get $::imarga::bench::reviewed_costs sky130A path] {measured 0}]
+    set rows [stand_in_budget [dict replace $::stand_in_costs path $reviewed]]
+    set path [lindex $rows 1]
+    list [format %.2f [dict get $path seconds]] [dict get $path measured] \
+        [string match "*The path unit costs of sky130A are from the bench report at 2cadea7 (design review, section 12.2)." \
+            [dict get $path basis]] \
+        [string match "*The whole-cell spread unit costs are measured under build/run.*" [dict get [lindex $rows 4] basis]]
+} -result {176.74 {unit costs from the bench report at 2cadea7 (design review, section 12.2)} 1 1}
+
+test bench-9.5 {playback and the resolution rule on bench_hold of the report say so} -body {
+    set hold [dict merge $::stand_in_costs {hold {open 2 draw 0.1 transient 0.3 measured 0}}]
+    set rows [stand_in_budget $hold]
+    list [dict get [lindex $rows 2] measured] \
+        [string match "*bench_hold's 0.3000 s a transient from the bench report at 2cadea7*" [dict get [lindex $rows 2] basis]] \
+        [dict get [lindex $rows 4] measured] \
+        [string match "*The bench_hold unit costs of sky130A are from the bench report at 2cadea7 (design review, section 12.2)." \
+            [dict get [lindex $rows 4] basis]]
+} -result {{estimated from bench_hold by the resolution rule, with bench_hold of sky130A from the bench report at 2cadea7 (design review, section 12.2)} 1 {estimated from unit costs measured in part, the rest from the bench report at 2cadea7 (design review, section 12.2)} 1}
+
+# The report prints no session start of the spread run or of bench_hold.
+# Playback needs the first, the resolution rule the second, and measured
+# calibration figures of the flop spare the rule.
+test bench-9.6 {a figure neither measured nor in the bench report stops the budget, naming it} -body {
+    set reviewed [dict map {kind figures} [dict get $::imarga::bench::reviewed_costs sky130A] {
+        dict remove [dict merge $figures {measured 0 runs {}}] open
+    }]
+    set calibrated [dict merge $reviewed {calibration {calibration {flop_clear {first 8 later 6
+        transient 0.2 draw 0.05 open 3 stages 1 samples 2 widenings 0}}}}]
+    lmap costs [list $reviewed $calibrated] {
+        list [catch {stand_in_budget $costs} message] $message
+    }
+} -result {{1 {imarga: the budget needs figures that are neither measured under build/run nor printed in the bench report at 2cadea7 (design review, section 12.2): the session start of the whole-cell spread run of sky130A (bin/imarga stage spread sky130A CORNER CELL), the session start of bench_hold of sky130A (bin/imarga stage bench_hold sky130A CORNER CELL)}} {1 {imarga: the budget needs figures that are neither measured under build/run nor printed in the bench report at 2cadea7 (design review, section 12.2): the session start of the whole-cell spread run of sky130A (bin/imarga stage spread sky130A CORNER CELL)}}}
+
+test bench-9.7 {the resolution rule on a bench_hold without its session start stops, naming it} -body {
+    ::imarga::bench::point_costs {hold {draw 0.1 transient 0.3 measured 0}} calibration latch
+} -returnCodes error -result {imarga: latch has no calibration figures, and the session start of bench_hold that the resolution rule costs it by is neither measured under build/run nor printed in the bench report at 2cadea7 (design review, section 12.2)}
 
 cleanupTests

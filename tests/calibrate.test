@@ -177,6 +177,14 @@ test calibrate-3.7 {outcomes that are not 0 or 1, or fewer than the offsets, sto
          [catch {::imarga::calibrate::replay_offsets 1.0 1.0}]
 } -result {1 1 1}
 
+test calibrate-3.8 {the plain section's nominal hold within 1 ps of the table passes, just past it misses} -body {
+    list [::imarga::calibrate::nominal_judge -277.99e-12 -277.0e-12 push_out push_out] \
+         [::imarga::calibrate::nominal_judge -278.01e-12 -277.0e-12 push_out push_out] \
+         [::imarga::calibrate::nominal_judge -275.99e-12 -277.0e-12 push_out push_out] \
+         [::imarga::calibrate::nominal_judge -277.0e-12 -277.0e-12 push_out pass_fail] \
+         [catch {::imarga::calibrate::nominal_judge na -277.0e-12 push_out push_out}]
+} -result {1 0 0 0 1}
+
 # ==========================================================================
 # Agreement with the committed row
 # ==========================================================================
@@ -206,6 +214,14 @@ test calibrate-4.3 {at 8 samples a sigma twice the row's passes, which is why th
     list [dict get $figures pass] [format %.2f [dict get $figures figures std ratio]] \
         [dict get [::imarga::calibrate::set_definition point] samples]
 } -result {1 1.86 64}
+
+test calibrate-4.4 {by simulation the bound catches a doubled sigma at 64 samples, not at 8} -body {
+    set eight [::imarga::calibrate::agreement_power 8 200 2.0 1000]
+    set many [::imarga::calibrate::agreement_power 64 200 2.0 1000]
+    set correct [::imarga::calibrate::agreement_power 64 200 1.0 1000]
+    list [expr {$eight < 0.1}] [expr {$many > 0.97}] [expr {$correct < 0.03}] \
+        [expr {[::imarga::calibrate::agreement_power 64 200 1.0 200] == [::imarga::calibrate::agreement_power 64 200 1.0 200]}]
+} -result {1 1 1 1}
 
 # ==========================================================================
 # Committed tables

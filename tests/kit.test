@@ -63,4 +63,16 @@ test kit-2 {an osdi line naming a missing file fails} -body {
     device model $pdk_root/ihp-sg13g2/osdi/r3_cmc.osdi, named in\
     $folder/missing_osdi/.spiceinit, is missing"
 
+test kit-3 {the reference corner is the first one so marked, and the hottest wins in either order} -body {
+    set first {name made_up corners {a {role missing temp 150} b {role reference temp 25} c {role reference temp 125}}}
+    set second {name made_up corners {c {role reference temp 125} b {role reference temp 25} a {role missing temp 150}}}
+    list [::imarga::kit::reference_and_hottest $first] [::imarga::kit::reference_and_hottest $second] \
+        [::imarga::kit::reference_and_hottest [::imarga::kit::load sky130A]] \
+        [::imarga::kit::reference_and_hottest [::imarga::kit::load ihp-sg13g2]]
+} -result {{b a} {c a} {tt_025C_1v80 ss_150C_1v40} {typ_1p20V_25C slow_1p08V_150C}}
+
+test kit-4 {a kit without a reference corner stops} -body {
+    ::imarga::kit::reference_and_hottest {name made_up corners {a {role missing temp 150}}}
+} -returnCodes error -result {imarga: kit made_up has no reference corner}
+
 cleanupTests

@@ -11,42 +11,58 @@ namespace eval ::imarga::bench {
     variable hold_point   {arc hold table rise_constraint related last constrained last}
     variable hold_sigmas  6
 
-    # Half-width, in sigmas of the larger path spread, of the bracket of
-    # every later point of a calibration sample, which starts from the
-    # sample's result at its neighbour
-    variable later_sigmas 2
-
     # Least offset that a hold search may reach, as in the constraint stage
     variable hold_floor -1.0
 
     # Counts of the full run and of the hold-margin method that the
-    # budget is costed on
+    # budget is costed on. References are the reference captures of each
+    # push-out instance a draw, which compare takes again in one draw in
+    # ten only, reusing those of verify otherwise.
     variable counts {
         path_runs               57
         path_samples            200
         calibration_arc_corners 16
         calibration_samples     200
         calibration_points      4
+        calibration_blocks      1
         held_out_arc_corners    8
-        held_out_samples        550
+        held_out_samples        1000
         held_out_points         2
+        held_out_blocks         5
         playback_decks          42
         playback_instances      9
         playback_draws          200
         playback_runs           2.5
+        playback_references     1
         prior_art_runs          1
+        prior_art_references    0.1
     }
 
-    # Core-hours of each row of the budget before it was recomputed, as
-    # the architecture gives them (section 10.3), printed beside each row
+    # Transients of a calibration sample at its first point and at each
+    # later one under the resolution rule, for a kit whose calibration
+    # stages have not run yet
+    variable rule_transients {first 9 later 7}
+
+    # Template whose calibration figures stand in for a template without
+    # its own
+    variable flop_template flop_clear
+
+    # Each target of one kit must end within these hours on these cores,
+    # at this factor on the measured costs
+    variable target_cores  8
+    variable target_slower 1.6
+    variable target_hours  4
+
+    # Core-hours of each row of the budget as the architecture gives them
+    # (section 10.3), printed beside each row
     variable planned {
-        characterise/sky130A    11.0
-        characterise/ihp-sg13g2 12.3
-        paths                   7.5
-        calibration             11.7
-        held_out                8.3
-        playback                16.0
-        prior_art               6.0
+        characterise/sky130A    10.5
+        characterise/ihp-sg13g2 10.9
+        paths                   1.7
+        calibration             11.6
+        held_out                15.3
+        playback                29.6
+        prior_art               12.4
     }
 
     # Templates and arc whose hold is calibrated: the flop with clear and
@@ -67,10 +83,60 @@ namespace eval ::imarga::bench {
         timing "timing, unseen delay and slew, leakage"
     }
 
+    # Runs of each kind of unit cost under build/run, the procedure that
+    # costs them and the command that makes one
+    variable unit_kinds {
+        path   {montecarlo_*  path_costs    "bin/imarga stage montecarlo_clock KIT CORNER CELL"}
+        spread {spread        spread_costs  "bin/imarga stage spread KIT CORNER CELL"}
+        hold   {bench_hold    hold_costs    "bin/imarga stage bench_hold KIT CORNER CELL"}
+    }
+
+    # Unit costs that make bench measured at 2cadea7, by kit and kind, as
+    # reports/bench.md prints them (design review, section 12.2). A kind
+    # without runs under build/run takes these. That report prints neither
+    # the samples of the path runs nor the session start of the spread run
+    # or of bench_hold. Both sessions load the kit's models as a path run
+    # does, so their start is taken as the path run's start of that report.
+    # The spread run's samples are the 200 transients of its stage, one a
+    # sample, and bench_hold's samples and widenings come from its
+    # bisection table.
+    variable reviewed_source "the bench report at 2cadea7 (design review, section 12.2)"
+    variable reviewed_costs {
+        sky130A {
+            path   {transient 0.0323  draw 0.0670  overhead 13.60}
+            spread {transient 0.1691  draw 0.2020  samples 200  open 13.60}
+            hold   {transient 0.3151  draw 0.1564  samples 10   point 4.726  reference 0.453  transients 15.0  widenings 0  open 13.60}
+        }
+        ihp-sg13g2 {
+            path   {transient 0.0440  draw 0.0287  overhead 0.52}
+            spread {transient 0.3709  draw 0.1173  samples 200  open 0.52}
+            hold   {transient 0.5751  draw 0.0924  samples 10   point 8.052  reference 0.690  transients 14.0  widenings 0  open 0.52}
+        }
+    }
+
+    # Names of the figures that a budget may lack
+    variable figure_names {
+        path {
+            transient "path deck transient"
+            draw      "mc_source of a path deck"
+            overhead  "start of a path run"
+        }
+        spread {
+            transient "Monte Carlo flop transient"
+            draw      "mc_source of the whole flop"
+            open      "session start of the whole-cell spread run"
+        }
+        hold {
+            transient "hold bisection transient"
+            draw      "mc_source of the constraint deck"
+            open      "session start of bench_hold"
+        }
+    }
+
     # The CI host: cores, how much slower a host may be, and the wall time
     # above which the cuts are taken
     variable ci_cores   2
-    variable ci_slower  2.0
+    variable ci_slower  1.6
     variable ci_limit   50
 
     # Cuts of the CI sample, in the order they are taken
@@ -422,6 +488,9 @@ proc ::imarga::bench::stage_group {template stage} {
     if {[string match montecarlo_* $stage]} {
         return paths
     }
+    if {[::imarga::bench::calibration_kind $stage] ne ""} {
+        return [::imarga::bench::calibration_kind $stage]
+    }
     if {$stage in {spread bench_hold}} {
         return $stage
     }
@@ -577,26 +646,299 @@ proc ::imarga::bench::hold_costs {runs} {
     }
 }
 
-# Every unit cost of a kit from its runs under build/run. A kind of run
-# that is missing names the command that makes it.
+# Kind of a calibration stage by its name: calibration for the
+# calibration points and the CI point, held_out for a held-out block,
+# nothing for any other stage
+proc ::imarga::bench::calibration_kind {stage} {
+    if {[catch {::imarga::calibrate::parse_stage $stage} parsed]} {
+        return ""
+    }
+    return [expr {[lindex $parsed 0] eq "heldout" ? "held_out" : "calibration"}]
+}
+
+# Sums of one calibration stage: samples, the transients at the point
+# that its order visits first and at the later ones, widenings, and the
+# seconds of its session. A stage without its order, or whose counts are
+# garbled or do not add up to its transients, stops the report.
+proc ::imarga::bench::calibration_sums {results where} {
+    if {[catch {dict size $results}]} {
+        error "imarga: $where: the results are not a dictionary"
+    }
+    foreach key {order points} {
+        if {![dict exists $results $key]} {
+            error "imarga: $where has no $key"
+        }
+    }
+    set n [::imarga::bench::numbers $results {samples transients draw_seconds transient_seconds open_seconds} $where]
+    set samples [dict get $n samples]
+    set points [dict get $results points]
+    set order [dict get $results order]
+    if {[catch {llength $points} count] || $count == 0 || [catch {llength $order} visits] || $visits != $count} {
+        error "imarga: $where: its order does not visit each of its points once"
+    }
+
+    # visit order
+    set visited {}
+    foreach pair $order {
+        if {[catch {llength $pair} size] || $size != 2 || ![string is integer -strict [lindex $pair 0]]
+                || [lindex $pair 0] < 0 || [lindex $pair 0] >= $count || [lindex $pair 0] in $visited} {
+            error "imarga: $where: its order does not visit each of its points once"
+        }
+        lappend visited [lindex $pair 0]
+    }
+
+    # transients and widenings per point and sample
+    set first 0
+    set later 0
+    set widenings 0
+    foreach index $visited {
+        set point [lindex $points $index]
+        foreach key {transients widenings} {
+            if {[catch {dict get $point $key} values] || [catch {llength $values} size] || $size != $samples} {
+                error "imarga: $where: point $index has no $key for each of its $samples samples"
+            }
+            foreach value $values {
+                if {![string is integer -strict $value] || $value < 0} {
+                    error "imarga: $where: point $index has $key '$value'"
+                }
+            }
+        }
+        set sum [tcl::mathop::+ {*}[dict get $point transients]]
+        if {$index == [lindex $visited 0]} {
+            set first $sum
+        } else {
+            incr later $sum
+        }
+        incr widenings [tcl::mathop::+ {*}[dict get $point widenings]]
+    }
+    if {$first + $later != [dict get $n transients]} {
+        error "imarga: $where: its points count [expr {$first + $later}] transients,\
+            the stage [dict get $n transients]"
+    }
+    return [dict create stages 1 samples $samples first $first later $later \
+        later_visits [expr {$samples * ($count - 1)}] visits [expr {$samples * $count}] widenings $widenings \
+        transients [dict get $n transients] transient_seconds [dict get $n transient_seconds] \
+        draw_seconds [dict get $n draw_seconds] open_seconds [dict get $n open_seconds]]
+}
+
+# Calibration stages pooled, a list of folder and results: transients a
+# sample at the first point visited and at each later one, seconds of
+# one transient, mc_source a sample, the session's start a stage and
+# widenings a point. Stages of one point give no later figure.
+proc ::imarga::bench::calibration_costs {runs} {
+    set sums [dict create stages 0 samples 0 first 0 later 0 later_visits 0 visits 0 widenings 0 \
+        transients 0 transient_seconds 0.0 draw_seconds 0.0 open_seconds 0.0]
+    set folders {}
+    foreach {folder results} $runs {
+        dict for {key value} [::imarga::bench::calibration_sums $results $folder] {
+            dict set sums $key [expr {[dict get $sums $key] + $value}]
+        }
+        lappend folders $folder
+    }
+    if {[llength $folders] == 0} {
+        error "imarga: no calibration stage to cost"
+    }
+    if {[dict get $sums transients] == 0} {
+        error "imarga: the calibration stages [join $folders {, }] ran no transient"
+    }
+    dict with sums {
+        return [dict create first [expr {double($first) / $samples}] \
+            later [expr {$later_visits > 0 ? double($later) / $later_visits : ""}] \
+            transient [expr {$transient_seconds / $transients}] draw [expr {$draw_seconds / $samples}] \
+            open [expr {$open_seconds / $stages}] widenings [expr {double($widenings) / $visits}] \
+            stages $stages samples $samples runs $folders]
+    }
+}
+
+# Calibration stages of a kit under build/run, by kind and template of
+# the cell, each a list of folder and results
+proc ::imarga::bench::calibration_runs {root kit} {
+    set runs {}
+    foreach path [lsort [glob -nocomplain -directory [file join $root build run $kit] \
+            */*/calibration_*/results.tcl */*/heldout_*/results.tcl]] {
+        lassign [lrange [file split $path] end-3 end-1] corner cell stage
+        set kind [::imarga::bench::calibration_kind $stage]
+        if {$kind eq ""} {
+            continue
+        }
+        set template [dict get [::imarga::kit::load_cell $cell] template]
+        set folder [file join {*}[lrange [file split [::imarga::relative $path]] 0 end-1]]
+        set members [expr {[dict exists $runs $kind $template] ? [dict get $runs $kind $template] : {}}]
+        dict set runs $kind $template [concat $members [list $folder [::imarga::read_file $path]]]
+    }
+    return $runs
+}
+
+# The measured figures that cost a calibration point of one kind and
+# template: the template's own, of the same kind or else the other, then
+# the flop's. Returns the kind, template and figures, or nothing where
+# none has a later point.
+proc ::imarga::bench::measured_point {costs kind template} {
+    variable flop_template
+    set other [dict get {calibration held_out held_out calibration} $kind]
+    foreach {source_kind source_template} [list $kind $template $other $template \
+            $kind $flop_template $other $flop_template] {
+        if {![dict exists $costs calibration $source_kind $source_template]} {
+            continue
+        }
+        set figures [dict get $costs calibration $source_kind $source_template]
+        if {[dict get $figures later] ne ""} {
+            return [list $source_kind $source_template $figures]
+        }
+    }
+    return ""
+}
+
+# Costs of a calibration point of one kind and template, from the
+# measured figures of ::imarga::bench::measured_point. A kit without any
+# takes bench_hold's transient, mc_source and session start, with the
+# transients of the resolution rule. Returns first, later, transient,
+# draw, open, measured and basis, and for the rule whether bench_hold was
+# measured.
+proc ::imarga::bench::point_costs {costs kind template} {
+    variable rule_transients
+    variable figure_names
+    variable reviewed_source
+    set names {calibration calibration held_out held-out}
+    if {![dict exists $names $kind]} {
+        error "imarga: '$kind' is no kind of calibration stage"
+    }
+    set found [::imarga::bench::measured_point $costs $kind $template]
+    if {$found ne ""} {
+        lassign $found source_kind source_template figures
+        set whose [expr {$source_template eq $template ? "its own" : "the ${source_template}'s"}]
+        set stages [dict get $figures stages]
+        return [dict merge $figures [dict create measured 1 basis [format "%s at %s measured %s figures\
+            (%d stage%s, %d samples, %.1f and %.1f transients, %.4f s a transient)" $template $whose \
+            [dict get $names $source_kind] $stages [expr {$stages == 1 ? "" : "s"}] [dict get $figures samples] \
+            [dict get $figures first] [dict get $figures later] [dict get $figures transient]]]]
+    }
+
+    # resolution rule at bench_hold's costs
+    if {![dict exists $costs hold]} {
+        error "imarga: no calibration figures and no hold unit cost to cost $template by"
+    }
+    set hold [dict get $costs hold]
+    foreach key {transient draw open} {
+        if {![dict exists $hold $key]} {
+            error "imarga: $template has no calibration figures, and the [dict get $figure_names hold $key]\
+                that the resolution rule costs it by is neither measured under build/run nor printed in\
+                $reviewed_source"
+        }
+    }
+    set source [expr {[dict get $hold measured] ? "measured under build/run" : "from $reviewed_source"}]
+    return [dict create first [dict get $rule_transients first] later [dict get $rule_transients later] \
+        transient [dict get $hold transient] draw [dict get $hold draw] open [dict get $hold open] measured 0 \
+        hold_measured [dict get $hold measured] \
+        basis [format "%s without calibration stages, at %d transients and %d by the resolution rule and\
+            bench_hold's %.4f s a transient %s" $template [dict get $rule_transients first] \
+            [dict get $rule_transients later] [dict get $hold transient] $source]]
+}
+
+# Core-seconds of one arc-corner: each block's session start, then per
+# sample its mc_source and its transients at every point
+proc ::imarga::bench::arc_corner_seconds {point samples points blocks} {
+    return [expr {$blocks * [dict get $point open] + $samples * ([dict get $point draw]
+        + ([dict get $point first] + ($points - 1) * [dict get $point later]) * [dict get $point transient])}]
+}
+
+# Every unit cost of a kit from its runs under build/run, each kind marked
+# measured. A kind without runs takes the figures of the bench report at
+# 2cadea7, marked so, and a kind with neither names the command that
+# makes its runs.
 proc ::imarga::bench::unit_costs {root kit} {
+    variable unit_kinds
+    variable reviewed_costs
+    variable reviewed_source
     set costs {}
-    foreach {name pattern procedure command} {
-        path   montecarlo_*  path_costs   "bin/imarga stage montecarlo_clock KIT CORNER CELL"
-        spread spread        spread_costs "bin/imarga stage spread KIT CORNER CELL"
-        hold   bench_hold    hold_costs   "bin/imarga stage bench_hold KIT CORNER CELL"
-    } {
+    dict for {name kind} $unit_kinds {
+        lassign $kind pattern procedure command
         set runs {}
         foreach path [lsort [glob -nocomplain -directory [file join $root build run $kit] */*/$pattern/results.tcl]] {
             set folder [file join {*}[lrange [file split [::imarga::relative $path]] 0 end-1]]
             lappend runs $folder [::imarga::read_file $path]
         }
-        if {[llength $runs] == 0} {
-            error "imarga: no $pattern results of $kit under build/run/$kit ([string map [list KIT $kit] $command])"
+        if {[llength $runs] > 0} {
+            dict set costs $name [dict merge [::imarga::bench::$procedure $runs] {measured 1}]
+        } elseif {[dict exists $reviewed_costs $kit $name]} {
+            dict set costs $name [dict merge [dict get $reviewed_costs $kit $name] {measured 0 runs {}}]
+        } else {
+            error "imarga: no $pattern results of $kit under build/run/$kit, and $reviewed_source\
+                gives no $name unit costs of $kit ([string map [list KIT $kit] $command])"
         }
-        dict set costs $name [::imarga::bench::$procedure $runs]
+    }
+    dict set costs calibration {}
+    dict for {kind templates} [::imarga::bench::calibration_runs $root $kit] {
+        dict for {template runs} $templates {
+            dict set costs calibration $kind $template [::imarga::bench::calibration_costs $runs]
+        }
     }
     return $costs
+}
+
+# Figures of a kit's unit costs that its budget needs, kind and key in
+# turn: the path runs, the spread run and bench_hold's transient for
+# playback, and bench_hold's transient, mc_source and session start where
+# a calibrated template has no measured calibration figures.
+proc ::imarga::bench::budget_figures {costs figures} {
+    set needed {path overhead path draw path transient spread open spread draw spread transient hold transient}
+    foreach {key kind} {calibration_templates calibration held_out_templates held_out} {
+        dict for {template count} [dict get $figures $key] {
+            if {$count > 0 && [::imarga::bench::measured_point $costs $kind $template] eq ""} {
+                lappend needed hold draw hold open
+            }
+        }
+    }
+    set unique {}
+    foreach {kind key} $needed {
+        dict set unique "$kind $key" {}
+    }
+    return [concat {*}[dict keys $unique]]
+}
+
+# Where one kind of unit cost came from for each kit, as a sentence
+proc ::imarga::bench::source_text {costs kind noun} {
+    variable reviewed_source
+    set measured {}
+    set reviewed {}
+    dict for {kit kit_costs} $costs {
+        if {[dict get $kit_costs $kind measured]} {
+            lappend measured $kit
+        } else {
+            lappend reviewed $kit
+        }
+    }
+    if {[llength $reviewed] == 0} {
+        return "The $noun are measured under build/run."
+    }
+    if {[llength $measured] == 0} {
+        return "The $noun of [join $reviewed { and }] are from $reviewed_source."
+    }
+    return "The $noun of [join $measured { and }] are measured under build/run, those of\
+        [join $reviewed { and }] are from $reviewed_source."
+}
+
+# The same for the source column, over the kinds given
+proc ::imarga::bench::source_state {costs kinds} {
+    variable reviewed_source
+    set measured 0
+    set reviewed 0
+    dict for {kit kit_costs} $costs {
+        foreach kind $kinds {
+            if {[dict get $kit_costs $kind measured]} {
+                incr measured
+            } else {
+                incr reviewed
+            }
+        }
+    }
+    if {$reviewed == 0} {
+        return "measured"
+    }
+    if {$measured == 0} {
+        return "from $reviewed_source"
+    }
+    return "measured in part, the rest from $reviewed_source"
 }
 
 # ==========================================================================
@@ -604,30 +946,25 @@ proc ::imarga::bench::unit_costs {root kit} {
 # ==========================================================================
 
 # Per kit the path runs (the slews of each), the playback decks (one per
-# hold table and corner), and the arc-corners of calibration (the
-# reference corner and the hottest) and of the held-out points (the
-# hottest corner).
+# hold table and corner) with their push-out instances, and the
+# arc-corners of calibration (the reference corner and the hottest) and
+# of the held-out points (the hottest corner), in all and by template.
 proc ::imarga::bench::kit_counts {kit} {
     variable calibrated_templates
     variable calibrated_arc
     set kit_data [::imarga::kit::load $kit]
-    set reference ""
-    set hottest ""
-    dict for {corner data} [dict get $kit_data corners] {
-        if {$reference eq "" && [dict get $data role] eq "reference"} {
-            set reference $corner
-        }
-        if {$hottest eq "" || [dict get $data temp] > [dict get $kit_data corners $hottest temp]} {
-            set hottest $corner
-        }
-    }
-    if {$reference eq ""} {
-        error "imarga: kit $kit has no reference corner"
-    }
+    lassign [::imarga::kit::reference_and_hottest $kit_data] reference hottest
     set path_slews {}
     set decks 0
+    set push_out 0
     set calibration 0
     set held_out 0
+    set calibration_templates {}
+    set held_out_templates {}
+    foreach template $calibrated_templates {
+        dict set calibration_templates $template 0
+        dict set held_out_templates $template 0
+    }
     foreach corner [dict keys [dict get $kit_data corners]] {
         foreach cell [dict get $kit_data cells] {
             set context [::imarga::kit::context $kit $corner $cell bench]
@@ -636,21 +973,45 @@ proc ::imarga::bench::kit_counts {kit} {
             }
             set template [dict get $context cell_data template]
             dict for {arc definition} [::imarga::trace::hold_arcs $template] {
-                set tables [llength [dict get $definition tables]]
-                incr decks $tables
+                set tables [dict get $definition tables]
+                incr decks [llength $tables]
+                lassign [::imarga::kit::constraint_slews $context $arc] index_1 index_2
+                foreach table $tables {
+                    incr push_out [::imarga::bench::push_out_instances $kit $corner $cell $arc $table \
+                        $index_1 $index_2]
+                }
                 if {$template in $calibrated_templates && $arc eq $calibrated_arc} {
                     if {$corner in [list $reference $hottest]} {
-                        incr calibration $tables
+                        incr calibration [llength $tables]
+                        dict incr calibration_templates $template [llength $tables]
                     }
                     if {$corner eq $hottest} {
-                        incr held_out $tables
+                        incr held_out [llength $tables]
+                        dict incr held_out_templates $template [llength $tables]
                     }
                 }
             }
         }
     }
-    return [dict create path_slews $path_slews decks $decks calibration $calibration \
-        held_out $held_out reference $reference hottest $hottest]
+    return [dict create path_slews $path_slews decks $decks push_out $push_out calibration $calibration \
+        held_out $held_out calibration_templates $calibration_templates held_out_templates $held_out_templates \
+        reference $reference hottest $hottest]
+}
+
+# Instances of one playback deck that push-out judges: the points of its
+# 3 by 3 subgrid (first, middle and last slew of each axis) whose
+# criterion in the committed governing table is push-out
+proc ::imarga::bench::push_out_instances {kit corner cell arc table index_1 index_2} {
+    set count 0
+    foreach i [lmap which {first middle last} {::imarga::calibrate::axis_index $index_1 $which}] {
+        foreach j [lmap which {first middle last} {::imarga::calibrate::axis_index $index_2 $which}] {
+            if {[::imarga::bench::committed_criterion $kit $corner $cell $arc $table $index_1 $index_2 $i $j]
+                    eq "push_out"} {
+                incr count
+            }
+        }
+    }
+    return $count
 }
 
 # The kits' counts must add up to those of the budget.
@@ -667,6 +1028,20 @@ proc ::imarga::bench::check_counts {counts per_kit} {
         }
         if {$sum != [dict get $counts $key]} {
             error "imarga: the kits give $sum $name where the budget counts [dict get $counts $key]"
+        }
+    }
+
+    # samples, points and blocks of the calibration stages
+    foreach {set samples points blocks} {
+        calibration calibration_samples calibration_points calibration_blocks
+        heldout     held_out_samples    held_out_points    held_out_blocks
+    } {
+        set definition [::imarga::calibrate::set_definition $set]
+        foreach key [list $samples $points $blocks] value [list [dict get $definition samples] \
+                [llength [dict get $definition points]] [dict get $definition blocks]] {
+            if {[dict get $counts $key] != $value} {
+                error "imarga: the budget counts $key [dict get $counts $key] where the $set stages take $value"
+            }
         }
     }
 }
@@ -735,17 +1110,6 @@ proc ::imarga::bench::characterisation {kit expected stages} {
 # Budget
 # ==========================================================================
 
-# Seconds of a later point of a calibration sample. Its bracket is
-# hold_sigmas / later_sigmas times narrower than the first point's, so its
-# bisection takes log2 of that ratio fewer halvings, each one hold
-# bisection transient.
-proc ::imarga::bench::later_point {hold} {
-    variable hold_sigmas
-    variable later_sigmas
-    set saved [expr {log(double($hold_sigmas) / $later_sigmas) / log(2)}]
-    return [expr {[dict get $hold point] - $saved * [dict get $hold transient]}]
-}
-
 # Seconds per run of a playback deck's instance: the longer of the
 # whole-cell spread transient and the bisection transient of the hold.
 proc ::imarga::bench::playback_transient {costs} {
@@ -753,11 +1117,14 @@ proc ::imarga::bench::playback_transient {costs} {
 }
 
 # Rows of the recomputed budget: target, stage, basis, whether measured,
-# and core-hours. Per kit: counts from ::imarga::bench::kit_counts, unit
-# costs from ::imarga::bench::unit_costs and characterisation groups from
-# ::imarga::bench::characterisation.
+# core-seconds, and core-seconds by kit. Per kit: counts from
+# ::imarga::bench::kit_counts, unit costs from ::imarga::bench::unit_costs
+# and characterisation groups from ::imarga::bench::characterisation.
 proc ::imarga::bench::budget {counts per_kit costs characterised} {
     variable group_names
+    variable unit_kinds
+    variable figure_names
+    variable reviewed_source
     dict for {kit figures} $per_kit {
         foreach kind {path spread hold} {
             if {![dict exists $costs $kit $kind]} {
@@ -768,99 +1135,190 @@ proc ::imarga::bench::budget {counts per_kit costs characterised} {
             error "imarga: no characterisation figure of $kit"
         }
     }
+
+    # every figure the rows need, measured or from the bench report
+    set lacking {}
+    dict for {kit figures} $per_kit {
+        foreach {kind key} [::imarga::bench::budget_figures [dict get $costs $kit] $figures] {
+            if {![dict exists $costs $kit $kind $key]} {
+                lappend lacking "the [dict get $figure_names $kind $key] of $kit\
+                    ([string map [list KIT $kit] [lindex [dict get $unit_kinds $kind] 2]])"
+            }
+        }
+    }
+    if {[llength $lacking] > 0} {
+        error "imarga: the budget needs figures that are neither measured under build/run nor printed in\
+            $reviewed_source: [join $lacking {, }]"
+    }
+    set kit_costs [dict map {kit figures} $per_kit {dict get $costs $kit}]
     set rows {}
 
     # characterise
     dict for {kit groups} $characterised {
         set seconds 0.0
         set parts {}
-        set measured 1
+        set measured 0
         dict for {group figures} $groups {
             set seconds [expr {$seconds + [dict get $figures seconds]}]
             if {[dict get $figures measured]} {
+                incr measured
                 lappend parts "[dict get $group_names $group] measured ([dict get $figures stages] stages)"
             } else {
-                set measured 0
                 lappend parts "[dict get $group_names $group] from the design review, section 11.1\
                     ([dict get $figures lacking] of [dict get $figures stages] stages without seconds in build/run)"
             }
         }
         lappend rows [dict create key characterise/$kit target characterise stage "$kit, every cell at every corner" \
-            basis [join $parts "; "] measured [expr {$measured ? "measured" : "measured in part"}] \
-            seconds $seconds]
+            basis [join $parts "; "] measured [expr {$measured == [dict size $groups] ? "measured"
+                : $measured == 0 ? "from the design review, section 11.1" : "measured in part"}] \
+            seconds $seconds kits [dict create $kit $seconds]]
     }
 
     # path Monte Carlo
-    set seconds 0.0
-    set runs 0
+    set kits {}
     set parts {}
     dict for {kit figures} $per_kit {
         set path [dict get $costs $kit path]
+        set seconds 0.0
         foreach slews [dict get $figures path_slews] {
             set seconds [expr {$seconds + [dict get $path overhead]
                 + [dict get $counts path_samples] * ([dict get $path draw] + $slews * [dict get $path transient])}]
         }
+        dict set kits $kit $seconds
         set slews [lsort -integer -unique [dict get $figures path_slews]]
         lappend parts "$kit [llength [dict get $figures path_slews]] runs of [lindex $slews 0] to [lindex $slews end] slews"
     }
     lappend rows [dict create key paths target calibrate stage "path Monte Carlo" \
         basis "[dict get $counts path_runs] runs of [dict get $counts path_samples] samples ([join $parts {, }]),\
-            each a start, and a sample mc_source and one path transient a slew" \
-        measured "unit costs measured" seconds $seconds]
+            each a start, and a sample mc_source and one path transient a slew.\
+            [::imarga::bench::source_text $kit_costs path {path unit costs}]" \
+        measured "unit costs [::imarga::bench::source_state $kit_costs path]" \
+        seconds [tcl::mathop::+ {*}[dict values $kits]] kits $kits]
 
     # calibration and held-out points
-    foreach {key stage arc_corners samples points text} {
-        calibration "calibration" calibration calibration_samples calibration_points "arc-corners"
-        held_out "held-out margin points" held_out held_out_samples held_out_points "arc-corners at the hottest corner"
+    foreach {key stage kind text} {
+        calibration calibration              calibration "arc-corners"
+        held_out    "held-out margin points" held_out    "arc-corners at the hottest corner"
     } {
-        set seconds 0.0
+        set samples [dict get $counts ${key}_samples]
+        set points [dict get $counts ${key}_points]
+        set blocks [dict get $counts ${key}_blocks]
+        set kits {}
         set parts {}
+        set bases {}
+        set measured 0
+        set ruled 0
+        set reviewed {}
         dict for {kit figures} $per_kit {
-            set hold [dict get $costs $kit hold]
-            set count [dict get $figures $arc_corners]
-            set sample [expr {[dict get $hold draw] + [dict get $hold point]
-                + ([dict get $counts $points] - 1) * [::imarga::bench::later_point $hold]}]
-            set seconds [expr {$seconds + $count * ([dict get $hold open] + [dict get $counts $samples] * $sample)}]
-            lappend parts "$kit $count"
+            if {![dict exists $figures ${key}_templates]} {
+                error "imarga: the counts of $kit have no $key arc-corners by template"
+            }
+            set seconds 0.0
+            set kit_bases {}
+            dict for {template count} [dict get $figures ${key}_templates] {
+                if {$count == 0} {
+                    continue
+                }
+                set point [::imarga::bench::point_costs [dict get $costs $kit] $kind $template]
+                set seconds [expr {$seconds + $count * [::imarga::bench::arc_corner_seconds $point $samples \
+                    $points $blocks]}]
+                lappend kit_bases "$count [dict get $point basis]"
+                if {[dict get $point measured]} {
+                    incr measured
+                } else {
+                    incr ruled
+                    if {![dict get $point hold_measured] && $kit ni $reviewed} {
+                        lappend reviewed $kit
+                    }
+                }
+            }
+            dict set kits $kit $seconds
+            lappend parts "$kit [dict get $figures $key]"
+            lappend bases "In $kit [join [lrange $kit_bases 0 end-1] {, }][expr {[llength $kit_bases] > 1
+                ? " and " : ""}][lindex $kit_bases end]."
         }
         lappend rows [dict create key $key target calibrate stage $stage \
-            basis "[dict get $counts ${arc_corners}_arc_corners] $text ([join $parts {, }]),\
-                [dict get $counts $samples] samples, [dict get $counts $points] points a sample, the first at the\
-                measured cost and every later one with the halvings that its narrower bracket saves,\
-                with mc_source and the sample's own reference delay" \
-            measured "unit costs measured, the latch's and other corners' points at the flop's cost" \
-            seconds $seconds]
+            basis "[dict get $counts ${key}_arc_corners] $text ([join $parts {, }]), $samples\
+                samples in $blocks session[expr {$blocks == 1 ? "" : "s"}], $points points a sample. A sample\
+                costs its mc_source and its transients at the first point visited and at each later one, which\
+                hold its own reference delay, both bracket ends and the widenings, and a session its start.\
+                [join $bases { }]" \
+            measured [expr {$ruled == 0 ? "transients and unit costs measured"
+                : $measured == 0 ? "estimated from bench_hold by the resolution rule"
+                : "measured in part, the rest from bench_hold by the resolution rule"}][expr {[llength $reviewed]
+                ? ", with bench_hold of [join $reviewed { and }] from $reviewed_source" : ""}] \
+            seconds [tcl::mathop::+ {*}[dict values $kits]] kits $kits]
     }
 
-    # playback
-    foreach {key stage runs draws} {
-        playback  "playback, path method, fractions 0, 1/2 and 1" playback_runs  1
-        prior_art "playback, prior art, fraction 1"              prior_art_runs 0
+    # playback of the path method and of the prior art
+    foreach {key target stage runs references} {
+        playback  verify  "playback, path method, fractions 0, 1/2 and 1" playback_runs  playback_references
+        prior_art compare "playback, prior art, fraction 1"              prior_art_runs prior_art_references
     } {
-        set seconds 0.0
+        set kits {}
         set parts {}
+        set judged {}
+        set instances [dict get $counts playback_instances]
+        set draws [dict get $counts playback_draws]
+        set share [dict get $counts $references]
         dict for {kit figures} $per_kit {
             set spread [dict get $costs $kit spread]
+            set transient [::imarga::bench::playback_transient [dict get $costs $kit]]
             set decks [dict get $figures decks]
-            set instances [dict get $counts playback_instances]
-            set seconds [expr {$seconds + $decks * ($draws * [dict get $spread open]
-                + [dict get $counts playback_draws] * $instances * ($draws * [dict get $spread draw]
-                + [dict get $counts $runs] * [::imarga::bench::playback_transient [dict get $costs $kit]]))}]
+            if {![dict exists $figures push_out]} {
+                error "imarga: the counts of $kit have no push-out playback instances"
+            }
+            dict set kits $kit [expr {$decks * [dict get $spread open] + $draws * ($decks * $instances
+                * ([dict get $spread draw] + [dict get $counts $runs] * $transient)
+                + [dict get $figures push_out] * $share * $transient)}]
             lappend parts "$kit $decks"
+            lappend judged "$kit [dict get $figures push_out]"
         }
-        set basis "[dict get $counts playback_decks] decks ([join $parts {, }]) of\
-            [dict get $counts playback_instances] instances, [dict get $counts playback_draws] draws,\
-            [dict get $counts $runs] run[expr {[dict get $counts $runs] == 1 ? "" : "s"}] a draw,\
-            an instance's run at the longer of the flop transient and the hold bisection transient"
-        if {$draws} {
-            append basis ", mc_source of each instance counted"
-        } else {
-            append basis ", the draws of the path method reused"
+        set basis "[dict get $counts playback_decks] decks ([join $parts {, }]) of $instances instances,\
+            $draws draws, [dict get $counts $runs] run[expr {[dict get $counts $runs] == 1 ? "" : "s"}] a draw,\
+            an instance's run at the longer of the flop transient and the hold bisection transient,\
+            mc_source of each instance and each deck's start counted, and the reference capture of each\
+            push-out instance ([join $judged {, }] of the committed governing tables' subgrid points) as one\
+            more run at that transient [expr {$share == 1 ? "in every draw"
+                : "in one draw in [format %g [expr {1.0 / $share}]]"}]"
+        if {$key eq "prior_art"} {
+            append basis ", the draws regenerated from the same seeds and the references of verify reused otherwise"
         }
-        lappend rows [dict create key $key target verify stage $stage basis $basis \
-            measured "estimated from measured unit costs" seconds $seconds]
+        append basis ". [::imarga::bench::source_text $kit_costs spread {whole-cell spread unit costs}]\
+            [::imarga::bench::source_text $kit_costs hold {bench_hold unit costs}]"
+        lappend rows [dict create key $key target $target stage $stage basis $basis \
+            measured "estimated from unit costs [::imarga::bench::source_state $kit_costs {spread hold}]" \
+            seconds [tcl::mathop::+ {*}[dict values $kits]] kits $kits]
     }
     return $rows
+}
+
+# Per kit and target, the core-seconds of the budget's rows, the hours
+# on the target's cores at the target's factor on them, and whether
+# those are within the target's hours
+proc ::imarga::bench::target_estimates {rows} {
+    variable target_cores
+    variable target_slower
+    variable target_hours
+    set estimates {}
+    foreach row $rows {
+        if {![dict exists $row kits]} {
+            error "imarga: the budget row [dict get $row stage] has no core-seconds by kit"
+        }
+        set target [dict get $row target]
+        dict for {kit seconds} [dict get $row kits] {
+            set sum [expr {[dict exists $estimates $kit $target] ? [dict get $estimates $kit $target core] : 0.0}]
+            dict set estimates $kit $target core [expr {$sum + $seconds}]
+        }
+    }
+    dict for {kit targets} $estimates {
+        dict for {target figures} $targets {
+            set hours [expr {$target_slower * [dict get $figures core] / 3600.0 / $target_cores}]
+            dict set estimates $kit $target hours $hours
+            dict set estimates $kit $target within [expr {$hours <= $target_hours}]
+        }
+    }
+    return $estimates
 }
 
 # ==========================================================================
@@ -992,7 +1450,8 @@ proc ::imarga::bench::sum_cells {sums} {
 proc ::imarga::bench::stage_section {stages others jobs} {
     variable group_names
     set names [dict merge $group_names {points "constraint points" paths "path Monte Carlo"
-        spread "whole-cell spread" bench_hold "hold bisection at one calibration point"}]
+        spread "whole-cell spread" bench_hold "hold bisection at one calibration point"
+        calibration "calibration bisection" held_out "held-out margin points"}]
     set cores {}
     foreach job $jobs {
         dict set cores [dict get $job target] [expr {([dict exists $cores [dict get $job target]]
@@ -1131,10 +1590,26 @@ proc ::imarga::bench::search_section {root kits} {
     return $text
 }
 
+# One unit cost of a kind for the tables: measured, or from the bench
+# report at 2cadea7 with its source, or said to be in neither
+proc ::imarga::bench::figure_cell {figures key format} {
+    variable reviewed_source
+    if {![dict exists $figures $key]} {
+        return "not printed in $reviewed_source"
+    }
+    set value [format $format [dict get $figures $key]]
+    if {[dict get $figures measured]} {
+        return $value
+    }
+    return "$value, from $reviewed_source"
+}
+
 # Section 3: unit costs of each kit with the runs they came from, the
 # bisections at the calibration point, and the path method's simulations
 # against full-flop bisection on the same arc.
 proc ::imarga::bench::unit_section {root costs} {
+    variable reviewed_source
+    variable flop_template
     set kits [dict keys $costs]
     set text {}
     lappend text "| unit cost | [join $kits { | }] | basis |" "|---|[string repeat ---| [llength $kits]]---|"
@@ -1146,20 +1621,38 @@ proc ::imarga::bench::unit_section {root costs} {
         "Monte Carlo flop transient (s)" spread transient %.4f
             "transient seconds of the whole-cell spread run over its samples, one transient of two events each"
         "mc_source of the whole flop (s)" spread draw %.4f "draw seconds of the spread run over its samples"
+        "start of the spread run with its operating point (s)" spread open %.2f "a run"
         "hold bisection at one calibration point, a sample (s)" hold point %.3f
             "the sample's own reference delay and its bisection, without mc_source"
         "of which the sample's reference delay (s)" hold reference %.3f "one run with the data edge ten reference delays away"
         "transients a sample at that point" hold transients %.1f "reference, both bracket ends, halvings and widenings"
         "hold bisection transient (s)" hold transient %.4f "seconds a sample over transients a sample"
         "mc_source of the constraint deck (s)" hold draw %.4f "draw seconds of the bisection over its samples"
+        "start of bench_hold with its operating point (s)" hold open %.2f "a run"
     } {
-        lappend text "| $label | [join [lmap kit $kits {format $format [dict get $costs $kit $kind $key]}] { | }] | $basis |"
+        lappend text "| $label | [join [lmap kit $kits {
+            ::imarga::bench::figure_cell [dict get $costs $kit $kind] $key $format}] { | }] | $basis |"
     }
-    lappend text "" "The unit costs come from these runs:" ""
+    lappend text "" "The unit costs come from these runs, and a kind without runs under build/run from $reviewed_source:" ""
     foreach kit $kits {
         set runs {}
-        foreach kind {path spread hold} {
-            lappend runs {*}[dict get $costs $kit $kind runs]
+        set reviewed {}
+        foreach kind {path spread hold} name {"path runs" "whole-cell spread" bench_hold} {
+            if {[dict get $costs $kit $kind measured]} {
+                lappend runs {*}[dict get $costs $kit $kind runs]
+            } else {
+                lappend reviewed $name
+            }
+        }
+        if {[llength $reviewed] > 0} {
+            lappend runs "[join $reviewed {, }] from $reviewed_source"
+        }
+        if {[dict exists $costs $kit calibration]} {
+            dict for {kind templates} [dict get $costs $kit calibration] {
+                dict for {template figures} $templates {
+                    lappend runs {*}[dict get $figures runs]
+                }
+            }
         }
         lappend text "- $kit: [join $runs {, }]"
     }
@@ -1185,9 +1678,75 @@ proc ::imarga::bench::unit_section {root costs} {
                 $widenings]
         }
     }
+    set reviewed [lmap kit $kits {expr {[dict get $costs $kit hold measured] ? [continue] : $kit}}]
+    if {[llength $reviewed] > 0} {
+        if {[llength $reviewed] == 1} {
+            lappend text "" "No bench_hold run of [lindex $reviewed 0] is under build/run. Its unit costs above are taken from $reviewed_source, and its bisection and the comparison of both methods on its arc are printed there, not here."
+        } else {
+            lappend text "" "No bench_hold run of [join $reviewed { or }] is under build/run. Their unit costs above are taken from $reviewed_source, and their bisections and the comparisons of both methods on their arcs are printed there, not here."
+        }
+    }
+
+    # calibration stages beside bench_hold
+    lappend text "" "Full-flop calibration bisections per kit, kind of stage and template, from every calibration_*, heldout_* and calibration_point_* result under build/run, the CI point counted with calibration. Each stage bisects a sample's hold to a quarter of the point's path sigma (0.5 ps at least), visiting its points by rising sigma. The first point is the one that the stage's order visits first, and the transients of every point hold the sample's own reference delay, both bracket ends and the widenings. A transient's seconds are the stages' transient seconds over their transients. Beside them is bench_hold, one point bisected to 0.5 ps from six sigmas. A kit without calibration stages is costed at bench_hold's transient, mc_source and session start, with the 9 and 7 transients of the resolution rule:" "" \
+        "| kit | stages | template | results | samples | transients a sample, first point | each later point | transient (s) | mc_source a sample (s) | session start (s) | widenings a point |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach kit $kits {
+        set calibration [expr {[dict exists $costs $kit calibration] ? [dict get $costs $kit calibration] : {}}]
+        foreach kind {calibration held_out} {
+            if {![dict exists $calibration $kind]} {
+                continue
+            }
+            dict for {template figures} [dict get $calibration $kind] {
+                lappend text [format "| %s | %s | %s | %d | %d | %.1f | %s | %.4f | %.4f | %.2f | %.2f |" $kit \
+                    [dict get {calibration calibration held_out held-out} $kind] $template \
+                    [dict get $figures stages] [dict get $figures samples] [dict get $figures first] \
+                    [expr {[dict get $figures later] eq "" ? "none" : [format %.1f [dict get $figures later]]}] \
+                    [dict get $figures transient] [dict get $figures draw] [dict get $figures open] \
+                    [dict get $figures widenings]]
+            }
+        }
+        set hold [dict get $costs $kit hold]
+        if {[dict size $calibration] == 0} {
+            lappend text [format "| %s | none under build/run | every | 0 | 0 | %d (resolution rule) |\
+                %d (resolution rule) | bench_hold %s | bench_hold %s | bench_hold %s | none |" $kit \
+                [dict get $::imarga::bench::rule_transients first] [dict get $::imarga::bench::rule_transients later] \
+                {*}[lmap {key format} {transient %.4f draw %.4f open %.2f} {
+                    ::imarga::bench::figure_cell $hold $key $format}]]
+        }
+
+        # bench_hold, measured or from the bench report
+        if {[dict get $hold measured]} {
+            set widenings 0
+            set templates {}
+            foreach folder [dict get $hold runs] {
+                set results [::imarga::read_file [file join $root $folder results.tcl]]
+                foreach sample [dict get $results per_sample] {
+                    incr widenings [dict get $sample widenings]
+                }
+                lappend templates [dict get [::imarga::kit::load_cell [file tail [file dirname $folder]]] template]
+            }
+            set stage "bench_hold, one point to 0.5 ps"
+            set count [llength [dict get $hold runs]]
+            set templates [join [lsort -unique $templates] {, }]
+        } else {
+            set widenings [dict get $hold widenings]
+            set stage "bench_hold, one point to 0.5 ps, from $reviewed_source"
+            set count "none under build/run"
+            set templates $flop_template
+        }
+        set open "not printed there"
+        if {[dict exists $hold open]} {
+            set open [format %.2f [dict get $hold open]]
+        }
+        lappend text [format "| %s | %s | %s | %s | %d | %.1f | none | %.4f | %.4f | %s | %.2f |" \
+            $kit $stage $templates $count [dict get $hold samples] [dict get $hold transients] \
+            [dict get $hold transient] [dict get $hold draw] $open \
+            [expr {double($widenings) / [dict get $hold samples]}]]
+    }
 
     # simulations of both methods on the same arc
-    lappend text "" "The path method against full-flop Monte Carlo bisection on the arc of each bisection run: the path method's clock and data runs give the spread at every point of the table, where bisection needs every point bisected in every sample (estimated at the measured cost of one point for the first and with the halvings of a two-sigma bracket for every later one, with one mc_source a sample):" "" \
+    lappend text "" "The path method against full-flop Monte Carlo bisection on the arc of each bisection run: the path method's clock and data runs give the spread at every point of the table, where bisection needs every point bisected in every sample. The bisection is estimated at the transients a sample of the first point visited and of each later one, each at the seconds of one transient, with one mc_source a sample, from the kit's calibration stages of the flop where they exist, else by the resolution rule at bench_hold's transient:" "" \
         "| arc and corner | points | samples | path runs: transients | seconds | bisection: transients | seconds | ratio of transients | ratio of seconds |" \
         "|---|---|---|---|---|---|---|---|---|"
     foreach kit $kits {
@@ -1216,12 +1775,11 @@ proc ::imarga::bench::unit_section {root costs} {
                 set seconds [expr {$seconds + [dict get $n seconds]}]
                 set samples [expr {$samples eq "" ? [dict get $n samples] : min($samples, [dict get $n samples])}]
             }
-            set hold [::imarga::bench::hold_costs [list $folder $results]]
-            set later [::imarga::bench::later_point $hold]
-            set later_transients [expr {[dict get $hold transients]
-                - ([dict get $hold point] - $later) / [dict get $hold transient]}]
-            set flop_transients [expr {$samples * ([dict get $hold transients] + ($points - 1) * $later_transients)}]
-            set flop_seconds [expr {$samples * ([dict get $hold draw] + [dict get $hold point] + ($points - 1) * $later)}]
+            set point [::imarga::bench::point_costs [dict get $costs $kit] calibration \
+                [dict get [::imarga::kit::load_cell $cell] template]]
+            set sample_transients [expr {[dict get $point first] + ($points - 1) * [dict get $point later]}]
+            set flop_transients [expr {$samples * $sample_transients}]
+            set flop_seconds [expr {$samples * ([dict get $point draw] + $sample_transients * [dict get $point transient])}]
             lappend text [format "| %s %s %s at %s | %d | %d | %d | %.1f | %.0f | %.0f | %.0f | %.0f |" \
                 $cell [dict get $results arc] [dict get $results table] [file tail [file dirname $base]] \
                 $points $samples $transients $seconds $flop_transients $flop_seconds \
@@ -1231,16 +1789,21 @@ proc ::imarga::bench::unit_section {root costs} {
     return $text
 }
 
-# Section 4: the recomputed budget of the full run, per target, against
-# each target's four hours on eight cores.
+# Section 4: the recomputed budget of the full run, per target, and each
+# target's estimate per kit against its hours on eight cores
 proc ::imarga::bench::budget_section {counts per_kit rows} {
+    variable reviewed_source
     variable planned
+    variable target_cores
+    variable target_slower
+    variable target_hours
     set text {}
-    lappend text "The counts are those of the architecture (section 10.3), checked against the kits' cells, corners and grids: [join [lmap {kit figures} $per_kit {
-        format "%s %d path runs, %d playback decks, %d calibration and %d held-out arc-corners (reference corner %s, hottest %s)" \
-            $kit [llength [dict get $figures path_slews]] [dict get $figures decks] [dict get $figures calibration] \
-            [dict get $figures held_out] [dict get $figures reference] [dict get $figures hottest]}] {; }]. A calibration sample is costed at the measured bisection at one calibration point for its first point, whose bracket is six sigmas either side, and for every later point, whose bracket is two sigmas, at that cost less the log2(3) = 1.58 halvings that the narrower bracket saves; a later bracket that misses and widens is not counted. Core-hours are at this host's unit costs, and hours on eight cores assume the cores are kept busy. The last column is each row as the architecture costed it before this recomputation."
-    lappend text "" "| target | stage | basis | source | core-hours | before (architecture) |" "|---|---|---|---|---|---|"
+    lappend text "The counts are those of the architecture (section 10.3), checked against the kits' cells, corners and grids and against the sets of the calibration stages: [join [lmap {kit figures} $per_kit {
+        format "%s %d path runs, %d playback decks with %d push-out instances, %d calibration and %d held-out arc-corners (reference corner %s, hottest %s)" \
+            $kit [llength [dict get $figures path_slews]] [dict get $figures decks] [dict get $figures push_out] \
+            [dict get $figures calibration] [dict get $figures held_out] [dict get $figures reference] \
+            [dict get $figures hottest]}] {; }]. A calibration or held-out sample is costed at the transients a sample that the kit's calibration stages under build/run measured at the first point visited and at each later point, each at those stages' seconds of one transient, with their mc_source a sample and session start. A template without stages of its own takes the flop's, and a kit without any takes 9 transients at the first point and 7 at each later one, the resolution rule's count, at bench_hold's seconds of one transient. Each row's basis names which. Core-hours are at the unit costs of section 3, measured on this host where build/run holds the runs of a kind and otherwise from $reviewed_source, as each row's basis says, and hours on eight cores assume the cores are kept busy. The last column is each row as the architecture costs it (section 10.3)."
+    lappend text "" "| target | stage | basis | source | core-hours | architecture |" "|---|---|---|---|---|---|"
     set targets {}
     set total 0.0
     foreach row $rows {
@@ -1252,12 +1815,25 @@ proc ::imarga::bench::budget_section {counts per_kit rows} {
             ? [dict get $targets [dict get $row target]] : 0.0) + $hours}]
         set total [expr {$total + $hours}]
     }
-    lappend text "" "| target | core-hours | hours on eight cores | within 4 hours on eight cores |" "|---|---|---|---|"
+    lappend text "" "| target | core-hours, both kits | hours on eight cores |" "|---|---|---|"
     dict for {target hours} $targets {
-        lappend text [format "| %s | %.1f | %.2f | %s |" $target $hours [expr {$hours / 8}] \
-            [expr {$hours / 8 <= 4 ? "yes" : "NO"}]]
+        lappend text [format "| %s | %.1f | %.2f |" $target $hours [expr {$hours / 8}]]
     }
-    lappend text [format "| whole run | %.1f | %.2f | |" $total [expr {$total / 8}]]
+    lappend text [format "| whole run | %.1f | %.2f |" $total [expr {$total / 8}]]
+
+    # each target of one kit against its hours
+    set estimates [::imarga::bench::target_estimates $rows]
+    lappend text "" [format "Every target is run one kit at a time and must end within %g hours on %d cores at %g times the measured unit costs (architecture, section 10.3). The hours below are that factor times the core-hours above, over %d cores kept busy:" \
+        $target_hours $target_cores $target_slower $target_cores] "" \
+        [format "| kit | target | core-hours | core-hours at %g times | hours on %d cores | within %g hours |" \
+            $target_slower $target_cores $target_hours] "|---|---|---|---|---|---|"
+    foreach kit [lsort [dict keys $estimates]] {
+        dict for {target figures} [dict get $estimates $kit] {
+            lappend text [format "| %s | %s | %.1f | %.1f | %.2f | %s |" $kit $target \
+                [expr {[dict get $figures core] / 3600.0}] [expr {$target_slower * [dict get $figures core] / 3600.0}] \
+                [dict get $figures hours] [expr {[dict get $figures within] ? "yes" : "NO"}]]
+        }
+    }
     return $text
 }
 
@@ -1302,6 +1878,7 @@ proc ::imarga::bench::ci_section {jobs runs} {
 # The whole report of make bench: every stage, the searches, the unit
 # costs, the recomputed budget and the CI estimate.
 proc ::imarga::bench::report {root {jobs_file ""}} {
+    variable reviewed_source
     variable counts
     variable jobs_path
     variable ci_times_path
@@ -1327,6 +1904,7 @@ proc ::imarga::bench::report {root {jobs_file ""}} {
             [::imarga::bench::full_run_stages $kit] $stages]
     }
     ::imarga::bench::check_counts $counts $per_kit
+    set rows [::imarga::bench::budget $counts $per_kit $costs $characterised]
     set ci_path [file join $root $ci_times_path]
     if {![file exists $ci_path]} {
         error "imarga: $ci_times_path is missing"
@@ -1343,11 +1921,10 @@ proc ::imarga::bench::report {root {jobs_file ""}} {
     lappend text "Points, transients per point and the hit rate of the brackets of every constraint stage under build/run, per kit and kind. A predicted bracket is 16 ps wide around the value that three searched neighbours or two on a line predict, an interpolated one 8 ps wide around the table's value at an unseen point, and either hits when it brackets without widening. Each arc is listed in build/reports/KIT/bench.md (\`bin/imarga report bench KIT\`)." ""
     lappend text {*}[::imarga::bench::search_section $root $kits]
     lappend text "" "## 3. Unit costs" ""
-    lappend text "Seconds of one core, from the times that each run recorded for its parts." ""
+    lappend text "Seconds of one core, from the times that each run under build/run recorded for its parts. A kit without runs of a kind under build/run takes that kind's figures from $reviewed_source, and every such figure says so." ""
     lappend text {*}[::imarga::bench::unit_section $root $costs]
     lappend text "" "## 4. Budget of the full run" ""
-    lappend text {*}[::imarga::bench::budget_section $counts $per_kit \
-        [::imarga::bench::budget $counts $per_kit $costs $characterised]]
+    lappend text {*}[::imarga::bench::budget_section $counts $per_kit $rows]
     lappend text "" "## 5. CI on two cores" ""
     lappend text {*}[::imarga::bench::ci_section $jobs $runs]
     return "[join $text \n]\n"

@@ -577,19 +577,7 @@ proc ::imarga::calibrate::false_misses {errors {bound ""} {offset ""}} {
 proc ::imarga::calibrate::arc_corners {kit set} {
     variable templates
     set kit_data [::imarga::kit::load $kit]
-    set reference ""
-    set hottest ""
-    dict for {corner data} [dict get $kit_data corners] {
-        if {$reference eq "" && [dict get $data role] eq "reference"} {
-            set reference $corner
-        }
-        if {$hottest eq "" || [dict get $data temp] > [dict get $kit_data corners $hottest temp]} {
-            set hottest $corner
-        }
-    }
-    if {$reference eq ""} {
-        error "imarga: kit $kit has no reference corner"
-    }
+    lassign [::imarga::kit::reference_and_hottest $kit_data] reference hottest
     switch -- $set {
         calibration { set corners [list $reference $hottest] }
         heldout     { set corners [list $hottest] }
@@ -813,6 +801,18 @@ proc ::imarga::calibrate::replay_judge {offsets outcomes value width} {
     return [dict create pass 1 low $low high $high reason ""]
 }
 
+# Whether the plain section's bisection of the nominal hold (seconds)
+# agrees with the table just built, under the same governing criterion
+proc ::imarga::calibrate::nominal_judge {plain built criterion built_criterion} {
+    variable nominal_bound
+    foreach value [list $plain $built] {
+        if {![::imarga::is_number $value]} {
+            error "imarga: nominal hold '$value' is not a number"
+        }
+    }
+    return [expr {abs($plain - $built) <= $nominal_bound * (1 + 1e-9) && $built_criterion eq $criterion}]
+}
+
 # Offsets of a replay around a sample's final bracket
 proc ::imarga::calibrate::replay_offsets {fail pass} {
     variable replay_step
@@ -853,6 +853,30 @@ proc ::imarga::calibrate::agreement {moments row} {
         dict set figures $name [dict create difference $difference error $error ratio $ratio]
     }
     return [dict create pass $pass figures $figures]
+}
+
+# Chance that the agreement misses, by simulation of normal holds: a
+# point of the given count whose sigma is the factor times the committed
+# row's, against a row of its own count. Draws come from Tcl's generator
+# under a fixed seed, so the figure repeats.
+proc ::imarga::calibrate::agreement_power {samples row_samples factor {trials 2000}} {
+    expr {srand(20261221)}
+    set missed 0
+    for {set trial 0} {$trial < $trials} {incr trial} {
+        set values {}
+        for {set k 0} {$k < $samples} {incr k} {
+            lappend values [expr {$factor * sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
+        }
+        set row_mean [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand()) / sqrt($row_samples)}]
+        set row_std [expr {1.0 + sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())
+            / sqrt(2.0 * ($row_samples - 1))}]
+        set moments [::imarga::calibrate::moments $values [lrepeat $samples 1e-9]]
+        set row [dict create samples $row_samples mean $row_mean std $row_std]
+        if {![dict get [::imarga::calibrate::agreement $moments $row] pass]} {
+            incr missed
+        }
+    }
+    return [expr {double($missed) / $trials}]
 }
 
 # The CI check of a calibration point: the second simulation of every
@@ -916,11 +940,17 @@ proc ::imarga::calibrate::check {context point_results built_results} {
         [format "%-7s %12s %12s %12s %12s  %s" sample "value (ps)" "width (ps)" "change from" "to (ps)" result]
     dict for {sample replay} $replays {
         set width [expr {[lindex [dict get $point pass] $sample-1] - [lindex [dict get $point fail] $sample-1]}]
+        set ends {}
+        foreach key {low high} {
+            if {[dict get $replay $key] eq ""} {
+                lappend ends -
+            } else {
+                lappend ends [format %.2f [expr {[dict get $replay $key] * $scale}]]
+            }
+        }
         lappend lines [format "%-7d %12.2f %12.2f %12s %12s  %s" $sample \
             [expr {[lindex [dict get $point value] $sample-1] * $scale}] [expr {$width * $scale}] \
-            [expr {[dict get $replay low] eq "" ? "-" : [format %.2f [expr {[dict get $replay low] * $scale}]]}] \
-            [expr {[dict get $replay high] eq "" ? "-" : [format %.2f [expr {[dict get $replay high] * $scale}]]}] \
-            [expr {[dict get $replay pass] ? "pass" : "MISS: [dict get $replay reason]"}]]
+            {*}$ends [expr {[dict get $replay pass] ? "pass" : "MISS: [dict get $replay reason]"}]]
         if {![dict get $replay pass]} {
             set pass 0
         }
@@ -962,7 +992,8 @@ proc ::imarga::calibrate::check {context point_results built_results} {
     set ends [dict get $search criteria $criterion]
     set plain [expr {([dict get $ends pass] + [dict get $ends fail]) / 2.0 / $time}]
     set difference [expr {($plain - $built) * $time}]
-    set nominal_pass [expr {abs($difference) <= $nominal_bound && $built_criterion eq $criterion}]
+    set nominal_pass [::imarga::calibrate::nominal_judge [expr {$plain * $time}] [expr {$built * $time}] \
+        $criterion $built_criterion]
     lappend lines "" [format "Nominal hold in the plain section %.2f ps, table just built %.2f ps (%s),\
         committed nominal %.2f ps: difference %.2f ps, bound %.2f ps  %s" \
         [expr {$plain * $scale}] [expr {$built * $scale}] $built_criterion \
@@ -994,7 +1025,13 @@ proc ::imarga::calibrate::check {context point_results built_results} {
             [expr {[dict get $figure error] * $scale}] [dict get $figure ratio]]
     }
     lappend lines [format "bound: %.1f combined standard errors  %s" $agreement_errors \
-        [expr {[dict get $agreement pass] ? "pass" : "MISS"}]]
+        [expr {[dict get $agreement pass] ? "pass" : "MISS"}]] \
+        [format "At %d samples against %d, by simulation of normal holds, this bound fails a correct point\
+            in %.1f %% of runs and catches a sigma twice or half the row's in %.1f %% and %.1f %%." \
+            [dict get $moments samples] [dict get $row samples] \
+            [expr {100.0 * [::imarga::calibrate::agreement_power [dict get $moments samples] [dict get $row samples] 1.0]}] \
+            [expr {100.0 * [::imarga::calibrate::agreement_power [dict get $moments samples] [dict get $row samples] 2.0]}] \
+            [expr {100.0 * [::imarga::calibrate::agreement_power [dict get $moments samples] [dict get $row samples] 0.5]}]]
     if {![dict get $agreement pass]} {
         set pass 0
     }

@@ -458,9 +458,7 @@ proc ::imarga::handoff::stamp {path {root ""}} {
     if {![file isfile $full]} {
         error "imarga: hand-off file $path is missing under $root"
     }
-    set channel [open $full rb]
-    set text [read $channel]
-    close $channel
+    set text [::imarga::handoff::content $root "" $path]
     set stamped [::imarga::handoff::stamp_text $text $path $root [::imarga::report::commit]]
     set temporary $full.[pid].partial
     set channel [open $temporary wb]

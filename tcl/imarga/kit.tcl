@@ -74,6 +74,25 @@ proc ::imarga::kit::context {kit_name corner_name cell_name stage} {
     return $context
 }
 
+# The kit's first reference corner and its hottest corner, where the
+# hold-margin method is calibrated
+proc ::imarga::kit::reference_and_hottest {kit_data} {
+    set reference ""
+    set hottest ""
+    dict for {corner data} [dict get $kit_data corners] {
+        if {$reference eq "" && [dict get $data role] eq "reference"} {
+            set reference $corner
+        }
+        if {$hottest eq "" || [dict get $data temp] > [dict get $kit_data corners $hottest temp]} {
+            set hottest $corner
+        }
+    }
+    if {$reference eq ""} {
+        error "imarga: kit [dict get $kit_data name] has no reference corner"
+    }
+    return [list $reference $hottest]
+}
+
 proc ::imarga::kit::model_library {context} {
     set path [::imarga::expand_path [dict get $context kit_data model_library]]
     if {![file exists $path]} {

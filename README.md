@@ -1,6 +1,6 @@
 # imarga
 
-imarga characterises sequential standard cells at the hot, slow and low-voltage corners that the sky130_fd_sc_hd and sg13g2_stdcell kits do not ship, and writes Liberty that OpenSTA and Yosys read. It is written in Tcl and drives ngspice in batch mode. Every number in its output comes from its own ngspice runs on the kit's transistor netlists and device models. On top of the nominal tables it applies the hold-margin method of Sequential Cell Hold Margin (section Proposed Solution). The data and clock paths of every hold arc are traced and run in mismatch Monte Carlo; calibration, the fits and the margined Liberty arrive in later steps.
+imarga characterises sequential standard cells at the hot, slow and low-voltage corners that the sky130_fd_sc_hd and sg13g2_stdcell kits do not ship, and writes Liberty that OpenSTA and Yosys read. It is written in Tcl and drives ngspice in batch mode. Every number in its output comes from its own ngspice runs on the kit's transistor netlists and device models. On top of the nominal tables it applies the hold-margin method of Sequential Cell Hold Margin (section Proposed Solution). The data and clock paths of every hold arc are traced and run in mismatch Monte Carlo, and the hold of the whole flop or latch is bisected in mismatch Monte Carlo at the calibration and held-out points. The fits and the margined Liberty arrive in later steps. doc/method.rst describes the method and gives its figures.
 
 ## 1. Commands
 
@@ -11,13 +11,15 @@ Two commands set up and run everything on a fresh machine of this project's kind
 | `make library` | the full run: `make characterise`, then `make calibrate` |
 | `make test` | what CI runs: unit tests, the CI sample, the project's checks, `signoff run` on every CI configuration, the accuracy reports and the list of unmet figures |
 
-`.ci/run` calls `make test` with an empty HOME. The full run is split into targets, each a chain of file targets that resumes where it stopped.
+`.ci/run` calls `make test` with an empty HOME. The full run is split into targets, each a chain of file targets that resumes where it stopped. Every target takes KIT=NAME and then runs for that kit alone. A later target starts from the files that an earlier one committed (the product libraries, the governing table, the path spreads and the calibration tables), so it can start from a fresh clone, and `make test` checks with `tests/fresh_clone.sh` that `make -n calibrate` and `make -n verify` on a fresh clone list no job of an earlier target.
 
 | target | what it does |
 |---|---|
 | `make characterise` | every built cell at every built corner with every constraint table, its Liberty, the project's own checks, `signoff run` on the product configurations and the reports |
-| `make calibrate` | the stages of the hold-margin method: the path Monte Carlo of every cell at every corner with the second simulation of its spread, and the path spreads committed under liberty/KIT/; calibration, the fits and the margined libraries are not built yet, so it then prints their rows of signoff/pending |
+| `make calibrate` | the stages of the hold-margin method: the path Monte Carlo of every cell at every corner with the second simulation of its spread, the path spreads committed under liberty/KIT/, and the calibration and held-out points with their tables committed under reports/KIT/; the fits and the margined libraries are not built yet, so it then prints their rows of signoff/pending |
+| `make calibration` | the calibration and held-out stages of `make calibrate` alone, from the committed hand-off files, and their tables |
 | `make verify` | the proof of the margined libraries; none exists yet, so it prints its rows of signoff/pending and fails |
+| `make stale` | compares every committed hand-off file with the input hashes it records, and writes an imarga:stale row on signoff/pending for each file whose kit file, cell file or deck templates have changed since; `make calibrate`, `make verify` and `make test` run it first |
 | `make bench` | per stage the transients, ngspice sessions, wall time and core-seconds, the constraint searches' hit rate and transients per point, the unit costs of the method's simulations, the budget of each target and the CI estimate on two cores |
 
 ## 2. Tools
@@ -77,7 +79,7 @@ Two timed paths per kit chain only imarga's cells and compare OpenSTA, with the 
 
 Every table is checked between its points by direct ngspice or direct bisection at cell centres (bound 5 % or 2 ps). Each constraint arc of each cell has its own grid in kits/, placed where bilinear lookup needs points to stay within the bound. The tables of a flop at one corner took about an hour of one core (sky130A) or about two hours (ihp-sg13g2) with the search of step 2a, those of a latch 5 to 12 minutes, because a latch transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop. `make characterise` therefore builds the constraint tables at every corner and bisects the centre of every cell.
 
-`make test` builds the CI sample below, so that CI ends within its hour on two cores. Every cell is built at its kit's reference corner, where the kit's own tables judge it, and sky130_fd_sc_hd__dfrtp_4 also at ss_150C_1v40, the corner at which CI runs the hold-margin method: the path runs of its clock path and of both data edges of D, and the second simulation of their spread. The unit tests trace every cell against its expected trace, and CI probes both kits.
+`make test` builds the CI sample below, so that CI ends within its hour on two cores. Every cell is built at its kit's reference corner, where the kit's own tables judge it, and sky130_fd_sc_hd__dfrtp_4 also at ss_150C_1v40, the corner at which CI runs the hold-margin method: the path runs of its clock path and of both data edges of D, the second simulation of their spread, and one calibration point of its D hold of rising data with its check (doc/method.rst, section 6). The unit tests trace every cell against its expected trace, and CI probes both kits.
 
 | kit | corner | cells | constraint tables | constraints checked |
 |---|---|---|---|---|
@@ -89,11 +91,11 @@ The unseen points of the sample's delay and slew tables are likewise the centre 
 
 A Liberty of the CI sample holds only the cells and tables that CI built, and `make characterise` builds all of them, so nothing that the sample leaves out stands on signoff/pending. The timed paths of the sample compare arrivals only, because none of its corners has setup tables. The flop-to-latch-to-flop path and the mapping need the latch, so they run at the reference corners. The CI sample's libraries are committed under liberty/, and each CI configuration compares them with the ones just built.
 
-The figures of both kits, with the run that made them, are in reports/KIT/accuracy.md, reports/KIT/constraints.md and reports/KIT/bench.md, from `make characterise` at 3bd2978, which built the five cells at every corner of their kits (15 cell-corners) with every constraint table and every unseen centre. Its stages took 76,862 core-seconds. Every unseen-point check passed but one, the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 % at the centre of the last slew interval), so that cell is left out of the product library of that corner and its present row stands on signoff/pending. signoff/sky130.toml ended SIGNOFF OPEN with only listed items and signoff/sg13g2.toml SIGNOFF PASS. The kit median against the kit's own tables is 4.55 % at tt_025C_1v80 with the three sky130A cells (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The product libraries of that run are committed under liberty/KIT/product/, each naming its run, with the governing criterion of every hold point in liberty/KIT/imarga_KIT_hold_governing.txt. reports/KIT/search_comparison_*.md compare the constraint tables of one flop per kit searched with the brackets of step 2a and with the predicted brackets (from step 2c).
+The figures of both kits, with the run that made them, are in reports/KIT/accuracy.md, reports/KIT/constraints.md and reports/KIT/bench.md, from `make characterise` at 3bd2978, which built the five cells at every corner of their kits (15 cell-corners) with every constraint table and every unseen centre. Its stages took 76,862 core-seconds. Every unseen-point check passed but one, the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 % at the centre of the last slew interval), so that cell is left out of the product library of that corner and its present row stands on signoff/pending. signoff/sky130.toml ended SIGNOFF OPEN with only listed items and signoff/sg13g2.toml SIGNOFF PASS. The kit median against the kit's own tables is 4.55 % at tt_025C_1v80 with the three sky130A cells (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The product libraries of that run are committed under liberty/KIT/product/, each naming its run, with the governing criterion of every hold point in liberty/KIT/imarga_KIT_hold_governing.txt. reports/KIT/search_comparison_*.md compare the constraint tables of one flop per kit searched with the brackets of step 2a and with the predicted brackets (from step 2c). The calibration and held-out tables of sky130A come from `make calibration KIT=sky130A` at 514f7bf (doc/method.rst, section 5), and those of ihp-sg13g2 stand on signoff/pending until step 6 runs them.
 
 Each check of one cell at one corner (unseen delay and slew points, unseen constraint points, second methods) writes its report whether it passes or misses. In `make characterise` a miss is recorded there and does not stop the run. The miss list of each corner, build/reports/KIT/CORNER/misses.txt, is read from those reports, and the product Liberty of the corner, build/product/KIT/CORNER/, is the checked Liberty of build/liberty/ less every cell that missed, with their misses named in a comment. A corner whose every cell missed has no product Liberty. `make present` then writes signoff/pending's rows under signoff's own keys, CONFIG:liberty:CELL/CORNER/present for a cell and CONFIG:liberty:CORNER/present for a corner, each with the measured errors from the miss list, and replaces the rows of the last run. No such row is written by hand. In `make test` every check must pass, so the product libraries of the CI sample hold every cell. The timed paths and the mapping stay hard checks in both.
 
-`make characterise` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs one CI configuration per set of cells that share corners: signoff/ci_sky130.toml (the three sky130A cells at tt_025C_1v80), signoff/ci_sky130_hot.toml (the flop at ss_150C_1v40) and signoff/ci_sg13g2.toml (both ihp-sg13g2 cells at slow_1p08V_125C).
+`make characterise` ends with `signoff run` on the product configurations signoff/sky130.toml and signoff/sg13g2.toml, which judge every built cell at every built corner. `make test` runs one CI configuration per set of cells that share corners: signoff/ci_sky130.toml (the three sky130A cells at tt_025C_1v80), signoff/ci_sky130_hot.toml (the flop at ss_150C_1v40) and signoff/ci_sg13g2.toml (both ihp-sg13g2 cells at slow_1p08V_125C). signoff/ci_sky130_hot.toml also plants tests/faults/calibration_failing_end.patch, which stores each sample's hold at the failing end of its bracket, and the check of the CI calibration point must miss.
 
 | output | path |
 |---|---|
@@ -109,38 +111,16 @@ Each check of one cell at one corner (unseen delay and slew points, unseen const
 | committed accuracy reports | reports/KIT/accuracy.md |
 | committed constraint reports | reports/KIT/constraints.md |
 | constraint searches of one kit | build/reports/KIT/bench.md |
+| calibration and held-out stage of one arc-corner (every sample's hold, bracket ends and reference) | build/run/KIT/CORNER/CELL/calibration_EDGE/ and heldout_EDGE_BLOCK/results.tcl |
+| committed calibration and held-out tables of the full run, read by the fits | reports/KIT/calibration.csv, reports/KIT/heldout.csv |
+| short report of both tables in picoseconds | reports/KIT/calibration.md |
+| CI calibration point and its check | build/run/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/calibration_point_rise/, build/reports/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/calibration_rise.txt |
 | stages, unit costs, budget of every target and the CI estimate (`make bench`) | build/reports/bench.md, committed from the run of step 3 as reports/bench.md |
 | measured wall times of .ci/run, read by `make bench` | reports/ci_times.txt |
 
-## 4. Paths of the hold-margin method
+## 4. Hold-margin method
 
-The hold time of a flop or latch is set by the delays of its data and clock paths to the node where they meet (Sequential Cell Hold Margin, section Proposed Solution). `bin/imarga` traces them in the cell's own netlist, the extraction for sky130A and the kit's plain netlist for ihp-sg13g2. A clock net is one driven by a stage whose gates are the clock pin or other clock nets only, and a clocked device has a clock net on its gate and a signal on both sides. From each data pin of a hold arc the trace follows gate-to-drain hops, across nodes between devices of one stage, until it reaches the clocked devices. The node beyond them, where the storage loop's own clocked devices also land, is the intersection node, and the clock path runs from the clock pin to the gates of those clocked devices. The traces of the five cells are listed below, and tests/cases/traces/ holds them as expected results, one file per cell.
-
-| cell | data pin | data path | clock path | intersection node |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | D | D, a_448_47, a_543_47 | CLK, a_27_47, a_193_47 | a_543_47 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | D, a_556_369, a_933_413 | CLK, a_27_47, a_193_47 | a_933_413 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | SCD, a_556_369, a_933_413 | CLK, a_27_47, a_193_47 | a_933_413 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | SCE, a_299_47, a_556_369, a_933_413 | CLK, a_27_47, a_193_47 | a_933_413 |
-| sky130_fd_sc_hd__dlxtp_1 | D | D, a_299_47, a_465_47 and a_465_369, a_560_47 | GATE, a_27_47, a_193_47 | a_560_47 |
-| sg13g2_dfrbp_2 | D | D, Db, net6 | CLK, clkneg, clkpos | net6 |
-| sg13g2_dlhq_1 | D | D, Db, net4 and net7, qint | GATE, GATE_B, GATE_BB | qint |
-
-A path deck (decks/path_clock.sp, decks/path_data.sp) holds the devices of one path copied from the netlist. Every gate that a path net drives is a load whose source and drain lie on its bulk rail, and every other gate is held by an ideal source at its level in the state under test, read from an operating point of the whole cell (decks/path_levels.sp). A device on a path net's channel is held the same way, and one that the held state turns on brings the node behind it into the deck, so that the deck's channels end where the cell's are off. The data path's clock nets hold the clocked devices open, as the clock does before the capturing edge (low before a rising edge, high before a latch's closing edge). The scan flop's data paths take SCE at the level that selects their pin, and SCE's own with D low and SCD high, as their constraint arcs do. The clear is released.
-
-Each path run is one ngspice session for one cell, corner and path in the kit's mismatch section. It draws N_path = 200 samples with `mc_source` under a seed taken from the run's name, and in every sample it changes the pin's ramp with `alter` over every slew of the arc's axis (the clock slews for the clock path, the data slews for a data path). Each net is timed from the pin's crossing of the input threshold to its own crossing of half of vdd, and must start within a tenth of vdd of its voltage before the edge and end within a tenth of vdd of the other rail, or the run stops naming the sample and slew. A node between a data device and a clocked device of one kind (net4 and net7 of sg13g2_dlhq_1, for example) swings short of a rail and is not timed. The path delay is the delay to the intersection node for a data path and to the deepest clock net that gates the clocked devices for the clock path. Every cell has one clock path run and one data path run per data pin of a hold arc and per data edge, 19 runs per corner.
-
-| output | path |
-|---|---|
-| path run: per slew the sample count, mean and standard deviation of the path delay, the same per timed net, and every sample's path delay | build/run/KIT/CORNER/CELL/montecarlo_RUN/results.tcl and spreads.txt |
-| committed path spreads of the full run, read by calibration | liberty/KIT/imarga_KIT_path_spreads.txt |
-| whole cell in the mismatch section at the point of the second simulation | build/run/KIT/CORNER/CELL/spread/results.tcl |
-| second simulation of the path spread | build/reports/KIT/CORNER/CELL/spread.txt |
-| mismatch probe of a kit | build/reports/KIT/probe.txt |
-
-The spread of each path is checked once against a second simulation. The whole cell runs in the mismatch section, 200 samples, at the grid slews of the D hold (rising data) nearest 100 ps, with the data edge first while the clock holds the clocked devices open and the capturing clock edge after it, and every timed net of both paths is timed inside the cell. A net passes while the log of the ratio of its standard deviation in the path deck to the one in the cell is at most three standard errors of that log for the two sample counts plus 0.10, the rule of the closure check, so that a factor of 2 fails at any count of 100 or more. `make calibrate` runs it for sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40 and sg13g2_dfrbp_2 at slow_1p08V_150C, and CI for the first.
-
-The mismatch probe places two copies of the kit's smallest inverter in one deck. In a mismatch section their delay difference must be nonzero in every sample, and in a plain section exactly zero. doc/kits.rst gives its figures.
+doc/method.rst describes the stages of the hold-margin method built so far, with their figures and the runs that made them: the path trace and the traces of the five cells, the path decks and the path Monte Carlo with the second simulation of its spread, the calibration and held-out points in full-flop Monte Carlo with their statistics, the CI check of a calibration point, and the input hashes of the committed hand-off files.
 
 ## 5. Layout
 
@@ -152,5 +132,5 @@ The mismatch probe places two copies of the kit's smallest inverter in one deck.
 | decks/ | SPICE deck templates with their .control loops |
 | tcl/imarga/ | the package |
 | signoff/ | signoff configurations and the list of unmet figures |
-| tests/ | tcltest files, tests/cases/ (inputs written here, the expected traces under tests/cases/traces/), tests/paths/ (the timed-path netlists per kit and the OpenSTA scripts of the flop-to-flop and flop-to-latch-to-flop paths), tests/faults/ (deliberate test bugs, each a patch that a test applies to a copy) |
-| doc/ | design_review.rst, kits.rst |
+| tests/ | tcltest files, tests/cases/ (inputs written here, the expected traces under tests/cases/traces/), tests/paths/ (the timed-path netlists per kit and the OpenSTA scripts of the flop-to-flop and flop-to-latch-to-flop paths), tests/faults/ (deliberate test bugs, each a patch that a test or a signoff fault applies to a copy) |
+| doc/ | method.rst, design_review.rst, kits.rst |
