@@ -12,6 +12,7 @@ IMARGA      := bin/imarga
 # starts, and a file of its own for each target of the full run.
 JOBS  ?= build/bench/jobs.txt
 TIMED  = mkdir -p build/bench && /usr/bin/time -a -o $(JOBS) -f "%e %U %S $@"
+timed  = mkdir -p build/bench && /usr/bin/time -a -o $(JOBS) -f "%e %U %S $(1)"
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 
@@ -220,16 +221,17 @@ library: tools
 	$(MAKE) characterise
 	$(MAKE) calibrate
 
-# The extracted netlists come first, with the unit tests, because make
-# would otherwise fill the job slots with other stages while they are
-# made and start the longest stage, a constraint table, late.
+# The extracted netlists come first, because make would otherwise fill
+# the job slots with other stages while they are made and start the
+# longest stage, a constraint table, late. The unit tests then run beside
+# the CI sample.
 test: tools
 	@rm -f $(JOBS)
-	$(MAKE) unit
-	$(MAKE) checks montecarlo calibration-point signoff SAMPLE=ci
-	$(MAKE) report SAMPLE=ci
-	bash tests/fresh_clone.sh
-	$(MAKE) stale
+	$(MAKE) netlists
+	$(MAKE) unit checks montecarlo calibration-point signoff SAMPLE=ci
+	$(call timed,report) $(MAKE) report SAMPLE=ci
+	$(call timed,fresh_clone) bash tests/fresh_clone.sh
+	$(call timed,stale) $(MAKE) stale
 	$(MAKE) pending
 
 tools:

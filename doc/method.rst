@@ -412,7 +412,8 @@ the change wherever the change lies in the other half of the bracket,
 so each replayed sample catches it with a chance of one half, and eight
 samples miss it with a chance of 1/256. signoff/ci_sky130_hot.toml plants
 that fault (tests/faults/calibration_failing_end.patch) in a copy of the
-CI build, rebuilds the point with eight samples and runs the check, which
+CI build, rebuilds the point with eight samples and runs the check's
+replay alone (``bin/imarga check calibration ... rise replay``), which
 must miss.
 
 The sample count of the point is set by the third part. The check prints

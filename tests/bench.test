@@ -45,10 +45,10 @@ test bench-1.6 {jobs that are no stages are told apart by their targets} -body {
             build/extracted/sky130_fd_sc_hd__dfrtp_4.spice build/liberty/sky130A/tt_025C_1v80/x.lib
             signoff-ci_sky130 build/reports/sky130A/tt_025C_1v80/misses.txt build/reports/sky130A/probe.pass
             build/reports/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/spread.pass
-            build/reports/sky130A/tt_025C_1v80/path.pass something} {
+            build/reports/sky130A/tt_025C_1v80/path.pass fresh_clone stale report something} {
         ::imarga::bench::job_kind $target
     }
-} -result {stage {unit tests} extraction Liberty signoff {miss lists} {mismatch probes} {spread checks} checks other}
+} -result {stage {unit tests} extraction Liberty signoff {miss lists} {mismatch probes} {spread checks} checks {reports, dry runs and stale rows} {reports, dry runs and stale rows} {reports, dry runs and stale rows} other}
 
 # ==========================================================================
 # Stage figures

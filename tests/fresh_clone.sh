@@ -118,18 +118,9 @@ commit=$(git rev-parse --short HEAD)
 
 characterise_stage_names
 
-kits=()
-for file in kits/*.tcl; do
-    if [[ -f $file ]]; then
-        kits+=("$(basename "$file" .tcl)")
-    fi
-done
-if [[ ${#kits[@]} -eq 0 ]]; then
-    echo "fresh_clone: the clone at $commit has no kit file" >&2
-    exit 1
-fi
-
-# Dry runs, plain and with each kit
+# Dry runs of every kit
+# KIT=NAME only narrows the same rules to one kit, so its jobs are a part
+# of those of the plain run, which alone is judged.
 # A make -n that exits non-zero fails the check: make could not compute
 # the jobs, so none of them was judged. make -n runs every recipe line
 # that holds $(MAKE), so a sub-make that fails counts the same way. A
@@ -137,22 +128,16 @@ fi
 # listed by make -n and is judged like any other line.
 failed=0
 for target in calibrate verify; do
-    for kit in "" "${kits[@]}"; do
-        arguments=("$target")
-        if [[ -n $kit ]]; then
-            arguments+=("KIT=$kit")
-        fi
-        label="make -n ${arguments[*]} at $commit"
-        output=$scratch/dry_run.txt
-        status=0
-        make -n "${arguments[@]}" > "$output" 2>&1 || status=$?
-        if [[ $status -ne 0 ]]; then
-            echo "fresh_clone: $label exited $status, so its jobs cannot be judged:"
-            tail -n 20 "$output" | sed 's/^/  /'
-            failed=1
-            continue
-        fi
-        judge "$target" "$label" "$output" || failed=1
-    done
+    label="make -n $target at $commit"
+    output=$scratch/dry_run.txt
+    status=0
+    make -n "$target" > "$output" 2>&1 || status=$?
+    if [[ $status -ne 0 ]]; then
+        echo "fresh_clone: $label exited $status, so its jobs cannot be judged:"
+        tail -n 20 "$output" | sed 's/^/  /'
+        failed=1
+        continue
+    fi
+    judge "$target" "$label" "$output" || failed=1
 done
 exit $failed

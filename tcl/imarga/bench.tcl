@@ -457,6 +457,7 @@ proc ::imarga::bench::job_kind {target} {
         {^build/reports/[^/]+/probe\.pass$}                "mismatch probes"
         {/spread\.pass$}                                   "spread checks"
         {^build/reports/}                                  checks
+        {^(report|fresh_clone|stale)$}                     "reports, dry runs and stale rows"
     } {
         if {[regexp $pattern $target]} {
             return $kind

@@ -883,7 +883,8 @@ proc ::imarga::calibrate::agreement_power {samples row_samples factor {trials 20
 # sample's bisection in a fresh session of the same draws, the plain
 # section's bisection of the nominal hold against the table just built,
 # and the sample mean and sigma against the committed calibration row.
-proc ::imarga::calibrate::check {context point_results built_results} {
+# With parts "replay" only the first is run, and the report says so.
+proc ::imarga::calibrate::check {context point_results built_results {parts all}} {
     variable replay_samples
     variable replay_step
     variable nominal_bound
@@ -954,6 +955,15 @@ proc ::imarga::calibrate::check {context point_results built_results} {
         if {![dict get $replay pass]} {
             set pass 0
         }
+    }
+
+    if {$parts eq "replay"} {
+        lappend lines "" "Only the bisection was simulated again: the nominal hold and the committed row were not judged." \
+            "" "result: [expr {$pass ? "pass" : "MISS"}]"
+        return [dict create text [join $lines \n] pass $pass]
+    }
+    if {$parts ne "all"} {
+        ::imarga::fail $context "the parts of the calibration check are all or replay, not '$parts'"
     }
 
     # nominal hold in the plain section against the table just built
