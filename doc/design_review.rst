@@ -1726,6 +1726,19 @@ says that it stays open.
        hosts of this project differ by up to 1.6 times (architecture,
        section 10.3).
      - The estimate takes 1.6 times, as the architecture's limit does.
+   * - CI on two cores over its margin
+     - ``.ci/run`` at 4f127f7 took 31:59 on two cores of a quiet machine,
+       51:10 at 1.6 times, against 50 minutes. Its jobs summed to 3,454
+       core-seconds (46:03 at 1.6 times on two cores), and the rest was
+       time that make did not count: the unit tests alone on one core,
+       the reports and six dry runs of the fresh clone. The plan's
+       remaining cuts concern playback, which is not built.
+     - The unit tests run beside the CI sample after the netlists, the
+       fresh clone is judged by one dry run of each later target (a run
+       with KIT= lists a part of the same jobs), the planted fault runs
+       the check's replay alone, and the reports, the dry runs and the
+       stale rows are timed in the job file, so that ``make bench``
+       counts them. Section 14.3 gives the run after these changes.
 
 
 14.1 Calibration of sky130A

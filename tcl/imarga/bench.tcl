@@ -1854,7 +1854,7 @@ proc ::imarga::bench::ci_section {jobs runs} {
     set here [::imarga::bench::ci_estimate $jobs $ci_cores 1.0]
     set slow [::imarga::bench::ci_estimate $jobs $ci_cores $ci_slower]
     set last [::imarga::bench::last_run $runs $ci_cores]
-    lappend text "The estimate counts every job of the job file ([llength $jobs] jobs of make test), as the sum of their core-seconds over $ci_cores cores, and never less than the longest job. The check of the tools, the reports and the pending list are not timed by make, and the clone is not counted."
+    lappend text "The estimate counts every job of the job file ([llength $jobs] jobs of make test), as the sum of their core-seconds over $ci_cores cores, and never less than the longest job. The check of the tools and the printing of the pending list are not timed, and neither is the clone of CI."
     if {$failed > 0} {
         lappend text "" "$failed jobs of that make test FAILED (section 1), so the run did not pass and its jobs may not be all of CI's."
     }
