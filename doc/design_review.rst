@@ -1775,10 +1775,11 @@ The run of section 14.1 gave 0.42 s a flop transient and 0.13 s a latch
 transient at four points, with the CI sample sharing the cores, against
 bench_hold's 0.32 s on a quiet machine. The prior art's playback is the
 target ``make compare``, and each push-out instance of a playback deck
-counts one more run for its reference capture. The estimates per kit
-at 1.6 times the costs on eight cores are given below, from
-``bin/imarga report bench`` on this machine with the stage results of
-section 14.1.
+counts one more run for its reference capture. reports/bench.md was
+written by ``bin/imarga report bench`` at 914cb1d in the clean clone of
+the CI run of section 14.3, with the job file of that run and the stage
+results of section 14.1 copied into its build/run. The estimates per kit
+at 1.6 times the costs on eight cores are given below from that report.
 
 .. list-table::
    :header-rows: 1
@@ -1798,20 +1799,20 @@ section 14.1.
      - the run at 3bd2978
    * - sky130A
      - calibrate
-     - 9.5
-     - 1.89
+     - 8.9
+     - 1.78
      - 4
      - measured calibration stages
    * - sky130A
      - verify
-     - 19.5
-     - 3.90
+     - 18.2
+     - 3.64
      - 4
      - estimated, playback not built
    * - sky130A
      - compare
-     - 9.0
-     - 1.81
+     - 7.7
+     - 1.54
      - 4
      - estimated
    * - ihp-sg13g2
@@ -1840,7 +1841,24 @@ section 14.1.
      - estimated
 
 Every target of every kit now lies within its limit, so the two budget
-rows of step 3 leave signoff/pending. sky130A's verify lies 2.5 % under
-its limit on an estimate, and step 5a times one playback arc-corner
-before step 6 relies on it. ihp-sg13g2's calibrate rests on bench_hold's
+rows of step 3 leave signoff/pending. The whole run comes to 90.1
+core-hours. sky130A's verify lies 9 % under its limit on an estimate,
+and step 5a times one playback arc-corner before step 6 relies on it. ihp-sg13g2's calibrate rests on bench_hold's
 transient until step 6 runs it.
+
+
+14.3 CI on two cores
+--------------------
+
+``.ci/run`` on a clean clone, pinned with ``taskset -c 0,1`` while the
+rest of the machine stood idle, ended green in 31:59 at 4f127f7, 51:10 at
+1.6 times, and in 30:30 at 5440db0 after the changes of the finding "CI
+on two cores over its margin", 48:48 at 1.6 times, under the 50 minutes
+of the architecture (section 10.3). The 89 jobs of the second run took
+3,425 core-seconds, so ``make bench`` estimates 28:32 on two cores and
+45:40 at 1.6 times. The calibration point took 186 core-seconds, its
+check 81, the configuration signoff/ci_sky130_hot.toml with the planted
+fault 153, the unit tests 93, the dry run of the fresh clone 19 and the
+stale rows 5. Every signoff configuration ended SIGNOFF PASS. The first
+two cuts of the plan stay taken, and the third and fourth concern
+playback, which is not built.

@@ -115,7 +115,7 @@ Each check of one cell at one corner (unseen delay and slew points, unseen const
 | committed calibration and held-out tables of the full run, read by the fits | reports/KIT/calibration.csv, reports/KIT/heldout.csv |
 | short report of both tables in picoseconds | reports/KIT/calibration.md |
 | CI calibration point and its check | build/run/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/calibration_point_rise/, build/reports/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/calibration_rise.txt |
-| stages, unit costs, budget of every target and the CI estimate (`make bench`) | build/reports/bench.md, committed from the run of step 3 as reports/bench.md |
+| stages, unit costs, budget of every target and the CI estimate (`make bench`) | build/reports/bench.md, committed from the runs of step 4a as reports/bench.md |
 | measured wall times of .ci/run, read by `make bench` | reports/ci_times.txt |
 
 ## 4. Hold-margin method
