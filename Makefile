@@ -155,7 +155,7 @@ constraint_deck = decks/$(CONSTRAINT_DECK_$(TEMPLATE_$(1))).sp
 CODE       := bin/imarga $(wildcard tcl/imarga/*.tcl)
 STAGE_CODE := bin/imarga $(foreach f,pkgIndex util kit header netlist deck ngspice session search table measure constraint check,tcl/imarga/$(f).tcl)
 PATH_CODE  := $(STAGE_CODE) tcl/imarga/trace.tcl tcl/imarga/montecarlo.tcl
-CALIBRATE_CODE := $(PATH_CODE) tcl/imarga/libread.tcl tcl/imarga/bench.tcl tcl/imarga/calibrate.tcl
+CALIBRATE_CODE := $(PATH_CODE) tcl/imarga/libread.tcl tcl/imarga/calibrate.tcl
 
 run      = build/run/$(1)/$(2)/$(3)/$(4)/results.tcl
 liberty  = build/liberty/$(1)/$(2)/imarga_$(subst -,_,$(1))_$(2).lib
@@ -458,7 +458,7 @@ BENCH_RUNS  = $(foreach e,$(BENCH_AT),build/run/$(e)/spread/results.tcl build/ru
 
 # $(1) kit, $(2) corner, $(3) cell
 define bench_rules
-$(call run,$(1),$(2),$(3),bench_hold): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(PATH_CODE) tcl/imarga/bench.tcl | $(call run,$(1),$(2),$(3),montecarlo_clock) $(call run,$(1),$(2),$(3),montecarlo_D_rise)
+$(call run,$(1),$(2),$(3),bench_hold): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(PATH_CODE) tcl/imarga/bench.tcl tcl/imarga/calibrate.tcl | $(call run,$(1),$(2),$(3),montecarlo_clock) $(call run,$(1),$(2),$(3),montecarlo_D_rise)
 	$$(TIMED) $(IMARGA) stage bench_hold $(1) $(2) $(3)
 endef
 $(foreach e,$(BENCH_AT),$(eval $(call bench_rules,$(word 1,$(call at_words,$(e))),$(word 2,$(call at_words,$(e))),$(word 3,$(call at_words,$(e))))))

@@ -1704,7 +1704,10 @@ says that it stays open.
      - The product Liberty writes the ihp-sg13g2 slew 2.0 as 2, and the
        first comparison of its axes with the kit file's grid as strings
        refused every ihp-sg13g2 point.
-     - Axes are compared as numbers. Guarded by calibrate.test (6.5).
+     - Axes are compared as numbers, both against the Liberty and in the
+       reader of the governing table, whose string comparison would have
+       refused the Liberty's axes in the same way. Guarded by
+       calibrate.test (6.5 and 6.6).
    * - The committed hand-off files recorded no inputs
      - The product libraries, governing tables and path spreads named
        their commit only, so a changed kit file went unnoticed.

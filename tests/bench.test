@@ -298,31 +298,6 @@ test bench-5.5 {minutes and seconds of an estimate} -body {
 } -result {28:17 1:00 50:00}
 
 # ==========================================================================
-# Calibration point
-# ==========================================================================
-
-test bench-6.1 {the first and last slew of an axis, and no other} -body {
-    list [::imarga::bench::axis_index {0.01 0.1 1.5} first] [::imarga::bench::axis_index {0.01 0.1 1.5} last] \
-        [catch {::imarga::bench::axis_index {0.01 0.1} middle} message] [string match "*neither first nor last*" $message] \
-        [catch {::imarga::bench::axis_index {} last}]
-} -result {0 2 1 1 1}
-
-test bench-6.2 {a slew is found on an axis by value} -body {
-    list [::imarga::bench::slew_index {0.01 0.0953 1.5} 1.50] [::imarga::bench::slew_index {0.01 0.0953 1.5} 0.095]
-} -result {2 -1}
-
-test bench-6.3 {the committed governing table names the criterion of a hold point, on the same slews only} -body {
-    set slews_1 {0.01 0.0953 0.2021 0.3336 0.5506 0.7074 0.9088 1.2 1.5}
-    set slews_2 {0.01 0.05 0.1225 0.2291 0.3336 0.5 0.7074 0.95 1.1676 1.5}
-    list [::imarga::bench::committed_criterion sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 hold \
-            rise_constraint $slews_1 $slews_2 8 9] \
-        [catch {::imarga::bench::committed_criterion sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 hold \
-            rise_constraint [lrange $slews_1 0 end-1] $slews_2 7 9} other] [string match "*on other slews*" $other] \
-        [catch {::imarga::bench::committed_criterion sky130A ss_150C_1v40 no_cell hold \
-            rise_constraint $slews_1 $slews_2 8 9} none] [string match "*has no line of no_cell*" $none]
-} -result {push_out 1 1 1 1}
-
-# ==========================================================================
 # Calibration unit costs
 # ==========================================================================
 

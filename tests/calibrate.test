@@ -317,6 +317,36 @@ test calibrate-6.4 {arc-corners of each set: flop and latch, both edges, at the 
          [::imarga::calibrate::arc_corners sky130A heldout] [catch {::imarga::calibrate::arc_corners sky130A point}]
 } -result {8 {slow_1p08V_150C typ_1p20V_25C} {{ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 rise} {ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 fall} {ss_150C_1v40 sky130_fd_sc_hd__dlxtp_1 rise} {ss_150C_1v40 sky130_fd_sc_hd__dlxtp_1 fall}} 1}
 
+test calibrate-6.6 {the committed governing table names the criterion of a hold point, on the same slews only} -body {
+    set slews_1 {0.01 0.0953 0.2021 0.3336 0.5506 0.7074 0.9088 1.2 1.5}
+    set slews_2 {0.01 0.05 0.1225 0.2291 0.3336 0.5 0.7074 0.95 1.1676 1.5}
+    set latch_1 {0.01 0.05 0.1 0.15 0.2 0.27 0.3336 0.44 0.55 0.8 1.1 1.5 2 2.5074}
+    set latch_2 {0.01 0.05 0.1 0.2 0.3336 0.55 0.8 1.1 1.5 2 2.5074}
+    list [::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 hold \
+            rise_constraint $slews_1 $slews_2 8 9] \
+        [::imarga::calibrate::committed_criterion ihp-sg13g2 slow_1p08V_150C sg13g2_dlhq_1 hold \
+            rise_constraint $latch_1 $latch_2 13 10] \
+        [catch {::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 hold \
+            rise_constraint [lrange $slews_1 0 end-1] $slews_2 7 9} other] [string match "*on other slews*" $other] \
+        [catch {::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 no_cell hold \
+            rise_constraint $slews_1 $slews_2 8 9} none] [string match "*has no line of no_cell*" $none]
+} -result {push_out pass_fail 1 1 1 1}
+
+test calibrate-6.7 {the Makefile calibrates at each kit's reference and hottest corners} -body {
+    set makefile [::imarga::read_file [file join $::imarga::root Makefile]]
+    set differ {}
+    foreach kit {sky130A ihp-sg13g2} {
+        lassign [::imarga::kit::reference_and_hottest [::imarga::kit::load $kit]] reference hottest
+        if {![regexp -line "^REFERENCE_$kit\\s+:=\\s+(\\S+)$" $makefile -> made_reference]
+                || ![regexp -line "^HOTTEST_$kit\\s+:=\\s+(\\S+)$" $makefile -> made_hottest]} {
+            lappend differ "$kit: no corner lines in the Makefile"
+        } elseif {[list $made_reference $made_hottest] ne [list $reference $hottest]} {
+            lappend differ "$kit: $made_reference and $made_hottest"
+        }
+    }
+    set differ
+} -result {}
+
 test calibrate-6.5 {axes are compared as numbers} -body {
     list [::imarga::calibrate::same_axis {0.01 2 2.5074} {0.01 2.0 2.5074}] \
          [::imarga::calibrate::same_axis {0.01 2} {0.01 2.1}] [::imarga::calibrate::same_axis {0.01} {0.01 2}]

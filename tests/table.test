@@ -65,4 +65,9 @@ test table-10 {centres of a geometric axis} -body {
     ::imarga::table::centres {0.01 0.02306 1.5}
 } -result {0.01653 0.76153}
 
+test table-9 {a slew is found on an axis by value, and a slew off the axis is -1} -body {
+    list [::imarga::table::slew_index {0.01 0.0953 1.5} 1.50] [::imarga::table::slew_index {0.01 0.0953 1.5} 0.095] \
+        [::imarga::table::slew_index {0.01 2.0 2.5074} 2] [::imarga::table::slew_index {} 0.01]
+} -result {2 -1 1 -1}
+
 cleanupTests

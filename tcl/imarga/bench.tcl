@@ -174,72 +174,13 @@ proc ::imarga::bench::needed {context stage command} {
     return $results
 }
 
-# Index of a slew on an axis, by value
-proc ::imarga::bench::slew_index {axis slew} {
-    set index 0
-    foreach value $axis {
-        if {abs($value - $slew) <= 1e-9 * max(abs($slew), 1e-12)} {
-            return $index
-        }
-        incr index
-    }
-    return -1
-}
-
-# Index of the first or last slew of an axis
-proc ::imarga::bench::axis_index {axis which} {
-    if {[llength $axis] == 0} {
-        error "imarga: an axis without slews has no $which slew"
-    }
-    switch -- $which {
-        first   { return 0 }
-        last    { return [expr {[llength $axis] - 1}] }
-        default { error "imarga: slew '$which' is neither first nor last" }
-    }
-}
-
 # Standard deviation of a path run at one slew, in the library unit
 proc ::imarga::bench::path_sigma {context results slew} {
-    set index [::imarga::bench::slew_index [dict keys [dict get $results spreads]] $slew]
+    set index [::imarga::table::slew_index [dict keys [dict get $results spreads]] $slew]
     if {$index < 0} {
         ::imarga::fail $context "[dict get $results path] has no spread at slew $slew"
     }
     return [dict get [lindex [dict values [dict get $results spreads]] $index] std]
-}
-
-# ==========================================================================
-# Governing criterion
-# ==========================================================================
-
-# The criterion of one hold point in the committed governing table of the
-# kit, which must hold the cell's table at that corner on the same slews.
-proc ::imarga::bench::committed_criterion {kit corner cell arc table index_1 index_2 i j} {
-    set path [file join $::imarga::root liberty $kit imarga_[string map {- _} $kit]_hold_governing.txt]
-    if {![file exists $path]} {
-        error "imarga: the governing table [::imarga::relative $path] is missing"
-    }
-    set letters {P push_out F pass_fail}
-    foreach line [split [::imarga::read_file $path] \n] {
-        if {[string match "#*" $line] || [string trim $line] eq ""} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 7} {
-            error "imarga: [::imarga::relative $path]: garbled line '$line'"
-        }
-        lassign $line line_corner line_cell line_arc line_table related constrained words
-        if {[list $line_corner $line_cell $line_arc $line_table] ne [list $corner $cell $arc $table]} {
-            continue
-        }
-        if {[list {*}$related] ne [list {*}$index_1] || [list {*}$constrained] ne [list {*}$index_2]} {
-            error "imarga: [::imarga::relative $path] holds $cell $arc $table at $corner on other slews"
-        }
-        set letter [string index [lindex $words $i] $j]
-        if {![dict exists $letters $letter]} {
-            error "imarga: [::imarga::relative $path]: no criterion of $cell $arc $table at ($i, $j)"
-        }
-        return [dict get $letters $letter]
-    }
-    error "imarga: [::imarga::relative $path] has no line of $cell $arc $table at $corner"
 }
 
 # ==========================================================================
@@ -288,8 +229,8 @@ proc ::imarga::bench::hold_stage {context {samples ""}} {
             ::imarga::fail $context "the nominal $arc results have no $table $key"
         }
     }
-    set i [::imarga::bench::axis_index [dict get $nominal index_1] [dict get $hold_point related]]
-    set j [::imarga::bench::axis_index [dict get $nominal index_2] [dict get $hold_point constrained]]
+    set i [::imarga::calibrate::axis_index [dict get $nominal index_1] [dict get $hold_point related]]
+    set j [::imarga::calibrate::axis_index [dict get $nominal index_2] [dict get $hold_point constrained]]
     set related [lindex [dict get $nominal index_1] $i]
     set constrained [lindex [dict get $nominal index_2] $j]
     set criterion [lindex [dict get $nominal tables $table governing] $i $j]
@@ -297,7 +238,7 @@ proc ::imarga::bench::hold_stage {context {samples ""}} {
         ::imarga::fail $context "the nominal $arc $table names criterion '$criterion' at ($related, $constrained)"
     }
     set committed [::imarga::within_job $context {
-        ::imarga::bench::committed_criterion $kit $corner $cell $arc $table \
+        ::imarga::calibrate::committed_criterion $kit $corner $cell $arc $table \
             [dict get $nominal index_1] [dict get $nominal index_2] $i $j
     }]
     if {$committed ne $criterion} {
@@ -1006,7 +947,7 @@ proc ::imarga::bench::push_out_instances {kit corner cell arc table index_1 inde
     set count 0
     foreach i [lmap which {first middle last} {::imarga::calibrate::axis_index $index_1 $which}] {
         foreach j [lmap which {first middle last} {::imarga::calibrate::axis_index $index_2 $which}] {
-            if {[::imarga::bench::committed_criterion $kit $corner $cell $arc $table $index_1 $index_2 $i $j]
+            if {[::imarga::calibrate::committed_criterion $kit $corner $cell $arc $table $index_1 $index_2 $i $j]
                     eq "push_out"} {
                 incr count
             }

@@ -206,6 +206,38 @@ proc ::imarga::calibrate::bracket {point {neighbour ""} {found ""}} {
 # Committed inputs
 # ==========================================================================
 
+# The criterion of one hold point in the committed governing table of the
+# kit, which must hold the cell's table at that corner on the same slews.
+proc ::imarga::calibrate::committed_criterion {kit corner cell arc table index_1 index_2 i j} {
+    set path [file join $::imarga::root liberty $kit imarga_[string map {- _} $kit]_hold_governing.txt]
+    if {![file exists $path]} {
+        error "imarga: the governing table [::imarga::relative $path] is missing"
+    }
+    set letters {P push_out F pass_fail}
+    foreach line [split [::imarga::read_file $path] \n] {
+        if {[string match "#*" $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 7} {
+            error "imarga: [::imarga::relative $path]: garbled line '$line'"
+        }
+        lassign $line line_corner line_cell line_arc line_table related constrained words
+        if {[list $line_corner $line_cell $line_arc $line_table] ne [list $corner $cell $arc $table]} {
+            continue
+        }
+        if {![::imarga::calibrate::same_axis $related $index_1]
+            || ![::imarga::calibrate::same_axis $constrained $index_2]} {
+            error "imarga: [::imarga::relative $path] holds $cell $arc $table at $corner on other slews"
+        }
+        set letter [string index [lindex $words $i] $j]
+        if {![dict exists $letters $letter]} {
+            error "imarga: [::imarga::relative $path]: no criterion of $cell $arc $table at ($i, $j)"
+        }
+        return [dict get $letters $letter]
+    }
+    error "imarga: [::imarga::relative $path] has no line of $cell $arc $table at $corner"
+}
+
 # The committed hand-off files that calibration reads: the product
 # Liberty of the corner, the governing table and the path spreads.
 proc ::imarga::calibrate::inputs {kit corner} {
@@ -254,12 +286,11 @@ proc ::imarga::calibrate::spread_at {spreads run slew} {
     if {![dict exists $spreads $run]} {
         error "imarga: the path spreads have no run $run"
     }
-    dict for {value spread} [dict get $spreads $run] {
-        if {abs($value - $slew) <= 1e-9 * max(abs($slew), 1e-12)} {
-            return [dict get $spread std]
-        }
+    set index [::imarga::table::slew_index [dict keys [dict get $spreads $run]] $slew]
+    if {$index < 0} {
+        error "imarga: the path spreads of $run have no slew $slew"
     }
-    error "imarga: the path spreads of $run have no slew $slew"
+    return [dict get [lindex [dict values [dict get $spreads $run]] $index] std]
 }
 
 # The nominal hold table of one edge from a Liberty file: index_1,
@@ -313,7 +344,7 @@ proc ::imarga::calibrate::plan {context set edge time} {
         set related [lindex $index_1 $i]
         set constrained [lindex $index_2 $j]
         set criterion [::imarga::within_job $context {
-            ::imarga::bench::committed_criterion $kit $corner $cell $arc $table $index_1 $index_2 $i $j
+            ::imarga::calibrate::committed_criterion $kit $corner $cell $arc $table $index_1 $index_2 $i $j
         }]
         set clock_sigma [::imarga::within_job $context {
             ::imarga::calibrate::spread_at $spreads montecarlo_clock $related
@@ -855,6 +886,11 @@ proc ::imarga::calibrate::agreement {moments row} {
     return [dict create pass $pass figures $figures]
 }
 
+# One standard normal draw of Tcl's generator (Box-Muller)
+proc ::imarga::calibrate::normal {} {
+    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
+}
+
 # Chance that the agreement misses, by simulation of normal holds: a
 # point of the given count whose sigma is the factor times the committed
 # row's, against a row of its own count. Draws come from Tcl's generator
@@ -865,11 +901,10 @@ proc ::imarga::calibrate::agreement_power {samples row_samples factor {trials 20
     for {set trial 0} {$trial < $trials} {incr trial} {
         set values {}
         for {set k 0} {$k < $samples} {incr k} {
-            lappend values [expr {$factor * sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
+            lappend values [expr {$factor * [::imarga::calibrate::normal]}]
         }
-        set row_mean [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand()) / sqrt($row_samples)}]
-        set row_std [expr {1.0 + sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())
-            / sqrt(2.0 * ($row_samples - 1))}]
+        set row_mean [expr {[::imarga::calibrate::normal] / sqrt($row_samples)}]
+        set row_std [expr {1.0 + [::imarga::calibrate::normal] / sqrt(2.0 * ($row_samples - 1))}]
         set moments [::imarga::calibrate::moments $values [lrepeat $samples 1e-9]]
         set row [dict create samples $row_samples mean $row_mean std $row_std]
         if {![dict get [::imarga::calibrate::agreement $moments $row] pass]} {
@@ -975,8 +1010,8 @@ proc ::imarga::calibrate::check {context point_results built_results {parts all}
             ::imarga::fail $context "the $arc results just built have no $key"
         }
     }
-    set i [::imarga::bench::slew_index [dict get $built_results index_1] $related]
-    set j [::imarga::bench::slew_index [dict get $built_results index_2] $constrained]
+    set i [::imarga::table::slew_index [dict get $built_results index_1] $related]
+    set j [::imarga::table::slew_index [dict get $built_results index_2] $constrained]
     if {$i < 0 || $j < 0 || ![dict exists $built_results tables $table value]} {
         ::imarga::fail $context "the $arc $table just built has no point at ($related, $constrained)"
     }

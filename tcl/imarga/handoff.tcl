@@ -5,25 +5,6 @@
 package require sha1
 
 namespace eval ::imarga::handoff {
-    # Deck templates that the characterise stages read for each cell
-    # template. The leakage stage and the second method's leakage
-    # transient count as one stage, and the capacitance deck is the second
-    # method's.
-    variable decks {
-        flop_clear {timing      flop_clear
-                    constraint  flop_constraint
-                    leakage     {leakage leakage_transient}
-                    capacitance capacitance_ac}
-        flop_scan  {timing      flop_scan
-                    constraint  flop_scan_constraint
-                    leakage     {leakage leakage_transient_scan}
-                    capacitance capacitance_ac_scan}
-        latch      {timing      latch
-                    constraint  latch_constraint
-                    leakage     {leakage leakage_transient_latch}
-                    capacitance capacitance_ac_latch}
-    }
-
     # Decks of the path runs, the same for every template
     variable path_decks {path_clock path_data path_levels}
 
@@ -108,11 +89,25 @@ proc ::imarga::handoff::kit_cells {kit {root ""} {commit ""}} {
     return [dict get $data cells]
 }
 
+# Deck templates that the characterise stages read for a cell template,
+# from the stages' own tables: the timing deck of the template's name, the
+# constraint deck, the leakage deck with the second method's leakage
+# transient, and the second method's capacitance deck
+proc ::imarga::handoff::template_decks {template} {
+    if {![dict exists $::imarga::constraint::decks $template]} {
+        error "imarga: no decks of template '$template' (known: [dict keys $::imarga::constraint::decks])"
+    }
+    set context [dict create cell_data [dict create template $template]]
+    return [dict create timing $template \
+        constraint  [dict get $::imarga::constraint::decks $template] \
+        leakage     [list leakage [lindex [::imarga::crosscheck::static_deck $context leakage] 0]] \
+        capacitance [lindex [::imarga::crosscheck::static_deck $context capacitance] 0]]
+}
+
 # Files relative to the project that a hand-off file of the kind is built
 # from. They are the kit file, the file of every cell it covers and the
 # deck templates of its stages.
 proc ::imarga::handoff::input_paths {kind kit cells {root ""} {commit ""}} {
-    variable decks
     variable path_decks
     ::imarga::handoff::kind_data $kind
     if {$root eq ""} {
@@ -133,18 +128,15 @@ proc ::imarga::handoff::input_paths {kind kit cells {root ""} {commit ""}} {
         if {![dict exists $data template]} {
             error "imarga: $path names no template"
         }
-        set template [dict get $data template]
-        if {![dict exists $decks $template]} {
-            error "imarga: no decks of template '$template' of $cell (known: [dict keys $decks])"
-        }
+        set decks [::imarga::handoff::template_decks [dict get $data template]]
         switch -- $kind {
             product - governing {
-                dict for {stage names_of_stage} [dict get $decks $template] {
+                dict for {stage names_of_stage} $decks {
                     lappend names {*}$names_of_stage
                 }
             }
             calibration {
-                lappend names [dict get $decks $template constraint]
+                lappend names [dict get $decks constraint]
             }
             spreads {
                 lappend names {*}$path_decks

@@ -4,6 +4,18 @@
 
 namespace eval ::imarga::table {}
 
+# Index of a slew on an axis, matched by value, or -1
+proc ::imarga::table::slew_index {axis slew} {
+    set index 0
+    foreach value $axis {
+        if {abs($value - $slew) <= 1e-9 * max(abs($slew), 1e-12)} {
+            return $index
+        }
+        incr index
+    }
+    return -1
+}
+
 # Index of the interval that holds x: the first or last interval when x
 # lies outside, so that lookups there extrapolate linearly.
 proc ::imarga::table::interval {axis x} {
