@@ -23,6 +23,25 @@ test search-1.2 {a width that is not positive fails} -body {
     ::imarga::search::steps 0
 } -returnCodes error -match glob -result {*not positive*}
 
+test search-1.3 {a given resolution sets the steps: 12 sigmas to a quarter sigma take six, a hair more seven} -body {
+    list [::imarga::search::steps 1200e-12 25e-12] [::imarga::search::steps 1600e-12 25e-12] \
+         [::imarga::search::steps 1600.1e-12 25e-12] [::imarga::search::steps 200e-12 ""]
+} -result {6 6 7 9}
+
+test search-1.4 {a resolution that is no positive number fails} -body {
+    list [catch {::imarga::search::steps 100e-12 0} first] [string match "*not a positive number*" $first] \
+         [catch {::imarga::search::steps 100e-12 -1e-12}] [catch {::imarga::search::steps 100e-12 coarse}]
+} -result {1 1 1 1}
+
+test search-1.5 {a bisection at a given resolution ends with a bracket no wider than it} -body {
+    set ::stub_calls 0
+    set result [::imarga::search::bisect {flips_at 123.4e-12} -100e-12 300e-12 stub 10e-12]
+    set pass [dict get $result pass]
+    set fail [dict get $result fail]
+    list [expr {$pass >= 123.4e-12 && $fail < 123.4e-12}] [expr {$pass - $fail <= 10e-12 * (1 + 1e-9)}] \
+        [expr {$pass - $fail > 5e-12}] $::stub_calls
+} -result {1 1 1 8}
+
 # ==========================================================================
 # Bisection
 # ==========================================================================
