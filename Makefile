@@ -153,7 +153,7 @@ constraint_deck = decks/$(CONSTRAINT_DECK_$(TEMPLATE_$(1))).sp
 # so a change to a check leaves them standing. Checks, lists and reports
 # hang on all of it.
 CODE       := bin/imarga $(wildcard tcl/imarga/*.tcl)
-STAGE_CODE := bin/imarga $(foreach f,pkgIndex util kit header netlist deck ngspice session search table measure constraint check,tcl/imarga/$(f).tcl)
+STAGE_CODE := bin/imarga $(foreach f,pkgIndex util kit header netlist deck ngspice session search table measure constraint power check,tcl/imarga/$(f).tcl)
 PATH_CODE  := $(STAGE_CODE) tcl/imarga/trace.tcl tcl/imarga/montecarlo.tcl
 CALIBRATE_CODE := $(PATH_CODE) tcl/imarga/libread.tcl tcl/imarga/calibrate.tcl
 
@@ -192,6 +192,9 @@ MAPPING   := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(if $(call with_la
 UNSEEN_CONSTRAINTS := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(if $(call tables,$(k),$(c),$(x)),$(call reports,$(k),$(c))/$(x)/$(UNSEEN_STAGE)_constraints.$(CHECKED)))))
 MISSES    := $(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(call misses,$(k),$(c))))
 PROBES    := $(foreach k,$(KITS),build/reports/$(k)/probe.pass)
+
+# Cases of single constraint transients, each of the kit it names
+CASES     := $(foreach k,$(KITS),$(patsubst tests/cases/constraint/%.tcl,build/reports/cases/%.pass,$(shell grep -l '^kit  *$(k)$$' tests/cases/constraint/*.tcl)))
 
 # Calibration stages, held-out blocks, the CI point and its check; an
 # entry of CALIBRATION_AT, HELDOUT_AT or CALIBRATION_POINT_AT is
@@ -281,7 +284,7 @@ libraries: $(LIBERTIES)
 # The constraint tables are the longest stages, setup and hold the
 # longest of them, so checks names them first and make starts them first.
 FIRST  := $(foreach k,$(SLOWEST_FIRST),$(foreach g,setup hold scan_setup scan_hold enable_setup enable_hold recovery removal,$(foreach c,$(CORNERS_$(k)),$(foreach x,$(call cells_at,$(k),$(c)),$(foreach a,$(filter $(g),$(call tables,$(k),$(c),$(x))),$(call run,$(k),$(c),$(x),$(a)))))))
-checks: $(FIRST) $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING) $(MISSES) $(PROBES)
+checks: $(FIRST) $(UNSEEN_CONSTRAINTS) $(UNSEEN) $(SECOND) $(PATHS) $(LATCH_PATHS) $(MAPPING) $(MISSES) $(PROBES) $(CASES)
 
 # Path Monte Carlo and the second simulation of its spread
 montecarlo: $(path_runs) $(SPREADS)
@@ -310,6 +313,8 @@ $(call run,$(1),$(2),$(3),timing): $(call netlist,$(1),$(3)) kits/$(1).tcl cells
 	$$(TIMED) $(IMARGA) stage timing $(1) $(2) $(3)
 $(call run,$(1),$(2),$(3),leakage): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl decks/leakage.sp $(STAGE_CODE)
 	$$(TIMED) $(IMARGA) stage leakage $(1) $(2) $(3)
+$(call run,$(1),$(2),$(3),power): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call constraint_deck,$(3)) $(STAGE_CODE)
+	$$(TIMED) $(IMARGA) stage power $(1) $(2) $(3)
 $(call run,$(1),$(2),$(3),unseen): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(STAGE_CODE)
 	$$(TIMED) $(IMARGA) stage unseen $(1) $(2) $(3)
 $(call run,$(1),$(2),$(3),unseen_last): $(call netlist,$(1),$(3)) kits/$(1).tcl cells/$(3).tcl $(call timing_deck,$(3)) $(STAGE_CODE)
@@ -385,6 +390,9 @@ build/reports/$(1)/$(2)/$(3)/calibration_rise.pass: $(call run,$(1),$(2),$(3),ca
 endef
 $(foreach e,$(CALIBRATION_POINT_AT),$(eval $(call calibration_check_rules,$(word 1,$(call at_words,$(e))),$(word 2,$(call at_words,$(e))),$(word 3,$(call at_words,$(e))))))
 
+build/reports/cases/%.pass: tests/cases/constraint/%.tcl kits/ihp-sg13g2.tcl kits/sky130A.tcl $(CODE)
+	$(TIMED) $(IMARGA) check case $<
+
 # The mismatch probe of each kit
 build/reports/%/probe.pass: decks/probe.sp kits/%.tcl $(CODE)
 	$(TIMED) $(IMARGA) probe $*
@@ -395,7 +403,7 @@ define corner_rules
 build/mode/$(1)/$(2).constraints: FORCE
 	@mkdir -p $$(dir $$@)
 	@echo "$(call cells_at,$(1),$(2)) / $(call tables_at,$(1),$(2))" | cmp -s - $$@ || echo "$(call cells_at,$(1),$(2)) / $(call tables_at,$(1),$(2))" > $$@
-$(call liberty,$(1),$(2)): build/mode/$(1)/$(2).constraints $(foreach x,$(call cells_at,$(1),$(2)),$(call run,$(1),$(2),$(x),timing) $(call run,$(1),$(2),$(x),leakage) $(foreach a,$(call tables,$(1),$(2),$(x)),$(call run,$(1),$(2),$(x),$(a)))) $(STAGE_CODE) tcl/imarga/liberty.tcl
+$(call liberty,$(1),$(2)): build/mode/$(1)/$(2).constraints $(foreach x,$(call cells_at,$(1),$(2)),$(call run,$(1),$(2),$(x),timing) $(call run,$(1),$(2),$(x),leakage) $(call run,$(1),$(2),$(x),power) $(foreach a,$(call tables,$(1),$(2),$(x)),$(call run,$(1),$(2),$(x),$(a)))) $(STAGE_CODE) tcl/imarga/liberty.tcl
 	$$(TIMED) $(IMARGA) liberty -arcs "$(call tables_at,$(1),$(2))" $(1) $(2) $(call cells_at,$(1),$(2))
 $(call reports,$(1),$(2))/path.pass: $(call liberty,$(1),$(2)) decks/flop_path.sp decks/flop_path_setup.sp tests/paths/$(1)/flop_to_flop.v tests/paths/flop_to_flop.tcl $(CODE)
 	$$(TIMED) $(IMARGA) check path $(1) $(2) $(call flop_mode,$(1),$(2))

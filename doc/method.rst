@@ -1,33 +1,643 @@
-=========================
-imarga hold-margin method
-=========================
+=============
+imarga method
+=============
 
 1. Design
 =========
 
-The hold time of a flop or latch is set by the delays of its data and
-clock paths to the node where they meet (Sequential Cell Hold Margin,
-section Proposed Solution). imarga traces both paths in the cell's
-netlist, runs mismatch Monte Carlo on the path devices alone, and fits a
-five-term margin to the true hold spread of the whole cell, which it
-measures in full-flop Monte Carlo at a few points of each hold table. The
-prior-art formula of the same document (section Prior Art / Existing
-Methodology) is fitted on the same data for comparison. The stages built
-so far are the trace, the path Monte Carlo with the second simulation of
-its spread, and the calibration and held-out points with their
-statistics. The fits, the margined Liberty and its proof by playback
-arrive in later steps, and their rows stand on signoff/pending.
+imarga characterises a flop or latch in ngspice on the kit's own transistor
+netlist, the extraction for sky130A and the kit's plain netlist for
+ihp-sg13g2, and writes its tables as Liberty. Each ngspice session belongs
+to one stage of one cell at one corner, and its deck loops over slews,
+loads and bisection steps inside the session, so that the kit's models are
+parsed once per session. Inputs are straight ramps timed by the
+thresholds of the kit's Liberty header. Constraints are bisected on the offset between the
+constrained edge and the clock edge and judged by two criteria, and every
+table's grid is placed so that bilinear lookup between its points stays
+within its bound.
 
-Every stage reads the committed files of the target before it (section
-7), so that ``make calibrate`` starts from a fresh clone without running
-``make characterise`` again.
+The hold tables then carry the hold-margin method of Sequential Cell Hold
+Margin (section Proposed Solution). The hold time of a flop or latch is set
+by the delays of its data and clock paths to the node where they meet.
+imarga traces both paths in the cell's netlist, runs mismatch Monte Carlo
+on the path devices alone, and fits a five-term margin to the true hold
+spread of the whole cell, which it measures in full-flop Monte Carlo at a
+few points of each hold table. The prior-art formula of the same document
+(section Prior Art / Existing Methodology) is fitted on the same data for
+comparison. The stages built so far are the trace, the path Monte Carlo
+with the second simulation of its spread, and the calibration and held-out
+points with their statistics. The fits, the margined Liberty and its proof
+by playback arrive in later steps, and their rows stand on signoff/pending.
 
-2. Paths
+Every stage of the method reads the committed files of the target before
+it (section 11, Hand-off files), so that ``make calibrate`` starts from a
+fresh clone without running ``make characterise`` again. Every figure
+below names the run that made it.
+
+2. Stimulus
+===========
+
+Every input is a straight ramp between the rails. Its full swing takes the
+table slew multiplied by slew_derate_from_library and divided by the
+header's slew span (upper less lower slew threshold), and a measured
+transition is divided by the same derate before it is written. No driver
+waveform is written to Liberty.
+
+The timing deck runs one transient at every slew and load of the grid.
+Each transient applies a fixed sequence of input events, and every event
+is followed by a quiet window. The output must lie within
+1 % of vdd of its rail at the start of every quiet window, or the point is
+void, because an output still moving there would put its tail into the
+next period's leakage and energy. The settle times per corner, the
+spacing of the events of a constraint run and the time steps are given
+below, as each kit file sets them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 22 22 20
+
+   * - Kit
+     - Corner
+     - Quiet window (ns)
+     - Constraint settle (ns)
+     - Largest time step (ps)
+   * - sky130A
+     - tt_025C_1v80
+     - 8
+     - 1
+     - 50
+   * - sky130A
+     - ss_125C_1v60
+     - 12
+     - 1.5
+     - 50
+   * - sky130A
+     - ss_150C_1v40
+     - 16
+     - 2
+     - 50
+   * - ihp-sg13g2
+     - typ_1p20V_25C
+     - 10
+     - 1
+     - 200
+   * - ihp-sg13g2
+     - slow_1p08V_125C
+     - 14
+     - 1.5
+     - 200
+   * - ihp-sg13g2
+     - slow_1p08V_150C
+     - 14
+     - 1.5
+     - 200
+
+ihp-sg13g2 allows 200 ps steps because its PSP transients cost twice those
+of sky130A at 50 ps (4.7 s for a timing transient of sg13g2_dfrbp_2 at
+slow_1p08V_150C in step 2a). The longer step moved clock-to-Q by less than
+0.01 % and its slew by 0.2 %, with 2.5 times fewer time points. sky130A
+keeps 50 ps, because its extracted netlist gained only 7 %. Both kits print
+every 10 ps.
+
+Each output of a cell with Q and Q_N is timed in a session of its own, with
+the other output at the smallest load of the grid, because Q's clock-to-Q
+at 100 fF fell by 5 % (567 ps to 538 ps at slow_1p08V_150C) when Q_N's
+load rose from 1 fF to 300 fF. The energy at that smallest load is common
+to both outputs, so each output's internal power table carries half of it.
+The clear is timed with the clock low and with the clock high, and the
+table takes the slower, because with CLK high the clear reaches Q through
+the master latch and the open slave. The scan flop's clock-to-Q is timed
+through both inputs of its scan mux, and each table takes the slower. The
+latch's timing deck opens with GATE high and D low, times D to Q on both
+edges while GATE is high, then closes GATE, moves D and times GATE to Q on
+the opening edge for both values. Q's level is checked before every event,
+so a deck whose GATE closes before D's first edge stops instead of giving
+the delay to GATE's next opening.
+
+Pin capacitance is the charge drawn through the input source over the
+swing, per edge. Internal power is the supply energy of an event's period
+less the leakage over that period, taken as the mean of the quiet currents
+before the event and before the next. A quiet RESET_B fall is simulated and
+written as the pin's fall_power, and its energy is taken out of the clear
+arc, as the CLK pin's energy is taken out of clock-to-Q. Leakage is the
+supply current at a DC operating point in every state of the cell's
+``when`` list. The leakage deck keeps ngspice's default reltol and allows
+500 Newton steps, with which every state of sg13g2_dfrbp_2 converged
+without gmin stepping at its three corners, and a log that reports failed
+source stepping voids the session.
+
+An input pin's internal_power is measured in every state of its cell's
+list in tcl/imarga/power.tcl, each in a transient of its own per slew with
+the output steady: for the flops, CLK low and high and the clear held,
+and for the scan flop, CLK low with the mux selecting the pin, CLK low
+with the mux not selecting it, and CLK high. A state's free inputs take
+the levels that let the pin's edge reach furthest into the cell, and a
+run whose output switches or leaves its rail stops. Where a pin's rise
+plus fall energies lie within a factor of 1.35 of each other at every
+slew, one group without ``when`` holds the larger at each slew; where
+they do not, each state is written as its own group with its ``when``
+condition. The clock's energy is measured with Q steady at each stored
+value. In the repairs after step 3, the scan flop's energies (rise plus
+fall at slew 10 ps, in fJ) were, in the order CLK low with the mux
+selecting the pin, CLK low not selecting it, CLK high:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Pin
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ss_150C_1v40
+   * - D
+     - 35.26, 0.96, 10.07
+     - 28.23, 0.82, 8.32
+     - 21.50, 0.63, 6.37
+   * - SCD
+     - 42.24, 0.04, 16.72
+     - 34.09, 0.05, 13.96
+     - 25.92, 0.04, 10.69
+
+The state in which the master follows the pin costs 2.4 to 3.5 times the
+state with CLK high and 34 to 1,060 times the other. The timing deck, which
+moves D with CLK low and SCE low and SCD with SCE high, gave 14.65 and
+20.92 fJ for D's rise and fall at tt_025C_1v80 (slew 10 ps, load 0.5 fF)
+against 14.40 and 20.86 fJ here, and 16.80 and 25.63 fJ for SCD's against
+16.86 and 25.38 fJ. In one-cell signoff
+runs of sky130_fd_sc_hd__sdfxtp_1 with these groups (``--only arcs``),
+signoff compared one group of each pin: at ss_125C_1v60 SCD's
+``!CLK&SCE`` gave 34.09 fJ against its 34.02 fJ and D's ``CLK`` 8.317
+against 8.359 fJ; at ss_150C_1v40 D's ``!CLK&!SCE`` gave 21.5 against
+21.65 fJ and SCD's ``CLK`` 10.69 against 10.12 fJ.
+
+Every constraint run starts from a known state, with the output at the
+opposite of the value to be captured, and checks it before the event under
+test. A run that needs the output low releases the reset once,
+and one that needs it high takes one clock pulse with D high, because each
+initialising edge costs about as much simulation as the event itself. An
+operating point with nodesets on the storage nodes would run about three
+times faster, but in step 1b it moved setup fall by 16 ps and hold fall by
+7 ps at tt_025C_1v80, because stacked internal nodes hold the charge of
+the last transition for nanoseconds and an operating point sets them to
+their leakage equilibrium. It is therefore not used.
+
+The scan flop's arcs hold the pins that do not take part at fixed levels.
+The setup and hold of D are searched with SCE low and those of SCD with SCE
+high, each with the other data pin at the opposite of the captured value,
+so that a select that took the wrong pin would capture the wrong value. The
+setup and hold of SCE are searched with D low and SCD high, so that SCE's
+rising edge captures a one and its falling edge a zero. The other opposite
+state of SCE's arcs, D high and SCD low, is not searched. Each arc carries
+the state it was measured under as its ``when`` condition, and the writer
+stops when a condition is not the state of every table's stimulus at the
+clock edge. The kit's own library marks the scan pins the same way
+(nextstate_type data, scan_in and scan_enable, and a test_cell group with
+the flop seen without its mux).
+
+3. Thresholds
+=============
+
+Units, thresholds and slew derating are read from each kit's Liberty
+header, and a header without one of them stops the job. A unit must carry
+the base of its quantity (s, V, A, W, F). The values of both kits' headers
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Header attribute
+     - sky130A
+     - ihp-sg13g2
+   * - input_threshold_pct, output_threshold_pct (rise and fall)
+     - 50
+     - 50
+   * - slew_lower_threshold_pct, slew_upper_threshold_pct
+     - 20, 80
+     - 20, 80
+   * - slew_derate_from_library
+     - 1
+     - 1
+   * - default_max_transition (ns)
+     - 1.5
+     - 2.5074
+   * - time_unit, capacitive_load_unit
+     - 1ns, 1pf
+     - 1ns, 1pf
+   * - current_unit, leakage_power_unit
+     - 1mA, 1nW
+     - 1uA, 1pW
+
+4. Criteria
+===========
+
+Setup, hold, recovery and removal are judged by two criteria, and each arc
+uses those that have an output edge to judge. Push-out passes while the
+delay of the captured value is at most 110 % of its reference delay, taken
+with the constrained edge 10 reference delays away. Pass-fail passes while
+every output ends within 10 % of vdd of its expected level and, for hold
+and removal, never strays further from it after it has arrived. A missing
+output edge after a checked state counts as a failed criterion, not as an
+error. The arcs and their criteria are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 26 22
+
+   * - Arc
+     - Timing type
+     - Push-out measured on
+     - Criteria
+   * - flop setup, hold
+     - setup_rising, hold_rising
+     - clock-to-Q of the captured value
+     - push-out, pass-fail
+   * - scan flop setup, hold of D, SCD, SCE
+     - setup_rising, hold_rising, with ``when``
+     - clock-to-Q of the captured value
+     - push-out, pass-fail
+   * - recovery of RESET_B
+     - recovery_rising
+     - clock-to-Q after the release
+     - push-out, pass-fail
+   * - removal of RESET_B
+     - removal_rising
+     - not applicable (Q stays in reset)
+     - pass-fail
+   * - latch setup at GATE's closing edge
+     - setup_falling
+     - D-to-Q of the data edge
+     - push-out, pass-fail
+   * - latch hold at GATE's closing edge
+     - hold_falling
+     - not applicable (Q does not switch)
+     - pass-fail
+   * - pulse width of CLK, RESET_B, GATE
+     - min_pulse_width
+     - not applicable
+     - pass-fail
+
+A pulse width is searched twice, once capturing a one and once capturing
+a zero, each from the opposite stored value, and the longer is written;
+reports/KIT/constraints.md gives both. The clear's pulse captures a zero
+alone. Measured at the slew 0.3336 ns in the point stages of the repairs
+after step 3, in ps, capturing a one and a zero:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 20 20
+
+   * - Cell
+     - Corner, pulse
+     - One
+     - Zero
+   * - sky130_fd_sc_hd__dfrtp_4
+     - tt_025C_1v80, CLK high
+     - 256.6
+     - 228.8
+   * - sky130_fd_sc_hd__dfrtp_4
+     - tt_025C_1v80, CLK low
+     - 395.6
+     - 412.2
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - tt_025C_1v80, CLK high
+     - 244.9
+     - 221.5
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - tt_025C_1v80, CLK low
+     - 401.0
+     - 413.2
+   * - sky130_fd_sc_hd__dlxtp_1
+     - tt_025C_1v80, GATE high
+     - 217.6
+     - 174.2
+   * - sg13g2_dfrbp_2
+     - slow_1p08V_125C, CLK high
+     - 314.7
+     - 258.1
+   * - sg13g2_dfrbp_2
+     - slow_1p08V_125C, CLK low
+     - 302.0
+     - 282.0
+   * - sg13g2_dlhq_1
+     - slow_1p08V_125C, GATE high
+     - 259.0
+     - 222.0
+
+The CLK low pulse of both sky130A flops is longer capturing a zero, which
+the search before these repairs did not try. The second decks found each captured
+value within 0.55 ps of the search. At slew 10 ps the scan flop's CLK low
+pulse is 184.4 ps capturing a one and 246.4 ps capturing a zero, and a
+one-cell signoff run of its CLK pulse tables at tt_025C_1v80 (``--only
+arcs``) passed: the cell works at 258.7 ps and is disturbed at 172.5 ps
+for the low pulse, and at 160.8 and 106.6 ps for the high pulse of
+152.2 ps.
+
+The written value is the more pessimistic of the criteria that apply, and
+reports/KIT/constraints.md gives both per point with the one that governs.
+The governing criterion of every hold point is committed for the later
+targets. In ``make characterise`` at 3bd2978 push-out governed 2,160 hold
+points of sky130A and pass-fail 660, and 726 and 924 of ihp-sg13g2.
+
+The stray window of pass-fail opens one print step after the output
+crosses into its band, and the band is compared exactly. Before, it opened
+at the crossing with a rounding allowance of 0.1 % of the band, and the
+value that ngspice interpolates at the crossing could be judged a stray:
+the case tests/cases/constraint/stray_window.tcl (sg13g2_dfrbp_2's hold at
+slow_1p08V_150C, rising data at 0.01 and 2.0 ns, offsets -518.50, -518.52
+and -518.54 ps, all expected to pass) gave pass, fail, pass with Q's
+largest stray at 65.6, 108.2 and 107.4 mV against a band of 108.0 mV, and
+with the window opened a print step later it passes with 27.6, 27.4 and
+27.1 mV (``bin/imarga check case``, run in the repairs after step 3). The search of
+that point with the fix gives -542.1 ps for pass-fail, in the boundary
+between -544 and -542 ps found by a probe of step 2c, where step 2a had
+written -518.2 ps; push-out, -344.2 ps, governs, as before. Falling data
+at the same point gives -388.2 ps for push-out and -579.1 ps for
+pass-fail. Each search took 29 transients.
+
+5. Search
+=========
+
+5.1 Bisection and resolution
+----------------------------
+
+A search first checks that its two bracket ends give opposite outcomes. It
+then halves the bracket until it is no wider than 0.5 ps, so the number of
+halvings is set by the final bracket's width. The brackets of the two
+criteria are joined only where they overlap, because the criteria of
+recovery lie up to 1 ns apart. A table is searched row by row along the
+constrained pin's slew, turning at each end.
+
+5.2 Brackets
+------------
+
+Each point's bracket comes from the points searched before it, as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Point
+     - Bracket
+   * - first point of a table
+     - the kit file's bracket (-0.5 to 0.5 ns for a constraint, 1 ps to
+       1 ns for a pulse width)
+   * - fewer than two searched neighbours on its row or column
+     - 100 ps around its nearest searched neighbour
+   * - three searched neighbours
+     - 16 ps around v(i-1, j) + v(i, j') - v(i-1, j'), with j' the point
+       before it on its row
+   * - otherwise
+     - 16 ps around the line in slew through the two points before it on
+       its row or column
+   * - unseen point
+     - 8 ps around the table's interpolated value
+
+A bracket whose ends agree is widened away from the side they share to
+three times its width, so that its reach grows as 3, 9, 27 and 81 widths,
+at most four times, and the search then stops with the cell, arc, point and
+bracket. A widening costs transients but never changes the result.
+
+5.3 Predicted brackets before and after
+---------------------------------------
+
+The tables of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 and of
+sg13g2_dfrbp_2 at slow_1p08V_150C were built with the search of step 2a
+(a clone at 8dbc639) and with the predicted brackets (the first
+``make characterise`` of step 2c, at 370ab7f, before the recovery grid
+gained 0.15 ns). reports/sky130A/search_comparison_*.md and
+reports/ihp-sg13g2/search_comparison_*.md compare every arc, and the totals
+are given below. ``bin/imarga report bench KIT`` writes the points,
+transients and hit rates of every arc of a kit to build/reports/KIT/bench.md,
+and reports/KIT/bench.md holds those of ``make characterise`` at 3bd2978.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Cell and corner
+     - Transients before
+     - After
+     - Predicted hits
+     - Largest change of a written value
+   * - sky130_fd_sc_hd__dfrtp_4, tt_025C_1v80
+     - 9,997
+     - 7,923 (-20.7 %)
+     - 965/1,018 (95 %)
+     - 0.46 ps (recovery)
+   * - sg13g2_dfrbp_2, slow_1p08V_150C
+     - 13,294
+     - 10,618 (-20.1 %)
+     - 1,200/1,325 (91 %)
+     - 0.48 ps (setup and hold)
+
+Setup, hold and recovery fell from 17 to 22 transients a point to 14.7 to
+15.6, and removal, which has pass-fail alone, from 10.6 and 10.8 to 7.3.
+Every written value moved by less than the resolution, and every criterion
+did too except the pass-fail value of the stray window (section 4,
+Criteria). The pulse-width tables have one axis, so every point after the
+second is predicted by the line through the two before it. The width grows
+faster than that line, and only 0 to 29 % of those predictions bracketed
+without widening, but the pulse widths still took 10.0 to 10.3 transients
+a point against 11.1 to 12.1 before. In ``make characterise`` at 741c772
+the predicted brackets hit 91 to 99 % of the time for setup, hold,
+recovery and removal, and 88 to 100 % at the unseen points.
+
+6. Grids
 ========
 
-The hold time of a flop or latch is set by the delays of its data and clock
-paths to the node where they meet (Sequential Cell Hold Margin, section
-Proposed Solution). ``bin/imarga`` traces them in the cell's own netlist,
+Delay and transition tables are 7 slews by 7 loads, both geometric. The
+largest slew is the header's default_max_transition, and the largest load
+is the load at which the cell's rise transition reaches that slew at the
+kit's slowest corner, so each cell has its own loads. The tables written
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 40 24
+
+   * - Figure
+     - Liberty groups
+     - Grid
+   * - clock to Q and Q_N, clear to Q, preset of Q_N
+     - cell_rise, cell_fall, rise_transition, fall_transition
+     - 7 slews by 7 loads
+   * - latch D to Q while GATE is high, GATE to Q on the opening edge
+     - combinational (positive_unate) and rising_edge, the same four
+       tables
+     - 7 slews by 7 loads
+   * - pin capacitance, internal power, leakage
+     - capacitance, internal_power, leakage_power per state
+     - 7 slews
+   * - setup and hold
+     - setup_rising, hold_rising (a latch setup_falling, hold_falling),
+       rise_constraint and fall_constraint
+     - per cell and arc
+   * - recovery and removal of RESET_B
+     - recovery_rising, removal_rising, rise_constraint
+     - per cell and arc
+   * - pulse width of CLK high and low, RESET_B low, GATE high
+     - min_pulse_width, rise_constraint (high) and fall_constraint (low)
+     - per cell and arc
+
+The index values of every table are given below. The smallest load is
+0.5 fF for every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Kit
+     - Cell
+     - Slews (ns)
+     - Largest load (pF)
+   * - sky130A
+     - sky130_fd_sc_hd__dfrtp_4
+     - 0.01 to 1.5
+     - 0.33
+   * - sky130A
+     - sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__dlxtp_1
+     - 0.01 to 1.5
+     - 0.084
+   * - ihp-sg13g2
+     - sg13g2_dfrbp_2
+     - 0.01 to 2.5074
+     - 0.81
+   * - ihp-sg13g2
+     - sg13g2_dlhq_1
+     - 0.01 to 2.5074
+     - 0.405
+
+Each constraint arc has its own grid of related (clock) slews by slews of
+the constrained pin, written in the kit file. Bilinear lookup between
+points must stay within 5 % or 2 ps at the centre of every cell, and
+constraints cross zero, where 2 ps applies, and bend at large slews. The
+planned grid of 3 by 3 slews (0.01, 0.1225 and 1.5 ns) missed that bound at
+19 of 30 centres at tt_025C_1v80 in step 1b, worst a setup fall 31 ps off,
+15.7 times its bound. The points were therefore placed from 9-point sweeps
+of every arc at the reference and the hottest corner, and points were added
+where an 8 by 6, a 9 by 9 and a shared 9 by 10 grid still missed. The
+grids are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 30 14 14
+
+   * - Kit
+     - Cell
+     - Arcs
+     - Related slews
+     - Constrained slews
+   * - sky130A
+     - sky130_fd_sc_hd__dfrtp_4
+     - setup, hold, removal
+     - 9
+     - 10
+   * - sky130A
+     - sky130_fd_sc_hd__dfrtp_4
+     - recovery
+     - 12
+     - 10
+   * - sky130A
+     - sky130_fd_sc_hd__sdfxtp_1
+     - setup and hold of D, SCD and SCE
+     - 9
+     - 10
+   * - sky130A
+     - sky130_fd_sc_hd__dlxtp_1
+     - setup, hold
+     - 11
+     - 10
+   * - sky130A
+     - every cell
+     - pulse widths
+     - 9
+     -
+   * - ihp-sg13g2
+     - sg13g2_dfrbp_2
+     - setup, hold, recovery, removal
+     - 11
+     - 11
+   * - ihp-sg13g2
+     - sg13g2_dlhq_1
+     - setup, hold
+     - 14
+     - 11
+   * - ihp-sg13g2
+     - every cell
+     - pulse widths
+     - 11
+     -
+
+Three axes gained points where a centre reached its bound. The recovery of
+sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 bends along CLK's slew between
+0.0953 and 0.2021 ns, and its centre at (0.1487, 0.8287) came to 0.97 of
+the bound in step 2a and to 1.00, a miss, at 370ab7f, so CLK's axis gained
+0.15 ns. The latches' setup and hold fall bend along GATE's slew where they
+cross zero. On the flop's grid their centres reached 1.00 and 0.98 of the
+bound at ss_150C_1v40 and 0.95 and 0.94 at slow_1p08V_125C, so GATE's axis
+gained 0.27 and 0.44 ns, which brought the worst centres to 0.42 and 0.48
+and to 0.60 and 0.67. At typ_1p20V_25C the IHP latch still reached 0.88
+and 0.81 at (0.15, 0.03), so its GATE axis gained 0.15 ns as well, and the
+worst centre of every IHP latch table is then at most 0.62 of its bound.
+
+Every table is checked between its points at cell centres (section 12.1,
+Nominal tables). ``make characterise`` at 741c772 (10 cell-corners) passed
+every unseen-point check, and both product configurations ended SIGNOFF
+PASS. ``make characterise`` at 3bd2978 (15
+cell-corners) passed every one but the fall transition of RESET_B to Q of
+sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60, which missed at the centres of
+the last slew interval (0.6522 to 1.5 ns) at the two lightest loads by
+6.78 % and 5.63 %, against 3.43 % at most at tt_025C_1v80. The worst unseen
+constraint point of the scan flop lies at 0.75 of its bound (D hold at
+ss_125C_1v60 and at tt_025C_1v80), and its worst delay and slew point at
+0.32.
+
+The constraint tables dominate the cost of characterisation, and their
+measured costs are given below in seconds of one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Tables of one corner
+     - Core-seconds
+     - Run
+   * - sky130_fd_sc_hd__dfrtp_4, constraint tables
+     - 2,300 to 2,500
+     - full run of step 2a
+   * - sky130_fd_sc_hd__dfrtp_4, their unseen centres
+     - 1,600 to 2,100
+     - full run of step 2a
+   * - sg13g2_dfrbp_2, constraint tables
+     - 7,000 to 7,300
+     - full run of step 2a
+   * - sg13g2_dfrbp_2, their unseen centres
+     - 5,500 to 5,700
+     - full run of step 2a
+   * - sky130_fd_sc_hd__dfrtp_4, every stage
+     - 3,135 to 3,668
+     - ``make characterise`` at 3bd2978
+   * - sky130_fd_sc_hd__sdfxtp_1, every stage
+     - 7,409 to 8,846
+     - ``make characterise`` at 3bd2978
+
+An IHP point costs 11 to 19 transients of 0.35 to 0.7 s. A latch
+transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop, so the
+tables of a latch at one corner took 5 to 12 minutes, against about an
+hour (sky130A) or two (ihp-sg13g2) for a flop with the search of step 2a.
+The scan flop costs 2.2 to 2.4 times the flop with clear, against the 1.5
+times first estimated, because 12 of its 14 constraint tables are setup and
+hold tables, the longest kind, against 4 of the flop's 9.
+
+7. Paths
+========
+
+7.1 Tracing
+-----------
+
+``bin/imarga`` traces the data and clock paths in the cell's own netlist,
 the extraction for sky130A and the kit's plain netlist for ihp-sg13g2. A
 clock net is one driven by a stage whose gates are the clock pin or other
 clock nets only, and a clocked device has a clock net on its gate and a
@@ -83,37 +693,57 @@ expected results, one file per cell.
      - GATE, GATE_B, GATE_BB
      - qint
 
-3. Path Monte Carlo
-===================
+7.2 Path decks
+--------------
 
 A path deck (decks/path_clock.sp, decks/path_data.sp) holds the devices of
 one path copied from the netlist. Every gate that a path net drives is a
 load whose source and drain lie on its bulk rail, and every other gate is
 held by an ideal source at its level in the state under test, read from an
-operating point of the whole cell (decks/path_levels.sp). A device on a
-path net's channel is held the same way, and one that the held state turns
-on brings the node behind it into the deck, so that the deck's channels end
-where the cell's are off. The data path's clock nets hold the clocked
-devices open, as the clock does before the capturing edge (low before a
-rising edge, high before a latch's closing edge). The scan flop's data
-paths take SCE at the level that selects their pin, and SCE's own with D
-low and SCD high, as their constraint arcs do. The clear is released.
+operating point of the whole cell (decks/path_levels.sp). Only the held
+gates must lie at a rail. A path net must lie clear of half of vdd, so that
+it has a side from which to switch, and a node inside a stack may lie
+between the rails (a_1217_47 of sky130_fd_sc_hd__dfrtp_4 sat at 1.006 V of
+1.40 V). A device on a path net's channel is held the same way, and one
+that the held state turns on brings the node behind it into the deck, so
+that the deck's channels end where the cell's are off (in SCD's path of
+sky130_fd_sc_hd__sdfxtp_1 with SCE high, X2 brings in a_467_369 up to X9,
+which is off). A device that is on with a rail behind it stops the job.
+The data path's clock nets hold the clocked devices open, as the clock does
+before the capturing edge (low before a rising edge, high before a latch's
+closing edge). The scan flop's data paths take SCE at the level that
+selects their pin, and SCE's own with D low and SCD high, as their
+constraint arcs do. The clear is released.
+
+7.3 Path Monte Carlo
+--------------------
 
 Each path run is one ngspice session for one cell, corner and path in the
 kit's mismatch section. It draws N_path = 200 samples with ``mc_source``
-under a seed taken from the run's name, and in every sample it changes the
-pin's ramp with ``alter`` over every slew of the arc's axis (the clock
-slews for the clock path, the data slews for a data path). Each net is
-timed from the pin's crossing of the input threshold to its own crossing of
-half of vdd, and must start within a tenth of vdd of its voltage before the
-edge and end within a tenth of vdd of the other rail, or the run stops
-naming the sample and slew. A node between a data device and a clocked
-device of one kind (net4 and net7 of sg13g2_dlhq_1, for example) swings
-short of a rail and is not timed. The path delay is the delay to the
-intersection node for a data path and to the deepest clock net that gates
-the clocked devices for the clock path. Every cell has one clock path run
-and one data path run per data pin of a hold arc and per data edge, 19 runs
-per corner.
+under a seed, the CRC-32 of the run's name below 2^31, because ``setseed``
+ignores a larger seed. ``setseed`` is sent once and ``mc_source`` opens
+every sample, the first included, so that two runs of one deck give
+identical figures. Every sample after the first removes the circuit of the
+one before (``remcirc``) before it draws, and every transient is preceded
+by ``destroy all``, which keeps a session of 300 samples at 83 MB against
+969 MB without them. In every sample the run changes the pin's ramp with
+``alter`` over every slew of the arc's axis (the clock slews for the clock
+path, the data slews for a data path).
+
+Each net is timed from the pin's crossing of the input threshold to its own
+crossing of half of vdd, searched from the start of the pin's ramp, so a
+delay may be negative where the first stage switches below half of vdd on
+a slow ramp. A net must start within a tenth of vdd of its voltage before
+the edge and end within a tenth of vdd of the other rail, or the run stops
+naming the sample and slew. A net is timed only where path devices of both
+kinds drive it, and the path's end always, so a node between a data device
+and a clocked device of one kind (net4 and net7 of sg13g2_dlhq_1) is not
+timed. The path delay is the delay to the intersection node for a data
+path and to the deepest clock net that gates the clocked devices for the
+clock path. Every cell has one clock path run and one data path run per
+data pin of a hold arc and per data edge, 19 runs per corner.
+
+The outputs of the path runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +762,36 @@ per corner.
    * - mismatch probe of a kit
      - build/reports/KIT/probe.txt
 
+``make calibrate`` at 73bbd30 ran the 57 path runs of the full run (19 a
+corner, 200 samples each) and wrote the committed path spreads. The spread
+of every path grows with the slew of its pin, because a slow ramp turns a
+shift of the first stage's threshold into a shift of time. The ranges over
+the slews of each axis are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell and corner
+     - Clock path (ps)
+     - Rising D (ps)
+     - Falling D (ps)
+   * - sky130_fd_sc_hd__dfrtp_4, ss_150C_1v40
+     - 21.0 to 106.6
+     - 11.6 to 105.9
+     - 14.3 to 33.8
+   * - sg13g2_dfrbp_2, slow_1p08V_150C
+     - 2.1 to 35.0
+     - 4.2 to 54.5
+     - 3.7 to 35.6
+
+The mismatch probe places two copies of the kit's smallest inverter in one
+deck. In a mismatch section their delay difference must be nonzero in every
+sample, and in a plain section exactly zero. The kit datasheet (section 2,
+Mismatch probe) gives its figures.
+
+7.4 Second simulation
+---------------------
 
 The spread of each path is checked once against a second simulation. The
 whole cell runs in the mismatch section, 200 samples, at the grid slews of
@@ -141,16 +801,134 @@ and every timed net of both paths is timed inside the cell. A net passes
 while the log of the ratio of its standard deviation in the path deck to
 the one in the cell is at most three standard errors of that log for the
 two sample counts plus 0.10, the rule of the closure check, so that a
-factor of 2 fails at any count of 100 or more. ``make calibrate`` runs it
-for sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40 and sg13g2_dfrbp_2 at
-slow_1p08V_150C, and CI for the first.
+factor of 2 fails at any count of 100 or more. The mean delay of every net
+in the path deck must also lie within 0.10 in log of the cell's, because
+the rising and falling data edges of sky130_fd_sc_hd__dfrtp_4 give sigmas
+within a factor of two at some slews and a swapped edge would pass on the
+sigma alone. ``make calibrate`` runs the check for
+sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40 and sg13g2_dfrbp_2 at
+slow_1p08V_150C, and CI for the first. CI's path runs draw 100 samples
+instead of 200, the first cut of the CI budget (architecture, section 10.3
+Budgets), and the rule takes the sample counts into account. The whole
+cell's run keeps its 200 samples.
 
-The mismatch probe places two copies of the kit's smallest inverter in one
-deck. In a mismatch section their delay difference must be nonzero in every
-sample, and in a plain section exactly zero. doc/kits.rst gives its
-figures.
+The second simulations of ``make calibrate`` at 73bbd30 are listed below,
+each path deck at 200 samples against the whole cell at 200 samples. Every
+net passed, with the limit of 0.313 on the log of the ratio of sigmas.
 
-4. Calibration
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 16 16
+
+   * - Cell, corner and point
+     - Net
+     - Deck sigma (ps)
+     - Cell sigma (ps)
+     - Ratio of sigmas
+     - Deck and cell mean (ps)
+   * - sky130_fd_sc_hd__dfrtp_4, ss_150C_1v40, CLK 0.0953 ns, D rising 0.1225 ns
+     - a_448_47
+     - 9.515
+     - 9.281
+     - 1.025
+     - 89.76, 89.68
+   * -
+     - a_543_47
+     - 15.149
+     - 14.150
+     - 1.071
+     - 187.02, 187.46
+   * -
+     - a_27_47
+     - 14.394
+     - 13.594
+     - 1.059
+     - 129.53, 123.76
+   * -
+     - a_193_47
+     - 23.286
+     - 21.725
+     - 1.072
+     - 344.84, 322.60
+   * - sg13g2_dfrbp_2, slow_1p08V_150C, CLK 0.1 ns, D rising 0.1 ns
+     - Db
+     - 3.611
+     - 3.544
+     - 1.019
+     - 100.36, 99.24
+   * -
+     - net6
+     - 4.941
+     - 4.835
+     - 1.022
+     - 167.44, 164.75
+   * -
+     - clkneg
+     - 1.940
+     - 2.035
+     - 0.953
+     - 78.99, 76.51
+   * -
+     - clkpos
+     - 2.538
+     - 2.336
+     - 1.087
+     - 127.11, 120.44
+
+The clock decks are slower than the cell by 2 to 7 % and spread 5 to 9 %
+more, which the load model explains, because a load's channel sits on its
+bulk rail in the deck and the extracted coupling to nets outside the deck
+is put on ground. The planning runs before step 3 gave 12.4 against
+14.4 ps and 21.4 against 23.2 ps on the clock nets of
+sky130_fd_sc_hd__dfrtp_4, at other slews.
+
+7.5 Simulation costs
+--------------------
+
+``make bench`` at 2cadea7 measured the unit costs of the method on each
+kit's flop at its hottest corner. The stage ``bench_hold`` bisects the hold
+of the D hold table of rising data at its last slew on both axes in 10
+Monte Carlo samples of the whole flop, each with its own reference delay
+and the point's governing criterion alone, from the nominal hold plus or
+minus six sigmas of the path model. The unit costs are given below in
+seconds of one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Unit cost
+     - sky130A
+     - ihp-sg13g2
+   * - Path deck transient, a sample and slew
+     - 0.032
+     - 0.044
+   * - ``mc_source`` of a path deck
+     - 0.067
+     - 0.029
+   * - Monte Carlo flop transient of two events
+     - 0.169
+     - 0.371
+   * - ``mc_source`` of the whole flop
+     - 0.202
+     - 0.117
+   * - Hold bisection at one calibration point, a sample
+     - 4.73 (15 transients)
+     - 8.05 (14 transients)
+
+A path transient costs a quarter of the 0.13 s that the budget before
+step 3 assumed. At the last
+slews the path sigma is 65 to 150 ps, so a six-sigma bracket needs 10 to 12
+halvings to reach 0.5 ps. The unit costs of the host varied by 20 to 35 %
+between runs of the same samples. Over the D hold table the path method
+needs 64 times fewer transients than full-flop bisection for
+sky130_fd_sc_hd__dfrtp_4 (379 times fewer seconds), and 68 times fewer for
+sg13g2_dfrbp_2 (614). The 57 path runs of ``make calibrate`` at 73bbd30
+took about 14 minutes on eight cores, 5,975 core-seconds with the two
+spread runs and their checks. In CI at 04ae578 the sample's path runs and
+second simulation took 189 core-seconds.
+
+8. Calibration
 ==============
 
 The fit needs the true spread of the hold, which only the whole cell
@@ -223,10 +1001,14 @@ hold is the midpoint of its final bracket. Rounding to a width w adds
 w^2/12 to the variance, so the reported sigma is the sample's with the
 mean of w^2/12 over the samples taken off (Sheppard's correction).
 
-Each point of the committed table, reports/KIT/calibration.csv, gives
+Each stage writes every sample's hold, bracket ends and reference to its
+run folder, build/run/KIT/CORNER/CELL/calibration_EDGE/ (a held-out block
+to heldout_EDGE_BLOCK/). Each point of the committed table,
+reports/KIT/calibration.csv, gives
 the figures below in the library's time unit. The table begins with its
-generator's commit and the hashes of its inputs (section 7), and
-reports/KIT/calibration.md gives the same figures in picoseconds.
+generator's commit and the hashes of its inputs (section 11, Hand-off
+files), and reports/KIT/calibration.md gives the same figures in
+picoseconds.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +1030,7 @@ reports/KIT/calibration.md gives the same figures in picoseconds.
      - transients a sample at the point (the sample's reference run
        included), and widenings over all samples
 
-5. Held-out margin points
+9. Held-out margin points
 =========================
 
 The held-out points are never fitted. They are the grid centre and one
@@ -261,17 +1043,18 @@ its own name, so that the blocks draw different mismatch. The table
 writer joins the blocks of an arc-corner sample by sample, and stops when
 two blocks share a seed or differ in a point's slews, criterion, nominal
 hold or path sigmas. Each point is bisected as a calibration point, and
-the figures of section 4 go to reports/KIT/heldout.csv.
+the figures of section 8 (Calibration) go to reports/KIT/heldout.csv.
 
 The held-out gate (step 4b) takes the worst relative error of the 16
 points against a bound of 10 %, where each true margin carries its own
 standard error. reports/KIT/calibration.md gives the chance that the gate
 misses a formula without error and one 5 % off at every point, computed
 from the run's own standard errors. For 16 points at 3.33 % the code
-gives 4.2 % and 67 %, the figures of the design review (finding V2).
+gives 4.2 % and 67 %, the figures of finding V2 of the design review
+(section 6, Findings of the review of the calibration resolution).
 
 ``make calibration KIT=sky130A`` at 514f7bf ran the 8 calibration and
-the 20 held-out stages of sky130A on the eight cores of this machine in
+the 20 held-out stages of sky130A on the eight cores of the host in
 63 minutes (27,140 core-seconds, while a CI sample shared the cores).
 Its figures are committed in reports/sky130A/calibration.csv,
 heldout.csv and calibration.md, and summarised below per arc-corner. The
@@ -363,25 +1146,29 @@ signoff/pending.
 
 The latch's hold spreads as its paths do. The flop's spreads by 0.54 to
 0.59 of its path sigma where both slews are smallest and by 0.84 to 1.11
-at the other corners of the grid, which the fitted factors must carry. The standard error of a
-true margin is 5.3 to 6.1 % of it at 200 samples and 2.5 to 2.6 % at
-1,000. Every skewness lies within two of its standard errors (0.17 at
-200 samples, 0.08 at 1,000) of zero. The flop's first point takes 9
-transients a sample (its reference, both bracket ends and six halvings)
-and every later one 7, and the latch, which has no reference, 8 and 6,
-the figures that the architecture's budget assumed (section 10.3). 74
-widenings occurred in 14,400 point-samples. For the 8 held-out points of
-sky130A the held-out gate would miss a formula without error with a
-chance of 0.06 % and one 5 % off at every point with 17.3 %.
+at the other corners of the grid, which the fitted factors must carry. The
+standard error of a true margin is 5.3 to 6.1 % of it at 200 samples and
+2.5 to 2.6 % at 1,000. Every skewness lies within two of its standard
+errors (0.17 at 200 samples, 0.08 at 1,000) of zero. The flop's first
+point takes 9 transients a sample (its reference, both bracket ends and six
+halvings) and every later one 7, and the latch, which has no reference, 8
+and 6, the figures that the architecture's budget assumed (section 10.3
+Budgets). 74 widenings occurred in 14,400 point-samples. A transient cost
+0.42 s for the flop and 0.13 s for the latch, with the CI sample sharing
+the cores, against the 0.32 s of ``bench_hold`` on a quiet host. For the 8
+held-out points of sky130A the held-out gate would miss a formula without
+error with a chance of 0.06 % and one 5 % off at every point with 17.3 %.
 
-6. CI calibration point
-=======================
+10. CI calibration point
+========================
 
 CI runs one calibration point: the D hold of rising data of
 sky130_fd_sc_hd__dfrtp_4 at ss_150C_1v40, at the last slew of both axes,
-with 64 samples (stage calibration_point_rise). Its check,
+with 64 samples (stage calibration_point_rise, under
+build/run/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/). Its check,
 ``bin/imarga check calibration``, judges it three ways and misses when
-any of them misses.
+any of them misses, and writes its report to calibration_rise.txt under
+build/reports/sky130A/ss_150C_1v40/sky130_fd_sc_hd__dfrtp_4/.
 
 .. list-table::
    :header-rows: 1
@@ -439,8 +1226,16 @@ against a row of 200 samples.
      - 99.85 %
      - 100 %
 
-7. Hand-off files
-=================
+In the run of section 9 (Held-out margin points) at 514f7bf, the CI point
+gave a mean of -272.62 ps and a sigma of 138.46 ps against the committed
+row's -292.22 ps and 135.37 ps, 0.99 and 0.22 combined standard errors
+apart. Its replay passed all eight samples, and the planted fault missed
+six of them. The plain section bisected the nominal hold at -277.24 ps
+against the table's -277.02 ps. In CI at 5440db0 the point took 186
+core-seconds and its check 81.
+
+11. Hand-off files
+==================
 
 A later target starts from the files that an earlier one committed, so
 that it runs from a fresh clone. Each such file opens with its
@@ -469,20 +1264,114 @@ The files and their inputs are listed below.
      - make calibrate
      - the constraint deck of each calibrated cell's template
 
-``make stale`` compares every line with the working tree and writes one
-row imarga:stale:FILE on signoff/pending for each file with a changed or
-missing input, naming the inputs and the target to run again. A file
-that records no input hashes is stale too. The files committed before
-the hashes existed carry the hashes of the inputs at their generator's
-commit, added by ``bin/imarga handoff stamp`` from git. Input hashes do
-not cover the device models, the netlists, the decks of the timed-path
-and second-method checks, or the code, whose change is given by the
-commit alone. ``tests/fresh_clone.sh`` clones the committed head and
-fails when ``make -n calibrate`` or ``make -n verify`` there lists a job
-of an earlier target.
+The product libraries of ``make characterise`` at 3bd2978 take 65 to
+93 kB each, 453 kB for the six, and the governing tables 9.0 kB (sky130A)
+and 4.2 kB (ihp-sg13g2). ``make stale`` compares every line with the
+working tree and writes one row imarga:stale:FILE on signoff/pending for
+each file with a changed or missing input, naming the inputs and the target
+to run again. A file that records no input hashes is stale too. The files
+committed before the hashes existed carry the hashes of the inputs at their
+generator's commit, added by ``bin/imarga handoff stamp`` from git. The
+kit files gained their inverter lines after 3bd2978, so the six product
+libraries and both governing tables stand stale until ``make
+characterise`` runs again in step 6, and the path spreads at 73bbd30 are
+fresh. Input hashes do not cover the device models, the netlists, the
+decks of the timed-path and second-method checks, or the code, whose change
+is given by the commit alone. ``tests/fresh_clone.sh`` clones the committed
+head and fails when ``make -n calibrate`` or ``make -n verify`` there lists
+a job of an earlier target.
 
-8. Checks of the method's figures
-=================================
+12. Checks of figures
+=====================
+
+12.1 Nominal tables
+-------------------
+
+The nominal tables are checked by the project's own checks, each writing
+its report whether it passes or misses, and by signoff. The checks are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 46 24
+
+   * - Figure
+     - Reference
+     - Bound
+   * - delay and slew between grid points
+     - direct ngspice at the centre of every table cell, and in CI at the
+       centre of the last cell only
+     - 5 % or 2 ps
+   * - constraint between grid points
+     - direct bisection at the centre of every constraint-table cell, and
+       in CI at the centre of the last cell only
+     - 5 % or 2 ps
+   * - constraint at the second decks' point (0.3336 ns) of every arc
+     - a second deck of the arc, with its own initialising sequence and
+       8 ns of settling
+     - 5 % or 2 ps
+   * - Q_N's delays and transitions, a latch's D to Q
+     - a second deck at one grid point (Q_N) or at the point above
+     - 2 %
+   * - capacitance and leakage
+     - second decks (an AC sweep for capacitance, each leakage state held
+       for 500 us with the last fifth averaged)
+     - 10 %
+   * - timed paths
+     - OpenSTA with the written Liberty against the same chain in ngspice,
+       flop to flop and flop to latch to flop
+     - 10 %
+   * - mapping
+     - Yosys maps tests/cases/small_design.v onto each written library
+     - no unmapped flop or latch
+   * - kit median
+     - signoff against the kit's own tables at the reference corners
+     - 10 % extracted, 25 % plain
+
+The latch chain runs twice, once with GATE high while the data passes (the
+latch's D to Q arc) and once with GATE opening after the data has arrived
+(its GATE to Q arc and its setup at the closing edge). Arrivals are
+compared at every corner, and the setup slacks of the second flop and of
+the latch where the Liberty has constraint tables. The timed-path script
+sets the clock transition as well, and the check fails unless OpenSTA
+reports the intended slew at ff1/CLK. The flop-to-latch-to-flop path and
+the mapping need the kit's latch beside its flop, so they run only where
+it is built. Yosys's dfflibmap skips sky130_fd_sc_hd__sdfxtp_1, because its
+next_state holds neither one pin nor an enable loop through the cell's own
+state, and the mapping check names every sequential cell that received no
+instance with the reason that Yosys printed.
+
+In CI the unseen delay and slew points are the centre of the last cell of
+each table, which lies off the grid in both axes and in the last interval,
+the second cut of the CI budget (architecture, section 10.3 Budgets). A
+Liberty of the CI sample holds only the cells and tables that CI built,
+and ``make characterise`` builds all of them, so nothing that the sample
+leaves out stands on signoff/pending. The sample's timed paths compare
+arrivals only, because none of its libraries has setup tables, and the
+flop-to-latch-to-flop path and the mapping run at the reference corners.
+The timed-path netlists of each kit and the OpenSTA scripts are kept under
+tests/paths/.
+
+In ``make characterise`` a miss is recorded in its report and does not
+stop the run. The miss list of each corner, build/reports/KIT/CORNER/misses.txt,
+is read from those reports, and the product Liberty of the corner,
+build/product/KIT/CORNER/, is the checked Liberty of build/liberty/ less
+every cell that missed, with their misses named in a comment. A corner
+whose every cell missed has no product Liberty. ``make present`` then
+writes the rows of signoff/pending under signoff's own keys,
+CONFIG:liberty:CELL/CORNER/present for a cell and
+CONFIG:liberty:CORNER/present for a corner, each with the measured errors
+from the miss list, and replaces the rows of the last run. No such row is
+written by hand. In ``make test`` every check must pass, so the product
+libraries of the CI sample hold every cell. The timed paths and the mapping
+stay hard checks in both. ``make characterise`` ends with ``signoff run``
+on the product configurations signoff/sky130.toml and signoff/sg13g2.toml,
+which judge every built cell at every built corner. The accuracy and
+constraint reports are written per configuration under build/reports/KIT/,
+named for its cells when it holds some of the kit's.
+
+12.2 Figures of the method
+--------------------------
 
 signoff does not simulate the method's figures again, so each kind is
 compared once with a hand calculation or a second simulation, close
@@ -500,10 +1389,10 @@ project, never switches in the product.
    * - Figure
      - Second method
      - Covered by
-   * - path sigma
+   * - path sigma and mean
      - the whole cell in the mismatch section, every traced net timed
        inside it
-     - ``bin/imarga check spread`` (section 3)
+     - ``bin/imarga check spread`` (section 7.4, Second simulation)
    * - a sample's hold at a calibration point
      - a fresh session of the same draws replays the bisection at a
        quarter of its bracket

@@ -401,7 +401,7 @@ test badinput-15 {a stage killed in its session leaves no output, and make redoe
 
 test badinput-16 {a half-written output under its temporary name is not taken as complete} -setup {
     set project [stopped_copy half_written]
-    foreach stage {timing leakage} {
+    foreach stage {timing leakage power} {
         write_text [results_path $project $ihp_kit slow_1p08V_125C $ihp_cell $stage] "earlier good results"
     }
     set output [results_path $project $ihp_kit slow_1p08V_125C $ihp_cell pulse_clear]

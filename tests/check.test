@@ -142,4 +142,60 @@ test check-16 {a set of cells that is neither every nor last fails} -body {
     ::imarga::check::unseen_axes {0.01 0.1 1.0} {0.001 0.01 0.1} first
 } -returnCodes error -match glob -result {*neither every nor last*}
 
+# ==========================================================================
+# Cases of single transients
+# ==========================================================================
+
+set case_text {# a case
+kit          ihp-sg13g2
+corner       slow_1p08V_150C
+cell         sg13g2_dfrbp_2
+arc          hold
+table        rise_constraint
+related      0.01
+constrained  2.0
+offsets_ps   {-518.50 -518.52}
+pass_fail    {1 0}
+}
+
+test check-17 {a case file is read with its offsets and outcomes} -body {
+    set path [makeFile $case_text case_good.tcl]
+    set case [::imarga::check::case_read $path]
+    list [dict get $case offsets_ps] [dict get $case pass_fail] [dict get $case related]
+} -result {{-518.50 -518.52} {1 0} 0.01}
+
+test check-18 {a missing or garbled case file fails with the file and line named} -body {
+    set results [list [catch {::imarga::check::case_read [file join [temporaryDirectory] no_case.tcl]} message] \
+        [string match "*no case file*no_case.tcl" $message]]
+    foreach {name from to pattern} {
+        unknown "arc          hold"             "arcs hold"         {*line 5: unknown key 'arcs'*}
+        number  "-518.52"                       "-518.5x"           {*line 9: offsets_ps holds '-518.5x', not a number*}
+        count   "{1 0}"                         "{1}"               {*1 pass_fail outcomes for 2 offsets*}
+        outcome "{1 0}"                         "{1 2}"             {*outcome '2' is not 0 or 1*}
+        missing "table        rise_constraint"  ""                  {*: no table}
+        twice   "cell         sg13g2_dfrbp_2"   "kit nokit"         {*line 4: kit given twice*}
+        values  "related      0.01"             "related 0.01 0.05" {*line 7: expected a key and one value*}
+    } {
+        set path [makeFile [string map [list $from $to] $::case_text] case_$name.tcl]
+        lappend results [catch {::imarga::check::case_read $path} message] [string match $pattern $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test check-19 {a case passes when every outcome is as expected, and fails on one that differs} -body {
+    set case [::imarga::check::case_read [makeFile $case_text case_good.tcl]]
+    set good [dict create -5.185e-10 {pass_fail 1 push_out 0 values {q_stray 0.0276 qn_stray 1.0364}} \
+                          -5.1852e-10 {pass_fail 0 push_out 0 values {q_stray 0.1082 qn_stray 1.0099}}]
+    set bad [dict replace $good -5.1852e-10 {pass_fail 1 push_out 0 values {q_stray 0.0274 qn_stray 1.0364}}]
+    set first [::imarga::check::case_report $case $good 1.08 0]
+    set second [::imarga::check::case_report $case $bad 1.08 0]
+    list [dict get $first pass] [dict get $second pass] \
+         [string match "*| -518.52 | 0 | 0 | 0 | q 108.2, qn 70.1 |*" [dict get $first text]]
+} -result {1 0 1}
+
+test check-20 {a case without an outcome at one of its offsets fails} -body {
+    set case [::imarga::check::case_read [makeFile $case_text case_good.tcl]]
+    ::imarga::check::case_report $case [dict create -5.185e-10 {pass_fail 1 values {}}] 1.08 0
+} -returnCodes error -match glob -result {*no outcome at -518.52 ps*}
+
 cleanupTests

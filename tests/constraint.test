@@ -80,6 +80,51 @@ test constraint-2.6 {an arc and table without a stimulus fail} -body {
     ::imarga::constraint::scenario flop_clear removal fall_constraint 1e-10 2e-10 2e-10 2e-11 2e-9
 } -returnCodes error -match glob -result {*no stimulus for fall_constraint of arc removal of template flop_clear*}
 
+# The level D holds at the pulse, and Q before and after it, of each
+# captured value of a pulse table
+proc pulse_capture {template arc table capture} {
+    set scenario [::imarga::constraint::scenario $template $arc $table 3e-10 2e-10 2e-10 2e-11 2e-9 $capture]
+    set event [lindex [lsort -real -index 0 [dict get $scenario edges clock]] end 0]
+    list [::imarga::constraint::level_at $scenario data $event] \
+         [dict get $scenario before] [dict get $scenario after]
+}
+
+test constraint-2.6.1 {every clock pulse is searched capturing a one and a zero, D at the captured value} -body {
+    set result {}
+    foreach {template arc table} {
+        flop_clear pulse_clock rise_constraint flop_clear pulse_clock fall_constraint
+        flop_scan  pulse_clock rise_constraint flop_scan  pulse_clock fall_constraint
+        latch      pulse_clock rise_constraint
+    } {
+        lappend result [dict get [::imarga::constraint::arc $template $arc] captures] \
+            [pulse_capture $template $arc $table 1] [pulse_capture $template $arc $table 0]
+    }
+    set result
+} -result {{1 0} {1 0 1} {0 1 0} {1 0} {1 0 1} {0 1 0} {1 0} {1 0 1} {0 1 0} {1 0} {1 0 1} {0 1 0} {1 0} {1 0 1} {0 1 0}}
+
+test constraint-2.6.2 {the clear's pulse captures a zero alone, and a value no arc captures stops} -body {
+    list [dict get [::imarga::constraint::arc flop_clear pulse_clear] captures] \
+         [catch {::imarga::constraint::scenario flop_clear pulse_clear fall_constraint 3e-10 2e-10 2e-10 2e-11 2e-9 1} message] \
+         $message \
+         [catch {::imarga::constraint::scenario latch pulse_clock rise_constraint 3e-10 2e-10 2e-10 2e-11 2e-9 2} message] \
+         $message
+} -result {0 1 {imarga: pulse_clear captures 0, not '1'} 1 {imarga: pulse_clock captures 1 or 0, not '2'}}
+
+test constraint-2.6.3 {the longer captured width is written, whichever capture comes first} -body {
+    set one  {value 2.0e-10 transients 12 governing pass_fail criteria {pass_fail {pass 2.0e-10}}}
+    set zero {value 2.2e-10 transients 13 governing pass_fail criteria {pass_fail {pass 2.2e-10}}}
+    set first [::imarga::constraint::longest [dict create 1 $one 0 $zero]]
+    set second [::imarga::constraint::longest [dict create 0 $zero 1 $one]]
+    lmap result [list $first $second] {
+        list [dict get $result value] [dict get $result captured] [dict get $result transients] \
+            [dict get $result captures]
+    }
+} -result {{2.2e-10 0 25 {1 2.0e-10 0 2.2e-10}} {2.2e-10 0 25 {0 2.2e-10 1 2.0e-10}}}
+
+test constraint-2.6.4 {no captured value searched stops} -body {
+    ::imarga::constraint::longest {}
+} -returnCodes error -result {imarga: no captured value was searched}
+
 # A latch is checked at GATE's closing edge.
 proc latch_edges {arc table offset} {
     set scenario [::imarga::constraint::scenario latch $arc $table $offset 0.2e-9 0.3e-9 0.02e-9 2e-9]
@@ -153,9 +198,9 @@ test constraint-3.4 {an output that ends just past 10 % of vdd fails both} -body
     }
 } -result {{1 1} {0 0}}
 
-test constraint-3.5 {a hold stray past the band fails pass-fail only} -body {
-    # the band is 0.18 V; rounding of the window's first sample is 0.1 % of it
-    lmap stray {0.1801 0.1803} {
+test constraint-3.5 {a hold stray just past the band fails pass-fail only} -body {
+    # the band is 0.18 V
+    lmap stray {0.1799 0.1801} {
         set outcome [::imarga::constraint::outcomes [test_context] here $hold_rise \
             [dict create q_before 1.8 q_end 0.0 delay 0.5e-9 q_stray $stray] 1.8 0.5e-9]
         list [dict get $outcome pass_fail] [dict get $outcome push_out]
@@ -189,7 +234,7 @@ test constraint-3.9 {Q_N that ends just past 10 % of vdd from its level fails bo
 } -result {{1 1} {0 0}}
 
 test constraint-3.10 {a Q_N stray past the band fails pass-fail only} -body {
-    lmap stray {1.6199 1.6197} {
+    lmap stray {1.6201 1.6199} {
         set outcome [::imarga::constraint::outcomes [test_context] here $hold_rise_n \
             [dict replace $hold_good qn_stray $stray] 1.8 0.5e-9]
         list [dict get $outcome pass_fail] [dict get $outcome push_out]
@@ -229,6 +274,16 @@ test constraint-3.14 {the commands of a cell with Q_N measure both outputs} -bod
         expr {[lsearch -glob $commands "echo \"$name = *"] >= 0}
     }
 } -result {1 1 1 1 1}
+
+test constraint-3.14.1 {the stray window opens one print step after each output arrives} -body {
+    set job [dict create vdd 1.8 print_step 1e-11 max_step 5e-11 input_rise 0.5 input_fall 0.5 \
+        output_rise 0.5 output_fall 0.5 pins {clock CLK data D clear RESET_B output Q inverted_output Q_N}]
+    set commands [::imarga::constraint::edge_commands $job $hold_rise_n]
+    list [lsearch -inline -glob $commands "let t_q_open*"] \
+         [regexp {^meas tran q_stray max v\(Q\) from=\$&t_q_open to=} [lsearch -inline -glob $commands "meas tran q_stray*"]] \
+         [lsearch -inline -glob $commands "let t_qn_open*"] \
+         [regexp {^meas tran qn_stray min v\(Q_N\) from=\$&t_qn_open to=} [lsearch -inline -glob $commands "meas tran qn_stray*"]]
+} -result {{let t_q_open = t_q_arrive + 1.000000000e-11} 1 {let t_qn_open = t_qn_arrive + 1.000000000e-11} 1}
 
 # A latch's hold: Q does not switch on a passing hold, so push-out never
 # applies, even when a delay was measured.

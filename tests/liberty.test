@@ -31,6 +31,7 @@ proc written_library {} {
     set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 liberty]
     dict set context timing [made_up_timing]
     dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02} {{RESET_B 0 CLK 1 D 0 Q 0} 0.04}}}
+    dict set context power [power_from_timing flop_clear [dict get $context timing]]
     return [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
 }
 
@@ -79,6 +80,7 @@ test liberty-6 {an extrapolated corner says so in the library comment} -body {
     set context [::imarga::kit::context sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 liberty]
     dict set context timing [made_up_timing]
     dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+    dict set context power [power_from_timing flop_clear [dict get $context timing]]
     set library [::imarga::libread::parse [::imarga::liberty::library sky130A ss_150C_1v40 [list $context]]]
     string match "*above 125 C*extrapolated*" [::imarga::libread::attribute $library comment]
 } -result 1
@@ -120,6 +122,7 @@ proc constrained_library {{slews {0.01 0.1 1.0}}} {
     set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 liberty]
     dict set context timing [made_up_timing]
     dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+    dict set context power [power_from_timing flop_clear [dict get $context timing]]
     dict set context constraints [made_up_constraints $slews]
     return [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
 }
@@ -157,6 +160,7 @@ test liberty-9 {each arc keeps the axes of its own grid, in its own template} -b
     set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 liberty]
     dict set context timing [made_up_timing]
     dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+    dict set context power [power_from_timing flop_clear [dict get $context timing]]
     set constraints [made_up_constraints]
     dict set constraints removal index_2 {0.02 0.3 1.2}
     dict set constraints recovery index_1 {0.01 0.2 1.5}
@@ -250,6 +254,7 @@ proc latch_library {kit corner cell} {
     set context [::imarga::kit::context $kit $corner $cell liberty]
     dict set context timing [made_up_latch_timing]
     dict set context leakage {states {{{GATE 1 D 0 Q 0} 0.01} {{GATE 0 D 1 Q 0} 0.02}}}
+    dict set context power [power_from_timing latch [dict get $context timing]]
     dict set context constraints [made_up_constraints {0.01 0.1 1.0} latch]
     return [::imarga::libread::parse [::imarga::liberty::library $kit $corner [list $context]]]
 }
@@ -340,6 +345,7 @@ test liberty-21 {a latch without the pulse-width results stops the writer} -body
     set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 liberty]
     dict set context timing [made_up_latch_timing]
     dict set context leakage {states {{{GATE 1 D 0 Q 0} 0.01}}}
+    dict set context power [power_from_timing latch [dict get $context timing]]
     dict set context constraints [made_up_constraints {0.01 0.1 1.0} latch]
     dict unset context constraints pulse_clock tables rise_constraint
     ::imarga::liberty::library sky130A tt_025C_1v80 [list $context]
@@ -351,6 +357,7 @@ test liberty-22 {a library with some constraint arcs names them in its comment a
         set context [::imarga::kit::context sky130A ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 liberty]
         dict set context timing [made_up_timing]
         dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+        dict set context power [power_from_timing flop_clear [dict get $context timing]]
         dict set context constraints [dict filter [made_up_constraints] script {arc results} {
             expr {$arc in $arcs}
         }]
@@ -387,6 +394,7 @@ proc scan_library {} {
     set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1 liberty]
     dict set context timing [made_up_scan_timing]
     dict set context leakage {states {{{CLK 0 D 1 SCD 0 SCE 1 Q 0} 0.02}}}
+    dict set context power [power_from_timing flop_scan [dict get $context timing]]
     dict set context constraints [made_up_constraints {0.01 0.1 1.0} flop_scan]
     return [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
 }
@@ -435,5 +443,30 @@ test liberty-25 {Q's energy is the capture's less the clock pin's, and each scan
         [dict get [::imarga::libread::table $library [::imarga::libread::child \
             [::imarga::libread::child $sce internal_power] fall_power]] rows]
 } -result {-1.990 21.1 {14 14.1 14.2}}
+
+test liberty-26 {a pin whose states differ takes one internal_power group per state, each with its when} -body {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1 liberty]
+    dict set context timing [made_up_scan_timing]
+    dict set context leakage {states {{{CLK 0 D 1 SCD 0 SCE 1 Q 0} 0.02}}}
+    set power [power_from_timing flop_scan [dict get $context timing]]
+    set whens {{clock 0 scan_enable 0} {clock 0 scan_enable 1} {clock 1}}
+    dict set power pins data groups [::imarga::power::groups $whens \
+        {{0.30 0.31 0.32} {0.01 0.01 0.01} {0.08 0.08 0.09}} {{0.40 0.41 0.42} {0.02 0.02 0.02} {0.10 0.11 0.11}}]
+    dict set context power $power
+    set library [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
+    set pin [::imarga::libread::child [::imarga::libread::child $library cell sky130_fd_sc_hd__sdfxtp_1] pin D]
+    lmap group [::imarga::libread::children $pin internal_power] {
+        list [::imarga::libread::attribute $group when] \
+            [lindex [dict get [::imarga::libread::table $library [::imarga::libread::child $group fall_power]] rows] 2]
+    }
+} -result {{!CLK&!SCE 0.42} {!CLK&SCE 0.02} {CLK 0.11}}
+
+test liberty-27 {pin energies taken at other slews than the timing tables stop the writer} -body {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1 liberty]
+    dict set context timing [made_up_scan_timing]
+    dict set context leakage {states {{{CLK 0 D 1 SCD 0 SCE 1 Q 0} 0.02}}}
+    dict set context power [dict replace [power_from_timing flop_scan [dict get $context timing]] slews {0.01 0.1 1.5}]
+    ::imarga::liberty::library sky130A tt_025C_1v80 [list $context]
+} -returnCodes error -match glob -result {*pin energy results were not taken at the timing slews*}
 
 cleanupTests

@@ -305,3 +305,111 @@ proc ::imarga::check::constraint_report {context unseen liberty_path {cells "eve
     lappend lines "result: [expr {[dict get $result pass] ? "pass" : "MISS"}]"
     return [dict create pass [dict get $result pass] text [join $lines \n] worst $worst]
 }
+
+# ==========================================================================
+# Cases of single transients
+# ==========================================================================
+
+# Keys of a case file, each with whether its value is a list of numbers
+variable ::imarga::check::case_keys {
+    kit 0 corner 0 cell 0 arc 0 table 0 related 1 constrained 1 offsets_ps 1 pass_fail 1
+}
+
+# A case file holds one point of a constraint arc, offsets in ps and the
+# pass-fail outcome expected at each. Lines that start with # are
+# comments.
+proc ::imarga::check::case_read {path} {
+    variable case_keys
+    if {![file exists $path]} {
+        error "imarga: no case file $path"
+    }
+    set case {}
+    set number 0
+    foreach line [split [::imarga::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "imarga: $path line $number: expected a key and one value, got '$line'"
+        }
+        lassign $line key value
+        if {![dict exists $case_keys $key]} {
+            error "imarga: $path line $number: unknown key '$key' (known: [dict keys $case_keys])"
+        }
+        if {[dict exists $case $key]} {
+            error "imarga: $path line $number: $key given twice"
+        }
+        if {[dict get $case_keys $key]} {
+            foreach item $value {
+                if {![::imarga::is_number $item]} {
+                    error "imarga: $path line $number: $key holds '$item', not a number"
+                }
+            }
+        }
+        dict set case $key $value
+    }
+    foreach key [dict keys $case_keys] {
+        if {![dict exists $case $key]} {
+            error "imarga: $path: no $key"
+        }
+    }
+    if {[llength [dict get $case pass_fail]] != [llength [dict get $case offsets_ps]]} {
+        error "imarga: $path: [llength [dict get $case pass_fail]] pass_fail outcomes for\
+            [llength [dict get $case offsets_ps]] offsets"
+    }
+    foreach outcome [dict get $case pass_fail] {
+        if {$outcome ni {0 1}} {
+            error "imarga: $path: pass_fail outcome '$outcome' is not 0 or 1"
+        }
+    }
+    foreach key {related constrained} {
+        if {[llength [dict get $case $key]] != 1} {
+            error "imarga: $path: $key must be one slew"
+        }
+    }
+    return $case
+}
+
+# The report of a case from the outcomes of its offsets (seconds), as
+# ::imarga::constraint::offsets returns them, and the output's final
+# level (0 or 1). Each offset's stray maxima are printed beside the band.
+proc ::imarga::check::case_report {case outcomes vdd after} {
+    set band [expr {$::imarga::constraint::level_tolerance * $vdd}]
+    set pass 1
+    set lines [list "Case of [dict get $case cell] at [dict get $case corner], [dict get $case arc]\
+        [dict get $case table] at ([dict get $case related], [dict get $case constrained]),\
+        band [format %.1f [expr {$band * 1e3}]] mV:" "" \
+        "| offset (ps) | expected pass-fail | pass-fail | push-out | stray from the final level (mV) |" \
+        "|---|---|---|---|---|"]
+    foreach offset [dict get $case offsets_ps] expected [dict get $case pass_fail] {
+        set found [lsearch -all -inline -not -exact [lmap key [dict keys $outcomes] {
+            expr {abs($key - $offset * 1e-12) < 1e-18 ? $key : ""}
+        }] ""]
+        if {[llength $found] != 1} {
+            error "imarga: the case has no outcome at $offset ps"
+        }
+        set outcome [dict get $outcomes [lindex $found 0]]
+        if {![dict exists $outcome values] || ![dict exists $outcome pass_fail]} {
+            error "imarga: the outcome at $offset ps has no measured values or no pass-fail"
+        }
+        set values [dict get $outcome values]
+        set strays {}
+        foreach {prefix level} [list q $after qn [expr {1 - $after}]] {
+            if {[dict exists $values ${prefix}_stray]} {
+                lappend strays "$prefix [format %.1f [expr {abs([dict get $values ${prefix}_stray] - $level * $vdd) * 1e3}]]"
+            }
+        }
+        set got [dict get $outcome pass_fail]
+        if {$got != $expected} {
+            set pass 0
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s |" $offset $expected $got \
+            [expr {[dict exists $outcome push_out] ? [dict get $outcome push_out] : "na"}] \
+            [expr {[llength $strays] ? [join $strays ", "] : "not measured"}]]
+    }
+    lappend lines "" [expr {$pass ? "PASS: every offset gave its expected pass-fail outcome"
+        : "FAIL: an offset gave another pass-fail outcome than expected"}]
+    return [dict create pass $pass text [join $lines \n]]
+}

@@ -12,16 +12,14 @@ namespace eval ::imarga::constraint {
     # end, or stray from it after arriving.
     variable level_tolerance 0.1
 
-    # The stray window opens where the output crosses into its band, so
-    # the first sample of the window lies on the band's edge. Rounding
-    # there is not a stray.
-    variable stray_rounding 1e-3
 
     # Arcs of each cell template. Each names its Liberty timing type, the
     # constrained and related pin roles, the related pin's edge, the
     # criteria that apply and its tables. Pulse widths have one axis, the
-    # pulse's own slew. A latch is checked at its closing edge, where Q
-    # does not switch on a passing hold, so its hold has pass-fail only.
+    # pulse's own slew, and are searched for each value that the pulse
+    # can capture, the clear's pulse capturing a zero alone. A latch is
+    # checked at its closing edge, where Q does not switch on a passing
+    # hold, so its hold has pass-fail only.
     # The scan flop's arcs hold SCE at the level that selects their pin,
     # and SCE's own arcs hold D low and SCD high, so that SCE's edge
     # changes the captured value. Each such level is written as the
@@ -37,9 +35,11 @@ namespace eval ::imarga::constraint {
             removal     {timing_type removal_rising  pin clear related clock related_edge rise
                          criteria {pass_fail}          tables {rise_constraint}}
             pulse_clock {timing_type min_pulse_width pin clock related clock
-                         criteria {pass_fail}          tables {rise_constraint fall_constraint}}
+                         criteria {pass_fail}          tables {rise_constraint fall_constraint}
+                         captures {1 0}}
             pulse_clear {timing_type min_pulse_width pin clear related clear
-                         criteria {pass_fail}          tables {fall_constraint}}
+                         criteria {pass_fail}          tables {fall_constraint}
+                         captures {0}}
         }
         flop_scan {
             setup        {timing_type setup_rising    pin data        related clock related_edge rise
@@ -61,7 +61,8 @@ namespace eval ::imarga::constraint {
                           criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
                           when {data 0 scan_data 1}}
             pulse_clock  {timing_type min_pulse_width pin clock       related clock
-                          criteria {pass_fail}          tables {rise_constraint fall_constraint}}
+                          criteria {pass_fail}          tables {rise_constraint fall_constraint}
+                          captures {1 0}}
         }
         latch {
             setup       {timing_type setup_falling   pin data  related clock related_edge fall
@@ -69,7 +70,8 @@ namespace eval ::imarga::constraint {
             hold        {timing_type hold_falling    pin data  related clock related_edge fall
                          criteria {pass_fail}          tables {rise_constraint fall_constraint}}
             pulse_clock {timing_type min_pulse_width pin clock related clock
-                         criteria {pass_fail}          tables {rise_constraint}}
+                         criteria {pass_fail}          tables {rise_constraint}
+                         captures {1 0}}
         }
     }
 
@@ -173,8 +175,15 @@ proc ::imarga::constraint::pwl {level edges vdd threshold_rise threshold_fall} {
 # low starts in reset and releases it, and one that needs it high takes a
 # clock pulse with D high, because each init edge costs about as much
 # simulation as the event itself.
-proc ::imarga::constraint::scenario {template arc table offset related_ramp constrained_ramp side_ramp settle} {
+proc ::imarga::constraint::scenario {template arc table offset related_ramp constrained_ramp side_ramp settle {capture ""}} {
     set definition [::imarga::constraint::arc $template $arc]
+    if {[dict exists $definition captures]} {
+        if {$capture eq ""} {
+            set capture [lindex [dict get $definition captures] 0]
+        } elseif {$capture ni [dict get $definition captures]} {
+            error "imarga: $arc captures [join [dict get $definition captures] " or "], not '$capture'"
+        }
+    }
     set longest [expr {max($related_ramp, $constrained_ramp)}]
     set gap [expr {$settle + 2.0 * $side_ramp}]
     switch -- $template {
@@ -234,17 +243,27 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
         }
         flop_clear/pulse_clock/rise_constraint {
             dict set levels data 1
-            set init {clear rise}
-            set before 0
-            set after 1
+            if {$capture} {
+                set init {clear rise}
+            } else {
+                dict set levels clear 1
+                set init {clock rise clock fall data fall}
+            }
+            set before [expr {1 - $capture}]
+            set after $capture
             set trigger {}
         }
         flop_clear/pulse_clock/fall_constraint {
             dict set levels data 1
             dict set levels clock 1
-            set init {clear rise}
-            set before 0
-            set after 1
+            if {$capture} {
+                set init {clear rise}
+            } else {
+                dict set levels clear 1
+                set init {clock fall clock rise data fall}
+            }
+            set before [expr {1 - $capture}]
+            set after $capture
             set trigger {}
         }
         flop_clear/pulse_clear/fall_constraint {
@@ -318,16 +337,18 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set stray arrival
         }
         flop_scan/pulse_clock/rise_constraint {
-            set init {clock rise clock fall data rise}
-            set before 0
-            set after 1
+            dict set levels data [expr {1 - $capture}]
+            set init [list clock rise clock fall data [expr {$capture ? "rise" : "fall"}]]
+            set before [expr {1 - $capture}]
+            set after $capture
             set trigger {}
         }
         flop_scan/pulse_clock/fall_constraint {
             dict set levels clock 1
-            set init {clock fall clock rise data rise}
-            set before 0
-            set after 1
+            dict set levels data [expr {1 - $capture}]
+            set init [list clock fall clock rise data [expr {$capture ? "rise" : "fall"}]]
+            set before [expr {1 - $capture}]
+            set after $capture
             set trigger {}
         }
         latch/setup/rise_constraint {
@@ -363,9 +384,10 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set trigger {}
         }
         latch/pulse_clock/rise_constraint {
-            set init {clock rise clock fall data rise}
-            set before 0
-            set after 1
+            dict set levels data [expr {1 - $capture}]
+            set init [list clock rise clock fall data [expr {$capture ? "rise" : "fall"}]]
+            set before [expr {1 - $capture}]
+            set after $capture
             set trigger {}
         }
         default {
@@ -466,7 +488,6 @@ proc ::imarga::constraint::when {template arc {when ""}} {
 proc ::imarga::constraint::outcomes {context where scenario values vdd reference} {
     variable push_out_limit
     variable level_tolerance
-    variable stray_rounding
     foreach name {q_before q_end} {
         if {![dict exists $values $name]} {
             ::imarga::fail $context "$where: no $name"
@@ -504,7 +525,7 @@ proc ::imarga::constraint::outcomes {context where scenario values vdd reference
             if {![dict exists $values $name]} {
                 ::imarga::fail $context "$where: no $name"
             }
-            if {abs([dict get $values $name] - $level) > $band * (1.0 + $stray_rounding)} {
+            if {abs([dict get $values $name] - $level) > $band} {
                 set pass_fail 0
             }
         }
@@ -603,6 +624,31 @@ proc ::imarga::constraint::point {evaluate criteria first brackets floor where {
     dict set result governing $governing
     dict set result value $value
     dict set result transients [dict size $cache]
+    return $result
+}
+
+# The result of a pulse width from the searches of each captured value,
+# as ::imarga::constraint::point returns them: that of the longer width,
+# with every width under captures, the value that set it under captured
+# and the transients of all.
+proc ::imarga::constraint::longest {searches} {
+    if {[dict size $searches] == 0} {
+        error "imarga: no captured value was searched"
+    }
+    set captured ""
+    set widths {}
+    set transients 0
+    dict for {capture search} $searches {
+        dict set widths $capture [dict get $search value]
+        incr transients [dict get $search transients]
+        if {$captured eq "" || [dict get $search value] > [dict get $searches $captured value]} {
+            set captured $capture
+        }
+    }
+    set result [dict get $searches $captured]
+    dict set result captures $widths
+    dict set result captured $captured
+    dict set result transients $transients
     return $result
 }
 
@@ -831,7 +877,8 @@ proc ::imarga::constraint::edge_commands {job scenario} {
             set edge [expr {$level ? "rise" : "fall"}]
             lappend commands [format "meas tran t_%s_arrive when v(%s)=%.6g td=%.9e %s=1" \
                 $prefix $pin $band $check $edge]
-            lappend commands [format "meas tran %s_stray %s v(%s) from=\$&t_%s_arrive to=%.9e" \
+            lappend commands [format "let t_%s_open = t_%s_arrive + %.9e" $prefix $prefix [dict get $job print_step]]
+            lappend commands [format "meas tran %s_stray %s v(%s) from=\$&t_%s_open to=%.9e" \
                 $prefix $extreme $pin $prefix [dict get $scenario stop]]
             lappend commands "echo \"${prefix}_stray = \$&${prefix}_stray\""
         }
@@ -840,13 +887,15 @@ proc ::imarga::constraint::edge_commands {job scenario} {
 }
 
 # One transient at an offset (seconds). Returns the outcomes of both
-# criteria and the delay when the output switched.
-proc ::imarga::constraint::simulate {job handle arc table related_slew constrained_slew reference offset} {
+# criteria and the delay when the output switched. A variable name given
+# last receives the measured values.
+proc ::imarga::constraint::simulate {job handle arc table related_slew constrained_slew reference offset {measured ""}} {
     set context [dict get $job context]
     set scenario [::imarga::constraint::scenario [dict get $job template] $arc $table $offset \
         [::imarga::constraint::seconds $job $related_slew] \
         [::imarga::constraint::seconds $job $constrained_slew] \
-        [dict get $job side_ramp] [dict get $job settle]]
+        [dict get $job side_ramp] [dict get $job settle] \
+        [expr {[dict exists $job capture] ? [dict get $job capture] : ""}]]
     dict set scenario inverted [dict exists $job pins inverted_output]
     set where "$arc $table at ($related_slew, $constrained_slew), offset [::imarga::search::ps $offset] ps"
     set values [::imarga::session::send $handle [::imarga::constraint::run_commands $job $scenario]]
@@ -864,6 +913,10 @@ proc ::imarga::constraint::simulate {job handle arc table related_slew constrain
         if {[llength $commands] > 0} {
             set values [dict merge $values [::imarga::session::send $handle $commands]]
         }
+    }
+    if {$measured ne ""} {
+        upvar 1 $measured copy
+        set copy $values
     }
     return [::imarga::constraint::outcomes $context $where $scenario $values $vdd $reference]
 }
@@ -897,6 +950,32 @@ proc ::imarga::constraint::reference {job handle arc table related_slew constrai
         set offset [expr {$reference_distance * $delay}]
     }
     return $delay
+}
+
+# Outcomes of single transients at the given offsets (seconds) of one
+# point, after the point's reference delay where push-out applies, keyed
+# by offset, each with the values that judged it.
+proc ::imarga::constraint::offsets {context arc table related constrained offsets} {
+    set header [::imarga::measure::header $context]
+    set job [::imarga::constraint::job $context $header $arc]
+    set criteria [dict get [::imarga::constraint::arc [dict get $job template] $arc] criteria]
+    set deck [::imarga::constraint::deck $context $header $job]
+    set handle [::imarga::session::open $context [::imarga::measure::run_folder $context] $deck]
+    try {
+        set reference ""
+        if {"push_out" in $criteria} {
+            set reference [::imarga::constraint::reference $job $handle $arc $table $related $constrained]
+        }
+        set outcomes {}
+        foreach offset $offsets {
+            set outcome [::imarga::constraint::simulate $job $handle $arc $table \
+                $related $constrained $reference $offset values]
+            dict set outcomes $offset [dict merge $outcome [dict create values $values]]
+        }
+    } finally {
+        ::imarga::session::close $handle
+    }
+    return $outcomes
 }
 
 # ==========================================================================
@@ -954,6 +1033,13 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews {t
                     dict lappend row reference [expr {[dict exists $point reference]
                         ? [dict get $point reference] / $time : "na"}]
                     dict lappend row transients [dict get $point transients]
+                    if {$pulse} {
+                        foreach {name capture} {capture_one 1 capture_zero 0} {
+                            dict lappend row $name [expr {[dict exists $point captures $capture]
+                                ? [dict get $point captures $capture] / $time : "na"}]
+                        }
+                        dict lappend row captured [dict get $point captured]
+                    }
                     dict lappend row search [dict map {criterion search} [dict get $point criteria] {
                         dict filter $search key kind widenings calls
                     }]
@@ -1039,9 +1125,20 @@ proc ::imarga::constraint::search_point {job handle arc table criteria first flo
     }
     set where "[dict get $job context cell] [dict get $job context corner] $arc $table\
         at ($related, [expr {$pulse ? "-" : $constrained}])"
-    set result [::imarga::constraint::point \
-        [list ::imarga::constraint::simulate $job $handle $arc $table $related $constrained $reference] \
-        $criteria $first $brackets $floor $where]
+    if {$pulse} {
+        set captures {}
+        foreach capture [dict get [::imarga::constraint::arc [dict get $job template] $arc] captures] {
+            dict set captures $capture [::imarga::constraint::point \
+                [list ::imarga::constraint::simulate [dict replace $job capture $capture] $handle \
+                    $arc $table $related $constrained $reference] \
+                $criteria $first $brackets $floor "$where capturing $capture"]
+        }
+        set result [::imarga::constraint::longest $captures]
+    } else {
+        set result [::imarga::constraint::point \
+            [list ::imarga::constraint::simulate $job $handle $arc $table $related $constrained $reference] \
+            $criteria $first $brackets $floor $where]
+    }
     if {$reference ne ""} {
         dict set result reference $reference
     }

@@ -61,14 +61,18 @@ namespace eval ::imarga::crosscheck {
 
     # Figures of the recovery and pulse deck. Each names its row, the
     # product's arc, table and criterion, the point the deck reports it
-    # under and the deck's slews that locate it in the product's table.
+    # under and the deck's slews that locate it in the product's table. A
+    # clock pulse is compared for each value that it captures, and the
+    # Liberty takes the longer.
     variable recovery_pulse_figures {
         {"recovery rise_constraint push_out"  recovery    rise_constraint push_out  recovery   {clock_slew clear_slew}}
         {"recovery rise_constraint pass_fail" recovery    rise_constraint pass_fail recovery   {clock_slew clear_slew}}
         {"removal rise_constraint pass_fail"  removal     rise_constraint pass_fail removal    {clock_slew clear_slew}}
-        {"min_pulse_width CLK high"           pulse_clock rise_constraint pass_fail clock_high pulse_slew}
-        {"min_pulse_width CLK low"            pulse_clock fall_constraint pass_fail clock_low  pulse_slew}
-        {"min_pulse_width RESET_B low"        pulse_clear fall_constraint pass_fail clear_low  pulse_slew}
+        {"min_pulse_width CLK high, Q 0 to 1" pulse_clock rise_constraint capture_one  clock_high      pulse_slew}
+        {"min_pulse_width CLK high, Q 1 to 0" pulse_clock rise_constraint capture_zero clock_high_zero pulse_slew}
+        {"min_pulse_width CLK low, Q 0 to 1"  pulse_clock fall_constraint capture_one  clock_low       pulse_slew}
+        {"min_pulse_width CLK low, Q 1 to 0"  pulse_clock fall_constraint capture_zero clock_low_zero  pulse_slew}
+        {"min_pulse_width RESET_B low"        pulse_clear fall_constraint pass_fail    clear_low       pulse_slew}
     }
 
     # Grid point of the Q_N deck, as indices into the kit's slews and
@@ -109,7 +113,8 @@ namespace eval ::imarga::crosscheck {
         {"setup fall_constraint pass_fail" setup       fall_constraint pass_fail setup_fall {gate_slew data_slew}}
         {"hold rise_constraint pass_fail"  hold        rise_constraint pass_fail hold_rise  {gate_slew data_slew}}
         {"hold fall_constraint pass_fail"  hold        fall_constraint pass_fail hold_fall  {gate_slew data_slew}}
-        {"min_pulse_width GATE high"       pulse_clock rise_constraint pass_fail gate_high  pulse_slew}
+        {"min_pulse_width GATE high, Q 0 to 1" pulse_clock rise_constraint capture_one  gate_high      pulse_slew}
+        {"min_pulse_width GATE high, Q 1 to 0" pulse_clock rise_constraint capture_zero gate_high_zero pulse_slew}
     }
 
     # Figures of the scan deck, named and placed as those of the recovery
@@ -139,8 +144,10 @@ namespace eval ::imarga::crosscheck {
         {"enable_hold rise_constraint pass_fail"  enable_hold  rise_constraint pass_fail enable_hold_rise  {clock_slew data_slew}}
         {"enable_hold fall_constraint push_out"   enable_hold  fall_constraint push_out  enable_hold_fall  {clock_slew data_slew}}
         {"enable_hold fall_constraint pass_fail"  enable_hold  fall_constraint pass_fail enable_hold_fall  {clock_slew data_slew}}
-        {"min_pulse_width CLK high"               pulse_clock  rise_constraint pass_fail clock_high        pulse_slew}
-        {"min_pulse_width CLK low"                pulse_clock  fall_constraint pass_fail clock_low         pulse_slew}
+        {"min_pulse_width CLK high, Q 0 to 1"     pulse_clock  rise_constraint capture_one  clock_high      pulse_slew}
+        {"min_pulse_width CLK high, Q 1 to 0"     pulse_clock  rise_constraint capture_zero clock_high_zero pulse_slew}
+        {"min_pulse_width CLK low, Q 0 to 1"      pulse_clock  fall_constraint capture_one  clock_low       pulse_slew}
+        {"min_pulse_width CLK low, Q 1 to 0"      pulse_clock  fall_constraint capture_zero clock_low_zero  pulse_slew}
     }
 
     # D to Q through the open latch: the Liberty's table and the name the

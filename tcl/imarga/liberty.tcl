@@ -293,7 +293,6 @@ proc ::imarga::liberty::output_head {context pin function} {
 proc ::imarga::liberty::input_pin {context pin key is_clock} {
     ::imarga::liberty::cell_values $context
     set middle [expr {[llength $slews] / 2}]
-    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
     set rise [lindex [dict get $tables capacitance_${key}_rise] $middle 0]
     set fall [lindex [dict get $tables capacitance_${key}_fall] $middle 0]
     set lines {}
@@ -311,15 +310,32 @@ proc ::imarga::liberty::input_pin {context pin key is_clock} {
     if {[dict exists $context constraints]} {
         lappend lines {*}[::imarga::liberty::constraint_groups $context $key]
     }
-    set rise_energy [{*}$column [dict get $tables energy_${key}_rise]]
-    lappend lines "            internal_power () \{"
-    lappend lines [::imarga::liberty::table 16 rise_power pin_energy_$name $slews "" $rise_energy]
-    if {[dict exists $tables energy_${key}_fall]} {
-        set fall_energy [{*}$column [dict get $tables energy_${key}_fall]]
-        lappend lines [::imarga::liberty::table 16 fall_power pin_energy_$name $slews "" $fall_energy]
-    }
-    lappend lines "            \}"
+    lappend lines {*}[::imarga::liberty::pin_power $context $key]
     lappend lines "        \}"
+    return $lines
+}
+
+# The internal_power groups of one input pin from the pin energy stage,
+# one per state with its when condition where the states differ
+proc ::imarga::liberty::pin_power {context key} {
+    ::imarga::liberty::cell_values $context
+    if {![dict exists $context power pins $key groups]} {
+        ::imarga::fail $context "the pin energy results have no groups of the [dict get $cell $key] pin"
+    }
+    if {![dict exists $context power slews] || [dict get $context power slews] ne $slews} {
+        ::imarga::fail $context "the pin energy results were not taken at the timing slews {$slews}"
+    }
+    set lines {}
+    foreach group [dict get $context power pins $key groups] {
+        lassign $group when rise fall
+        lappend lines "            internal_power () \{"
+        if {[dict size $when] > 0} {
+            lappend lines "                when : \"[::imarga::liberty::condition $context $when]\";"
+        }
+        lappend lines [::imarga::liberty::table 16 rise_power pin_energy_$name $slews "" $rise]
+        lappend lines [::imarga::liberty::table 16 fall_power pin_energy_$name $slews "" $fall]
+        lappend lines "            \}"
+    }
     return $lines
 }
 

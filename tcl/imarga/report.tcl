@@ -340,6 +340,22 @@ proc ::imarga::report::constraints {kit corners {cells {}} {chosen all}} {
                     lappend text "[dict get $results related_pin] to [dict get $results pin],\
                         [dict get $results timing_type] $table:"
                     lappend text ""
+                    if {$pulse} {
+                        foreach name {capture_one capture_zero captured} {
+                            if {![dict exists $data $name]} {
+                                error "imarga: the $arc $table results have no $name"
+                            }
+                        }
+                        lappend text "| pulse slew | capturing a one | capturing a zero | Liberty | transients |"
+                        lappend text "|---|---|---|---|---|"
+                        foreach related [dict get $results index_1] i [::imarga::report::range [llength [dict get $results index_1]]] {
+                            lappend text [format "| %s | %s | %s | %s | %s |" $related \
+                                {*}[lmap name {capture_one capture_zero value} {
+                                    ::imarga::report::cell_value [lindex [dict get $data $name] $i]
+                                }] [lindex [dict get $data transients] $i]]
+                        }
+                        continue
+                    }
                     lappend text "| related slew | constrained slew | push-out | pass-fail | Liberty | governs | reference delay | transients |"
                     lappend text "|---|---|---|---|---|---|---|---|"
                     foreach related [dict get $results index_1] i [::imarga::report::range [llength [dict get $results index_1]]] {

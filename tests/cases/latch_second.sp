@@ -151,9 +151,10 @@ destroy all
 * Setup, hold and GATE pulse
 * ==========================================================================
 
-foreach case 1 2 3 4 5
+foreach case 1 2 3 4 5 6
 
   * cases
+  set key = pass_fail
   let has_push     = 0
   let stay_case    = 0
   let pulse_case   = 0
@@ -206,6 +207,7 @@ foreach case 1 2 3 4 5
   * GATE falls at 1 ns with D low, so Q is low when D rises at 2 ns
   if $case eq 5
     set name = gate_high
+    set key = capture_one
     let pulse_case   = 1
     let q_start      = 0
     let q_target     = rail
@@ -213,6 +215,19 @@ foreach case 1 2 3 4 5
     let bracket_high = 2010e-12
     alter @vgate_base[pwl] = [ 0 {vdd} 0.9n {vdd} 1.1n 0 ]
     alter @vdata_base[pwl] = [ 0 0 1.9n 0 2.1n {vdd} ]
+  end
+
+  * GATE falls at 1 ns with D high, so Q is high when D falls at 2 ns
+  if $case eq 6
+    set name = gate_high_zero
+    set key = capture_zero
+    let pulse_case   = 1
+    let q_start      = rail
+    let q_target     = 0
+    let bracket_low  = 10e-12
+    let bracket_high = 2010e-12
+    alter @vgate_base[pwl] = [ 0 {vdd} 0.9n {vdd} 1.1n 0 ]
+    alter @vdata_base[pwl] = [ 0 {vdd} 1.9n {vdd} 2.1n 0 ]
   end
   let toward = 1 - 2 * (q_start gt half)
 
@@ -392,7 +407,7 @@ foreach case 1 2 3 4 5
     echo "push_out = $&high_push"
     echo "push_out_fails = $&low_push"
   end
-  echo "pass_fail = $&high_fail"
+  echo "$key = $&high_fail"
   echo "pass_fail_fails = $&low_fail"
   echo "runs = $&runs"
 end

@@ -55,6 +55,17 @@ foreach arc [::imarga::constraint::arcs latch] {
 set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 liberty]
 dict set context timing [dict create slews $slews loads $loads tables $tables]
 dict set context leakage {states {{{GATE 1 D 0 Q 0} 0.01} {{GATE 0 D 1 Q 0} 0.02}}}
+
+# Pin energies, each state of a pin at its table's first load
+set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
+set pins {}
+dict for {role states} [dict get $::imarga::power::states latch] {
+    set whens [lmap state $states {dict get $state when}]
+    set rises [lrepeat [llength $whens] [{*}$column [dict get $tables energy_${role}_rise]]]
+    set falls [lrepeat [llength $whens] [{*}$column [dict get $tables energy_${role}_fall]]]
+    dict set pins $role [dict create groups [::imarga::power::groups $whens $rises $falls]]
+}
+dict set context power [dict create slews $slews pins $pins]
 dict set context constraints $constraints
 set text [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]
 

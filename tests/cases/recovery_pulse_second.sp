@@ -27,7 +27,7 @@ vclock_base base_clock 0          pwl(0 0 1 0)
 vclock      {clock}    base_clock pwl(0 0 1 0)
 vclear_base base_clear 0          pwl(0 0 1 0)
 vclear      {clear}    base_clear pwl(0 0 1 0)
-vdata       {data}     0          {vdd}
+vdata       {data}     0          pwl(0 0 1 0)
 
 xdut {ports} {cell}
 cload {output} 0 {load}
@@ -110,17 +110,21 @@ let high_push    = 0
 let low_fail     = 0
 let high_fail    = 0
 
-foreach case 1 2 3 4 5
+* D is high except where a clock pulse captures a zero. There an earlier
+* clock pulse loads Q high, and D falls at 3 ns.
+foreach case 1 2 3 4 5 6 7
 
   * cases
   let has_push    = 0
   let pulse_case  = 0
   let clock_pulse = 0
   let stay_case   = 0
+  set key = pass_fail
   alter @vclock_base[pwl] = [ 0 0 1 0 ]
   alter @vclock[pwl]      = [ 0 0 1 0 ]
   alter @vclear_base[pwl] = [ 0 0 1 0 ]
   alter @vclear[pwl]      = [ 0 0 1 0 ]
+  alter @vdata[pwl]       = [ 0 {vdd} 1 {vdd} ]
   if $case eq 1
     set name = recovery
     let has_push     = 1
@@ -143,6 +147,7 @@ foreach case 1 2 3 4 5
   end
   if $case eq 3
     set name = clock_high
+    set key = capture_one
     let pulse_case   = 1
     let clock_pulse  = 1
     let q_start      = 0
@@ -155,6 +160,7 @@ foreach case 1 2 3 4 5
   end
   if $case eq 4
     set name = clock_low
+    set key = capture_one
     let pulse_case   = 1
     let clock_pulse  = 1
     let q_start      = 0
@@ -177,6 +183,36 @@ foreach case 1 2 3 4 5
     let bracket_high = 2010e-12
     alter @vclock_base[pwl] = [ 0 0 0.8979166667n 0 1.1020833333n {vdd} 1.8979166667n {vdd} 2.1020833333n 0 ]
     alter @vclear_base[pwl] = [ 0 {vdd} 1 {vdd} ]
+  end
+  if $case eq 6
+    set name = clock_high_zero
+    set key = capture_zero
+    let pulse_case   = 1
+    let clock_pulse  = 1
+    let q_start      = rail
+    let q_target     = 0
+    let swing        = rail
+    let ramp         = pulse_ramp
+    let bracket_low  = 10e-12
+    let bracket_high = 2010e-12
+    alter @vclock_base[pwl] = [ 0 0 0.8979166667n 0 1.1020833333n {vdd} 1.8979166667n {vdd} 2.1020833333n 0 ]
+    alter @vclear_base[pwl] = [ 0 0 0.3979166667n 0 0.6020833333n {vdd} ]
+    alter @vdata[pwl]       = [ 0 {vdd} 2.8979166667n {vdd} 3.1020833333n 0 ]
+  end
+  if $case eq 7
+    set name = clock_low_zero
+    set key = capture_zero
+    let pulse_case   = 1
+    let clock_pulse  = 1
+    let q_start      = rail
+    let q_target     = 0
+    let swing        = -rail
+    let ramp         = pulse_ramp
+    let bracket_low  = 10e-12
+    let bracket_high = 2010e-12
+    alter @vclock_base[pwl] = [ 0 {vdd} 0.8979166667n {vdd} 1.1020833333n 0 1.8979166667n 0 2.1020833333n {vdd} ]
+    alter @vclear_base[pwl] = [ 0 0 0.3979166667n 0 0.6020833333n {vdd} ]
+    alter @vdata[pwl]       = [ 0 {vdd} 2.8979166667n {vdd} 3.1020833333n 0 ]
   end
 
   * Recovery and removal move one rising edge of RESET_B against a fixed
@@ -370,7 +406,7 @@ foreach case 1 2 3 4 5
     echo "push_out = $&high_push"
     echo "push_out_fails = $&low_push"
   end
-  echo "pass_fail = $&high_fail"
+  echo "$key = $&high_fail"
   echo "pass_fail_fails = $&low_fail"
   echo "runs = $&runs"
 end

@@ -125,9 +125,10 @@ let high_fail    = 0
 * The mux input not selected at 10 ns sits at the opposite of the value
 * captured there, and SCE's own cases hold D low and SCD high, so a
 * swapped select captures the wrong value.
-foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 
   * defaults
+  set key = pass_fail
   let has_push     = 1
   let hold_case    = 0
   let pulse_case   = 0
@@ -252,9 +253,11 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     alter @venable_base[pwl] = [ 0 0 2.8979166667n 0 3.1020833333n {vdd} ]
   end
 
-  * CLK pulses with SCE and SCD low, D rising after Q is loaded low
+  * CLK pulses with SCE and SCD low, D rising after Q is loaded low, or
+  * falling after Q is loaded high
   if $case eq 13
     set name = clock_high
+    set key = capture_one
     let pulse_case  = 1
     let pulse_swing = rail
     let q_start     = 0
@@ -262,11 +265,29 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
   if $case eq 14
     set name = clock_low
+    set key = capture_one
     let pulse_case  = 1
     let pulse_swing = -rail
     let q_start     = 0
     alter @vclock_base[pwl] = [ 0 {vdd} 0.8979166667n {vdd} 1.1020833333n 0 1.8979166667n 0 2.1020833333n {vdd} ]
     alter @vdata_base[pwl]  = [ 0 0 2.8979166667n 0 3.1020833333n {vdd} ]
+  end
+  if $case eq 15
+    set name = clock_high_zero
+    set key = capture_zero
+    let pulse_case  = 1
+    let pulse_swing = rail
+    let q_start     = rail
+    alter @vdata_base[pwl] = [ 0 {vdd} 2.8979166667n {vdd} 3.1020833333n 0 ]
+  end
+  if $case eq 16
+    set name = clock_low_zero
+    set key = capture_zero
+    let pulse_case  = 1
+    let pulse_swing = -rail
+    let q_start     = rail
+    alter @vclock_base[pwl] = [ 0 {vdd} 0.8979166667n {vdd} 1.1020833333n 0 1.8979166667n 0 2.1020833333n {vdd} ]
+    alter @vdata_base[pwl]  = [ 0 {vdd} 2.8979166667n {vdd} 3.1020833333n 0 ]
   end
 
   * every case switches Q
@@ -477,7 +498,7 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     echo "push_out = $&high_push"
     echo "push_out_fails = $&low_push"
   end
-  echo "pass_fail = $&high_fail"
+  echo "$key = $&high_fail"
   echo "pass_fail_fails = $&low_fail"
   echo "runs = $&runs"
 end
