@@ -226,16 +226,24 @@ library: tools
 
 # The extracted netlists come first, because make would otherwise fill
 # the job slots with other stages while they are made and start the
-# longest stage, a constraint table, late. The unit tests then run beside
-# the CI sample.
+# longest stage, a constraint table, late. The CI calibration point, which
+# reads only committed files, and the path runs start beside that table,
+# so that the chain from the table to its check and signoff ends early and
+# the last jobs are short ones. The unit tests and the dry runs of a fresh
+# clone run beside the sample.
 test: tools
 	@rm -f $(JOBS)
 	$(MAKE) netlists
-	$(MAKE) unit checks montecarlo calibration-point signoff SAMPLE=ci
+	$(MAKE) calibration-point montecarlo checks unit fresh-clone signoff SAMPLE=ci
 	$(call timed,report) $(MAKE) report SAMPLE=ci
-	$(call timed,fresh_clone) bash tests/fresh_clone.sh
 	$(call timed,stale) $(MAKE) stale
 	$(MAKE) pending
+
+# The dry runs judge the full run's targets, so they take none of the
+# flags or variables (SAMPLE=ci) of the make that starts them.
+.PHONY: fresh-clone
+fresh-clone:
+	$(call timed,fresh_clone) env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES -u SAMPLE bash tests/fresh_clone.sh
 
 tools:
 	@bash tests/tools.sh

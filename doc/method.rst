@@ -127,10 +127,12 @@ without gmin stepping at its three corners, and a log that reports failed
 source stepping voids the session.
 
 An input pin's internal_power is measured in every state of its cell's
-list in tcl/imarga/power.tcl, each in a transient of its own per slew with
-the output steady: for the flops, CLK low and high and the clear held,
-and for the scan flop, CLK low with the mux selecting the pin, CLK low
-with the mux not selecting it, and CLK high. A state's free inputs take
+list in tcl/imarga/power.tcl, with the output steady: for the flops, CLK
+low and high and the clear held, and for the scan flop, CLK low with the
+mux selecting the pin, CLK low with the mux not selecting it, and CLK
+high. Each state has a rise and a fall edge of its own, each over a
+period of its own, and every state of every pin of a cell is one
+sequence of events in one transient per slew. A state's free inputs take
 the levels that let the pin's edge reach furthest into the cell, and a
 run whose output switches or leaves its rail stops. Where a pin's rise
 plus fall energies lie within a factor of 1.35 of each other at every
@@ -169,6 +171,15 @@ signoff compared one group of each pin: at ss_125C_1v60 SCD's
 ``!CLK&SCE`` gave 34.09 fJ against its 34.02 fJ and D's ``CLK`` 8.317
 against 8.359 fJ; at ss_150C_1v40 D's ``!CLK&!SCE`` gave 21.5 against
 21.65 fJ and SCD's ``CLK`` 10.69 against 10.12 fJ.
+
+In the CI sample of the same step, sky130_fd_sc_hd__dfrtp_4's CLK costs
+77.87 fJ with RESET_B low against 43.57 and 43.56 fJ with it high at
+tt_025C_1v80, and its D 5.52 fJ with CLK high against 32.41 fJ with CLK
+low, so both are written per state; its RESET_B gives -0.02 to 0.04 fJ in
+every state. At slow_1p08V_125C, sg13g2_dfrbp_2's RESET_B costs 16.24 fJ
+with CLK low and D high against 0.12 and 3.74 fJ in its other states, and
+its CLK 15.90 to 16.27 fJ, one group. The latches' D has one state, GATE
+low, and their GATE one group.
 
 Every constraint run starts from a known state, with the output at the
 opposite of the value to be captured, and checks it before the event under
@@ -325,12 +336,12 @@ after step 3, in ps, capturing a one and a zero:
      - 222.0
 
 The CLK low pulse of both sky130A flops is longer capturing a zero, which
-the search before these repairs did not try. The second decks found each captured
-value within 0.55 ps of the search. At slew 10 ps the scan flop's CLK low
-pulse is 184.4 ps capturing a one and 246.4 ps capturing a zero, and a
-one-cell signoff run of its CLK pulse tables at tt_025C_1v80 (``--only
-arcs``) passed: the cell works at 258.7 ps and is disturbed at 172.5 ps
-for the low pulse, and at 160.8 and 106.6 ps for the high pulse of
+the search before these repairs did not try. The second decks found each
+captured value within 0.55 ps of the search. At slew 10 ps the scan flop's
+CLK low pulse is 184.4 ps capturing a one and 246.4 ps capturing a zero,
+and a one-cell signoff run of its CLK pulse tables at tt_025C_1v80
+(``--only arcs``) passed: the cell works at 258.7 ps and is disturbed at
+172.5 ps for the low pulse, and at 160.8 and 106.6 ps for the high pulse of
 152.2 ps.
 
 The written value is the more pessimistic of the criteria that apply, and
@@ -339,20 +350,20 @@ The governing criterion of every hold point is committed for the later
 targets. In ``make characterise`` at 3bd2978 push-out governed 2,160 hold
 points of sky130A and pass-fail 660, and 726 and 924 of ihp-sg13g2.
 
-The stray window of pass-fail opens one print step after the output
-crosses into its band, and the band is compared exactly. Before, it opened
-at the crossing with a rounding allowance of 0.1 % of the band, and the
-value that ngspice interpolates at the crossing could be judged a stray:
-the case tests/cases/constraint/stray_window.tcl (sg13g2_dfrbp_2's hold at
+The stray window of pass-fail opens one print step after the output crosses
+into its band, and the band is compared exactly. Before, it opened at the
+crossing with a rounding allowance of 0.1 % of the band, and the value that
+ngspice interpolates at the crossing could be judged a stray: the case
+tests/cases/constraint/stray_window.tcl (sg13g2_dfrbp_2's hold at
 slow_1p08V_150C, rising data at 0.01 and 2.0 ns, offsets -518.50, -518.52
 and -518.54 ps, all expected to pass) gave pass, fail, pass with Q's
 largest stray at 65.6, 108.2 and 107.4 mV against a band of 108.0 mV, and
 with the window opened a print step later it passes with 27.6, 27.4 and
-27.1 mV (``bin/imarga check case``, run in the repairs after step 3). The search of
-that point with the fix gives -542.1 ps for pass-fail, in the boundary
-between -544 and -542 ps found by a probe of step 2c, where step 2a had
-written -518.2 ps; push-out, -344.2 ps, governs, as before. Falling data
-at the same point gives -388.2 ps for push-out and -579.1 ps for
+27.1 mV (``bin/imarga check case``, run in the repairs after step 3). The
+search of that point with the fix gives -542.1 ps for pass-fail, between
+the bounds of -544 and -542 ps found by a probe of step 2c, where step 2a
+had written -518.2 ps; push-out, -344.2 ps, governs, as before. Falling
+data at the same point gives -388.2 ps for push-out and -579.1 ps for
 pass-fail. Each search took 29 transients.
 
 5. Search
