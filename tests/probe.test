@@ -150,7 +150,7 @@ foreach {kit section expected} {
         set deck [::imarga::probe::deck [::imarga::probe::context $kit $kit_data $corner $section]]
         list [regexp -all {\{[a-z_]+\}} $deck] \
             [expr {[string first $expected $deck] >= 0}] \
-            [regexp -line "^\\.lib \\S+ $section\$" $deck] \
+            [regexp -line "^\\* section $section of \\S+, its lines inlined by imarga\$" $deck] \
             [regexp -line {^setseed [0-9]+$} $deck] \
             [regexp -line {^while sample <= 5$} $deck]
     } -result {0 1 1 1 1}

@@ -21,7 +21,88 @@ proc ::imarga::deck::expand {template values} {
             error "imarga: deck template has no placeholder {$key}"
         }
     }
-    return [string map $mapping $template]
+    return [::imarga::deck::inline_libraries [string map $mapping $template]]
+}
+
+# ==========================================================================
+# Model libraries
+# ==========================================================================
+
+# ngspice's .lib reads every section of a model library before it keeps
+# the one it names, which costs sky130A's combined library about 10 s a
+# session against under a second for the files of one section. Each
+# ".lib PATH SECTION" line of a deck is therefore replaced by the lines of
+# that section, with the path of every .include and nested .lib made
+# absolute from the library's folder, so that ngspice reads the same files
+# of the same section and nothing else.
+proc ::imarga::deck::inline_libraries {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s+(\S+)\s*$} $line -> path section]} {
+            lappend lines "* section $section of $path, its lines inlined by imarga" \
+                {*}[::imarga::deck::section_lines [::imarga::deck::unquote $path] $section] \
+                "* end of section $section"
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::imarga::deck::unquote {path} {
+    if {[string index $path 0] eq "\"" && [string index $path end] eq "\"" && [string length $path] > 1} {
+        return [string range $path 1 end-1]
+    }
+    return $path
+}
+
+# The lines of one section of a model library, its .include paths and
+# nested .lib paths made absolute. A missing file or section, a section
+# without its .endl and a nesting deeper than eight libraries stop.
+proc ::imarga::deck::section_lines {path section {depth 0}} {
+    if {$depth > 8} {
+        error "imarga: model library sections nest deeper than eight at $path, section $section"
+    }
+    if {[file pathtype $path] ne "absolute"} {
+        error "imarga: model library path $path is not absolute"
+    }
+    if {![file isfile $path]} {
+        error "imarga: model library $path is missing"
+    }
+    set folder [file dirname $path]
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split [::imarga::read_file $path] \n] {
+        if {!$inside} {
+            if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && [string equal -nocase $name $section]} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.endl\M} $line]} {
+            return $lines
+        }
+        if {[regexp -nocase {^(\s*\.inc(?:lude)?\s+)(\S+)\s*$} $line -> head file]} {
+            set quoted [expr {[string index $file 0] eq "\""}]
+            set file [::imarga::deck::unquote $file]
+            set absolute [file normalize [file join $folder $file]]
+            if {$quoted} {
+                set absolute "\"$absolute\""
+            }
+            lappend lines "$head$absolute"
+        } elseif {[regexp -nocase {^\s*\.lib\s+(\S+)\s+(\S+)\s*$} $line -> file name]} {
+            lappend lines {*}[::imarga::deck::section_lines \
+                [file normalize [file join $folder [::imarga::deck::unquote $file]]] $name [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$found} {
+        error "imarga: section $section of model library $path has no .endl"
+    }
+    error "imarga: model library $path has no section $section"
 }
 
 proc ::imarga::deck::template {name} {
