@@ -29,6 +29,18 @@ with the second simulation of its spread, and the calibration and held-out
 points with their statistics. The fits, the margined Liberty and its proof
 by playback arrive in later steps, and their rows stand on signoff/pending.
 
+A deck names the kit's model library and section as ngspice's ``.lib``
+does, and imarga writes the lines of that section into the deck in its
+place, each ``.include`` and nested ``.lib`` path made absolute from the
+library's folder. ngspice's ``.lib`` reads every section of the library
+before it keeps the one named: for sky130A's combined library that took
+about 10 s of each session, and the section's own files take under one
+second. The same files are read in the same order, and a timing, leakage,
+hold point, input energy and clock-path Monte Carlo stage of sky130A
+(sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__sdfxtp_1, tt_025C_1v80 and
+ss_150C_1v40) and a hold point of sg13g2_dfrbp_2 wrote results equal in
+every digit both ways, in the repairs after step 3.
+
 Every stage of the method reads the committed files of the target before
 it (section 11, Hand-off files), so that ``make calibrate`` starts from a
 fresh clone without running ``make characterise`` again. Every figure
