@@ -487,7 +487,8 @@ and the findings V1 to V5 are listed below.
      - Step 4a: ``make bench`` counts one reference run per push-out
        instance of every playback deck (from the committed governing
        tables), moves the prior art to ``make compare`` and prints every
-       target's estimate per kit at 1.6 times (bench report at 914cb1d).
+       target's estimate per kit at 1.6 times (bench report at 914cb1d,
+       whose estimates stand in reports/budgets.txt).
        Step 5a times one playback arc-corner.
    * - V2
      - The held-out gate failed sound formulas on sampling noise
@@ -1069,7 +1070,8 @@ CI run at 1393cd7.
        resolution), with calibration at a quarter of
        the path sigma, the prior art in ``make compare`` and one kit a
        run.
-     - the bench report at 914cb1d, where every target of every kit lies
+     - the bench report at 914cb1d (its estimates in reports/budgets.txt),
+       where every target of every kit lies
        within its limit, sky130A's verify 9 % under it on an estimate that
        step 5a times, and ihp-sg13g2's calibrate on bench_hold's transient
        until step 6 runs it
@@ -1173,3 +1175,22 @@ CI run at 1393cd7.
        groups hold what was measured; signoff's arcs passed on them in the
        CI sample.
      - power-3.3
+   * - 3r-3
+     - CI at 420a803 took 32:59 on two cores, 52:46 at 1.6 times, against
+       50 minutes: the input energies per state, the pulse widths of both
+       captured values and their second decks added about 270
+       core-seconds. ngspice's ``.lib`` read every section of sky130A's
+       combined library in each session, about 10 s of each of some 70
+       sessions.
+     - moderate
+     - Each deck's ``.lib`` line becomes the lines of its section, with
+       results equal in every digit (doc/method.rst, section 1 Design);
+       the CI calibration point and path runs start beside the longest
+       table and the fresh clone's dry runs beside the sample; the latch's
+       D->Q unit test replays the figures of CI's own second check. At
+       5b349d8 CI took 32:36 on two cores, on a host that ran unchanged
+       jobs 1.22 to 1.25 times slower than at 420a803, and at e3f89dc
+       30:00, 48:00 at 1.6 times, with its 96 jobs at 3,448
+       core-seconds, every configuration ending SIGNOFF PASS.
+     - deck-7 to deck-10, and the CI time of each step in
+       reports/ci_times.txt
