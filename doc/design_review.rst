@@ -1191,6 +1191,7 @@ CI run at 1393cd7.
        5b349d8 CI took 32:36 on two cores, on a host that ran unchanged
        jobs 1.22 to 1.25 times slower than at 420a803, and at e3f89dc
        30:00, 48:00 at 1.6 times, with its 96 jobs at 3,448
-       core-seconds, every configuration ending SIGNOFF PASS.
+       core-seconds, every configuration ending SIGNOFF PASS; on eight
+       cores CI took 19:18 at 811ea83.
      - deck-7 to deck-10, and the CI time of each step in
        reports/ci_times.txt
