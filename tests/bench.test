@@ -117,7 +117,7 @@ test bench-2.4 {a garbled or missing budgets file stops the report, naming file 
         "914cb1d calibrate sky130A {path Monte Carlo} 1.5"
         "914cb1d calibrate sky130A {path Monte Carlo} one {measured}"
         "914cb1d playback sky130A {path Monte Carlo} 1.5 {measured}"
-        "914cb1d calibrate gf180 {path Monte Carlo} 1.5 {measured}"
+        "914cb1d calibrate nokit {path Monte Carlo} 1.5 {measured}"
         "914cb1d calibrate sky130A \{path Monte Carlo {measured}"
     }
     set messages [lmap line $lines {

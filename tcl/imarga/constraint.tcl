@@ -12,7 +12,6 @@ namespace eval ::imarga::constraint {
     # end, or stray from it after arriving.
     variable level_tolerance 0.1
 
-
     # Arcs of each cell template. Each names its Liberty timing type, the
     # constrained and related pin roles, the related pin's edge, the
     # criteria that apply and its tables. Pulse widths have one axis, the
@@ -241,26 +240,20 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set stray check
             set trigger {}
         }
-        flop_clear/pulse_clock/rise_constraint {
-            dict set levels data 1
-            if {$capture} {
-                set init {clear rise}
-            } else {
-                dict set levels clear 1
-                set init {clock rise clock fall data fall}
-            }
-            set before [expr {1 - $capture}]
-            set after $capture
-            set trigger {}
-        }
+        flop_clear/pulse_clock/rise_constraint -
         flop_clear/pulse_clock/fall_constraint {
+            # A high pulse starts from CLK low and a low pulse from CLK
+            # high. A one is captured after the reset's release, a zero
+            # after a clock pulse that stores D's one and D's fall.
+            set low [expr {$table eq "fall_constraint"}]
+            set pulse [expr {$low ? {clock fall clock rise} : {clock rise clock fall}}]
             dict set levels data 1
-            dict set levels clock 1
+            dict set levels clock $low
             if {$capture} {
                 set init {clear rise}
             } else {
                 dict set levels clear 1
-                set init {clock fall clock rise data fall}
+                set init [concat $pulse {data fall}]
             }
             set before [expr {1 - $capture}]
             set after $capture
@@ -336,17 +329,15 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set after 1
             set stray arrival
         }
-        flop_scan/pulse_clock/rise_constraint {
-            dict set levels data [expr {1 - $capture}]
-            set init [list clock rise clock fall data [expr {$capture ? "rise" : "fall"}]]
-            set before [expr {1 - $capture}]
-            set after $capture
-            set trigger {}
-        }
+        flop_scan/pulse_clock/rise_constraint -
         flop_scan/pulse_clock/fall_constraint {
-            dict set levels clock 1
+            # A clock pulse stores the opposite of the captured value,
+            # then D moves to it.
+            set low [expr {$table eq "fall_constraint"}]
+            set pulse [expr {$low ? {clock fall clock rise} : {clock rise clock fall}}]
+            dict set levels clock $low
             dict set levels data [expr {1 - $capture}]
-            set init [list clock fall clock rise data [expr {$capture ? "rise" : "fall"}]]
+            set init [concat $pulse [list data [expr {$capture ? "rise" : "fall"}]]]
             set before [expr {1 - $capture}]
             set after $capture
             set trigger {}
