@@ -213,7 +213,7 @@ SPREADS    = $(foreach e,$(SPREAD_AT),build/reports/$(word 1,$(call at_words,$(e
 # Check reports of one cell at one corner. $(1) kit, $(2) corner, $(3) cell
 cell_checks = $(UNSEEN_STAGE) $(if $(call tables,$(1),$(2),$(3)),$(UNSEEN_STAGE)_constraints) $(if $(filter $(2),$(SECOND_$(1))),second)
 
-.PHONY: FORCE library characterise calibrate verify libraries test tools unit netlists checks montecarlo calibration calibration-point spreads present signoff pending report publish stale bench clean
+.PHONY: FORCE library characterise calibrate verify rebuild libraries test tools unit netlists checks montecarlo calibration calibration-point spreads present signoff pending report publish stale bench clean
 .DELETE_ON_ERROR:
 
 # ==========================================================================
@@ -280,6 +280,25 @@ calibrate: tools
 	$(MAKE) calibration JOBS=build/bench/calibrate_jobs.txt
 	@echo "calibrate: the fits and margined libraries are not built yet:"
 	@grep -E '^imarga:(stage:(fit|margined_liberty)|check:margin_unseen|report:margin\.md) ' signoff/pending
+
+# rebuild searches the constraint arcs ARCS of one cell CELL of KIT again
+# at every corner of the kit with the cell's checks, and takes their
+# timing groups into the committed product libraries, the cell's lines
+# into the governing table and its calibration and held-out rows into the
+# committed tables, where the kit has them. The constraint report of the
+# cell is written beside the kit's. Every other cell keeps what the
+# committed files hold.
+REBUILD_JOBS := build/bench/rebuild_jobs.txt
+rebuilt_calibration = $(if $(wildcard reports/$(KIT)/calibration.csv),$(foreach e,$(filter $(KIT)/%/$(CELL),$(CALIBRATION_AT)),$(foreach d,rise fall,build/run/$(e)/calibration_$(d)/results.tcl)) $(foreach e,$(filter $(KIT)/%/$(CELL),$(HELDOUT_AT)),$(foreach d,rise fall,$(foreach b,$(HELDOUT_BLOCKS),build/run/$(e)/heldout_$(d)_$(b)/results.tcl))))
+rebuild: tools
+	@test -n "$(KIT)" && test -n "$(CELL)" && test -n "$(ARCS)" || { echo "rebuild: KIT, CELL and ARCS are needed" >&2; exit 1; }
+	$(MAKE) netlists JOBS=$(REBUILD_JOBS)
+	$(MAKE) checks CELLS_$(KIT)=$(CELL) $(foreach c,$(CORNERS_$(KIT)),TABLES_$(KIT)_$(c)="$(ARCS)") JOBS=$(REBUILD_JOBS)
+	$(IMARGA) publish arcs $(KIT) $(CELL) "$(ARCS)" $(CORNERS_$(KIT))
+	$(if $(filter hold,$(ARCS)),$(IMARGA) report governing -cells $(CELL) $(KIT) $(CORNERS_$(KIT)))
+	$(IMARGA) report constraints -cells $(CELL) -arcs "$(ARCS)" $(KIT) $(CORNERS_$(KIT))
+	$(if $(strip $(rebuilt_calibration)),$(MAKE) $(rebuilt_calibration) JOBS=$(REBUILD_JOBS))
+	$(if $(strip $(rebuilt_calibration)),$(IMARGA) report calibration -cells $(CELL) $(KIT))
 
 verify: tools
 	$(MAKE) stale

@@ -228,7 +228,7 @@ test calibrate-4.4 {by simulation the bound catches a doubled sigma at 64 sample
 # ==========================================================================
 
 set columns [join [::imarga::calibrate::columns] ,]
-set good_row "ss_150C_1v40,sky130_fd_sc_hd__dfrtp_4,hold,rise_constraint,1.5,1.5,push_out,-0.27702,0.106614,0.105917,200,-0.32,0.14,0.1,0.17,0.3,0.02,0.03,7.1,0"
+set good_row "ss_150C_1v40,sky130_fd_sc_hd__dfrtp_4,hold,rise_constraint,1.5,1.5,push_out,-,-0.27702,0.106614,0.105917,200,-0.32,0.14,0.1,0.17,0.3,0.02,0.03,7.1,0"
 
 set tables [file join $::imarga::root build test_tables]
 file delete -force $tables
@@ -259,7 +259,7 @@ test calibrate-5.2 {a missing table, a missing column line, a short row and a ga
 } -result {1 1 1 1 1}
 
 test calibrate-5.3 {text written and read back gives the same numbers} -body {
-    set row {ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 hold rise_constraint 1.5 1.5 push_out -0.27702 0.106614
+    set row {ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 hold rise_constraint 1.5 1.5 push_out - -0.27702 0.106614
         0.105917 200 -0.3201234567 0.14 0.1 0.17 0.3 0.02 0.03 7.1 0}
     set path [table_file written.csv [::imarga::calibrate::table_text sky130A calibration [list $row] {"# head"}]]
     set read [lindex [::imarga::calibrate::read_table $path] 0]
@@ -267,16 +267,74 @@ test calibrate-5.3 {text written and read back gives the same numbers} -body {
 } -result {-0.320123 200}
 
 test calibrate-5.4 {blocks are joined sample by sample, and blocks that share a seed or differ in a point stop} -body {
-    set point {related 1.5 constrained 1.5 criterion push_out nominal -0.277 clock_sigma 0.1 data_sigma 0.1
-        value {1 2} pass {1.1 2.1} fail {0.9 1.9} reference {0.5 0.5} widenings {0 0} transients {9 7}}
+    set point {related 1.5 constrained 1.5 criterion pass_fail history written nominal -0.277 clock_sigma 0.1
+        data_sigma 0.1 value {1 2} pass {1.1 2.1} fail {0.9 1.9} reference {0.5 0.5} widenings {0 0} transients {9 7}}
     set first [dict create points [list $point] seed 11 time 1e-9 arc hold table rise_constraint]
     set second [dict replace $first seed 12]
     set joined [::imarga::calibrate::joined [list $first $second] test]
     set moved [dict replace $second points [list [dict replace $point nominal -0.3]]]
+    set held [dict replace $second points [list [dict replace $point history held]]]
     list [dict get [lindex [dict get $joined points] 0] value] [dict get $joined seeds] \
          [catch {::imarga::calibrate::joined [list $first $first] test}] \
-         [catch {::imarga::calibrate::joined [list $first $moved] test} message] [string match "*nominal*" $message]
-} -result {{1 2 1 2} {11 12} 1 1 1}
+         [catch {::imarga::calibrate::joined [list $first $moved] test} message] [string match "*nominal*" $message] \
+         [catch {::imarga::calibrate::joined [list $first $held] test} message] [string match "*history*" $message]
+} -result {{1 2 1 2} {11 12} 1 1 1 1 1}
+
+# A scratch root with the kit and cell files, whose build/run holds the
+# latch's calibration stages with one point each
+proc latch_stage_root {name} {
+    set root [file join $::tables $name]
+    file delete -force $root
+    foreach folder {kits cells} {
+        file mkdir [file join $root $folder]
+        foreach path [glob -directory [file join $::imarga::root $folder] *.tcl] {
+            file copy $path [file join $root $folder]
+        }
+    }
+    set point {related 1.5 constrained 1.5 criterion pass_fail history written nominal -0.044 clock_sigma 0.04
+        data_sigma 0.03 value {-0.05 -0.04 -0.06 -0.03} pass {-0.049 -0.039 -0.059 -0.029}
+        fail {-0.051 -0.041 -0.061 -0.031} reference {na na na na} widenings {0 0 0 0} transients {8 6 6 6}}
+    foreach corner {tt_025C_1v80 ss_150C_1v40} {
+        foreach edge {rise fall} {
+            set results [dict create points [list $point] seed 7 time 1e-9 arc hold table ${edge}_constraint]
+            ::imarga::write_atomic [file join $root build run sky130A $corner sky130_fd_sc_hd__dlxtp_1 \
+                calibration_$edge results.tcl] $results
+        }
+    }
+    return $root
+}
+
+test calibrate-5.4.1 {a table of one cell takes its rows from its stages and keeps the committed rows of the others} -body {
+    set root [latch_stage_root rows_kept]
+    set kept {}
+    foreach corner {tt_025C_1v80 ss_150C_1v40} {
+        foreach table {rise_constraint fall_constraint} {
+            set row {}
+            foreach column [::imarga::calibrate::columns] field [split $good_row ,] {
+                dict set row $column $field
+            }
+            lappend kept [dict replace $row corner $corner table $table]
+        }
+    }
+    set saved $::imarga::root
+    set ::imarga::root $root
+    try {
+        set rows [::imarga::calibrate::rows sky130A calibration sky130_fd_sc_hd__dlxtp_1 $kept]
+        set short [catch {::imarga::calibrate::rows sky130A calibration sky130_fd_sc_hd__dlxtp_1 \
+            [lrange $kept 0 2]} message]
+    } finally {
+        set ::imarga::root $saved
+    }
+    list [lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 3] [lindex $row 7] [lindex $row 11]}] \
+         $short [string match "*no row of sky130_fd_sc_hd__dfrtp_4 fall_constraint at ss_150C_1v40 to keep" $message]
+} -result {{{tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 rise_constraint - 200} {tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 fall_constraint - 200} {tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 rise_constraint written 4} {tt_025C_1v80 sky130_fd_sc_hd__dlxtp_1 fall_constraint written 4} {ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 rise_constraint - 200} {ss_150C_1v40 sky130_fd_sc_hd__dfrtp_4 fall_constraint - 200} {ss_150C_1v40 sky130_fd_sc_hd__dlxtp_1 rise_constraint written 4} {ss_150C_1v40 sky130_fd_sc_hd__dlxtp_1 fall_constraint written 4}} 1 1}
+
+test calibrate-5.4.2 {the commit of a committed table is read from its Generated by line, and a table without one stops} -body {
+    list [::imarga::calibrate::generated_commit [table_file named.csv \
+             "# head\n# Generated by bin/imarga report calibration sky130A from x, at commit 514f7bf.\n$columns\n"]] \
+         [catch {::imarga::calibrate::generated_commit [table_file unnamed.csv "# head\n$columns\n"]} message] \
+         [string match "*names no commit*" $message]
+} -result {{generated at commit 514f7bf} 1 1}
 
 test calibrate-5.5 {committed path spreads: a slew that is missing and a garbled line stop} -body {
     set path [table_file spreads.txt "# head\nss_150C_1v40 cell montecarlo_clock CLK rise a 1.5 200 0.3 0.1\n"]

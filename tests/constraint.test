@@ -108,7 +108,7 @@ test constraint-2.6.2 {the clear's pulse captures a zero alone, and a value no a
          $message \
          [catch {::imarga::constraint::scenario latch pulse_clock rise_constraint 3e-10 2e-10 2e-10 2e-11 2e-9 2} message] \
          $message
-} -result {0 1 {imarga: pulse_clear captures 0, not '1'} 1 {imarga: pulse_clock captures 1 or 0, not '2'}}
+} -result {0 1 {imarga: pulse_clear takes capture 0, not '1'} 1 {imarga: pulse_clock takes capture 1 or 0, not '2'}}
 
 test constraint-2.6.3 {the longer captured width is written, whichever capture comes first} -body {
     set one  {value 2.0e-10 transients 12 governing pass_fail criteria {pass_fail {pass 2.0e-10}}}
@@ -124,6 +124,59 @@ test constraint-2.6.3 {the longer captured width is written, whichever capture c
 test constraint-2.6.4 {no captured value searched stops} -body {
     ::imarga::constraint::longest {}
 } -returnCodes error -result {imarga: no captured value was searched}
+
+# D's level at each GATE edge, the GATE edges, Q before and after, and
+# D's edges of one latch table after a history
+proc latch_history {arc table history} {
+    set scenario [::imarga::constraint::scenario latch $arc $table 50e-12 0.2e-9 0.3e-9 0.02e-9 2e-9 "" $history]
+    set gate [lsort -real -index 0 [dict get $scenario edges clock]]
+    set levels [lmap edge $gate {::imarga::constraint::level_at $scenario data [lindex $edge 0]}]
+    set opened [lindex $gate 1 0]
+    list [dict get $scenario levels clock] [lmap edge $gate {lindex $edge 1}] $levels \
+         [dict get $scenario before] [dict get $scenario after] \
+         [lmap edge [lsort -real -index 0 [dict get $scenario edges data]] {lindex $edge 1}] \
+         [expr {$opened < [dict get $scenario check]}]
+}
+
+test constraint-2.6.5 {a latch's setup and hold start with GATE high, hold D's level through GATE's low phase and open before the check} -body {
+    set result {}
+    foreach {arc table} {setup rise_constraint setup fall_constraint hold rise_constraint hold fall_constraint} {
+        lappend result [latch_history $arc $table held]
+    }
+    set result
+} -result {{1 {fall rise fall} {0 0 1} 0 1 rise 1} {1 {fall rise fall} {1 1 0} 1 0 fall 1} {1 {fall rise fall} {0 0 0} 0 0 rise 1} {1 {fall rise fall} {1 1 1} 1 1 fall 1}}
+
+test constraint-2.6.6 {after a written history GATE's low phase holds the opposite level and its opening writes D's} -body {
+    set result {}
+    foreach {arc table} {setup rise_constraint setup fall_constraint hold rise_constraint hold fall_constraint} {
+        lappend result [latch_history $arc $table written]
+    }
+    set result
+} -result {{1 {fall rise fall} {1 0 1} 0 1 {fall rise} 1} {1 {fall rise fall} {0 1 0} 1 0 {rise fall} 1} {1 {fall rise fall} {1 0 0} 0 0 {fall rise} 1} {1 {fall rise fall} {0 1 1} 1 1 {rise fall} 1}}
+
+test constraint-2.6.7 {a history unknown or given to an arc without histories stops, and none given takes held} -body {
+    list [catch {::imarga::constraint::scenario latch hold rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9 "" stored} message] \
+         $message \
+         [catch {::imarga::constraint::scenario flop_clear hold rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9 "" held} message] \
+         $message \
+         [expr {[::imarga::constraint::scenario latch hold rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9] eq
+                [::imarga::constraint::scenario latch hold rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9 "" held]}] \
+         [dict get [::imarga::constraint::arc latch setup] histories] \
+         [dict exists [::imarga::constraint::arc latch pulse_clock] histories]
+} -result {1 {imarga: hold takes history held or written, not 'stored'} 1 {imarga: hold has no histories, so history 'held' does not apply} 1 {held written} 0}
+
+test constraint-2.6.8 {the larger history's value is written, whichever comes first, with each history's criteria} -body {
+    set held    {value 1.25e-10 transients 30 governing push_out criteria {push_out {pass 1.25e-10} pass_fail {pass 0.93e-10}}}
+    set written {value 1.05e-10 transients 31 governing push_out criteria {push_out {pass 1.05e-10} pass_fail {pass 0.80e-10}}}
+    set hold_held    {value -4.9e-11 transients 8 governing pass_fail criteria {pass_fail {pass -4.9e-11}}}
+    set hold_written {value -3.5e-11 transients 9 governing pass_fail criteria {pass_fail {pass -3.5e-11}}}
+    lmap searches [list [dict create held $held written $written] [dict create written $written held $held] \
+                        [dict create held $hold_held written $hold_written] [dict create written $hold_written held $hold_held]] {
+        set result [::imarga::constraint::longest $searches histories history]
+        list [dict get $result value] [dict get $result history] [dict get $result transients] \
+            [dict get $result criteria_by written pass_fail pass]
+    }
+} -result {{1.25e-10 held 61 0.80e-10} {1.25e-10 held 61 0.80e-10} {-3.5e-11 written 17 -3.5e-11} {-3.5e-11 written 17 -3.5e-11}}
 
 # A latch is checked at GATE's closing edge.
 proc latch_edges {arc table offset} {
@@ -519,14 +572,14 @@ test constraint-7.1 {the interpolated value at the centre of the last cell, off 
     # (0.3, 0.15): rows 0.2 and 0.4 at 0.15 give 0.165 and 0.195, whose
     # middle is 0.18 ns; pass-fail gives 0.055 and 0.09, middle 0.0725.
     set values [::imarga::constraint::interpolated [test_context] $searched_results rise_constraint \
-        {push_out pass_fail} 0 1e-9 0.3 0.15]
+        {push_out pass_fail} 0 1e-9 "" 0.3 0.15]
     dict map {criterion value} $values {format %.4f [expr {$value * 1e9}]}
 } -result {push_out 0.1800 pass_fail 0.0725}
 
 test constraint-7.2 {a pulse width interpolates along its one axis, in the last interval} -body {
     set pulse {index_1 {0.1 0.2 0.4} tables {rise_constraint {pass_fail {0.30 0.34 0.50}}}}
     set values [::imarga::constraint::interpolated [test_context] $pulse rise_constraint \
-        {pass_fail} 1 1e-9 0.3 0.3]
+        {pass_fail} 1 1e-9 "" 0.3 0.3]
     format %.4f [expr {[dict get $values pass_fail] * 1e9}]
 } -result 0.4200
 
@@ -534,14 +587,29 @@ test constraint-7.3 {a missing table, a missing criterion and a garbled value fa
     set garbled $searched_results
     dict set garbled tables rise_constraint pass_fail {{0.01 0.02 0.03} {0.04 x 0.06} {0.07 0.08 0.10}}
     list [catch {::imarga::constraint::interpolated [test_context] $searched_results fall_constraint \
-              {pass_fail} 0 1e-9 0.3 0.15} first] [string match "*no fall_constraint*" $first] \
+              {pass_fail} 0 1e-9 "" 0.3 0.15} first] [string match "*no fall_constraint*" $first] \
          [catch {::imarga::constraint::interpolated [test_context] [dict remove $searched_results index_2] \
-              rise_constraint {pass_fail} 0 1e-9 0.3 0.15} second] \
+              rise_constraint {pass_fail} 0 1e-9 "" 0.3 0.15} second] \
          [catch {::imarga::constraint::interpolated [test_context] $searched_results rise_constraint \
-              {push_out recovery} 0 1e-9 0.3 0.15} third] [string match "*no recovery values*" $third] \
+              {push_out recovery} 0 1e-9 "" 0.3 0.15} third] [string match "*no recovery values*" $third] \
          [catch {::imarga::constraint::interpolated [test_context] $garbled rise_constraint \
-              {pass_fail} 0 1e-9 0.3 0.15} fourth] [string match "*'x'*" $fourth]
+              {pass_fail} 0 1e-9 "" 0.3 0.15} fourth] [string match "*'x'*" $fourth]
 } -result {1 1 1 1 1 1 1}
+
+test constraint-7.4 {a latch's history reads its own rows, and a history without rows fails} -body {
+    # Pass-fail after the written history lies 0.005 ns above the held
+    # one at every point, so its middle is 0.0775 where the held 0.0725.
+    set latch $searched_results
+    dict set latch tables rise_constraint pass_fail_held [dict get $searched_results tables rise_constraint pass_fail]
+    dict set latch tables rise_constraint pass_fail_written [lmap row [dict get $searched_results tables rise_constraint pass_fail] {
+        lmap value $row {expr {$value + 0.005}}
+    }]
+    list {*}[lmap history {held written} {
+        format %.4f [expr {[dict get [::imarga::constraint::interpolated [test_context] $latch rise_constraint \
+            {pass_fail} 0 1e-9 $history 0.3 0.15] pass_fail] * 1e9}]
+    }] [catch {::imarga::constraint::interpolated [test_context] $latch rise_constraint \
+            {push_out} 0 1e-9 held 0.3 0.15} message] [string match "*no push_out_held values*" $message]
+} -result {0.0725 0.0775 1 1}
 
 # ==========================================================================
 # Scan flop

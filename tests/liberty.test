@@ -469,4 +469,62 @@ test liberty-27 {pin energies taken at other slews than the timing tables stop t
     ::imarga::liberty::library sky130A tt_025C_1v80 [list $context]
 } -returnCodes error -match glob -result {*pin energy results were not taken at the timing slews*}
 
+
+# ==========================================================================
+# Arcs of one cell rebuilt into a committed library
+# ==========================================================================
+
+# A library of two latches, each with a setup and a hold group on D whose
+# values carry the given tag, and a template of the given slews
+proc two_latch_library {first_note tag slews} {
+    set cells {}
+    foreach cell {one_latch two_latch} {
+        set groups {}
+        foreach type {setup_falling hold_falling} {
+            append groups "            timing () {\n                related_pin : \"GATE\";\n\
+                timing_type : $type;\n                rise_constraint (hold_$cell) {\n\
+                    values (\"$tag.$cell.$type\");\n                }\n            }\n"
+        }
+        append cells "    cell ($cell) {\n        pin (D) {\n            direction : input;\n$groups        }\n    }\n"
+    }
+    set templates [join [lmap cell {one_latch two_latch} {
+        string cat "    lu_table_template (hold_$cell) \{\n        index_1 (\"$slews\");\n    \}\n"
+    }] ""]
+    return "/* $first_note */\n/* Input kits/x.tcl sha1 00 */\nlibrary (x) {\n$templates$cells}\n"
+}
+
+test liberty-28 {the named groups of one cell are taken from the built library, with a note after the first line} -body {
+    set committed [two_latch_library old old "0.01, 1.5"]
+    set built [two_latch_library new new "0.01, 1.5"]
+    set text [::imarga::liberty::replace_timing $committed committed $built built two_latch \
+        {setup_falling hold_falling} "from built at commit abc"]
+    list [regexp -all -inline {values \("[^"]*"\)} $text] [lrange [split $text \n] 0 2]
+} -result {{{values ("old.one_latch.setup_falling")} {values ("old.one_latch.hold_falling")} {values ("new.two_latch.setup_falling")} {values ("new.two_latch.hold_falling")}} {{/* old */} {/* Timing groups setup_falling, hold_falling of two_latch from built at commit abc */} {/* Input kits/x.tcl sha1 00 */}}}
+
+test liberty-29 {a second rebuild of the same groups replaces the earlier note, and one group alone leaves the other} -body {
+    set committed [two_latch_library old old "0.01, 1.5"]
+    set once [::imarga::liberty::replace_timing $committed committed [two_latch_library new new "0.01, 1.5"] built \
+        one_latch {setup_falling hold_falling} "first"]
+    set twice [::imarga::liberty::replace_timing $once committed [two_latch_library again again "0.01, 1.5"] built \
+        one_latch {setup_falling hold_falling} "second"]
+    set hold [::imarga::liberty::replace_timing $committed committed [two_latch_library new new "0.01, 1.5"] built \
+        one_latch {hold_falling} "hold alone"]
+    list [lsearch -all -inline [split $twice \n] "/\\* Timing groups*"] \
+         [regexp -all -inline {values \("[^"]*one_latch[^"]*"\)} $hold]
+} -result {{{/* Timing groups setup_falling, hold_falling of one_latch second */}} {{values ("old.one_latch.setup_falling")} {values ("new.one_latch.hold_falling")}}}
+
+test liberty-30 {another template, a missing cell or group, or a cell with the group twice stops} -body {
+    set committed [two_latch_library old old "0.01, 1.5"]
+    set twice [string map {"timing_type : setup_falling;" "timing_type : hold_falling;"} $committed]
+    lmap case [list \
+        [list $committed [two_latch_library new new "0.01, 2.0"] two_latch hold_falling] \
+        [list $committed [two_latch_library new new "0.01, 1.5"] three_latch hold_falling] \
+        [list $committed [two_latch_library new new "0.01, 1.5"] two_latch recovery_rising] \
+        [list $twice [two_latch_library new new "0.01, 1.5"] one_latch hold_falling]] {
+        lassign $case old new cell type
+        catch {::imarga::liberty::replace_timing $old committed $new built $cell [list $type] note} message
+        regsub {^imarga: } $message ""
+    }
+} -result {{the template hold_two_latch of committed and built differ} {built has no cell three_latch} {built holds 0 recovery_rising groups of two_latch, not one} {committed holds 2 hold_falling groups of one_latch, not one}}
+
 cleanupTests

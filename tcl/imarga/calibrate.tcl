@@ -206,22 +206,25 @@ proc ::imarga::calibrate::bracket {point {neighbour ""} {found ""}} {
 # Committed inputs
 # ==========================================================================
 
-# The criterion of one hold point in the committed governing table of the
-# kit, which must hold the cell's table at that corner on the same slews.
+# The criterion and history of one hold point in the committed governing
+# table of the kit, which must hold the cell's table at that corner on
+# the same slews. The history is empty for an arc without histories, and
+# a line that records none gives an empty one.
 proc ::imarga::calibrate::committed_criterion {kit corner cell arc table index_1 index_2 i j} {
     set path [file join $::imarga::root liberty $kit imarga_[string map {- _} $kit]_hold_governing.txt]
     if {![file exists $path]} {
         error "imarga: the governing table [::imarga::relative $path] is missing"
     }
     set letters {P push_out F pass_fail}
+    set history_letters {H held W written}
     foreach line [split [::imarga::read_file $path] \n] {
         if {[string match "#*" $line] || [string trim $line] eq ""} {
             continue
         }
-        if {[catch {llength $line} count] || $count != 7} {
+        if {[catch {llength $line} count] || $count ni {7 8}} {
             error "imarga: [::imarga::relative $path]: garbled line '$line'"
         }
-        lassign $line line_corner line_cell line_arc line_table related constrained words
+        lassign $line line_corner line_cell line_arc line_table related constrained words histories
         if {[list $line_corner $line_cell $line_arc $line_table] ne [list $corner $cell $arc $table]} {
             continue
         }
@@ -233,7 +236,15 @@ proc ::imarga::calibrate::committed_criterion {kit corner cell arc table index_1
         if {![dict exists $letters $letter]} {
             error "imarga: [::imarga::relative $path]: no criterion of $cell $arc $table at ($i, $j)"
         }
-        return [dict get $letters $letter]
+        set history ""
+        if {$histories ni {"" -}} {
+            set history_letter [string index [lindex $histories $i] $j]
+            if {![dict exists $history_letters $history_letter]} {
+                error "imarga: [::imarga::relative $path]: no history of $cell $arc $table at ($i, $j)"
+            }
+            set history [dict get $history_letters $history_letter]
+        }
+        return [list [dict get $letters $letter] $history]
     }
     error "imarga: [::imarga::relative $path] has no line of $cell $arc $table at $corner"
 }
@@ -343,9 +354,13 @@ proc ::imarga::calibrate::plan {context set edge time} {
         set j [::imarga::calibrate::axis_index $index_2 $along_constrained]
         set related [lindex $index_1 $i]
         set constrained [lindex $index_2 $j]
-        set criterion [::imarga::within_job $context {
+        lassign [::imarga::within_job $context {
             ::imarga::calibrate::committed_criterion $kit $corner $cell $arc $table $index_1 $index_2 $i $j
-        }]
+        }] criterion history
+        if {[dict exists [::imarga::constraint::arc $template $arc] histories] && $history eq ""} {
+            ::imarga::fail $context "the committed governing table records no history of\
+                $cell $arc $table at ($related, $constrained)"
+        }
         set clock_sigma [::imarga::within_job $context {
             ::imarga::calibrate::spread_at $spreads montecarlo_clock $related
         }]
@@ -355,7 +370,7 @@ proc ::imarga::calibrate::plan {context set edge time} {
         set sigma [expr {sqrt($clock_sigma ** 2 + $data_sigma ** 2)}]
         set value [lindex [dict get $nominal rows] $i $j]
         lappend points [dict create i $i j $j related $related constrained $constrained \
-            criterion $criterion nominal $value clock_sigma $clock_sigma data_sigma $data_sigma \
+            criterion $criterion history $history nominal $value clock_sigma $clock_sigma data_sigma $data_sigma \
             sigma $sigma nominal_seconds [expr {$value * $time}] sigma_seconds [expr {$sigma * $time}] \
             resolution [expr {[::imarga::calibrate::resolution [expr {$sigma * $time}]] / $time}]]
     }
@@ -386,11 +401,15 @@ proc ::imarga::calibrate::sample {job handle plan order estimates where} {
         set related [dict get $point related]
         set constrained [dict get $point constrained]
         set criterion [dict get $point criterion]
+        set point_job $job
+        if {[dict get $point history] ne ""} {
+            dict set point_job history [dict get $point history]
+        }
         set before [::imarga::session::transients $handle]
         set own ""
         if {$criterion eq "push_out"} {
             set estimate [expr {[dict exists $references $index] ? [dict get $references $index] : ""}]
-            set own [::imarga::constraint::reference $job $handle $arc $table $related $constrained $estimate]
+            set own [::imarga::constraint::reference $point_job $handle $arc $table $related $constrained $estimate]
             dict set references $index $own
         }
         if {$neighbour < 0} {
@@ -400,7 +419,7 @@ proc ::imarga::calibrate::sample {job handle plan order estimates where} {
                 [dict get $found $neighbour]]
         }
         set search [::imarga::constraint::point \
-            [list ::imarga::constraint::simulate $job $handle $arc $table $related $constrained $own] \
+            [list ::imarga::constraint::simulate $point_job $handle $arc $table $related $constrained $own] \
             [list $criterion] $bracket {} $hold_floor "$where at ($related, $constrained)" \
             [::imarga::calibrate::resolution [dict get $point sigma_seconds]]]
         set ends [dict get $search criteria $criterion]
@@ -656,7 +675,7 @@ proc ::imarga::calibrate::joined {blocks where} {
         }
         set joined {}
         foreach point $points other [dict get $results points] {
-            foreach key {related constrained criterion nominal clock_sigma data_sigma} {
+            foreach key {related constrained criterion history nominal clock_sigma data_sigma} {
                 if {$other eq "" || [dict get $point $key] ne [dict get $other $key]} {
                     error "imarga: the blocks of $where differ in the $key of a point"
                 }
@@ -684,16 +703,32 @@ proc ::imarga::calibrate::point_figures {point} {
 
 # Columns of the committed tables
 proc ::imarga::calibrate::columns {} {
-    return [list corner cell arc table related_slew constrained_slew criterion nominal clock_sigma data_sigma \
-        samples mean std skewness skewness_error margin margin_error resolution transients widenings]
+    return [list corner cell arc table related_slew constrained_slew criterion history nominal clock_sigma \
+        data_sigma samples mean std skewness skewness_error margin margin_error resolution transients widenings]
 }
 
 # Rows of the committed table of a set in one kit, from the stage results
-# under build/run. A missing block names the stage that makes it.
-proc ::imarga::calibrate::rows {kit set} {
+# under build/run, or for a cell outside the given cells from the rows of
+# the table given. A missing block names the stage that makes it.
+proc ::imarga::calibrate::rows {kit set {cells {}} {kept {}}} {
     set rows {}
     foreach arc_corner [::imarga::calibrate::arc_corners $kit $set] {
         lassign $arc_corner corner cell edge
+        if {[llength $cells] && $cell ni $cells} {
+            set table [dict get {rise rise_constraint fall fall_constraint} $edge]
+            set found 0
+            foreach row $kept {
+                if {[dict get $row corner] eq $corner && [dict get $row cell] eq $cell
+                    && [dict get $row table] eq $table} {
+                    lappend rows [lmap column [::imarga::calibrate::columns] {dict get $row $column}]
+                    incr found
+                }
+            }
+            if {$found == 0} {
+                error "imarga: the committed $set table has no row of $cell $table at $corner to keep"
+            }
+            continue
+        }
         set blocks {}
         foreach stage [::imarga::calibrate::stage_names $set $edge] {
             set path [file join $::imarga::root build run $kit $corner $cell $stage results.tcl]
@@ -707,9 +742,10 @@ proc ::imarga::calibrate::rows {kit set} {
         set first [lindex $blocks 0]
         foreach point [dict get $joined points] {
             set figures [::imarga::calibrate::point_figures $point]
+            set history [expr {[dict get $point history] eq "" ? "-" : [dict get $point history]}]
             lappend rows [list $corner $cell [dict get $first arc] [dict get $first table] \
                 [dict get $point related] [dict get $point constrained] [dict get $point criterion] \
-                [dict get $point nominal] [dict get $point clock_sigma] [dict get $point data_sigma] \
+                $history [dict get $point nominal] [dict get $point clock_sigma] [dict get $point data_sigma] \
                 [dict get $figures samples] [dict get $figures mean] [dict get $figures std] \
                 [dict get $figures skewness] [dict get $figures skewness_error] \
                 [dict get $figures margin] [dict get $figures margin_error] \
@@ -732,6 +768,14 @@ proc ::imarga::calibrate::table_text {kit set rows head} {
         lappend lines [join $fields ,]
     }
     return "[join $lines \n]\n"
+}
+
+# The commit that a committed table names in its Generated by line
+proc ::imarga::calibrate::generated_commit {path} {
+    if {![regexp -line {^# Generated by .* at commit ([0-9a-f]+)} [::imarga::read_file $path] -> commit]} {
+        error "imarga: [::imarga::relative $path] names no commit in a Generated by line"
+    }
+    return "generated at commit $commit"
 }
 
 # Rows of a committed table, each a dictionary by column. A garbled line
@@ -763,7 +807,7 @@ proc ::imarga::calibrate::read_table {path} {
         }
         set row {}
         foreach column $columns field $fields {
-            if {$column ni {corner cell arc table criterion} && ![::imarga::is_number $field]} {
+            if {$column ni {corner cell arc table criterion history} && ![::imarga::is_number $field]} {
                 error "imarga: [::imarga::relative $path] line $number holds '$field' as its $column"
             }
             dict set row $column $field
@@ -1090,28 +1134,35 @@ proc ::imarga::calibrate::check {context point_results built_results {parts all}
 
 # Lines of the short report of both sets, per point in picoseconds, with
 # the held-out gate's chance of a miss from these standard errors
-proc ::imarga::calibrate::report_text {kit tables commit} {
+proc ::imarga::calibrate::report_text {kit tables commit {cells {}}} {
     set time [dict get [::imarga::header::units [::imarga::header::read \
         [::imarga::expand_path [dict get [::imarga::kit::load $kit] header]]]] time]
     set scale [expr {$time / 1e-12}]
+    set source "from the stage results of make calibrate, at commit $commit"
+    if {[llength $cells]} {
+        set source "-cells \"[join $cells]\" from the stage results of make calibrate of those cells\
+            at commit $commit, with the rows of other cells kept from the committed tables (their\
+            Generated by lines name the commits)"
+    }
     set lines [list "# Hold margins of $kit from full-flop Monte Carlo" "" \
-        "Generated by bin/imarga report calibration $kit from the stage results of make calibrate,\
-        at commit $commit. Figures are in ps. The margin is the sample mean plus 3 sigma of the hold\
-        less the nominal hold of the point's governing criterion (P push-out, F pass-fail), and sigma\
+        "Generated by bin/imarga report calibration $kit $source. Figures are in ps. The margin is\
+        the sample mean plus 3 sigma of the hold less the nominal hold of the point's governing\
+        criterion (P push-out, F pass-fail) and, for a latch, history (H held, W written), and sigma\
         has the bisection's rounding taken off."]
     foreach set {calibration heldout} {
         set rows [dict get $tables $set]
         lappend lines "" "## [expr {$set eq "calibration" ? "Calibration points" : "Held-out points"}]" "" \
-            "| corner | cell | table | clock slew | data slew | crit. | nominal | path sigma | N | mean | sigma | skewness | margin | margin error | transients a sample |" \
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+            "| corner | cell | table | clock slew | data slew | crit. | hist. | nominal | path sigma | N | mean | sigma | skewness | margin | margin error | transients a sample |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
         set relative {}
         foreach row $rows {
             set path_sigma [expr {hypot([dict get $row clock_sigma], [dict get $row data_sigma])}]
             lappend relative [expr {[dict get $row margin_error] / [dict get $row margin]}]
-            lappend lines [format "| %s | %s | %s | %s | %s | %s | %.2f | %.2f | %d | %.2f | %.2f | %.2f ± %.2f | %.2f | %.2f (%.1f %%) | %.1f |" \
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %.2f | %.2f | %d | %.2f | %.2f | %.2f ± %.2f | %.2f | %.2f (%.1f %%) | %.1f |" \
                 [dict get $row corner] [dict get $row cell] [dict get $row table] \
                 [dict get $row related_slew] [dict get $row constrained_slew] \
                 [dict get {push_out P pass_fail F} [dict get $row criterion]] \
+                [dict get {- - held H written W} [dict get $row history]] \
                 [expr {[dict get $row nominal] * $scale}] [expr {$path_sigma * $scale}] \
                 [dict get $row samples] [expr {[dict get $row mean] * $scale}] \
                 [expr {[dict get $row std] * $scale}] [dict get $row skewness] [dict get $row skewness_error] \
@@ -1132,22 +1183,30 @@ proc ::imarga::calibrate::report_text {kit tables commit} {
 
 # Writes reports/KIT/calibration.csv, heldout.csv and calibration.md from
 # the stage results, and returns their paths.
-proc ::imarga::calibrate::write_tables {kit} {
+proc ::imarga::calibrate::write_tables {kit {cells {}}} {
     set commit [::imarga::report::commit]
     set folder [file join $::imarga::root reports $kit]
     set tables {}
     set texts {}
+    set option [expr {[llength $cells] ? "-cells \"[join $cells]\" " : ""}]
     foreach set {calibration heldout} {
-        set rows [::imarga::calibrate::rows $kit $set]
-        set cells [lsort -unique [lmap row $rows {lindex $row 1}]]
+        if {[llength $cells]} {
+            set path [file join $folder $set.csv]
+            set rows [::imarga::calibrate::rows $kit $set $cells [::imarga::calibrate::read_table $path]]
+            set kept_line [list "# The rows of other cells are kept from the table\
+                [::imarga::calibrate::generated_commit $path], and so are its Input lines."]
+            set inputs [lsearch -all -inline -regexp [split [::imarga::read_file $path] \n] {^# Input }]
+        } else {
+            set rows [::imarga::calibrate::rows $kit $set]
+            set kept_line {}
+            set inputs [::imarga::handoff::comment .csv [::imarga::handoff::inputs calibration $kit \
+                [lsort -unique [lmap row $rows {lindex $row 1}]]]]
+        }
         set head [list "# [expr {$set eq "calibration" ? "Calibration" : "Held-out"}] points of $kit:\
             hold of the whole flop in the kit's mismatch section, bisected per sample with the\
-            point's governing criterion, in the library's time unit." \
-            "# Generated by bin/imarga report calibration $kit from the stage results of make calibrate,\
-            at commit $commit."]
-        foreach line [::imarga::handoff::comment .csv [::imarga::handoff::inputs calibration $kit $cells]] {
-            lappend head $line
-        }
+            point's governing criterion and, for a latch, history, in the library's time unit." \
+            "# Generated by bin/imarga report calibration $option$kit from the stage results of make\
+            calibrate, at commit $commit." {*}$kept_line {*}$inputs]
         dict set texts $set.csv [::imarga::calibrate::table_text $kit $set $rows $head]
     }
     foreach set {calibration heldout} {
@@ -1162,7 +1221,7 @@ proc ::imarga::calibrate::write_tables {kit} {
         lappend paths $path
     }
     set path [file join $folder calibration.md]
-    ::imarga::write_atomic $path [::imarga::calibrate::report_text $kit $tables $commit]
+    ::imarga::write_atomic $path [::imarga::calibrate::report_text $kit $tables $commit $cells]
     lappend paths $path
     return $paths
 }

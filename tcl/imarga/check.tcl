@@ -209,6 +209,14 @@ proc ::imarga::check::constraint_points {context unseen library} {
                 [dict get $definition timing_type] $table]
             set measured [dict get $results tables $table value]
             set governing [dict get $results tables $table governing]
+            if {[dict exists $definition histories]} {
+                if {![dict exists $results tables $table history]} {
+                    ::imarga::fail $context "unseen results of $arc $table have no history"
+                }
+                set governing [lmap row $governing histories [dict get $results tables $table history] {
+                    lmap criterion $row history $histories {string cat $criterion / $history}
+                }]
+            }
             set label "$related_pin->$pin [dict get $definition timing_type] $table"
             if {$pulse} {
                 foreach related [dict get $results index_1] value $measured criterion $governing {
@@ -291,11 +299,11 @@ proc ::imarga::check::constraint_report {context unseen liberty_path {cells "eve
     }]
     set lines [list "unseen constraint points of [dict get $context cell] at [dict get $context corner],\
         centre of $cells of each table (bound ${bound_pct} % or ${bound_ps} ps, times in ns)"]
-    lappend lines [format "%-44s %7s %7s %10s %10s %-9s %8s %6s %s" arc related constr \
+    lappend lines [format "%-44s %7s %7s %10s %10s %-17s %8s %6s %s" arc related constr \
         table bisection criterion "error ps" "share" result]
     foreach row [dict get $result rows] {
         lassign $row label related constrained table simulated criterion error_ps share ok
-        lappend lines [format "%-44s %7s %7s %10.5f %10.5f %-9s %8.2f %6.2f %s" $label $related \
+        lappend lines [format "%-44s %7s %7s %10.5f %10.5f %-17s %8.2f %6.2f %s" $label $related \
             $constrained $table $simulated $criterion $error_ps $share [expr {$ok ? "pass" : "MISS"}]]
     }
     set worst [dict get $result worst]
@@ -310,13 +318,16 @@ proc ::imarga::check::constraint_report {context unseen liberty_path {cells "eve
 # Cases of single transients
 # ==========================================================================
 
-# Keys of a case file, each with whether its value is a list of numbers
+# Keys of a case file, each with whether its value is a list of numbers,
+# and the keys that a case may leave out
 variable ::imarga::check::case_keys {
-    kit 0 corner 0 cell 0 arc 0 table 0 related 1 constrained 1 offsets_ps 1 pass_fail 1
+    kit 0 corner 0 cell 0 arc 0 table 0 related 1 constrained 1 offsets_ps 1 pass_fail 1 history 0
 }
+variable ::imarga::check::case_optional {history}
 
 # A case file holds one point of a constraint arc, offsets in ps and the
-# pass-fail outcome expected at each. Lines that start with # are
+# pass-fail outcome expected at each, and for a latch's setup or hold the
+# history of the GATE low phase before it. Lines that start with # are
 # comments.
 proc ::imarga::check::case_read {path} {
     variable case_keys
@@ -351,7 +362,7 @@ proc ::imarga::check::case_read {path} {
         dict set case $key $value
     }
     foreach key [dict keys $case_keys] {
-        if {![dict exists $case $key]} {
+        if {![dict exists $case $key] && $key ni $::imarga::check::case_optional} {
             error "imarga: $path: no $key"
         }
     }
@@ -378,8 +389,9 @@ proc ::imarga::check::case_read {path} {
 proc ::imarga::check::case_report {case outcomes vdd after} {
     set band [expr {$::imarga::constraint::level_tolerance * $vdd}]
     set pass 1
+    set history [expr {[dict exists $case history] ? " after the [dict get $case history] history" : ""}]
     set lines [list "Case of [dict get $case cell] at [dict get $case corner], [dict get $case arc]\
-        [dict get $case table] at ([dict get $case related], [dict get $case constrained]),\
+        [dict get $case table] at ([dict get $case related], [dict get $case constrained])$history,\
         band [format %.1f [expr {$band * 1e3}]] mV:" "" \
         "| offset (ps) | expected pass-fail | pass-fail | push-out | stray from the final level (mV) |" \
         "|---|---|---|---|---|"]

@@ -18,7 +18,10 @@ namespace eval ::imarga::constraint {
     # pulse's own slew, and are searched for each value that the pulse
     # can capture, the clear's pulse capturing a zero alone. A latch is
     # checked at its closing edge, where Q does not switch on a passing
-    # hold, so its hold has pass-fail only.
+    # hold, so its hold has pass-fail only. Its setup and hold are
+    # searched after each history of the GATE low phase before it: the
+    # value before the event held through it, or the opposite value held
+    # and the value before the event written at GATE's opening.
     # The scan flop's arcs hold SCE at the level that selects their pin,
     # and SCE's own arcs hold D low and SCD high, so that SCE's edge
     # changes the captured value. Each such level is written as the
@@ -65,9 +68,11 @@ namespace eval ::imarga::constraint {
         }
         latch {
             setup       {timing_type setup_falling   pin data  related clock related_edge fall
-                         criteria {push_out pass_fail} tables {rise_constraint fall_constraint}}
+                         criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
+                         histories {held written}}
             hold        {timing_type hold_falling    pin data  related clock related_edge fall
-                         criteria {pass_fail}          tables {rise_constraint fall_constraint}}
+                         criteria {pass_fail}          tables {rise_constraint fall_constraint}
+                         histories {held written}}
             pulse_clock {timing_type min_pulse_width pin clock related clock
                          criteria {pass_fail}          tables {rise_constraint}
                          captures {1 0}}
@@ -173,14 +178,21 @@ proc ::imarga::constraint::pwl {level edges vdd threshold_rise threshold_fall} {
 # more easily. Init edges use the side ramp. A run that needs the output
 # low starts in reset and releases it, and one that needs it high takes a
 # clock pulse with D high, because each init edge costs about as much
-# simulation as the event itself.
-proc ::imarga::constraint::scenario {template arc table offset related_ramp constrained_ramp side_ramp settle {capture ""}} {
+# simulation as the event itself. A latch's setup and hold start with
+# GATE high and D at the level that the GATE low phase holds, and GATE
+# opens one gap before the check.
+proc ::imarga::constraint::scenario {template arc table offset related_ramp constrained_ramp side_ramp settle {capture ""} {history ""}} {
     set definition [::imarga::constraint::arc $template $arc]
-    if {[dict exists $definition captures]} {
-        if {$capture eq ""} {
-            set capture [lindex [dict get $definition captures] 0]
-        } elseif {$capture ni [dict get $definition captures]} {
-            error "imarga: $arc captures [join [dict get $definition captures] " or "], not '$capture'"
+    foreach {key name} {captures capture histories history} {
+        set given [set $name]
+        if {![dict exists $definition $key]} {
+            if {$given ne ""} {
+                error "imarga: $arc has no $key, so $name '$given' does not apply"
+            }
+        } elseif {$given eq ""} {
+            set $name [lindex [dict get $definition $key] 0]
+        } elseif {$given ni [dict get $definition $key]} {
+            error "imarga: $arc takes $name [join [dict get $definition $key] " or "], not '$given'"
         }
     }
     set longest [expr {max($related_ramp, $constrained_ramp)}]
@@ -342,37 +354,30 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set after $capture
             set trigger {}
         }
-        latch/setup/rise_constraint {
-            dict set levels clock 1
-            set init {}
-            set before 0
-            set after 1
-            set trigger {data rise}
-        }
-        latch/setup/fall_constraint {
-            dict set levels clock 1
-            dict set levels data 1
-            set init {}
-            set before 1
-            set after 0
-            set trigger {data fall}
-        }
-        latch/hold/rise_constraint {
-            dict set levels clock 1
-            set init {}
-            set before 0
-            set after 0
-            set stray check
-            set trigger {}
-        }
+        latch/setup/rise_constraint -
+        latch/setup/fall_constraint -
+        latch/hold/rise_constraint -
         latch/hold/fall_constraint {
+            # Setup moves Q to D's new level, hold keeps Q at the level
+            # before the event. A written history holds the opposite
+            # level through GATE's low phase and moves D before GATE
+            # opens.
+            set before [expr {$table eq "fall_constraint"}]
+            set after [expr {$arc eq "setup" ? 1 - $before : $before}]
             dict set levels clock 1
-            dict set levels data 1
-            set init {}
-            set before 1
-            set after 1
-            set stray check
-            set trigger {}
+            if {$history eq "held"} {
+                dict set levels data $before
+                set init {clock fall clock rise}
+            } else {
+                dict set levels data [expr {1 - $before}]
+                set init [list clock fall data [expr {$before ? "rise" : "fall"}] clock rise]
+            }
+            if {$arc eq "setup"} {
+                set trigger [list data [expr {$before ? "fall" : "rise"}]]
+            } else {
+                set stray check
+                set trigger {}
+            }
         }
         latch/pulse_clock/rise_constraint {
             dict set levels data [expr {1 - $capture}]
@@ -618,27 +623,31 @@ proc ::imarga::constraint::point {evaluate criteria first brackets floor where {
     return $result
 }
 
-# The result of a pulse width from the searches of each captured value,
-# as ::imarga::constraint::point returns them: that of the longer width,
-# with every width under captures, the value that set it under captured
-# and the transients of all.
-proc ::imarga::constraint::longest {searches} {
+# The result of a point from its searches under each captured value of
+# a pulse or each history of a latch, as ::imarga::constraint::point
+# returns them: that of the larger value, with every value under the
+# plural key, the one that set it under the singular key, the criteria of
+# each under criteria_by and the transients of all.
+proc ::imarga::constraint::longest {searches {plural captures} {singular captured}} {
     if {[dict size $searches] == 0} {
-        error "imarga: no captured value was searched"
+        error "imarga: no $singular value was searched"
     }
-    set captured ""
-    set widths {}
+    set chosen ""
+    set values {}
+    set criteria {}
     set transients 0
-    dict for {capture search} $searches {
-        dict set widths $capture [dict get $search value]
+    dict for {variant search} $searches {
+        dict set values $variant [dict get $search value]
+        dict set criteria $variant [dict get $search criteria]
         incr transients [dict get $search transients]
-        if {$captured eq "" || [dict get $search value] > [dict get $searches $captured value]} {
-            set captured $capture
+        if {$chosen eq "" || [dict get $search value] > [dict get $searches $chosen value]} {
+            set chosen $variant
         }
     }
-    set result [dict get $searches $captured]
-    dict set result captures $widths
-    dict set result captured $captured
+    set result [dict get $searches $chosen]
+    dict set result $plural $values
+    dict set result $singular $chosen
+    dict set result criteria_by $criteria
     dict set result transients $transients
     return $result
 }
@@ -886,7 +895,8 @@ proc ::imarga::constraint::simulate {job handle arc table related_slew constrain
         [::imarga::constraint::seconds $job $related_slew] \
         [::imarga::constraint::seconds $job $constrained_slew] \
         [dict get $job side_ramp] [dict get $job settle] \
-        [expr {[dict exists $job capture] ? [dict get $job capture] : ""}]]
+        [expr {[dict exists $job capture] ? [dict get $job capture] : ""}] \
+        [expr {[dict exists $job history] ? [dict get $job history] : ""}]]
     dict set scenario inverted [dict exists $job pins inverted_output]
     set where "$arc $table at ($related_slew, $constrained_slew), offset [::imarga::search::ps $offset] ps"
     set values [::imarga::session::send $handle [::imarga::constraint::run_commands $job $scenario]]
@@ -945,10 +955,14 @@ proc ::imarga::constraint::reference {job handle arc table related_slew constrai
 
 # Outcomes of single transients at the given offsets (seconds) of one
 # point, after the point's reference delay where push-out applies, keyed
-# by offset, each with the values that judged it.
-proc ::imarga::constraint::offsets {context arc table related constrained offsets} {
+# by offset, each with the values that judged it. A latch's setup and
+# hold take the history given.
+proc ::imarga::constraint::offsets {context arc table related constrained offsets {history ""}} {
     set header [::imarga::measure::header $context]
     set job [::imarga::constraint::job $context $header $arc]
+    if {$history ne ""} {
+        dict set job history $history
+    }
     set criteria [dict get [::imarga::constraint::arc [dict get $job template] $arc] criteria]
     set deck [::imarga::constraint::deck $context $header $job]
     set handle [::imarga::session::open $context [::imarga::measure::run_folder $context] $deck]
@@ -999,17 +1013,35 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews {t
     set handle [::imarga::session::open $context [::imarga::measure::run_folder $context] $deck]
     try {
         set tables {}
+        set histories [expr {[dict exists $definition histories] ? [dict get $definition histories] : {}}]
         foreach table [dict get $definition tables] {
-            variable last_reference ""
             set start [::imarga::session::transients $handle]
-            set predictor ""
-            if {$tables_searched ne ""} {
-                set predictor [list ::imarga::constraint::interpolated $context $tables_searched $table \
-                    $criteria $pulse $time]
+            set by_history {}
+            foreach history [expr {[llength $histories] ? $histories : {{}}}] {
+                variable last_reference ""
+                set history_job [expr {$history eq "" ? $job : [dict replace $job history $history]}]
+                set predictor ""
+                if {$tables_searched ne ""} {
+                    set predictor [list ::imarga::constraint::interpolated $context $tables_searched $table \
+                        $criteria $pulse $time $history]
+                }
+                dict set by_history $history [::imarga::constraint::grid $related_slews $constrained_slews \
+                    [list ::imarga::constraint::search_point $history_job $handle $arc $table $criteria \
+                        $first $floor $pulse] \
+                    $predictor]
             }
-            set points [::imarga::constraint::grid $related_slews $constrained_slews \
-                [list ::imarga::constraint::search_point $job $handle $arc $table $criteria $first $floor $pulse] \
-                $predictor]
+            if {[llength $histories]} {
+                set points {}
+                foreach key [dict keys [dict get $by_history [lindex $histories 0]]] {
+                    set searches {}
+                    foreach history $histories {
+                        dict set searches $history [dict get $by_history $history $key]
+                    }
+                    dict set points $key [::imarga::constraint::longest $searches histories history]
+                }
+            } else {
+                set points [dict get $by_history {}]
+            }
             set rows {}
             foreach related $related_slews {
                 set row {}
@@ -1031,9 +1063,28 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews {t
                         }
                         dict lappend row captured [dict get $point captured]
                     }
-                    dict lappend row search [dict map {criterion search} [dict get $point criteria] {
-                        dict filter $search key kind widenings calls
-                    }]
+                    if {[llength $histories]} {
+                        foreach history $histories {
+                            dict lappend row $history [expr {[dict get $point histories $history] / $time}]
+                            foreach criterion {push_out pass_fail} {
+                                dict lappend row ${criterion}_$history [expr {$criterion in $criteria
+                                    ? [dict get $point criteria_by $history $criterion pass] / $time : "na"}]
+                            }
+                        }
+                        dict lappend row history [dict get $point history]
+                    }
+                    set searches [dict create {} [dict get $point criteria]]
+                    if {[llength $histories]} {
+                        set searches [dict get $point criteria_by]
+                    }
+                    set record {}
+                    dict for {variant by_criterion} $searches {
+                        dict for {criterion search} $by_criterion {
+                            dict set record [string trim "$criterion $variant"] \
+                                [dict filter $search key kind widenings calls]
+                        }
+                    }
+                    dict lappend row search $record
                 }
                 dict for {name list} $row {
                     dict lappend rows $name [expr {$pulse ? [lindex $list 0] : $list}]
@@ -1075,21 +1126,23 @@ proc ::imarga::constraint::deck {context header job} {
 }
 
 # Each criterion's value at one point by bilinear lookup in the searched
-# table of the same arc (linear for a pulse width), in seconds.
-proc ::imarga::constraint::interpolated {context results table criteria pulse time related constrained} {
+# table of the same arc (linear for a pulse width), in seconds, after the
+# history given where the arc has histories.
+proc ::imarga::constraint::interpolated {context results table criteria pulse time history related constrained} {
     if {![dict exists $results tables $table] || ![dict exists $results index_1]
         || (!$pulse && ![dict exists $results index_2])} {
         ::imarga::fail $context "the searched results of the arc have no $table"
     }
     set centres {}
     foreach criterion $criteria {
-        if {![dict exists $results tables $table $criterion]} {
-            ::imarga::fail $context "the searched $table has no $criterion values"
+        set name [expr {$history eq "" ? $criterion : "${criterion}_$history"}]
+        if {![dict exists $results tables $table $name]} {
+            ::imarga::fail $context "the searched $table has no $name values"
         }
-        set values [dict get $results tables $table $criterion]
+        set values [dict get $results tables $table $name]
         foreach value [concat {*}$values] {
             if {![::imarga::is_number $value]} {
-                ::imarga::fail $context "the searched $table holds '$value' among its $criterion values"
+                ::imarga::fail $context "the searched $table holds '$value' among its $name values"
             }
         }
         if {$pulse} {
@@ -1115,7 +1168,8 @@ proc ::imarga::constraint::search_point {job handle arc table criteria first flo
         set last_reference $reference
     }
     set where "[dict get $job context cell] [dict get $job context corner] $arc $table\
-        at ($related, [expr {$pulse ? "-" : $constrained}])"
+        at ($related, [expr {$pulse ? "-" : $constrained}])[expr {[dict exists $job history]
+        ? " after the [dict get $job history] history" : ""}]"
     if {$pulse} {
         set captures {}
         foreach capture [dict get [::imarga::constraint::arc [dict get $job template] $arc] captures] {

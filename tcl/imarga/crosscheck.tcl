@@ -105,16 +105,23 @@ namespace eval ::imarga::crosscheck {
     variable inverted_levels {1 0 1 0 1 1 0 1}
 
     # Figures of the latch deck, named and placed as those of the
-    # recovery and pulse deck
+    # recovery and pulse deck. Setup and hold are compared after each
+    # history of the GATE low phase.
     variable latch_figures {
-        {"setup rise_constraint push_out"  setup       rise_constraint push_out  setup_rise {gate_slew data_slew}}
-        {"setup rise_constraint pass_fail" setup       rise_constraint pass_fail setup_rise {gate_slew data_slew}}
-        {"setup fall_constraint push_out"  setup       fall_constraint push_out  setup_fall {gate_slew data_slew}}
-        {"setup fall_constraint pass_fail" setup       fall_constraint pass_fail setup_fall {gate_slew data_slew}}
-        {"hold rise_constraint pass_fail"  hold        rise_constraint pass_fail hold_rise  {gate_slew data_slew}}
-        {"hold fall_constraint pass_fail"  hold        fall_constraint pass_fail hold_fall  {gate_slew data_slew}}
-        {"min_pulse_width GATE high, Q 0 to 1" pulse_clock rise_constraint capture_one  gate_high      pulse_slew}
-        {"min_pulse_width GATE high, Q 1 to 0" pulse_clock rise_constraint capture_zero gate_high_zero pulse_slew}
+        {"setup rise push_out, held"         setup       rise_constraint push_out_held     setup_rise_held     {gate_slew data_slew}}
+        {"setup rise pass_fail, held"        setup       rise_constraint pass_fail_held    setup_rise_held     {gate_slew data_slew}}
+        {"setup fall push_out, held"         setup       fall_constraint push_out_held     setup_fall_held     {gate_slew data_slew}}
+        {"setup fall pass_fail, held"        setup       fall_constraint pass_fail_held    setup_fall_held     {gate_slew data_slew}}
+        {"hold rise pass_fail, held"         hold        rise_constraint pass_fail_held    hold_rise_held      {gate_slew data_slew}}
+        {"hold fall pass_fail, held"         hold        fall_constraint pass_fail_held    hold_fall_held      {gate_slew data_slew}}
+        {"setup rise push_out, written"      setup       rise_constraint push_out_written  setup_rise_written  {gate_slew data_slew}}
+        {"setup rise pass_fail, written"     setup       rise_constraint pass_fail_written setup_rise_written  {gate_slew data_slew}}
+        {"setup fall push_out, written"      setup       fall_constraint push_out_written  setup_fall_written  {gate_slew data_slew}}
+        {"setup fall pass_fail, written"     setup       fall_constraint pass_fail_written setup_fall_written  {gate_slew data_slew}}
+        {"hold rise pass_fail, written"      hold        rise_constraint pass_fail_written hold_rise_written   {gate_slew data_slew}}
+        {"hold fall pass_fail, written"      hold        fall_constraint pass_fail_written hold_fall_written   {gate_slew data_slew}}
+        {"min_pulse_width GATE high, Q 0 to 1" pulse_clock rise_constraint capture_one     gate_high           pulse_slew}
+        {"min_pulse_width GATE high, Q 1 to 0" pulse_clock rise_constraint capture_zero    gate_high_zero      pulse_slew}
     }
 
     # Figures of the scan deck, named and placed as those of the recovery

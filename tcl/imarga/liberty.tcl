@@ -593,3 +593,88 @@ proc ::imarga::liberty::latch {context header} {
     lappend lines "    \}"
     return [join $lines \n]
 }
+
+# ==========================================================================
+# Arcs of one cell rebuilt into a committed library
+# ==========================================================================
+
+# Start and end index (of its closing brace) of the first group that
+# opens with the pattern at or after start and before limit, or {} where
+# there is none
+proc ::imarga::liberty::group_span {text pattern start limit} {
+    if {![regexp -indices -start $start -- $pattern $text found]} {
+        return {}
+    }
+    set open [lindex $found 1]
+    if {$open >= $limit || [string index $text $open] ne "\{"} {
+        return {}
+    }
+    set depth 0
+    for {set index $open} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" { incr depth }
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return [list [lindex $found 0] $index]
+                }
+            }
+        }
+    }
+    error "imarga: a group that opens with '$pattern' is not closed"
+}
+
+# Span of the timing group of one timing type inside the cell's group,
+# which must hold exactly one
+proc ::imarga::liberty::timing_span {text source cell timing_type} {
+    set cell_span [::imarga::liberty::group_span $text "cell \\($cell\\) \\\{" 0 [string length $text]]
+    if {$cell_span eq ""} {
+        error "imarga: $source has no cell $cell"
+    }
+    lassign $cell_span cell_start cell_end
+    set spans {}
+    set start $cell_start
+    while {[set span [::imarga::liberty::group_span $text {timing \(\) \{} $start $cell_end]] ne ""} {
+        set body [string range $text {*}$span]
+        if {[regexp "\\ntiming_type : $timing_type;" [regsub -all {\n\s+} $body "\n"]]} {
+            lappend spans $span
+        }
+        set start [expr {[lindex $span 1] + 1}]
+    }
+    if {[llength $spans] != 1} {
+        error "imarga: $source holds [llength $spans] $timing_type groups of $cell, not one"
+    }
+    return [lindex $spans 0]
+}
+
+# The text of a committed library with the timing groups of the given
+# timing types of one cell taken from a library just written. Both must
+# describe the tables with the same templates. The note replaces an
+# earlier note of the same cell and timing types in the opening comments.
+proc ::imarga::liberty::replace_timing {committed committed_source built built_source cell timing_types note} {
+    foreach timing_type $timing_types {
+        set template [lindex [regexp -inline -- "\\(((setup|hold|recovery|removal)_$cell)\\)" \
+            [string range $built {*}[::imarga::liberty::timing_span $built $built_source $cell $timing_type]]] 1]
+        if {$template eq ""} {
+            error "imarga: the $timing_type group of $cell in $built_source names no table template"
+        }
+        set pattern "lu_table_template \\($template\\) \\\{"
+        set spans [lmap text [list $committed $built] {
+            ::imarga::liberty::group_span $text $pattern 0 [string length $text]
+        }]
+        if {"" in $spans || [string range $committed {*}[lindex $spans 0]] ne [string range $built {*}[lindex $spans 1]]} {
+            error "imarga: the template $template of $committed_source and $built_source differ"
+        }
+        set old [::imarga::liberty::timing_span $committed $committed_source $cell $timing_type]
+        set new [::imarga::liberty::timing_span $built $built_source $cell $timing_type]
+        set committed [string replace $committed {*}$old [string range $built {*}$new]]
+    }
+    set tag "/* Timing groups [join $timing_types {, }] of $cell "
+    set lines [lmap line [split $committed \n] {
+        if {[string first $tag $line] == 0} {
+            continue
+        }
+        set line
+    }]
+    return [join [linsert $lines 1 "$tag$note */"] \n]
+}

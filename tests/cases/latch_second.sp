@@ -6,7 +6,10 @@
 * between 50 % crossings, and the output bands are 10 % of vdd. Setup
 * push-out passes at 110 % of the D to Q delay taken with D ten delays
 * before GATE falls. Offsets open on -1 ns to +1 ns, the GATE pulse on
-* 10 ps to 2010 ps, and every search stops at 0.5 ps.
+* 10 ps to 2010 ps, and every search stops at 0.5 ps. Setup and hold
+* are searched after a GATE low phase from 1 ns to 3 ns, which either
+* holds Q's level before the event (held) or holds the opposite level
+* while D moves at 2 ns, so that GATE's opening writes it (written).
 * ==========================================================================
 
 .lib {model_library} {section}
@@ -58,6 +61,14 @@ let resolution   = 0.5e-12
 * corners at one time make no PWL.
 let flat_least   = 10e-15
 
+* GATE low phase and D's move of the histories
+let low_fall     = 1e-9 - ramp / 2
+let low_low      = low_fall + ramp
+let low_rise     = 3e-9 - ramp / 2
+let low_high     = low_rise + ramp
+let move_start   = 2e-9 - ramp / 2
+let move_end     = move_start + ramp
+
 * D edges of the open latch, at 2 ns and 6 ns
 let open_rise    = 2e-9 - ramp / 2
 let open_high    = open_rise + ramp
@@ -79,6 +90,9 @@ let has_push     = 0
 let stay_case    = 0
 let pulse_case   = 0
 let direction    = 0
+let kind         = 0
+let written      = 0
+let d_from       = 0
 let q_start      = 0
 let q_target     = 0
 let toward       = 0
@@ -151,10 +165,23 @@ destroy all
 * Setup, hold and GATE pulse
 * ==========================================================================
 
-foreach case 1 2 3 4 5 6
+foreach case 1 2 3 4 5 6 7 8 9 10
 
-  * cases
-  set key = pass_fail
+  * cases: four constraints after each history, then two GATE pulses
+  let kind    = $case
+  let written = 0
+  set hist    = held
+  if kind gt 8
+    let kind = kind - 4
+  else
+    if kind gt 4
+      let kind    = kind - 4
+      let written = 1
+      set hist    = written
+    end
+  end
+  set key      = pass_fail_$hist
+  set push_key = push_out_$hist
   let has_push     = 0
   let stay_case    = 0
   let pulse_case   = 0
@@ -167,8 +194,8 @@ foreach case 1 2 3 4 5 6
   alter @vdata_base[pwl] = [ 0 0 1 0 ]
   alter @vdata[pwl]      = [ 0 0 1 0 ]
   alter @vdata[td]       = 0
-  if $case eq 1
-    set name = setup_rise
+  if kind eq 1
+    set name = setup_rise_$hist
     set sense = rise
     let has_push  = 1
     let direction = -1
@@ -176,8 +203,8 @@ foreach case 1 2 3 4 5 6
     let q_target  = rail
     alter @vdata[pwl] = [ 0 0 $&ramp {vdd} ]
   end
-  if $case eq 2
-    set name = setup_fall
+  if kind eq 2
+    set name = setup_fall_$hist
     set sense = fall
     let has_push  = 1
     let direction = -1
@@ -186,16 +213,16 @@ foreach case 1 2 3 4 5 6
     alter @vdata_base[pwl] = [ 0 {vdd} 1 {vdd} ]
     alter @vdata[pwl]      = [ 0 0 $&ramp -{vdd} ]
   end
-  if $case eq 3
-    set name = hold_rise
+  if kind eq 3
+    set name = hold_rise_$hist
     let stay_case = 1
     let direction = 1
     let q_start   = 0
     let q_target  = 0
     alter @vdata[pwl] = [ 0 0 $&ramp {vdd} ]
   end
-  if $case eq 4
-    set name = hold_fall
+  if kind eq 4
+    set name = hold_fall_$hist
     let stay_case = 1
     let direction = 1
     let q_start   = rail
@@ -205,7 +232,7 @@ foreach case 1 2 3 4 5 6
   end
 
   * GATE falls at 1 ns with D low, so Q is low when D rises at 2 ns
-  if $case eq 5
+  if kind eq 5
     set name = gate_high
     set key = capture_one
     let pulse_case   = 1
@@ -218,7 +245,7 @@ foreach case 1 2 3 4 5 6
   end
 
   * GATE falls at 1 ns with D high, so Q is high when D falls at 2 ns
-  if $case eq 6
+  if kind eq 6
     set name = gate_high_zero
     set key = capture_zero
     let pulse_case   = 1
@@ -230,6 +257,15 @@ foreach case 1 2 3 4 5 6
     alter @vdata_base[pwl] = [ 0 {vdd} 1.9n {vdd} 2.1n 0 ]
   end
   let toward = 1 - 2 * (q_start gt half)
+
+  * history of the setup and hold cases, on the base sources
+  if pulse_case eq 0
+    alter @vgate_base[pwl] = [ 0 {vdd} $&low_fall {vdd} $&low_low 0 $&low_rise 0 $&low_high {vdd} ]
+    if written
+      let d_from = rail - q_start
+      alter @vdata_base[pwl] = [ 0 $&d_from $&move_start $&d_from $&move_end $&q_start ]
+    end
+  end
 
   * reference, then both bracket ends, then the bisections
   let phase     = 1
@@ -404,7 +440,7 @@ foreach case 1 2 3 4 5 6
   echo "point $name"
   if has_push
     echo "reference = $&reference"
-    echo "push_out = $&high_push"
+    echo "$push_key = $&high_push"
     echo "push_out_fails = $&low_push"
   end
   echo "$key = $&high_fail"
