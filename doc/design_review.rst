@@ -1195,3 +1195,10 @@ CI run at 1393cd7.
        cores CI took 19:18 at 811ea83.
      - deck-7 to deck-10, and the CI time of each step in
        reports/ci_times.txt
+   * - 3r-4
+     - Latch runs started from an operating point; after a clocked history
+       sky130_fd_sc_hd__dlxtp_1 needed -35.3 ps hold, library -44.0 ps
+       (ss_150C_1v40, 1.5 ns slews).
+     - serious
+     - GATE low phase before each run; both histories searched.
+     - latch_written_hold.tcl, constraint-2.6.5 to 2.6.8

@@ -204,6 +204,22 @@ times faster, but in step 1b it moved setup fall by 16 ps and hold fall by
 the last transition for nanoseconds and an operating point sets them to
 their leakage equilibrium. It is therefore not used.
 
+A latch's setup and hold runs start from the operating point of the open
+latch, GATE high with D at the level that GATE's low phase is to hold.
+GATE then falls, stays low for one gap and opens again one gap before the
+state is checked, and the event under test follows while GATE is open.
+Each point is searched after two histories of the low phase. In the held
+history D stays at the value before the event throughout. In the written
+history the opposite value is held through the low phase and D moves to
+the value before the event one gap before GATE opens, so that the opening
+edge writes it. The larger value of the two is written, as a pulse width
+takes the longer of its captured values, and reports/KIT/constraints*.md
+give both with the one that governs. A gap is the corner's constraint
+settling time (1, 1.5 and 2 ns at the sky130A corners, 1, 1.5 and 1.5 ns
+at the ihp-sg13g2 ones) plus two ramps of the smallest slew. The latch's
+second deck runs both histories with a low phase from 1 to 3 ns and the
+closing edge at 10 ns. Section 4 Criteria gives the figures.
+
 The scan flop's arcs hold the pins that do not take part at fixed levels.
 The setup and hold of D are searched with SCE low and those of SCD with SCE
 high, each with the other data pin at the opposite of the captured value,
@@ -355,6 +371,83 @@ and a one-cell signoff run of its CLK pulse tables at tt_025C_1v80
 (``--only arcs``) passed: the cell works at 258.7 ps and is disturbed at
 172.5 ps for the low pulse, and at 160.8 and 106.6 ps for the high pulse of
 152.2 ps.
+
+A latch's setup and hold are searched after both histories of GATE's low
+phase (section 2 Stimulus). In ``make rebuild KIT=sky130A
+CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"`` at 75c9123 the held
+history set every setup point and the written one every hold point of
+sky130_fd_sc_hd__dlxtp_1, 660 points of each at its three corners. The two
+histories lie 2.0 to 7.6 ps apart at tt_025C_1v80, 3.9 to 14.8 ps at
+ss_125C_1v60 and 4.7 to 21.0 ps at ss_150C_1v40. Against the tables
+searched from an operating point with GATE high (``make characterise`` at
+3bd2978), setup rise moved by -0.7 to 0.6 ps, setup fall by 1.5 to 11.7 ps
+and hold by 1.6 to 10.5 ps, each toward a longer constraint. The points
+below compare the product library before and after the rebuild with a
+direct search of the same point with a gap of 12 ns, in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 12 12 12
+
+   * - Corner
+     - Table, point (GATE slew, D slew) and history
+     - Before
+     - After
+     - 12 ns gap
+   * - ss_150C_1v40
+     - hold_falling fall_constraint (1.5, 1.5) ns, written
+     - -44.0
+     - -35.3
+     - -37.1
+   * - ss_150C_1v40
+     - setup_falling fall_constraint (0.01, 0.01) ns, held
+     - 113.8
+     - 125.0
+     - 127.0
+   * - ss_150C_1v40
+     - setup_falling fall_constraint (0.05265, 0.03) ns, held
+     - 104.5
+     - 115.4
+     - not run
+   * - ss_125C_1v60
+     - hold_falling fall_constraint (1.5, 1.5) ns, written
+     - -20.0
+     - -13.0
+     - -14.2
+   * - ss_125C_1v60
+     - setup_falling fall_constraint (0.01, 0.01) ns, held
+     - 79.6
+     - 87.4
+     - 88.4
+   * - tt_025C_1v80
+     - setup_falling fall_constraint (0.01, 0.01) ns, held
+     - 33.2
+     - 36.6
+     - 37.1
+   * - tt_025C_1v80
+     - hold_falling rise_constraint (1.5, 1.5) ns, written
+     - -32.8
+     - -27.9
+     - -29.8
+
+The third row lies at the centre of the first table cell, where the
+unseen-point search gave 114.9 ps. The case
+tests/cases/constraint/latch_written_hold.tcl runs the first row's point
+after the written history at -44.0 ps and expects the latch to lose its
+one, which it does (Q reaches the other rail). The gap sets how long the
+keeper's stacked nodes hold the charge of the last edge. Over gaps of 1,
+2, 5 and 12 ns the written hold at ss_150C_1v40, (1.5, 1.5) ns, is -34.7,
+-35.2, -36.1 and -37.1 ps and the held setup at (0.01, 0.01) ns is 124.5,
+125.0, 126.0 and 127.0 ps, and at tt_025C_1v80 (1, 5 and 12 ns) -27.8,
+-28.8 and -29.8 ps and 36.6, 37.1 and 37.1 ps. The corner's gap therefore
+gives the hold of a short low phase, the more pessimistic, and a setup at
+most 2.0 ps (1.6 %) below that of a 12 ns phase, inside the bound of 5 %
+or 2 ps. Every unseen constraint point of the rebuilt tables passed, the
+worst at 0.52 of its bound (tt_025C_1v80, hold fall at (0.05265,
+0.1758) ns, 2.00 ps), and the latch's second deck at tt_025C_1v80 agreed
+with the point stages within 0.98 ps after both histories. The held and
+written setup fall and hold fall lie 4.9 to 5.4 ps apart there, so a
+search that took one history for the other misses that check.
 
 The written value is the more pessimistic of the criteria that apply, and
 reports/KIT/constraints.md gives both per point with the one that governs.
@@ -650,6 +743,11 @@ An IHP point costs 11 to 19 transients of 0.35 to 0.7 s. A latch
 transient costs 0.05 to 0.09 s against 0.12 to 0.7 s for a flop, so the
 tables of a latch at one corner took 5 to 12 minutes, against about an
 hour (sky130A) or two (ihp-sg13g2) for a flop with the search of step 2a.
+A latch's setup and hold points are searched once per history, so in
+``make rebuild`` at 75c9123 the setup tables of sky130_fd_sc_hd__dlxtp_1
+took 6,296 to 6,774 transients a corner in 509 to 600 s and its hold
+tables 3,155 to 3,194 in 237 to 263 s, with other jobs sharing the cores,
+twice the transients of ``make characterise`` at 3bd2978.
 The scan flop costs 2.2 to 2.4 times the flop with clear, against the 1.5
 times first estimated, because 12 of its 14 constraint tables are setup and
 hold tables, the longest kind, against 4 of the flop's 9.
@@ -960,7 +1058,9 @@ stimulus of the nominal hold search, in the kit's mismatch section. Each
 sample draws its mismatch with ``mc_source`` under a seed taken from the
 stage's name, and bisects the hold at every calibration point of its
 arc-corner with the governing criterion of that point (P push-out, F
-pass-fail), read from the committed governing table. Where push-out
+pass-fail) and, for a latch, after the history of GATE's low phase that
+set it (H held, W written), both read from the committed governing table.
+Where push-out
 governs, the sample first takes its own reference delay, with the data
 edge 10 reference delays away from the clock edge, and judges its
 push-out against it. The points of one sample are looped inside that
@@ -1064,8 +1164,8 @@ is slew ceil(n/2), counted from 1. Each point draws 1,000 samples, in
 five stages of 200 that run side by side, each under a seed taken from
 its own name, so that the blocks draw different mismatch. The table
 writer joins the blocks of an arc-corner sample by sample, and stops when
-two blocks share a seed or differ in a point's slews, criterion, nominal
-hold or path sigmas. Each point is bisected as a calibration point, and
+two blocks share a seed or differ in a point's slews, criterion, history,
+nominal hold or path sigmas. Each point is bisected as a calibration point, and
 the figures of section 8 (Calibration) go to reports/KIT/heldout.csv.
 
 The held-out gate (step 4b) takes the worst relative error of the 16
@@ -1079,11 +1179,15 @@ gives 4.2 % and 67 %, the figures of finding V2 of the design review
 ``make calibration KIT=sky130A`` at 514f7bf ran the 8 calibration and
 the 20 held-out stages of sky130A on the eight cores of the host in
 63 minutes (27,140 core-seconds, while a CI sample shared the cores).
-Its figures are committed in reports/sky130A/calibration.csv,
-heldout.csv and calibration.md, and summarised below per arc-corner. The
-ratio is the hold sigma of the whole cell over the path sigma of the
-point. ihp-sg13g2 is not run yet, and its tables stand on
-signoff/pending.
+The latch's 4 calibration and 10 held-out stages ran again after both
+histories of GATE's low phase in ``make rebuild KIT=sky130A
+CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"`` at 75c9123, each point
+after the written history, which sets every hold point of the latch, and
+its rows replaced the latch's rows of the committed tables. The figures
+are committed in reports/sky130A/calibration.csv, heldout.csv and
+calibration.md, and summarised below per arc-corner. The ratio is the
+hold sigma of the whole cell over the path sigma of the point.
+ihp-sg13g2 is not run yet, and its tables stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -1113,16 +1217,16 @@ signoff/pending.
    * - tt_025C_1v80
      - dlxtp_1, rise
      - 4
-     - 0.97 to 1.22
-     - 21.5 to 232.2
-     - -0.12 to 0.14
+     - 0.97 to 1.21
+     - 21.6 to 232.1
+     - -0.13 to 0.13
      - 8.0, 6.0 to 6.2
    * - tt_025C_1v80
      - dlxtp_1, fall
      - 4
      - 1.01 to 1.07
-     - 21.0 to 111.0
-     - -0.29 to 0.02
+     - 21.3 to 110.9
+     - -0.30 to 0.05
      - 8.0, 6.0 to 6.1
    * - ss_150C_1v40
      - dfrtp_4, rise
@@ -1142,15 +1246,15 @@ signoff/pending.
      - dlxtp_1, rise
      - 4
      - 1.00 to 1.02
-     - 64.5 to 336.5
-     - -0.13 to 0.13
+     - 64.7 to 336.8
+     - -0.14 to 0.14
      - 8.0, 6.0 to 6.1
    * - ss_150C_1v40
      - dlxtp_1, fall
      - 4
-     - 0.93 to 1.11
-     - 61.3 to 145.0
-     - -0.18 to 0.18
+     - 0.93 to 1.10
+     - 60.7 to 145.2
+     - -0.19 to 0.22
      - 8.0, 6.0
    * - ss_150C_1v40, held out
      - dfrtp_4, rise and fall
@@ -1162,9 +1266,9 @@ signoff/pending.
    * - ss_150C_1v40, held out
      - dlxtp_1, rise and fall
      - 4
-     - 0.96 to 1.08
-     - 74.0 to 305.9
-     - -0.05 to 0.03
+     - 0.96 to 1.06
+     - 73.5 to 306.7
+     - -0.06 to 0.03
      - 8.0, 6.0
 
 The latch's hold spreads as its paths do. The flop's spreads by 0.54 to
@@ -1178,9 +1282,15 @@ halvings) and every later one 7, and the latch, which has no reference, 8
 and 6, the figures that the architecture's budget assumed (section 10.3
 Budgets). 74 widenings occurred in 14,400 point-samples. A transient cost
 0.42 s for the flop and 0.13 s for the latch, with the CI sample sharing
-the cores, against the 0.32 s of ``bench_hold`` on a quiet host. For the 8
-held-out points of sky130A the held-out gate would miss a formula without
-error with a chance of 0.06 % and one 5 % off at every point with 17.3 %.
+the cores, against the 0.32 s of ``bench_hold`` on a quiet host, and 0.10
+to 0.14 s for the latch after its histories in ``make rebuild``, with the
+ihp-sg13g2 latch's tables sharing the cores. Searched after the written
+history, the latch's nominal holds at its calibration and held-out points
+lie 1.8 to 10.5 ps later than from an operating point, and its margins
+moved by -2.0 to 1.7 ps, each within the combined standard error of both
+runs. For the 8 held-out points of sky130A the held-out gate would miss a
+formula without error with a chance of 0.06 % and one 5 % off at every
+point with 17.2 %.
 
 10. CI calibration point
 ========================
@@ -1331,7 +1441,8 @@ listed below.
      - 5 % or 2 ps
    * - constraint at the second decks' point (0.3336 ns) of every arc
      - a second deck of the arc, with its own initialising sequence and
-       8 ns of settling
+       8 ns of settling, for a latch's setup and hold after each history
+       of GATE's low phase
      - 5 % or 2 ps
    * - Q_N's delays and transitions, a latch's D to Q
      - a second deck at one grid point (Q_N) or at the point above

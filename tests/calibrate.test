@@ -358,11 +358,13 @@ test calibrate-6.1 {the calibration points of the sky130A flop come from the com
     }
 } -result {{0.01 0.01 push_out -0.113281 0.0240} {0.01 1.5 push_out -0.581481 0.1080} {1.5 0.01 push_out 0.179325 0.1072} {1.5 1.5 push_out -0.27702 0.1503}}
 
-test calibrate-6.2 {the held-out points of the sky130A latch lie at the middle GATE slew} -body {
+test calibrate-6.2 {the held-out points of the sky130A latch lie at the middle GATE slew, after the history that governs} -body {
     set context [::imarga::kit::context sky130A ss_150C_1v40 sky130_fd_sc_hd__dlxtp_1 heldout_fall_1]
     set plan [::imarga::calibrate::plan $context heldout fall 1e-9]
-    lmap point [dict get $plan points] {list [dict get $point related] [dict get $point constrained] [dict get $point criterion]}
-} -result {{0.44 0.3336 pass_fail} {0.44 1.5 pass_fail}}
+    lmap point [dict get $plan points] {
+        list [dict get $point related] [dict get $point constrained] [dict get $point criterion] [dict get $point history]
+    }
+} -result {{0.44 0.3336 pass_fail written} {0.44 1.5 pass_fail written}}
 
 test calibrate-6.3 {a cell whose template is not calibrated stops} -body {
     set context [::imarga::kit::context sky130A ss_150C_1v40 sky130_fd_sc_hd__sdfxtp_1 calibration_rise]
@@ -388,7 +390,34 @@ test calibrate-6.6 {the committed governing table names the criterion of a hold 
             rise_constraint [lrange $slews_1 0 end-1] $slews_2 7 9} other] [string match "*on other slews*" $other] \
         [catch {::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 no_cell hold \
             rise_constraint $slews_1 $slews_2 8 9} none] [string match "*has no line of no_cell*" $none]
-} -result {push_out pass_fail 1 1 1 1}
+} -result {{push_out {}} {pass_fail {}} 1 1 1 1}
+
+test calibrate-6.6.1 {a latch line names each point's history, and a garbled history letter stops} -body {
+    set gate {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5}
+    set data {0.01 0.05 0.1225 0.2291 0.3336 0.5 0.7074 0.95 1.1676 1.5}
+    set root [file join $::tables governing_root]
+    file delete -force $root
+    set words [lrepeat 11 [string repeat F 10]]
+    set histories [lreplace [lrepeat 11 [string repeat W 10]] 0 0 HWWWWWWWWW]
+    set line [list ss_150C_1v40 cell hold fall_constraint $gate $data $words $histories]
+    ::imarga::write_atomic [file join $root liberty sky130A imarga_sky130A_hold_governing.txt] "# head\n$line\n"
+    set saved $::imarga::root
+    set ::imarga::root $root
+    try {
+        set found [lmap {i j} {0 0 0 1 10 9} {
+            ::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 cell hold fall_constraint $gate $data $i $j
+        }]
+        ::imarga::write_atomic [file join $root liberty sky130A imarga_sky130A_hold_governing.txt] \
+            "# head\n[lreplace $line 7 7 [lreplace $histories 0 0 XWWWWWWWWW]]\n"
+        set garbled [catch {::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 cell hold \
+            fall_constraint $gate $data 0 0} message]
+    } finally {
+        set ::imarga::root $saved
+    }
+    list $found $garbled [string match "*no history of cell hold fall_constraint at (0, 0)" $message] \
+        [::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 sky130_fd_sc_hd__dlxtp_1 hold \
+            fall_constraint $gate $data 10 9]
+} -result {{{pass_fail held} {pass_fail written} {pass_fail written}} 1 1 {pass_fail written}}
 
 test calibrate-6.7 {the Makefile calibrates at each kit's reference and hottest corners} -body {
     set makefile [::imarga::read_file [file join $::imarga::root Makefile]]

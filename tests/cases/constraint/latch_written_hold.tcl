@@ -3,9 +3,9 @@
 # ==========================================================================
 # Hold of falling data at GATE and D slews of 1.5 ns, where the latch
 # held a zero through GATE's low phase and GATE's opening wrote D's one.
-# With D falling 44.0 ps before GATE's closing edge the latch loses its
-# one, while a latch started from an operating point with GATE high
-# keeps it there.
+# With D falling 44.0 ps before GATE's closing edge, the value that the
+# search from an operating point with GATE high had written, the latch
+# loses its one.
 kit          sky130A
 corner       ss_150C_1v40
 cell         sky130_fd_sc_hd__dlxtp_1

@@ -19,6 +19,7 @@ The full run is split into the targets below. Each is a chain of file targets th
 | `make calibrate` | the path Monte Carlo and the calibration and held-out points (`make calibration` runs the latter alone) |
 | `make verify` | the proof of the margined libraries, which are not built yet, so it prints its rows of signoff/pending and fails |
 | `make stale` | an imarga:stale row on signoff/pending for every committed hand-off file whose inputs have changed, run first by `make calibrate`, `make verify` and `make test` |
+| `make rebuild KIT=NAME CELL=NAME ARCS="ARC..."` | the arcs of one cell searched again at every corner of the kit with the cell's checks, their timing groups taken into the committed product libraries, the cell's governing lines and, where the kit has them, its calibration and held-out rows into the committed tables; every other cell keeps what those files hold |
 | `make bench` | stage costs, unit costs, the budget of every target and the CI estimate on two cores |
 
 ## 2. Tools
@@ -83,6 +84,7 @@ The figures stand where the table below points.
 | figure | where | run |
 |---|---|---|
 | nominal tables of the 15 cell-corners, unseen-point checks, signoff, searches | reports/KIT/accuracy.md, constraints.md, bench.md, liberty/KIT/product/ | `make characterise` at 3bd2978 |
+| setup and hold of sky130_fd_sc_hd__dlxtp_1 after both GATE histories, their unseen-point checks, governing lines, calibration and held-out rows | liberty/sky130A/product/ (its setup_falling and hold_falling groups), reports/sky130A/constraints_sky130_fd_sc_hd__dlxtp_1.md, liberty/sky130A/imarga_sky130A_hold_governing.txt, reports/sky130A/calibration.*, heldout.csv, doc/method.rst section 4 Criteria | `make rebuild KIT=sky130A CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"` at 75c9123 |
 | constraint searches with predicted brackets against those of step 2a | reports/KIT/search_comparison_*.md, doc/method.rst section 5.3 Predicted brackets before and after | 8dbc639 against 370ab7f |
 | path spreads and their second simulation | liberty/KIT/imarga_KIT_path_spreads.txt, doc/method.rst section 7 Paths | `make calibrate` at 73bbd30 |
 | calibration and held-out points of sky130A | reports/sky130A/calibration.*, heldout.csv, doc/method.rst sections 8 Calibration and 9 Held-out margin points | `make calibration KIT=sky130A` at 514f7bf |
@@ -92,4 +94,4 @@ The figures stand where the table below points.
 | faults found and their guards | doc/design_review.rst, section 7 Faults found while building | steps 1a to 4a and the repairs after step 3 |
 | everything not met or not built | signoff/pending, printed by `make test` | |
 
-In `make characterise` at 3bd2978 every unseen-point check passed but the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 %), so that cell is left out of the product library of that corner. signoff/sky130.toml ended SIGNOFF OPEN with only listed items, and signoff/sg13g2.toml SIGNOFF PASS. The kit median is 4.55 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The kit files have changed since, so that run's committed files stand stale on signoff/pending until step 6, and they were written before the pulse widths took both captured values and the input energies their states.
+In `make characterise` at 3bd2978 every unseen-point check passed but the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 %), so that cell is left out of the product library of that corner. signoff/sky130.toml ended SIGNOFF OPEN with only listed items, and signoff/sg13g2.toml SIGNOFF PASS. The kit median is 4.55 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The kit files have changed since, so that run's committed files stand stale on signoff/pending until step 6, and they were written before the pulse widths took both captured values and the input energies their states. The latch's setup_falling and hold_falling groups of the sky130A product libraries were searched again after both GATE histories by `make rebuild` at 75c9123, whose files name that run, and every unseen point of them passed; sg13g2_dlhq_1's stand on signoff/pending.
