@@ -449,6 +449,19 @@ with the point stages within 0.98 ps after both histories. The held and
 written setup fall and hold fall lie 4.9 to 5.4 ps apart there, so a
 search that took one history for the other misses that check.
 
+``make rebuild KIT=ihp-sg13g2 CELL=sg13g2_dlhq_1 ARCS="setup hold"`` at
+4aad899 searched sg13g2_dlhq_1 the same way. Again the held history set
+every setup point and the written one every hold point, 924 of each, with
+the histories 2.0 to 16.6 ps apart. Its hold tables moved 1.9 to 11.6 ps
+later and its setup fall by -0.1 to 4.1 ps. At slow_1p08V_150C the hold
+fall at (1.5, 1.5) ns went from -29.0 to -22.7 ps and the setup fall at
+(0.01, 0.01) ns from 75.2 to 79.1 ps. Every unseen point passed, the worst
+at 0.57 of its bound, and the second deck at typ_1p20V_25C agreed with the
+point stages within 1.47 ps after both histories. One-cell signoff runs of
+each latch's libraries from its rebuild, at the three corners of its kit,
+ended SIGNOFF PASS, with every setup and hold item of the arcs check
+passing.
+
 The written value is the more pessimistic of the criteria that apply, and
 reports/KIT/constraints.md gives both per point with the one that governs.
 The governing criterion of every hold point is committed for the later
