@@ -460,7 +460,16 @@ at 0.57 of its bound, and the second deck at typ_1p20V_25C agreed with the
 point stages within 1.47 ps after both histories. One-cell signoff runs of
 each latch's libraries from its rebuild, at the three corners of its kit,
 ended SIGNOFF PASS, with every setup and hold item of the arcs check
-passing.
+passing. The flop-to-latch-to-flop check (``bin/imarga check
+latch_path``), run on the rebuilt product libraries copied into
+build/liberty/ of a clone at ab24aa3, passed at tt_025C_1v80,
+ss_150C_1v40 and the three ihp-sg13g2 corners. Its chain opens GATE long
+before the launch, and OpenSTA's setup slack of the latch now lies below
+ngspice's by 6.4 and 19.1 ps at the two sky130A corners (1.2 and 1.5 % of
+T_min, against 2.4 and 8.8 ps at 3bd2978) and by 3.6 to 7.2 ps at the
+ihp-sg13g2 ones. At ss_125C_1v60 the product library has no
+sky130_fd_sc_hd__dfrtp_4 (signoff/pending), so the path was not run
+there.
 
 The written value is the more pessimistic of the criteria that apply, and
 reports/KIT/constraints.md gives both per point with the one that governs.

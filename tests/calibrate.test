@@ -390,7 +390,7 @@ test calibrate-6.6 {the committed governing table names the criterion of a hold 
             rise_constraint [lrange $slews_1 0 end-1] $slews_2 7 9} other] [string match "*on other slews*" $other] \
         [catch {::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 no_cell hold \
             rise_constraint $slews_1 $slews_2 8 9} none] [string match "*has no line of no_cell*" $none]
-} -result {{push_out {}} {pass_fail {}} 1 1 1 1}
+} -result {{push_out {}} {pass_fail written} 1 1 1 1}
 
 test calibrate-6.6.1 {a latch line names each point's history, and a garbled history letter stops} -body {
     set gate {0.01 0.0953 0.2021 0.27 0.3336 0.44 0.5506 0.7074 0.9088 1.2 1.5}
