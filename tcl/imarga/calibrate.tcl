@@ -215,8 +215,8 @@ proc ::imarga::calibrate::committed_criterion {kit corner cell arc table index_1
     if {![file exists $path]} {
         error "imarga: the governing table [::imarga::relative $path] is missing"
     }
-    set letters {P push_out F pass_fail}
-    set history_letters {H held W written}
+    set letters [lreverse $::imarga::report::criterion_letters]
+    set history_letters [lreverse $::imarga::report::history_letters]
     foreach line [split [::imarga::read_file $path] \n] {
         if {[string match "#*" $line] || [string trim $line] eq ""} {
             continue
@@ -1161,8 +1161,8 @@ proc ::imarga::calibrate::report_text {kit tables commit {cells {}}} {
             lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %.2f | %.2f | %d | %.2f | %.2f | %.2f ± %.2f | %.2f | %.2f (%.1f %%) | %.1f |" \
                 [dict get $row corner] [dict get $row cell] [dict get $row table] \
                 [dict get $row related_slew] [dict get $row constrained_slew] \
-                [dict get {push_out P pass_fail F} [dict get $row criterion]] \
-                [dict get {- - held H written W} [dict get $row history]] \
+                [dict get $::imarga::report::criterion_letters [dict get $row criterion]] \
+                [dict get [dict merge {- -} $::imarga::report::history_letters] [dict get $row history]] \
                 [expr {[dict get $row nominal] * $scale}] [expr {$path_sigma * $scale}] \
                 [dict get $row samples] [expr {[dict get $row mean] * $scale}] \
                 [expr {[dict get $row std] * $scale}] [dict get $row skewness] [dict get $row skewness_error] \

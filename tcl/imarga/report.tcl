@@ -678,9 +678,10 @@ proc ::imarga::report::governing {kit corners {cells {}}} {
     set lines {}
     set kept {}
     set kept_line {}
-    set inputs [::imarga::handoff::comment .txt \
-        [::imarga::handoff::inputs governing $kit [dict get $kit_data cells]]]
-    if {[llength $cells]} {
+    if {[llength $cells] == 0} {
+        set inputs [::imarga::handoff::comment .txt \
+            [::imarga::handoff::inputs governing $kit [dict get $kit_data cells]]]
+    } else {
         set path [file join $::imarga::root liberty $kit imarga_[string map {- _} $kit]_hold_governing.txt]
         if {![file exists $path]} {
             error "imarga: the governing table [::imarga::relative $path] is missing"
