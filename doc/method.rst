@@ -383,7 +383,10 @@ searched from an operating point with GATE high (``make characterise`` at
 3bd2978), setup rise moved by -0.7 to 0.6 ps, setup fall by 1.5 to 11.7 ps
 and hold by 1.6 to 10.5 ps, each toward a longer constraint. The points
 below compare the product library before and after the rebuild with a
-direct search of the same point with a gap of 12 ns, in ps.
+direct search of the same point with a gap of 12 ns, in ps. That search
+and the gap sweep below are the point search of ef3652f run alone on one
+point, with the corner's constraint settling time set to the gap, outside
+``make``.
 
 .. list-table::
    :header-rows: 1
