@@ -163,7 +163,52 @@ test constraint-2.6.7 {a history unknown or given to an arc without histories st
                 [::imarga::constraint::scenario latch hold rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9 "" held]}] \
          [dict get [::imarga::constraint::arc latch setup] histories] \
          [dict exists [::imarga::constraint::arc latch pulse_clock] histories]
-} -result {1 {imarga: hold takes history held or written, not 'stored'} 1 {imarga: hold has no histories, so history 'held' does not apply} 1 {held written} 0}
+} -result {1 {imarga: hold takes history held or written, not 'stored'} 1 {imarga: hold has no variants, so variant 'held' does not apply} 1 {held written} 0}
+
+# Levels of one SCE arc's stimulus in one state: D, SCD, and per clock
+# rise the input that SCE selects there, then the output before and
+# after the event, and whether each is the value selected at its clock
+# rise (the init clock's for before, the event clock's for after)
+proc scan_enable_state {arc table state} {
+    set scenario [::imarga::constraint::scenario flop_scan $arc $table 50e-12 0.2e-9 0.3e-9 0.02e-9 2e-9 "" $state]
+    set rises [lmap edge [lsort -real -index 0 [dict get $scenario edges clock]] {
+        if {[lindex $edge 1] ne "rise"} continue
+        lindex $edge 0
+    }]
+    set selected [lmap time $rises {
+        ::imarga::constraint::level_at $scenario [expr {[::imarga::constraint::level_at $scenario scan_enable $time]
+            ? "scan_data" : "data"}] $time
+    }]
+    list [dict get $scenario levels data] [dict get $scenario levels scan_data] $selected \
+         [dict get $scenario before] [dict get $scenario after] \
+         [expr {[dict get $scenario before] == [lindex $selected 0] && [dict get $scenario after] == [lindex $selected end]}]
+}
+
+test constraint-2.6.7.1 {SCE's arcs hold D and SCD opposite in either state, and the clock captures what SCE selects} -body {
+    set result {}
+    foreach state {data_low data_high} {
+        foreach arc {enable_setup enable_hold} {
+            foreach table {rise_constraint fall_constraint} {
+                lappend result [scan_enable_state $arc $table $state]
+            }
+        }
+    }
+    set result
+} -result {{0 1 {0 1} 0 1 1} {0 1 {1 0} 1 0 1} {0 1 {1 0} 1 0 1} {0 1 {0 1} 0 1 1} {1 0 {1 0} 1 0 1} {1 0 {0 1} 0 1 1} {1 0 {0 1} 0 1 1} {1 0 {1 0} 1 0 1}}
+
+test constraint-2.6.7.2 {SCE's arcs take a state, none given takes data_low, and a history or unknown state stops} -body {
+    list [expr {[::imarga::constraint::scenario flop_scan enable_setup rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9] eq
+                [::imarga::constraint::scenario flop_scan enable_setup rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9 "" data_low]}] \
+         [catch {::imarga::constraint::scenario flop_scan enable_hold rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9 "" held} message] \
+         $message \
+         [catch {::imarga::constraint::scenario flop_scan setup rise_constraint 5e-11 2e-10 2e-10 2e-11 2e-9 "" data_high} message] \
+         $message \
+         [::imarga::constraint::variants [::imarga::constraint::arc flop_scan enable_hold]] \
+         [::imarga::constraint::variants [::imarga::constraint::arc latch hold]] \
+         [::imarga::constraint::variants [::imarga::constraint::arc flop_scan scan_hold]] \
+         [::imarga::constraint::variant_words [::imarga::constraint::arc flop_scan enable_hold] data_high] \
+         [::imarga::constraint::variant_words [::imarga::constraint::arc latch hold] written]
+} -result {1 1 {imarga: enable_hold takes state data_low or data_high, not 'held'} 1 {imarga: setup has no variants, so variant 'data_high' does not apply} {states state {data_low data_high}} {histories history {held written}} {} {in the data_high state} {after the written history}}
 
 test constraint-2.6.8 {the larger history's value is written, whichever comes first, with each history's criteria} -body {
     set held    {value 1.25e-10 transients 30 governing push_out criteria {push_out {pass 1.25e-10} pass_fail {pass 0.93e-10}}}
@@ -681,7 +726,7 @@ test constraint-8.3 {setup leads and hold trails the clock on every scan pin} -b
 
 test constraint-8.4 {every scan arc's when condition holds in each of its tables' stimulus} -body {
     lmap arc [::imarga::constraint::arcs flop_scan] {::imarga::constraint::when flop_scan $arc}
-} -result {{scan_enable 0} {scan_enable 0} {scan_enable 1} {scan_enable 1} {data 0 scan_data 1} {data 0 scan_data 1} {}}
+} -result {{scan_enable 0} {scan_enable 0} {scan_enable 1} {scan_enable 1} {} {} {}}
 
 test constraint-8.5 {a when condition that no measured state satisfies fails} -body {
     list [catch {::imarga::constraint::when flop_scan setup {scan_enable 1}} first] \

@@ -209,12 +209,13 @@ proc ::imarga::check::constraint_points {context unseen library} {
                 [dict get $definition timing_type] $table]
             set measured [dict get $results tables $table value]
             set governing [dict get $results tables $table governing]
-            if {[dict exists $definition histories]} {
-                if {![dict exists $results tables $table history]} {
-                    ::imarga::fail $context "unseen results of $arc $table have no history"
+            lassign [::imarga::constraint::variants $definition] plural singular
+            if {$singular ne ""} {
+                if {![dict exists $results tables $table $singular]} {
+                    ::imarga::fail $context "unseen results of $arc $table have no $singular"
                 }
-                set governing [lmap row $governing histories [dict get $results tables $table history] {
-                    lmap criterion $row history $histories {string cat $criterion / $history}
+                set governing [lmap row $governing variant_row [dict get $results tables $table $singular] {
+                    lmap criterion $row variant $variant_row {string cat $criterion / $variant}
                 }]
             }
             set label "$related_pin->$pin [dict get $definition timing_type] $table"
@@ -321,13 +322,15 @@ proc ::imarga::check::constraint_report {context unseen liberty_path {cells "eve
 # Keys of a case file, each with whether its value is a list of numbers,
 # and the keys that a case may leave out
 variable ::imarga::check::case_keys {
-    kit 0 corner 0 cell 0 arc 0 table 0 related 1 constrained 1 offsets_ps 1 pass_fail 1 history 0
+    kit 0 corner 0 cell 0 arc 0 table 0 related 1 constrained 1 offsets_ps 1 pass_fail 1 history 0 state 0
 }
-variable ::imarga::check::case_optional {history}
+variable ::imarga::check::case_optional {history state}
 
 # A case file holds one point of a constraint arc, offsets in ps and the
-# pass-fail outcome expected at each, and for a latch's setup or hold the
-# history of the GATE low phase before it. Lines that start with # are
+# pass-fail outcome expected at each, and for an arc with variants
+# (::imarga::constraint::variants) the variant under its singular key:
+# for a latch's setup or hold the history of the GATE low phase before
+# it, for SCE's arcs the state of D and SCD. Lines that start with # are
 # comments.
 proc ::imarga::check::case_read {path} {
     variable case_keys
@@ -383,15 +386,38 @@ proc ::imarga::check::case_read {path} {
     return $case
 }
 
+# The variant of a case, given under the singular key of its arc's
+# variants, or empty for an arc without. A variant under another key
+# fails.
+proc ::imarga::check::case_variant {case template} {
+    lassign [::imarga::constraint::variants [::imarga::constraint::arc $template [dict get $case arc]]] - singular
+    set variant ""
+    foreach key $::imarga::check::case_optional {
+        if {![dict exists $case $key]} {
+            continue
+        }
+        if {$key ne $singular} {
+            error "imarga: the case gives a $key, which arc [dict get $case arc] of template $template has not"
+        }
+        set variant [dict get $case $key]
+    }
+    return $variant
+}
+
 # The report of a case from the outcomes of its offsets (seconds), as
 # ::imarga::constraint::offsets returns them, and the output's final
 # level (0 or 1). Each offset's stray maxima are printed beside the band.
 proc ::imarga::check::case_report {case outcomes vdd after} {
     set band [expr {$::imarga::constraint::level_tolerance * $vdd}]
     set pass 1
-    set history [expr {[dict exists $case history] ? " after the [dict get $case history] history" : ""}]
+    set variant ""
+    foreach {key words} {history "after the %s history" state "in the %s state"} {
+        if {[dict exists $case $key]} {
+            set variant " [format $words [dict get $case $key]]"
+        }
+    }
     set lines [list "Case of [dict get $case cell] at [dict get $case corner], [dict get $case arc]\
-        [dict get $case table] at ([dict get $case related], [dict get $case constrained])$history,\
+        [dict get $case table] at ([dict get $case related], [dict get $case constrained])$variant,\
         band [format %.1f [expr {$band * 1e3}]] mV:" "" \
         "| offset (ps) | expected pass-fail | pass-fail | push-out | stray from the final level (mV) |" \
         "|---|---|---|---|---|"]

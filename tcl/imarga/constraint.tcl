@@ -23,9 +23,11 @@ namespace eval ::imarga::constraint {
     # value before the event held through it, or the opposite value held
     # and the value before the event written at GATE's opening.
     # The scan flop's arcs hold SCE at the level that selects their pin,
-    # and SCE's own arcs hold D low and SCD high, so that SCE's edge
-    # changes the captured value. Each such level is written as the
-    # arc's when condition.
+    # written as the arc's when condition. SCE's own arcs are searched in
+    # both states where SCE's edge changes the captured value, D low with
+    # SCD high (data_low) and D high with SCD low (data_high), and are
+    # written without a when condition, holding the larger of the two.
+    # Their path runs hold the first state (path_state).
     variable arcs {
         flop_clear {
             setup       {timing_type setup_rising    pin data  related clock related_edge rise
@@ -58,10 +60,10 @@ namespace eval ::imarga::constraint {
                           when {scan_enable 1}}
             enable_setup {timing_type setup_rising    pin scan_enable related clock related_edge rise
                           criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
-                          when {data 0 scan_data 1}}
+                          states {data_low data_high} path_state {data 0 scan_data 1}}
             enable_hold  {timing_type hold_rising     pin scan_enable related clock related_edge rise
                           criteria {push_out pass_fail} tables {rise_constraint fall_constraint}
-                          when {data 0 scan_data 1}}
+                          states {data_low data_high} path_state {data 0 scan_data 1}}
             pulse_clock  {timing_type min_pulse_width pin clock       related clock
                           criteria {pass_fail}          tables {rise_constraint fall_constraint}
                           captures {1 0}}
@@ -107,6 +109,31 @@ proc ::imarga::constraint::arc {template name} {
             (known: [::imarga::constraint::arcs $template])"
     }
     return [dict get $arcs $template $name]
+}
+
+# Variants of an arc that are searched apart and written as the larger,
+# as {plural singular names}: a latch's histories of the GATE low phase,
+# or the states of D and SCD under SCE's arcs. Empty for an arc without.
+proc ::imarga::constraint::variants {definition} {
+    foreach {plural singular} {histories history states state} {
+        if {[dict exists $definition $plural]} {
+            return [list $plural $singular [dict get $definition $plural]]
+        }
+    }
+    return {}
+}
+
+# Words that name a variant in messages and reports
+proc ::imarga::constraint::variant_words {definition variant} {
+    if {$variant eq ""} {
+        return ""
+    }
+    lassign [::imarga::constraint::variants $definition] plural singular
+    switch -- $singular {
+        history { return "after the $variant history" }
+        state   { return "in the $variant state" }
+    }
+    error "imarga: an arc without variants has no variant '$variant'"
 }
 
 proc ::imarga::constraint::is_pulse {template name} {
@@ -180,19 +207,24 @@ proc ::imarga::constraint::pwl {level edges vdd threshold_rise threshold_fall} {
 # clock pulse with D high, because each init edge costs about as much
 # simulation as the event itself. A latch's setup and hold start with
 # GATE high and D at the level that the GATE low phase holds, and GATE
-# opens one gap before the check.
-proc ::imarga::constraint::scenario {template arc table offset related_ramp constrained_ramp side_ramp settle {capture ""} {history ""}} {
+# opens one gap before the check. The variant is the latch's history or
+# the state of SCE's arcs (::imarga::constraint::variants).
+proc ::imarga::constraint::scenario {template arc table offset related_ramp constrained_ramp side_ramp settle {capture ""} {variant ""}} {
     set definition [::imarga::constraint::arc $template $arc]
-    foreach {key name} {captures capture histories history} {
+    lassign [::imarga::constraint::variants $definition] plural singular
+    if {$plural eq ""} {
+        lassign {variants variant} plural singular
+    }
+    foreach {key noun name} [list captures capture capture $plural $singular variant] {
         set given [set $name]
         if {![dict exists $definition $key]} {
             if {$given ne ""} {
-                error "imarga: $arc has no $key, so $name '$given' does not apply"
+                error "imarga: $arc has no $key, so $noun '$given' does not apply"
             }
         } elseif {$given eq ""} {
             set $name [lindex [dict get $definition $key] 0]
         } elseif {$given ni [dict get $definition $key]} {
-            error "imarga: $arc takes $name [join [dict get $definition $key] " or "], not '$given'"
+            error "imarga: $arc takes $noun [join [dict get $definition $key] " or "], not '$given'"
         }
     }
     set longest [expr {max($related_ramp, $constrained_ramp)}]
@@ -313,33 +345,29 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set after 1
             set stray arrival
         }
-        flop_scan/enable_setup/rise_constraint {
-            dict set levels scan_data 1
-            set init {clock rise clock fall}
-            set before 0
-            set after 1
-        }
-        flop_scan/enable_setup/fall_constraint {
-            dict set levels scan_data 1
-            dict set levels scan_enable 1
-            set init {clock rise clock fall}
-            set before 1
-            set after 0
-        }
-        flop_scan/enable_hold/rise_constraint {
-            dict set levels scan_data 1
-            dict set levels scan_enable 1
-            set init {clock rise clock fall scan_enable fall}
-            set before 1
-            set after 0
-            set stray arrival
-        }
+        flop_scan/enable_setup/rise_constraint -
+        flop_scan/enable_setup/fall_constraint -
+        flop_scan/enable_hold/rise_constraint -
         flop_scan/enable_hold/fall_constraint {
-            dict set levels scan_data 1
-            set init {clock rise clock fall scan_enable rise}
-            set before 0
-            set after 1
-            set stray arrival
+            # D and SCD hold opposite levels, D's given by the state. The
+            # init clock stores the input that SCE selects before its
+            # edge, and a hold moves SCE to the other input before the
+            # clock and back after it.
+            set data [expr {$variant eq "data_high"}]
+            dict set levels data $data
+            dict set levels scan_data [expr {1 - $data}]
+            set rising [expr {$table eq "rise_constraint"}]
+            if {$arc eq "enable_setup"} {
+                dict set levels scan_enable [expr {!$rising}]
+                set init {clock rise clock fall}
+                set before [expr {$rising ? $data : 1 - $data}]
+            } else {
+                dict set levels scan_enable $rising
+                set init [list clock rise clock fall scan_enable [expr {$rising ? "fall" : "rise"}]]
+                set before [expr {$rising ? 1 - $data : $data}]
+                set stray arrival
+            }
+            set after [expr {1 - $before}]
         }
         flop_scan/pulse_clock/rise_constraint -
         flop_scan/pulse_clock/fall_constraint {
@@ -365,7 +393,7 @@ proc ::imarga::constraint::scenario {template arc table offset related_ramp cons
             set before [expr {$table eq "fall_constraint"}]
             set after [expr {$arc eq "setup" ? 1 - $before : $before}]
             dict set levels clock 1
-            if {$history eq "held"} {
+            if {$variant eq "held"} {
                 dict set levels data $before
                 set init {clock fall clock rise}
             } else {
@@ -624,7 +652,7 @@ proc ::imarga::constraint::point {evaluate criteria first brackets floor where {
 }
 
 # The result of a point from its searches under each captured value of
-# a pulse or each history of a latch, as ::imarga::constraint::point
+# a pulse or each variant of an arc, as ::imarga::constraint::point
 # returns them: that of the larger value, with every value under the
 # plural key, the one that set it under the singular key, the criteria of
 # each under criteria_by and the transients of all.
@@ -896,7 +924,7 @@ proc ::imarga::constraint::simulate {job handle arc table related_slew constrain
         [::imarga::constraint::seconds $job $constrained_slew] \
         [dict get $job side_ramp] [dict get $job settle] \
         [expr {[dict exists $job capture] ? [dict get $job capture] : ""}] \
-        [expr {[dict exists $job history] ? [dict get $job history] : ""}]]
+        [expr {[dict exists $job variant] ? [dict get $job variant] : ""}]]
     dict set scenario inverted [dict exists $job pins inverted_output]
     set where "$arc $table at ($related_slew, $constrained_slew), offset [::imarga::search::ps $offset] ps"
     set values [::imarga::session::send $handle [::imarga::constraint::run_commands $job $scenario]]
@@ -955,13 +983,13 @@ proc ::imarga::constraint::reference {job handle arc table related_slew constrai
 
 # Outcomes of single transients at the given offsets (seconds) of one
 # point, after the point's reference delay where push-out applies, keyed
-# by offset, each with the values that judged it. A latch's setup and
-# hold take the history given.
-proc ::imarga::constraint::offsets {context arc table related constrained offsets {history ""}} {
+# by offset, each with the values that judged it. An arc with variants
+# takes the variant given (::imarga::constraint::variants).
+proc ::imarga::constraint::offsets {context arc table related constrained offsets {variant ""}} {
     set header [::imarga::measure::header $context]
     set job [::imarga::constraint::job $context $header $arc]
-    if {$history ne ""} {
-        dict set job history $history
+    if {$variant ne ""} {
+        dict set job variant $variant
     }
     set criteria [dict get [::imarga::constraint::arc [dict get $job template] $arc] criteria]
     set deck [::imarga::constraint::deck $context $header $job]
@@ -1013,34 +1041,34 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews {t
     set handle [::imarga::session::open $context [::imarga::measure::run_folder $context] $deck]
     try {
         set tables {}
-        set histories [expr {[dict exists $definition histories] ? [dict get $definition histories] : {}}]
+        lassign [::imarga::constraint::variants $definition] plural singular variants
         foreach table [dict get $definition tables] {
             set start [::imarga::session::transients $handle]
-            set by_history {}
-            foreach history [expr {[llength $histories] ? $histories : {{}}}] {
+            set by_variant {}
+            foreach variant [expr {[llength $variants] ? $variants : {{}}}] {
                 variable last_reference ""
-                set history_job [expr {$history eq "" ? $job : [dict replace $job history $history]}]
+                set variant_job [expr {$variant eq "" ? $job : [dict replace $job variant $variant]}]
                 set predictor ""
                 if {$tables_searched ne ""} {
                     set predictor [list ::imarga::constraint::interpolated $context $tables_searched $table \
-                        $criteria $pulse $time $history]
+                        $criteria $pulse $time $variant]
                 }
-                dict set by_history $history [::imarga::constraint::grid $related_slews $constrained_slews \
-                    [list ::imarga::constraint::search_point $history_job $handle $arc $table $criteria \
+                dict set by_variant $variant [::imarga::constraint::grid $related_slews $constrained_slews \
+                    [list ::imarga::constraint::search_point $variant_job $handle $arc $table $criteria \
                         $first $floor $pulse] \
                     $predictor]
             }
-            if {[llength $histories]} {
+            if {[llength $variants]} {
                 set points {}
-                foreach key [dict keys [dict get $by_history [lindex $histories 0]]] {
+                foreach key [dict keys [dict get $by_variant [lindex $variants 0]]] {
                     set searches {}
-                    foreach history $histories {
-                        dict set searches $history [dict get $by_history $history $key]
+                    foreach variant $variants {
+                        dict set searches $variant [dict get $by_variant $variant $key]
                     }
-                    dict set points $key [::imarga::constraint::longest $searches histories history]
+                    dict set points $key [::imarga::constraint::longest $searches $plural $singular]
                 }
             } else {
-                set points [dict get $by_history {}]
+                set points [dict get $by_variant {}]
             }
             set rows {}
             foreach related $related_slews {
@@ -1063,18 +1091,18 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews {t
                         }
                         dict lappend row captured [dict get $point captured]
                     }
-                    if {[llength $histories]} {
-                        foreach history $histories {
-                            dict lappend row $history [expr {[dict get $point histories $history] / $time}]
+                    if {[llength $variants]} {
+                        foreach variant $variants {
+                            dict lappend row $variant [expr {[dict get $point $plural $variant] / $time}]
                             foreach criterion {push_out pass_fail} {
-                                dict lappend row ${criterion}_$history [expr {$criterion in $criteria
-                                    ? [dict get $point criteria_by $history $criterion pass] / $time : "na"}]
+                                dict lappend row ${criterion}_$variant [expr {$criterion in $criteria
+                                    ? [dict get $point criteria_by $variant $criterion pass] / $time : "na"}]
                             }
                         }
-                        dict lappend row history [dict get $point history]
+                        dict lappend row $singular [dict get $point $singular]
                     }
                     set searches [dict create {} [dict get $point criteria]]
-                    if {[llength $histories]} {
+                    if {[llength $variants]} {
                         set searches [dict get $point criteria_by]
                     }
                     set record {}
@@ -1127,15 +1155,15 @@ proc ::imarga::constraint::deck {context header job} {
 
 # Each criterion's value at one point by bilinear lookup in the searched
 # table of the same arc (linear for a pulse width), in seconds, after the
-# history given where the arc has histories.
-proc ::imarga::constraint::interpolated {context results table criteria pulse time history related constrained} {
+# variant given where the arc has variants.
+proc ::imarga::constraint::interpolated {context results table criteria pulse time variant related constrained} {
     if {![dict exists $results tables $table] || ![dict exists $results index_1]
         || (!$pulse && ![dict exists $results index_2])} {
         ::imarga::fail $context "the searched results of the arc have no $table"
     }
     set centres {}
     foreach criterion $criteria {
-        set name [expr {$history eq "" ? $criterion : "${criterion}_$history"}]
+        set name [expr {$variant eq "" ? $criterion : "${criterion}_$variant"}]
         if {![dict exists $results tables $table $name]} {
             ::imarga::fail $context "the searched $table has no $name values"
         }
@@ -1160,6 +1188,7 @@ proc ::imarga::constraint::interpolated {context results table criteria pulse ti
 # then the searches. Slews are in the library unit.
 proc ::imarga::constraint::search_point {job handle arc table criteria first floor pulse related constrained brackets} {
     set start [::imarga::session::transients $handle]
+    set definition [::imarga::constraint::arc [dict get $job template] $arc]
     variable last_reference
     set reference ""
     if {"push_out" in $criteria} {
@@ -1168,8 +1197,8 @@ proc ::imarga::constraint::search_point {job handle arc table criteria first flo
         set last_reference $reference
     }
     set where "[dict get $job context cell] [dict get $job context corner] $arc $table\
-        at ($related, [expr {$pulse ? "-" : $constrained}])[expr {[dict exists $job history]
-        ? " after the [dict get $job history] history" : ""}]"
+        at ($related, [expr {$pulse ? "-" : $constrained}])[expr {[dict exists $job variant]
+        ? " [::imarga::constraint::variant_words $definition [dict get $job variant]]" : ""}]"
     if {$pulse} {
         set captures {}
         foreach capture [dict get [::imarga::constraint::arc [dict get $job template] $arc] captures] {
