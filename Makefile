@@ -295,7 +295,7 @@ rebuild: tools
 	$(MAKE) netlists JOBS=$(REBUILD_JOBS)
 	$(MAKE) checks CELLS_$(KIT)=$(CELL) $(foreach c,$(CORNERS_$(KIT)),TABLES_$(KIT)_$(c)="$(ARCS)") JOBS=$(REBUILD_JOBS)
 	$(IMARGA) publish arcs $(KIT) $(CELL) "$(ARCS)" $(CORNERS_$(KIT))
-	$(if $(filter %hold,$(ARCS)),$(IMARGA) report governing -cells $(CELL) $(KIT) $(CORNERS_$(KIT)))
+	$(if $(filter %hold,$(ARCS)),$(IMARGA) report governing -cells $(CELL) -arcs "$(ARCS)" $(KIT) $(CORNERS_$(KIT)))
 	$(IMARGA) report constraints -cells $(CELL) -arcs "$(ARCS)" $(KIT) $(CORNERS_$(KIT))
 	$(if $(strip $(rebuilt_calibration)),$(MAKE) $(rebuilt_calibration) JOBS=$(REBUILD_JOBS))
 	$(if $(strip $(rebuilt_calibration)),$(IMARGA) report calibration -cells $(CELL) $(KIT))

@@ -414,7 +414,7 @@ test calibrate-6.6.1 {a latch line names each point's history, and a garbled his
     } finally {
         set ::imarga::root $saved
     }
-    list $found $garbled [string match "*no history of cell hold fall_constraint at (0, 0)" $message] \
+    list $found $garbled [string match "*no history or state of cell hold fall_constraint at (0, 0)" $message] \
         [::imarga::calibrate::committed_criterion sky130A ss_150C_1v40 sky130_fd_sc_hd__dlxtp_1 hold \
             fall_constraint $gate $data 10 9]
 } -result {{{pass_fail held} {pass_fail written} {pass_fail written}} 1 1 {pass_fail written}}

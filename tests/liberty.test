@@ -399,7 +399,7 @@ proc scan_library {} {
     return [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
 }
 
-test liberty-23 {each scan constraint sits on its own pin with the when condition it was measured under} -body {
+test liberty-23 {each scan constraint sits on its own pin with the when condition it was measured under, SCE's with none} -body {
     set library [scan_library]
     set cell [::imarga::libread::child $library cell sky130_fd_sc_hd__sdfxtp_1]
     set result {}
@@ -418,8 +418,8 @@ test liberty-23 {each scan constraint sits on its own pin with the when conditio
     {D hold_rising !SCE 2.000}
     {SCD setup_rising SCE 3.000}
     {SCD hold_rising SCE 4.000}
-    {SCE setup_rising !D&SCD 5.000}
-    {SCE hold_rising !D&SCD 6.000}
+    {SCE setup_rising - 5.000}
+    {SCE hold_rising - 6.000}
     {CLK min_pulse_width - 7.000}
 } \n]
 
@@ -497,21 +497,21 @@ test liberty-28 {the named groups of one cell are taken from the built library, 
     set committed [two_latch_library old old "0.01, 1.5"]
     set built [two_latch_library new new "0.01, 1.5"]
     set text [::imarga::liberty::replace_timing $committed committed $built built two_latch \
-        {setup_falling hold_falling} "from built at commit abc"]
+        {{D setup_falling} {D hold_falling}} "from built at commit abc"]
     list [regexp -all -inline {values \("[^"]*"\)} $text] [lrange [split $text \n] 0 2]
-} -result {{{values ("old.one_latch.setup_falling")} {values ("old.one_latch.hold_falling")} {values ("new.two_latch.setup_falling")} {values ("new.two_latch.hold_falling")}} {{/* old */} {/* Timing groups setup_falling, hold_falling of two_latch from built at commit abc */} {/* Input kits/x.tcl sha1 00 */}}}
+} -result {{{values ("old.one_latch.setup_falling")} {values ("old.one_latch.hold_falling")} {values ("new.two_latch.setup_falling")} {values ("new.two_latch.hold_falling")}} {{/* old */} {/* Timing groups D setup_falling, D hold_falling of two_latch from built at commit abc */} {/* Input kits/x.tcl sha1 00 */}}}
 
 test liberty-29 {a second rebuild of the same groups replaces the earlier note, and one group alone leaves the other} -body {
     set committed [two_latch_library old old "0.01, 1.5"]
     set once [::imarga::liberty::replace_timing $committed committed [two_latch_library new new "0.01, 1.5"] built \
-        one_latch {setup_falling hold_falling} "first"]
+        one_latch {{D setup_falling} {D hold_falling}} "first"]
     set twice [::imarga::liberty::replace_timing $once committed [two_latch_library again again "0.01, 1.5"] built \
-        one_latch {setup_falling hold_falling} "second"]
+        one_latch {{D setup_falling} {D hold_falling}} "second"]
     set hold [::imarga::liberty::replace_timing $committed committed [two_latch_library new new "0.01, 1.5"] built \
-        one_latch {hold_falling} "hold alone"]
+        one_latch {{D hold_falling}} "hold alone"]
     list [lsearch -all -inline [split $twice \n] "/\\* Timing groups*"] \
          [regexp -all -inline {values \("[^"]*one_latch[^"]*"\)} $hold]
-} -result {{{/* Timing groups setup_falling, hold_falling of one_latch second */}} {{values ("old.one_latch.setup_falling")} {values ("new.one_latch.hold_falling")}}}
+} -result {{{/* Timing groups D setup_falling, D hold_falling of one_latch second */}} {{values ("old.one_latch.setup_falling")} {values ("new.one_latch.hold_falling")}}}
 
 test liberty-30 {another template, a missing cell or group, or a cell with the group twice stops} -body {
     set committed [two_latch_library old old "0.01, 1.5"]
@@ -522,9 +522,47 @@ test liberty-30 {another template, a missing cell or group, or a cell with the g
         [list $committed [two_latch_library new new "0.01, 1.5"] two_latch recovery_rising] \
         [list $twice [two_latch_library new new "0.01, 1.5"] one_latch hold_falling]] {
         lassign $case old new cell type
-        catch {::imarga::liberty::replace_timing $old committed $new built $cell [list $type] note} message
+        catch {::imarga::liberty::replace_timing $old committed $new built $cell [list [list D $type]] note} message
         regsub {^imarga: } $message ""
     }
-} -result {{the template hold_two_latch of committed and built differ} {built has no cell three_latch} {built holds 0 recovery_rising groups of two_latch, not one} {committed holds 2 hold_falling groups of one_latch, not one}}
+} -result {{the template hold_two_latch of committed and built differ} {built has no cell three_latch} {built holds 0 recovery_rising groups of two_latch pin D, not one} {committed holds 2 hold_falling groups of one_latch pin D, not one}}
+
+# The scan flop's library text, SCE's setup and hold values raised by
+# the given amount
+proc scan_library_text {raise} {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__sdfxtp_1 liberty]
+    dict set context timing [made_up_scan_timing]
+    dict set context leakage {states {{{CLK 0 D 1 SCD 0 SCE 1 Q 0} 0.02}}}
+    dict set context power [power_from_timing flop_scan [dict get $context timing]]
+    set constraints [made_up_constraints {0.01 0.1 1.0} flop_scan]
+    foreach arc {enable_setup enable_hold} {
+        foreach table {rise_constraint fall_constraint} {
+            dict set constraints $arc tables $table value [lmap row [dict get $constraints $arc tables $table value] {
+                lmap value $row {expr {$value + $raise}}
+            }]
+        }
+    }
+    dict set context constraints $constraints
+    return [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]
+}
+
+test liberty-31 {SCE's setup and hold of a scan flop are replaced on SCE alone, where D and SCD carry the same timing types} -body {
+    set text [::imarga::liberty::replace_timing [scan_library_text 0] committed [scan_library_text 10] built \
+        sky130_fd_sc_hd__sdfxtp_1 {{SCE setup_rising} {SCE hold_rising}} "rebuilt"]
+    set cell [::imarga::libread::child [::imarga::libread::parse $text] cell sky130_fd_sc_hd__sdfxtp_1]
+    set library [::imarga::libread::parse $text]
+    set result {}
+    foreach pin {D SCD SCE} {
+        foreach timing [::imarga::libread::children [::imarga::libread::child $cell pin $pin] timing] {
+            set rows [dict get [::imarga::libread::table $library [::imarga::libread::child $timing rise_constraint]] rows]
+            lappend result [list $pin [::imarga::libread::attribute $timing timing_type] [format %.3f [lindex $rows 0 0]]]
+        }
+    }
+    list $result [lindex [split $text \n] 1] \
+         [catch {::imarga::liberty::replace_timing [scan_library_text 0] committed [scan_library_text 10] built \
+             sky130_fd_sc_hd__sdfxtp_1 {{SCE setup_falling}} "x"} message] $message \
+         [catch {::imarga::liberty::replace_timing [scan_library_text 0] committed [scan_library_text 10] built \
+             sky130_fd_sc_hd__sdfxtp_1 {{SCX setup_rising}} "x"} message] $message
+} -result {{{D setup_rising 1.000} {D hold_rising 2.000} {SCD setup_rising 3.000} {SCD hold_rising 4.000} {SCE setup_rising 15.000} {SCE hold_rising 16.000}} {/* Timing groups SCE setup_rising, SCE hold_rising of sky130_fd_sc_hd__sdfxtp_1 rebuilt */} 1 {imarga: built holds 0 setup_falling groups of sky130_fd_sc_hd__sdfxtp_1 pin SCE, not one} 1 {imarga: built has no pin SCX in cell sky130_fd_sc_hd__sdfxtp_1}}
 
 cleanupTests

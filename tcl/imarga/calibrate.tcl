@@ -206,17 +206,18 @@ proc ::imarga::calibrate::bracket {point {neighbour ""} {found ""}} {
 # Committed inputs
 # ==========================================================================
 
-# The criterion and history of one hold point in the committed governing
-# table of the kit, which must hold the cell's table at that corner on
-# the same slews. The history is empty for an arc without histories, and
-# a line that records none gives an empty one.
+# The criterion and variant (a latch's history, a state of SCE's arcs)
+# of one hold point in the committed governing table of the kit, which
+# must hold the cell's table at that corner on the same slews. The
+# variant is empty for an arc without variants, and a line that records
+# none gives an empty one.
 proc ::imarga::calibrate::committed_criterion {kit corner cell arc table index_1 index_2 i j} {
     set path [file join $::imarga::root liberty $kit imarga_[string map {- _} $kit]_hold_governing.txt]
     if {![file exists $path]} {
         error "imarga: the governing table [::imarga::relative $path] is missing"
     }
     set letters [lreverse $::imarga::report::criterion_letters]
-    set history_letters [lreverse $::imarga::report::history_letters]
+    set variant_letters [lreverse $::imarga::report::variant_letters]
     foreach line [split [::imarga::read_file $path] \n] {
         if {[string match "#*" $line] || [string trim $line] eq ""} {
             continue
@@ -224,7 +225,7 @@ proc ::imarga::calibrate::committed_criterion {kit corner cell arc table index_1
         if {[catch {llength $line} count] || $count ni {7 8}} {
             error "imarga: [::imarga::relative $path]: garbled line '$line'"
         }
-        lassign $line line_corner line_cell line_arc line_table related constrained words histories
+        lassign $line line_corner line_cell line_arc line_table related constrained words variants
         if {[list $line_corner $line_cell $line_arc $line_table] ne [list $corner $cell $arc $table]} {
             continue
         }
@@ -236,15 +237,15 @@ proc ::imarga::calibrate::committed_criterion {kit corner cell arc table index_1
         if {![dict exists $letters $letter]} {
             error "imarga: [::imarga::relative $path]: no criterion of $cell $arc $table at ($i, $j)"
         }
-        set history ""
-        if {$histories ni {"" -}} {
-            set history_letter [string index [lindex $histories $i] $j]
-            if {![dict exists $history_letters $history_letter]} {
-                error "imarga: [::imarga::relative $path]: no history of $cell $arc $table at ($i, $j)"
+        set variant ""
+        if {$variants ni {"" -}} {
+            set variant_letter [string index [lindex $variants $i] $j]
+            if {![dict exists $variant_letters $variant_letter]} {
+                error "imarga: [::imarga::relative $path]: no history or state of $cell $arc $table at ($i, $j)"
             }
-            set history [dict get $history_letters $history_letter]
+            set variant [dict get $variant_letters $variant_letter]
         }
-        return [list [dict get $letters $letter] $history]
+        return [list [dict get $letters $letter] $variant]
     }
     error "imarga: [::imarga::relative $path] has no line of $cell $arc $table at $corner"
 }
@@ -1162,7 +1163,7 @@ proc ::imarga::calibrate::report_text {kit tables commit {cells {}}} {
                 [dict get $row corner] [dict get $row cell] [dict get $row table] \
                 [dict get $row related_slew] [dict get $row constrained_slew] \
                 [dict get $::imarga::report::criterion_letters [dict get $row criterion]] \
-                [dict get [dict merge {- -} $::imarga::report::history_letters] [dict get $row history]] \
+                [dict get [dict merge {- -} $::imarga::report::variant_letters] [dict get $row history]] \
                 [expr {[dict get $row nominal] * $scale}] [expr {$path_sigma * $scale}] \
                 [dict get $row samples] [expr {[dict get $row mean] * $scale}] \
                 [expr {[dict get $row std] * $scale}] [dict get $row skewness] [dict get $row skewness_error] \

@@ -125,7 +125,8 @@ namespace eval ::imarga::crosscheck {
     }
 
     # Figures of the scan deck, named and placed as those of the recovery
-    # and pulse deck
+    # and pulse deck. SCE's setup and hold are compared in both states of
+    # D and SCD.
     variable scan_figures {
         {"setup rise_constraint push_out"         setup        rise_constraint push_out  setup_rise        {clock_slew data_slew}}
         {"setup rise_constraint pass_fail"        setup        rise_constraint pass_fail setup_rise        {clock_slew data_slew}}
@@ -143,14 +144,22 @@ namespace eval ::imarga::crosscheck {
         {"scan_hold rise_constraint pass_fail"    scan_hold    rise_constraint pass_fail scan_hold_rise    {clock_slew data_slew}}
         {"scan_hold fall_constraint push_out"     scan_hold    fall_constraint push_out  scan_hold_fall    {clock_slew data_slew}}
         {"scan_hold fall_constraint pass_fail"    scan_hold    fall_constraint pass_fail scan_hold_fall    {clock_slew data_slew}}
-        {"enable_setup rise_constraint push_out"  enable_setup rise_constraint push_out  enable_setup_rise {clock_slew data_slew}}
-        {"enable_setup rise_constraint pass_fail" enable_setup rise_constraint pass_fail enable_setup_rise {clock_slew data_slew}}
-        {"enable_setup fall_constraint push_out"  enable_setup fall_constraint push_out  enable_setup_fall {clock_slew data_slew}}
-        {"enable_setup fall_constraint pass_fail" enable_setup fall_constraint pass_fail enable_setup_fall {clock_slew data_slew}}
-        {"enable_hold rise_constraint push_out"   enable_hold  rise_constraint push_out  enable_hold_rise  {clock_slew data_slew}}
-        {"enable_hold rise_constraint pass_fail"  enable_hold  rise_constraint pass_fail enable_hold_rise  {clock_slew data_slew}}
-        {"enable_hold fall_constraint push_out"   enable_hold  fall_constraint push_out  enable_hold_fall  {clock_slew data_slew}}
-        {"enable_hold fall_constraint pass_fail"  enable_hold  fall_constraint pass_fail enable_hold_fall  {clock_slew data_slew}}
+        {"enable_setup rise_constraint push_out, data_low"    enable_setup rise_constraint push_out_data_low   enable_setup_rise_data_low  {clock_slew data_slew}}
+        {"enable_setup rise_constraint pass_fail, data_low"   enable_setup rise_constraint pass_fail_data_low  enable_setup_rise_data_low  {clock_slew data_slew}}
+        {"enable_setup fall_constraint push_out, data_low"    enable_setup fall_constraint push_out_data_low   enable_setup_fall_data_low  {clock_slew data_slew}}
+        {"enable_setup fall_constraint pass_fail, data_low"   enable_setup fall_constraint pass_fail_data_low  enable_setup_fall_data_low  {clock_slew data_slew}}
+        {"enable_hold rise_constraint push_out, data_low"     enable_hold  rise_constraint push_out_data_low   enable_hold_rise_data_low   {clock_slew data_slew}}
+        {"enable_hold rise_constraint pass_fail, data_low"    enable_hold  rise_constraint pass_fail_data_low  enable_hold_rise_data_low   {clock_slew data_slew}}
+        {"enable_hold fall_constraint push_out, data_low"     enable_hold  fall_constraint push_out_data_low   enable_hold_fall_data_low   {clock_slew data_slew}}
+        {"enable_hold fall_constraint pass_fail, data_low"    enable_hold  fall_constraint pass_fail_data_low  enable_hold_fall_data_low   {clock_slew data_slew}}
+        {"enable_setup rise_constraint push_out, data_high"   enable_setup rise_constraint push_out_data_high  enable_setup_rise_data_high {clock_slew data_slew}}
+        {"enable_setup rise_constraint pass_fail, data_high"  enable_setup rise_constraint pass_fail_data_high enable_setup_rise_data_high {clock_slew data_slew}}
+        {"enable_setup fall_constraint push_out, data_high"   enable_setup fall_constraint push_out_data_high  enable_setup_fall_data_high {clock_slew data_slew}}
+        {"enable_setup fall_constraint pass_fail, data_high"  enable_setup fall_constraint pass_fail_data_high enable_setup_fall_data_high {clock_slew data_slew}}
+        {"enable_hold rise_constraint push_out, data_high"    enable_hold  rise_constraint push_out_data_high  enable_hold_rise_data_high  {clock_slew data_slew}}
+        {"enable_hold rise_constraint pass_fail, data_high"   enable_hold  rise_constraint pass_fail_data_high enable_hold_rise_data_high  {clock_slew data_slew}}
+        {"enable_hold fall_constraint push_out, data_high"    enable_hold  fall_constraint push_out_data_high  enable_hold_fall_data_high  {clock_slew data_slew}}
+        {"enable_hold fall_constraint pass_fail, data_high"   enable_hold  fall_constraint pass_fail_data_high enable_hold_fall_data_high  {clock_slew data_slew}}
         {"min_pulse_width CLK high, Q 0 to 1"     pulse_clock  rise_constraint capture_one  clock_high      pulse_slew}
         {"min_pulse_width CLK high, Q 1 to 0"     pulse_clock  rise_constraint capture_zero clock_high_zero pulse_slew}
         {"min_pulse_width CLK low, Q 0 to 1"      pulse_clock  fall_constraint capture_one  clock_low       pulse_slew}

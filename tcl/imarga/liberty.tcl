@@ -624,17 +624,21 @@ proc ::imarga::liberty::group_span {text pattern start limit} {
     error "imarga: a group that opens with '$pattern' is not closed"
 }
 
-# Span of the timing group of one timing type inside the cell's group,
-# which must hold exactly one
-proc ::imarga::liberty::timing_span {text source cell timing_type} {
+# Span of the timing group of one timing type inside the group of one
+# pin of the cell, which must hold exactly one
+proc ::imarga::liberty::timing_span {text source cell pin timing_type} {
     set cell_span [::imarga::liberty::group_span $text "cell \\($cell\\) \\\{" 0 [string length $text]]
     if {$cell_span eq ""} {
         error "imarga: $source has no cell $cell"
     }
-    lassign $cell_span cell_start cell_end
+    set pin_span [::imarga::liberty::group_span $text "pin \\($pin\\) \\\{" {*}$cell_span]
+    if {$pin_span eq ""} {
+        error "imarga: $source has no pin $pin in cell $cell"
+    }
+    lassign $pin_span pin_start pin_end
     set spans {}
-    set start $cell_start
-    while {[set span [::imarga::liberty::group_span $text {timing \(\) \{} $start $cell_end]] ne ""} {
+    set start $pin_start
+    while {[set span [::imarga::liberty::group_span $text {timing \(\) \{} $start $pin_end]] ne ""} {
         set body [string range $text {*}$span]
         if {[regexp "\\ntiming_type : $timing_type;" [regsub -all {\n\s+} $body "\n"]]} {
             lappend spans $span
@@ -642,21 +646,22 @@ proc ::imarga::liberty::timing_span {text source cell timing_type} {
         set start [expr {[lindex $span 1] + 1}]
     }
     if {[llength $spans] != 1} {
-        error "imarga: $source holds [llength $spans] $timing_type groups of $cell, not one"
+        error "imarga: $source holds [llength $spans] $timing_type groups of $cell pin $pin, not one"
     }
     return [lindex $spans 0]
 }
 
-# The text of a committed library with the timing groups of the given
-# timing types of one cell taken from a library just written. Both must
-# describe the tables with the same templates. The note replaces an
-# earlier note of the same cell and timing types in the opening comments.
-proc ::imarga::liberty::replace_timing {committed committed_source built built_source cell timing_types note} {
-    foreach timing_type $timing_types {
-        set template [lindex [regexp -inline -- "\\(((setup|hold|recovery|removal)_$cell)\\)" \
-            [string range $built {*}[::imarga::liberty::timing_span $built $built_source $cell $timing_type]]] 1]
+# The text of a committed library with the timing groups of one cell,
+# each a pin and its timing type, taken from a library just written. Both
+# must describe the tables with the same templates. The note replaces an
+# earlier note of the same cell and groups in the opening comments.
+proc ::imarga::liberty::replace_timing {committed committed_source built built_source cell groups note} {
+    foreach group $groups {
+        lassign $group pin timing_type
+        set template [lindex [regexp -inline -- "\\((\\w+_$cell)\\)" \
+            [string range $built {*}[::imarga::liberty::timing_span $built $built_source $cell $pin $timing_type]]] 1]
         if {$template eq ""} {
-            error "imarga: the $timing_type group of $cell in $built_source names no table template"
+            error "imarga: the $timing_type group of $cell pin $pin in $built_source names no table template"
         }
         set pattern "lu_table_template \\($template\\) \\\{"
         set spans [lmap text [list $committed $built] {
@@ -665,10 +670,11 @@ proc ::imarga::liberty::replace_timing {committed committed_source built built_s
         if {"" in $spans || [string range $committed {*}[lindex $spans 0]] ne [string range $built {*}[lindex $spans 1]]} {
             error "imarga: the template $template of $committed_source and $built_source differ"
         }
-        set old [::imarga::liberty::timing_span $committed $committed_source $cell $timing_type]
-        set new [::imarga::liberty::timing_span $built $built_source $cell $timing_type]
+        set old [::imarga::liberty::timing_span $committed $committed_source $cell $pin $timing_type]
+        set new [::imarga::liberty::timing_span $built $built_source $cell $pin $timing_type]
         set committed [string replace $committed {*}$old [string range $built {*}$new]]
     }
+    set timing_types [lmap group $groups {join $group " "}]
     set tag "/* Timing groups [join $timing_types {, }] of $cell "
     set lines [lmap line [split $committed \n] {
         if {[string first $tag $line] == 0} {

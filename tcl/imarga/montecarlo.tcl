@@ -60,8 +60,9 @@ proc ::imarga::montecarlo::jobs {context} {
 
 # Pin levels before the edge of one data path: the clock where the
 # clocked devices are open (low before a rising capture, high before a
-# falling one), the data pin before its edge, the arc's when condition,
-# an active-low clear released, and any other data pin low.
+# falling one), the data pin before its edge, the arc's when condition
+# or, for an arc written without one, the path state it names, an
+# active-low clear released, and any other data pin low.
 proc ::imarga::montecarlo::state {cell definition edge} {
     set state {}
     set clock_level [expr {[dict get $definition related_edge] eq "rise" ? 0 : 1}]
@@ -74,9 +75,11 @@ proc ::imarga::montecarlo::state {cell definition edge} {
     if {[dict exists $cell clear]} {
         dict set state [dict get $cell clear] 1
     }
-    if {[dict exists $definition when]} {
-        dict for {role level} [dict get $definition when] {
-            dict set state [dict get $cell $role] $level
+    foreach key {when path_state} {
+        if {[dict exists $definition $key]} {
+            dict for {role level} [dict get $definition $key] {
+                dict set state [dict get $cell $role] $level
+            }
         }
     }
     dict set state [dict get $cell [dict get $definition pin]] [expr {$edge eq "rise" ? 0 : 1}]

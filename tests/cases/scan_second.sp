@@ -123,12 +123,14 @@ let high_fail    = 0
 * the clock at 10 ns captures, through whichever mux input SCE selects
 * then. A pin that must change between the two captures does so at 3 ns.
 * The mux input not selected at 10 ns sits at the opposite of the value
-* captured there, and SCE's own cases hold D low and SCD high, so a
-* swapped select captures the wrong value.
-foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+* captured there, so a swapped select captures the wrong value. SCE's own
+* cases run with D low and SCD high (9 to 12), then with D high and SCD
+* low (17 to 20).
+foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
 
   * defaults
-  set key = pass_fail
+  set key      = pass_fail
+  set push_key = push_out
   let has_push     = 1
   let hold_case    = 0
   let pulse_case   = 0
@@ -218,7 +220,9 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 
   * SCE with D low and SCD high
   if $case eq 9
-    set name = enable_setup_rise
+    set name     = enable_setup_rise_data_low
+    set key      = pass_fail_data_low
+    set push_key = push_out_data_low
     let direction  = -1
     let q_start    = 0
     let edge_pin   = 3
@@ -226,7 +230,9 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     alter @vscan_base[pwl] = [ 0 {vdd} 1 {vdd} ]
   end
   if $case eq 10
-    set name = enable_setup_fall
+    set name     = enable_setup_fall_data_low
+    set key      = pass_fail_data_low
+    set push_key = push_out_data_low
     let direction  = -1
     let q_start    = rail
     let edge_pin   = 3
@@ -235,7 +241,9 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     alter @venable_base[pwl] = [ 0 {vdd} 1 {vdd} ]
   end
   if $case eq 11
-    set name = enable_hold_rise
+    set name     = enable_hold_rise_data_low
+    set key      = pass_fail_data_low
+    set push_key = push_out_data_low
     let direction  = 1
     let q_start    = rail
     let edge_pin   = 3
@@ -244,12 +252,59 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     alter @venable_base[pwl] = [ 0 {vdd} 2.8979166667n {vdd} 3.1020833333n 0 ]
   end
   if $case eq 12
-    set name = enable_hold_fall
+    set name     = enable_hold_fall_data_low
+    set key      = pass_fail_data_low
+    set push_key = push_out_data_low
     let direction  = 1
     let q_start    = 0
     let edge_pin   = 3
     let edge_swing = -rail
     alter @vscan_base[pwl]   = [ 0 {vdd} 1 {vdd} ]
+    alter @venable_base[pwl] = [ 0 0 2.8979166667n 0 3.1020833333n {vdd} ]
+  end
+
+  * SCE with D high and SCD low
+  if $case eq 17
+    set name     = enable_setup_rise_data_high
+    set key      = pass_fail_data_high
+    set push_key = push_out_data_high
+    let direction  = -1
+    let q_start    = rail
+    let edge_pin   = 3
+    let edge_swing = rail
+    alter @vdata_base[pwl] = [ 0 {vdd} 1 {vdd} ]
+  end
+  if $case eq 18
+    set name     = enable_setup_fall_data_high
+    set key      = pass_fail_data_high
+    set push_key = push_out_data_high
+    let direction  = -1
+    let q_start    = 0
+    let edge_pin   = 3
+    let edge_swing = -rail
+    alter @vdata_base[pwl]   = [ 0 {vdd} 1 {vdd} ]
+    alter @venable_base[pwl] = [ 0 {vdd} 1 {vdd} ]
+  end
+  if $case eq 19
+    set name     = enable_hold_rise_data_high
+    set key      = pass_fail_data_high
+    set push_key = push_out_data_high
+    let direction  = 1
+    let q_start    = 0
+    let edge_pin   = 3
+    let edge_swing = rail
+    alter @vdata_base[pwl]   = [ 0 {vdd} 1 {vdd} ]
+    alter @venable_base[pwl] = [ 0 {vdd} 2.8979166667n {vdd} 3.1020833333n 0 ]
+  end
+  if $case eq 20
+    set name     = enable_hold_fall_data_high
+    set key      = pass_fail_data_high
+    set push_key = push_out_data_high
+    let direction  = 1
+    let q_start    = rail
+    let edge_pin   = 3
+    let edge_swing = -rail
+    alter @vdata_base[pwl]   = [ 0 {vdd} 1 {vdd} ]
     alter @venable_base[pwl] = [ 0 0 2.8979166667n 0 3.1020833333n {vdd} ]
   end
 
@@ -495,7 +550,7 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   echo "point $name"
   if has_push
     echo "reference = $&reference"
-    echo "push_out = $&high_push"
+    echo "$push_key = $&high_push"
     echo "push_out_fails = $&low_push"
   end
   echo "$key = $&high_fail"
