@@ -1202,3 +1202,10 @@ CI run at 1393cd7.
      - serious
      - GATE low phase before each run; both histories searched.
      - latch_written_hold.tcl, constraint-2.6.5 to 2.6.8
+   * - 3r-5
+     - SCE's setup and hold searched with D low and SCD high only; with D
+       high and SCD low sky130_fd_sc_hd__sdfxtp_1 needed 275.9 ps setup,
+       library 147.9 ps (tt_025C_1v80, 0.01 ns slews).
+     - serious
+     - Both states searched; one arc without when holds the larger.
+     - scan_enable_data_high.tcl, constraint-2.6.7.1, crosscheck-70.1

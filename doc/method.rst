@@ -223,15 +223,58 @@ closing edge at 10 ns. Section 4 Criteria gives the figures.
 The scan flop's arcs hold the pins that do not take part at fixed levels.
 The setup and hold of D are searched with SCE low and those of SCD with SCE
 high, each with the other data pin at the opposite of the captured value,
-so that a select that took the wrong pin would capture the wrong value. The
-setup and hold of SCE are searched with D low and SCD high, so that SCE's
-rising edge captures a one and its falling edge a zero. The other opposite
-state of SCE's arcs, D high and SCD low, is not searched. Each arc carries
-the state it was measured under as its ``when`` condition, and the writer
+so that a select that took the wrong pin would capture the wrong value.
+Each carries its level of SCE as its ``when`` condition, and the writer
 stops when a condition is not the state of every table's stimulus at the
-clock edge. The kit's own library marks the scan pins the same way
+clock edge. The setup and hold of SCE are searched in both states where
+SCE's edge changes the captured value, D low with SCD high (data_low) and
+D high with SCD low (data_high), each on a grid of its own with its own
+push-out reference, and are written without ``when``, each point holding
+the larger of the two, so that STA checks the longer requirement whatever
+D and SCD hold. In the other states, D and SCD equal, SCE's edge moves
+nothing and the arcs over-state the need. The kit's own library writes
+SCE's arcs without ``when`` too, and marks the scan pins the same way
 (nextstate_type data, scan_in and scan_enable, and a test_cell group with
-the flop seen without its mux).
+the flop seen without its mux). The states differ widely, so neither
+covers the other, as ``make rebuild KIT=sky130A
+CELL=sky130_fd_sc_hd__sdfxtp_1 ARCS="enable_setup enable_hold"`` at
+782936e gave (setup at CLK and SCE slews of 0.01 ns, and the points of
+each 90-point table where data_high sets the value):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 44
+
+   * - Corner
+     - Setup rise, data_low / data_high (ps)
+     - Setup fall, data_low / data_high (ps)
+     - data_high governs: setup rise, setup fall, hold rise, hold fall
+   * - tt_025C_1v80
+     - 147.9 / 275.9
+     - 218.8 / 212.9
+     - 63, 63, 54, 0
+   * - ss_125C_1v60
+     - 293.5 / 439.5
+     - 348.1 / 384.8
+     - 62, 87, 68, 0
+   * - ss_150C_1v40
+     - 412.6 / 617.9
+     - 502.6 / 533.7
+     - 81, 90, 69, 0
+
+Where data_high governs, it lies up to 132, 208 and 249 ps above
+data_low in setup (tt_025C_1v80, ss_125C_1v60, ss_150C_1v40) and up to
+133, 196 and 200 ps in SCE's rising hold, at the larger SCE slews. The
+case tests/cases/constraint/scan_enable_data_high.tcl keeps the first row:
+with D high and SCD low, SCE rising 147.9 or 250 ps before CLK leaves Q
+at D's one, and 290 ps before it captures SCD's zero. Each unseen point of
+the rebuilt tables passed (worst 0.74 of its bound, SCE setup rise at
+ss_125C_1v60), and so did the scan flop's second deck, which runs SCE's
+four cases in both states at 0.3336 ns (within 1.46 ps). A signoff run of
+this cell alone on the committed product libraries passed SCE's setup and
+hold, rise and fall, at every corner; its other failures were the cell's
+three items on signoff/pending and its own listing check, for the cells
+that the run left out.
 
 3. Thresholds
 =============
@@ -292,7 +335,8 @@ error. The arcs and their criteria are listed below.
      - clock-to-Q of the captured value
      - push-out, pass-fail
    * - scan flop setup, hold of D, SCD, SCE
-     - setup_rising, hold_rising, with ``when``
+     - setup_rising, hold_rising, with ``when`` on D and SCD, none on
+       SCE (the larger of both states)
      - clock-to-Q of the captured value
      - push-out, pass-fail
    * - recovery of RESET_B
@@ -772,7 +816,11 @@ A latch's setup and hold points are searched once per history, so in
 ``make rebuild`` at 75c9123 the setup tables of sky130_fd_sc_hd__dlxtp_1
 took 6,296 to 6,774 transients a corner in 509 to 600 s and its hold
 tables 3,155 to 3,194 in 237 to 263 s, with other jobs sharing the cores,
-twice the transients of ``make characterise`` at 3bd2978.
+twice the transients of ``make characterise`` at 3bd2978. SCE's setup
+and hold points are searched once per state, so in ``make rebuild`` at
+782936e the enable_setup tables of sky130_fd_sc_hd__sdfxtp_1 took 5,414
+to 5,618 transients a corner in 684 to 761 s and the enable_hold tables
+5,289 to 5,477 in 829 to 914 s, with six jobs sharing eight cores.
 The scan flop costs 2.2 to 2.4 times the flop with clear, against the 1.5
 times first estimated, because 12 of its 14 constraint tables are setup and
 hold tables, the longest kind, against 4 of the flop's 9.
@@ -858,8 +906,9 @@ which is off). A device that is on with a rail behind it stops the job.
 The data path's clock nets hold the clocked devices open, as the clock does
 before the capturing edge (low before a rising edge, high before a latch's
 closing edge). The scan flop's data paths take SCE at the level that
-selects their pin, and SCE's own with D low and SCD high, as their
-constraint arcs do. The clear is released.
+selects their pin, as their constraint arcs do, and SCE's own take D low
+and SCD high, the first of the two states that SCE's constraint arcs
+search. The clear is released.
 
 7.3 Path Monte Carlo
 --------------------
@@ -1467,7 +1516,7 @@ listed below.
    * - constraint at the second decks' point (0.3336 ns) of every arc
      - a second deck of the arc, with its own initialising sequence and
        8 ns of settling, for a latch's setup and hold after each history
-       of GATE's low phase
+       of GATE's low phase, and for SCE's in both states of D and SCD
      - 5 % or 2 ps
    * - Q_N's delays and transitions, a latch's D to Q
      - a second deck at one grid point (Q_N) or at the point above
