@@ -198,4 +198,32 @@ test check-20 {a case without an outcome at one of its offsets fails} -body {
     ::imarga::check::case_report $case [dict create -5.185e-10 {pass_fail 1 values {}}] 1.08 0
 } -returnCodes error -match glob -result {*no outcome at -518.52 ps*}
 
+test check-21 {a case's variant is read under its arc's own key, and under another key fails} -body {
+    set hold [::imarga::check::case_read [makeFile $case_text case_good.tcl]]
+    set latch [dict replace $hold arc hold history written]
+    set scan [dict replace $hold arc enable_setup state data_high]
+    list [::imarga::check::case_variant $hold flop_clear] \
+         [::imarga::check::case_variant $latch latch] \
+         [::imarga::check::case_variant $scan flop_scan] \
+         [catch {::imarga::check::case_variant [dict replace $hold arc enable_setup history held] flop_scan} message] \
+         [string match "*gives a history, which arc enable_setup of template flop_scan has not" $message] \
+         [catch {::imarga::check::case_variant [dict replace $hold state data_low] flop_clear} message] \
+         [string match "*gives a state, which arc hold of template flop_clear has not" $message]
+} -result {{} written data_high 1 1 1 1}
+
+test check-22 {a pulse width's case names the value it captures, and another arc's names none} -body {
+    set hold [::imarga::check::case_read [makeFile $case_text case_good.tcl]]
+    set pulse [dict replace $hold arc pulse_clock table fall_constraint capture 0]
+    list [::imarga::check::case_capture $hold flop_clear] \
+         [::imarga::check::case_capture $pulse flop_clear] \
+         [::imarga::check::case_capture [dict replace $pulse capture 1] flop_clear] \
+         [catch {::imarga::check::case_capture [dict remove $pulse capture] flop_clear} message] \
+         [string match "*names the value it captures, one of 1 or 0" $message] \
+         [catch {::imarga::check::case_capture [dict replace $pulse capture 2] flop_clear} message] \
+         [catch {::imarga::check::case_capture [dict replace $pulse arc pulse_clear table fall_constraint capture 1] flop_clear} message] \
+         [string match "*one of 0" $message] \
+         [catch {::imarga::check::case_capture [dict replace $hold capture 1] flop_clear} message] \
+         [string match "*gives a capture, which arc hold*" $message]
+} -result {{} 0 1 1 1 1 1 1 1 1}
+
 cleanupTests

@@ -323,15 +323,18 @@ proc ::imarga::check::constraint_report {context unseen liberty_path {cells "eve
 # and the keys that a case may leave out
 variable ::imarga::check::case_keys {
     kit 0 corner 0 cell 0 arc 0 table 0 related 1 constrained 1 offsets_ps 1 pass_fail 1 history 0 state 0
+    capture 0
 }
-variable ::imarga::check::case_optional {history state}
+variable ::imarga::check::case_optional {history state capture}
+variable ::imarga::check::case_variants {history state}
 
 # A case file holds one point of a constraint arc, offsets in ps and the
 # pass-fail outcome expected at each, and for an arc with variants
 # (::imarga::constraint::variants) the variant under its singular key:
 # for a latch's setup or hold the history of the GATE low phase before
-# it, for SCE's arcs the state of D and SCD. Lines that start with # are
-# comments.
+# it, for SCE's arcs the state of D and SCD, and for a pulse width the
+# value it captures (1 or 0), whose offsets are widths. Lines that start
+# with # are comments.
 proc ::imarga::check::case_read {path} {
     variable case_keys
     if {![file exists $path]} {
@@ -392,7 +395,7 @@ proc ::imarga::check::case_read {path} {
 proc ::imarga::check::case_variant {case template} {
     lassign [::imarga::constraint::variants [::imarga::constraint::arc $template [dict get $case arc]]] - singular
     set variant ""
-    foreach key $::imarga::check::case_optional {
+    foreach key $::imarga::check::case_variants {
         if {![dict exists $case $key]} {
             continue
         }
@@ -404,6 +407,23 @@ proc ::imarga::check::case_variant {case template} {
     return $variant
 }
 
+# The captured value of a pulse width's case, or empty for another arc.
+# A pulse width's case must name it, and another arc's must not.
+proc ::imarga::check::case_capture {case template} {
+    set definition [::imarga::constraint::arc $template [dict get $case arc]]
+    if {![dict exists $definition captures]} {
+        if {[dict exists $case capture]} {
+            error "imarga: the case gives a capture, which arc [dict get $case arc] of template $template has not"
+        }
+        return ""
+    }
+    if {![dict exists $case capture] || [dict get $case capture] ni [dict get $definition captures]} {
+        error "imarga: a case of [dict get $case arc] names the value it captures,\
+            one of [join [dict get $definition captures] " or "]"
+    }
+    return [dict get $case capture]
+}
+
 # The report of a case from the outcomes of its offsets (seconds), as
 # ::imarga::constraint::offsets returns them, and the output's final
 # level (0 or 1). Each offset's stray maxima are printed beside the band.
@@ -411,7 +431,7 @@ proc ::imarga::check::case_report {case outcomes vdd after} {
     set band [expr {$::imarga::constraint::level_tolerance * $vdd}]
     set pass 1
     set variant ""
-    foreach {key words} {history "after the %s history" state "in the %s state"} {
+    foreach {key words} {history "after the %s history" state "in the %s state" capture "capturing %s"} {
         if {[dict exists $case $key]} {
             set variant " [format $words [dict get $case $key]]"
         }

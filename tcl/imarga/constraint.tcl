@@ -984,12 +984,16 @@ proc ::imarga::constraint::reference {job handle arc table related_slew constrai
 # Outcomes of single transients at the given offsets (seconds) of one
 # point, after the point's reference delay where push-out applies, keyed
 # by offset, each with the values that judged it. An arc with variants
-# takes the variant given (::imarga::constraint::variants).
-proc ::imarga::constraint::offsets {context arc table related constrained offsets {variant ""}} {
+# takes the variant given (::imarga::constraint::variants), and a pulse
+# width the value it captures.
+proc ::imarga::constraint::offsets {context arc table related constrained offsets {variant ""} {capture ""}} {
     set header [::imarga::measure::header $context]
     set job [::imarga::constraint::job $context $header $arc]
     if {$variant ne ""} {
         dict set job variant $variant
+    }
+    if {$capture ne ""} {
+        dict set job capture $capture
     }
     set criteria [dict get [::imarga::constraint::arc [dict get $job template] $arc] criteria]
     set deck [::imarga::constraint::deck $context $header $job]
