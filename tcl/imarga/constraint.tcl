@@ -1045,13 +1045,21 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews {t
     set handle [::imarga::session::open $context [::imarga::measure::run_folder $context] $deck]
     try {
         set tables {}
+        # A pulse width is searched for each captured value on a grid of
+        # its own, so that each takes its brackets from its own
+        # neighbours, and the longer is written.
         lassign [::imarga::constraint::variants $definition] plural singular variants
+        set variant_key variant
+        if {$pulse} {
+            lassign [list captures captured [dict get $definition captures] capture] \
+                plural singular variants variant_key
+        }
         foreach table [dict get $definition tables] {
             set start [::imarga::session::transients $handle]
             set by_variant {}
             foreach variant [expr {[llength $variants] ? $variants : {{}}}] {
                 variable last_reference ""
-                set variant_job [expr {$variant eq "" ? $job : [dict replace $job variant $variant]}]
+                set variant_job [expr {$variant eq "" ? $job : [dict replace $job $variant_key $variant]}]
                 set predictor ""
                 if {$tables_searched ne ""} {
                     set predictor [list ::imarga::constraint::interpolated $context $tables_searched $table \
@@ -1095,7 +1103,7 @@ proc ::imarga::constraint::stage {context arc related_slews constrained_slews {t
                         }
                         dict lappend row captured [dict get $point captured]
                     }
-                    if {[llength $variants]} {
+                    if {[llength $variants] && !$pulse} {
                         foreach variant $variants {
                             dict lappend row $variant [expr {[dict get $point $plural $variant] / $time}]
                             foreach criterion {push_out pass_fail} {
@@ -1159,7 +1167,8 @@ proc ::imarga::constraint::deck {context header job} {
 
 # Each criterion's value at one point by bilinear lookup in the searched
 # table of the same arc (linear for a pulse width), in seconds, after the
-# variant given where the arc has variants.
+# variant given where the arc has variants, and for a pulse width of the
+# captured value given (1 or 0).
 proc ::imarga::constraint::interpolated {context results table criteria pulse time variant related constrained} {
     if {![dict exists $results tables $table] || ![dict exists $results index_1]
         || (!$pulse && ![dict exists $results index_2])} {
@@ -1167,7 +1176,11 @@ proc ::imarga::constraint::interpolated {context results table criteria pulse ti
     }
     set centres {}
     foreach criterion $criteria {
-        set name [expr {$variant eq "" ? $criterion : "${criterion}_$variant"}]
+        if {$pulse && $variant ne ""} {
+            set name [dict get {1 capture_one 0 capture_zero} $variant]
+        } else {
+            set name [expr {$variant eq "" ? $criterion : "${criterion}_$variant"}]
+        }
         if {![dict exists $results tables $table $name]} {
             ::imarga::fail $context "the searched $table has no $name values"
         }
@@ -1204,19 +1217,14 @@ proc ::imarga::constraint::search_point {job handle arc table criteria first flo
         at ($related, [expr {$pulse ? "-" : $constrained}])[expr {[dict exists $job variant]
         ? " [::imarga::constraint::variant_words $definition [dict get $job variant]]" : ""}]"
     if {$pulse} {
-        set captures {}
-        foreach capture [dict get [::imarga::constraint::arc [dict get $job template] $arc] captures] {
-            dict set captures $capture [::imarga::constraint::point \
-                [list ::imarga::constraint::simulate [dict replace $job capture $capture] $handle \
-                    $arc $table $related $constrained $reference] \
-                $criteria $first $brackets $floor "$where capturing $capture"]
+        if {![dict exists $job capture]} {
+            error "imarga: $where: a pulse width is searched for one captured value, and none is given"
         }
-        set result [::imarga::constraint::longest $captures]
-    } else {
-        set result [::imarga::constraint::point \
-            [list ::imarga::constraint::simulate $job $handle $arc $table $related $constrained $reference] \
-            $criteria $first $brackets $floor $where]
+        append where " capturing [dict get $job capture]"
     }
+    set result [::imarga::constraint::point \
+        [list ::imarga::constraint::simulate $job $handle $arc $table $related $constrained $reference] \
+        $criteria $first $brackets $floor $where]
     if {$reference ne ""} {
         dict set result reference $reference
     }
