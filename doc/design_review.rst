@@ -1209,3 +1209,11 @@ CI run at 1393cd7.
      - serious
      - Both states searched; one arc without when holds the larger.
      - scan_enable_data_high.tcl, constraint-2.6.7.1, crosscheck-70.1
+   * - 3r-6
+     - sky130A product libraries predated the pulse and energy repairs;
+       sky130_fd_sc_hd__dfrtp_4 needed 222.0 ps CLK low capturing zero,
+       library 175.6 ps (tt_025C_1v80, 0.01 ns).
+     - serious
+     - Per-capture pulse grids; ``make characterise KIT=sky130A`` at
+       b380421.
+     - flop_clock_low_zero.tcl, check-22

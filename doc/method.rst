@@ -151,7 +151,8 @@ plus fall energies lie within a factor of 1.35 of each other at every
 slew, one group without ``when`` holds the larger at each slew; where
 they do not, each state is written as its own group with its ``when``
 condition. The clock's energy is measured with Q steady at each stored
-value. In the repairs after step 3, the scan flop's energies (rise plus
+value. In ``make characterise KIT=sky130A`` at b380421, which wrote the
+committed sky130A product libraries, the scan flop's energies (rise plus
 fall at slew 10 ps, in fJ) were, in the order CLK low with the mux
 selecting the pin, CLK low not selecting it, CLK high:
 
@@ -173,7 +174,11 @@ selecting the pin, CLK low not selecting it, CLK high:
      - 25.92, 0.04, 10.69
 
 The state in which the master follows the pin costs 2.4 to 3.5 times the
-state with CLK high and 34 to 1,060 times the other. The timing deck, which
+state with CLK high and 34 to 1,060 times the other. SCE is measured in five
+states, and its edge costs most where D and SCD differ with CLK low (51.10
+and 49.46 fJ at tt_025C_1v80, 31.18 and 30.48 fJ at ss_150C_1v40), 3.7 to
+4.1 times as much as where they are equal and twice as much as with CLK
+high, so each state is its own group. The timing deck, which
 moves D with CLK low and SCE low and SCD with SCE high, gave 14.65 and
 20.92 fJ for D's rise and fall at tt_025C_1v80 (slew 10 ps, load 0.5 fF)
 against 14.40 and 20.86 fJ here, and 16.80 and 25.63 fJ for SCD's against
@@ -182,13 +187,18 @@ runs of sky130_fd_sc_hd__sdfxtp_1 with these groups (``--only arcs``),
 signoff compared one group of each pin: at ss_125C_1v60 SCD's
 ``!CLK&SCE`` gave 34.09 fJ against its 34.02 fJ and D's ``CLK`` 8.317
 against 8.359 fJ; at ss_150C_1v40 D's ``!CLK&!SCE`` gave 21.5 against
-21.65 fJ and SCD's ``CLK`` 10.69 against 10.12 fJ.
+21.65 fJ and SCD's ``CLK`` 10.69 against 10.12 fJ. The signoff run of
+that ``make characterise`` (signoff/sky130.toml) passed every energy item
+of the product libraries, with each arc item of the three cells at the
+corners where they are written (258 of 258).
 
-In the CI sample of the same step, sky130_fd_sc_hd__dfrtp_4's CLK costs
-77.87 fJ with RESET_B low against 43.57 and 43.56 fJ with it high at
-tt_025C_1v80, and its D 5.52 fJ with CLK high against 32.41 fJ with CLK
-low, so both are written per state; its RESET_B gives -0.02 to 0.04 fJ in
-every state. At slow_1p08V_125C, sg13g2_dfrbp_2's RESET_B costs 16.24 fJ
+In the same run, sky130_fd_sc_hd__dfrtp_4's CLK costs 77.87 fJ with
+RESET_B low against 43.57 and 43.56 fJ with it high at tt_025C_1v80 (47.65
+against 26.49 and 26.50 fJ at ss_150C_1v40), and its D 5.52 fJ with CLK
+high against 32.41 fJ with CLK low (3.65 against 19.94 fJ), so both are
+written per state in the product libraries; its RESET_B gives -0.02 to
+0.04 fJ in every state. At slow_1p08V_125C, in the CI sample,
+sg13g2_dfrbp_2's RESET_B costs 16.24 fJ
 with CLK low and D high against 0.12 and 3.74 fJ in its other states, and
 its CLK 15.90 to 16.27 fJ, one group. The latches' D has one state, GATE
 low, and their GATE one group.
@@ -202,7 +212,8 @@ operating point with nodesets on the storage nodes would run about three
 times faster, but in step 1b it moved setup fall by 16 ps and hold fall by
 7 ps at tt_025C_1v80, because stacked internal nodes hold the charge of
 the last transition for nanoseconds and an operating point sets them to
-their leakage equilibrium. It is therefore not used.
+their leakage equilibrium. A flop's run therefore starts from its
+initialising edges alone.
 
 A latch's setup and hold runs start from the operating point of the open
 latch, GATE high with D at the level that GATE's low phase is to hold.
@@ -238,8 +249,9 @@ SCE's arcs without ``when`` too, and marks the scan pins the same way
 the flop seen without its mux). The states differ widely, so neither
 covers the other, as ``make rebuild KIT=sky130A
 CELL=sky130_fd_sc_hd__sdfxtp_1 ARCS="enable_setup enable_hold"`` at
-782936e gave (setup at CLK and SCE slews of 0.01 ns, and the points of
-each 90-point table where data_high sets the value):
+782936e gave, and ``make characterise KIT=sky130A`` at b380421 again in
+every written value (setup at CLK and SCE slews of 0.01 ns, and the points
+of each 90-point table where data_high sets the value):
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +373,8 @@ error. The arcs and their criteria are listed below.
      - pass-fail
 
 A pulse width is searched twice, once capturing a one and once capturing
-a zero, each from the opposite stored value, and the longer is written;
+a zero, each from the opposite stored value and each on a grid of its own,
+whose brackets come from its own neighbours, and the longer is written;
 reports/KIT/constraints.md gives both. The clear's pulse captures a zero
 alone. Measured at the slew 0.3336 ns in the point stages of the repairs
 after step 3, in ps, capturing a one and a zero:
@@ -409,17 +422,41 @@ after step 3, in ps, capturing a one and a zero:
 
 The CLK low pulse of both sky130A flops is longer capturing a zero, which
 the search before these repairs did not try. The second decks found each
-captured value within 0.55 ps of the search. At slew 10 ps the scan flop's
-CLK low pulse is 184.4 ps capturing a one and 246.4 ps capturing a zero,
-and a one-cell signoff run of its CLK pulse tables at tt_025C_1v80
-(``--only arcs``) passed: the cell works at 258.7 ps and is disturbed at
-172.5 ps for the low pulse, and at 160.8 and 106.6 ps for the high pulse of
-152.2 ps.
+captured value within 0.55 ps of the search. In ``make characterise
+KIT=sky130A`` at b380421 the CLK low pulse at slew 10 ps was, in ps,
+capturing a one and a zero, the zero written:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ss_150C_1v40
+   * - sky130_fd_sc_hd__dfrtp_4
+     - 175.6, 222.0
+     - 299.0, 363.9
+     - 407.3, 515.6
+   * - sky130_fd_sc_hd__sdfxtp_1
+     - 184.4, 246.4
+     - 314.2, 377.6
+     - 431.7, 528.8
+
+The product libraries written before this run held the value capturing a
+one. The case tests/cases/constraint/flop_clock_low_zero.tcl keeps the
+first row's check: from D's one stored with CLK high and D fallen, CLK low
+pulses of 175.6, 200 and 220 ps leave Q high and 230 ps captures the zero.
+dfrtp_4 at ss_125C_1v60 is not in that corner's product library (section
+12.1), so its widths stand in reports/sky130A/constraints.md alone. The
+run's signoff (signoff/sky130.toml) passed every pulse-width item of the
+product libraries.
 
 A latch's setup and hold are searched after both histories of GATE's low
 phase (section 2 Stimulus). In ``make rebuild KIT=sky130A
-CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"`` at 75c9123 the held
-history set every setup point and the written one every hold point of
+CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"`` at 75c9123, whose
+written values ``make characterise KIT=sky130A`` at b380421 gave again in
+every digit, the held history set every setup point and the written one every hold point of
 sky130_fd_sc_hd__dlxtp_1, 660 points of each at its three corners. The two
 histories lie 2.0 to 7.6 ps apart at tt_025C_1v80, 3.9 to 14.8 ps at
 ss_125C_1v60 and 4.7 to 21.0 ps at ss_150C_1v40. Against the tables
@@ -627,7 +664,11 @@ faster than that line, and only 0 to 29 % of those predictions bracketed
 without widening, but the pulse widths still took 10.0 to 10.3 transients
 a point against 11.1 to 12.1 before. In ``make characterise`` at 741c772
 the predicted brackets hit 91 to 99 % of the time for setup, hold,
-recovery and removal, and 88 to 100 % at the unseen points.
+recovery and removal, and 88 to 100 % at the unseen points. Each captured
+value of a pulse width now runs its own grid, so its brackets come from
+its own neighbours; where both shared the neighbours' longer value, the
+shorter one's bracket could widen below the 1 ps floor and stop the stage,
+as it did at four cell-corners of both kits before b380421.
 
 6. Grids
 ========
@@ -823,7 +864,12 @@ to 5,618 transients a corner in 684 to 761 s and the enable_hold tables
 5,289 to 5,477 in 829 to 914 s, with six jobs sharing eight cores.
 The scan flop costs 2.2 to 2.4 times the flop with clear, against the 1.5
 times first estimated, because 12 of its 14 constraint tables are setup and
-hold tables, the longest kind, against 4 of the flop's 9.
+hold tables, the longest kind, against 4 of the flop's 9. ``make
+characterise KIT=sky130A`` at b380421 took 28,299 core-seconds (4.12
+core-hours in constraint tables, 3.20 at unseen constraint points, 0.31 in
+timing, energy and leakage, the rest in checks and two signoff runs) in 87
+minutes on eight cores, on a host about twice as fast as that of 3bd2978
+(reports/budgets.txt).
 
 7. Paths
 ========

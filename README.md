@@ -83,17 +83,17 @@ The figures stand where the table below points.
 
 | figure | where | run |
 |---|---|---|
-| nominal tables of the 15 cell-corners, unseen-point checks, signoff, searches | reports/KIT/accuracy.md, constraints.md, bench.md, liberty/KIT/product/ | `make characterise` at 3bd2978 |
-| setup and hold of sky130_fd_sc_hd__dlxtp_1 after both GATE histories, their unseen-point checks, governing lines, calibration and held-out rows | liberty/sky130A/product/ (its setup_falling and hold_falling groups), reports/sky130A/constraints_sky130_fd_sc_hd__dlxtp_1.md, liberty/sky130A/imarga_sky130A_hold_governing.txt, reports/sky130A/calibration.*, heldout.csv, doc/method.rst section 4 Criteria | `make rebuild KIT=sky130A CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"` at 75c9123 |
-| setup and hold of SCE of sky130_fd_sc_hd__sdfxtp_1 in both states of D and SCD, their unseen-point checks and governing lines | liberty/sky130A/product/ (SCE's setup_rising and hold_rising groups), reports/sky130A/constraints_sky130_fd_sc_hd__sdfxtp_1.md, liberty/sky130A/imarga_sky130A_hold_governing.txt, doc/method.rst section 2 Stimulus | `make rebuild KIT=sky130A CELL=sky130_fd_sc_hd__sdfxtp_1 ARCS="enable_setup enable_hold"` at 782936e |
+| nominal tables of the 9 sky130A cell-corners (latch setup and hold after both GATE histories, SCE's setup and hold in both states of D and SCD, pulse widths of both captured values, input energy per state), unseen-point checks, signoff, searches, governing lines | reports/sky130A/accuracy.md, constraints.md, bench.md, liberty/sky130A/product/, liberty/sky130A/imarga_sky130A_hold_governing.txt, doc/method.rst sections 2 Stimulus and 4 Criteria | `make characterise KIT=sky130A` at b380421 |
+| nominal tables of the 6 ihp-sg13g2 cell-corners, unseen-point checks, signoff, searches | reports/ihp-sg13g2/accuracy.md, constraints.md, bench.md, liberty/ihp-sg13g2/product/ | `make characterise` at 3bd2978 |
+| calibration and held-out rows of sky130_fd_sc_hd__dlxtp_1 after both GATE histories | reports/sky130A/calibration.*, heldout.csv, doc/method.rst section 4 Criteria | `make rebuild KIT=sky130A CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"` at 75c9123 |
 | setup and hold of sg13g2_dlhq_1 after both GATE histories, their unseen-point checks and governing lines | liberty/ihp-sg13g2/product/ (its setup_falling and hold_falling groups), reports/ihp-sg13g2/constraints_sg13g2_dlhq_1.md, liberty/ihp-sg13g2/imarga_ihp_sg13g2_hold_governing.txt | `make rebuild KIT=ihp-sg13g2 CELL=sg13g2_dlhq_1 ARCS="setup hold"` at 4aad899 |
 | constraint searches with predicted brackets against those of step 2a | reports/KIT/search_comparison_*.md, doc/method.rst section 5.3 Predicted brackets before and after | 8dbc639 against 370ab7f |
 | path spreads and their second simulation | liberty/KIT/imarga_KIT_path_spreads.txt, doc/method.rst section 7 Paths | `make calibrate` at 73bbd30 |
 | calibration and held-out points of sky130A | reports/sky130A/calibration.*, heldout.csv, doc/method.rst sections 8 Calibration and 9 Held-out margin points | `make calibration KIT=sky130A` at 514f7bf |
 | calibration and held-out points of ihp-sg13g2, fits, margins, playback | signoff/pending | not run yet |
 | stage costs, budgets, CI estimate and CI times | reports/bench.md | `bin/imarga report bench` on the CI run of 64277c1 (on a host about twice as fast as that of e3f89dc, reports/ci_times.txt), with the earlier estimates of reports/budgets.txt |
-| pulse widths of both captured values, input energy per state, the stray-window case | doc/method.rst sections 2 Stimulus and 4 Criteria | the repairs after step 3, with one-cell signoff runs of sky130_fd_sc_hd__sdfxtp_1 |
+| pulse widths of both captured values and input energy per state in the CI sample of ihp-sg13g2, the stray-window case | doc/method.rst sections 2 Stimulus and 4 Criteria | the repairs after step 3 |
 | faults found and their guards | doc/design_review.rst, section 7 Faults found while building | steps 1a to 4a and the repairs after step 3 |
 | everything not met or not built | signoff/pending, printed by `make test` | |
 
-In `make characterise` at 3bd2978 every unseen-point check passed but the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 %), so that cell is left out of the product library of that corner. signoff/sky130.toml ended SIGNOFF OPEN with only listed items, and signoff/sg13g2.toml SIGNOFF PASS. The kit median is 4.55 % at tt_025C_1v80 (bound 10 %, extracted netlist), 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The kit files have changed since, so that run's committed files stand stale on signoff/pending until step 6, and they were written before the pulse widths took both captured values and the input energies their states. The setup_falling and hold_falling groups of both latches in the product libraries were searched again after both GATE histories by `make rebuild` (sky130A at 75c9123, ihp-sg13g2 at 4aad899), whose files name those runs, and every unseen point of them passed. So were SCE's setup_rising and hold_rising groups of sky130_fd_sc_hd__sdfxtp_1, in both states of D and SCD (sky130A at 782936e), and every unseen point of them passed.
+In `make characterise KIT=sky130A` at b380421 every unseen-point check passed but the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 %), so that cell is left out of the product library of that corner, and signoff/sky130.toml ended SIGNOFF OPEN with only that item, which stands on signoff/pending. The kit median is 4.55 % at tt_025C_1v80 (bound 10 %, extracted netlist). In `make characterise` at 3bd2978 signoff/sg13g2.toml ended SIGNOFF PASS, with kit medians of 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The ihp-sg13g2 kit file has changed since, so that run's committed files stand stale on signoff/pending until step 6. They were written before the pulse widths took both captured values and the input energies their states, and have not been judged against those repairs; the setup_falling and hold_falling groups of sg13g2_dlhq_1 were searched again after both GATE histories by `make rebuild` at 4aad899, and every unseen point of them passed.
