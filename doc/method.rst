@@ -558,8 +558,10 @@ there.
 The written value is the more pessimistic of the criteria that apply, and
 reports/KIT/constraints.md gives both per point with the one that governs.
 The governing criterion of every hold point is committed for the later
-targets. In ``make characterise`` at 3bd2978 push-out governed 2,160 hold
-points of sky130A and pass-fail 660, and 726 and 924 of ihp-sg13g2.
+targets. Push-out governs 2,160 hold points of sky130A and pass-fail 660
+(``make characterise KIT=sky130A`` at b380421, as at 3bd2978), and 726 and
+924 of ihp-sg13g2 (``make characterise`` at 3bd2978 with the latch's
+rebuild at 4aad899).
 
 The stray window of pass-fail opens one print step after the output crosses
 into its band, and the band is compared exactly. Before, it opened at the
@@ -632,7 +634,8 @@ gained 0.15 ns). reports/sky130A/search_comparison_*.md and
 reports/ihp-sg13g2/search_comparison_*.md compare every arc, and the totals
 are given below. ``bin/imarga report bench KIT`` writes the points,
 transients and hit rates of every arc of a kit to build/reports/KIT/bench.md,
-and reports/KIT/bench.md holds those of ``make characterise`` at 3bd2978.
+and reports/KIT/bench.md holds those of the kit's last ``make
+characterise``, at b380421 for sky130A and at 3bd2978 for ihp-sg13g2.
 
 .. list-table::
    :header-rows: 1
@@ -815,10 +818,11 @@ PASS. ``make characterise`` at 3bd2978 (15
 cell-corners) passed every one but the fall transition of RESET_B to Q of
 sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60, which missed at the centres of
 the last slew interval (0.6522 to 1.5 ns) at the two lightest loads by
-6.78 % and 5.63 %, against 3.43 % at most at tt_025C_1v80. The worst unseen
-constraint point of the scan flop lies at 0.75 of its bound (D hold at
-ss_125C_1v60 and at tt_025C_1v80), and its worst delay and slew point at
-0.32.
+6.78 % and 5.63 %, against 3.43 % at most at tt_025C_1v80. ``make
+characterise KIT=sky130A`` at b380421 gave the same two misses and passed
+every other check. The worst unseen constraint point of the scan flop lies
+at 0.75 of its bound (D hold at ss_125C_1v60 and at tt_025C_1v80), and its
+worst delay and slew point at 0.32, in both runs.
 
 The constraint tables dominate the cost of characterisation, and their
 measured costs are given below in seconds of one core.
@@ -1517,18 +1521,20 @@ The files and their inputs are listed below.
      - make calibrate
      - the constraint deck of each calibrated cell's template
 
-The product libraries of ``make characterise`` at 3bd2978 take 65 to
-93 kB each, 453 kB for the six, and the governing tables 9.0 kB (sky130A)
-and 4.2 kB (ihp-sg13g2). ``make stale`` compares every line with the
+The product libraries take 69 to 104 kB each, 485 kB for the six (sky130A's
+from ``make characterise KIT=sky130A`` at b380421, ihp-sg13g2's from
+``make characterise`` at 3bd2978 with its latch's groups from ``make
+rebuild`` at 4aad899), and the governing tables 11.9 kB (sky130A) and
+6.5 kB (ihp-sg13g2). ``make stale`` compares every line with the
 working tree and writes one row imarga:stale:FILE on signoff/pending for
 each file with a changed or missing input, naming the inputs and the target
 to run again. A file that records no input hashes is stale too. The files
 committed before the hashes existed carry the hashes of the inputs at their
 generator's commit, added by ``bin/imarga handoff stamp`` from git. The
-kit files gained their inverter lines after 3bd2978, so the six product
-libraries and both governing tables stand stale until ``make
-characterise`` runs again in step 6, and the path spreads at 73bbd30 are
-fresh. Input hashes do not cover the device models, the netlists, the
+kit files gained their inverter lines after 3bd2978, so the three
+ihp-sg13g2 product libraries and its governing table stand stale until
+``make characterise KIT=ihp-sg13g2`` runs again in step 6; sky130A's, and
+the path spreads at 73bbd30, are fresh. Input hashes do not cover the device models, the netlists, the
 decks of the timed-path and second-method checks, or the code, whose change
 is given by the commit alone. ``tests/fresh_clone.sh`` clones the committed
 head and fails when ``make -n calibrate`` or ``make -n verify`` there lists
