@@ -1216,4 +1216,4 @@ CI run at 1393cd7.
      - serious
      - Per-capture pulse grids; ``make characterise KIT=sky130A`` at
        b380421.
-     - flop_clock_low_zero.tcl, check-22
+     - flop_clock_low_zero.tcl, check-22, constraint-9.1

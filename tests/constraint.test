@@ -744,4 +744,48 @@ test constraint-8.6 {a level follows only the edges that cross before the time a
     lmap time {0.5e-9 1e-9 2e-9 4e-9} {::imarga::constraint::level_at $scenario data $time}
 } -result {0 0 1 0}
 
+# A pulse-width stage with ngspice replaced: each point's search returns
+# a width that grows with the pulse slew, 200 ps plus the slew capturing a
+# one and 20 ps plus a tenth of it capturing a zero, and records the
+# captured value and the centre of each bracket it was given.
+test constraint-9.1 {each captured value of a pulse width takes its brackets from its own neighbours, and the longer is written} -setup {
+    set saved {}
+    foreach name {::imarga::session::open ::imarga::session::close ::imarga::session::transients
+                  ::imarga::constraint::deck ::imarga::constraint::search_point} {
+        rename $name ${name}_saved
+        lappend saved $name
+    }
+    proc ::imarga::session::open {args} { return handle }
+    proc ::imarga::session::close {args} {}
+    proc ::imarga::session::transients {args} { return 0 }
+    proc ::imarga::constraint::deck {args} { return deck }
+    proc ::imarga::constraint::search_point {job handle arc table criteria first floor pulse related constrained brackets} {
+        set capture [dict get $job capture]
+        set width [expr {$capture ? 200e-12 + $related * 1e-9 : 20e-12 + $related * 1e-10}]
+        set centres [lmap {criterion bracket} $brackets {
+            lassign [lindex $bracket 1] low high
+            format %.1f [expr {($low + $high) / 2.0 * 1e12}]
+        }]
+        lappend ::pulse_calls [list $capture $related $centres]
+        return [dict create value $width governing pass_fail transients 1 \
+            criteria [dict create pass_fail [dict create pass $width kind first calls 1 widenings 0]]]
+    }
+    set ::pulse_calls {}
+} -body {
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 test]
+    set result [::imarga::constraint::stage $context pulse_clock {0.01 0.1 1.0} {}]
+    set table [dict get $result tables fall_constraint]
+    list [lrange $::pulse_calls 0 5] \
+         [lmap value [dict get $table capture_one] {format %.1f [expr {$value * 1e3}]}] \
+         [lmap value [dict get $table capture_zero] {format %.1f [expr {$value * 1e3}]}] \
+         [lmap value [dict get $table value] {format %.1f [expr {$value * 1e3}]}] \
+         [dict get $table captured]
+} -cleanup {
+    foreach name $saved {
+        rename $name {}
+        rename ${name}_saved $name
+    }
+    unset ::pulse_calls
+} -result {{{1 0.01 {}} {1 0.1 210.0} {1 1.0 1200.0} {0 0.01 {}} {0 0.1 21.0} {0 1.0 120.0}} {210.0 300.0 1200.0} {21.0 30.0 120.0} {210.0 300.0 1200.0} {1 1 1}}
+
 cleanupTests
