@@ -123,10 +123,11 @@ test report-12.1 {a latch's line names the history of every point after its crit
     set results [dict create index_1 {0.01 0.5} index_2 {0.01 1.5} tables [dict create \
         fall_constraint [dict create governing {{pass_fail pass_fail} {pass_fail pass_fail}} \
             history {{held written} {written held}}]]]
-    list [::imarga::report::governing_line c $results hold fall_constraint {ss c hold fall_constraint}] \
+    list [::imarga::report::governing_line c $results hold fall_constraint {ss c hold fall_constraint} history] \
          [catch {::imarga::report::governing_line c [dict set results tables fall_constraint history \
-             {{held stored} {written held}}] hold fall_constraint {}} message] $message
-} -result {{ss c hold fall_constraint {0.01 0.5} {0.01 1.5} {FF FF} {HW WH}} 1 {imarga: the hold fall_constraint of c names history 'stored'}}
+             {{held stored} {written held}}] hold fall_constraint {} history} message] $message \
+         [catch {::imarga::report::governing_line c $results hold fall_constraint {} state} message] $message
+} -result {{ss c hold fall_constraint {0.01 0.5} {0.01 1.5} {FF FF} {HW WH}} 1 {imarga: the hold fall_constraint of c names history 'stored'} 1 {imarga: the hold fall_constraint results of c record no state}}
 
 test report-13 {a garbled criterion, a short row, a missing table or axis fails} -body {
     set good [dict create index_1 {0.01 0.5} index_2 {0.01 0.2} tables [dict create \

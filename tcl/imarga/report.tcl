@@ -733,11 +733,8 @@ proc ::imarga::report::governing {kit corners {cells {}} {arcs {}}} {
                 set results [::imarga::read_file $path]
                 lassign [::imarga::constraint::variants $definition] plural singular
                 foreach table [dict get $definition tables] {
-                    if {$singular ne "" && ![dict exists $results tables $table $singular]} {
-                        error "imarga: the $arc $table results of $cell at $corner record no $singular ($path)"
-                    }
                     lappend lines [::imarga::report::governing_line "$cell at $corner" $results $arc $table \
-                        [list $corner $cell $arc $table]]
+                        [list $corner $cell $arc $table] $singular]
                 }
             }
         }
@@ -754,8 +751,10 @@ proc ::imarga::report::governing {kit corners {cells {}} {arcs {}}} {
 }
 
 # One line of the governing table: the given leading words, the slews of
-# both axes and one word of criterion letters per related slew.
-proc ::imarga::report::governing_line {where results arc table leading} {
+# both axes and one word of criterion letters per related slew, then for
+# an arc with variants, named by their singular (history or state), one
+# word of variant letters per related slew, and "-" for an arc without.
+proc ::imarga::report::governing_line {where results arc table leading {singular ""}} {
     variable criterion_letters
     foreach key {index_1 index_2} {
         if {![dict exists $results $key]} {
@@ -768,11 +767,12 @@ proc ::imarga::report::governing_line {where results arc table leading} {
     set words [::imarga::report::letter_words $where $results $arc $table governing \
         $criterion_letters criterion]
     set variants -
-    foreach singular {history state} {
-        if {[dict exists $results tables $table $singular]} {
-            set variants [::imarga::report::letter_words $where $results $arc $table $singular \
-                $::imarga::report::variant_letters $singular]
+    if {$singular ne ""} {
+        if {![dict exists $results tables $table $singular]} {
+            error "imarga: the $arc $table results of $where record no $singular"
         }
+        set variants [::imarga::report::letter_words $where $results $arc $table $singular \
+            $::imarga::report::variant_letters $singular]
     }
     return [concat $leading [list [dict get $results index_1] [dict get $results index_2] $words $variants]]
 }
