@@ -50,6 +50,85 @@ namespace eval ::imarga::crosscheck {
     }
 
 
+    # Pin energy bench: grid point as indices into the kit's slews and
+    # loads, and how far the Liberty may fall short of an edge's energy,
+    # in percent or fJ, whichever is larger. It may exceed it by the factor
+    # within which the method lets states share one group, or by the same
+    # fJ. Edges that move nothing inside the cell draw under 1 fJ of either
+    # sign, so a share of them alone would judge noise.
+    variable energy_point     {2 2}
+    variable energy_short_pct 5.0
+    variable energy_floor_fj  0.5
+
+    # Steps of the pin energy bench by cell template, from the inputs'
+    # levels at the start. Each step moves the inputs it lists at once, one
+    # period after the last, and a step marked measure moves one pin, whose
+    # edge is judged. The flop's steps reach every state of CLK as in use,
+    # its edges after a capture, after D moved while CLK was high and after
+    # D moved while CLK was low, and in reset with D low and high. The scan
+    # flop's also give SCE's edges with CLK high in each state of D and
+    # SCD, each after one toggle of SCE, and CLK's with SCE high.
+    variable energy_start {
+        flop_clear {clock 0 data 0 clear 0}
+        flop_scan  {clock 0 data 0 scan_data 0 scan_enable 0}
+    }
+    variable energy_sequences {
+        flop_clear {
+            {clock 1} -        {clock 0} -
+            {clock 1} measure  {clock 0} measure
+            {data 1}  -
+            {clock 1} measure  {clock 0} measure
+            {data 0}  -        {clear 1} -
+            {clock 1} measure  {clock 0} measure
+            {data 1}  -
+            {clock 1} measure  {clock 0} measure
+            {clock 1} measure
+            {data 0}  -
+            {clock 0} measure  {clock 1} measure
+            {data 1}  -
+            {clock 0} measure  {clock 1} measure
+            {clock 0} measure
+            {data 0}  -
+            {clock 1} measure  {clock 0} -
+            {data 1}  -        {clock 1} -
+            {clock 0} -        {data 0}  -
+            {clear 0} -
+            {clock 1} measure  {clock 0} measure
+            {data 1}  -        {clear 1} -
+            {clock 1} -        {clock 0} -
+            {clear 0} -
+            {clock 1} measure  {clock 0} measure
+        }
+        flop_scan {
+            {clock 1} -        {clock 0} -
+            {clock 1} measure  {clock 0} measure
+            {data 1}  -
+            {clock 1} measure  {clock 0} measure
+            {clock 1} measure
+            {data 0}  -
+            {clock 0} measure  {clock 1} measure
+            {data 1}  -
+            {clock 0} measure  {clock 1} measure
+            {scan_enable 1} -  {scan_enable 0} -
+            {scan_enable 1} measure  {scan_enable 0} measure
+            {data 0}  -
+            {scan_enable 1} -  {scan_enable 0} -
+            {scan_enable 1} measure  {scan_enable 0} measure
+            {scan_data 1} -
+            {scan_enable 1} -  {scan_enable 0} -
+            {scan_enable 1} measure  {scan_enable 0} measure
+            {data 1}  -
+            {scan_enable 1} -  {scan_enable 0} -
+            {scan_enable 1} measure  {scan_enable 0} measure
+            {scan_enable 1} -
+            {clock 0} measure  {clock 1} measure
+            {scan_data 0} -
+            {clock 0} measure  {clock 1} measure
+            {scan_data 1} -
+            {clock 0} measure  {clock 1} measure
+        }
+    }
+
     # Arc, table and the point the second deck reports it under
     variable constraint_cases {
         setup rise_constraint setup_rise
@@ -831,6 +910,319 @@ proc ::imarga::crosscheck::scan_lines {context header product_results} {
         [dict get $cell data] [dict get $cell scan_data] [dict get $cell scan_enable] \
         [dict get $cell clock] [dict get $second clock_slew] [dict get $second data_slew] \
         [dict get $second pulse_slew] [dict get $second transients] [dict get $second seconds]]
+    return [list $pass $lines]
+}
+
+# ==========================================================================
+# Pin energy bench
+# ==========================================================================
+
+# Decks of the bench by cell template
+variable ::imarga::crosscheck::energy_decks {
+    flop_clear energy_second.sp
+    flop_scan  energy_second_scan.sp
+}
+
+# Piecewise-linear points of every input over the steps, step k starting
+# its edges at k periods, each a full-swing ramp, and the measured steps
+# as {step role direction levels}, levels being the inputs before the edge
+proc ::imarga::crosscheck::energy_steps {start steps period ramp vdd} {
+    set levels $start
+    set points {}
+    dict for {role level} $start {
+        dict set points $role [list 0 [expr {$level * $vdd}]]
+    }
+    set measured {}
+    set k 0
+    foreach {moves mark} $steps {
+        incr k
+        if {$mark ni {measure -}} {
+            error "imarga: energy step $k is marked '$mark', not measure or -"
+        }
+        if {$mark eq "measure" && [dict size $moves] != 1} {
+            error "imarga: measured energy step $k moves [dict size $moves] inputs, not one"
+        }
+        set before $levels
+        set time [expr {$k * $period}]
+        dict for {role level} $moves {
+            if {![dict exists $levels $role]} {
+                error "imarga: energy step $k moves '$role', which is no input"
+            }
+            if {[dict get $levels $role] == $level} {
+                error "imarga: energy step $k leaves $role at $level"
+            }
+            dict lappend points $role $time [expr {(1 - $level) * $vdd}] [expr {$time + $ramp}] [expr {$level * $vdd}]
+            dict set levels $role $level
+            if {$mark eq "measure"} {
+                lappend measured [list $k $role [expr {$level ? "rise" : "fall"}] $before]
+            }
+        }
+    }
+    return [list $points $measured [expr {$k + 1}]]
+}
+
+# Measure lines of the bench: per measured step the supply charge over its
+# period, and the quiet current and every output's level at the end of the
+# settled half before its start and before the next step's
+proc ::imarga::crosscheck::energy_measures {measured outputs period quiet} {
+    set lines {}
+    set windows {}
+    foreach entry $measured {
+        set k [lindex $entry 0]
+        set start [expr {$k * $period}]
+        lappend lines [format "meas tran qs_%d integ i(vsupply) from=%.9e to=%.9e" $k $start [expr {$start + $period}]]
+        lappend windows $k [expr {$k + 1}]
+    }
+    foreach k [lsort -integer -unique $windows] {
+        set start [expr {$k * $period}]
+        lappend lines [format "meas tran il_%d avg i(vsupply) from=%.9e to=%.9e" $k [expr {$start - $quiet}] $start]
+        foreach {prefix pin} $outputs {
+            lappend lines [format "meas tran %s_%d find v(%s) at=%.9e" $prefix $k $pin $start]
+        }
+    }
+    set names [lmap line $lines {lindex $line 2}]
+    foreach name $names {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    return [join $lines \n]
+}
+
+# Edge energies of the bench's results, in joules, each as {step role
+# direction state energy switched}, where state holds the inputs' and the
+# outputs' levels before the edge (output, inverted_output) and switched
+# the outputs that moved. The load's CV2 of each rising output is taken
+# out, as the output arcs take it out.
+proc ::imarga::crosscheck::energy_values {context measured values period vdd loads} {
+    set result {}
+    foreach entry $measured {
+        lassign $entry k role direction before
+        foreach name [list qs_$k il_$k il_[expr {$k + 1}]] {
+            if {![dict exists $values $name] || ![::imarga::is_number [dict get $values $name]]} {
+                ::imarga::fail $context "energy step $k has no value of $name"
+            }
+        }
+        set state $before
+        set switched {}
+        set load_energy 0.0
+        foreach {prefix output} {q output qn inverted_output} {
+            if {![dict exists $loads $output]} {
+                continue
+            }
+            set levels {}
+            foreach window [list $k [expr {$k + 1}]] {
+                set name ${prefix}_$window
+                if {![dict exists $values $name] || ![::imarga::is_number [dict get $values $name]]} {
+                    ::imarga::fail $context "energy step $k has no value of $name"
+                }
+                set value [dict get $values $name]
+                set level [expr {$value > $vdd / 2.0}]
+                if {abs($value - $level * $vdd) > $::imarga::measure::settled_tolerance * $vdd} {
+                    ::imarga::fail $context "energy step $k: $name is $value V, off its rail"
+                }
+                lappend levels $level
+            }
+            dict set state $output [lindex $levels 0]
+            if {[lindex $levels 0] != [lindex $levels 1]} {
+                lappend switched $output
+                if {[lindex $levels 1]} {
+                    set load_energy [expr {$load_energy + [dict get $loads $output] * $vdd * $vdd}]
+                }
+            }
+        }
+        set charge [expr {-[dict get $values qs_$k]}]
+        set leakage [expr {-([dict get $values il_$k] + [dict get $values il_[expr {$k + 1}]]) / 2.0}]
+        lappend result [list $k $role $direction $state \
+            [expr {$vdd * ($charge - $leakage * $period) - $load_energy}] $switched]
+    }
+    return $result
+}
+
+# Whether a when condition of the written Liberty holds in a state of pin
+# names and levels. The writer gives conjunctions of pins and negated pins
+# only, so any other form stops.
+proc ::imarga::crosscheck::when_holds {when state} {
+    if {![regexp {^!?[A-Za-z_][A-Za-z0-9_]*(&!?[A-Za-z_][A-Za-z0-9_]*)*$} $when]} {
+        error "imarga: the when condition \"$when\" is not a conjunction of pins"
+    }
+    foreach term [split $when &] {
+        set pin [string trimleft $term !]
+        if {![dict exists $state $pin]} {
+            error "imarga: the when condition \"$when\" names $pin, which the state does not give"
+        }
+        if {[dict get $state $pin] != ([string index $term 0] ne "!")} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The Liberty's energy of one edge as read by its when conditions in the
+# state before the edge, at a grid point read without interpolation: the
+# pin's internal_power groups that hold, and each switched output's arc
+# from that pin. Returns the energy and the number of the pin's groups
+# that held.
+proc ::imarga::crosscheck::liberty_edge {library cell pin direction state switched slew loads} {
+    set cell_group [::imarga::libread::child $library cell $cell]
+    set table [expr {$direction eq "rise" ? "rise_power" : "fall_power"}]
+    set energy 0.0
+    set held 0
+    foreach group [::imarga::libread::children [::imarga::libread::child $cell_group pin $pin] internal_power] {
+        set attributes [dict get $group attributes]
+        if {[lsearch -exact [lmap {key -} $attributes {set key}] related_pin] >= 0} {
+            continue
+        }
+        if {[lsearch -exact [lmap {key -} $attributes {set key}] when] >= 0
+                && ![::imarga::crosscheck::when_holds [::imarga::libread::attribute $group when] $state]} {
+            continue
+        }
+        set values [::imarga::libread::table $library [::imarga::libread::child $group $table]]
+        set value [lindex [dict get $values rows] [::imarga::crosscheck::axis_index [dict get $values index_1] $slew]]
+        set energy [expr {$energy + $value}]
+        incr held
+    }
+    foreach output $switched {
+        set rising [expr {![dict get $state $output]}]
+        set arcs 0
+        foreach group [::imarga::libread::children [::imarga::libread::child $cell_group pin $output] internal_power] {
+            if {[::imarga::libread::attribute $group related_pin] ne $pin} {
+                continue
+            }
+            set attributes [dict get $group attributes]
+            if {[lsearch -exact [lmap {key -} $attributes {set key}] when] >= 0
+                    && ![::imarga::crosscheck::when_holds [::imarga::libread::attribute $group when] $state]} {
+                continue
+            }
+            set values [::imarga::libread::table $library \
+                [::imarga::libread::child $group [expr {$rising ? "rise_power" : "fall_power"}]]]
+            set value [lindex [dict get $values rows] \
+                [::imarga::crosscheck::axis_index [dict get $values index_1] $slew] \
+                [::imarga::crosscheck::axis_index [dict get $values index_2] [dict get $loads $output]]]
+            set energy [expr {$energy + $value}]
+            incr arcs
+        }
+        if {$arcs != 1} {
+            error "imarga: $cell has $arcs internal_power arcs from $pin to $output that hold, not one"
+        }
+    }
+    return [list $energy $held]
+}
+
+# One row of the bench from energies in fJ: label, Liberty and direct
+# energy, error in fJ and pass. The Liberty may fall short by the bound
+# and exceed the direct run by the method's grouping factor, each at least
+# by the floor.
+proc ::imarga::crosscheck::energy_row {label liberty direct} {
+    variable energy_short_pct
+    variable energy_floor_fj
+    if {![::imarga::is_number $liberty] || ![::imarga::is_number $direct]} {
+        error "imarga: $label: energies '$liberty' and '$direct' are not both numbers"
+    }
+    set short [expr {max($energy_short_pct / 100.0 * abs($direct), $energy_floor_fj)}]
+    set over [expr {max(($::imarga::power::factor - 1.0) * abs($direct), $energy_floor_fj)}]
+    set error [expr {$liberty - $direct}]
+    return [list $label $liberty $direct $error [expr {$error >= -$short && $error <= $over}]]
+}
+
+# A row's label, the edge and the state before it in pin names
+proc ::imarga::crosscheck::energy_label {cell role direction state switched} {
+    set terms {}
+    foreach key {clear scan_enable data scan_data clock output} {
+        if {$key ne $role && [dict exists $cell $key] && [dict exists $state $key]} {
+            lappend terms "[dict get $cell $key] [expr {[dict get $state $key] ? "high" : "low"}]"
+        }
+    }
+    set label "[dict get $cell $role] $direction, [join $terms {, }]"
+    if {[dict get $cell output] in [lmap output $switched {dict get $cell $output}]} {
+        append label ", Q [dict get $state output] to [expr {![dict get $state output]}]"
+    }
+    return $label
+}
+
+# Runs the bench and judges every measured edge against the written
+# Liberty. Returns pass and the report lines.
+proc ::imarga::crosscheck::energy {context header library} {
+    variable energy_point
+    variable energy_start
+    variable energy_sequences
+    variable energy_decks
+    variable energy_short_pct
+    variable energy_floor_fj
+    set template [dict get $context cell_data template]
+    if {![dict exists $energy_sequences $template]} {
+        ::imarga::fail $context "no pin energy bench for template '$template'"
+    }
+    set cell [dict get $context cell_data]
+    set units [::imarga::header::units $header]
+    set vdd [dict get $context vdd]
+    lassign $energy_point slew_index load_index
+    set slew [lindex [::imarga::kit::slews $context] $slew_index]
+    set load [lindex [::imarga::kit::loads $context] $load_index]
+    set smallest [lindex [::imarga::kit::loads $context] 0]
+    if {$slew eq "" || $load eq ""} {
+        ::imarga::fail $context "the energy bench's grid point {$energy_point} lies off the kit's grid"
+    }
+    set ramp [expr {$slew * [dict get $units time] * [::imarga::header::ramp_per_slew $header]}]
+    set settle [dict get $context corner_data settle]
+    set period [expr {2.0 * $ramp + $settle}]
+    lassign [::imarga::within_job $context {
+        ::imarga::crosscheck::energy_steps [dict get $energy_start $template] \
+            [dict get $energy_sequences $template] $period $ramp $vdd
+    }] points measured steps
+
+    # roles and loads of the outputs
+    set capacitance [dict get $units capacitance]
+    set outputs [list q [dict get $cell output]]
+    set loads [dict create output [expr {$load * $capacitance}]]
+    set liberty_loads [dict create [dict get $cell output] $load]
+    set inverted_load ""
+    if {[dict exists $cell inverted_output]} {
+        lappend outputs qn [dict get $cell inverted_output]
+        dict set loads inverted_output [expr {$smallest * $capacitance}]
+        dict set liberty_loads [dict get $cell inverted_output] $smallest
+        set inverted_load "cqn [dict get $cell inverted_output] 0 [::imarga::format_number [expr {$smallest * $capacitance}]]"
+    }
+    set extra [dict create \
+        load          [::imarga::format_number [expr {$load * $capacitance}]] \
+        print_step    [dict get $context kit_data print_step] \
+        max_step      [dict get $context kit_data max_step] \
+        stop          [::imarga::format_number [expr {($steps + 1) * $period}]] \
+        measures      [::imarga::crosscheck::energy_measures $measured $outputs $period [expr {$settle / 2.0}]]]
+    if {$template eq "flop_clear"} {
+        dict set extra inverted_load $inverted_load
+    }
+    dict for {role list} $points {
+        dict set extra ${role}_points [join [lmap value $list {format %.9e $value}]]
+    }
+    lassign [::imarga::crosscheck::second_deck $context $header [dict get $energy_decks $template] \
+        energy $extra] results seconds
+    set edges [::imarga::crosscheck::energy_values $context $measured [dict get $results globals] \
+        $period $vdd $loads]
+
+    set pass 1
+    set lines {}
+    set unit [dict get $units energy]
+    foreach edge $edges {
+        lassign $edge k role direction state energy switched
+        set pin_state {}
+        dict for {key level} $state {
+            dict set pin_state [dict get $cell $key] $level
+        }
+        lassign [::imarga::within_job $context {
+            ::imarga::crosscheck::liberty_edge $library [dict get $context cell] [dict get $cell $role] \
+                $direction $pin_state [lmap output $switched {dict get $cell $output}] $slew $liberty_loads
+        }] liberty held
+        set label [::imarga::crosscheck::energy_label $cell $role $direction $state $switched]
+        lassign [::imarga::crosscheck::energy_row $label [expr {$liberty * $unit / 1e-15}] \
+            [expr {$energy / 1e-15}]] - liberty_fj direct_fj error ok
+        set pass [expr {$pass && $ok}]
+        set note [expr {$held == 1 ? "" : " ($held groups hold)"}]
+        lappend lines [format "%-60s %9.3f %9.3f %+8.3f %s%s" "$label (fJ)" \
+            $liberty_fj $direct_fj $error [expr {$ok ? "pass" : "MISS"}] $note]
+    }
+    lappend lines [format "pin energies at slew %g ns, %s at %g %s (short by at most %g %% or %g fJ, over by\
+        at most %g times or %g fJ): 1 transient of %d steps, %.1f s" $slew [dict get $cell output] $load \
+        [lindex [dict get $header capacitive_load_unit] 1] $energy_short_pct $energy_floor_fj \
+        $::imarga::power::factor $energy_floor_fj $steps $seconds]
     return [list $pass $lines]
 }
 
