@@ -64,6 +64,45 @@ test liberty-3 {output energy excludes the input pin's own energy} -body {
     set result
 } -result {CLK -2.9900 RESET_B -6.0000}
 
+test liberty-3.1 {each output arc excludes the energy of the input's group that holds where it switches Q} -body {
+    # CLK's six states each a group: rise 100 + 10 x state, fall 200 + 10 x
+    # state at every slew. Q rises from RESET_B high, D high, Q low (state
+    # 3) and falls from D low, Q high (state 4); RESET_B's groups fall 300
+    # + 10 x state, and Q clears with CLK low and D high (state 0).
+    set context [::imarga::kit::context sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 liberty]
+    dict set context timing [made_up_timing]
+    dict set context leakage {states {{{RESET_B 1 CLK 0 D 1 Q 0} 0.02}}}
+    set power [power_from_timing flop_clear [dict get $context timing]]
+    foreach {role base} {clock 100 clear 200} {
+        set whens [lmap state [dict get $::imarga::power::states flop_clear $role] {dict get $state when}]
+        set index 0
+        set groups [lmap when $whens {
+            set group [list $when [lrepeat 3 [expr {$base + 10 * $index}]] \
+                [lrepeat 3 [expr {$base + 100 + 10 * $index}]]]
+            incr index
+            set group
+        }]
+        dict set power pins $role groups $groups
+    }
+    dict set context power $power
+    set library [::imarga::libread::parse [::imarga::liberty::library sky130A tt_025C_1v80 [list $context]]]
+    set q [::imarga::libread::child [::imarga::libread::child $library cell sky130_fd_sc_hd__dfrtp_4] pin Q]
+    set result {}
+    foreach group [::imarga::libread::children $q internal_power] {
+        foreach table {rise_power fall_power} {
+            if {[::imarga::libread::children $group $table] ne ""} {
+                set rows [dict get [::imarga::libread::table $library [::imarga::libread::child $group $table]] rows]
+                lappend result [::imarga::libread::attribute $group related_pin] $table [format %.2f [lindex $rows 2 1]]
+            }
+        }
+    }
+
+    # no CLK group holding where Q rises stops
+    dict set power pins clock groups [lreplace [dict get $power pins clock groups] 3 3]
+    dict set context power $power
+    list $result [catch {::imarga::liberty::library sky130A tt_025C_1v80 [list $context]} message] $message
+} -match glob -result {{CLK rise_power -122.79 CLK fall_power -131.79 RESET_B fall_power -290.79} 1 {*0 energy groups of the CLK pin hold in the state {clear 1 data 1 output 0}, not one*}}
+
 test liberty-4 {pin capacitance is taken at the middle slew, first load} -body {
     set library [written_library]
     set pin [::imarga::libread::child [::imarga::libread::child $library cell sky130_fd_sc_hd__dfrtp_4] pin D]

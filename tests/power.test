@@ -44,10 +44,92 @@ test power-1.3 {every state of every template reaches its levels before its meas
             if {$measured ne ""} {
                 lassign $measured pin direction index
                 set state [lindex [dict get $::imarga::power::states $template $pin] $index]
-                dict for {role level} [dict get $state levels] {
+                set expected [dict get $state levels]
+                if {[dict exists $state between]} {
+                    set expected [dict merge $expected [dict get $state between]]
+                }
+                dict for {role level} [dict remove [dict get $state when] output] {
+                    if {[dict get $expected $role] != $level} {
+                        lappend failures "$template $pin $index when $role"
+                    }
+                }
+                dict for {role level} [dict remove $expected $pin] {
                     if {[dict get $levels $role] != $level} {
                         lappend failures "$template $pin $index $role"
                     }
+                }
+            }
+        }
+    }
+    set failures
+} -result {}
+
+test power-1.7 {a clock state with D different from Q: capture, D moves while CLK is high, CLK falls} -body {
+    # State 3 of the flop's clock (RESET_B high, D high, Q low) follows
+    # the two measured edges of state 2 (RESET_B low, D high, CLK low):
+    # RESET_B rises and D falls with CLK low, CLK rises unmeasured
+    # capturing the zero, D rises with CLK high, and CLK's fall alone is
+    # measured.
+    set events [::imarga::power::events flop_clear]
+    set first [lsearch -exact [lmap event $events {lindex $event 1}] {clock fall 2}]
+    lrange $events [expr {$first + 1}] [expr {$first + 4}]
+} -result {{{{clear rise} {data fall}} {}} {{{clock rise}} {}} {{{data rise}} {}} {{{clock fall}} {clock fall 3}}}
+
+test power-1.8 {a state with inputs between its edges needs an away state and a move} -setup {
+    set saved $::imarga::power::states
+} -body {
+    dict set ::imarga::power::states latch clock {{when {data 1 output 0} levels {data 0} between {data 1}}}
+    set first [list [catch {::imarga::power::events latch} message] $message]
+    dict set ::imarga::power::states latch clock {{when {data 0 output 0} levels {data 0} between {data 0} away {data 0 output 0}}}
+    set second [list [catch {::imarga::power::events latch} message] $message]
+    dict set ::imarga::power::states latch clock {{when {data 0 output 0} levels {data 0} between {clock 0} away {data 0 output 0}}}
+    list {*}$first {*}$second [catch {::imarga::power::events latch} message] $message
+} -cleanup {
+    set ::imarga::power::states $saved
+} -match glob -result {1 {*names no away state} 1 {*moves no input between its edges} 1 {*sets 'clock', which is no input}}
+
+test power-1.9 {a state with an away state takes that state's rising energy and its own falling one} -body {
+    # flop clock states: 0 D0Q0, 1 D1Q1, 2 in reset with D high, 3 D1Q0
+    # (away 1), 4 D0Q1 (away 0), 5 in reset with D low; energies 10 x
+    # index + 1 rising, + 2 falling
+    set measured {}
+    foreach index {0 1 2 3 4 5} {
+        dict set measured [list clock $index rise] [list [expr {10 * $index + 1}]]
+        dict set measured [list clock $index fall] [list [expr {10 * $index + 2}]]
+    }
+    dict unset measured {clock 3 rise}
+    dict unset measured {clock 4 rise}
+    set energies [::imarga::power::state_energies flop_clear clock $measured]
+    dict unset measured {clock 4 fall}
+    list $energies [catch {::imarga::power::state_energies flop_clear clock $measured} message] $message
+} -match glob -result {{{1 11 21 11 1 51} {2 12 22 32 42 52}} 1 {*no fall energy of clock state 4}}
+
+test power-1.10 {the states of every pin of each flop template cover the cell's states once} -body {
+    # every combination of the template's inputs and Q, Q low in reset. A
+    # latch's pins cover its states only as one group without a condition
+    # each, which the stage checks on its groups.
+    set failures {}
+    foreach template {flop_clear flop_scan} {
+        set roles [dict keys [dict get $::imarga::power::rest $template]]
+        set cell_states {}
+        for {set code 0} {$code < (1 << ([llength $roles] + 1))} {incr code} {
+            set state {}
+            set bit 0
+            foreach role [concat $roles output] {
+                dict set state $role [expr {($code >> $bit) & 1}]
+                incr bit
+            }
+            if {[dict exists $state clear] && ![dict get $state clear] && [dict get $state output]} {
+                continue
+            }
+            lappend cell_states $state
+        }
+        dict for {pin list} [dict get $::imarga::power::states $template] {
+            set groups [lmap state $list {list [dict get $state when] {1} {1}}]
+            foreach entry [::imarga::power::holding $groups $cell_states] {
+                lassign $entry state indexes
+                if {[llength $indexes] != 1} {
+                    lappend failures "$template $pin {$state} [llength $indexes]"
                 }
             }
         }
@@ -129,5 +211,12 @@ test power-3.5 {garbled or uneven energies stop} -body {
          [catch {::imarga::power::groups {a b} {{0.1} {0.1 0.2}} {{0.1} {0.1}}} message] $message \
          [catch {::imarga::power::groups {a b} {{0.1}} {{0.1} {0.1}}} message] $message
 } -match glob -result {1 {*energy '0.l' is not a number} 1 {*energies over 2 slews where others have 1} 1 {*2 states with 1 rise and 2 fall energies}}
+
+test power-3.6 {groups that hold in a state: none, one, two, and a role the state leaves out} -body {
+    set groups {{{clear 1 data 0} {1} {1}} {{clear 1 data 1} {1} {1}} {{clear 1} {1} {1}} {{} {1} {1}}}
+    list [::imarga::power::holding [lrange $groups 0 1] {{clear 0 data 0} {clear 1 data 1}}] \
+         [::imarga::power::holding $groups {{clear 1 data 0}}] \
+         [catch {::imarga::power::holding $groups {{data 0}}} message] $message
+} -match glob -result {{{{clear 0 data 0} {}} {{clear 1 data 1} 1}} {{{clear 1 data 0} {0 2 3}}} 1 {*gives no level of 'clear'}}
 
 cleanupTests

@@ -1356,6 +1356,14 @@ proc ::imarga::crosscheck::run {context liberty_path {source ""}} {
             [dict get $states $when] $second $percent [expr {$ok ? "pass" : "MISS"}]]
     }
 
+    # CLK's edges in every state, and the scan flop's SCE with CLK high,
+    # against the Liberty as read by its when conditions
+    if {$template in {flop_clear flop_scan}} {
+        lassign [::imarga::crosscheck::energy $context $header $library] ok energy_lines
+        set pass [expr {$pass && $ok}]
+        lappend lines {*}$energy_lines
+    }
+
     # D to Q, setup, hold and the GATE pulse, against the latch deck
     if {$template eq "latch"} {
         lassign [::imarga::crosscheck::latch_lines $context $header $product_results $latch_liberty] \

@@ -42,6 +42,26 @@ proc ::imarga::liberty::less_pin {rows pin_energy} {
     return [lmap row $rows pin $pin_energy {lmap value $row {expr {$value - $pin}}}]
 }
 
+# Energies over the slews of the group of one input pin that holds in a
+# state of the cell (roles and levels), its rise_power or fall_power.
+# Exactly one group must hold there.
+proc ::imarga::liberty::held_energy {context key state direction} {
+    if {![dict exists $context power pins $key groups]} {
+        ::imarga::fail $context "the pin energy results have no groups of the [dict get $context cell_data $key] pin"
+    }
+    if {![dict exists $context power slews]
+            || [dict get $context power slews] ne [dict get $context timing slews]} {
+        ::imarga::fail $context "the pin energy results were not taken at the timing slews"
+    }
+    set groups [dict get $context power pins $key groups]
+    set indexes [lindex [::imarga::within_job $context {::imarga::power::holding $groups [list $state]}] 0 1]
+    if {[llength $indexes] != 1} {
+        ::imarga::fail $context "[llength $indexes] energy groups of the [dict get $context cell_data $key]\
+            pin hold in the state {$state}, not one"
+    }
+    return [lindex $groups [lindex $indexes 0] [expr {$direction eq "rise" ? 1 : 2}]]
+}
+
 # Rows of an output energy table for a cell with two outputs that switch
 # together. Each output's session sweeps its own load while the other
 # carries the first load of the grid, so the energy at that first load is
@@ -402,7 +422,6 @@ proc ::imarga::liberty::flop_scan {context header} {
     set scan_enable [dict get $cell scan_enable]
     set output [dict get $cell output]
     lassign [dict get $cell ff] ff_state ff_state_n
-    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
 
     set lines {}
     lappend lines {*}[::imarga::liberty::cell_head $context]
@@ -432,13 +451,15 @@ proc ::imarga::liberty::flop_scan {context header} {
     }
     lappend lines "            \}"
 
-    # Output energy excludes the clock pin's own energy at that slew, as
-    # for the flop with clear.
-    set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
+    # Output energy excludes CLK's energy in the state of the capture
+    # through D that it was measured in, as for the flop with clear.
     lappend lines "            internal_power () \{"
     lappend lines "                related_pin : \"$clock\";"
-    foreach {group key} {rise_power energy_clock_q_rise fall_power energy_clock_q_fall} {
-        set rows [::imarga::liberty::less_pin [dict get $tables $key] $clock_rise]
+    foreach {group key state} {
+            rise_power energy_clock_q_rise {scan_enable 0 data 1 scan_data 0 output 0}
+            fall_power energy_clock_q_fall {scan_enable 0 data 0 scan_data 0 output 1}} {
+        set rows [::imarga::liberty::less_pin [dict get $tables $key] \
+            [::imarga::liberty::held_energy $context clock $state rise]]
         lappend lines [::imarga::liberty::table 16 $group energy_$name $slews $loads $rows]
     }
     lappend lines "            \}"
@@ -472,9 +493,9 @@ proc ::imarga::liberty::flop_scan {context header} {
 proc ::imarga::liberty::output_pin {context role} {
     ::imarga::liberty::cell_values $context
     set two [dict exists $cell inverted_output]
-    set column [list apply {{rows} {lmap row $rows {lindex $row 0}}}]
-    set clock_rise [{*}$column [dict get $tables energy_clock_rise]]
-    set clear_fall [{*}$column [dict get $tables energy_clear_fall]]
+    set rising  {clear 1 data 1 output 0}
+    set falling {clear 1 data 0 output 1}
+    set clearing {clock 0 data 1 output 1}
     if {$role eq "Q"} {
         set output [dict get $cell output]
         set function [lindex [dict get $cell ff] 0]
@@ -482,8 +503,8 @@ proc ::imarga::liberty::output_pin {context role} {
                     cell_fall cell_fall fall_transition fall_transition}
         set clear_arc [list clear positive_unate cell_fall clear_fall \
             fall_transition clear_fall_transition]
-        set clock_energy {rise_power energy_clock_q_rise fall_power energy_clock_q_fall}
-        set clear_energy {fall_power energy_clear_q_fall}
+        set clock_energy [list rise_power energy_clock_q_rise $rising fall_power energy_clock_q_fall $falling]
+        set clear_energy [list fall_power energy_clear_q_fall $clearing]
     } else {
         set output [dict get $cell inverted_output]
         set function [lindex [dict get $cell ff] 1]
@@ -491,8 +512,8 @@ proc ::imarga::liberty::output_pin {context role} {
                     cell_fall inverted_cell_fall fall_transition inverted_fall_transition}
         set clear_arc [list preset negative_unate cell_rise preset_rise \
             rise_transition preset_rise_transition]
-        set clock_energy {rise_power energy_clock_qn_rise fall_power energy_clock_qn_fall}
-        set clear_energy {rise_power energy_clear_qn_rise}
+        set clock_energy [list rise_power energy_clock_qn_rise $falling fall_power energy_clock_qn_fall $rising]
+        set clear_energy [list rise_power energy_clear_qn_rise $clearing]
     }
 
     set lines {}
@@ -514,14 +535,16 @@ proc ::imarga::liberty::output_pin {context role} {
     lappend lines [::imarga::liberty::table 16 $transition_group delay_$name $slews $loads [dict get $tables $transition_key]]
     lappend lines "            \}"
 
-    # Output energy excludes the input pin's own energy at that slew,
-    # because static analysis adds the pin's internal power on every edge
-    # of that pin, whether the output switches or not.
-    foreach {related energies pin_energy} [list $clock $clock_energy $clock_rise $clear $clear_energy $clear_fall] {
+    # Each output arc excludes the energy of the input pin's group that
+    # holds in the state where the arc switches the output, the state of
+    # the timing deck's event (CLK low for the clear), so that the group
+    # and the arc add up to the edge's energy.
+    foreach {related input direction energies} [list $clock clock rise $clock_energy $clear clear fall $clear_energy] {
         lappend lines "            internal_power () \{"
         lappend lines "                related_pin : \"$related\";"
-        foreach {group key} $energies {
-            set rows [::imarga::liberty::less_pin [dict get $tables $key] $pin_energy]
+        foreach {group key state} $energies {
+            set rows [::imarga::liberty::less_pin [dict get $tables $key] \
+                [::imarga::liberty::held_energy $context $input $state $direction]]
             if {$two} {
                 set rows [::imarga::liberty::shared $rows]
             }

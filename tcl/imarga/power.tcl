@@ -21,7 +21,17 @@ namespace eval ::imarga::power {
     # takes the level that lets the pin's edge reach furthest into the
     # cell, so the state is the costliest of those it covers. A latch's
     # D is simulated with GATE low alone, because with GATE high its edge
-    # switches Q.
+    # switches Q. The states of a pin cover every state of the cell.
+    #
+    # A clock state whose data differs from Q is reached as in use: the
+    # clock's rising edge captures the levels given, the inputs named by
+    # between move while the clock is high, and the falling edge, where
+    # the master takes the new value, is measured. Its rising edge would
+    # switch Q, so the state takes the rising energy of the state named by
+    # away, the one with the same data and Q at its value, and Q's arc
+    # carries the slave's flip and the output's edge. Each reset state
+    # follows a state that leaves Q high, so its first edges come right
+    # after RESET_B falls, the costlier history of the two in use.
     variable states {
         flop_clear {
             data {
@@ -32,7 +42,12 @@ namespace eval ::imarga::power {
             clock {
                 {when {clear 1 data 0 output 0} levels {clear 1 data 0} prepare 1}
                 {when {clear 1 data 1 output 1} levels {clear 1 data 1} prepare 1}
-                {when {clear 0}                 levels {clear 0 data 1}}
+                {when {clear 0 data 1}          levels {clear 0 data 1}}
+                {when {clear 1 data 1 output 0} levels {clear 1 data 0} between {data 1}
+                 away {clear 1 data 1 output 1}}
+                {when {clear 1 data 0 output 1} levels {clear 1 data 1} between {data 0}
+                 away {clear 1 data 0 output 0}}
+                {when {clear 0 data 0}          levels {clear 0 data 0}}
             }
             clear {
                 {when {clock 0 data 1} levels {clock 0 data 1} prepare 1}
@@ -56,11 +71,24 @@ namespace eval ::imarga::power {
                 {when {clock 0 data 0 scan_data 1} levels {clock 0 data 0 scan_data 1}}
                 {when {clock 0 data 0 scan_data 0} levels {clock 0 data 0 scan_data 0}}
                 {when {clock 0 data 1 scan_data 1} levels {clock 0 data 1 scan_data 1}}
-                {when {clock 1}                    levels {clock 1 data 1 scan_data 0}}
+                {when {clock 1 data 1 scan_data 0} levels {clock 1 data 1 scan_data 0} prepare 1}
+                {when {clock 1 data 0 scan_data 1} levels {clock 1 data 0 scan_data 1} prepare 1}
+                {when {clock 1 data 0 scan_data 0} levels {clock 1 data 0 scan_data 0} prepare 1}
+                {when {clock 1 data 1 scan_data 1} levels {clock 1 data 1 scan_data 1} prepare 1}
             }
             clock {
                 {when {scan_enable 0 data 0 output 0} levels {scan_enable 0 data 0 scan_data 0} prepare 1}
                 {when {scan_enable 0 data 1 output 1} levels {scan_enable 0 data 1 scan_data 1} prepare 1}
+                {when {scan_enable 0 data 1 output 0} levels {scan_enable 0 data 0 scan_data 0}
+                 between {data 1} away {scan_enable 0 data 1 output 1}}
+                {when {scan_enable 0 data 0 output 1} levels {scan_enable 0 data 1 scan_data 1}
+                 between {data 0} away {scan_enable 0 data 0 output 0}}
+                {when {scan_enable 1 scan_data 0 output 0} levels {scan_enable 1 data 0 scan_data 0} prepare 1}
+                {when {scan_enable 1 scan_data 1 output 1} levels {scan_enable 1 data 1 scan_data 1} prepare 1}
+                {when {scan_enable 1 scan_data 1 output 0} levels {scan_enable 1 data 0 scan_data 0}
+                 between {scan_data 1} away {scan_enable 1 scan_data 1 output 1}}
+                {when {scan_enable 1 scan_data 0 output 1} levels {scan_enable 1 data 1 scan_data 1}
+                 between {scan_data 0} away {scan_enable 1 scan_data 0 output 0}}
             }
         }
         latch {
@@ -84,7 +112,9 @@ namespace eval ::imarga::power {
 # for a measured edge, {role direction state}, where state indexes the
 # pin's states. The other inputs move to a state's levels in one event,
 # the pin's own pulse follows where the state asks for it, and then the
-# two measured edges, away from the pin's rest level and back.
+# two measured edges, away from the pin's rest level and back. A state
+# with between measures its edge back alone, after the inputs it names
+# have moved while the pin was away.
 proc ::imarga::power::events {template} {
     variable rest
     variable states
@@ -98,29 +128,117 @@ proc ::imarga::power::events {template} {
         set back [expr {$away eq "rise" ? "fall" : "rise"}]
         set index 0
         foreach state $list {
-            set targets [dict merge [dict get $state levels] [dict create $pin [dict get $rest $template $pin]]]
-            set edges {}
-            dict for {role level} $targets {
-                if {![dict exists $levels $role]} {
-                    error "imarga: a $pin state of $template sets '$role', which is no input"
+            set moves [list [dict merge [dict get $state levels] [dict create $pin [dict get $rest $template $pin]]]]
+            if {[dict exists $state between]} {
+                if {![dict exists $state away]} {
+                    error "imarga: a $pin state of $template moves inputs between its edges and names no away state"
                 }
-                if {[dict get $levels $role] != $level} {
-                    lappend edges [list $role [expr {$level ? "rise" : "fall"}]]
-                    dict set levels $role $level
-                }
+                lappend moves [dict get $state between]
             }
-            if {[llength $edges] > 0} {
-                lappend events [list $edges {}]
+            set steps {}
+            foreach targets $moves {
+                set edges {}
+                dict for {role level} $targets {
+                    if {![dict exists $levels $role] || $role eq $pin && [llength $steps] > 0} {
+                        error "imarga: a $pin state of $template sets '$role', which is no input"
+                    }
+                    if {[dict get $levels $role] != $level} {
+                        lappend edges [list $role [expr {$level ? "rise" : "fall"}]]
+                        dict set levels $role $level
+                    }
+                }
+                lappend steps $edges
+            }
+            if {[llength [lindex $steps 0]] > 0} {
+                lappend events [list [lindex $steps 0] {}]
             }
             if {[dict exists $state prepare] && [dict get $state prepare]} {
                 lappend events [list [list [list $pin $away]] {}] [list [list [list $pin $back]] {}]
             }
-            lappend events [list [list [list $pin $away]] [list $pin $away $index]]
+            if {[llength $steps] > 1} {
+                if {[llength [lindex $steps 1]] == 0} {
+                    error "imarga: a $pin state of $template moves no input between its edges"
+                }
+                lappend events [list [list [list $pin $away]] {}] [list [lindex $steps 1] {}]
+            } else {
+                lappend events [list [list [list $pin $away]] [list $pin $away $index]]
+            }
             lappend events [list [list [list $pin $back]] [list $pin $back $index]]
             incr index
         }
     }
     return $events
+}
+
+# Index of the state of a list whose when condition is the one given
+proc ::imarga::power::state_index {list when} {
+    set index 0
+    foreach state $list {
+        set other [dict get $state when]
+        if {[dict size $other] == [dict size $when]
+                && [lsort -stride 2 $other] eq [lsort -stride 2 $when]} {
+            return $index
+        }
+        incr index
+    }
+    error "imarga: no state has the when condition {$when}"
+}
+
+# Rise and fall energies of every state of one pin, each a list over the
+# slews, from the measured energies keyed {role state direction}. A state
+# that names an away state takes that state's edge away from rest.
+proc ::imarga::power::state_energies {template role measured} {
+    variable rest
+    variable states
+    set away [expr {[dict get $rest $template $role] ? "fall" : "rise"}]
+    set list [dict get $states $template $role]
+    set rises {}
+    set falls {}
+    for {set index 0} {$index < [llength $list]} {incr index} {
+        set energies {}
+        foreach direction {rise fall} {
+            set source $index
+            if {$direction eq $away && [dict exists [lindex $list $index] away]} {
+                set source [::imarga::power::state_index $list [dict get [lindex $list $index] away]]
+            }
+            if {![dict exists $measured [list $role $source $direction]]} {
+                error "imarga: no $direction energy of $role state $source"
+            }
+            dict set energies $direction [dict get $measured [list $role $source $direction]]
+        }
+        lappend rises [dict get $energies rise]
+        lappend falls [dict get $energies fall]
+    }
+    return [list $rises $falls]
+}
+
+# Roles and levels of every group whose when condition holds in a state of
+# the cell, as a list with one entry per state: the state, and the indexes
+# of the groups that hold in it. A group without a condition holds in
+# every state, and a role that the state leaves out stops.
+proc ::imarga::power::holding {groups states} {
+    set result {}
+    foreach state $states {
+        set indexes {}
+        set index 0
+        foreach group $groups {
+            set holds 1
+            dict for {role level} [lindex $group 0] {
+                if {![dict exists $state $role]} {
+                    error "imarga: the state {$state} gives no level of '$role'"
+                }
+                if {[dict get $state $role] != $level} {
+                    set holds 0
+                }
+            }
+            if {$holds} {
+                lappend indexes $index
+            }
+            incr index
+        }
+        lappend result [list $state $indexes]
+    }
+    return $result
 }
 
 # Piecewise-linear points of every input role over the events, each edge
@@ -339,18 +457,39 @@ proc ::imarga::power::stage {context} {
         ::imarga::session::close $handle
     }
 
+    # every state of the cell, by role, for the groups to cover
+    set roles {}
+    dict for {role pin} $pins {
+        dict set roles $pin $role
+    }
+    set cell_states [lmap state [dict get $cell leakage_states] {
+        set levels {}
+        dict for {pin level} $state {
+            if {![dict exists $roles $pin]} {
+                ::imarga::fail $context "leakage state {$state} names $pin, which has no role"
+            }
+            dict set levels [dict get $roles $pin] $level
+        }
+        set levels
+    }]
+
     set result [dict create slews $slews transients $transients sessions 1 pins {}]
     dict for {role list} [dict get $states $template] {
         set whens [lmap state $list {dict get $state when}]
-        set rises {}
-        set falls {}
-        for {set index 0} {$index < [llength $list]} {incr index} {
-            lappend rises [dict get $measured [list $role $index rise]]
-            lappend falls [dict get $measured [list $role $index fall]]
+        lassign [::imarga::within_job $context {
+            ::imarga::power::state_energies $template $role $measured
+        }] rises falls
+        set groups [::imarga::power::groups $whens $rises $falls]
+        foreach entry [::imarga::power::holding $groups $cell_states] {
+            lassign $entry state indexes
+            if {[llength $indexes] != 1} {
+                ::imarga::fail $context "[llength $indexes] energy groups of [dict get $pins $role]\
+                    hold in the state {$state}, not one"
+            }
         }
         dict set result pins $role [dict create states [lmap when $whens rise $rises fall $falls {
             list $when $rise $fall
-        }] groups [::imarga::power::groups $whens $rises $falls]]
+        }] groups $groups]
     }
     return $result
 }
