@@ -1217,3 +1217,10 @@ CI run at 1393cd7.
      - Per-capture pulse grids; ``make characterise KIT=sky130A`` at
        b380421.
      - flop_clock_low_zero.tcl, check-22, constraint-9.1
+   * - 3r-7
+     - sky130_fd_sc_hd__dfrtp_4, RESET_B high, CLK falling with D high and
+       Q low. No CLK group held, library 0 against 39.74 fJ
+       (tt_025C_1v80).
+     - serious
+     - CLK measured in every state; arcs take out the holding group.
+     - crosscheck-80.1, power-1.7 to 1.10, liberty-3.1

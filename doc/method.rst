@@ -129,9 +129,12 @@ the delay to GATE's next opening.
 Pin capacitance is the charge drawn through the input source over the
 swing, per edge. Internal power is the supply energy of an event's period
 less the leakage over that period, taken as the mean of the quiet currents
-before the event and before the next. A quiet RESET_B fall is simulated and
-written as the pin's fall_power, and its energy is taken out of the clear
-arc, as the CLK pin's energy is taken out of clock-to-Q. Leakage is the
+before the event and before the next. Each output arc's internal power is
+the event's energy less that of the group of its input pin that holds in
+the state of the timing deck's event (for clock-to-Q, RESET_B high with D
+at the captured value and Q at the other, and for the clear, CLK low with
+D and Q high), so that the group and the arc add up to the edge's energy,
+as a power tool adds them. Leakage is the
 supply current at a DC operating point in every state of the cell's
 ``when`` list. The leakage deck keeps ngspice's default reltol and allows
 500 Newton steps, with which every state of sg13g2_dfrbp_2 converged
@@ -150,8 +153,9 @@ run whose output switches or leaves its rail stops. Where a pin's rise
 plus fall energies lie within a factor of 1.35 of each other at every
 slew, one group without ``when`` holds the larger at each slew; where
 they do not, each state is written as its own group with its ``when``
-condition. The clock's energy is measured with Q steady at each stored
-value. In ``make characterise KIT=sky130A`` at b380421, which wrote the
+condition. The states of each pin cover every state of the cell's leakage
+list, and the stage stops unless exactly one group of each pin holds in
+each. In ``make characterise KIT=sky130A`` at 428a9b1, which wrote the
 committed sky130A product libraries, the scan flop's energies (rise plus
 fall at slew 10 ps, in fJ) were, in the order CLK low with the mux
 selecting the pin, CLK low not selecting it, CLK high:
@@ -174,30 +178,125 @@ selecting the pin, CLK low not selecting it, CLK high:
      - 25.92, 0.04, 10.69
 
 The state in which the master follows the pin costs 2.4 to 3.5 times the
-state with CLK high and 34 to 1,060 times the other. SCE is measured in five
-states, and its edge costs most where D and SCD differ with CLK low (51.10
-and 49.46 fJ at tt_025C_1v80, 31.18 and 30.48 fJ at ss_150C_1v40), 3.7 to
-4.1 times as much as where they are equal and twice as much as with CLK
-high, so each state is its own group. The timing deck, which
+state with CLK high and 34 to 1,060 times the other. SCE is measured in
+eight states, each level of D and SCD with CLK low and with CLK high, the
+states with CLK high after one toggle of SCE. Its edge costs most where D
+and SCD differ with CLK low (51.10 and 49.46 fJ at tt_025C_1v80, 31.18 and
+30.48 fJ at ss_150C_1v40), 3.7 to 4.1 times as much as where they are
+equal. With CLK high it costs 26.40 and 23.18 fJ where D and SCD differ
+against 12.67 and 11.70 fJ where they are equal at tt_025C_1v80 (16.28,
+14.75, 7.90 and 7.37 fJ at ss_150C_1v40), so each state is its own group.
+The timing deck, which
 moves D with CLK low and SCE low and SCD with SCE high, gave 14.65 and
 20.92 fJ for D's rise and fall at tt_025C_1v80 (slew 10 ps, load 0.5 fF)
 against 14.40 and 20.86 fJ here, and 16.80 and 25.63 fJ for SCD's against
-16.86 and 25.38 fJ. In one-cell signoff
-runs of sky130_fd_sc_hd__sdfxtp_1 with these groups (``--only arcs``),
+16.86 and 25.38 fJ.
+
+The clock's states cover the cell. With RESET_B high, and for the scan
+flop on each side of its mux, CLK is measured with D equal to Q at both
+values and with D different from Q, the latter reached as in use: a
+rising edge captures Q's value, D moves while CLK is high, and the
+falling edge, where the master takes the new value, is measured. The
+rising edge of such a state switches Q, so the state takes the rising
+energy of the state with the same D and Q at its value, and Q's arc
+carries the slave's flip and the output's edge. In reset CLK is measured
+with D high and with D low, each right after RESET_B falls with Q high,
+which the pin energy bench of section 12.1 found costlier than after a
+clock cycle in reset (18.49 against 17.21 fJ rising with D low, 38.97
+against 35.49 fJ with D high, tt_025C_1v80). The fall with D different
+from Q costs 1.49 to 1.75 times the fall with D equal to Q, so every state
+is its own group. CLK's rise plus fall at slew 10 ps (fJ) in the same
+run, the scan flop with SCE low, were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Cell
+     - State
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ss_150C_1v40
+   * - dfrtp_4
+     - D low, Q low
+     - 43.57
+     - 34.55
+     - 26.49
+   * - dfrtp_4
+     - D high, Q high
+     - 43.56
+     - 34.56
+     - 26.50
+   * - dfrtp_4
+     - D high, Q low
+     - 56.50
+     - 44.77
+     - 34.30
+   * - dfrtp_4
+     - D low, Q high
+     - 61.87
+     - 48.11
+     - 36.69
+   * - dfrtp_4
+     - RESET_B low, D high
+     - 77.87
+     - 62.39
+     - 47.65
+   * - dfrtp_4
+     - RESET_B low, D low
+     - 44.85
+     - 35.66
+     - 27.28
+   * - sdfxtp_1
+     - D low, Q low
+     - 42.65
+     - 33.83
+     - 25.92
+   * - sdfxtp_1
+     - D high, Q high
+     - 42.64
+     - 33.83
+     - 25.90
+   * - sdfxtp_1
+     - D high, Q low
+     - 55.74
+     - 44.21
+     - 33.83
+   * - sdfxtp_1
+     - D low, Q high
+     - 60.28
+     - 46.50
+     - 35.39
+
+With SCE high and SCD in D's place the scan flop's four states lie within
+0.04 fJ of these. The rows with D different from Q hold the rising energy
+of the state with the same D. dfrtp_4 is left out of the product library
+of ss_125C_1v60 (signoff/pending), so its column there is the stage's
+alone.
+
+In ``make characterise KIT=sky130A`` at b380421, with CLK measured where D
+equalled Q and in reset with D high only, the same bench against that
+run's tt_025C_1v80 library found no CLK group of dfrtp_4 holding on CLK's
+fall with D different from Q (0 against 39.74 and 43.24 fJ), the rising
+edges that switch Q short by 17.2 fJ, and the reset group over D low by
+up to 126 %. At 428a9b1 every row of the bench at tt_025C_1v80 passed,
+the largest shortfalls being 0.84 fJ of 24.30 fJ (sdfxtp_1, CLK falling
+with D and Q high after Q rose) and 0.82 of 23.91 fJ (the same with SCE
+high), and the largest excess 3.44 fJ over 35.49 fJ (dfrtp_4 in reset
+with D high, after D rose in reset). In one-cell signoff
+runs of sky130_fd_sc_hd__sdfxtp_1 with the groups of b380421 (``--only arcs``),
 signoff compared one group of each pin: at ss_125C_1v60 SCD's
 ``!CLK&SCE`` gave 34.09 fJ against its 34.02 fJ and D's ``CLK`` 8.317
 against 8.359 fJ; at ss_150C_1v40 D's ``!CLK&!SCE`` gave 21.5 against
 21.65 fJ and SCD's ``CLK`` 10.69 against 10.12 fJ. The signoff run of
-that ``make characterise`` (signoff/sky130.toml) passed every energy item
-of the product libraries, with each arc item of the three cells at the
-corners where they are written (258 of 258).
+``make characterise`` at 428a9b1 (signoff/sky130.toml) passed every
+energy item of the product libraries, with each arc item of the three
+cells at the corners where they are written (258 of 258).
 
-In the same run, sky130_fd_sc_hd__dfrtp_4's CLK costs 77.87 fJ with
-RESET_B low against 43.57 and 43.56 fJ with it high at tt_025C_1v80 (47.65
-against 26.49 and 26.50 fJ at ss_150C_1v40), and its D 5.52 fJ with CLK
-high against 32.41 fJ with CLK low (3.65 against 19.94 fJ), so both are
-written per state in the product libraries; its RESET_B gives -0.02 to
-0.04 fJ in every state. At slow_1p08V_125C, in the CI sample,
+In the same run, sky130_fd_sc_hd__dfrtp_4's D costs 5.52 fJ with CLK
+high against 32.41 fJ with CLK low at tt_025C_1v80 (3.65 against 19.94 fJ
+at ss_150C_1v40), so it is written per state; its RESET_B gives -0.02 to
+0.03 fJ in every state. At slow_1p08V_125C, in the CI sample,
 sg13g2_dfrbp_2's RESET_B costs 16.24 fJ
 with CLK low and D high against 0.12 and 3.74 fJ in its other states, and
 its CLK 15.90 to 16.27 fJ, one group. The latches' D has one state, GATE
@@ -1575,6 +1674,12 @@ listed below.
      - second decks (an AC sweep for capacitance, each leakage state held
        for 500 us with the last fifth averaged)
      - 10 %
+   * - CLK's energy in every state of a flop, and the scan flop's SCE
+       with CLK high in each state of D and SCD
+     - a bench of clocked steps at the third slew and load of the grid,
+       each edge against the Liberty read by its ``when`` conditions in
+       the state before the edge, with the arc of each output it switches
+     - 5 % or 0.5 fJ short, 1.35 times or 0.5 fJ over
    * - timed paths
      - OpenSTA with the written Liberty against the same chain in ngspice,
        flop to flop and flop to latch to flop

@@ -920,7 +920,7 @@ proc ::imarga::crosscheck::scan_lines {context header product_results} {
 # Decks of the bench by cell template
 variable ::imarga::crosscheck::energy_decks {
     flop_clear energy_second.sp
-    flop_scan  energy_second_scan.sp
+    flop_scan  energy_scan_second.sp
 }
 
 # Piecewise-linear points of every input over the steps, step k starting

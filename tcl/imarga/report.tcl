@@ -240,7 +240,7 @@ proc ::imarga::report::accuracy {kit corners config {cells {}} {unseen every}} {
     lappend text ""
     lappend text "## 7. Second methods"
     lappend text ""
-    lappend text "Figures that signoff judges only roughly, against a second simulation (bound 10 %). Setup, hold, recovery, removal and the three pulse widths at one point come from two decks written apart from the product's templates, each with its own stimulus and bisection (bound 5 % or 2 ps). Where a corner's Liberty has no constraint tables, the product's side is its search at that point alone. Q_N's delays and transitions at one grid point come from a third such deck (bound 2 %). A latch takes one deck of its own for its D to Q delays (bound 2 %), its closing-edge setup and hold and its GATE pulse width, with its capacitance and leakage decks holding GATE low."
+    lappend text "Figures that signoff judges only roughly, against a second simulation (bound 10 %). Setup, hold, recovery, removal and the three pulse widths at one point come from two decks written apart from the product's templates, each with its own stimulus and bisection (bound 5 % or 2 ps). Where a corner's Liberty has no constraint tables, the product's side is its search at that point alone. Q_N's delays and transitions at one grid point come from a third such deck (bound 2 %). A latch takes one deck of its own for its D to Q delays (bound 2 %), its closing-edge setup and hold and its GATE pulse width, with its capacitance and leakage decks holding GATE low. A flop's pin energy bench times CLK's edges in every state of the cell, and a scan flop's SCE with CLK high in each state of D and SCD, against the Liberty read by its when conditions in the state before each edge, with the arc of each output the edge switches (short by at most 5 % or 0.5 fJ, over by at most 1.35 times or 0.5 fJ)."
     foreach corner $corners {
         foreach cell $cells {
             set path [file join $reports $corner $cell second.txt]
@@ -252,7 +252,8 @@ proc ::imarga::report::accuracy {kit corners config {cells {}} {unseen every}} {
             lappend text ""
             lappend text "\`\`\`"
             foreach line [::imarga::report::lines $path {^figure ^constraints ^D ^leakage ^setup ^hold ^scan_
-                    ^enable_ ^recovery ^removal ^min_pulse_width {^\S+->} {^Q_N at}} recorded] {
+                    ^enable_ ^recovery ^removal ^min_pulse_width {^\S+->} {^Q_N at}
+                    {^\S+ (rise|fall), .* \(fJ\)} {^pin energies}} recorded] {
                 lappend text $line
             }
             lappend text "\`\`\`"
