@@ -296,13 +296,13 @@ cells at the corners where they are written (258 of 258).
 In the same run, sky130_fd_sc_hd__dfrtp_4's D costs 5.52 fJ with CLK
 high against 32.41 fJ with CLK low at tt_025C_1v80 (3.65 against 19.94 fJ
 at ss_150C_1v40), so it is written per state; its RESET_B gives -0.02 to
-0.03 fJ in every state. At slow_1p08V_125C, in the CI sample,
-sg13g2_dfrbp_2's RESET_B costs 16.24 fJ
-with CLK low and D high against 0.12 and 3.74 fJ in its other states, and
-its CLK 15.90 to 16.28 fJ where D equals Q and in reset against 22.16 and
-22.69 fJ where D differs from Q (rise plus fall at slew 10 ps, the CI
-sample built at 703d5dc), so each state is its own group. The latches' D has one state,
-GATE low, and their GATE one group.
+0.03 fJ in every state. At slow_1p08V_125C, in the CI sample built at
+703d5dc (rise plus fall at slew 10 ps), sg13g2_dfrbp_2's RESET_B costs
+16.26 fJ with CLK low and D high against 0.12 and 3.72 fJ in its other
+states, and its CLK 15.90 to 16.28 fJ where D equals Q and in reset
+against 22.16 and 22.69 fJ where D differs from Q, so each state is its
+own group. The latches' D has one state, GATE low, and their GATE one
+group.
 
 Every constraint run starts from a known state, with the output at the
 opposite of the value to be captured, and checks it before the event under
