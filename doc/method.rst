@@ -155,7 +155,7 @@ slew, one group without ``when`` holds the larger at each slew; where
 they do not, each state is written as its own group with its ``when``
 condition. The states of each pin cover every state of the cell's leakage
 list, and the stage stops unless exactly one group of each pin holds in
-each. In ``make characterise KIT=sky130A`` at 428a9b1, which wrote the
+each. In ``make characterise KIT=sky130A`` at a99cfe8, which wrote the
 committed sky130A product libraries, the scan flop's energies (rise plus
 fall at slew 10 ps, in fJ) were, in the order CLK low with the mux
 selecting the pin, CLK low not selecting it, CLK high:
@@ -279,7 +279,7 @@ equalled Q and in reset with D high only, the same bench against that
 run's tt_025C_1v80 library found no CLK group of dfrtp_4 holding on CLK's
 fall with D different from Q (0 against 39.74 and 43.24 fJ), the rising
 edges that switch Q short by 17.2 fJ, and the reset group over D low by
-up to 126 %. At 428a9b1 every row of the bench at tt_025C_1v80 passed,
+up to 126 %. At a99cfe8 every row of the bench at tt_025C_1v80 passed,
 the largest shortfalls being 0.84 fJ of 24.30 fJ (sdfxtp_1, CLK falling
 with D and Q high after Q rose) and 0.82 of 23.91 fJ (the same with SCE
 high), and the largest excess 3.44 fJ over 35.49 fJ (dfrtp_4 in reset
@@ -289,7 +289,7 @@ signoff compared one group of each pin: at ss_125C_1v60 SCD's
 ``!CLK&SCE`` gave 34.09 fJ against its 34.02 fJ and D's ``CLK`` 8.317
 against 8.359 fJ; at ss_150C_1v40 D's ``!CLK&!SCE`` gave 21.5 against
 21.65 fJ and SCD's ``CLK`` 10.69 against 10.12 fJ. The signoff run of
-``make characterise`` at 428a9b1 (signoff/sky130.toml) passed every
+``make characterise`` at a99cfe8 (signoff/sky130.toml) passed every
 energy item of the product libraries, with each arc item of the three
 cells at the corners where they are written (258 of 258).
 
@@ -734,7 +734,7 @@ reports/ihp-sg13g2/search_comparison_*.md compare every arc, and the totals
 are given below. ``bin/imarga report bench KIT`` writes the points,
 transients and hit rates of every arc of a kit to build/reports/KIT/bench.md,
 and reports/KIT/bench.md holds those of the kit's last ``make
-characterise``, at b380421 for sky130A and at 3bd2978 for ihp-sg13g2.
+characterise``, at a99cfe8 for sky130A and at 3bd2978 for ihp-sg13g2.
 
 .. list-table::
    :header-rows: 1
@@ -971,8 +971,12 @@ hold tables, the longest kind, against 4 of the flop's 9. ``make
 characterise KIT=sky130A`` at b380421 took 28,299 core-seconds (4.12
 core-hours in constraint tables, 3.20 at unseen constraint points, 0.31 in
 timing, energy and leakage, the rest in checks and two signoff runs) in 87
-minutes on eight cores, on a host about twice as fast as that of 3bd2978
-(reports/budgets.txt).
+minutes on eight cores, on a host about twice as fast as that of 3bd2978.
+At 428a9b1, with CLK measured in every state, the same target took 31,198
+core-seconds in about 80 minutes on eight cores of a like host, and at
+a99cfe8, which repeated its stages with the same results, 45,500
+core-seconds in 132 minutes on six cores of a host on which they ran
+about 1.5 times as long (reports/budgets.txt).
 
 7. Paths
 ========
@@ -1620,8 +1624,8 @@ The files and their inputs are listed below.
      - make calibrate
      - the constraint deck of each calibrated cell's template
 
-The product libraries take 69 to 104 kB each, 485 kB for the six (sky130A's
-from ``make characterise KIT=sky130A`` at b380421, ihp-sg13g2's from
+The product libraries take 69 to 112 kB each, 508 kB for the six (sky130A's
+from ``make characterise KIT=sky130A`` at a99cfe8, ihp-sg13g2's from
 ``make characterise`` at 3bd2978 with its latch's groups from ``make
 rebuild`` at 4aad899), and the governing tables 11.9 kB (sky130A) and
 6.5 kB (ihp-sg13g2). ``make stale`` compares every line with the

@@ -83,7 +83,7 @@ The figures stand where the table below points.
 
 | figure | where | run |
 |---|---|---|
-| nominal tables of the 9 sky130A cell-corners (latch setup and hold after both GATE histories, SCE's setup and hold in both states of D and SCD, pulse widths of both captured values, input energy per state), unseen-point checks, signoff, searches, governing lines | reports/sky130A/accuracy.md, constraints.md, bench.md, liberty/sky130A/product/, liberty/sky130A/imarga_sky130A_hold_governing.txt, doc/method.rst sections 2 Stimulus and 4 Criteria | `make characterise KIT=sky130A` at b380421 |
+| nominal tables of the 9 sky130A cell-corners (latch setup and hold after both GATE histories, SCE's setup and hold in both states of D and SCD, pulse widths of both captured values, CLK's energy in every state of the cell and the other inputs' per state), unseen-point checks, pin energy bench, signoff, searches, governing lines | reports/sky130A/accuracy.md, constraints.md, bench.md, liberty/sky130A/product/, liberty/sky130A/imarga_sky130A_hold_governing.txt, doc/method.rst sections 2 Stimulus and 4 Criteria | `make characterise KIT=sky130A` at a99cfe8 |
 | nominal tables of the 6 ihp-sg13g2 cell-corners, unseen-point checks, signoff, searches | reports/ihp-sg13g2/accuracy.md, constraints.md, bench.md, liberty/ihp-sg13g2/product/ | `make characterise` at 3bd2978 |
 | calibration and held-out rows of sky130_fd_sc_hd__dlxtp_1 after both GATE histories | reports/sky130A/calibration.*, heldout.csv, doc/method.rst section 4 Criteria | `make rebuild KIT=sky130A CELL=sky130_fd_sc_hd__dlxtp_1 ARCS="setup hold"` at 75c9123 |
 | setup and hold of sg13g2_dlhq_1 after both GATE histories, their unseen-point checks and governing lines | liberty/ihp-sg13g2/product/ (its setup_falling and hold_falling groups), reports/ihp-sg13g2/constraints_sg13g2_dlhq_1.md, liberty/ihp-sg13g2/imarga_ihp_sg13g2_hold_governing.txt | `make rebuild KIT=ihp-sg13g2 CELL=sg13g2_dlhq_1 ARCS="setup hold"` at 4aad899 |
@@ -92,8 +92,8 @@ The figures stand where the table below points.
 | calibration and held-out points of sky130A | reports/sky130A/calibration.*, heldout.csv, doc/method.rst sections 8 Calibration and 9 Held-out margin points | `make calibration KIT=sky130A` at 514f7bf |
 | calibration and held-out points of ihp-sg13g2, fits, margins, playback | signoff/pending | not run yet |
 | stage costs, budgets, CI estimate and CI times | reports/bench.md | `bin/imarga report bench` on the CI run of 3488e7f (on a host about twice as fast as that of e3f89dc, reports/ci_times.txt), with the earlier estimates and measured runs of reports/budgets.txt |
-| pulse widths of both captured values and input energy per state in the CI sample of ihp-sg13g2, the stray-window case | doc/method.rst sections 2 Stimulus and 4 Criteria | the repairs after step 3 |
+| pulse widths of both captured values, input energy per state and CLK's energy in every state in the CI sample of ihp-sg13g2, the stray-window case | doc/method.rst sections 2 Stimulus and 4 Criteria | the repairs after step 3 |
 | faults found and their guards | doc/design_review.rst, section 7 Faults found while building | steps 1a to 4a and the repairs after step 3 |
 | everything not met or not built | signoff/pending, printed by `make test` | |
 
-In `make characterise KIT=sky130A` at b380421 every unseen-point check passed but the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 %), so that cell is left out of the product library of that corner, and signoff/sky130.toml ended SIGNOFF OPEN with only that item, which stands on signoff/pending. The kit median is 4.55 % at tt_025C_1v80 (bound 10 %, extracted netlist). In `make characterise` at 3bd2978 signoff/sg13g2.toml ended SIGNOFF PASS, with kit medians of 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The ihp-sg13g2 kit file has changed since, so that run's committed files stand stale on signoff/pending until step 6. They were written before the pulse widths took both captured values and the input energies their states, and have not been judged against those repairs; the setup_falling and hold_falling groups of sg13g2_dlhq_1 were searched again after both GATE histories by `make rebuild` at 4aad899, and every unseen point of them passed.
+In `make characterise KIT=sky130A` at a99cfe8 every unseen-point check passed but the fall transition of RESET_B to Q of sky130_fd_sc_hd__dfrtp_4 at ss_125C_1v60 (6.78 %), so that cell is left out of the product library of that corner, and signoff/sky130.toml ended SIGNOFF OPEN with only that item, which stands on signoff/pending. The kit median is 4.55 % at tt_025C_1v80 (bound 10 %, extracted netlist). In `make characterise` at 3bd2978 signoff/sg13g2.toml ended SIGNOFF PASS, with kit medians of 2.84 % at typ_1p20V_25C and 3.07 % at slow_1p08V_125C (bound 25 %, plain netlist). The ihp-sg13g2 kit file has changed since, so that run's committed files stand stale on signoff/pending until step 6. They were written before the pulse widths took both captured values, the input energies their states and CLK its states with D different from Q, and have not been judged against those repairs, but for the pin energy bench, which found sg13g2_dfrbp_2's one CLK group 39 to 40 % short where D differs from Q (signoff/pending); the setup_falling and hold_falling groups of sg13g2_dlhq_1 were searched again after both GATE histories by `make rebuild` at 4aad899, and every unseen point of them passed.
