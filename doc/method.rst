@@ -274,10 +274,10 @@ of the state with the same D. dfrtp_4 is left out of the product library
 of ss_125C_1v60 (signoff/pending), so its column there is the stage's
 alone.
 
-In ``make characterise KIT=sky130A`` at b380421, with CLK measured where D
-equalled Q and in reset with D high only, the same bench against that
-run's tt_025C_1v80 library found no CLK group of dfrtp_4 holding on CLK's
-fall with D different from Q (0 against 39.74 and 43.24 fJ), the rising
+Against the tt_025C_1v80 library of ``make characterise KIT=sky130A`` at
+b380421, which measured CLK where D equalled Q and in reset with D high
+only, the same bench found no CLK group of dfrtp_4 holding on CLK's fall
+with D different from Q (0 against 39.74 and 43.24 fJ), the rising
 edges that switch Q short by 17.2 fJ, and the reset group over D low by
 up to 126 %. At a99cfe8 every row of the bench at tt_025C_1v80 passed,
 the largest shortfalls being 0.84 fJ of 24.30 fJ (sdfxtp_1, CLK falling
