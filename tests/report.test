@@ -152,4 +152,16 @@ test report-14 {a recorded miss of one cell is shown, and refused where a pass i
          [string match "*does not end in a pass*" $message]
 } -result {{{| k | c | centre of every cell (bound) |} {| k | c | worst: x at (1, 2) 6.78 % |} {| k | c | points: 36 |} {| k | c | result: MISS, so the cell is left out of the product library |}} 1 1}
 
+test report-15 {the second methods keep the pin energy bench's edges and its closing line, and not the report's header} -body {
+    set second [makeFile [join {
+        {second methods for sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 (bound 10.0 %)}
+        {D capacitance (pf), AC over 180 biases     0.00163645   0.00163075    0.35% pass}
+        {CLK fall, RESET_B high, D high, Q low (fJ)                       39.122    39.740   -0.618 pass}
+        {SCE rise, D low, SCD high, CLK high, Q high (fJ)                 3.753     3.721   +0.033 pass}
+        {pin energies at slew 0.05318 ns, Q at 0.004346 pf: 1 transient of 40 steps, 3.8 s}
+        {result: pass}
+    } \n] second.txt $folder]
+    lmap line [::imarga::report::lines $second $::imarga::report::second_patterns recorded] {lindex $line 0}
+} -result {D CLK SCE pin}
+
 cleanupTests

@@ -2,7 +2,16 @@
 # report.tcl  Short committed reports of the checks
 # ==========================================================================
 
-namespace eval ::imarga::report {}
+namespace eval ::imarga::report {
+    # Lines of a cell's second-method report that the accuracy report
+    # keeps: the figures of every deck and the pin energy bench's edges,
+    # each with the line that closes its deck
+    variable second_patterns {
+        ^figure ^constraints ^D ^leakage ^setup ^hold ^scan_ ^enable_
+        ^recovery ^removal ^min_pulse_width {^\S+->} {^Q_N at}
+        {^\S+ (rise|fall), .* \(fJ\)} {^pin energies}
+    }
+}
 
 # Lines of a check report that match the patterns. A report must end in
 # a pass, except a check of one cell in the full run, whose miss the miss
@@ -251,9 +260,7 @@ proc ::imarga::report::accuracy {kit corners config {cells {}} {unseen every}} {
             lappend text "At [dict get $labels $corner], $cell:"
             lappend text ""
             lappend text "\`\`\`"
-            foreach line [::imarga::report::lines $path {^figure ^constraints ^D ^leakage ^setup ^hold ^scan_
-                    ^enable_ ^recovery ^removal ^min_pulse_width {^\S+->} {^Q_N at}
-                    {^\S+ (rise|fall), .* \(fJ\)} {^pin energies}} recorded] {
+            foreach line [::imarga::report::lines $path $::imarga::report::second_patterns recorded] {
                 lappend text $line
             }
             lappend text "\`\`\`"

@@ -92,7 +92,7 @@ The figures stand where the table below points.
 | calibration and held-out points of sky130A | reports/sky130A/calibration.*, heldout.csv, doc/method.rst sections 8 Calibration and 9 Held-out margin points | `make calibration KIT=sky130A` at 514f7bf |
 | calibration and held-out points of ihp-sg13g2, fits, margins, playback | signoff/pending | not run yet |
 | stage costs, budgets, CI estimate and CI times | reports/bench.md | `bin/imarga report bench` on the CI run of 7632fa1 (25:13 on two cores of a host on which the longest job took 652 s, against 728 s at e3f89dc, reports/ci_times.txt), with the earlier estimates and measured runs of reports/budgets.txt |
-| pulse widths of both captured values, input energy per state and CLK's energy in every state in the CI sample of ihp-sg13g2, the stray-window case | doc/method.rst sections 2 Stimulus and 4 Criteria | the repairs after step 3 |
+| pulse widths of both captured values, input energy per state and CLK's energy in every state in the CI sample of ihp-sg13g2, the stray-window case | doc/method.rst sections 2 Stimulus and 4 Criteria | the repairs after step 3, CLK's states from `make SAMPLE=ci` at 703d5dc |
 | faults found and their guards | doc/design_review.rst, section 7 Faults found while building | steps 1a to 4a and the repairs after step 3 |
 | everything not met or not built | signoff/pending, printed by `make test` | |
 
